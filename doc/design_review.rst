@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it step by step (by hand, in numpy and in ngspice with the kit's models) and reported only faults that they could show, each with its failing case. The plan was fixed as the tables below state, and each row names the test or run that covers it, or the pending row that stands for a part that is not built yet.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The involution check tested the identity as copied, without the outer minus sign. On an exact exp channel (Tp 10 ps, tau 20 and 15 ps, Vth 0.5) it reads 200 ps at T = 100 ps, and ``1 - exp(-x/tau)`` written plainly rounds to 1 near 450 ps.
+     - high
+     - Check ``-delta_down(-delta_up(T)) = T`` and its mirror, as in "The Involution Tool for Accurate Digital Timing and Power Analysis", Section II-A, from just above the domain edge to the largest width, with ``log1p`` and ``expm1``. Note that beyond about 15 tau ``delta_up(T)`` equals its steady state in double precision, so far samples need a form that keeps the distance from the steady state.
+     - not built yet (brief:involution-check)
+   * - On a multi-input gate, T can fall below the new arc's domain edge. On nand3_1 at 8 fF a C rise schedules a fall at 102.3 ps, and an A fall at 10 ps gives T = -92.3 ps against the A edge at -87.0 ps, so the exp formula returns NaN and schedules it.
+     - high
+     - T at or below the new channel's domain edge is a cancellation. The rule for ``t_last`` after a cancellation is the one of the second review's case 1.
+     - not built yet (brief:simulator-domain-edge)
+   * - One ``Tp`` shift cannot give both Liberty delays. A nand3_1 in the NAND circuit needs shifts of 8.1 and 32.5 ps at 1.2 V and 8 fF (48.1 and 118.6 ps at 0.9 V and 11 fF), so one shift leaves an edge 24 to 70 ps off, and separate shifts per edge break the involution.
+     - high
+     - Fit on three slews by three loads, interpolate the waveforms at the instance and solve ``Tp`` and ``Vth`` together. A negative ``Tp`` is a listed miss.
+     - not built yet (brief:channel-table)
+   * - Leaving misses out automatically hides the planted fault and breaks the circuits. The a21oi edge swap is 7.4 ps off on A1 (22 ps on B1) and would simply be dropped and listed, and a cell missing at one corner would change the Yosys mapping there.
+     - high
+     - Only what ``signoff/pending`` already names is left out, and an unlisted miss stops the build with its figures. The benches judge the written files, the fault swaps edges after validation, and Yosys maps once with the nominal Liberty. The circuits use every fitted channel, listed misses included, and mark those gates.
+     - not built yet (brief:missed-channel-file)
+   * - Settling to 0.5 ps never happens on stacked inputs. The nand3_1 C fall at 0.9 V grows from 180.6 ps after 0.5 ns of quiet to 194.2 ps after 16 us, about 1 ps per doubling, and at 1.2 V such a stopping rule ends 4.5 ps short against a 4.4 ps bound.
+     - high
+     - Every deck uses one stated quiet time (at least 2 ns, longer at heavy loads), width sweeps end at a fixed count, and the drift between 1 ns and 1 us is reported per arc as its history error.
+     - ``tests/test_characterise.py`` (every deck uses the stated quiet time); the history-error report is not built yet (brief:history-error)
+   * - The involution residual of measured samples has no data, because ``-delta_up`` maps widths that propagate onto widths that do not. An inv_2 at 1.2 V passes nothing below a 28.5 ps input.
+     - medium
+     - Report the distance between the two polarities' cancellation points (``T* = Delta_min - d1``) instead.
+     - not built yet (brief:cancellation-distance)
+   * - Once Efidel's SDF is read, OpenSTA reports Efidel's delays. Two inv_2 gave 0.04 ns from the Liberty and 1.00 ns after an SDF of 0.5 ns IOPATHs.
+     - medium
+     - OpenSTA's own delays come from a run on the Liberty alone, and the SDF run is only a read-back check.
+     - not built yet (brief:opensta-comparison, brief:sdf-readback)
+   * - The kit header states ``nom_process : 1;``, which names no model section (``mos_tt``) and no sign-off process.
+     - medium
+     - Voltage and temperature are read from the header, the process is tt because the file is the typical library, and ``nom_process`` must be 1.
+     - ``tests/test_kit.py`` (real header, garbled header, another process, kit nokit)
+
+Second review
+-------------
+
+A second review worked five cases from the plan and the specification by reading alone. We checked each one with ``doc/review_cases.py``, which runs exact exp channels in numpy (``python3 doc/review_cases.py``). Case 1 is also run through the analog channel itself (pure delay, slew-rate limiter and comparator on a 1 fs grid), so its reference times come from neither ``t_last`` rule. Cases 4 and 5 concern the pending list and the committed files, so they were reasoned against the plan, and the script only counts the channels involved. Every case held, and each part it touches is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - After a cancellation the simulator forgets the limiter's partial recovery. On an exp channel (Tp 10 ps, both tau 20 ps, Vth 0.5) with input edges at 0, 12, 16 and 28 ps, the analog channel holds 0.369 at 26 ps and puts out a rise at 30.64 ps and a fall at 43.37 ps. Returning ``t_last`` to the last survivor schedules the second rise at 39.86 ps, the fall at 35.95 ps cancels it, and nothing comes out.
+     - high
+     - After a cancellation ``t_last`` is the cancelling transition's own computed time ``t + delta(T)``, or minus infinity when T is at or below the domain edge. The pair is removed from the output only. With this rule the channel gives 30.64 and 43.37 ps.
+     - not built yet (brief:simulator-cancel-recovery)
+   * - Solving the channel at each event's own slew mixes two channels that are no involution. A non-inverting arc (both tau 20 ps, Liberty 30 ps at 20 ps slew and 40 ps at 60 ps) driven with 20 ps falls and 60 ps rises gets Vth 0.5 with Tp 16.14 ps and 26.14 ps, and passes a low pulse above 3.86 ps. One channel on the real delays (Vth 0.622, Tp 20.52 ps) needs 9.48 ps, and the mixed pair gives +4.79 ps for ``-delta_down(-delta_up(-26.14))``.
+     - high
+     - Solve one channel per instance, arc and side state, from each edge's delay and waveform at that edge's own input slew, and use it for both edges. The involution check runs on these solved channels.
+     - not built yet (brief:channel-solve-per-instance)
+   * - The channel grid stops at eight inv_2 loads, far below what buf_8 drives. With 32 inv_2 loads, tau 10 ps at the last grid load against 40 ps at the real one, Tp 33 ps and Vth 0.5, the Liberty delay is 60.73 ps. A clamped lookup solves Tp 53.79 ps and predicts a smallest pulse of 6.93 ps instead of 27.73 ps, while the steady state still matches.
+     - medium, because no planned circuit contains a buf_8
+     - Each cell's load grid runs to its ``max_capacitance``, and a lookup outside the grid in either axis is an error that names the instance. The channels bench tests a point in the last load interval.
+     - not built yet (brief:channel-load-grid)
+   * - A channel missing from both the channel file and the pending list passes. If a listed nand3_1 C channel at 0.9 V loses its pending row, CI never refits it and the channels bench judges only the channels present, so a release can go out without it.
+     - high
+     - The channels bench derives every expected channel from the locked cells and corners (arc, side state and instance) and fails unless each is in the released channel file or named by a ``channel:`` row.
+     - not built yet (brief:channels-bench-expected-arcs)
+   * - The NAND circuit needs the missed channels that the released file leaves out. The simulator reads only that file and CI cannot refit a nand3_1 channel, so on a clean clone a listed nand3_1 miss leaves the circuit without parameters, and CI cannot see a listed channel that now passes.
+     - high
+     - Missed channels are committed per corner in a separate, marked file that only the circuit runs and the re-measurement of their pending rows read. It is never released and never judged as released.
+     - not built yet (brief:missed-channel-file)
+   * - No case of the second review is wrong. All five reproduce with the figures given in the issue, to the rounding shown there.
+     - none
+     - none needed
+     - ``doc/review_cases.py``

@@ -1,0 +1,311 @@
+"""NLDM characterisation of one cell at one corner, on one loaded testbench."""
+
+import json
+import math
+import time as clock
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import arcs as arc_rules
+from . import measure, ngspice, tables
+from .kit import open_kit
+
+DECKS = Path(__file__).parent / "decks"
+
+# stimulus and settings
+QUIET_MIN = 2e-9
+QUIET_STEP = 0.5e-9
+QUIET_TRIES = 3
+FIRST_EDGE = 10e-12
+MAX_STEP = 2e-12
+PILOT_STEP = 20e-12
+SLEW_MIN = 18.6e-12  # the kit's fastest input transition
+SLEW_MAX = 2.5e-9
+LOAD_MIN = 1e-15
+SLEW_POINTS = 10
+LOAD_POINTS = 12
+
+# between-point check of the grid
+ARC_LIMIT_PCT = 5.0
+ARC_LIMIT_S = 2e-12
+REFINE_MARGIN = 0.5
+REFINE_ROUNDS = 3
+MAX_INDEX = 16
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+class CharacterisationError(RuntimeError):
+    """A run or measurement that failed, naming the cell, arc, point and log."""
+
+
+@dataclass
+class Point:
+    delay: dict       # output edge -> seconds
+    transition: dict  # output edge -> seconds
+    charge: dict      # input edge -> coulombs from the input source
+    quiet: float
+    runs: int
+
+
+def geometric(low, high, count):
+    return [float(x) for x in np.geomspace(low, high, count)]
+
+
+def quiet_needed(delays, transitions):
+    """Four delays plus five output transitions, the longer edge of each."""
+    return 4 * max(delays) + 5 * max(transitions)
+
+
+def quiet_time(needed):
+    """The stated quiet time: at least 2 ns, else the need rounded up to 0.5 ns."""
+    if not needed >= 0:
+        raise CharacterisationError(f"quiet time need {needed} is not a time")
+    steps = math.ceil(round(needed / QUIET_STEP, 9))
+    return max(QUIET_MIN, round(steps * QUIET_STEP * 1e12) * 1e-12)
+
+
+def stimulus(vdd, slew, quiet):
+    """PWL of the switching input: a settling fall, then the measured rise and fall.
+
+    Returns (pairs, [rise start, fall start], stop time). Each edge starts after the quiet time
+    from the end of the previous ramp.
+    """
+    ramp = measure.ramp_time(slew)
+    settle = FIRST_EDGE
+    rise = settle + ramp + quiet
+    fall = rise + ramp + quiet
+    stop = fall + ramp + quiet
+    pairs = [(0.0, vdd), (settle, vdd), (settle + ramp, 0.0), (rise, 0.0), (rise + ramp, vdd),
+             (fall, vdd), (fall + ramp, 0.0), (stop, 0.0)]
+    return pairs, [rise, fall], stop
+
+
+def _pwl(pairs):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in pairs)
+
+
+def output_edge(sense, input_edge):
+    if sense == "positive_unate":
+        return input_edge
+    if sense == "negative_unate":
+        return "fall" if input_edge == "rise" else "rise"
+    raise CharacterisationError(f"arc sense {sense!r} is neither positive nor negative unate")
+
+
+def limit(measured):
+    return max(ARC_LIMIT_PCT / 100 * abs(measured), ARC_LIMIT_S)
+
+
+class Bench:
+    """One cell's testbench, loaded once, swept by alter."""
+
+    def __init__(self, cell, corner, run_folder, kit=None):
+        self.kit = kit or open_kit()
+        self.cell, self.corner = cell, corner
+        self.folder = Path(run_folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.log = self.folder / "ngspice.log"
+        self.log.write_text("")
+        self.ports = self.kit.ports(cell)
+        self.output = arc_rules.FUNCTIONS[cell][0]
+        self.inputs = arc_rules.inputs_of(self.ports, self.output)
+        self.spice = ngspice.instance()
+        self.runs = 0
+        self._load()
+
+    def deck(self):
+        text = Template((DECKS / "nldm.sp").read_text()).substitute(
+            cell=self.cell, corner=self.corner.name, models="\n".join(self.kit.model_lines()),
+            netlist=self.kit.netlist, temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
+            sources="\n".join(f"v_{pin} {pin} 0 pwl(0 0 1 0)" for pin in self.inputs),
+            ports=" ".join(self.ports).replace("VDD", "vdd").replace("VSS", "vss"), output=self.output)
+        return text.splitlines()
+
+    def _flush(self):
+        with self.log.open("a") as handle:
+            handle.write("\n".join(self.spice.lines) + "\n")
+        self.spice.lines.clear()
+
+    def _load(self):
+        lines = self.deck()
+        (self.folder / "deck.sp").write_text("\n".join(lines) + "\n")
+        for path in self.kit.osdi:
+            self.spice.command(f"osdi {path}")
+        try:
+            self.spice.circuit(lines)
+        except ngspice.SpiceError as error:
+            raise CharacterisationError(f"{self.cell} at {self.corner.name}: {error}; log {self.log}") from error
+        finally:
+            self._flush()
+
+    def _set(self, pin, pairs):
+        self.spice.command(f"alter @v_{pin.lower()}[pwl] = [ {_pwl(pairs)} ]")
+
+    def _hold(self, pin, level):
+        volts = self.corner.vdd if level else 0.0
+        self._set(pin, [(0.0, volts), (1.0, volts)])
+
+    def _transient(self, stop, where, step):
+        self.runs += 1
+        try:
+            self.spice.checked("destroy all")
+            self.spice.checked(f"tran 1p {stop:.6e} 0 {step:.3e}")
+        except ngspice.SpiceError as error:
+            raise CharacterisationError(f"{self.cell} {where}: {error}; log {self.log}") from error
+        finally:
+            self._flush()
+
+    def run_point(self, arc, slew, load):
+        """Delay and transition of both output edges, after the stated quiet time.
+
+        A pilot run at a coarse step sizes the quiet time; the measuring run uses the fine step,
+        and is repeated with a longer quiet time if its own edges need one.
+        """
+        where = f"{arc.related}->{arc.pin} when {arc.when}, slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+        for pin, level in arc.side:
+            self._hold(pin, level)
+        self.spice.command(f"alter cload {load:.6e}")
+        pilot = self._run(arc, slew, QUIET_MIN, PILOT_STEP, where)
+        quiet = quiet_time(quiet_needed(pilot.delay.values(), pilot.transition.values()))
+        for tries in range(1, QUIET_TRIES + 1):
+            point = self._run(arc, slew, quiet, MAX_STEP, where)
+            point.runs = tries + 1
+            needed = quiet_time(quiet_needed(point.delay.values(), point.transition.values()))
+            if needed <= quiet:
+                return point
+            quiet = needed
+        raise CharacterisationError(f"{self.cell} {where}: quiet time {quiet * 1e9:g} ns still grows after "
+                                    f"{QUIET_TRIES} runs; log {self.log}")
+
+    def _run(self, arc, slew, quiet, step, where):
+        pairs, starts, stop = stimulus(self.corner.vdd, slew, quiet)
+        self._set(arc.related, pairs)
+        self._transient(stop + FIRST_EDGE, where, step)
+        try:
+            return self._measure(arc, starts, stop, quiet)
+        except measure.MeasureError as error:
+            raise CharacterisationError(f"{self.cell} {where}: {error}; log {self.log}") from error
+
+    def _measure(self, arc, starts, stop, quiet):
+        time = self.spice.vector("time")
+        source = self.spice.vector(arc.related.lower())
+        target = self.spice.vector(self.output.lower())
+        current = self.spice.vector(f"v_{arc.related.lower()}#branch")
+        vdd = self.corner.vdd
+        delay, transition, charge = {}, {}, {}
+        windows = [(starts[0], starts[1]), (starts[1], stop)]
+        for input_edge, (start, end) in zip(("rise", "fall"), windows):
+            edge = output_edge(arc.sense, input_edge)
+            delay[edge] = measure.delay(time, source, target, vdd, input_edge, edge, start, end)
+            transition[edge] = measure.slew(time, target, vdd, edge, start, end)
+            charge[input_edge] = measure.charge(time, current, start, end)
+        return Point(delay, transition, charge, quiet, 1)
+
+    def leakage(self):
+        """Power drawn from every source in each input state, at the DC operating point."""
+        states = []
+        for when, levels in arc_rules.input_states(self.ports, self.output):
+            for pin, level in levels.items():
+                self._hold(pin, level)
+            self.runs += 1
+            try:
+                self.spice.checked("destroy all")
+                self.spice.checked("op")
+                power = -self.corner.vdd * float(self.spice.vector("vdd#branch")[0])
+                power -= sum(self.corner.vdd * level * float(self.spice.vector(f"v_{pin.lower()}#branch")[0])
+                             for pin, level in levels.items())
+            except ngspice.SpiceError as error:
+                raise CharacterisationError(f"{self.cell} leakage when {when}: {error}; log {self.log}") from error
+            finally:
+                self._flush()
+            if not power > 0:
+                raise CharacterisationError(f"{self.cell} leakage when {when} is {power} W, not a drawn power")
+            states.append({"when": when, "power": power})
+        return states
+
+
+def grid_check(arcs, points, slews, loads):
+    """Worst between-point miss of bilinear interpolation, over the limit, and the intervals that miss."""
+    worst, marked = 0.0, (set(), set())
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            middle = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+            for arc in arcs:
+                measured = points[arc.name, middle]
+                for edge in ("rise", "fall"):
+                    for kind, values in (("delay", measured.delay), ("transition", measured.transition)):
+                        grid = [[getattr(points[arc.name, (s, c)], kind)[edge] for c in loads] for s in slews]
+                        guess = tables.bilinear(slews, loads, grid, *middle)
+                        ratio = abs(guess - values[edge]) / limit(values[edge])
+                        worst = max(worst, ratio)
+                        if ratio > REFINE_MARGIN:
+                            marked[0].add(i)
+                            marked[1].add(j)
+    return worst, marked
+
+
+def _refined(index, marked):
+    extra = [(index[k] + index[k + 1]) / 2 for k in sorted(marked)]
+    return sorted(index + extra)
+
+
+def characterise(cell, corner, build, slews=None, loads=None):
+    """Tables, capacitances and leakage of a cell; writes build/char/CORNER/CELL.json."""
+    began = clock.time()
+    kit = open_kit()
+    bench = Bench(cell, corner, Path(build) / "runs" / corner.name / cell, kit)
+    arcs = arc_rules.cell_arcs(cell, bench.ports)
+    max_capacitance = kit.max_capacitance(cell, bench.output)
+    slews = list(slews or geometric(SLEW_MIN, SLEW_MAX, SLEW_POINTS))
+    loads = list(loads or geometric(LOAD_MIN, max_capacitance, LOAD_POINTS))
+    points = {}
+
+    def sweep(pairs):
+        for arc in arcs:
+            for pair in pairs:
+                if (arc.name, pair) not in points:
+                    points[arc.name, pair] = bench.run_point(arc, *pair)
+
+    for round_number in range(REFINE_ROUNDS + 1):
+        sweep([(s, c) for s in slews for c in loads])
+        sweep([((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+               for i in range(len(slews) - 1) for j in range(len(loads) - 1)])
+        worst, marked = grid_check(arcs, points, slews, loads)
+        if not (marked[0] or marked[1]) or round_number == REFINE_ROUNDS:
+            break
+        if len(slews) + len(marked[0]) > MAX_INDEX or len(loads) + len(marked[1]) > MAX_INDEX:
+            break
+        slews, loads = _refined(slews, marked[0]), _refined(loads, marked[1])
+
+    result = {
+        "generator": "efidel characterise",
+        "cell": cell, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+        "area": kit.area(cell), "slews": slews, "loads": loads, "inputs": bench.inputs,
+        "outputs": {bench.output: {"function": arc_rules.FUNCTIONS[cell][1], "max_capacitance": max_capacitance}},
+        "capacitance": {}, "leakage": bench.leakage(), "arcs": [],
+        "grid": {"worst_between_ratio": worst, "margin": REFINE_MARGIN, "rounds": round_number,
+                 "grid_points": len(slews) * len(loads), "between_points": (len(slews) - 1) * (len(loads) - 1)},
+    }
+    for arc in arcs:
+        entry = {"related": arc.related, "pin": arc.pin, "when": arc.when if arc.side else "", "sense": arc.sense}
+        for name in TABLES:
+            edge, kind = ("rise" if "rise" in name else "fall"), ("delay" if name.startswith("cell") else "transition")
+            entry[name] = [[getattr(points[arc.name, (s, c)], kind)[edge] for c in loads] for s in slews]
+        entry["quiet_max"] = max(points[arc.name, (s, c)].quiet for s in slews for c in loads)
+        result["arcs"].append(entry)
+
+    # charge over swing at the fastest slew and lightest load, averaged over side states
+    for pin in bench.inputs:
+        charges = [points[arc.name, (slews[0], loads[0])].charge for arc in arcs if arc.related == pin]
+        result["capacitance"][pin] = {edge: float(np.mean([abs(c[edge]) for c in charges])) / corner.vdd
+                                      for edge in ("rise", "fall")}
+
+    result["performance"] = {"runs": bench.runs, "points": len(points), "seconds": clock.time() - began}
+    out = Path(build) / "char" / corner.name / f"{cell}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1) + "\n")
+    return out

@@ -1,0 +1,78 @@
+"""The efidel command line."""
+
+import argparse
+import json
+import multiprocessing
+import os
+import sys
+from pathlib import Path
+
+from . import arcs, corners, liberty
+from .characterise import CharacterisationError, characterise
+from .kit import KitError
+
+
+def _one(job):
+    cell, corner, build = job
+    return str(characterise(cell, corner, build))
+
+
+def run_characterise(corner, cells, build, jobs):
+    """One worker process per cell, each with its own libngspice and run folder."""
+    work = [(cell, corner, build) for cell in cells]
+    if jobs <= 1 or len(work) == 1:
+        return [_one(job) for job in work]
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(processes=min(jobs, len(work)), maxtasksperchild=1) as pool:
+        return pool.map(_one, work, chunksize=1)
+
+
+def run_liberty(corner, cells, build):
+    found = []
+    for cell in cells:
+        path = Path(build) / "char" / corner.name / f"{cell}.json"
+        if not path.exists():
+            raise CharacterisationError(f"{cell} has not been characterised at {corner.name} ({path} is missing)")
+        found.append(json.loads(path.read_text()))
+    out = Path(build) / "liberty" / f"efidel_{corner.name}.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_library(found, out, f"efidel_{corner.name}")
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="efidel", description="Involution-channel delay calculation for sg13g2 cells.")
+    parser.add_argument("--build", default="build", help="results folder (default: build)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, text in (("characterise", "NLDM runs of each cell"), ("liberty", "write the corner's Liberty"),
+                       ("run", "characterise, then write the Liberty")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--corner", required=True)
+        command.add_argument("--cells", nargs="+", default=None, help="default: every cell in efidel.toml's order")
+        command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    commands.add_parser("corners", help="list the corners")
+    options = parser.parse_args(argv)
+
+    try:
+        if options.command == "corners":
+            for corner in corners.all_corners():
+                print(f"{corner.name} process {corner.process} vdd {corner.vdd:g} V temp {corner.temp:g} C")
+            return 0
+        corner = corners.find(options.corner)
+        cells = options.cells or list(arcs.CELLS)
+        unknown = [cell for cell in cells if cell not in arcs.FUNCTIONS]
+        if unknown:
+            raise KitError(f"unknown cells: {', '.join(unknown)}")
+        if options.command in ("characterise", "run"):
+            for path in run_characterise(corner, cells, options.build, options.jobs):
+                print(f"wrote {path}")
+        if options.command in ("liberty", "run"):
+            print(f"wrote {run_liberty(corner, cells, options.build)}")
+    except (CharacterisationError, KitError, ValueError) as error:
+        print(f"efidel: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

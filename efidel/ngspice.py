@@ -1,0 +1,141 @@
+"""libngspice through ctypes, one instance per process."""
+
+import ctypes
+import ctypes.util
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    """A failed or non-converged ngspice run."""
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+_SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+_BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+# lines of ngspice output that void a run
+_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|singular matrix"
+    r"|unable to open|could not find|unknown (model|subckt)|iteration limit reached|gmin stepping failed"
+    r"|source stepping failed|too (few|many) parameters|there aren't any circuits|undefined parameter|warning: can't find",
+    re.I,
+)
+
+_LIBRARY = None
+
+
+def library_path():
+    """Path of libngspice: $EFIDEL_LIBNGSPICE, else the one beside the ngspice on PATH, else the loader's."""
+    if os.environ.get("EFIDEL_LIBNGSPICE"):
+        return os.environ["EFIDEL_LIBNGSPICE"]
+    for folder in os.environ.get("PATH", "").split(os.pathsep):
+        binary = Path(folder, "ngspice")
+        if binary.is_file():
+            for name in ("libngspice.so.0", "libngspice.so"):
+                candidate = binary.resolve().parent.parent / "lib" / name
+                if candidate.is_file():
+                    return str(candidate)
+    found = ctypes.util.find_library("ngspice")
+    if not found:
+        raise SpiceError("libngspice not found (set EFIDEL_LIBNGSPICE)")
+    return found
+
+
+class NgSpice:
+    """The process's one libngspice. Commands go in, lines come back in self.lines."""
+
+    def __init__(self):
+        global _LIBRARY
+        if _LIBRARY is not None:
+            raise SpiceError("libngspice is loaded once per process; use ngspice.instance()")
+        self.lines = []
+        self.exited = False
+        self._keep = (
+            _SEND_CHAR(self._on_char),
+            _SEND_STAT(lambda text, ident, user: 0),
+            _EXIT(self._on_exit),
+            _SEND_DATA(0),
+            _SEND_INIT(0),
+            _BG_RUNNING(lambda running, ident, user: 0),
+        )
+        self.lib = ctypes.CDLL(library_path(), mode=ctypes.RTLD_GLOBAL)
+        self.lib.ngSpice_Init.restype = ctypes.c_int
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_Init(*self._keep, None)
+        _LIBRARY = self
+        self.command("set num_threads=1")
+        self.command("set ng_nomodcheck")
+
+    def _on_char(self, text, ident, user):
+        line = text.decode(errors="replace")
+        line = re.sub(r"^(stdout|stderr) ", "", line)
+        self.lines.append(line)
+        return 0
+
+    def _on_exit(self, status, unload, quit_, ident, user):
+        self.exited = True
+        return 0
+
+    def command(self, text):
+        start = len(self.lines)
+        status = self.lib.ngSpice_Command(text.encode())
+        output = self.lines[start:]
+        if status != 0 or self.exited:
+            raise SpiceError(f"ngspice command failed: {text}\n" + "\n".join(output[-20:]))
+        return output
+
+    def checked(self, text):
+        """A command whose output must hold no error line."""
+        output = self.command(text)
+        errors = [line for line in output if _ERROR.search(line)]
+        if errors:
+            raise SpiceError(f"ngspice: {text}: " + "; ".join(errors[:5]))
+        return output
+
+    def circuit(self, lines):
+        """Load a deck given as lines; the first line is its title."""
+        self.command("remcirc") if self._has_circuit() else None
+        start = len(self.lines)
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        status = self.lib.ngSpice_Circ(array)
+        output = self.lines[start:]
+        errors = [line for line in output if _ERROR.search(line)]
+        if status != 0 or errors:
+            raise SpiceError("ngspice could not load the deck: " + "; ".join(errors[:5] or output[-5:]))
+        return output
+
+    def _has_circuit(self):
+        return False
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata or info.contents.v_length <= 0:
+            raise SpiceError(f"ngspice has no vector {name}")
+        length = info.contents.v_length
+        return np.ctypeslib.as_array(info.contents.v_realdata, shape=(length,)).copy()
+
+
+def instance():
+    """The process's libngspice, started on first use."""
+    return _LIBRARY if _LIBRARY is not None else NgSpice()

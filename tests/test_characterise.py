@@ -1,0 +1,183 @@
+import math
+
+import numpy as np
+import pytest
+
+from efidel import arcs, characterise, corners, measure
+from efidel.characterise import Bench, CharacterisationError, Point
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return corners.nominal()
+
+
+# stated quiet time
+
+def test_every_measured_edge_follows_the_quiet_time():
+    for slew in (18.6e-12, 0.4e-9, 2.5e-9):
+        for quiet in (2e-9, 7.5e-9):
+            pairs, starts, stop = characterise.stimulus(1.2, slew, quiet)
+            ramp = slew / 0.6
+            times = [t for t, _ in pairs]
+            assert times == sorted(times)
+            for start in starts:
+                previous_end = max(t for t in times if t < start - 1e-18)
+                assert start - previous_end == pytest.approx(quiet, abs=1e-18)
+            assert stop - (starts[1] + ramp) == pytest.approx(quiet)
+            assert pairs[0][1] == 1.2 and pairs[-1][1] == 0.0
+
+
+def test_quiet_time_rule():
+    assert characterise.quiet_time(0.0) == 2e-9
+    assert characterise.quiet_time(1.999e-9) == 2e-9
+    assert characterise.quiet_time(2.001e-9) == 2.5e-9
+    assert characterise.quiet_time(3e-9) == 3e-9
+    assert characterise.quiet_needed([1e-10, 3e-10], [5e-10, 2e-10]) == pytest.approx(4 * 3e-10 + 5 * 5e-10)
+    assert characterise.quiet_needed([3e-10, 1e-10], [2e-10, 5e-10]) == pytest.approx(4 * 3e-10 + 5 * 5e-10)
+    with pytest.raises(CharacterisationError):
+        characterise.quiet_time(float("nan"))
+    with pytest.raises(CharacterisationError):
+        characterise.quiet_time(-1e-12)
+
+
+def test_output_edge_follows_sense():
+    assert characterise.output_edge("negative_unate", "rise") == "fall"
+    assert characterise.output_edge("negative_unate", "fall") == "rise"
+    assert characterise.output_edge("positive_unate", "rise") == "rise"
+    with pytest.raises(CharacterisationError):
+        characterise.output_edge("non_unate", "rise")
+
+
+def test_limit_is_the_larger_of_five_percent_and_two_ps():
+    assert characterise.limit(20e-12) == 2e-12
+    assert characterise.limit(-100e-12) == pytest.approx(5e-12)
+    assert characterise.limit(40e-12) == pytest.approx(2e-12)
+    assert characterise.limit(41e-12) == pytest.approx(2.05e-12)
+
+
+# between-point check
+
+def _synthetic(arc, slews, loads, bump=None):
+    points = {}
+    grid = [(s, c) for s in slews for c in loads]
+    middles = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+               for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+    for s, c in grid + middles:
+        rise = 10e-12 + 0.3 * s + 2000 * c
+        fall = 12e-12 + 0.2 * s + 1500 * c
+        if bump and (s, c) == bump[0]:
+            fall += bump[1]
+        points[arc.name, (s, c)] = Point({"rise": rise, "fall": fall}, {"rise": 2 * rise, "fall": 2 * fall}, {}, 2e-9, 1)
+    return points
+
+
+def test_grid_check_passes_a_plane_and_marks_a_miss():
+    arc = arcs.Arc("sg13g2_inv_2", "A", "Y", (), "negative_unate")
+    slews, loads = [20e-12, 100e-12, 400e-12], [1e-15, 10e-15, 50e-15]
+    worst, marked = characterise.grid_check([arc], _synthetic(arc, slews, loads), slews, loads)
+    assert worst < 1e-6 and marked == (set(), set())
+
+    middle = ((slews[1] + slews[2]) / 2, (loads[0] + loads[1]) / 2)
+    fall = 12e-12 + 0.2 * middle[0] + 1500 * middle[1]
+    share = characterise.REFINE_MARGIN * characterise.ARC_LIMIT_PCT / 100
+    assert characterise.limit(fall) > characterise.ARC_LIMIT_S
+    just_over = 1.02 * share * fall / (1 - 1.02 * share)
+    worst, marked = characterise.grid_check([arc], _synthetic(arc, slews, loads, (middle, just_over)), slews, loads)
+    assert worst > characterise.REFINE_MARGIN
+    assert marked == ({1}, {0})
+
+    just_under = 0.98 * share * fall / (1 - 0.98 * share)
+    worst, marked = characterise.grid_check([arc], _synthetic(arc, slews, loads, (middle, just_under)), slews, loads)
+    assert marked == (set(), set())
+
+
+def test_grid_check_fails_on_a_missing_point():
+    arc = arcs.Arc("sg13g2_inv_2", "A", "Y", (), "negative_unate")
+    slews, loads = [20e-12, 100e-12], [1e-15, 10e-15]
+    points = _synthetic(arc, slews, loads)
+    del points[arc.name, (slews[1], loads[1])]
+    with pytest.raises(KeyError):
+        characterise.grid_check([arc], points, slews, loads)
+
+
+# runs in ngspice
+
+@pytest.fixture(scope="module")
+def inverter(nominal, tmp_path_factory):
+    return Bench("sg13g2_inv_2", nominal, tmp_path_factory.mktemp("inv"))
+
+
+def _inverter_arc():
+    return arcs.Arc("sg13g2_inv_2", "A", "Y", (), "negative_unate")
+
+
+def test_a_point_of_the_inverter(inverter):
+    point = inverter.run_point(_inverter_arc(), 50e-12, 10e-15)
+    assert point.quiet == 2e-9 and point.runs == 2
+    for edge in ("rise", "fall"):
+        assert 5e-12 < point.delay[edge] < 100e-12
+        assert 5e-12 < point.transition[edge] < 200e-12
+    # the source delivers charge on the rise, so its branch current is negative then
+    assert point.charge["rise"] < 0 < point.charge["fall"]
+
+
+def test_a_heavy_point_waits_longer(inverter):
+    point = inverter.run_point(_inverter_arc(), 1e-9, 500e-15)
+    needed = characterise.quiet_needed(point.delay.values(), point.transition.values())
+    assert point.quiet > 2e-9 and point.quiet >= needed
+
+
+@pytest.mark.parametrize("slew, load", [(characterise.SLEW_MIN, characterise.LOAD_MIN), (100e-12, 20e-15)])
+def test_a_crossing_repeated_at_the_fine_setting(inverter, monkeypatch, slew, load):
+    """The settings may take a fifth of the arc limit; the fine run is 0.2 ps steps at reltol 1e-4."""
+    arc = _inverter_arc()
+    coarse = inverter.run_point(arc, slew, load)
+    monkeypatch.setattr(characterise, "MAX_STEP", 0.2e-12)
+    inverter.spice.command("option reltol=1e-4")
+    try:
+        fine = inverter.run_point(arc, slew, load)
+    finally:
+        inverter.spice.command("option reltol=1e-3")
+    for edge in ("rise", "fall"):
+        assert abs(coarse.delay[edge] - fine.delay[edge]) < 0.2 * characterise.limit(fine.delay[edge])
+        assert abs(coarse.transition[edge] - fine.transition[edge]) < 0.2 * characterise.limit(fine.transition[edge])
+
+
+def test_a_failed_run_names_cell_arc_point_and_log(inverter, monkeypatch):
+    monkeypatch.setattr(characterise, "PILOT_STEP", float("nan"))
+    with pytest.raises(CharacterisationError) as caught:
+        inverter.run_point(_inverter_arc(), 37e-12, 11e-15)
+    text = str(caught.value)
+    assert "sg13g2_inv_2" in text and "A->Y" in text
+    assert "slew 37 ps" in text and "load 11 fF" in text
+    assert str(inverter.log) in text
+
+
+def test_pin_capacitance_against_an_rc_charge(inverter, nominal):
+    """Charge over swing, against the time that a 20 kohm source takes to charge the pin to half the supply."""
+    point = inverter.run_point(_inverter_arc(), characterise.SLEW_MIN, characterise.LOAD_MIN)
+    by_charge = measure.capacitance(point.charge["rise"], nominal.vdd)
+    assert by_charge == pytest.approx(measure.capacitance(point.charge["fall"], nominal.vdd), rel=0.1)
+
+    spice = inverter.spice
+    lines = inverter.deck()
+    lines = [line for line in lines if not line.lower().startswith("v_a ")]
+    lines.insert(-1, "v_src src 0 pwl(0 0 10p {vdd})")
+    lines.insert(-1, "r_src src a 20k")
+    spice.circuit(lines)
+    try:
+        spice.checked("tran 1p 3n 0 5p")
+        time, volts = spice.vector("time"), spice.vector("a")
+        half = measure.crossing(time, volts, nominal.vdd / 2, "rise")
+        by_delay = (half - 5e-12) / (20e3 * math.log(2))
+    finally:
+        spice.lines.clear()
+        inverter._load()
+    assert by_charge == pytest.approx(by_delay, rel=0.25)
+
+
+def test_leakage_of_both_inverter_states(inverter):
+    states = {state["when"]: state["power"] for state in inverter.leakage()}
+    assert set(states) == {"!A", "A"}
+    assert all(1e-12 < power < 1e-8 for power in states.values())
