@@ -19,8 +19,8 @@ DECKS = Path(__file__).parent / "decks"
 QUIET_MIN = 2e-9
 QUIET_STEP = 0.5e-9
 QUIET_TRIES = 3
+PILOT_TRIES = 5
 FIRST_EDGE = 10e-12
-MAX_STEP = 2e-12
 PILOT_STEP = 20e-12
 SLEW_MIN = 18.6e-12  # the kit's fastest input transition
 SLEW_MAX = 2.5e-9
@@ -100,6 +100,15 @@ def limit(measured):
     return max(ARC_LIMIT_PCT / 100 * abs(measured), ARC_LIMIT_S)
 
 
+def fine_step(times):
+    """Largest time step of a measuring run: the tightest arc limit among the pilot's figures.
+
+    A step the size of the limit keeps delays and slews within a tenth of it of a run at 0.2 ps
+    and reltol 1e-4, and slow edges need no finer step than 20 ps.
+    """
+    return min(PILOT_STEP, *(limit(time) for time in times))
+
+
 class Bench:
     """One cell's testbench, loaded once, swept by alter."""
 
@@ -162,17 +171,26 @@ class Bench:
     def run_point(self, arc, slew, load):
         """Delay and transition of both output edges, after the stated quiet time.
 
-        A pilot run at a coarse step sizes the quiet time; the measuring run uses the fine step,
-        and is repeated with a longer quiet time if its own edges need one.
+        A pilot run at a coarse step sizes the quiet time and the step; the measuring run is
+        repeated with a longer quiet time if its own edges need one.
         """
         where = f"{arc.related}->{arc.pin} when {arc.when}, slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
         for pin, level in arc.side:
             self._hold(pin, level)
         self.spice.command(f"alter cload {load:.6e}")
-        pilot = self._run(arc, slew, QUIET_MIN, PILOT_STEP, where)
+        pilot = None
+        for doubling in range(PILOT_TRIES):
+            try:
+                pilot = self._run(arc, slew, QUIET_MIN * 2**doubling, PILOT_STEP, where)
+                break
+            except CharacterisationError:
+                # a heavy load can take longer than the window to switch, so the window grows
+                if doubling == PILOT_TRIES - 1:
+                    raise
         quiet = quiet_time(quiet_needed(pilot.delay.values(), pilot.transition.values()))
+        step = fine_step([*pilot.delay.values(), *pilot.transition.values()])
         for tries in range(1, QUIET_TRIES + 1):
-            point = self._run(arc, slew, quiet, MAX_STEP, where)
+            point = self._run(arc, slew, quiet, step, where)
             point.runs = tries + 1
             needed = quiet_time(quiet_needed(point.delay.values(), point.transition.values()))
             if needed <= quiet:
@@ -280,6 +298,9 @@ def characterise(cell, corner, build, slews=None, loads=None):
         if len(slews) + len(marked[0]) > MAX_INDEX or len(loads) + len(marked[1]) > MAX_INDEX:
             break
         slews, loads = _refined(slews, marked[0]), _refined(loads, marked[1])
+    if worst > 1:
+        raise CharacterisationError(f"{cell} at {corner.name}: bilinear interpolation misses ngspice between grid points "
+                                    f"by {worst:.2f} times the arc limit after {round_number} refinements")
 
     result = {
         "generator": "efidel characterise",

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import arcs, corners, liberty
+from . import arcs, corners, liberty, report
 from .characterise import CharacterisationError, characterise
 from .kit import KitError
 
@@ -51,6 +51,11 @@ def main(argv=None):
         command.add_argument("--cells", nargs="+", default=None, help="default: every cell in efidel.toml's order")
         command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     commands.add_parser("corners", help="list the corners")
+    summary = commands.add_parser("report", help="write the Markdown report of a corner")
+    summary.add_argument("--corner", required=True)
+    summary.add_argument("--signoff", default=None, help="sign-off report.json whose kit median to quote")
+    summary.add_argument("--out", required=True)
+    summary.add_argument("--run", default="", help="words naming the run that made the figures")
     options = parser.parse_args(argv)
 
     try:
@@ -59,6 +64,10 @@ def main(argv=None):
                 print(f"{corner.name} process {corner.process} vdd {corner.vdd:g} V temp {corner.temp:g} C")
             return 0
         corner = corners.find(options.corner)
+        if options.command == "report":
+            folder = Path(options.build) / "char" / corner.name
+            print(f"wrote {report.write(folder, corner.name, options.out, options.signoff, options.run)}")
+            return 0
         cells = options.cells or list(arcs.CELLS)
         unknown = [cell for cell in cells if cell not in arcs.FUNCTIONS]
         if unknown:

@@ -1,3 +1,3 @@
 import os
 
-os.environ.setdefault("PDK", "ihp-sg13g2")
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")

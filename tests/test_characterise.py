@@ -49,6 +49,16 @@ def test_output_edge_follows_sense():
         characterise.output_edge("non_unate", "rise")
 
 
+def test_fine_step_follows_the_tightest_limit():
+    assert characterise.fine_step([30e-12, 100e-12]) == pytest.approx(2e-12)
+    assert characterise.fine_step([100e-12, 30e-12]) == pytest.approx(2e-12)
+    assert characterise.fine_step([100e-12, 200e-12]) == pytest.approx(5e-12)
+    assert characterise.fine_step([200e-12, 100e-12]) == pytest.approx(5e-12)
+    assert characterise.fine_step([399e-12, 500e-12]) == pytest.approx(19.95e-12)
+    assert characterise.fine_step([401e-12, 500e-12]) == pytest.approx(20e-12)
+    assert characterise.fine_step([-1e-12, 3e-9]) == pytest.approx(2e-12)
+
+
 def test_limit_is_the_larger_of_five_percent_and_two_ps():
     assert characterise.limit(20e-12) == 2e-12
     assert characterise.limit(-100e-12) == pytest.approx(5e-12)
@@ -92,6 +102,13 @@ def test_grid_check_passes_a_plane_and_marks_a_miss():
     assert marked == (set(), set())
 
 
+def test_refinement_splits_only_the_marked_intervals():
+    index = [1.0, 2.0, 4.0, 8.0]
+    assert characterise._refined(index, {2}) == [1.0, 2.0, 4.0, 6.0, 8.0]
+    assert characterise._refined(index, {0, 2}) == [1.0, 1.5, 2.0, 4.0, 6.0, 8.0]
+    assert characterise._refined(index, set()) == index
+
+
 def test_grid_check_fails_on_a_missing_point():
     arc = arcs.Arc("sg13g2_inv_2", "A", "Y", (), "negative_unate")
     slews, loads = [20e-12, 100e-12], [1e-15, 10e-15]
@@ -128,12 +145,13 @@ def test_a_heavy_point_waits_longer(inverter):
     assert point.quiet > 2e-9 and point.quiet >= needed
 
 
-@pytest.mark.parametrize("slew, load", [(characterise.SLEW_MIN, characterise.LOAD_MIN), (100e-12, 20e-15)])
+@pytest.mark.parametrize("slew, load", [(characterise.SLEW_MIN, characterise.LOAD_MIN), (55e-12, 1e-15),
+                                        (100e-12, 20e-15), (1e-9, 200e-15)])
 def test_a_crossing_repeated_at_the_fine_setting(inverter, monkeypatch, slew, load):
     """The settings may take a fifth of the arc limit; the fine run is 0.2 ps steps at reltol 1e-4."""
     arc = _inverter_arc()
     coarse = inverter.run_point(arc, slew, load)
-    monkeypatch.setattr(characterise, "MAX_STEP", 0.2e-12)
+    monkeypatch.setattr(characterise, "fine_step", lambda times: 0.2e-12)
     inverter.spice.command("option reltol=1e-4")
     try:
         fine = inverter.run_point(arc, slew, load)

@@ -1,0 +1,83 @@
+"""Short Markdown report of a corner's NLDM run and its sign-off figures."""
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+EDGES = (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition"))
+
+
+def slowest_states(arcs, table):
+    """For each (slew, load) entry, the index of the state with the largest value; ties go to the first."""
+    stacks = np.array([arc[table] for arc in arcs], dtype=float)
+    if stacks.ndim != 3 or not np.all(np.isfinite(stacks)):
+        raise ValueError(f"{table}: states differ in shape or hold a value that is not a number")
+    return np.argmax(stacks, axis=0)
+
+
+def _points(slews, loads):
+    """Three table entries: fastest and lightest, the middle, slowest and heaviest."""
+    return [(0, 0), (len(slews) // 2, len(loads) // 2), (len(slews) - 1, len(loads) - 1)]
+
+
+def kit_median(report_json, corner):
+    """The kit median errors that sign-off reports for a corner; a report without one is an error."""
+    try:
+        figures = json.loads(Path(report_json).read_text())["figures"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"cannot read the figures of {report_json}: {error}") from error
+    found = {name: value for name, value in figures.items() if name.startswith(f"kit_median_error_{corner}_")}
+    if not found or not all(isinstance(value, (int, float)) for value in found.values()):
+        raise ValueError(f"{report_json} holds no kit median figure for {corner}")
+    return found
+
+
+def write(char_folder, corner, out, report_json=None, run_name=""):
+    cells = sorted(Path(char_folder).glob("*.json"))
+    if not cells:
+        raise ValueError(f"no characterisation under {char_folder}")
+    lines = [f"# NLDM tables at {corner}", "",
+             f"Made by {run_name}." if run_name else "", "",
+             "## Arcs", "",
+             "Delays and transitions in ps at three entries of each table: the fastest input into the lightest load, "
+             "the middle entry, and the slowest input into the heaviest load.", "",
+             "| cell | arc | when | sense | edge | slew ps | load fF | delay ps | transition ps | slowest state |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    performance = []
+    for path in cells:
+        data = json.loads(path.read_text())
+        slews, loads = data["slews"], data["loads"]
+        groups = {}
+        for arc in data["arcs"]:
+            groups.setdefault((arc["related"], arc["pin"]), []).append(arc)
+        for (related, pin), states in groups.items():
+            for edge, delay_table, transition_table in EDGES:
+                slowest = slowest_states(states, delay_table)
+                for arc in states:
+                    for i, j in _points(slews, loads):
+                        lines.append(
+                            f"| {data['cell']} | {related}->{pin} | {arc['when'] or '-'} | {arc['sense']} | {edge} "
+                            f"| {slews[i] * 1e12:.1f} | {loads[j] * 1e15:.1f} | {arc[delay_table][i][j] * 1e12:.2f} "
+                            f"| {arc[transition_table][i][j] * 1e12:.2f} | {states[slowest[i][j]]['when'] or '-'} |")
+        run = data["performance"]
+        grid = data["grid"]
+        performance.append(
+            f"| {data['cell']} | {len(slews)} x {len(loads)} | {grid['worst_between_ratio']:.2f} | {run['points']} "
+            f"| {run['runs'] / run['points']:.2f} | {run['runs'] / run['seconds']:.1f} | {run['seconds']:.0f} |")
+
+    lines += ["", "## Grid and performance", "",
+              "Each worker is one process with one libngspice on one core. The between-point ratio is the worst miss "
+              "of bilinear interpolation at the middle of every grid cell, over the arc limit.", "",
+              "| cell | grid | worst between-point ratio | points run | runs per point | runs per second | wall s |",
+              "|---|---|---|---|---|---|---|", *performance]
+
+    if report_json:
+        medians = kit_median(report_json, corner)
+        lines += ["", "## Kit median", "",
+                  "The median error of our delays and slews against the kit's own tables at this corner, as sign-off "
+                  "computes it (the specification allows 25% on plain netlists).", ""]
+        lines += [f"- `{name}` = {value:.2f}%" for name, value in sorted(medians.items())]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(line for line in lines) + "\n")
+    return out

@@ -1,0 +1,36 @@
+# Efidel
+
+Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it measures as NLDM Liberty. Its purpose is a delay calculator that follows every transition through involution channels, so that a short pulse at a reduced supply can be seen to die or get through. This release holds the backbone: libngspice through ctypes, the kit's corner and thresholds, and NLDM tables of sg13g2_inv_2 and sg13g2_nand3_1 at the nominal corner. The channels, circuits and benches are listed as open in `signoff/pending`.
+
+## Commands
+
+Set up (Debian, as root) and run the main job:
+
+    bash .ci/setup && .venv/bin/efidel run --corner typ_1p20V_25C --cells sg13g2_inv_2 sg13g2_nand3_1
+
+Run the tests:
+
+    .venv/bin/python -m pytest -q
+
+The main job writes `build/char/CORNER/CELL.json` (the measured tables), `build/liberty/efidel_CORNER.lib` and one run folder per cell under `build/runs/`, holding the deck as loaded and the ngspice log. `efidel corners` lists the corners. `.ci/run` does all of the above and then signs off.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff run signoff/efidel.toml` re-simulates the written Liberty against the kit's transistor netlists, compares it with the kit's own tables, and checks that OpenSTA and Yosys read it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is named in `signoff/pending`, which CI prints. `signoff/efidel.limits.toml` is a locked copy of the specification's kit, corners and cells, and must not be edited here.
+
+## Corners
+
+| name | process | supply | temperature | where it comes from |
+|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 V | 25 C | `nom_voltage` and `nom_temperature` of the kit's typical Liberty header, read at run time |
+| typ_0p90V_25C | tt | 0.90 V | 25 C | the sensor front end's reduced logic supply, 75% of nominal |
+
+The header states `nom_process : 1`, which names no model section, so the process is tt because the file is the kit's typical library. The reader refuses any other `nom_process`, and any threshold other than 50% delay, 20 to 80% slew and a derate of 1.
+
+## Why ctypes and not InSpice
+
+We drive libngspice through `ctypes` (`efidel/ngspice.py`). The shared-library interface needs five C calls, and ctypes comes with Python, so there is nothing to build or pin. InSpice wraps the same library but adds its own netlist objects and a waveform layer that we don't use. More importantly, it hides the text that ngspice prints, and we need every line of it to turn a failed or non-converged run into an error that names the cell, arc, point and log.
+
+## Requirements
+
+Python 3.11 with numpy and scipy, pytest for the tests, ngspice 45 with libngspice, OpenSTA and Yosys on PATH, and the ihp-sg13g2 kit under `$PDK_ROOT`. `.ci/setup` creates `.venv` and installs the Python packages from PyPI. It installs Debian's `rsync` and `time` where they are missing.
