@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it step by step (by hand, in numpy and in ngspice with the kit's models) and reported only faults that they could show, each with its failing case. The plan was fixed as the tables below state, and each row names the test or run that covers it, or the pending row that stands for a part that is not built yet.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it step by step (in numpy and in ngspice with the kit's models) and reported only faults that they could show, each with its failing case. The plan was fixed as the tables below state, and each row names the test or run that covers it, or the pending row that stands for a part that is not built yet.
 
 Plan review
 -----------
@@ -84,3 +84,45 @@ A second review worked five cases from the plan and the specification by reading
      - none
      - none needed
      - ``doc/review_cases.py``
+
+Changes in the characterisation
+-------------------------------
+
+Building the NLDM backbone changed the plan's simulator settings and grid, and turned up faults in the first measurement code. Each change below was made because of the failing case that it names, which was measured on this project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The plan's fixed 20 ps time step put sg13g2_inv_2 transitions 0.86 ps and delays 0.31 ps off a run at 0.2 ps and ``reltol=1e-4`` (100 ps slew, 20 fF), a third of the arc limit spent on the simulator alone. A fixed 2 ps step fixes that but took up to 2 s a point at heavy loads, and 574 s for sg13g2_nand3_1.
+     - medium
+     - A pilot run at 20 ps sizes the quiet time, and the measuring run's step is the tightest arc limit among the pilot's delays and transitions (2 to 20 ps). sg13g2_nand3_1 now takes 187 s.
+     - ``tests/test_characterise.py`` repeats four points at 0.2 ps and ``reltol=1e-4`` and holds every delay and transition within a fifth of the limit
+   * - A pilot window of 2 ns is too short at heavy loads: the sg13g2_nand3_1 A fall at 18.6 ps and 300 fF never reached 20% in it, and the run stopped.
+     - medium
+     - The pilot's quiet time doubles, at most five times, until both edges complete.
+     - the nominal characterisation in CI, which runs that point
+   * - An 8 by 8 geometric grid misses ngspice between grid points by up to 0.91 of the arc limit on sg13g2_inv_2 (0.56 along the load axis and 0.40 along the slew axis), so sign-off's between-point check would pass or fail by the draw of its point.
+     - high
+     - 10 slews by 12 loads, every grid cell's middle simulated, and the two intervals of a cell that misses by more than half the limit split, for at most three rounds. A miss of the whole limit after that stops the build.
+     - the grid check of every characterisation (worst ratios 0.46 and 0.41 in ``reports/nldm_typ_1p20V_25C.md``) and the grid tests in ``tests/test_characterise.py``
+   * - The Liberty writer refused negative delays, which a slow input into a light load gives, and the delay measurement searched the output crossing only after the input's, so it could never measure one.
+     - medium
+     - Only transitions must be positive, and the output crossing is searched from the start of the input edge.
+     - ``tests/test_liberty.py`` and ``tests/test_measure.py``
+   * - The function reader bound ``&`` tighter than ``^``, so ``A^B&C`` read as ``A^(B&C)``, unlike Liberty.
+     - low, since the six cells' functions carry parentheses
+     - ``^`` binds tighter than ``&``, which binds tighter than ``|``.
+     - ``tests/test_arcs.py``
+   * - The reader of the kit's ``max_capacitance`` ran past a pin group into the next one, so an input pin returned its output's limit.
+     - low
+     - The pin's group is cut at its own closing brace.
+     - ``tests/test_kit.py``
+   * - ngspice cuts a control line of more than about 1000 characters without an error, so an ``alter`` of a long PWL left a garbled source (a 100-point PWL read back as other levels).
+     - medium
+     - A command longer than 1000 characters is refused, and every PWL that we write has at most eight points.
+     - ``tests/test_ngspice.py``

@@ -41,6 +41,9 @@ _ERROR = re.compile(
 
 _LIBRARY = None
 
+# ngspice cuts longer control lines without saying so
+LONGEST_COMMAND = 1000
+
 
 def library_path():
     """Path of libngspice: $EFIDEL_LIBNGSPICE, else the one beside the ngspice on PATH, else the loader's."""
@@ -98,6 +101,8 @@ class NgSpice:
         return 0
 
     def command(self, text):
+        if len(text) > LONGEST_COMMAND:
+            raise SpiceError(f"ngspice command of {len(text)} characters is longer than {LONGEST_COMMAND}: {text[:60]}...")
         start = len(self.lines)
         status = self.lib.ngSpice_Command(text.encode())
         output = self.lines[start:]
@@ -115,7 +120,6 @@ class NgSpice:
 
     def circuit(self, lines):
         """Load a deck given as lines; the first line is its title."""
-        self.command("remcirc") if self._has_circuit() else None
         start = len(self.lines)
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         status = self.lib.ngSpice_Circ(array)
@@ -124,9 +128,6 @@ class NgSpice:
         if status != 0 or errors:
             raise SpiceError("ngspice could not load the deck: " + "; ".join(errors[:5] or output[-5:]))
         return output
-
-    def _has_circuit(self):
-        return False
 
     def vector(self, name):
         info = self.lib.ngGet_Vec_Info(name.encode())

@@ -1,0 +1,42 @@
+import pytest
+
+from efidel import ngspice
+
+
+@pytest.fixture(scope="module")
+def spice():
+    return ngspice.instance()
+
+
+def test_a_small_deck_runs(spice):
+    spice.circuit(["* divider", "v1 a 0 1.2", "r1 a b 1k", "r2 b 0 3k", ".end"])
+    spice.checked("op")
+    assert spice.vector("b")[0] == pytest.approx(0.9)
+
+
+def test_the_library_is_loaded_once_per_process(spice):
+    assert ngspice.instance() is spice
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.NgSpice()
+
+
+def test_a_bad_deck_fails(spice):
+    with pytest.raises(ngspice.SpiceError):
+        spice.circuit(["* bad", "x1 a b nosuchcell", ".end"])
+
+
+def test_an_error_line_fails_the_command(spice):
+    spice.circuit(["* divider", "v1 a 0 1.2", "r1 a 0 1k", ".end"])
+    with pytest.raises(ngspice.SpiceError):
+        spice.checked("tran 1p 1n 0 nonsense")
+
+
+def test_a_missing_vector_fails(spice):
+    with pytest.raises(ngspice.SpiceError):
+        spice.vector("no_such_vector")
+
+
+def test_a_command_just_past_the_line_limit_fails(spice):
+    spice.command("echo " + "x" * (ngspice.LONGEST_COMMAND - 5))
+    with pytest.raises(ngspice.SpiceError):
+        spice.command("echo " + "x" * (ngspice.LONGEST_COMMAND - 4))
