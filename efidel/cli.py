@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import arcs, corners, liberty, report
+from . import arcs, corners, fit, liberty, report
 from .characterise import CharacterisationError, characterise
 from .kit import KitError
 
@@ -25,6 +25,38 @@ def run_characterise(corner, cells, build, jobs):
     context = multiprocessing.get_context("spawn")
     with context.Pool(processes=min(jobs, len(work)), maxtasksperchild=1) as pool:
         return pool.map(_one, work, chunksize=1)
+
+
+def _fit_one(job):
+    cell, corner, build = job
+    return str(fit.fit_cell(cell, corner, build))
+
+
+def run_fit(corner, cells, build, jobs, pending):
+    """Channels of every arc state, split into the released file and the listed misses."""
+    listed = fit.pending_keys(pending)
+    work = [(cell, corner, build) for cell in cells]
+    if jobs <= 1 or len(work) == 1:
+        paths = [_fit_one(job) for job in work]
+    else:
+        with multiprocessing.get_context("spawn").Pool(processes=min(jobs, len(work)), maxtasksperchild=1) as pool:
+            paths = pool.map(_fit_one, work, chunksize=1)
+    entries = [entry for path in paths for entry in json.loads(Path(path).read_text())["channels"]]
+    released, missed, unlisted, stale = fit.release(entries, listed)
+    folder = Path(build) / "channels"
+    head = {"generator": "efidel fit", "corner": corner.name, "cells": cells}
+    (folder / f"{corner.name}.json").write_text(json.dumps(head | {"channels": released}, indent=1) + "\n")
+    marked = head | {"note": "listed misses: never released, read only by circuit runs and re-measurement",
+                     "channels": missed}
+    (folder / f"{corner.name}.missed.json").write_text(json.dumps(marked, indent=1) + "\n")
+    for entry in missed:
+        print(f"listed miss {entry['name']}: unseen {entry['unseen_ratio']:.2f} of the bound")
+    for key in stale:
+        print(f"{key} is listed in {pending} but now passes: its row can go")
+    if unlisted:
+        rows = "; ".join(f"{key} at {figure:.2f} of the bound" for key, figure in sorted(unlisted.items()))
+        raise CharacterisationError(f"misses not named in {pending}: {rows}")
+    return folder / f"{corner.name}.json"
 
 
 def run_liberty(corner, cells, build):
@@ -50,6 +82,11 @@ def main(argv=None):
         command.add_argument("--corner", required=True)
         command.add_argument("--cells", nargs="+", default=None, help="default: every cell in efidel.toml's order")
         command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    fitting = commands.add_parser("fit", help="fit exp channels of each arc state")
+    fitting.add_argument("--corner", required=True)
+    fitting.add_argument("--cells", nargs="+", default=None)
+    fitting.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    fitting.add_argument("--pending", default="signoff/pending")
     commands.add_parser("corners", help="list the corners")
     summary = commands.add_parser("report", help="write the Markdown report of a corner")
     summary.add_argument("--corner", required=True)
@@ -72,6 +109,9 @@ def main(argv=None):
         unknown = [cell for cell in cells if cell not in arcs.FUNCTIONS]
         if unknown:
             raise KitError(f"unknown cells: {', '.join(unknown)}")
+        if options.command == "fit":
+            print(f"wrote {run_fit(corner, cells, options.build, options.jobs, options.pending)}")
+            return 0
         if options.command in ("characterise", "run"):
             for path in run_characterise(corner, cells, options.build, options.jobs):
                 print(f"wrote {path}")

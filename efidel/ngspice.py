@@ -35,7 +35,7 @@ _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes
 _ERROR = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|singular matrix"
     r"|unable to open|could not find|unknown (model|subckt)|iteration limit reached|gmin stepping failed"
-    r"|source stepping failed|too (few|many) parameters|there aren't any circuits|undefined parameter|warning: can't find",
+    r"|source stepping failed|too (few|many) parameters|non-increasing|not found|there aren't any circuits|undefined parameter|warning: can't find",
     re.I,
 )
 

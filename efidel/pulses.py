@@ -1,0 +1,230 @@
+"""Pulse trains and the smallest propagating pulse, with the cell behind sg13g2_inv_2 drivers."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import arcs as arc_rules
+from . import measure, ngspice
+from .characterise import (CharacterisationError, FIRST_EDGE, PILOT_STEP, DECKS, fine_step, quiet_needed,
+                           quiet_time)
+from .kit import open_kit
+
+SLOTS = 48
+UNUSED = 1e-6  # unused slots wait this long past the end of the run
+SPACING = 1e-8
+BISECTION_STEPS = 14
+PILOT_TRIES = 5
+
+
+class PulseError(CharacterisationError):
+    """A pulse run or measurement that failed."""
+
+
+@dataclass
+class Pulse:
+    """One input pulse at the cell's pin and what came out."""
+    width_in: float          # at the cell's input, between its 50% crossings
+    width_out: float | None  # None where the output never crossed
+    first_delay: float | None
+    second_delay: float | None
+
+    @property
+    def propagated(self):
+        return self.width_out is not None
+
+    @property
+    def sample(self):
+        """(T, delta of the second edge): T = width_in - d1, delta_2 = width_out - width_in + d1."""
+        if not self.propagated:
+            return None
+        return self.width_in - self.first_delay, self.width_out - self.width_in + self.first_delay
+
+
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def extract(time, pin, output, vdd, windows, input_first, output_first):
+    """Pulses in each window [start, stop): the input must cross twice, the output twice or never."""
+    pulses = []
+    level = vdd / 2
+    for start, stop in windows:
+        ins = sorted([(t, "first") for t in measure.crossings(time, pin, level, input_first) if start <= t < stop]
+                     + [(t, "second") for t in measure.crossings(time, pin, level, opposite(input_first)) if start <= t < stop])
+        outs = sorted([(t, "first") for t in measure.crossings(time, output, level, output_first) if start <= t < stop]
+                      + [(t, "second") for t in measure.crossings(time, output, level, opposite(output_first)) if start <= t < stop])
+        if not ins:
+            pulses.append(None)
+            continue
+        if [kind for _, kind in ins] != ["first", "second"]:
+            raise measure.MeasureError(f"input crosses {len(ins)} times between {start * 1e9:.4g} and {stop * 1e9:.4g} ns, "
+                                       "not once each way in order")
+        width_in = ins[1][0] - ins[0][0]
+        if not outs:
+            pulses.append(Pulse(width_in, None, None, None))
+            continue
+        if [kind for _, kind in outs] != ["first", "second"] or outs[0][0] < ins[0][0]:
+            raise measure.MeasureError(f"output crosses {len(outs)} times between {start * 1e9:.4g} and {stop * 1e9:.4g} ns, "
+                                       "not once each way after the input")
+        pulses.append(Pulse(width_in, outs[1][0] - outs[0][0], outs[0][0] - ins[0][0], outs[1][0] - ins[1][0]))
+    return pulses
+
+
+def train_times(widths, quiet, ramp):
+    """Start of each slot, each pulse following the quiet time after the previous pulse has ended."""
+    starts, now = [], FIRST_EDGE + quiet
+    for width in widths:
+        starts.append(now)
+        now += width + min(width, ramp) + quiet
+    return starts, now
+
+
+class PulseBench:
+    """One cell with an sg13g2_inv_2 driver on every input, loaded once, set by alterparam."""
+
+    def __init__(self, cell, corner, run_folder, kit=None):
+        self.kit = kit or open_kit()
+        self.cell, self.corner = cell, corner
+        self.folder = Path(run_folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.log = self.folder / "ngspice.log"
+        self.log.write_text("")
+        self.ports = self.kit.ports(cell)
+        self.output = arc_rules.FUNCTIONS[cell][0]
+        self.inputs = arc_rules.inputs_of(self.ports, self.output)
+        self.spice = ngspice.instance()
+        self.runs = 0
+        self._load()
+
+    def deck(self):
+        slots = " ".join(f"s{k}={UNUSED + k * SPACING:.6e} w{k}=1n" for k in range(SLOTS))
+        levels = " ".join(f"select_{pin.lower()}=0 level_{pin.lower()}=0" for pin in self.inputs)
+        points = ["0 {base*vdd}"]
+        for k in range(SLOTS):
+            rise = f"min(w{k},ramp)"
+            peak = f"{{vdd*(base+(1-2*base)*{rise}/ramp)}}"
+            points += [f"{{s{k}}} {{base*vdd}}", f"{{s{k}+{rise}}} {peak}", f"{{s{k}+w{k}+1f}} {peak}",
+                       f"{{s{k}+w{k}+1f+{rise}}} {{base*vdd}}"]
+        drivers = []
+        for pin in self.inputs:
+            name = pin.lower()
+            drivers += [f"b_{pin} in_{pin} 0 v={{select_{name}}}*v(train)+(1-{{select_{name}}})*{{vdd*(1-level_{name})}}",
+                        f"xdrive_{pin} {pin} in_{pin} vdd vss sg13g2_inv_2"]
+        text = Template((DECKS / "pulses.sp").read_text()).substitute(
+            cell=self.cell, corner=self.corner.name, models="\n".join(self.kit.model_lines()),
+            netlist=self.kit.netlist, temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
+            parameters="\n".join(f".param {chunk}" for chunk in (slots, levels)), train=" ".join(points),
+            drivers="\n".join(drivers), ports=" ".join(self.ports).replace("VDD", "vdd").replace("VSS", "vss"),
+            cell_name=self.cell, output=self.output)
+        return text.splitlines()
+
+    def _flush(self):
+        with self.log.open("a") as handle:
+            handle.write("\n".join(self.spice.lines) + "\n")
+        self.spice.lines.clear()
+
+    def _load(self):
+        lines = self.deck()
+        (self.folder / "deck.sp").write_text("\n".join(lines) + "\n")
+        for path in self.kit.osdi:
+            self.spice.command(f"osdi {path}")
+        try:
+            self.spice.circuit(lines)
+        except ngspice.SpiceError as error:
+            raise PulseError(f"{self.cell} at {self.corner.name}: {error}; log {self.log}") from error
+        finally:
+            self._flush()
+
+    def run(self, arc, polarity, widths, quiet, slew, load, step, where):
+        """One transient of pulses at the driver's input; returns the pulses seen at the cell.
+
+        polarity is the cell input's pulse: "high" idles low and pulses high.
+        """
+        if len(widths) > SLOTS:
+            raise PulseError(f"{len(widths)} pulses do not fit in {SLOTS} slots")
+        ramp = measure.ramp_time(slew)
+        starts, stop = train_times(widths, quiet, ramp)
+        settings = {"ramp": ramp, "base": 1.0 if polarity == "high" else 0.0, "cload": load}
+        for pin in self.inputs:
+            settings[f"select_{pin.lower()}"] = 1.0 if pin == arc.related else 0.0
+            settings[f"level_{pin.lower()}"] = float(dict(arc.side).get(pin, 0))
+        for k in range(SLOTS):
+            settings[f"s{k}"] = starts[k] if k < len(widths) else stop + UNUSED + k * SPACING
+            settings[f"w{k}"] = widths[k] if k < len(widths) else 1e-9
+        self.runs += 1
+        try:
+            for name, value in settings.items():
+                self.spice.checked(f"alterparam {name}={value:.9e}")
+            self.spice.checked("reset")
+            self.spice.checked("destroy all")
+            self.spice.checked(f"tran 1p {stop + FIRST_EDGE:.6e} 0 {step:.3e}")
+            time = self.spice.vector("time")
+            pin = self.spice.vector(arc.related.lower())
+            output = self.spice.vector(self.output.lower())
+        except ngspice.SpiceError as error:
+            raise PulseError(f"{self.cell} {where}: {error}; log {self.log}") from error
+        finally:
+            self._flush()
+        windows = list(zip(starts, starts[1:] + [stop]))
+        self.last = (time, pin, output, windows)
+        input_first = "rise" if polarity == "high" else "fall"
+        output_first = input_first if arc.sense == "positive_unate" else opposite(input_first)
+        try:
+            return extract(time, pin, output, self.corner.vdd, windows, input_first, output_first)
+        except measure.MeasureError as error:
+            raise PulseError(f"{self.cell} {where}: {error}; log {self.log}") from error
+
+
+def smallest_pulse(bench, arc, polarity, low, high, quiet, slew, load, step, where):
+    """Bisection of the driver's input width, a fixed count of steps from a bracket checked at both ends.
+
+    Returns (driver width, pulse at the cell) at the smallest width found that propagates.
+    """
+    def one(width):
+        pulse = bench.run(arc, polarity, [width], quiet, slew, load, step, f"{where}, pulse {width * 1e12:.4g} ps")[0]
+        return pulse
+
+    low_pulse, high_pulse = one(low), one(high)
+    if low_pulse is not None and low_pulse.propagated:
+        raise PulseError(f"{bench.cell} {where}: a {low * 1e12:.4g} ps pulse already propagates, so it brackets nothing")
+    if high_pulse is None or not high_pulse.propagated:
+        raise PulseError(f"{bench.cell} {where}: a {high * 1e12:.4g} ps pulse does not propagate, so it brackets nothing")
+    for _ in range(BISECTION_STEPS):
+        middle = (low + high) / 2
+        pulse = one(middle)
+        if pulse is not None and pulse.propagated:
+            high, high_pulse = middle, pulse
+        else:
+            low = middle
+    return high, high_pulse
+
+
+def train_widths(smallest, count, span=20.0):
+    """Driver widths from the smallest that propagates to span times it, closest near the edge."""
+    if count < 3 or not smallest > 0:
+        raise PulseError(f"a train needs at least three widths and a positive smallest width, not {count} and {smallest}")
+    offsets = np.geomspace(1e-3, 1.0, count - 1)
+    return [smallest] + [float(smallest * (1 + (span - 1) * offset)) for offset in offsets]
+
+
+def halfway(widths):
+    return [float((a + b) / 2) for a, b in zip(widths, widths[1:])]
+
+
+def transitions(bench, polarity, arc):
+    """Output 20 to 80% transitions of both edges of the last run's first pulse, by output edge."""
+    time, _, output, windows = bench.last
+    input_first = "rise" if polarity == "high" else "fall"
+    first = input_first if arc.sense == "positive_unate" else opposite(input_first)
+    start, stop = windows[0]
+    try:
+        middle = (measure.crossing(time, output, bench.corner.vdd / 2, first, start, stop, "output")
+                  + measure.crossing(time, output, bench.corner.vdd / 2, opposite(first), start, stop, "output")) / 2
+        return {first: measure.slew(time, output, bench.corner.vdd, first, start, middle),
+                opposite(first): measure.slew(time, output, bench.corner.vdd, opposite(first), middle, stop)}
+    except measure.MeasureError as error:
+        raise PulseError(f"{bench.cell} {arc.name}: {error}; log {bench.log}") from error
