@@ -17,7 +17,7 @@ Plan review
    * - The involution check tested the identity as copied, without the outer minus sign. On an exact exp channel (Tp 10 ps, tau 20 and 15 ps, Vth 0.5) it reads 200 ps at T = 100 ps, and ``1 - exp(-x/tau)`` written plainly rounds to 1 near 450 ps.
      - high
      - Check ``-delta_down(-delta_up(T)) = T`` and its mirror, as in "The Involution Tool for Accurate Digital Timing and Power Analysis", Section II-A, from just above the domain edge to the largest width, with ``log1p`` and ``expm1``. Note that beyond about 15 tau ``delta_up(T)`` equals its steady state in double precision, so far samples need a form that keeps the distance from the steady state.
-     - not built yet (brief:involution-check)
+     - ``tests/test_channel.py`` (exact channels next to the domain edge and at 1 ns, and a channel with per-edge ``Tp`` that fails), and the residual of every fitted channel in ``reports/channels_typ_1p20V_25C.md``
    * - On a multi-input gate, T can fall below the new arc's domain edge. On nand3_1 at 8 fF a C rise schedules a fall at 102.3 ps, and an A fall at 10 ps gives T = -92.3 ps against the A edge at -87.0 ps, so the exp formula returns NaN and schedules it.
      - high
      - T at or below the new channel's domain edge is a cancellation. The rule for ``t_last`` after a cancellation is the one of the second review's case 1.
@@ -29,15 +29,15 @@ Plan review
    * - Leaving misses out automatically hides the planted fault and breaks the circuits. The a21oi edge swap is 7.4 ps off on A1 (22 ps on B1) and would simply be dropped and listed, and a cell missing at one corner would change the Yosys mapping there.
      - high
      - Only what ``signoff/pending`` already names is left out, and an unlisted miss stops the build with its figures. The benches judge the written files, the fault swaps edges after validation, and Yosys maps once with the nominal Liberty. The circuits use every fitted channel, listed misses included, and mark those gates.
-     - not built yet (brief:missed-channel-file)
+     - ``tests/test_fit.py`` (an unlisted miss stops the build, a listed one is left out and reported); the fault and the benches are not built yet (brief:fault-a21oi-swap, brief:bench-channels)
    * - Settling to 0.5 ps never happens on stacked inputs. The nand3_1 C fall at 0.9 V grows from 180.6 ps after 0.5 ns of quiet to 194.2 ps after 16 us, about 1 ps per doubling, and at 1.2 V such a stopping rule ends 4.5 ps short against a 4.4 ps bound.
      - high
      - Every deck uses one stated quiet time (at least 2 ns, longer at heavy loads), width sweeps end at a fixed count, and the drift between 1 ns and 1 us is reported per arc as its history error.
-     - ``tests/test_characterise.py`` (every deck uses the stated quiet time); the history-error report is not built yet (brief:history-error)
+     - ``tests/test_characterise.py`` and ``tests/test_pulses.py`` (every measured edge and pulse follows the stated quiet time), and the history error of every channel in ``reports/channels_typ_1p20V_25C.md``
    * - The involution residual of measured samples has no data, because ``-delta_up`` maps widths that propagate onto widths that do not. An inv_2 at 1.2 V passes nothing below a 28.5 ps input.
      - medium
      - Report the distance between the two polarities' cancellation points (``T* = Delta_min - d1``) instead.
-     - not built yet (brief:cancellation-distance)
+     - ``tests/test_channel.py`` (the distance is zero on an exact channel), and the distance of every fitted channel in ``reports/channels_typ_1p20V_25C.md``
    * - Once Efidel's SDF is read, OpenSTA reports Efidel's delays. Two inv_2 gave 0.04 ns from the Liberty and 1.00 ns after an SDF of 0.5 ns IOPATHs.
      - medium
      - OpenSTA's own delays come from a run on the Liberty alone, and the SDF run is only a read-back check.

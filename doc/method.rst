@@ -41,14 +41,45 @@ Capacitance and leakage
 
 Input capacitance is the charge that the input source delivers over a rising and a falling edge at the fastest slew into 1 fF, divided by the supply, averaged over the pin's side states. A test compares it with the time that a 20 kohm source takes to charge the pin to half the supply. Leakage is the power that all sources deliver at the DC operating point, in each of the cell's input vectors, and the cell's figure is their mean.
 
+Involution channels
+-------------------
+
+A channel is the analog model of the involution paper: a pure delay ``Tp``, a slew-rate limiter that follows a rising or a falling waveform, and a comparator at ``Vth`` ("The Involution Tool for Accurate Digital Timing and Power Analysis", Section II-A). ``efidel/channel.py`` holds the exp instance, whose waveforms are ``1 - exp(-t / tau_up)`` and ``exp(-t / tau_down)``. Its delay functions are evaluated with ``log1p`` and ``expm1``. ``delta_up(T)`` runs from minus infinity at its domain edge ``T = -delta_down(inf)`` up to its steady state, and at or below the edge it is minus infinity, so a transition there always cancels. Note that the request writes the involution as ``delta_down(-delta_up(T)) = T``. The outer minus sign was lost in the copied text, and an exact channel gives ``-T`` for it. We check ``-delta_down(-delta_up(T)) = T`` and its mirror.
+
+Pulse testbench
+~~~~~~~~~~~~~~~
+
+``efidel/decks/pulses.sp`` puts an sg13g2_inv_2 in front of every input of the cell, and loads the deck once per cell. A behavioural source in front of each driver either follows the pulse train or holds the driver's input at a level, so one deck serves every arc and side state, and ``alterparam`` with ``reset`` sets a run. Short pulses therefore reach the cell as the runt pulses that a real gate makes. Times are taken at the 50% crossings of the cell's own input and output pins.
+
+Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse gives the steady delays and transitions of both edges, and with them the quiet time and the time step, by the same rules as the NLDM runs.
+
+Samples and fit
+~~~~~~~~~~~~~~~
+
+For each polarity, a 14-step bisection of the driver's pulse width finds the smallest pulse that moves the output through 50%, from a bracket of 1 ps to the pilot's width, which is checked at both ends first. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
+
+The fit is bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start (``tau`` from the output transitions over ``ln 4``, ``Vth`` 0.5, ``Tp`` from the steady delays) with at most 200 evaluations. Each residual is divided by the bound at its measured value. Every third width by index is never given to the fit. Those widths, and a second train at the widths halfway between fitted ones, give the unseen-point error: the worst ``|delta_model - delta_ngspice|`` over the larger of 5% and 2 ps.
+
+Figures per channel
+~~~~~~~~~~~~~~~~~~~
+
+- The smallest pulse, from ngspice and from the channel (the root of ``D' = 0``), per polarity, with their difference over the same bound.
+- The involution residual, ``-delta_down(-delta_up(T)) - T`` and its mirror, at 200 values of T from just above the domain edge to the widest pulse measured. It is evaluated in mpmath, with enough digits for the distance from the edge. In double precision, ``delta_up(T)`` equals its steady state beyond about 15 tau, and the check would measure rounding.
+- The cancellation-point distance ``|T*_high - T*_low|``, where ``T* = D_min - d1`` for each polarity. An involution puts the two at the same place, and measured samples cannot be checked more directly, because ``-delta_up`` maps widths that propagate onto widths that do not.
+- The history error of each edge: its steady delay after 1 us of quiet less that after 1 ns. Both runs use the 20 ps pilot step, so that the two share their discretisation.
+
+Misses and release
+~~~~~~~~~~~~~~~~~~
+
+A channel misses when its unseen-point ratio or a smallest-pulse ratio is above 1. ``efidel fit`` then looks for its ``channel:`` or ``pulse:`` row in ``signoff/pending``. A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures, and a listed channel that now passes is printed so that its row can go.
+
 Parts not built yet
 -------------------
 
-The channels, the delay calculator and the benches are not built yet, and each stands in ``signoff/pending`` as a ``brief:`` row. When they are built, they follow these rules from the design reviews (``doc/design_review.rst``).
+The Hill and free instances, the channel table, the delay calculator and the benches are not built yet, and each stands in ``signoff/pending`` as a ``brief:`` row. When they are built, they follow these rules from the design reviews (``doc/design_review.rst``).
 
 - After a cancellation, the channel's ``t_last`` is the cancelling transition's own computed time ``t + delta(T)``, or minus infinity when T is at or below the domain edge. The cancelled pair is removed from the output only. A transition whose T lies at or below the new arc's domain edge is a cancellation, never a logarithm of a negative number.
 - One channel is solved per instance, arc and side state, with each edge's Liberty delay and waveform taken at that edge's own input slew, and it serves both edges. The involution check runs on these solved channels as well as on the fitted ones.
-- The involution check is ``-delta_down(-delta_up(T)) = T`` and its mirror, as in "The Involution Tool for Accurate Digital Timing and Power Analysis", Section II-A. The request writes it without the outer minus sign, which was lost in the copied text, and an exact channel then gives ``-T``.
 - Each cell's channel load grid runs from 1 fF to its ``max_capacitance``. A lookup outside the grid in load or slew is an error that names the instance, never a clamp.
 - The channels bench derives every expected channel from the locked cells and corners, and fails unless each one is in the released channel file or named by a ``channel:`` row.
-- Listed missed channels are committed per corner in a separate, marked file that only the circuit runs and the re-measurement of their pending rows read. It is never released.
+- The circuit runs read the listed misses from ``CORNER.missed.json`` and mark each gate that uses one. Nothing else reads that file.

@@ -28,14 +28,14 @@ def run_characterise(corner, cells, build, jobs):
 
 
 def _fit_one(job):
-    cell, corner, build = job
-    return str(fit.fit_cell(cell, corner, build))
+    cell, corner, build, slew, load = job
+    return str(fit.fit_cell(cell, corner, build, slew, load))
 
 
-def run_fit(corner, cells, build, jobs, pending):
+def run_fit(corner, cells, build, jobs, pending, slew=None, load=None):
     """Channels of every arc state, split into the released file and the listed misses."""
     listed = fit.pending_keys(pending)
-    work = [(cell, corner, build) for cell in cells]
+    work = [(cell, corner, build, slew, load) for cell in cells]
     if jobs <= 1 or len(work) == 1:
         paths = [_fit_one(job) for job in work]
     else:
@@ -50,7 +50,7 @@ def run_fit(corner, cells, build, jobs, pending):
                      "channels": missed}
     (folder / f"{corner.name}.missed.json").write_text(json.dumps(marked, indent=1) + "\n")
     for entry in missed:
-        print(f"listed miss {entry['name']}: unseen {entry['unseen_ratio']:.2f} of the bound")
+        print(f"miss {entry['name']}: unseen points {entry['unseen_ratio']:.2f} times the bound, left out of the released file")
     for key in stale:
         print(f"{key} is listed in {pending} but now passes: its row can go")
     if unlisted:
@@ -87,12 +87,16 @@ def main(argv=None):
     fitting.add_argument("--cells", nargs="+", default=None)
     fitting.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     fitting.add_argument("--pending", default="signoff/pending")
+    fitting.add_argument("--slew", type=float, default=None, help="probe: driver ramp 20 to 80%%, s")
+    fitting.add_argument("--load", type=float, default=None, help="probe: load, F")
     commands.add_parser("corners", help="list the corners")
     summary = commands.add_parser("report", help="write the Markdown report of a corner")
     summary.add_argument("--corner", required=True)
     summary.add_argument("--signoff", default=None, help="sign-off report.json whose kit median to quote")
     summary.add_argument("--out", required=True)
     summary.add_argument("--run", default="", help="words naming the run that made the figures")
+    summary.add_argument("--channels", nargs="+", default=None, metavar="CELL",
+                         help="report the channels of these cells instead of the NLDM tables")
     options = parser.parse_args(argv)
 
     try:
@@ -101,6 +105,10 @@ def main(argv=None):
                 print(f"{corner.name} process {corner.process} vdd {corner.vdd:g} V temp {corner.temp:g} C")
             return 0
         corner = corners.find(options.corner)
+        if options.command == "report" and options.channels:
+            folder = Path(options.build) / "channels"
+            print(f"wrote {report.write_channels(folder, corner.name, options.out, options.run, options.channels)}")
+            return 0
         if options.command == "report":
             folder = Path(options.build) / "char" / corner.name
             print(f"wrote {report.write(folder, corner.name, options.out, options.signoff, options.run)}")
@@ -110,7 +118,7 @@ def main(argv=None):
         if unknown:
             raise KitError(f"unknown cells: {', '.join(unknown)}")
         if options.command == "fit":
-            print(f"wrote {run_fit(corner, cells, options.build, options.jobs, options.pending)}")
+            print(f"wrote {run_fit(corner, cells, options.build, options.jobs, options.pending, options.slew, options.load)}")
             return 0
         if options.command in ("characterise", "run"):
             for path in run_characterise(corner, cells, options.build, options.jobs):

@@ -97,7 +97,7 @@ def unseen_error(channel, unseen):
 
 
 # characteristic point and counts
-CHANNEL_SLEW = 60e-12  # the ramp into the driver, 20 to 80%
+CHANNEL_SLEW = 18.6e-12  # the ramp into the driver, 20 to 80%: the kit's fastest
 LOAD_INVERTERS = 2
 TRAIN_WIDTHS = 24
 NARROWEST = 1e-12
@@ -140,7 +140,7 @@ def fit_arc(bench, arc, slew, load):
 
     samples, unseen, smallest, widest = {"rise": [], "fall": []}, {"rise": [], "fall": []}, {}, 0.0
     for polarity in ("high", "low"):
-        _, edge = _edges(arc, polarity)
+        first_edge, edge = _edges(arc, polarity)
         label = f"{where}, {polarity} pulses"
         driver, found = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, wide, quiet, slew, load, step, label)
         smallest[polarity] = found
@@ -150,9 +150,9 @@ def fit_arc(bench, arc, slew, load):
         fresh = bench.run(arc, polarity, pulses.halfway(fitted), quiet, slew, load, step, f"{label}, halfway")
         for k, pulse in enumerate(train):
             if pulse is not None and pulse.propagated:
-                (unseen if held_out(k) else samples)[edge].append(pulse.sample)
+                (unseen if held_out(k) else samples)[edge].append(pulse.sample(steady[first_edge]))
                 widest = max(widest, pulse.width_in)
-        unseen[edge] += [pulse.sample for pulse in fresh if pulse is not None and pulse.propagated]
+        unseen[edge] += [pulse.sample(steady[first_edge]) for pulse in fresh if pulse is not None and pulse.propagated]
 
     channel = fit(samples, steady, transition)
     worst, at = unseen_error(channel, unseen)
@@ -164,7 +164,7 @@ def fit_arc(bench, arc, slew, load):
         first_edge, second_edge = _edges(arc, polarity)
         model = channel_smallest_pulse(channel, first_edge, second_edge)
         pulse_figures[polarity] = {"ngspice": found.width_in, "model": model, "ratio": ratio(model, found.width_in),
-                                   "cancellation": found.width_in - found.first_delay}
+                                   "cancellation": found.width_in - steady[first_edge]}
     distance = abs(pulse_figures["high"]["cancellation"] - pulse_figures["low"]["cancellation"])
     residual = involution_residual(channel, involution_samples(channel, widest))
 
@@ -194,12 +194,12 @@ def channel_name(entry, corner):
     return f"{entry['instance']}/{corner}/{entry['cell']}/{entry['related']}-{entry['pin']}{state}"
 
 
-def fit_cell(cell, corner, build):
+def fit_cell(cell, corner, build, slew=None, load=None):
     """Every arc state of a cell at the characteristic point; writes build/channels/CORNER/CELL.json."""
     began = time.time()
     bench = pulses.PulseBench(cell, corner, Path(build) / "runs" / corner.name / f"{cell}-pulses")
-    load = characteristic_load(build, corner)
-    entries = [fit_arc(bench, arc, CHANNEL_SLEW, load) for arc in arc_rules.cell_arcs(cell, bench.ports)]
+    load = load or characteristic_load(build, corner)
+    entries = [fit_arc(bench, arc, slew or CHANNEL_SLEW, load) for arc in arc_rules.cell_arcs(cell, bench.ports)]
     for entry in entries:
         entry["name"] = channel_name(entry, corner.name)
     out = Path(build) / "channels" / corner.name / f"{cell}.json"

@@ -36,12 +36,15 @@ class Pulse:
     def propagated(self):
         return self.width_out is not None
 
-    @property
-    def sample(self):
-        """(T, delta of the second edge): T = width_in - d1, delta_2 = width_out - width_in + d1."""
+    def sample(self, steady):
+        """(T, delta of the second edge) with the first edge's steady delay d1.
+
+        T = width_in - d1 and delta_2 = width_out - width_in + d1, so that a channel whose first edge
+        takes its steady delay puts out this pulse's width.
+        """
         if not self.propagated:
             return None
-        return self.width_in - self.first_delay, self.width_out - self.width_in + self.first_delay
+        return self.width_in - steady, self.width_out - self.width_in + steady
 
 
 def opposite(edge):

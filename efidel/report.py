@@ -81,3 +81,61 @@ def write(char_folder, corner, out, report_json=None, run_name=""):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(line for line in lines) + "\n")
     return out
+
+
+def write_channels(folder, corner, out, run_name, cells):
+    """Channel figures per arc, side state and edge, misses first, from build/channels/CORNER/CELL.json."""
+    entries = []
+    for cell in cells:
+        path = Path(folder) / corner / f"{cell}.json"
+        if not path.exists():
+            raise ValueError(f"no channels of {cell} at {corner} ({path} is missing)")
+        entries += json.loads(path.read_text())["channels"]
+    ps = 1e12
+    missed = [entry for entry in entries if entry["unseen_ratio"] > 1
+              or any(figures["ratio"] > 1 for figures in entry["smallest_pulse"].values())]
+    lines = [f"# Exp channels at {corner}", "", f"Made by {run_name}.", "",
+             "Each arc state is fitted at one characteristic point: the cell is driven by sg13g2_inv_2 from a ramp of "
+             f"{entries[0]['slew'] * ps:.0f} ps (20 to 80%) and loaded with two sg13g2_inv_2 inputs "
+             f"({entries[0]['load'] * 1e15:.2f} fF). A ratio is an error over the bound, the larger of 5% and 2 ps, "
+             "so a ratio above 1 is a miss.", "", "## Misses", ""]
+    if missed:
+        lines += [f"{len(missed)} of {len(entries)} channels miss and stand in signoff/pending. None is in the released "
+                  "channel file.", ""]
+        lines += [f"- {entry['name']}: unseen points {entry['unseen_ratio']:.2f}, smallest pulse "
+                  + ", ".join(f"{polarity} {figures['ratio']:.2f}" for polarity, figures in entry["smallest_pulse"].items())
+                  for entry in missed]
+    else:
+        lines += [f"No channel misses: all {len(entries)} are released."]
+
+    single = [entry["unseen_ratio"] for entry in entries if len(entry["when"]) == 0]
+    multiple = [entry["unseen_ratio"] for entry in entries if entry["when"]]
+    if single and multiple:
+        verdict = "worse" if min(multiple) > max(single) else "not uniformly worse"
+        lines += ["", "## Multi-input against single-input", "",
+                  f"The worst unseen-point ratio of the single-input arcs is {max(single):.2f}, and that of the "
+                  f"multi-input arcs ranges from {min(multiple):.2f} to {max(multiple):.2f}, so at this corner the "
+                  f"multi-input cell fits {verdict} than the inverter."]
+
+    lines += ["", "## Parameters and figures", "",
+              "| channel | Tp ps | tau_up ps | tau_down ps | Vth | unseen ratio | fitted ratio | involution residual s | "
+              "cancellation distance ps |", "|---|---|---|---|---|---|---|---|---|"]
+    for entry in entries:
+        p = entry["parameters"]
+        lines.append(f"| {entry['name']} | {p['tp'] * ps:.2f} | {p['tau_up'] * ps:.2f} | {p['tau_down'] * ps:.2f} "
+                     f"| {p['vth']:.3f} | {entry['unseen_ratio']:.2f} | {entry['fitted_ratio']:.2f} "
+                     f"| {max(entry['involution_residual']):.1e} | {entry['cancellation_distance'] * ps:.2f} |")
+    lines += ["", "## Per edge", "",
+              "The smallest pulse is the width at the cell's input. Its ngspice figure comes from a 14-step bisection, "
+              "the model's from the root of the output width. The history error is the steady delay after 1 us of "
+              "quiet less that after 1 ns.", "",
+              "| channel | pulse | cancelled edge | smallest ngspice ps | smallest model ps | ratio | history error of that edge ps |",
+              "|---|---|---|---|---|---|---|"]
+    for entry in entries:
+        for polarity, figures in entry["smallest_pulse"].items():
+            second = "rise" if (polarity == "high") == (entry["sense"] == "negative_unate") else "fall"
+            lines.append(f"| {entry['name']} | {polarity} | {second} | {figures['ngspice'] * ps:.2f} | {figures['model'] * ps:.2f} "
+                         f"| {figures['ratio']:.2f} | {entry['history_error'][second] * ps:.3f} |")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out

@@ -1,0 +1,110 @@
+import math
+
+import numpy as np
+import pytest
+
+from efidel import fit
+from efidel.channel import ExpChannel
+
+TRUE = ExpChannel(tp=8e-12, tau_up=30e-12, tau_down=22e-12, vth=0.43)
+
+
+def exact_samples(channel, offsets):
+    found = {}
+    for edge in ("rise", "fall"):
+        edge_time = channel.domain_edge(edge)
+        found[edge] = [(edge_time + offset, float(channel.delta(edge, edge_time + offset))) for offset in offsets]
+    return found
+
+
+def test_fit_recovers_an_exact_channel():
+    samples = exact_samples(TRUE, np.geomspace(2e-12, 600e-12, 16))
+    steady = {"rise": TRUE.steady_up, "fall": TRUE.steady_down}
+    # transitions of the exp waveforms themselves, 20 to 80%: tau ln 4
+    transitions = {"rise": 1.1 * TRUE.tau_up * math.log(4), "fall": 0.9 * TRUE.tau_down * math.log(4)}
+    found = fit.fit(samples, steady, transitions)
+    assert found.tp == pytest.approx(TRUE.tp, abs=0.05e-12)
+    assert found.tau_up == pytest.approx(TRUE.tau_up, rel=0.01)
+    assert found.tau_down == pytest.approx(TRUE.tau_down, rel=0.01)
+    assert found.vth == pytest.approx(TRUE.vth, abs=0.005)
+    worst, _ = fit.unseen_error(found, exact_samples(TRUE, np.geomspace(3e-12, 500e-12, 7)))
+    assert worst < 0.01
+
+
+def test_fit_needs_both_edges():
+    samples = exact_samples(TRUE, [5e-12, 50e-12])
+    with pytest.raises(ValueError):
+        fit.fit({"rise": samples["rise"], "fall": []}, {"rise": 30e-12, "fall": 30e-12}, {"rise": 1e-11, "fall": 1e-11})
+    with pytest.raises(ValueError):
+        fit.fit(samples, {"rise": 30e-12}, {"rise": 1e-11, "fall": 1e-11})
+
+
+def test_a_case_just_past_the_unseen_bound_is_a_miss():
+    T = 100e-12
+    model = float(TRUE.delta_up(T))
+    assert model < 40e-12  # so the bound is 2 ps
+    for factor, missed in ((0.99, False), (1.01, True)):
+        measured = model - factor * 2e-12
+        worst, at = fit.unseen_error(TRUE, {"rise": [(T, measured)], "fall": []})
+        assert (worst > 1) is missed
+        assert at[0] == "rise"
+
+
+def test_a_case_just_past_five_percent_is_a_miss():
+    T = 100e-12
+    slow = ExpChannel(tp=30e-12, tau_up=40e-12, tau_down=30e-12, vth=0.5)
+    model = float(slow.delta_up(T))
+    assert model > 42e-12  # so the bound is 5% of the measured delay
+    for factor, missed in ((0.99, False), (1.01, True)):
+        measured = model / (1 + factor * 0.05)
+        worst, _ = fit.unseen_error(slow, {"rise": [(T, measured)], "fall": []})
+        assert (worst > 1) is missed
+
+
+def test_the_worst_unseen_sample_in_both_orders():
+    near = (60e-12, float(TRUE.delta_up(60e-12)) + 1e-12)
+    far = (300e-12, float(TRUE.delta_up(300e-12)) + 3e-12)
+    for order in ([near, far], [far, near]):
+        worst, at = fit.unseen_error(TRUE, {"rise": order, "fall": []})
+        assert at[1] == 300e-12
+
+
+def test_unseen_error_needs_samples():
+    with pytest.raises(ValueError):
+        fit.unseen_error(TRUE, {"rise": [], "fall": []})
+
+
+def test_held_out_is_every_third_width():
+    assert [k for k in range(9) if fit.held_out(k)] == [2, 5, 8]
+
+
+def entry(name, unseen, pulse_high=0.5, pulse_low=0.5):
+    return {"name": name, "unseen_ratio": unseen,
+            "smallest_pulse": {"high": {"ratio": pulse_high}, "low": {"ratio": pulse_low}}}
+
+
+def test_release_leaves_out_listed_misses_and_stops_on_unlisted():
+    entries = [entry("exp/c/inv/A-Y", 0.6), entry("exp/c/nand/A-Y@B&C", 2.5, pulse_low=1.2),
+               entry("exp/c/nand/B-Y@A&C", 1.01)]
+    listed = ["channel:exp/c/nand/A-Y@B&C", "pulse:exp/c/nand/A-Y@B&C/low"]
+    released, missed, unlisted, stale = fit.release(entries, listed)
+    assert [e["name"] for e in released] == ["exp/c/inv/A-Y"]
+    assert [e["name"] for e in missed] == ["exp/c/nand/A-Y@B&C", "exp/c/nand/B-Y@A&C"]
+    assert unlisted == {"channel:exp/c/nand/B-Y@A&C": 1.01}
+    assert stale == []
+
+
+def test_release_reports_a_listed_channel_that_now_passes():
+    entries = [entry("exp/c/inv/A-Y", 0.99)]
+    released, missed, unlisted, stale = fit.release(entries, ["channel:exp/c/inv/A-Y", "brief:other"])
+    assert [e["name"] for e in released] == ["exp/c/inv/A-Y"]
+    assert not missed and not unlisted
+    assert stale == ["channel:exp/c/inv/A-Y"]
+
+
+def test_pending_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\n\nchannel:exp/a  2.1 of the bound\n  brief:x  not built\n")
+    assert fit.pending_keys(path) == ["channel:exp/a", "brief:x"]
+    with pytest.raises(Exception):
+        fit.pending_keys(tmp_path / "missing")

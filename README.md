@@ -1,18 +1,18 @@
 # Efidel
 
-Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it measures as NLDM Liberty. Its purpose is a delay calculator that follows every transition through involution channels, so that a short pulse at a reduced supply can be seen to die or get through. This release holds the backbone: libngspice through ctypes, the kit's corner and thresholds, and NLDM tables of sg13g2_inv_2 and sg13g2_nand3_1 at the nominal corner. The channels, circuits and benches are listed as open in `signoff/pending`.
+Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it measures as NLDM Liberty. Its purpose is a delay calculator that follows every transition through involution channels, so that a short pulse at a reduced supply can be seen to die or get through. This release holds the backbone (libngspice through ctypes, the kit's corner and thresholds, NLDM tables) and exp involution channels fitted from pulse trains, for sg13g2_inv_2 and sg13g2_nand3_1 at the nominal corner. Every channel misses its bound so far, and each miss stands in `signoff/pending` with its figure (see `reports/channels_typ_1p20V_25C.md`). The other cells, the low-supply corner, the circuits and the benches are listed as open there too.
 
 ## Commands
 
 Set up (Debian, as root) and run the main job:
 
-    bash .ci/setup && .venv/bin/efidel run --corner typ_1p20V_25C --cells sg13g2_inv_2 sg13g2_nand3_1
+    bash .ci/setup && .venv/bin/efidel run --corner typ_1p20V_25C --cells sg13g2_inv_2 sg13g2_nand3_1 && .venv/bin/efidel fit --corner typ_1p20V_25C --cells sg13g2_inv_2 sg13g2_nand3_1
 
 Run the tests:
 
     .venv/bin/python -m pytest -q
 
-The main job writes `build/char/CORNER/CELL.json` (the measured tables), `build/liberty/efidel_CORNER.lib` and one run folder per cell under `build/runs/`, holding the deck as loaded and the ngspice log. `efidel corners` lists the corners. `.ci/run` does all of the above and then signs off.
+The main job writes `build/char/CORNER/CELL.json` (the measured tables), `build/liberty/efidel_CORNER.lib`, the channels of each cell under `build/channels/CORNER/`, and one run folder per cell and testbench under `build/runs/`, holding the deck as loaded and the ngspice log. `efidel fit` also writes the released channel file `build/channels/CORNER.json` and the listed misses in `build/channels/CORNER.missed.json`, and stops with an error when a channel misses without a row in `signoff/pending`. `efidel corners` lists the corners. `.ci/run` does all of the above and then signs off. The method is described in `doc/method.rst`.
 
 ## Sign-off
 
@@ -33,4 +33,4 @@ We drive libngspice through `ctypes` (`efidel/ngspice.py`). The shared-library i
 
 ## Requirements
 
-Python 3.11 with numpy and scipy, pytest for the tests, ngspice 45 with libngspice, OpenSTA and Yosys on PATH, and the ihp-sg13g2 kit under `$PDK_ROOT`. `.ci/setup` creates `.venv` and installs the Python packages from PyPI. It installs Debian's `rsync` and `time` where they are missing.
+Python 3.11 with numpy, scipy and mpmath, pytest for the tests, ngspice 45 with libngspice, OpenSTA and Yosys on PATH, and the ihp-sg13g2 kit under `$PDK_ROOT`. `.ci/setup` checks that the tools and the kit are there, creates `.venv` and installs the Python packages from PyPI. No Debian package is used.
