@@ -126,3 +126,37 @@ Building the NLDM backbone changed the plan's simulator settings and grid, and t
      - medium
      - A command longer than 1000 characters is refused, and every PWL that we write has at most eight points.
      - ``tests/test_ngspice.py``
+
+Changes in the channel fits
+---------------------------
+
+Fitting the exp channels from pulse trains turned up these faults. Each was measured on this project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Runt pulses from the driver are killed although they are wider than the cell's steady delay. sg13g2_inv_2 into 13.4 fF, with its driver fed at 60 ps, kills pulses up to 56.0 ps at its input against a 34.9 ps delay, so its cancellation point lies at +21 ps, and still at +2.3 ps with the driver fed at 18.6 ps. Every causal involution channel cancels below zero (an exp channel at ``-Tp``), so it cannot follow.
+     - high
+     - None within the exp instance. The characteristic ramp is the kit's fastest, where the effect is least, and every channel that misses stands in ``signoff/pending`` with its figure.
+     - ``reports/channels_typ_1p20V_25C.md`` and ``reports/channel_probes.md``
+   * - Taking each pulse's own first delay as ``d1`` puts the samples where a channel never sees them. Its first edge always takes the steady delay, so a channel fitted that way puts out other widths than ngspice near the cancellation edge (with its own ``d1`` the sg13g2_inv_2 fit reads 2.6 of the bound against samples that it cannot reproduce in a circuit).
+     - medium
+     - ``d1`` is the first edge's steady delay from the pilot pulse, so that a channel whose first edge takes it puts out the measured width.
+     - ``tests/test_pulses.py`` (sample extraction with the steady delay)
+   * - ngspice takes ``alterparam`` names in lower case only, and an unknown name is skipped with an error line but no failure, so the pulse train was never applied and every run looked quiet.
+     - high
+     - Every parameter name is written in lower case, and every ``alterparam`` is checked for error lines.
+     - ``tests/test_ngspice.py``
+   * - A PWL whose points run backwards draws only a warning, so a train whose unused slots overlapped ran with a garbled source.
+     - medium
+     - The warning is an error, and unused slots are 10 ns apart beyond the end of the run.
+     - ``tests/test_ngspice.py``
+   * - At and below the domain edge the delay tends to minus infinity, not to plus infinity as the plan's text suggests. A simulator that returned plus infinity there would schedule the transition at infinity instead of cancelling it.
+     - medium
+     - ``delta`` is minus infinity at and below the edge, never NaN, so such a transition always cancels.
+     - ``tests/test_channel.py``

@@ -96,7 +96,7 @@ def write_channels(folder, corner, out, run_name, cells):
               or any(figures["ratio"] > 1 for figures in entry["smallest_pulse"].values())]
     lines = [f"# Exp channels at {corner}", "", f"Made by {run_name}.", "",
              "Each arc state is fitted at one characteristic point: the cell is driven by sg13g2_inv_2 from a ramp of "
-             f"{entries[0]['slew'] * ps:.0f} ps (20 to 80%) and loaded with two sg13g2_inv_2 inputs "
+             f"{entries[0]['slew'] * ps:.1f} ps (20 to 80%) and loaded with two sg13g2_inv_2 inputs "
              f"({entries[0]['load'] * 1e15:.2f} fF). A ratio is an error over the bound, the larger of 5% and 2 ps, "
              "so a ratio above 1 is a miss.", "", "## Misses", ""]
     if missed:
@@ -111,11 +111,11 @@ def write_channels(folder, corner, out, run_name, cells):
     single = [entry["unseen_ratio"] for entry in entries if len(entry["when"]) == 0]
     multiple = [entry["unseen_ratio"] for entry in entries if entry["when"]]
     if single and multiple:
-        verdict = "worse" if min(multiple) > max(single) else "not uniformly worse"
+        verdict = "fits worse" if min(multiple) > max(single) else "does not fit uniformly worse"
         lines += ["", "## Multi-input against single-input", "",
                   f"The worst unseen-point ratio of the single-input arcs is {max(single):.2f}, and that of the "
                   f"multi-input arcs ranges from {min(multiple):.2f} to {max(multiple):.2f}, so at this corner the "
-                  f"multi-input cell fits {verdict} than the inverter."]
+                  f"multi-input cell {verdict} than the inverter."]
 
     lines += ["", "## Parameters and figures", "",
               "| channel | Tp ps | tau_up ps | tau_down ps | Vth | unseen ratio | fitted ratio | involution residual s | "
@@ -135,7 +135,7 @@ def write_channels(folder, corner, out, run_name, cells):
         for polarity, figures in entry["smallest_pulse"].items():
             second = "rise" if (polarity == "high") == (entry["sense"] == "negative_unate") else "fall"
             lines.append(f"| {entry['name']} | {polarity} | {second} | {figures['ngspice'] * ps:.2f} | {figures['model'] * ps:.2f} "
-                         f"| {figures['ratio']:.2f} | {entry['history_error'][second] * ps:.3f} |")
+                         f"| {figures['ratio']:.2f} | {round(entry['history_error'][second] * ps, 3) + 0.0:.3f} |")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
     return out

@@ -40,3 +40,18 @@ def test_a_command_just_past_the_line_limit_fails(spice):
     spice.command("echo " + "x" * (ngspice.LONGEST_COMMAND - 5))
     with pytest.raises(ngspice.SpiceError):
         spice.command("echo " + "x" * (ngspice.LONGEST_COMMAND - 4))
+
+
+def test_an_unknown_parameter_fails_alterparam(spice):
+    spice.circuit(["* divider", ".param top=1.2", "v1 a 0 {top}", "r1 a 0 1k", ".end"])
+    spice.checked("alterparam top=0.9")
+    with pytest.raises(ngspice.SpiceError):
+        spice.checked("alterparam Top=0.9")
+    with pytest.raises(ngspice.SpiceError):
+        spice.checked("alterparam nosuch=0.9")
+
+
+def test_a_pwl_that_runs_backwards_fails(spice):
+    with pytest.raises(ngspice.SpiceError):
+        spice.circuit(["* backwards", "v1 a 0 pwl(0 0 2n 1 1n 0)", "r1 a 0 1k", ".end"])
+        spice.checked("tran 10p 3n")
