@@ -16,4 +16,4 @@ These probes ask whether the misses in `reports/channels_typ_1p20V_25C.md` come 
 
 No point brings an exp channel within its bound, and slower driver ramps make every fit worse. The reason shows at the cancellation edge. With the driver fed at 60 ps, sg13g2_inv_2 into 13.4 fF kills pulses up to 56.0 ps wide at its input, while its steady delay is 34.9 ps, so the cancellation point `T* = D_min - d1` lies at +21 ps. At 18.6 ps it still lies at +2.3 ps. An exp channel always cancels at `T* = -Tp`, at or below zero, and any causal involution channel cancels below zero, so none can follow a cell that kills pulses longer than its own delay. The runt pulses from the driver are too slow and too low to switch the cell although they cross 50%.
 
-The characteristic point of the released fits is the kit's fastest ramp into the driver and two sg13g2_inv_2 loads, chosen before these probes as the case with the sharpest input pulses.
+The first fits used a 60 ps ramp into the driver. After these probes the characteristic point became the kit's fastest ramp (18.6 ps) with two sg13g2_inv_2 loads, the case with the sharpest input pulses. It still misses, and the pending list names each channel with the figure measured there.
