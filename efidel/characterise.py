@@ -109,8 +109,10 @@ def fine_step(times):
     return min(PILOT_STEP, *(limit(time) for time in times))
 
 
-class Bench:
-    """One cell's testbench, loaded once, swept by alter."""
+class Testbench:
+    """A cell's deck, loaded once into the process's libngspice, with its own run folder and log."""
+
+    error = CharacterisationError
 
     def __init__(self, cell, corner, run_folder, kit=None):
         self.kit = kit or open_kit()
@@ -127,11 +129,14 @@ class Bench:
         self._load()
 
     def deck(self):
-        text = Template((DECKS / "nldm.sp").read_text()).substitute(
+        raise NotImplementedError
+
+    def substitute(self, template, **fields):
+        """A deck template filled with the kit, corner and cell."""
+        text = Template((DECKS / template).read_text()).substitute(
             cell=self.cell, corner=self.corner.name, models="\n".join(self.kit.model_lines()),
             netlist=self.kit.netlist, temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
-            sources="\n".join(f"v_{pin} {pin} 0 pwl(0 0 1 0)" for pin in self.inputs),
-            ports=" ".join(self.ports).replace("VDD", "vdd").replace("VSS", "vss"), output=self.output)
+            ports=" ".join(self.ports).replace("VDD", "vdd").replace("VSS", "vss"), output=self.output, **fields)
         return text.splitlines()
 
     def _flush(self):
@@ -147,9 +152,16 @@ class Bench:
         try:
             self.spice.circuit(lines)
         except ngspice.SpiceError as error:
-            raise CharacterisationError(f"{self.cell} at {self.corner.name}: {error}; log {self.log}") from error
+            raise self.error(f"{self.cell} at {self.corner.name}: {error}; log {self.log}") from error
         finally:
             self._flush()
+
+
+class Bench(Testbench):
+    """The NLDM testbench: ideal ramps on the inputs, swept by alter."""
+
+    def deck(self):
+        return self.substitute("nldm.sp", sources="\n".join(f"v_{pin} {pin} 0 pwl(0 0 1 0)" for pin in self.inputs))
 
     def _set(self, pin, pairs):
         self.spice.command(f"alter @v_{pin.lower()}[pwl] = [ {_pwl(pairs)} ]")

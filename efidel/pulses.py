@@ -1,17 +1,11 @@
 """Pulse trains and the smallest propagating pulse, with the cell behind sg13g2_inv_2 drivers."""
 
-import math
 from dataclasses import dataclass
-from pathlib import Path
-from string import Template
 
 import numpy as np
 
-from . import arcs as arc_rules
 from . import measure, ngspice
-from .characterise import (CharacterisationError, FIRST_EDGE, PILOT_STEP, DECKS, fine_step, quiet_needed,
-                           quiet_time)
-from .kit import open_kit
+from .characterise import CharacterisationError, FIRST_EDGE, Testbench
 
 SLOTS = 48
 UNUSED = 1e-6  # unused slots wait this long past the end of the run
@@ -86,22 +80,10 @@ def train_times(widths, quiet, ramp):
     return starts, now
 
 
-class PulseBench:
+class PulseBench(Testbench):
     """One cell with an sg13g2_inv_2 driver on every input, loaded once, set by alterparam."""
 
-    def __init__(self, cell, corner, run_folder, kit=None):
-        self.kit = kit or open_kit()
-        self.cell, self.corner = cell, corner
-        self.folder = Path(run_folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.log = self.folder / "ngspice.log"
-        self.log.write_text("")
-        self.ports = self.kit.ports(cell)
-        self.output = arc_rules.FUNCTIONS[cell][0]
-        self.inputs = arc_rules.inputs_of(self.ports, self.output)
-        self.spice = ngspice.instance()
-        self.runs = 0
-        self._load()
+    error = PulseError
 
     def deck(self):
         slots = " ".join(f"s{k}={UNUSED + k * SPACING:.6e} w{k}=1n" for k in range(SLOTS))
@@ -117,30 +99,8 @@ class PulseBench:
             name = pin.lower()
             drivers += [f"b_{pin} in_{pin} 0 v={{select_{name}}}*v(train)+(1-{{select_{name}}})*{{vdd*(1-level_{name})}}",
                         f"xdrive_{pin} {pin} in_{pin} vdd vss sg13g2_inv_2"]
-        text = Template((DECKS / "pulses.sp").read_text()).substitute(
-            cell=self.cell, corner=self.corner.name, models="\n".join(self.kit.model_lines()),
-            netlist=self.kit.netlist, temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
-            parameters="\n".join(f".param {chunk}" for chunk in (slots, levels)), train=" ".join(points),
-            drivers="\n".join(drivers), ports=" ".join(self.ports).replace("VDD", "vdd").replace("VSS", "vss"),
-            cell_name=self.cell, output=self.output)
-        return text.splitlines()
-
-    def _flush(self):
-        with self.log.open("a") as handle:
-            handle.write("\n".join(self.spice.lines) + "\n")
-        self.spice.lines.clear()
-
-    def _load(self):
-        lines = self.deck()
-        (self.folder / "deck.sp").write_text("\n".join(lines) + "\n")
-        for path in self.kit.osdi:
-            self.spice.command(f"osdi {path}")
-        try:
-            self.spice.circuit(lines)
-        except ngspice.SpiceError as error:
-            raise PulseError(f"{self.cell} at {self.corner.name}: {error}; log {self.log}") from error
-        finally:
-            self._flush()
+        return self.substitute("pulses.sp", parameters="\n".join(f".param {chunk}" for chunk in (slots, levels)),
+                               train=" ".join(points), drivers="\n".join(drivers))
 
     def run(self, arc, polarity, widths, quiet, slew, load, step, where):
         """One transient of pulses at the driver's input; returns the pulses seen at the cell.

@@ -1,6 +1,5 @@
 import math
 
-import numpy as np
 import pytest
 
 from efidel import arcs, characterise, corners, measure

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from efidel import arcs, corners, measure, pulses
-from efidel.pulses import Pulse, PulseError
+from efidel.pulses import PulseError
 
 VDD = 1.2
 
