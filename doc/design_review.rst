@@ -160,3 +160,41 @@ Fitting the exp channels from pulse trains turned up these faults. Each was meas
      - medium
      - ``delta`` is minus infinity at and below the edge, never NaN, so such a transition always cancels.
      - ``tests/test_channel.py``
+
+Review of the characterisation method
+-------------------------------------
+
+The characterisation as built (``doc/method.rst``) was reviewed in the same way, by a reviewer who had only the request and that description and who ran the code at both corners, on cells that are not characterised yet as well. Five of its six cases concern parts that are not built yet, and stand open with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - All six cells at both corners need about 74 core-minutes (about 19,000 transients, timed on 30 points per cell and corner), so two workers taking one corner at a time in library order need 45 minutes before any grid refinement and 58 with one round, against CI's 60 minutes with sign-off.
+     - high, once the remaining cells are added
+     - Not needed for the two cells at one corner, which take 3 minutes. The slice that adds the cells must schedule both corners in one pool, longest cells first, or characterise a fixed sample in CI.
+     - open with ``brief:nldm-schedule``
+   * - The tables hold the state 2 ns after the previous edge. The sg13g2_nand3_1 C fall at 18.6 ps and 1 fF is 55.50 ps there and 58.89 ps from the operating point at 1.2 V (1.15 times the limit), and 112.56 against 122.56 ps at 0.9 V (1.63 times), still drifting after 200 ns.
+     - high at 0.9 V
+     - None yet. The fixed quiet time is the plan's answer to the drift, and sign-off's runs at 1.2 V, which walk the inputs to each state with at least 2 ns between changes, pass every arc of both cells. Whether they pass at 0.9 V is measured when that corner is characterised, and each channel's history error is reported meanwhile.
+     - the sign-off run in CI at 1.2 V; open for 0.9 V with ``efidel:liberty:typ_0p90V_25C/present``
+   * - The default group takes the transition of the slowest state, so it jumps where the slowest state changes. For sg13g2_xor2_1 A at 1.2 V the default fall transition between grid points is 28% below the slowest state's (5.7 times the limit), and the between-point check does not look at default tables.
+     - medium, once xor2, mux2 and a21oi are characterised
+     - Not needed for the two cells built, whose arcs have one side state each. The slice that adds the other cells must run the between-point check on the default tables too.
+     - open with ``efidel:liberty:sg13g2_xor2_1/typ_1p20V_25C/present`` and the rows of the other multi-state cells
+   * - At 0.9 V the output transitions at the kit's ``max_capacitance`` run past the 2.5 ns top of the slew index (sg13g2_nand3_1 falls in 5.23 ns at 300 fF), which is also every input's ``max_transition``.
+     - medium, at 0.9 V
+     - At that corner, cap ``max_capacitance`` where the slowest transition reaches the index top, or extend the index.
+     - open with ``efidel:liberty:typ_0p90V_25C/present``
+   * - The slew index starts at 18.6 ps, but a chain of sg13g2_inv_2 at fanout 1 settles at 13.7 ps at 1.2 V, so the inverter tree would look up slews below the grid.
+     - medium, once the circuits are built
+     - Set the lowest slew from our own runs (the fastest transition into 1 fF is 6.5 ps) when the circuits and the channel table are built, since a lookup outside the channel grid is an error.
+     - open with ``brief:circuits``
+   * - A refinement round that would pass the 16-point cap was skipped whole, and the result did not say so (sg13g2_inv_2 at 0.9 V kept six grid cells at 0.53 of the limit).
+     - low
+     - The intervals to split are taken worst first up to the cap, and the number of grid cells left above half the limit is recorded and reported.
+     - ``tests/test_characterise.py`` (splits worst first within the room) and the grid table in ``reports/nldm_typ_1p20V_25C.md``

@@ -259,8 +259,11 @@ class Bench(Testbench):
 
 
 def grid_check(arcs, points, slews, loads):
-    """Worst between-point miss of bilinear interpolation, over the limit, and the intervals that miss."""
-    worst, marked = 0.0, (set(), set())
+    """Worst between-point miss of bilinear interpolation over the limit, and the grid cells above the margin.
+
+    Returns (worst, cells), where cells maps (slew interval, load interval) to its worst ratio.
+    """
+    worst, cells = 0.0, {}
     for i in range(len(slews) - 1):
         for j in range(len(loads) - 1):
             middle = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
@@ -273,9 +276,16 @@ def grid_check(arcs, points, slews, loads):
                         ratio = abs(guess - values[edge]) / limit(values[edge])
                         worst = max(worst, ratio)
                         if ratio > REFINE_MARGIN:
-                            marked[0].add(i)
-                            marked[1].add(j)
-    return worst, marked
+                            cells[i, j] = max(cells.get((i, j), 0.0), ratio)
+    return worst, cells
+
+
+def to_split(cells, axis, room):
+    """Intervals of one axis to split, worst first, at most room of them."""
+    ratios = {}
+    for key, ratio in cells.items():
+        ratios[key[axis]] = max(ratios.get(key[axis], 0.0), ratio)
+    return set(sorted(ratios, key=lambda interval: (-ratios[interval], interval))[:max(room, 0)])
 
 
 def _refined(index, marked):
@@ -304,12 +314,11 @@ def characterise(cell, corner, build, slews=None, loads=None):
         sweep([(s, c) for s in slews for c in loads])
         sweep([((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
                for i in range(len(slews) - 1) for j in range(len(loads) - 1)])
-        worst, marked = grid_check(arcs, points, slews, loads)
-        if not (marked[0] or marked[1]) or round_number == REFINE_ROUNDS:
+        worst, cells = grid_check(arcs, points, slews, loads)
+        split = (to_split(cells, 0, MAX_INDEX - len(slews)), to_split(cells, 1, MAX_INDEX - len(loads)))
+        if not (split[0] or split[1]) or round_number == REFINE_ROUNDS:
             break
-        if len(slews) + len(marked[0]) > MAX_INDEX or len(loads) + len(marked[1]) > MAX_INDEX:
-            break
-        slews, loads = _refined(slews, marked[0]), _refined(loads, marked[1])
+        slews, loads = _refined(slews, split[0]), _refined(loads, split[1])
     if worst > 1:
         raise CharacterisationError(f"{cell} at {corner.name}: bilinear interpolation misses ngspice between grid points "
                                     f"by {worst:.2f} times the arc limit after {round_number} refinements")
@@ -321,6 +330,7 @@ def characterise(cell, corner, build, slews=None, loads=None):
         "outputs": {bench.output: {"function": arc_rules.FUNCTIONS[cell][1], "max_capacitance": max_capacitance}},
         "capacitance": {}, "leakage": bench.leakage(), "arcs": [],
         "grid": {"worst_between_ratio": worst, "margin": REFINE_MARGIN, "rounds": round_number,
+                 "cells_above_margin": len(cells),
                  "grid_points": len(slews) * len(loads), "between_points": (len(slews) - 1) * (len(loads) - 1)},
     }
     for arc in arcs:

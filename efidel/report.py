@@ -63,14 +63,16 @@ def write(char_folder, corner, out, report_json=None, run_name=""):
         run = data["performance"]
         grid = data["grid"]
         performance.append(
-            f"| {data['cell']} | {len(slews)} x {len(loads)} | {grid['worst_between_ratio']:.2f} | {run['points']} "
+            f"| {data['cell']} | {len(slews)} x {len(loads)} | {grid['worst_between_ratio']:.2f} "
+            f"| {grid['cells_above_margin']} | {run['points']} "
             f"| {run['runs'] / run['points']:.2f} | {run['runs'] / run['seconds']:.1f} | {run['seconds']:.0f} |")
 
     lines += ["", "## Grid and performance", "",
               "Each worker is one process with one libngspice on one core. The between-point ratio is the worst miss "
               "of bilinear interpolation at the middle of every grid cell, over the arc limit.", "",
-              "| cell | grid | worst between-point ratio | points run | runs per point | runs per second | wall s |",
-              "|---|---|---|---|---|---|---|", *performance]
+              "| cell | grid | worst between-point ratio | grid cells above half the limit | points run | runs per point "
+              "| runs per second | wall s |",
+              "|---|---|---|---|---|---|---|---|", *performance]
 
     if report_json:
         medians = kit_median(report_json, corner)

@@ -84,21 +84,21 @@ def _synthetic(arc, slews, loads, bump=None):
 def test_grid_check_passes_a_plane_and_marks_a_miss():
     arc = arcs.Arc("sg13g2_inv_2", "A", "Y", (), "negative_unate")
     slews, loads = [20e-12, 100e-12, 400e-12], [1e-15, 10e-15, 50e-15]
-    worst, marked = characterise.grid_check([arc], _synthetic(arc, slews, loads), slews, loads)
-    assert worst < 1e-6 and marked == (set(), set())
+    worst, cells = characterise.grid_check([arc], _synthetic(arc, slews, loads), slews, loads)
+    assert worst < 1e-6 and cells == {}
 
     middle = ((slews[1] + slews[2]) / 2, (loads[0] + loads[1]) / 2)
     fall = 12e-12 + 0.2 * middle[0] + 1500 * middle[1]
     share = characterise.REFINE_MARGIN * characterise.ARC_LIMIT_PCT / 100
     assert characterise.limit(fall) > characterise.ARC_LIMIT_S
     just_over = 1.02 * share * fall / (1 - 1.02 * share)
-    worst, marked = characterise.grid_check([arc], _synthetic(arc, slews, loads, (middle, just_over)), slews, loads)
+    worst, cells = characterise.grid_check([arc], _synthetic(arc, slews, loads, (middle, just_over)), slews, loads)
     assert worst > characterise.REFINE_MARGIN
-    assert marked == ({1}, {0})
+    assert list(cells) == [(1, 0)]
 
     just_under = 0.98 * share * fall / (1 - 0.98 * share)
-    worst, marked = characterise.grid_check([arc], _synthetic(arc, slews, loads, (middle, just_under)), slews, loads)
-    assert marked == (set(), set())
+    worst, cells = characterise.grid_check([arc], _synthetic(arc, slews, loads, (middle, just_under)), slews, loads)
+    assert cells == {}
 
 
 def test_refinement_splits_only_the_marked_intervals():
@@ -106,6 +106,18 @@ def test_refinement_splits_only_the_marked_intervals():
     assert characterise._refined(index, {2}) == [1.0, 2.0, 4.0, 6.0, 8.0]
     assert characterise._refined(index, {0, 2}) == [1.0, 1.5, 2.0, 4.0, 6.0, 8.0]
     assert characterise._refined(index, set()) == index
+
+
+def test_splits_go_to_the_worst_intervals_first_within_the_room():
+    cells = {(0, 3): 0.6, (2, 1): 0.9, (2, 3): 0.7, (5, 0): 0.55}
+    assert characterise.to_split(cells, 0, 10) == {0, 2, 5}
+    assert characterise.to_split(cells, 0, 1) == {2}
+    assert characterise.to_split(cells, 1, 2) == {1, 3}
+    assert characterise.to_split(cells, 1, 0) == set()
+    assert characterise.to_split(cells, 1, -2) == set()
+    reversed_order = dict(reversed(list(cells.items())))
+    assert characterise.to_split(reversed_order, 0, 2) == {0, 2}
+    assert characterise.to_split(cells, 0, 2) == {0, 2}
 
 
 def test_grid_check_fails_on_a_missing_point():
