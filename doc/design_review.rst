@@ -50,7 +50,7 @@ Plan review
 Second review
 -------------
 
-A second review worked five cases from the plan and the specification by reading alone. We checked each one with ``doc/review_cases.py``, which runs exact exp channels in numpy (``python3 doc/review_cases.py``). Case 1 is also run through the analog channel itself (pure delay, slew-rate limiter and comparator on a 1 fs grid), so its reference times come from neither ``t_last`` rule. Cases 4 and 5 concern the pending list and the committed files, so they were reasoned against the plan, and the script only counts the channels involved. Every case held, and each part it touches is not built yet.
+A second review worked five cases from the plan and the specification by reading alone. We checked each one with ``doc/review_cases.py``, which runs exact exp channels in numpy (``python3 doc/review_cases.py``). Case 1 is also run through the analog channel itself (pure delay, slew-rate limiter and comparator on a 1 fs grid), so its reference times come from neither ``t_last`` rule. Cases 4 and 5 concern the pending list and the committed files, so they were reasoned against the plan, and the script only counts the channels involved. Every case held. When the review came in, each part it touches was not built yet, and the marked file of case 5 has been built since.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +78,8 @@ A second review worked five cases from the plan and the specification by reading
      - not built yet (brief:channels-bench-expected-arcs)
    * - The NAND circuit needs the missed channels that the released file leaves out. The simulator reads only that file and CI cannot refit a nand3_1 channel, so on a clean clone a listed nand3_1 miss leaves the circuit without parameters, and CI cannot see a listed channel that now passes.
      - high
-     - Missed channels are committed per corner in a separate, marked file that only the circuit runs and the re-measurement of their pending rows read. It is never released and never judged as released.
-     - not built yet (brief:missed-channel-file)
+     - Missed channels are written per corner to ``CORNER.missed.json``, marked as never released, and committed under ``models/channels/``. CI refits every channel of the cells it characterises, so a listed channel is measured again on every run and one that now passes is printed. The circuits that will read the file are not built yet (``brief:circuits``).
+     - ``tests/test_cli.py`` (a listed miss goes to the marked file and not to the released one, an unlisted one stops the fit) and the fit in CI
    * - No case of the second review is wrong. All five reproduce with the figures given in the issue, to the rounding shown there.
      - none
      - none needed

@@ -2,7 +2,7 @@
 
 Made by `efidel fit --corner typ_1p20V_25C --cells sg13g2_inv_2 sg13g2_nand3_1 --jobs 2`, run on 2026-12-20 on this project's 8-core machine after the NLDM run named in reports/nldm_typ_1p20V_25C.md.
 
-Each arc state is fitted at one characteristic point: the cell is driven by sg13g2_inv_2 from a ramp of 19 ps (20 to 80%) and loaded with two sg13g2_inv_2 inputs (13.39 fF). A ratio is an error over the bound, the larger of 5% and 2 ps, so a ratio above 1 is a miss.
+Each arc state is fitted at one characteristic point: the cell is driven by sg13g2_inv_2 from a ramp of 18.6 ps (20 to 80%) and loaded with two sg13g2_inv_2 inputs (13.39 fF). A ratio is an error over the bound, the larger of 5% and 2 ps, so a ratio above 1 is a miss.
 
 ## Misses
 
@@ -33,10 +33,10 @@ The smallest pulse is the width at the cell's input. Its ngspice figure comes fr
 | channel | pulse | cancelled edge | smallest ngspice ps | smallest model ps | ratio | history error of that edge ps |
 |---|---|---|---|---|---|---|
 | exp/typ_1p20V_25C/sg13g2_inv_2/A-Y | high | rise | 35.39 | 29.80 | 2.80 | 0.000 |
-| exp/typ_1p20V_25C/sg13g2_inv_2/A-Y | low | fall | 36.79 | 30.53 | 3.13 | -0.000 |
+| exp/typ_1p20V_25C/sg13g2_inv_2/A-Y | low | fall | 36.79 | 30.53 | 3.13 | 0.000 |
 | exp/typ_1p20V_25C/sg13g2_nand3_1/A-Y@B&C | high | rise | 111.59 | 119.06 | 1.34 | 0.000 |
 | exp/typ_1p20V_25C/sg13g2_nand3_1/A-Y@B&C | low | fall | 55.03 | 53.25 | 0.65 | 0.000 |
 | exp/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C | high | rise | 121.23 | 127.47 | 1.03 | 0.000 |
 | exp/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C | low | fall | 60.19 | 57.32 | 0.95 | 1.917 |
-| exp/typ_1p20V_25C/sg13g2_nand3_1/C-Y@A&B | high | rise | 127.39 | 131.60 | 0.66 | -0.000 |
+| exp/typ_1p20V_25C/sg13g2_nand3_1/C-Y@A&B | high | rise | 127.39 | 131.60 | 0.66 | 0.000 |
 | exp/typ_1p20V_25C/sg13g2_nand3_1/C-Y@A&B | low | fall | 63.90 | 60.91 | 0.94 | 3.575 |

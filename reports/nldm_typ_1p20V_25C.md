@@ -37,10 +37,10 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 
 Each worker is one process with one libngspice on one core. The between-point ratio is the worst miss of bilinear interpolation at the middle of every grid cell, over the arc limit.
 
-| cell | grid | worst between-point ratio | points run | runs per point | runs per second | wall s |
-|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 10 x 12 | 0.46 | 219 | 2.01 | 14.7 | 30 |
-| sg13g2_nand3_1 | 10 x 12 | 0.41 | 657 | 2.09 | 7.3 | 187 |
+| cell | grid | worst between-point ratio | grid cells above half the limit | points run | runs per point | runs per second | wall s |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_2 | 10 x 12 | 0.46 | 0 | 219 | 2.01 | 14.8 | 30 |
+| sg13g2_nand3_1 | 10 x 12 | 0.41 | 0 | 657 | 2.09 | 7.7 | 179 |
 
 ## Kit median
 
