@@ -29,7 +29,7 @@ Plan review
    * - Leaving misses out automatically hides the planted fault and breaks the circuits. The a21oi edge swap is 7.4 ps off on A1 (22 ps on B1) and would simply be dropped and listed, and a cell missing at one corner would change the Yosys mapping there.
      - high
      - Only what ``signoff/pending`` already names is left out, and an unlisted miss stops the build with its figures. The benches judge the written files, the fault swaps edges after validation, and Yosys maps once with the nominal Liberty. The circuits use every fitted channel, listed misses included, and mark those gates.
-     - ``tests/test_fit.py`` (an unlisted miss stops the build, a listed one is left out and reported); the fault and the benches are not built yet (brief:fault-a21oi-swap, brief:bench-channels)
+     - ``tests/test_fit.py`` (an unlisted miss stops the build, a listed one is left out and reported); the fault and the sign-off benches are not built yet (brief:fault-a21oi-swap, brief:channel-playback)
    * - Settling to 0.5 ps never happens on stacked inputs. The nand3_1 C fall at 0.9 V grows from 180.6 ps after 0.5 ns of quiet to 194.2 ps after 16 us, about 1 ps per doubling, and at 1.2 V such a stopping rule ends 4.5 ps short against a 4.4 ps bound.
      - high
      - Every deck uses one stated quiet time (at least 2 ns, longer at heavy loads), width sweeps end at a fixed count, and the drift between 1 ns and 1 us is reported per arc as its history error.
@@ -164,7 +164,7 @@ Fitting the exp channels from pulse trains turned up these faults. Each was meas
 Review of the characterisation method
 -------------------------------------
 
-The characterisation as built (``doc/method.rst``) was reviewed in the same way, by a reviewer who had only the request and that description and who ran the code at both corners, on cells that are not characterised yet as well. Five of its six cases concern parts that are not built yet, and stand open with them.
+The characterisation as built (``doc/method.rst``) was reviewed in the same way, by a reviewer who had only the request, that description and the code, and who ran the code at both corners, on cells that are not characterised yet as well. Five of its six cases concern parts that are not built yet, and stand open with them.
 
 .. list-table::
    :header-rows: 1

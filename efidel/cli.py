@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import arcs, corners, fit, liberty, report
+from . import pending as pending_list
 from .characterise import CharacterisationError, characterise
 from .kit import KitError
 
@@ -34,7 +35,10 @@ def _fit_one(job):
 
 def run_fit(corner, cells, build, jobs, pending, slew=None, load=None):
     """Channels of every arc state, split into the released file and the listed misses."""
-    listed = fit.pending_keys(pending)
+    try:
+        listed = [key for key, _ in pending_list.rows(pending)]
+    except pending_list.PendingError as error:
+        raise CharacterisationError(str(error)) from error
     work = [(cell, corner, build, slew, load) for cell in cells]
     if jobs <= 1 or len(work) == 1:
         paths = [_fit_one(job) for job in work]
@@ -44,6 +48,7 @@ def run_fit(corner, cells, build, jobs, pending, slew=None, load=None):
     entries = [entry for path in paths for entry in json.loads(Path(path).read_text())["channels"]]
     released, missed, unlisted, stale = fit.release(entries, listed)
     folder = Path(build) / "channels"
+    folder.mkdir(parents=True, exist_ok=True)
     head = {"generator": "efidel fit", "corner": corner.name, "cells": cells}
     (folder / f"{corner.name}.json").write_text(json.dumps(head | {"channels": released}, indent=1) + "\n")
     marked = head | {"note": "listed misses: never released, read only by circuit runs and re-measurement",
@@ -89,6 +94,8 @@ def main(argv=None):
     fitting.add_argument("--pending", default="signoff/pending")
     fitting.add_argument("--slew", type=float, default=None, help="probe: driver ramp 20 to 80%%, s")
     fitting.add_argument("--load", type=float, default=None, help="probe: load, F")
+    listing = commands.add_parser("pending", help="print the pending list, refusing an accuracy check on it")
+    listing.add_argument("--list", default="signoff/pending")
     commands.add_parser("corners", help="list the corners")
     summary = commands.add_parser("report", help="write the Markdown report of a corner")
     summary.add_argument("--corner", required=True)
@@ -100,6 +107,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
+        if options.command == "pending":
+            for key, reason in pending_list.check(options.list):
+                print(f"{key}  {reason}")
+            return 0
         if options.command == "corners":
             for corner in corners.all_corners():
                 print(f"{corner.name} process {corner.process} vdd {corner.vdd:g} V temp {corner.temp:g} C")
@@ -125,7 +136,7 @@ def main(argv=None):
                 print(f"wrote {path}")
         if options.command in ("liberty", "run"):
             print(f"wrote {run_liberty(corner, cells, options.build)}")
-    except (CharacterisationError, KitError, ValueError) as error:
+    except (CharacterisationError, KitError, pending_list.PendingError, ValueError) as error:
         print(f"efidel: {error}", file=sys.stderr)
         return 1
     return 0

@@ -18,6 +18,7 @@ from .characterise import (PILOT_STEP, QUIET_MIN, CharacterisationError, fine_st
 ITERATIONS = 200
 PENALTY = 1e3
 HOLD_EVERY = 3
+PICO = 1e-12  # the fit works in ps, so that its steps are of one size
 
 
 def held_out(index):
@@ -52,9 +53,6 @@ def _residuals(parameters, samples, steady):
     for edge, delay in steady.items():
         found.append((channel.delta(edge, math.inf) - delay) / limit(delay))
     return np.array(found)
-
-
-PICO = 1e-12
 
 
 def _physical(parameters):
@@ -208,19 +206,6 @@ def fit_cell(cell, corner, build, slew=None, load=None):
               "performance": {"runs": bench.runs, "seconds": time.time() - began}}
     out.write_text(json.dumps(result, indent=1) + "\n")
     return out
-
-
-def pending_keys(path):
-    """Keys of the rows of a pending list; a missing list is an error."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharacterisationError(f"cannot read the pending list {path}: {error}") from error
-    keys = []
-    for line in text.splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            keys.append(line.split()[0])
-    return keys
 
 
 def misses(entry):

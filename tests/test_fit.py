@@ -100,11 +100,3 @@ def test_release_reports_a_listed_channel_that_now_passes():
     assert [e["name"] for e in released] == ["exp/c/inv/A-Y"]
     assert not missed and not unlisted
     assert stale == ["channel:exp/c/inv/A-Y"]
-
-
-def test_pending_keys(tmp_path):
-    path = tmp_path / "pending"
-    path.write_text("# comment\n\nchannel:exp/a  2.1 of the bound\n  brief:x  not built\n")
-    assert fit.pending_keys(path) == ["channel:exp/a", "brief:x"]
-    with pytest.raises(Exception):
-        fit.pending_keys(tmp_path / "missing")
