@@ -16,7 +16,7 @@ The main job writes `build/char/CORNER/CELL.json` (the measured tables), `build/
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff run signoff/efidel.toml` re-simulates the written Liberty against the kit's transistor netlists, compares it with the kit's own tables, and checks that OpenSTA and Yosys read it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is named in `signoff/pending`, which CI prints. `signoff/efidel.limits.toml` is a locked copy of the specification's kit, corners and cells, and must not be edited here.
+The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff run signoff/efidel.toml` re-simulates the written Liberty against the kit's transistor netlists, compares it with the kit's own tables, and checks that OpenSTA and Yosys read it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is named in `signoff/pending`. CI prints that list with `efidel pending`, which fails when a row would hold an accuracy check open (the kit median, the arcs, the unseen points or the timed paths), since those must pass. `signoff/efidel.limits.toml` is a locked copy of the specification's kit, corners and cells, and must not be edited here.
 
 ## Corners
 
