@@ -148,7 +148,7 @@ class Testbench:
         lines = self.deck()
         (self.folder / "deck.sp").write_text("\n".join(lines) + "\n")
         for path in self.kit.osdi:
-            self.spice.command(f"osdi {path}")
+            self.spice.checked(f"osdi {path}")
         try:
             self.spice.circuit(lines)
         except ngspice.SpiceError as error:
@@ -164,7 +164,7 @@ class Bench(Testbench):
         return self.substitute("nldm.sp", sources="\n".join(f"v_{pin} {pin} 0 pwl(0 0 1 0)" for pin in self.inputs))
 
     def _set(self, pin, pairs):
-        self.spice.command(f"alter @v_{pin.lower()}[pwl] = [ {_pwl(pairs)} ]")
+        self.spice.checked(f"alter @v_{pin.lower()}[pwl] = [ {_pwl(pairs)} ]")
 
     def _hold(self, pin, level):
         volts = self.corner.vdd if level else 0.0
@@ -189,7 +189,7 @@ class Bench(Testbench):
         where = f"{arc.related}->{arc.pin} when {arc.when}, slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
         for pin, level in arc.side:
             self._hold(pin, level)
-        self.spice.command(f"alter cload {load:.6e}")
+        self.spice.checked(f"alter cload {load:.6e}")
         pilot = None
         for doubling in range(PILOT_TRIES):
             try:

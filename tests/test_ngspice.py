@@ -55,3 +55,12 @@ def test_a_pwl_that_runs_backwards_fails(spice):
     with pytest.raises(ngspice.SpiceError):
         spice.circuit(["* backwards", "v1 a 0 pwl(0 0 2n 1 1n 0)", "r1 a 0 1k", ".end"])
         spice.checked("tran 10p 3n")
+
+
+def test_an_alter_of_a_missing_device_fails(spice):
+    spice.circuit(["* divider", "v1 a 0 pwl(0 0 1n 1)", "c1 a 0 1f", ".end"])
+    spice.checked("alter c1 2f")
+    with pytest.raises(ngspice.SpiceError):
+        spice.checked("alter cnone 2f")
+    with pytest.raises(ngspice.SpiceError):
+        spice.checked("alter @vnone[pwl] = [ 0 1 1n 1 ]")
