@@ -13,19 +13,21 @@ from .characterise import CharacterisationError, characterise
 from .kit import KitError
 
 
+def each_cell(worker, work, jobs):
+    """One fresh process per cell, each with its own libngspice and run folder."""
+    if jobs <= 1 or len(work) == 1:
+        return [worker(job) for job in work]
+    with multiprocessing.get_context("spawn").Pool(processes=min(jobs, len(work)), maxtasksperchild=1) as pool:
+        return pool.map(worker, work, chunksize=1)
+
+
 def _one(job):
     cell, corner, build = job
     return str(characterise(cell, corner, build))
 
 
 def run_characterise(corner, cells, build, jobs):
-    """One worker process per cell, each with its own libngspice and run folder."""
-    work = [(cell, corner, build) for cell in cells]
-    if jobs <= 1 or len(work) == 1:
-        return [_one(job) for job in work]
-    context = multiprocessing.get_context("spawn")
-    with context.Pool(processes=min(jobs, len(work)), maxtasksperchild=1) as pool:
-        return pool.map(_one, work, chunksize=1)
+    return each_cell(_one, [(cell, corner, build) for cell in cells], jobs)
 
 
 def _fit_one(job):
@@ -39,12 +41,7 @@ def run_fit(corner, cells, build, jobs, pending, slew=None, load=None):
         listed = [key for key, _ in pending_list.rows(pending)]
     except pending_list.PendingError as error:
         raise CharacterisationError(str(error)) from error
-    work = [(cell, corner, build, slew, load) for cell in cells]
-    if jobs <= 1 or len(work) == 1:
-        paths = [_fit_one(job) for job in work]
-    else:
-        with multiprocessing.get_context("spawn").Pool(processes=min(jobs, len(work)), maxtasksperchild=1) as pool:
-            paths = pool.map(_fit_one, work, chunksize=1)
+    paths = each_cell(_fit_one, [(cell, corner, build, slew, load) for cell in cells], jobs)
     entries = [entry for path in paths for entry in json.loads(Path(path).read_text())["channels"]]
     released, missed, unlisted, stale = fit.release(entries, listed)
     folder = Path(build) / "channels"

@@ -233,8 +233,8 @@ def release(entries, listed):
             continue
         missed.append(entry)
         unlisted.update({key: figure for key, figure in found.items() if key not in listed})
-    names = {f"{kind}:{entry['name']}" for entry in entries for kind in ("channel",)}
-    names |= {f"pulse:{entry['name']}/{polarity}" for entry in entries for polarity in entry["smallest_pulse"]}
-    current = set().union(*(misses(entry) for entry in entries)) if entries else set()
-    stale = sorted(key for key in listed if key in names and key not in current)
+    current = {key for entry in entries for key in misses(entry)}
+    measured = {f"channel:{entry['name']}" for entry in entries}
+    measured |= {f"pulse:{entry['name']}/{polarity}" for entry in entries for polarity in entry["smallest_pulse"]}
+    stale = sorted(key for key in listed if key in measured and key not in current)
     return released, missed, unlisted, stale

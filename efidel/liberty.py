@@ -38,10 +38,11 @@ def sdf_condition(when):
     return " && ".join(terms)
 
 
-def slowest_state(arcs, edge):
-    """Delay of the slowest state per table entry and the transition of that same state.
+def slowest_index(arcs, edge):
+    """Per table entry, the index of the slowest state.
 
-    A tie in delay goes to the larger transition, so the pick does not depend on the order of the states.
+    A tie in delay goes to the larger transition, and a full tie to the first, so the pick does not
+    depend on the order of the states.
     """
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be rise or fall, not {edge!r}")
@@ -55,13 +56,25 @@ def slowest_state(arcs, edge):
             tables.append(np.asarray(arc[key], dtype=float))
     if any(table.shape != delays[0].shape for table in delays + transitions):
         raise ValueError("the states' tables differ in shape")
+    if not all(np.all(np.isfinite(table)) for table in delays + transitions):
+        raise ValueError("a state's table holds a value that is not a number")
 
+    picked = np.zeros(delays[0].shape, dtype=int)
     delay, transition = delays[0], transitions[0]
-    for other_delay, other_transition in zip(delays[1:], transitions[1:]):
+    for index, (other_delay, other_transition) in enumerate(zip(delays[1:], transitions[1:]), 1):
         take = (other_delay > delay) | ((other_delay == delay) & (other_transition > transition))
+        picked = np.where(take, index, picked)
         delay = np.where(take, other_delay, delay)
         transition = np.where(take, other_transition, transition)
-    return delay, transition
+    return picked
+
+
+def slowest_state(arcs, edge):
+    """Delay of the slowest state per table entry and the transition of that same state."""
+    picked = slowest_index(arcs, edge)
+    delays = np.array([arc[f"cell_{edge}"] for arc in arcs], dtype=float)
+    transitions = np.array([arc[f"{edge}_transition"] for arc in arcs], dtype=float)
+    return (np.take_along_axis(delays, picked[None], 0)[0], np.take_along_axis(transitions, picked[None], 0)[0])
 
 
 def default_arc(states):

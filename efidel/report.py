@@ -3,17 +3,9 @@
 import json
 from pathlib import Path
 
-import numpy as np
+from .liberty import slowest_index
 
 EDGES = (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition"))
-
-
-def slowest_states(arcs, table):
-    """For each (slew, load) entry, the index of the state with the largest value; ties go to the first."""
-    stacks = np.array([arc[table] for arc in arcs], dtype=float)
-    if stacks.ndim != 3 or not np.all(np.isfinite(stacks)):
-        raise ValueError(f"{table}: states differ in shape or hold a value that is not a number")
-    return np.argmax(stacks, axis=0)
 
 
 def _points(slews, loads):
@@ -53,7 +45,7 @@ def write(char_folder, corner, out, report_json=None, run_name=""):
             groups.setdefault((arc["related"], arc["pin"]), []).append(arc)
         for (related, pin), states in groups.items():
             for edge, delay_table, transition_table in EDGES:
-                slowest = slowest_states(states, delay_table)
+                slowest = slowest_index(states, edge)
                 for arc in states:
                     for i, j in _points(slews, loads):
                         lines.append(

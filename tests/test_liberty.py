@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from efidel.liberty import sdf_condition, slowest_state, write_library
+from efidel.liberty import sdf_condition, slowest_index, slowest_state, write_library
 
 CASES = Path(__file__).parent / "cases"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -280,3 +280,15 @@ def test_duplicate_state_fails(tmp_path):
     characterisation["arcs"].append(copy.deepcopy(characterisation["arcs"][0]))
     with pytest.raises(ValueError, match="sg13g2_xor2_1: arc A->X when '!B' appears twice"):
         written(tmp_path, [characterisation])
+
+
+def test_slowest_index_in_both_orders_and_on_a_tie():
+    slow = state("B", [[3.0, 1.0]], [[5.0, 5.0]])
+    fast = state("!B", [[2.0, 1.0]], [[9.0, 4.0]])
+    assert slowest_index([slow, fast], "rise").tolist() == [[0, 0]]
+    assert slowest_index([fast, slow], "rise").tolist() == [[1, 1]]
+
+
+def test_slowest_index_of_a_garbled_table_fails():
+    with pytest.raises(ValueError):
+        slowest_index([state("B", [[float("nan"), 1.0]], [[1.0, 1.0]]), state("!B", [[1.0, 1.0]], [[1.0, 1.0]])], "rise")
