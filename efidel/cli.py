@@ -31,17 +31,19 @@ def run_characterise(corner, cells, build, jobs):
 
 
 def _fit_one(job):
-    cell, corner, build, slew, load = job
+    cell, corner, build, slew, load, refit = job
+    if refit:
+        return str(fit.refit_cell(cell, corner, build))
     return str(fit.fit_cell(cell, corner, build, slew, load))
 
 
-def run_fit(corner, cells, build, jobs, pending, slew=None, load=None):
-    """Channels of every arc state, split into the released file and the listed misses."""
+def run_fit(corner, cells, build, jobs, pending, slew=None, load=None, refit=False):
+    """Channels of every arc state and instance, split into the released file and the listed misses."""
     try:
         listed = [key for key, _ in pending_list.rows(pending)]
     except pending_list.PendingError as error:
         raise CharacterisationError(str(error)) from error
-    paths = each_cell(_fit_one, [(cell, corner, build, slew, load) for cell in cells], jobs)
+    paths = each_cell(_fit_one, [(cell, corner, build, slew, load, refit) for cell in cells], jobs)
     entries = [entry for path in paths for entry in json.loads(Path(path).read_text())["channels"]]
     released, missed, unlisted, stale = fit.release(entries, listed)
     folder = Path(build) / "channels"
@@ -51,8 +53,14 @@ def run_fit(corner, cells, build, jobs, pending, slew=None, load=None):
     marked = head | {"note": "listed misses: never released, read only by circuit runs and re-measurement",
                      "channels": missed}
     (folder / f"{corner.name}.missed.json").write_text(json.dumps(marked, indent=1) + "\n")
+    summary = head | {"note": "figures of the two channel files at 0.01 ps, which [[rebuilt]] compares",
+                      "channels": sorted([fit.figures(entry, True) for entry in released]
+                                         + [fit.figures(entry, False) for entry in missed], key=lambda x: x["name"])}
+    (folder / f"{corner.name}.figures.json").write_text(json.dumps(summary, indent=1) + "\n")
     for entry in missed:
-        print(f"miss {entry['name']}: unseen points {entry['unseen_ratio']:.2f} times the bound, left out of the released file")
+        found = ", ".join(f"{key.split(':')[0]} {figure:.2f}" + (f" {key.rsplit('/', 1)[1]}" if key.startswith("pulse:") else "")
+                          for key, figure in fit.misses(entry).items())
+        print(f"miss {entry['name']}: {found} times the bound, left out of the released file")
     for key in stale:
         print(f"{key} is listed in {pending} but now passes: its row can go")
     if unlisted:
@@ -84,13 +92,14 @@ def main(argv=None):
         command.add_argument("--corner", required=True)
         command.add_argument("--cells", nargs="+", default=None, help="default: every cell in efidel.toml's order")
         command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    fitting = commands.add_parser("fit", help="fit exp channels of each arc state")
+    fitting = commands.add_parser("fit", help="measure pulse samples and fit every channel instance of each arc state")
     fitting.add_argument("--corner", required=True)
     fitting.add_argument("--cells", nargs="+", default=None)
     fitting.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     fitting.add_argument("--pending", default="signoff/pending")
     fitting.add_argument("--slew", type=float, default=None, help="probe: driver ramp 20 to 80%%, s")
     fitting.add_argument("--load", type=float, default=None, help="probe: load, F")
+    fitting.add_argument("--refit", action="store_true", help="fit again to the samples of the last measurement")
     listing = commands.add_parser("pending", help="print the pending list, refusing an accuracy check on it")
     listing.add_argument("--list", default="signoff/pending")
     commands.add_parser("corners", help="list the corners")
@@ -126,7 +135,9 @@ def main(argv=None):
         if unknown:
             raise KitError(f"unknown cells: {', '.join(unknown)}")
         if options.command == "fit":
-            print(f"wrote {run_fit(corner, cells, options.build, options.jobs, options.pending, options.slew, options.load)}")
+            written = run_fit(corner, cells, options.build, options.jobs, options.pending, options.slew, options.load,
+                              options.refit)
+            print(f"wrote {written}")
             return 0
         if options.command in ("characterise", "run"):
             for path in run_characterise(corner, cells, options.build, options.jobs):

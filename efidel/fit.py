@@ -1,4 +1,4 @@
-"""Fitting exp channels to pulse samples, and their error at widths the fit never saw."""
+"""Pulse samples of each arc, the channel instances fitted to them, and their error at widths the fit never saw."""
 
 import json
 import math
@@ -6,19 +6,20 @@ import time
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from . import arcs as arc_rules
 from . import pulses
-from .channel import ExpChannel, involution_residual, involution_samples
-from .channel import smallest_pulse as channel_smallest_pulse
-from .characterise import (PILOT_STEP, QUIET_MIN, CharacterisationError, fine_step, limit, quiet_needed,
-                           quiet_time)
+from .channels import INSTANCES, from_dict, involution_floor, involution_residual, involution_samples, smallest_pulse
+from .characterise import PILOT_STEP, QUIET_MIN, CharacterisationError, fine_step, limit, quiet_needed, quiet_time
 
-ITERATIONS = 200
-PENALTY = 1e3
 HOLD_EVERY = 3
-PICO = 1e-12  # the fit works in ps, so that its steps are of one size
+
+# characteristic point and counts
+CHANNEL_SLEW = 18.6e-12  # the ramp into the driver, 20 to 80%: the kit's fastest
+LOAD_INVERTERS = 2
+TRAIN_WIDTHS = 24
+NARROWEST = 1e-12
+HISTORY_QUIET = (1e-9, 1e-6)
 
 
 def held_out(index):
@@ -29,55 +30,6 @@ def held_out(index):
 def ratio(model, measured):
     """Error over the bound, the larger of 5% and 2 ps."""
     return abs(model - measured) / limit(measured)
-
-
-def start(steady, transitions):
-    """Fixed start: taus from the output transitions of an exp edge (20 to 80% is tau ln 4), Vth 0.5."""
-    tau_up, tau_down = transitions["rise"] / math.log(4), transitions["fall"] / math.log(4)
-    tp = max(0.0, min(steady["rise"] - tau_up * math.log(2), steady["fall"] - tau_down * math.log(2)))
-    return np.array([tp, tau_up, tau_down, 0.5])
-
-
-def _residuals(parameters, samples, steady):
-    channel = ExpChannel(*_physical(parameters))
-    found = []
-    for edge, points in samples.items():
-        for t, delta in points:
-            model = channel.delta(edge, t)
-            if not np.isfinite(model):
-                # inside the model's dead zone: a large residual that still points the way out
-                edge_time = channel.edge_up if edge == "rise" else channel.edge_down
-                found.append(PENALTY * (1 + (edge_time - t) / max(channel.tau_up, channel.tau_down)))
-            else:
-                found.append((model - delta) / limit(delta))
-    for edge, delay in steady.items():
-        found.append((channel.delta(edge, math.inf) - delay) / limit(delay))
-    return np.array(found)
-
-
-def _physical(parameters):
-    tp, tau_up, tau_down, vth = parameters
-    return tp * PICO, tau_up * PICO, tau_down * PICO, vth
-
-
-def fit(samples, steady, transitions, iterations=ITERATIONS):
-    """Bounded least squares of both functions at once.
-
-    samples: {"rise": [(T, delta)], "fall": [...]}, steady: {"rise": d, "fall": d} and transitions likewise,
-    all in seconds. Each residual is scaled by the bound at its measured value.
-    """
-    for edge in ("rise", "fall"):
-        if edge not in steady or edge not in transitions:
-            raise ValueError(f"fit needs the steady delay and transition of the {edge}")
-        if not samples.get(edge):
-            raise ValueError(f"fit needs samples of the {edge}")
-    first = start(steady, transitions) / np.array([PICO, PICO, PICO, 1.0])
-    lower = [0.0, 0.01, 0.01, 1e-3]
-    upper = [max(steady.values()) / PICO, 1e4, 1e4, 1 - 1e-3]
-    first = np.clip(first, lower, upper)
-    solution = least_squares(_residuals, first, bounds=(lower, upper), args=(samples, steady), max_nfev=iterations,
-                             method="trf")
-    return ExpChannel(*_physical(solution.x))
 
 
 def unseen_error(channel, unseen):
@@ -94,14 +46,6 @@ def unseen_error(channel, unseen):
     return worst, where
 
 
-# characteristic point and counts
-CHANNEL_SLEW = 18.6e-12  # the ramp into the driver, 20 to 80%: the kit's fastest
-LOAD_INVERTERS = 2
-TRAIN_WIDTHS = 24
-NARROWEST = 1e-12
-HISTORY_QUIET = (1e-9, 1e-6)
-
-
 def characteristic_load(build, corner):
     """Two sg13g2_inv_2 inputs, as measured at the corner."""
     path = Path(build) / "char" / corner.name / "sg13g2_inv_2.json"
@@ -111,15 +55,16 @@ def characteristic_load(build, corner):
     return LOAD_INVERTERS * (capacitance["rise"] + capacitance["fall"]) / 2
 
 
-def _edges(arc, polarity):
+def edges(sense, polarity):
     """Output edges of a pulse's first and second input edge."""
     first = "rise" if polarity == "high" else "fall"
-    if arc.sense == "negative_unate":
+    if sense == "negative_unate":
         first = pulses.opposite(first)
     return first, pulses.opposite(first)
 
 
-def fit_arc(bench, arc, slew, load):
+def measure_arc(bench, arc, slew, load):
+    """Samples of both delay functions of one arc state, with its steady state, smallest pulses and history."""
     where = f"{arc.related}->{arc.pin} when {arc.when}"
 
     # pilot: steady delays, transitions, quiet time and step
@@ -130,7 +75,7 @@ def fit_arc(bench, arc, slew, load):
             break
     else:
         raise CharacterisationError(f"{bench.cell} {where}: no pilot pulse propagates; log {bench.log}")
-    first, second = _edges(arc, "high")
+    first, second = edges(arc.sense, "high")
     steady = {first: pilot.first_delay, second: pilot.second_delay}
     transition = pulses.transitions(bench, "high", arc)
     quiet = quiet_time(quiet_needed(steady.values(), transition.values()))
@@ -138,10 +83,11 @@ def fit_arc(bench, arc, slew, load):
 
     samples, unseen, smallest, widest = {"rise": [], "fall": []}, {"rise": [], "fall": []}, {}, 0.0
     for polarity in ("high", "low"):
-        first_edge, edge = _edges(arc, polarity)
+        first_edge, edge = edges(arc.sense, polarity)
         label = f"{where}, {polarity} pulses"
         driver, found = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, wide, quiet, slew, load, step, label)
-        smallest[polarity] = found
+        smallest[polarity] = {"ngspice": found.width_in, "cancelled": edge,
+                              "cancellation": found.width_in - steady[first_edge]}
         widths = pulses.train_widths(driver, TRAIN_WIDTHS)
         train = bench.run(arc, polarity, widths, quiet, slew, load, step, label)
         fitted = [w for k, w in enumerate(widths) if not held_out(k)]
@@ -152,39 +98,61 @@ def fit_arc(bench, arc, slew, load):
                 widest = max(widest, pulse.width_in)
         unseen[edge] += [pulse.sample(steady[first_edge]) for pulse in fresh if pulse is not None and pulse.propagated]
 
-    channel = fit(samples, steady, transition)
-    worst, at = unseen_error(channel, unseen)
-    fitted_worst = max(ratio(channel.delta(edge, t), delta) for edge in samples for t, delta in samples[edge])
-
-    # smallest pulse, model against ngspice, and the measured cancellation points
-    pulse_figures = {}
-    for polarity, found in smallest.items():
-        first_edge, second_edge = _edges(arc, polarity)
-        model = channel_smallest_pulse(channel, first_edge, second_edge)
-        pulse_figures[polarity] = {"ngspice": found.width_in, "model": model, "ratio": ratio(model, found.width_in),
-                                   "cancellation": found.width_in - steady[first_edge]}
-    distance = abs(pulse_figures["high"]["cancellation"] - pulse_figures["low"]["cancellation"])
-    residual = involution_residual(channel, involution_samples(channel, widest))
-
     # history: both steady delays after 1 ns and after 1 us of quiet
     history = {}
     for wait in HISTORY_QUIET:
-        pair = bench.run(arc, "high", [wait, wait], wait, slew, load, PILOT_STEP, f"{where}, history {wait:g} s")
+        pair = bench.run(arc, "high", [wait, wait], wait, slew, load, PILOT_STEP, f"{where}, history {wait:g} s",
+                         condition=False)
         if not all(pulse is not None and pulse.propagated for pulse in pair):
             raise CharacterisationError(f"{bench.cell} {where}: a history pulse did not propagate; log {bench.log}")
         history[wait] = {second: pair[0].second_delay, first: pair[1].first_delay}
-    drift = {edge: history[HISTORY_QUIET[1]][edge] - history[HISTORY_QUIET[0]][edge] for edge in ("rise", "fall")}
 
     return {
         "cell": bench.cell, "related": arc.related, "pin": arc.pin, "when": arc.when if arc.side else "",
-        "sense": arc.sense, "instance": "exp", "slew": slew, "load": load, "quiet": quiet, "step": step,
-        "parameters": channel.as_dict(), "steady": steady, "transition": transition,
-        "samples": {edge: len(points) for edge, points in samples.items()},
-        "unseen_samples": {edge: len(points) for edge, points in unseen.items()},
-        "unseen_ratio": worst, "unseen_worst": {"edge": at[0], "T": at[1], "ngspice": at[2], "model": at[3]},
-        "fitted_ratio": fitted_worst, "smallest_pulse": pulse_figures, "cancellation_distance": distance,
-        "involution_residual": residual, "history_error": drift,
+        "sense": arc.sense, "slew": slew, "load": load, "quiet": quiet, "step": step,
+        "steady": steady, "transition": transition, "samples": samples, "unseen": unseen, "widest": widest,
+        "smallest_pulse": smallest,
+        "cancellation_distance": abs(smallest["high"]["cancellation"] - smallest["low"]["cancellation"]),
+        "history_error": {edge: history[HISTORY_QUIET[1]][edge] - history[HISTORY_QUIET[0]][edge]
+                          for edge in ("rise", "fall")},
     }
+
+
+def _points(found):
+    return {edge: [tuple(point) for point in found[edge]] for edge in ("rise", "fall")}
+
+
+def fit_record(record, corner):
+    """Every channel instance fitted to one arc state's samples, with the figures by which it is released."""
+    samples, unseen = _points(record["samples"]), _points(record["unseen"])
+    floor = involution_floor({edge: samples[edge] + unseen[edge] for edge in samples})
+    measured = {figures["cancelled"]: figures["cancellation"] for figures in record["smallest_pulse"].values()}
+    shared = {key: record[key] for key in ("cell", "related", "pin", "when", "sense", "slew", "load", "quiet", "step",
+                                          "steady", "transition", "cancellation_distance", "history_error")}
+    entries = []
+    for instance, kind in INSTANCES.items():
+        channel = kind.fit(samples, record["steady"], record["transition"])
+        worst, at = unseen_error(channel, unseen)
+        fitted_worst = max(ratio(channel.delta(edge, t), delta) for edge in samples for t, delta in samples[edge])
+        pulse_figures = {}
+        for polarity, found in record["smallest_pulse"].items():
+            first_edge, second_edge = edges(record["sense"], polarity)
+            model = smallest_pulse(channel, first_edge, second_edge)
+            pulse_figures[polarity] = {"ngspice": found["ngspice"], "model": model, "ratio": ratio(model, found["ngspice"])}
+        residual = involution_residual(channel, involution_samples(channel, record["widest"]))
+        entry = shared | {
+            "instance": instance, "parameters": channel.as_dict(),
+            "samples": {edge: len(points) for edge, points in samples.items()},
+            "unseen_samples": {edge: len(points) for edge, points in unseen.items()},
+            "unseen_ratio": worst,
+            "unseen_worst": {"edge": at[0], "T": at[1], "above_cancellation": at[1] - measured[at[0]],
+                             "ngspice": at[2], "model": at[3]},
+            "fitted_ratio": fitted_worst, "smallest_pulse": pulse_figures, "involution_residual": residual,
+            "floor": floor,
+        }
+        entry["name"] = channel_name(entry, corner)
+        entries.append(entry)
+    return entries
 
 
 def channel_name(entry, corner):
@@ -197,15 +165,65 @@ def fit_cell(cell, corner, build, slew=None, load=None):
     began = time.time()
     bench = pulses.PulseBench(cell, corner, Path(build) / "runs" / corner.name / f"{cell}-pulses")
     load = load or characteristic_load(build, corner)
-    entries = [fit_arc(bench, arc, slew or CHANNEL_SLEW, load) for arc in arc_rules.cell_arcs(cell, bench.ports)]
-    for entry in entries:
-        entry["name"] = channel_name(entry, corner.name)
+    records = [measure_arc(bench, arc, slew or CHANNEL_SLEW, load) for arc in arc_rules.cell_arcs(cell, bench.ports)]
+    measured = time.time()
+    entries = [entry for record in records for entry in fit_record(record, corner.name)]
     out = Path(build) / "channels" / corner.name / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    result = {"generator": "efidel fit", "cell": cell, "corner": corner.name, "channels": entries,
-              "performance": {"runs": bench.runs, "seconds": time.time() - began}}
+    result = {"generator": "efidel fit", "cell": cell, "corner": corner.name, "arcs": records, "channels": entries,
+              "performance": {"runs": bench.runs, "measure_seconds": measured - began,
+                              "fit_seconds": time.time() - measured}}
     out.write_text(json.dumps(result, indent=1) + "\n")
     return out
+
+
+def refit_cell(cell, corner, build):
+    """The channels of a cell fitted again to the samples of its last measurement, with no ngspice run."""
+    out = Path(build) / "channels" / corner.name / f"{cell}.json"
+    try:
+        result = json.loads(out.read_text())
+        records = result["arcs"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CharacterisationError(f"no measured samples of {cell} at {corner.name} to fit again ({out}: {error})") from error
+    began = time.time()
+    result["channels"] = [entry for record in records for entry in fit_record(record, corner.name)]
+    result["performance"]["fit_seconds"] = time.time() - began
+    out.write_text(json.dumps(result, indent=1) + "\n")
+    return out
+
+
+# figures of the written channel files that [[rebuilt]] compares, at a resolution well inside the bound
+FIGURE_OFFSETS = (1e-12, 3e-12, 10e-12, 30e-12, 100e-12, 300e-12)
+
+
+def _ps(value):
+    return round(value * 1e12, 2) + 0.0
+
+
+def figures(entry, released):
+    """A channel's delays and figures in ps and ratios, rounded to 0.01.
+
+    Fitted parameters are not reproducible past about seven digits between machines (a least-squares
+    optimum is flat to rounding along some directions), while the delays they give at the samples are,
+    so the committed and the rebuilt files are compared through these.
+    """
+    channel = from_dict(entry["parameters"])
+    delays = {}
+    for polarity, found in entry["smallest_pulse"].items():
+        first_edge, second_edge = edges(entry["sense"], polarity)
+        star = found["ngspice"] - entry["steady"][first_edge]
+        delays[second_edge] = [[_ps(star + offset), _ps(channel.delta(second_edge, star + offset))]
+                               for offset in FIGURE_OFFSETS]
+    return {
+        "name": entry["name"], "released": released,
+        "steady_ps": {edge: _ps(channel.steady(edge)) for edge in ("rise", "fall")},
+        "delays_ps": delays,
+        "cancellation_ps": _ps(channel.cancellation_point("rise")),
+        "smallest_pulse_ps": {polarity: {"ngspice": _ps(found["ngspice"]), "model": _ps(found["model"])}
+                              for polarity, found in entry["smallest_pulse"].items()},
+        "unseen_ratio": round(entry["unseen_ratio"], 2), "fitted_ratio": round(entry["fitted_ratio"], 2),
+        "floor": round(entry["floor"], 2),
+    }
 
 
 def misses(entry):

@@ -1,4 +1,4 @@
-"""Pulse trains and the smallest propagating pulse, with the cell behind sg13g2_inv_2 drivers."""
+"""Pulse trains and the smallest propagating pulse, with the cell behind sg13g2_inv_2 drivers or ideal ramps."""
 
 from dataclasses import dataclass
 
@@ -84,6 +84,7 @@ class PulseBench(Testbench):
     """One cell with an sg13g2_inv_2 driver on every input, loaded once, set by alterparam."""
 
     error = PulseError
+    template = "pulses.sp"
 
     def deck(self):
         slots = " ".join(f"s{k}={UNUSED + k * SPACING:.6e} w{k}=1n" for k in range(SLOTS))
@@ -94,19 +95,24 @@ class PulseBench(Testbench):
             peak = f"{{vdd*(base+(1-2*base)*{rise}/ramp)}}"
             points += [f"{{s{k}}} {{base*vdd}}", f"{{s{k}+{rise}}} {peak}", f"{{s{k}+w{k}+1f}} {peak}",
                        f"{{s{k}+w{k}+1f+{rise}}} {{base*vdd}}"]
-        drivers = []
-        for pin in self.inputs:
-            name = pin.lower()
-            drivers += [f"b_{pin} in_{pin} 0 v={{select_{name}}}*v(train)+(1-{{select_{name}}})*{{vdd*(1-level_{name})}}",
-                        f"xdrive_{pin} {pin} in_{pin} vdd vss sg13g2_inv_2"]
-        return self.substitute("pulses.sp", parameters="\n".join(f".param {chunk}" for chunk in (slots, levels)),
+        drivers = [line for pin in self.inputs for line in self.drive(pin)]
+        return self.substitute(self.template, parameters="\n".join(f".param {chunk}" for chunk in (slots, levels)),
                                train=" ".join(points), drivers="\n".join(drivers))
 
-    def run(self, arc, polarity, widths, quiet, slew, load, step, where):
+    def drive(self, pin):
+        name = pin.lower()
+        return [f"b_{pin} in_{pin} 0 v={{select_{name}}}*v(train)+(1-{{select_{name}}})*{{vdd*(1-level_{name})}}",
+                f"xdrive_{pin} {pin} in_{pin} vdd vss sg13g2_inv_2"]
+
+    def run(self, arc, polarity, widths, quiet, slew, load, step, where, condition=True):
         """One transient of pulses at the driver's input; returns the pulses seen at the cell.
 
-        polarity is the cell input's pulse: "high" idles low and pulses high.
+        polarity is the cell input's pulse: "high" idles low and pulses high. A conditioning pulse of
+        the quiet time's width goes first and is not returned, so that every returned pulse follows
+        the quiet time after a transition, as every NLDM edge does, and none starts from the operating
+        point, where a stack's inner nodes hold another state.
         """
+        widths = ([quiet] if condition else []) + list(widths)
         if len(widths) > SLOTS:
             raise PulseError(f"{len(widths)} pulses do not fit in {SLOTS} slots")
         ramp = measure.ramp_time(slew)
@@ -132,7 +138,7 @@ class PulseBench(Testbench):
             raise PulseError(f"{self.cell} {where}: {error}; log {self.log}") from error
         finally:
             self._flush()
-        windows = list(zip(starts, starts[1:] + [stop]))
+        windows = list(zip(starts, starts[1:] + [stop]))[1 if condition else 0:]
         self.last = (time, pin, output, windows)
         input_first = "rise" if polarity == "high" else "fall"
         output_first = input_first if arc.sense == "positive_unate" else opposite(input_first)
@@ -140,6 +146,17 @@ class PulseBench(Testbench):
             return extract(time, pin, output, self.corner.vdd, windows, input_first, output_first)
         except measure.MeasureError as error:
             raise PulseError(f"{self.cell} {where}: {error}; log {self.log}") from error
+
+
+class IdealPulseBench(PulseBench):
+    """The same cell and load with ideal ramps on its pins; the slew is then the pin's own."""
+
+    template = "pulses_ideal.sp"
+
+    def drive(self, pin):
+        # the train idles at the driver's input level, so the pin follows its complement
+        name = pin.lower()
+        return [f"b_{pin} {pin} 0 v={{select_{name}}}*({{vdd}}-v(train))+(1-{{select_{name}}})*{{vdd*level_{name}}}"]
 
 
 def smallest_pulse(bench, arc, polarity, low, high, quiet, slew, load, step, where):

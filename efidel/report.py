@@ -3,6 +3,7 @@
 import json
 from pathlib import Path
 
+from .channels import from_dict
 from .liberty import slowest_index
 
 EDGES = (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition"))
@@ -77,59 +78,110 @@ def write(char_folder, corner, out, report_json=None, run_name=""):
     return out
 
 
+def _parameters(entry):
+    """The fitted parameters in words, per instance."""
+    p, ps = entry["parameters"], 1e12
+    if p["name"] == "exp":
+        return f"Tp {p['tp'] * ps:.2f} ps, tau_up {p['tau_up'] * ps:.2f} ps, tau_down {p['tau_down'] * ps:.2f} ps, Vth {p['vth']:.3f}"
+    if p["name"] == "hill":
+        return (f"Tp {p['tp'] * ps:.2f} ps, tau_up {p['tau_up'] * ps:.2f} ps, tau_down {p['tau_down'] * ps:.2f} ps, "
+                f"n_down/n_up {p['n_down'] / p['n_up']:.3f}")
+    star = from_dict(p).cancellation_point("rise")
+    return (f"steady {p['steady_up'] * ps:.2f} ps up, {p['steady_down'] * ps:.2f} ps down, T* {star * ps:+.2f} ps, "
+            f"{len(p['knots'])} knots, tail slopes of s {p['slope_left'] / ps:.4f} and {p['slope_right'] / ps:.4f} per ps")
+
+
+def _arc_label(entry):
+    return f"{entry['cell']} {entry['related']}->{entry['pin']}" + (f" when {entry['when']}" if entry["when"] else "")
+
+
 def write_channels(folder, corner, out, run_name, cells):
-    """Channel figures per arc, side state and edge, misses first, from build/channels/CORNER/CELL.json."""
+    """Channel figures of every instance per arc state, misses first, from build/channels/CORNER/CELL.json."""
     entries = []
     for cell in cells:
         path = Path(folder) / corner / f"{cell}.json"
         if not path.exists():
             raise ValueError(f"no channels of {cell} at {corner} ({path} is missing)")
         entries += json.loads(path.read_text())["channels"]
+    if not entries:
+        raise ValueError(f"no channels of {', '.join(cells)} at {corner}")
     ps = 1e12
+    instances = list(dict.fromkeys(entry["instance"] for entry in entries))
+    arcs = {}
+    for entry in entries:
+        arcs.setdefault(_arc_label(entry), []).append(entry)
     missed = [entry for entry in entries if entry["unseen_ratio"] > 1
               or any(figures["ratio"] > 1 for figures in entry["smallest_pulse"].values())]
-    lines = [f"# Exp channels at {corner}", "", f"Made by {run_name}.", "",
+
+    lines = [f"# Involution channels at {corner}", "", f"Made by {run_name}.", "",
              "Each arc state is fitted at one characteristic point: the cell is driven by sg13g2_inv_2 from a ramp of "
              f"{entries[0]['slew'] * ps:.1f} ps (20 to 80%) and loaded with two sg13g2_inv_2 inputs "
-             f"({entries[0]['load'] * 1e15:.2f} fF). A ratio is an error over the bound, the larger of 5% and 2 ps, "
-             "so a ratio above 1 is a miss.", "", "## Misses", ""]
+             f"({entries[0]['load'] * 1e15:.2f} fF). Every instance ({', '.join(instances)}) is fitted to the same "
+             "samples. A ratio is an error over the bound, the larger of 5% and 2 ps, so a ratio above 1 is a miss. "
+             "The floor is the least worst ratio that any involution channel can reach on all of the arc's samples, "
+             "fitted and unseen, so an arc whose floor is above 1 misses with every instance.", "", "## Misses", ""]
     if missed:
         lines += [f"{len(missed)} of {len(entries)} channels miss and stand in signoff/pending. None is in the released "
                   "channel file.", ""]
         lines += [f"- {entry['name']}: unseen points {entry['unseen_ratio']:.2f}, smallest pulse "
                   + ", ".join(f"{polarity} {figures['ratio']:.2f}" for polarity, figures in entry["smallest_pulse"].items())
-                  for entry in missed]
+                  + f" (floor {entry['floor']:.2f})" for entry in missed]
     else:
         lines += [f"No channel misses: all {len(entries)} are released."]
+    released = [entry["name"] for entry in entries if entry not in missed]
+    lines += ["", "## Released", "", (f"{len(released)} of {len(entries)} channels meet every bound and are in the released "
+                                      "channel file: " + ", ".join(released) + ".") if released else "No channel is released."]
 
-    single = [entry["unseen_ratio"] for entry in entries if len(entry["when"]) == 0]
-    multiple = [entry["unseen_ratio"] for entry in entries if entry["when"]]
-    if single and multiple:
-        verdict = "fits worse" if min(multiple) > max(single) else "does not fit uniformly worse"
+    lines += ["", "## Instances side by side", "",
+              "The worst unseen point is given by its edge, its T and its distance above the cell's own cancellation "
+              "point for that edge (T* = D_min - d1, measured by bisection).", "",
+              "| arc | floor | instance | unseen ratio | fitted ratio | worst unseen point | smallest pulse ratio high, low |",
+              "|---|---|---|---|---|---|---|"]
+    for label, group in arcs.items():
+        for entry in group:
+            worst = entry["unseen_worst"]
+            lines.append(f"| {label} | {entry['floor']:.2f} | {entry['instance']} | {entry['unseen_ratio']:.2f} "
+                         f"| {entry['fitted_ratio']:.2f} | {worst['edge']} at T = {worst['T'] * ps:.1f} ps, "
+                         f"{worst['above_cancellation'] * ps:+.1f} ps from T* "
+                         f"| {entry['smallest_pulse']['high']['ratio']:.2f}, {entry['smallest_pulse']['low']['ratio']:.2f} |")
+
+    single = {instance: [e["unseen_ratio"] for e in entries if e["instance"] == instance and not e["when"]]
+              for instance in instances}
+    multiple = {instance: [e["unseen_ratio"] for e in entries if e["instance"] == instance and e["when"]]
+                for instance in instances}
+    if any(single.values()) and any(multiple.values()):
         lines += ["", "## Multi-input against single-input", "",
-                  f"The worst unseen-point ratio of the single-input arcs is {max(single):.2f}, and that of the "
-                  f"multi-input arcs ranges from {min(multiple):.2f} to {max(multiple):.2f}, so at this corner the "
-                  f"multi-input cell {verdict} than the inverter."]
+                  "| instance | worst single-input unseen ratio | multi-input unseen ratios | verdict |", "|---|---|---|---|"]
+        for instance in instances:
+            if not (single[instance] and multiple[instance]):
+                continue
+            verdict = "fits worse" if min(multiple[instance]) > max(single[instance]) else "does not fit uniformly worse"
+            lines.append(f"| {instance} | {max(single[instance]):.2f} | {min(multiple[instance]):.2f} to "
+                         f"{max(multiple[instance]):.2f} | the multi-input cell {verdict} than the inverter |")
+        floors = {label: group[0]["floor"] for label, group in arcs.items()}
+        lines += ["", "Floors per arc: " + ", ".join(f"{label} {floor:.2f}" for label, floor in floors.items()) + "."]
 
-    lines += ["", "## Parameters and figures", "",
-              "| channel | Tp ps | tau_up ps | tau_down ps | Vth | unseen ratio | fitted ratio | involution residual s | "
-              "cancellation distance ps |", "|---|---|---|---|---|---|---|---|---|"]
+    lines += ["", "## Parameters", "", "| channel | parameters | involution residual s |", "|---|---|---|"]
     for entry in entries:
-        p = entry["parameters"]
-        lines.append(f"| {entry['name']} | {p['tp'] * ps:.2f} | {p['tau_up'] * ps:.2f} | {p['tau_down'] * ps:.2f} "
-                     f"| {p['vth']:.3f} | {entry['unseen_ratio']:.2f} | {entry['fitted_ratio']:.2f} "
-                     f"| {max(entry['involution_residual']):.1e} | {entry['cancellation_distance'] * ps:.2f} |")
+        lines.append(f"| {entry['name']} | {_parameters(entry)} | {max(entry['involution_residual']):.1e} |")
+
     lines += ["", "## Per edge", "",
               "The smallest pulse is the width at the cell's input. Its ngspice figure comes from a 14-step bisection, "
-              "the model's from the root of the output width. The history error is the steady delay after 1 us of "
-              "quiet less that after 1 ns.", "",
-              "| channel | pulse | cancelled edge | smallest ngspice ps | smallest model ps | ratio | history error of that edge ps |",
-              "|---|---|---|---|---|---|---|"]
-    for entry in entries:
-        for polarity, figures in entry["smallest_pulse"].items():
-            second = "rise" if (polarity == "high") == (entry["sense"] == "negative_unate") else "fall"
-            lines.append(f"| {entry['name']} | {polarity} | {second} | {figures['ngspice'] * ps:.2f} | {figures['model'] * ps:.2f} "
-                         f"| {figures['ratio']:.2f} | {round(entry['history_error'][second] * ps, 3) + 0.0:.3f} |")
+              "each instance's from the root of the output width. The cancellation distance is how far apart the two "
+              "polarities' cancellation points lie in the cell itself. The history error is the steady delay after 1 us "
+              "of quiet less that after 1 ns.", "",
+              "| arc | pulse | cancelled edge | smallest ngspice ps | "
+              + " | ".join(f"{instance} ps" for instance in instances)
+              + " | cancellation distance ps | history error of that edge ps |",
+              "|---|---|---|---|" + "---|" * len(instances) + "---|---|"]
+    for label, group in arcs.items():
+        first = group[0]
+        for polarity, figures in first["smallest_pulse"].items():
+            second = "rise" if (polarity == "high") == (first["sense"] == "negative_unate") else "fall"
+            models = " | ".join(f"{entry['smallest_pulse'][polarity]['model'] * ps:.2f}" for entry in group)
+            lines.append(f"| {label} | {polarity} | {second} | {figures['ngspice'] * ps:.2f} | {models} "
+                         f"| {first['cancellation_distance'] * ps:.2f} "
+                         f"| {round(first['history_error'][second] * ps, 3) + 0.0:.3f} |")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
     return out

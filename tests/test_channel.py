@@ -6,8 +6,8 @@ import mpmath
 import numpy as np
 import pytest
 
-from efidel.channel import (ExpChannel, cancellation_point, involution_residual, involution_samples,
-                            smallest_pulse)
+from efidel.channels import (ExpChannel, cancellation_point, from_dict, involution_residual, involution_samples,
+                             smallest_pulse)
 
 PS = 1e-12
 BOUND = 1e-18
@@ -222,3 +222,12 @@ def test_json_round_trip():
 def test_garbled_dict_fails(data):
     with pytest.raises(ValueError):
         ExpChannel.from_dict(data)
+
+
+def test_instances_by_name():
+    channel = EXACT[1]
+    assert from_dict(channel.as_dict()) == channel
+    with pytest.raises(ValueError, match="unknown channel instance"):
+        from_dict({"name": "nokit", "tp": 1e-11})
+    with pytest.raises(ValueError):
+        from_dict(None)

@@ -3,12 +3,16 @@ import json
 import pytest
 
 from efidel import cli, corners, fit
+from efidel.channels import ExpChannel
 from efidel.characterise import CharacterisationError
 
 
 def _entry(name, unseen):
-    return {"name": name, "unseen_ratio": unseen,
-            "smallest_pulse": {"high": {"ratio": 0.5}, "low": {"ratio": 0.5}}}
+    channel = ExpChannel(8e-12, 30e-12, 22e-12, 0.43)
+    return {"name": name, "unseen_ratio": unseen, "fitted_ratio": unseen, "floor": 0.1, "sense": "negative_unate",
+            "parameters": channel.as_dict(), "steady": {"rise": channel.steady_up, "fall": channel.steady_down},
+            "smallest_pulse": {"high": {"ngspice": 30e-12, "model": 31e-12, "ratio": 0.5},
+                               "low": {"ngspice": 32e-12, "model": 31e-12, "ratio": 0.5}}}
 
 
 @pytest.fixture
@@ -41,7 +45,13 @@ def test_a_listed_miss_is_left_out_and_reported(fake_fits, capsys):
     assert [entry["name"] for entry in released] == ["exp/c/good/A-Y"]
     assert [entry["name"] for entry in missed["channels"]] == ["exp/c/bad/A-Y"]
     assert "never released" in missed["note"]
-    assert "miss exp/c/bad/A-Y" in capsys.readouterr().out
+    assert "miss exp/c/bad/A-Y: channel 2.50 times the bound" in capsys.readouterr().out
+
+    # the figures that [[rebuilt]] compares hold both files at 0.01 ps
+    figures = json.loads((fake_fits / "channels" / "c.figures.json").read_text())["channels"]
+    assert [(entry["name"], entry["released"]) for entry in figures] == [("exp/c/bad/A-Y", False), ("exp/c/good/A-Y", True)]
+    assert figures[0]["steady_ps"] == {"rise": round(ExpChannel(8e-12, 30e-12, 22e-12, 0.43).steady_up * 1e12, 2),
+                                       "fall": round(ExpChannel(8e-12, 30e-12, 22e-12, 0.43).steady_down * 1e12, 2)}
 
 
 def test_a_missing_pending_list_fails(fake_fits):

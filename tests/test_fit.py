@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from efidel import fit
-from efidel.channel import ExpChannel
+from efidel.channels import ExpChannel, FreeChannel, HillChannel
 
 TRUE = ExpChannel(tp=8e-12, tau_up=30e-12, tau_down=22e-12, vth=0.43)
 
@@ -22,7 +22,7 @@ def test_fit_recovers_an_exact_channel():
     steady = {"rise": TRUE.steady_up, "fall": TRUE.steady_down}
     # transitions of the exp waveforms themselves, 20 to 80%: tau ln 4
     transitions = {"rise": 1.1 * TRUE.tau_up * math.log(4), "fall": 0.9 * TRUE.tau_down * math.log(4)}
-    found = fit.fit(samples, steady, transitions)
+    found = ExpChannel.fit(samples, steady, transitions)
     assert found.tp == pytest.approx(TRUE.tp, abs=0.05e-12)
     assert found.tau_up == pytest.approx(TRUE.tau_up, rel=0.01)
     assert found.tau_down == pytest.approx(TRUE.tau_down, rel=0.01)
@@ -34,9 +34,10 @@ def test_fit_recovers_an_exact_channel():
 def test_fit_needs_both_edges():
     samples = exact_samples(TRUE, [5e-12, 50e-12])
     with pytest.raises(ValueError):
-        fit.fit({"rise": samples["rise"], "fall": []}, {"rise": 30e-12, "fall": 30e-12}, {"rise": 1e-11, "fall": 1e-11})
+        ExpChannel.fit({"rise": samples["rise"], "fall": []}, {"rise": 30e-12, "fall": 30e-12},
+                       {"rise": 1e-11, "fall": 1e-11})
     with pytest.raises(ValueError):
-        fit.fit(samples, {"rise": 30e-12}, {"rise": 1e-11, "fall": 1e-11})
+        ExpChannel.fit(samples, {"rise": 30e-12}, {"rise": 1e-11, "fall": 1e-11})
 
 
 def test_a_case_just_past_the_unseen_bound_is_a_miss():
@@ -48,6 +49,28 @@ def test_a_case_just_past_the_unseen_bound_is_a_miss():
         worst, at = fit.unseen_error(TRUE, {"rise": [(T, measured)], "fall": []})
         assert (worst > 1) is missed
         assert at[0] == "rise"
+
+
+def _instances():
+    knots = np.array([-700, -100, -10, -1, 0, 1, 10, 100, 700]) * 1e-12
+    shape, left, right = FreeChannel.curve_of(TRUE, knots)
+    free = FreeChannel(TRUE.steady_up, TRUE.steady_down, tuple(knots), tuple(shape), left, right)
+    return [TRUE, HillChannel(8e-12, 30e-12, 22e-12, 1.0, 1.4, 0.5), free]
+
+
+@pytest.mark.parametrize("channel", _instances(), ids=lambda channel: channel.name)
+def test_a_case_just_past_the_bound_is_a_miss_for_each_instance(channel):
+    for edge in ("rise", "fall"):
+        T = channel.domain_edge(edge) + 120e-12
+        model = float(channel.delta(edge, T))
+        assert 0 < model < 40e-12
+        for factor, missed in ((0.99, False), (1.01, True)):
+            worst, _ = fit.unseen_error(channel, {edge: [(T, model + factor * 2e-12)]})
+            assert (worst > 1) is missed
+            name = f"{channel.name}/c/cell/A-Y"
+            found = fit.misses({"name": name, "unseen_ratio": worst,
+                                "smallest_pulse": {"high": {"ratio": 0.5}, "low": {"ratio": 0.5}}})
+            assert (f"channel:{name}" in found) is missed
 
 
 def test_a_case_just_past_five_percent_is_a_miss():

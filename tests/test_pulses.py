@@ -129,3 +129,31 @@ def test_the_bisection_against_a_second_run(inverter):
     step = (600e-12 - 1e-12) / 2**pulses.BISECTION_STEPS
     below = inverter.run(_arc(), "high", [driver - 2 * step], 2e-9, 60e-12, 13e-15, 2e-12, "below")[0]
     assert below is None or not below.propagated
+
+
+@pytest.fixture(scope="module")
+def ideal_inverter(tmp_path_factory):
+    return pulses.IdealPulseBench("sg13g2_inv_2", corners.nominal(), tmp_path_factory.mktemp("ideal"))
+
+
+@pytest.fixture(scope="module")
+def ideal_nand(tmp_path_factory):
+    return pulses.IdealPulseBench("sg13g2_nand3_1", corners.nominal(), tmp_path_factory.mktemp("ideal_nand"))
+
+
+def test_an_ideal_pulse_keeps_its_width_at_the_pin(ideal_inverter):
+    found = ideal_inverter.run(_arc(), "high", [300e-12], 2e-9, 18.6e-12, 13e-15, 1e-12, "test")[0]
+    _, pin, _, _ = ideal_inverter.last
+    assert pin[0] == pytest.approx(0.0, abs=1e-9)
+    assert found.propagated
+    assert found.width_in == pytest.approx(300e-12, abs=1e-14)
+
+
+def test_side_inputs_sit_at_their_levels(ideal_nand):
+    sensitised = arcs.Arc("sg13g2_nand3_1", "A", "Y", (("B", 1), ("C", 1)), "negative_unate")
+    blocked = arcs.Arc("sg13g2_nand3_1", "A", "Y", (("B", 1), ("C", 0)), "negative_unate")
+    assert ideal_nand.run(sensitised, "high", [300e-12], 2e-9, 18.6e-12, 5e-15, 1e-12, "test")[0].propagated
+    found = ideal_nand.run(blocked, "high", [300e-12], 2e-9, 18.6e-12, 5e-15, 1e-12, "test")[0]
+    assert not found.propagated
+    assert ideal_nand.spice.vector("b") == pytest.approx(VDD, abs=1e-9)
+    assert ideal_nand.spice.vector("c") == pytest.approx(0.0, abs=1e-9)

@@ -18,10 +18,14 @@ def test_kit_median_needs_its_figure(tmp_path):
         report.kit_median(tmp_path / "missing.json", "typ_1p20V_25C")
 
 
-def _channel(name, when, unseen, pulse=0.5):
-    return {"name": name, "when": when, "sense": "negative_unate", "slew": 18.6e-12, "load": 13.4e-15,
-            "unseen_ratio": unseen, "fitted_ratio": unseen,
-            "parameters": {"tp": 1e-12, "tau_up": 2e-11, "tau_down": 3e-11, "vth": 0.4},
+def _channel(name, when, unseen, pulse=0.5, instance="exp"):
+    parameters = {"exp": {"name": "exp", "tp": 1e-12, "tau_up": 2e-11, "tau_down": 3e-11, "vth": 0.4},
+                  "free": {"name": "free", "steady_up": 3e-11, "steady_down": 2e-11, "knots": [-1e-10, 0.0, 1e-10],
+                           "shape": [-1.0, 0.0, 1.0], "slope_left": 1e10, "slope_right": 1e10}}[instance]
+    return {"name": name, "instance": instance, "cell": name.split("/")[0], "related": "A", "pin": "Y", "when": when,
+            "sense": "negative_unate", "slew": 18.6e-12, "load": 13.4e-15,
+            "unseen_ratio": unseen, "fitted_ratio": unseen, "floor": 0.2, "parameters": parameters,
+            "unseen_worst": {"edge": "rise", "T": 5e-12, "above_cancellation": 2e-12, "ngspice": 3e-11, "model": 3.1e-11},
             "involution_residual": [1e-60, 2e-60], "cancellation_distance": 1e-12,
             "history_error": {"rise": 0.0, "fall": 1e-12},
             "smallest_pulse": {"high": {"ngspice": 3e-11, "model": 3.1e-11, "ratio": pulse},
@@ -40,17 +44,19 @@ def _channel_files(tmp_path, inverter, nand):
                                                   ([0.8, 3.0], "does not fit uniformly worse"),
                                                   ([3.0, 0.8], "does not fit uniformly worse")])
 def test_multi_input_verdict_in_both_orders(tmp_path, nand_ratios, verdict):
-    inverter = [_channel("inv", "", 1.5)]
-    nand = [_channel(f"nand{k}", "B&C", ratio) for k, ratio in enumerate(nand_ratios)]
+    inverter = [_channel("inv", "", 1.5), _channel("inv", "", 0.5, instance="free")]
+    nand = [_channel(f"nand/{k}", "B&C", ratio) for k, ratio in enumerate(nand_ratios)]
+    nand += [_channel(f"nand/{k}", "B&C", 0.4, instance="free") for k in range(2)]
     out = report.write_channels(_channel_files(tmp_path, inverter, nand), "c", tmp_path / "r.md", "a test", ["inv", "nand"])
     text = out.read_text()
-    assert f"multi-input cell {verdict} than the inverter" in text
-    assert "ranges from 0.80" in text if 0.8 in nand_ratios else "ranges from 2.00" in text
+    low, high = sorted(nand_ratios)
+    assert f"| exp | 1.50 | {low:.2f} to {high:.2f} | the multi-input cell {verdict} than the inverter |" in text
+    assert "| free | 0.50 | 0.40 to 0.40 | the multi-input cell does not fit uniformly worse than the inverter |" in text
 
 
 def test_channel_report_lists_every_miss(tmp_path):
     inverter = [_channel("inv", "", 0.9, pulse=1.01)]
-    nand = [_channel("nand", "B&C", 1.2), _channel("nand-ok", "A&C", 0.99)]
+    nand = [_channel("nand", "B&C", 1.2), _channel("nand-ok", "A&C", 0.99, instance="free")]
     text = report.write_channels(_channel_files(tmp_path, inverter, nand), "c", tmp_path / "r.md", "a test",
                                  ["inv", "nand"]).read_text()
     assert "2 of 3 channels miss" in text
@@ -61,3 +67,8 @@ def test_channel_report_needs_every_cell(tmp_path):
     folder = _channel_files(tmp_path, [_channel("inv", "", 0.5)], [_channel("nand", "B&C", 0.5)])
     with pytest.raises(ValueError):
         report.write_channels(folder, "c", tmp_path / "r.md", "a test", ["inv", "nand", "xor"])
+
+
+def test_channel_report_needs_channels(tmp_path):
+    with pytest.raises(ValueError):
+        report.write_channels(_channel_files(tmp_path, [], []), "c", tmp_path / "r.md", "a test", ["inv", "nand"])

@@ -1,0 +1,14 @@
+* Efidel pulse testbench: $cell driven by ideal ramps at $corner
+$models
+.include $netlist
+.temp $temp
+.param vdd=$vdd ramp=100p base=0 cload=1f
+$parameters
+vdd vdd 0 {vdd}
+vss vss 0 0
+v_train train 0 pwl($train)
+$drivers
+xdut $ports $cell
+cload $output 0 {cload}
+.options method=gear reltol=1e-3 trtol=0.15
+.end

@@ -1,0 +1,135 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from efidel import fit
+from efidel.channels import ExpChannel, FreeChannel, involution_residual, involution_samples, smallest_pulse
+
+PS = 1e-12
+TRUE = ExpChannel(tp=8e-12, tau_up=30e-12, tau_down=22e-12, vth=0.43)
+
+
+def exact_samples(channel, widths):
+    """Samples of both edges as the pulse trains give them: output widths T + delta from small to wide."""
+    found = {}
+    for edge in ("rise", "fall"):
+        star = channel.cancellation_point(edge)
+        found[edge] = []
+        for width in widths:
+            low, high = star, star + width + 10 * channel.scale()
+            for _ in range(200):
+                middle = (low + high) / 2
+                low, high = (middle, high) if middle + channel.delta(edge, middle) < width else (low, middle)
+            found[edge].append((low, float(channel.delta(edge, low))))
+    return found
+
+
+@pytest.fixture(scope="module")
+def fitted():
+    samples = exact_samples(TRUE, np.geomspace(1 * PS, 700 * PS, 16))
+    steady = {"rise": TRUE.steady_up, "fall": TRUE.steady_down}
+    transitions = {"rise": TRUE.tau_up * math.log(4), "fall": TRUE.tau_down * math.log(4)}
+    return FreeChannel.fit(samples, steady, transitions)
+
+
+def test_exact_exp_samples_are_recovered(fitted):
+    unseen = exact_samples(TRUE, np.geomspace(1.5 * PS, 600 * PS, 9))
+    worst, _ = fit.unseen_error(fitted, unseen)
+    assert worst < 0.05
+
+    # both steady states exactly, and the cancellation point within a small fraction of the 2 ps bound
+    assert fitted.delta_up(math.inf) == TRUE.steady_up and fitted.delta_down(math.inf) == TRUE.steady_down
+    assert fitted.cancellation_point("rise") == pytest.approx(TRUE.cancellation_point("rise"), abs=0.05 * 2 * PS)
+
+
+def test_samples_land_on_the_curve(fitted):
+    for T in (-5 * PS, 20 * PS, 300 * PS):
+        d = fitted.delta_up(T)
+        assert fitted.q(T + d) == pytest.approx(T - d, abs=1e-22)
+        d = fitted.delta_down(T)
+        assert fitted.q(-(T + d)) == pytest.approx(T - d, abs=1e-22)
+
+
+def test_slope_stays_inside_one(fitted):
+    # over the samples' span; beyond it tanh rounds to 1 in float64 while s stays finite and straight
+    p = np.linspace(-700 * PS, 700 * PS, 20001)
+    slope = fitted.slope(p)
+    assert np.all(np.abs(slope) < 1)
+    assert fitted.slope(-3000 * PS) < -0.999 and fitted.slope(3000 * PS) > 0.999
+
+    # 2 T and 2 delta_up along the curve: both rise, the second within float64 rounding of 700 ps
+    assert np.all(np.diff(p + fitted.q(p)) > 0) and np.all(np.diff(p - fitted.q(p)) > -1e-24)
+
+
+def test_fitted_curve_is_an_involution(fitted):
+    values = involution_samples(fitted, 2e-9)
+    residual = involution_residual(fitted, values)
+    assert residual.up < 1e-30 and residual.down < 1e-30
+
+
+def test_first_transition_and_one_after_the_quiet_time(fitted):
+    for edge in ("rise", "fall"):
+        assert fitted.delta(edge, math.inf) == fitted.steady(edge)
+        assert fitted.delta(edge, 2e-9) == pytest.approx(fitted.steady(edge), abs=1e-21)
+        assert fitted.delta(edge, np.array([math.inf, 2e-9]))[0] == fitted.steady(edge)
+
+
+def test_cancellation_just_above_and_below(fitted):
+    star = fitted.cancellation_point("rise")
+    assert fitted.cancellation_point("fall") == star
+    for edge in ("rise", "fall"):
+        above, below = star + 0.01 * PS, star - 0.01 * PS
+        assert above + fitted.delta(edge, above) > 0
+        assert below + fitted.delta(edge, below) < 0
+    assert smallest_pulse(fitted, "fall", "rise") == pytest.approx(star + fitted.steady_down, abs=1e-24)
+
+
+def test_domain_edges(fitted):
+    for edge in ("rise", "fall"):
+        border = fitted.domain_edge(edge)
+        assert fitted.delta(edge, border) == -math.inf
+        assert fitted.delta(edge, border - PS) == -math.inf
+        assert fitted.delta(edge, -math.inf) == -math.inf
+        just_above = fitted.delta(edge, border + 1e-6 * PS)
+        assert math.isfinite(just_above) and just_above < -100 * PS
+    assert fitted.edge_up == -fitted.steady_down and fitted.edge_down == -fitted.steady_up
+
+
+def test_json_round_trip(fitted):
+    data = json.loads(json.dumps(fitted.as_dict()))
+    again = FreeChannel.from_dict(data)
+    assert again == fitted
+    values = np.linspace(-20 * PS, 500 * PS, 7)
+    assert np.array_equal(again.delta_up(values), fitted.delta_up(values))
+
+
+@pytest.mark.parametrize("change", [
+    {"knots": [1e-12]},
+    {"knots": [0.0, -1e-12, 2e-12]},
+    {"shape": [0.0, 1.0]},
+    {"slope_left": 0.0},
+    {"slope_right": -1e10},
+    {"steady_up": math.nan},
+    {"steady_up": -1e-9},
+    {"shape": ["0"] * 11},
+])
+def test_garbled_parameters_fail(fitted, change):
+    data = fitted.as_dict() | change
+    with pytest.raises(ValueError):
+        FreeChannel.from_dict(data)
+    with pytest.raises(ValueError):
+        FreeChannel.from_dict({key: value for key, value in fitted.as_dict().items() if key != "shape"})
+
+
+@pytest.mark.parametrize("samples", [
+    {"rise": [], "fall": [(0.0, 3e-11), (1e-11, 3.1e-11)]},
+    {"rise": [(0.0, 3e-11), (1e-11, 3.1e-11)]},
+    {"rise": [(0.0, 3e-11), (1e-11, math.nan)], "fall": [(0.0, 3e-11), (1e-11, 3.1e-11)]},
+    {"rise": [(0.0, 3e-11)], "fall": [(0.0, 3e-11), (1e-11, 3.1e-11)]},
+    {"rise": [(0.0, 3e-11, 1.0), (1e-11, 3.1e-11)], "fall": [(0.0, 3e-11), (1e-11, 3.1e-11)]},
+])
+def test_garbled_or_empty_samples_fail(samples):
+    with pytest.raises(ValueError):
+        FreeChannel.fit(samples, {"rise": 3e-11, "fall": 3e-11}, {"rise": 2e-11, "fall": 2e-11})
