@@ -140,9 +140,9 @@ Fitting the exp channels from pulse trains turned up these faults. Each was meas
      - Severity
      - Fix
      - Covered by
-   * - Runt pulses from the driver are killed although they are wider than the cell's steady delay. sg13g2_inv_2 into 13.4 fF, with its driver fed at 60 ps, kills pulses up to 56.0 ps at its input against a 34.9 ps delay, so its cancellation point lies at +21 ps, and still at +2.3 ps with the driver fed at 18.6 ps. Every causal involution channel cancels below zero (an exp channel at ``-Tp``), so it cannot follow.
+   * - The cell kills input pulses wider than its own steady delay. sg13g2_inv_2 into 13.4 fF, with its driver fed at 60 ps, kills pulses up to 56.0 ps at its input against a 34.9 ps delay, so its cancellation point lies at +21 ps, and still at +2.3 ps with the driver fed at 18.6 ps (+6.0 ps with an ideal 18.6 ps ramp at the pin, so the driver's pulses are not the cause). Every causal involution channel cancels below zero (an exp channel at ``-Tp``), so it cannot follow.
      - high
-     - None within the exp instance. The characteristic ramp is the kit's fastest, where the effect is least, and every channel that misses stands in ``signoff/pending`` with its figure.
+     - None within the exp and Hill instances. The free channel is not held causal, cancels at +1.97 ps and is released for sg13g2_inv_2 A. Every channel that misses stands in ``signoff/pending`` with its figure.
      - ``reports/channels_typ_1p20V_25C.md`` and ``reports/channel_probes.md``
    * - Taking each pulse's own first delay as ``d1`` puts the samples where a channel never sees them. Its first edge always takes the steady delay, so a channel fitted that way puts out other widths than ngspice near the cancellation edge (with its own ``d1`` the sg13g2_inv_2 fit reads 2.6 of the bound against samples that it cannot reproduce in a circuit).
      - medium
@@ -198,3 +198,75 @@ The characterisation as built (``doc/method.rst``) was reviewed in the same way,
      - low
      - The intervals to split are taken worst first up to the cap, and the number of grid cells left above half the limit is recorded and reported.
      - ``tests/test_characterise.py`` (splits worst first within the room) and the grid table in ``reports/nldm_typ_1p20V_25C.md``
+
+Review of the channel and CI changes
+------------------------------------
+
+The plan changed after the first landing: a free involution channel beside exp and Hill, the involution floor, committed libraries with a CI sample, and the cancellation point above zero. A reviewer who had only the request and the plan worked cases through these changes. Findings 11 and 12 concern the CI schedule of the six cells, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A spline of ``delta_up`` in ``T`` cannot hold either steady state, and interpolating such curves in ``T`` loses the fall delay. sg13g2_inv_2 A samples reach a T of about 700 ps, so ``delta_down`` is undefined after a 2 ns quiet time, and averaging two exact exp curves (steady 32.7 and 100.0 ps) in ``T - T*`` gives ``delta_down(500 ps)`` of 32.7 ps against a mean of 65.5 ps.
+     - high
+     - The free channel is the curve ``q(p)`` with ``p = T + delta_up`` and ``q = T - delta_up``, ``|dq/dp| < 1``, and tails of slope +1 and -1 that carry both steady states, with ``T* = q(0) / 2``. The interpolation of the channel table is pointwise in ``p``.
+     - ``tests/test_free.py`` (exact exp samples recovered with both steady states, the slope inside one, the first transition and one after 2 ns); the interpolation of two curves is not built yet (brief:channel-table)
+   * - In CI the NAND circuit has no sg13g2_nand3_1 A or C channel, because every instance of them misses and the released file leaves them out, while CI re-measures only the sample.
+     - high
+     - Listed misses go to a separate committed ``CORNER.missed.json``, marked as never released and read only by the circuit comparison.
+     - ``tests/test_fit.py`` and ``tests/test_cli.py`` (the released file never holds a listed miss); the NAND circuit is not built yet (brief:circuits)
+   * - The CI budget dropped the factor of nine of the channel table. A 3 by 3 table for sg13g2_inv_2 and sg13g2_a21oi_1 at both corners is 4,200 to 8,700 core-seconds, 35 to 73 minutes on 2 cores, against 15 in the plan, and the benches re-run trains for every committed arc state.
+     - high
+     - CI re-measures the sample at the characteristic point only, the benches play back a fixed small count of widths, and both are priced from a measured run before they join CI.
+     - not built yet (brief:nldm-schedule, brief:channel-table, brief:channel-playback)
+   * - CI signed off the committed libraries, not what it built, and the sample held no positive-unate or non-unate arc, so a change that treats every arc as inverting would pass.
+     - medium
+     - The sample adds sg13g2_xor2_1, each corner's Liberty is written from the fresh sample and the committed records of the other cells, and committed files carry a hash of the method's sources that CI checks.
+     - not built yet (brief:nldm-schedule); today CI characterises and fits both cells afresh and ``[[rebuilt]]`` compares the Liberty and the channel figures with the committed ones
+   * - The floor of sg13g2_nand3_1 A was said to be 2.57, not 1.75, from cancellation samples taken at exactly ``T + delta = 0``.
+     - none, the numbers were wrong
+     - The measured samples have output widths of 0.67 and 1.65 ps (rise ``(-7.58, 8.25)``, mapped fall ``(-4.09, 2.44)``), which give gaps of 5.81 ps down and 3.49 ps across and a pair floor of 1.745. The floor is computed over all samples by bisection on the ratio with a feasibility sweep.
+     - ``tests/test_floor.py`` (the pair by hand, a three-sample case by hand, exact exp samples, both orders, garbled sets)
+
+Changes in the channel instances
+--------------------------------
+
+Building the Hill and free channels and the floor turned up these faults and corrections, each measured on this project's runs or tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first run of each pulse testbench started from the DC operating point, so the pilot pulse and every bisection run saw another state of a stack's inner nodes than the pulses that follow another pulse. On sg13g2_nand3_1 C the pilot's fall delay lay about 3.6 ps (its history error) from the trains', every rise sample moved by as much, and a free channel that holds the measured steady states missed the widest rise samples by 1.1 of the bound.
+     - high
+     - Every run starts with a conditioning pulse as wide as the quiet time, which is not measured. The exp figures of sg13g2_nand3_1 moved (A 3.79 to 3.75, B 5.17 to 4.62, C 5.67 to 4.76) and the inverter's did not.
+     - ``tests/test_pulses.py`` (the quiet time and the bisection against a second run) and the figures in ``reports/channels_typ_1p20V_25C.md``
+   * - The first smoothing of the free channel, on second differences of ``s`` over the knot index, pulled the tail of a curve whose ``s`` grows straight in ``p`` towards zero, 0.125 of the bound off exact exp samples. The exp start clipped ``s`` at 3 for the same reason.
+     - medium
+     - The penalty acts on changes of ``ds/dp`` between runs, and the start takes ``s = -ln(delta')/2`` from the exp fit. The first version's unseen figures had been seen before the change, which ``doc/method.rst`` states with them.
+     - ``tests/test_free.py`` (exact exp samples within 0.05 of the bound)
+   * - A Newton step that lands exactly on the root was replaced by the bracket's middle, so the free channel's ``delta`` was 5e-19 s off its own curve at some ``T``.
+     - low
+     - A converged point is frozen.
+     - ``tests/test_free.py`` (samples land on the curve within 1e-22 s)
+   * - The plan says the Hill channel's ``Vth`` trades off against a common scale of the exponents. Solved out, the delay functions depend on the ratio of the exponents alone at ``Vth = 0.5``, and another ``Vth`` only rescales the taus.
+     - none, the fit holds ``Vth`` at 0.5 and ``n_up`` at 1 as the plan says
+     - The method states the solved form.
+     - ``tests/test_hill.py`` (scaled exponents give the same delays, and the fit recovers a known ratio)
+   * - The plan says that pairs of samples give only a lower bound of the floor. Each sample bounds one increasing function at single points, and such bounds can be met exactly when every pair of them can, so the sweep's answer equals the largest pair floor.
+     - none, the sweep is built as planned
+     - The method states it.
+     - ``tests/test_floor.py`` (the sweep against every pair on 20 random sets)
+   * - ``[[rebuilt]]`` compares JSON files exactly, and the fitted parameters differ by up to 5e-8 between machines on identical samples, so a comparison of the channel files themselves would fail on another machine.
+     - medium
+     - ``efidel fit`` writes the delays and figures of both channel files rounded to 0.01 ps and 0.01, and ``[[rebuilt]]`` compares that file.
+     - ``tests/test_cli.py`` and the ``[[rebuilt]]`` item in CI

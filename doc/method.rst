@@ -44,12 +44,54 @@ Input capacitance is the charge that the input source delivers over a rising and
 Involution channels
 -------------------
 
-A channel is the analog model of the involution paper: a pure delay ``Tp``, a slew-rate limiter that follows a rising or a falling waveform, and a comparator at ``Vth`` ("The Involution Tool for Accurate Digital Timing and Power Analysis", Section II-A). ``efidel/channel.py`` holds the exp instance, whose waveforms are ``1 - exp(-t / tau_up)`` and ``exp(-t / tau_down)``. Its delay functions are evaluated with ``log1p`` and ``expm1``. ``delta_up(T)`` runs from minus infinity at its domain edge ``T = -delta_down(inf)`` up to its steady state, and at or below the edge it is minus infinity, so a transition there always cancels. Note that the request writes the involution as ``delta_down(-delta_up(T)) = T``. The outer minus sign was lost in the copied text, and an exact channel gives ``-T`` for it. We check ``-delta_down(-delta_up(T)) = T`` and its mirror.
+A channel is the analog model of the involution paper: a pure delay ``Tp``, a slew-rate limiter that follows a rising or a falling waveform, and a comparator at ``Vth`` ("The Involution Tool for Accurate Digital Timing and Power Analysis", Section II-A). Every instance lives in ``efidel/channels/`` on one base, and a channel file names its instance, so the fit, the report and the release never branch on it. Each instance is fitted to the same samples of each arc state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Instance
+     - Delay functions
+     - Parameters in the channel file
+   * - exp
+     - from ``f_up(t) = 1 - exp(-t / tau_up)`` and ``f_down(t) = exp(-t / tau_down)``, evaluated with ``log1p`` and ``expm1``
+     - ``tp``, ``tau_up``, ``tau_down``, ``vth``
+   * - hill
+     - from ``f_up(t) = t^n_up / (t^n_up + tau_up^n_up)`` and ``f_down(t) = tau_down^n_down / (t^n_down + tau_down^n_down)``
+     - ``tp``, ``tau_up``, ``tau_down``, ``n_up``, ``n_down``, ``vth``
+   * - free
+     - the curve ``q(p)`` below, with ``delta_down`` the conjugate of ``delta_up``
+     - ``steady_up``, ``steady_down``, ``knots``, ``shape``, ``slope_left``, ``slope_right``
+
+``delta_up(T)`` runs from minus infinity at its domain edge ``T = -delta_down(inf)`` up to its steady state, and at or below the edge it is minus infinity, so a transition there always cancels. Note that the request writes the involution as ``delta_down(-delta_up(T)) = T``. The outer minus sign was lost in the copied text, and an exact channel gives ``-T`` for it. We check ``-delta_down(-delta_up(T)) = T`` and its mirror.
+
+Hill channel
+~~~~~~~~~~~~
+
+Solving the limiter for the Hill waveforms gives, at ``Vth = 0.5``, ``delta_up(T) = Tp + tau_up - tau_up (tau_down / (T + Tp + tau_down))^(n_down / n_up)``, and ``delta_down`` with the edges exchanged. The delay functions therefore see only the ratio of the exponents, and another ``Vth`` only rescales the taus. The fit holds ``Vth`` at 0.5 and ``n_up`` at 1, fits ``Tp``, both taus and ``n_down`` (which is then the ratio, between 0.05 and 20), and the report gives ``n_down / n_up``. It starts from ``n_up = n_down = 1``, taus from the output transitions (20 to 80% of a Hill edge with ``n = 1`` takes 3.75 tau) and ``Tp`` from the steady delays.
+
+Free channel
+~~~~~~~~~~~~
+
+The exp and Hill shapes cannot bend where a cell bends near its cancellation point, so the third instance is a free involution. It is described in the coordinates ``p = T + delta_up(T)``, the time from one output transition to the next, and ``q = T - delta_up(T)``. A rise sample ``(T, d)`` lands at ``(T + d, T - d)`` and a fall sample at ``(-(T + d), T - d)``, so both edges lie on one curve ``q(p)``: the rise samples at ``p > 0`` and the fall samples at ``p < 0``. ``delta_down`` is the conjugate of ``delta_up`` (``delta_down(T) = -delta_up^-1(-T)``), so the channel is an involution by construction.
+
+The slope of the curve is ``dq/dp = tanh(s(p))``, where ``s`` is piecewise linear through the knots and straight beyond them with the positive slopes ``slope_left`` and ``slope_right``. ``|dq/dp| < 1`` everywhere, which is exactly the condition for a strictly increasing ``delta_up``, and the integral of ``tanh`` over a straight run of ``s`` is a difference of ``ln cosh``, so the curve is evaluated in closed form. The tails tend to the lines ``q = p - 2 steady_up`` and ``q = -p - 2 steady_down``. The channel file holds ``shape``, and the constant that is added to it to join both tails is solved when the channel is read, so both steady states hold exactly. The cancellation point is ``T* = q(0) / 2``, the same for both edges, and ``delta(T)`` is found from ``p + q(p) = 2 T`` by Newton steps kept inside a bracket (the left tail in closed form).
+
+The steady states are the measured ones from the pilot pulse. The knots are one at ``p = 0`` and five on each side, geometric from the smallest to the largest output width of the fitted samples of that edge. The fit is least squares of the shape and both tail slopes, from the exp channel fitted to the same samples (``s = -ln(delta')/2`` on the rise side), with at most 400 evaluations. A penalty of 0.1 times each change of ``ds/dp`` from one run to the next, times the span of the two runs in ps, keeps the curve smooth where samples are sparse. A straight ``s``, which an exp channel has far from its cancellation point, costs nothing.
+
+The knot count was fixed before any unseen sample was looked at. The penalty was not. The first version penalised the second differences of ``s`` over the knot index with the same weight, and its unseen figures on the project's samples had been seen (sg13g2_inv_2 A 0.35, sg13g2_nand3_1 A, B and C 2.85, 2.06 and 5.91, with the pilot pulse still in the operating-point state described below) when a test on exact exp samples showed that it pulled the curve's tail down, 0.125 of the bound off an exact channel. The penalty on ``ds/dp`` brings that test to 0.013. Its unseen figures were not used to choose it, but they were measured after the first ones had been seen.
+
+Involution floor
+~~~~~~~~~~~~~~~~
+
+No involution channel can come closer to a cell than the cell itself allows. From all samples of an arc state, fitted and unseen, ``efidel/channels/floor.py`` finds the least ratio at which one strictly increasing ``delta_up`` with its conjugate ``delta_down`` passes every sample. A rise sample may move vertically by its bound times the ratio, and a fall sample, mapped to the point ``(-d, -T)`` of ``delta_up``, horizontally by its own. Each sample gives a lower and an upper bound on ``delta_up`` at some ``T``, and a sweep from left to right decides whether any lower bound exceeds an upper bound at or right of it. Bisection on the ratio with 60 steps gives the floor. Because the bounds are bounds on one increasing function at single points, the sweep's answer equals the largest floor of any pair of samples, and a test holds the two equal on random sample sets. For example, the sg13g2_nand3_1 A rise sample ``(-7.58, 8.25)`` ps and fall sample ``(-2.44, 4.09)`` ps conflict, and the pair is resolved by moving the fall 3.49 ps across (1.745 of its 2 ps bound) or the rise 5.81 ps down, so its floor is 1.745.
 
 Pulse testbench
 ~~~~~~~~~~~~~~~
 
-``efidel/decks/pulses.sp`` puts an sg13g2_inv_2 in front of every input of the cell, and loads the deck once per cell. A behavioural source in front of each driver either follows the pulse train or holds the driver's input at a level, so one deck serves every arc and side state, and ``alterparam`` with ``reset`` sets a run. Short pulses therefore reach the cell as the runt pulses that a real gate makes. Times are taken at the 50% crossings of the cell's own input and output pins.
+``efidel/decks/pulses.sp`` puts an sg13g2_inv_2 in front of every input of the cell, and loads the deck once per cell. A behavioural source in front of each driver either follows the pulse train or holds the driver's input at a level, so one deck serves every arc and side state, and ``alterparam`` with ``reset`` sets a run. Times are taken at the 50% crossings of the cell's own input and output pins. ``efidel/decks/pulses_ideal.sp`` drives the pins directly with ideal ramps, for probes.
+
+Every run starts with a conditioning pulse as wide as the quiet time, which is not measured, so every measured pulse follows the quiet time after a transition, as every NLDM edge does. Without it the first pulse of each run, and so the pilot pulse and every bisection run, started from the DC operating point, where the inner nodes of a stack hold another state. On sg13g2_nand3_1 C that put the pilot's fall delay about 3.6 ps from that of the pulses in the trains (the history error of that edge), so every sample of the other edge was shifted by as much, and a channel that holds the measured steady states could not meet both.
 
 Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse gives the steady delays and transitions of both edges, and with them the quiet time and the time step, by the same rules as the NLDM runs.
 
@@ -58,25 +100,29 @@ Samples and fit
 
 For each polarity, a 14-step bisection of the driver's pulse width finds the smallest pulse that moves the output through 50%, from a bracket of 1 ps to the pilot's width, which is checked at both ends first. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
 
-The fit is bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start (``tau`` from the output transitions over ``ln 4``, ``Vth`` 0.5, ``Tp`` from the steady delays) with at most 200 evaluations. Each residual is divided by the bound at its measured value. Every third width by index is never given to the fit. Those widths, and a second train at the widths halfway between fitted ones, give the unseen-point error: the worst ``|delta_model - delta_ngspice|`` over the larger of 5% and 2 ps.
+The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit. Those widths, and a second train at the widths halfway between fitted ones, give the unseen-point error: the worst ``|delta_model - delta_ngspice|`` over the larger of 5% and 2 ps. ``efidel fit --refit`` fits every instance again to the samples of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
 
 Figures per channel
 ~~~~~~~~~~~~~~~~~~~
 
+- The unseen and fitted ratios, and where the worst unseen point lies: its edge, its ``T`` and its distance above the cell's own cancellation point for that edge.
 - The smallest pulse, from ngspice and from the channel (the root of ``D' = 0``), per polarity, with their difference over the same bound.
-- The involution residual, ``-delta_down(-delta_up(T)) - T`` and its mirror, at 200 values of T from just above the domain edge to the widest pulse measured. It is evaluated in mpmath, with enough digits for the distance from the edge. In double precision, ``delta_up(T)`` equals its steady state beyond about 15 tau, and the check would measure rounding.
-- The cancellation-point distance ``|T*_high - T*_low|``, where ``T* = D_min - d1`` for each polarity. An involution puts the two at the same place, and measured samples cannot be checked more directly, because ``-delta_up`` maps widths that propagate onto widths that do not.
+- The involution residual, ``-delta_down(-delta_up(T)) - T`` and its mirror, at 200 values of T from just above the domain edge to the widest pulse measured. It is evaluated in mpmath, with enough digits for the distance from the edge. In double precision a delay equals its steady state far from the edge, and the check would measure rounding. For the free channel the joining constant is solved again at that precision.
+- The floor of the arc state.
+- The cancellation-point distance ``|T*_high - T*_low|``, where ``T* = D_min - d1`` for each polarity. An involution puts the two at the same place.
 - The history error of each edge: its steady delay after 1 us of quiet less that after 1 ns. Both runs use the 20 ps pilot step, so that the two share their discretisation.
 
 Misses and release
 ~~~~~~~~~~~~~~~~~~
 
-A channel misses when its unseen-point ratio or a smallest-pulse ratio is above 1. ``efidel fit`` then looks for its ``channel:`` or ``pulse:`` row in ``signoff/pending``. A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures, and a listed channel that now passes is printed so that its row can go.
+A channel misses when its unseen-point ratio or a smallest-pulse ratio is above 1. ``efidel fit`` then looks for its ``channel:`` or ``pulse:`` row in ``signoff/pending``, whose key names the instance (``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures, and a listed channel that now passes is printed so that its row can go.
+
+``efidel fit`` also writes ``CORNER.figures.json``: each channel of both files with its steady delays, its delays at six values of ``T`` from 1 to 300 ps above the cell's cancellation point, its cancellation point and smallest pulses in ps, and its ratios, all rounded to 0.01. Sign-off's ``[[rebuilt]]`` compares this file with the committed one. The fitted parameters themselves are not reproducible past about seven digits from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here, and by up to 1.4e-7 when the samples were moved by 1e-15 of themselves), because a least-squares optimum is flat to rounding along some directions, while the delays that they give are.
 
 Parts not built yet
 -------------------
 
-The Hill and free instances, the channel table, the delay calculator and the benches are not built yet, and each stands in ``signoff/pending`` as a ``brief:`` row. When they are built, they follow these rules from the design reviews (``doc/design_review.rst``).
+The channel table, the delay calculator and the benches are not built yet, and each stands in ``signoff/pending`` as a ``brief:`` row. When they are built, they follow these rules from the design reviews (``doc/design_review.rst``).
 
 - After a cancellation, the channel's ``t_last`` is the cancelling transition's own computed time ``t + delta(T)``, or minus infinity when T is at or below the domain edge. The cancelled pair is removed from the output only. A transition whose T lies at or below the new arc's domain edge is a cancellation, never a logarithm of a negative number.
 - One channel is solved per instance, arc and side state, with each edge's Liberty delay and waveform taken at that edge's own input slew, and it serves both edges. The involution check runs on these solved channels as well as on the fitted ones.
