@@ -1,5 +1,6 @@
 """NLDM characterisation of one cell at one corner, on one loaded testbench."""
 
+import itertools
 import json
 import math
 import time as clock
@@ -36,6 +37,9 @@ REFINE_ROUNDS = 3
 MAX_INDEX = 16
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+_SERIAL = itertools.count(1)
 
 
 class CharacterisationError(RuntimeError):
@@ -144,8 +148,15 @@ class Testbench:
             handle.write("\n".join(self.spice.lines) + "\n")
         self.spice.lines.clear()
 
+    newest = False
+
+    def select(self):
+        self.spice.select(self.title, self.newest)
+
     def _load(self):
         lines = self.deck()
+        lines[0] = f"{lines[0]}, bench {next(_SERIAL)}"
+        self.title = lines[0]
         (self.folder / "deck.sp").write_text("\n".join(lines) + "\n")
         for path in self.kit.osdi:
             self.spice.checked(f"osdi {path}")
@@ -187,6 +198,7 @@ class Bench(Testbench):
         repeated with a longer quiet time if its own edges need one.
         """
         where = f"{arc.related}->{arc.pin} when {arc.when}, slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+        self.select()
         for pin, level in arc.side:
             self._hold(pin, level)
         self.spice.checked(f"alter cload {load:.6e}")
@@ -238,6 +250,7 @@ class Bench(Testbench):
     def leakage(self):
         """Power drawn from every source in each input state, at the DC operating point."""
         states = []
+        self.select()
         for when, levels in arc_rules.input_states(self.ports, self.output):
             for pin, level in levels.items():
                 self._hold(pin, level)

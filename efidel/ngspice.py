@@ -129,6 +129,28 @@ class NgSpice:
             raise SpiceError("ngspice could not load the deck: " + "; ".join(errors[:5] or output[-5:]))
         return output
 
+    def select(self, title, newest=False):
+        """Make the loaded circuit with this title line the current one.
+
+        Every command acts on the current circuit, which is the one loaded last, so a second testbench
+        in the same process would otherwise take the first one's runs. alterparam needs the deck that
+        only the newest circuit keeps, so with newest set an older circuit is an error. ngspice numbers
+        its circuits from the newest, and may list a title in lower case.
+        """
+        listing = self.command("setcirc")
+        for line in listing[1:]:
+            fields = line.split("\t")
+            if fields[-1].strip().lower() != title.strip().lower():
+                continue
+            if fields[0] == "Current":
+                return
+            if newest:
+                raise SpiceError(f"{title!r} is no longer the newest circuit, and alterparam acts only on that one; "
+                                 "load this testbench in a process of its own")
+            self.checked(f"setcirc {fields[-2]}")
+            return
+        raise SpiceError(f"no loaded circuit is titled {title!r}")
+
     def vector(self, name):
         info = self.lib.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.v_realdata or info.contents.v_length <= 0:

@@ -85,6 +85,7 @@ class PulseBench(Testbench):
 
     error = PulseError
     template = "pulses.sp"
+    newest = True
 
     def deck(self):
         slots = " ".join(f"s{k}={UNUSED + k * SPACING:.6e} w{k}=1n" for k in range(SLOTS))
@@ -126,6 +127,7 @@ class PulseBench(Testbench):
             settings[f"w{k}"] = widths[k] if k < len(widths) else 1e-9
         self.runs += 1
         try:
+            self.select()
             for name, value in settings.items():
                 self.spice.checked(f"alterparam {name}={value:.9e}")
             self.spice.checked("reset")

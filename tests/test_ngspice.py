@@ -64,3 +64,20 @@ def test_an_alter_of_a_missing_device_fails(spice):
         spice.checked("alter cnone 2f")
     with pytest.raises(ngspice.SpiceError):
         spice.checked("alter @vnone[pwl] = [ 0 1 1n 1 ]")
+
+
+def test_a_circuit_is_selected_by_its_title(spice):
+    spice.circuit(["* select first", "v1 a 0 1", "r1 a 0 1k", ".end"])
+    spice.circuit(["* select second", "v1 a 0 2", "r1 a 0 1k", ".end"])
+    spice.select("* select first")
+    spice.checked("op")
+    assert spice.vector("a")[0] == pytest.approx(1.0)
+    spice.select("* select second")
+    spice.checked("op")
+    assert spice.vector("a")[0] == pytest.approx(2.0)
+    with pytest.raises(ngspice.SpiceError):
+        spice.select("* select nokit")
+    spice.circuit(["* select third", "v1 a 0 3", "r1 a 0 1k", ".end"])
+    with pytest.raises(ngspice.SpiceError, match="no longer the newest"):
+        spice.select("* select first", newest=True)
+    spice.select("* select third", newest=True)

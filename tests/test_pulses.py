@@ -157,3 +157,11 @@ def test_side_inputs_sit_at_their_levels(ideal_nand):
     assert not found.propagated
     assert ideal_nand.spice.vector("b") == pytest.approx(VDD, abs=1e-9)
     assert ideal_nand.spice.vector("c") == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_bench_loaded_before_another_refuses_to_run(inverter, tmp_path):
+    # every bench of this module shares the process's libngspice, so this test comes last
+    other = pulses.IdealPulseBench("sg13g2_inv_2", corners.nominal(), tmp_path)
+    assert other.title != inverter.title
+    with pytest.raises(PulseError, match="no longer the newest circuit"):
+        inverter.run(_arc(), "high", [300e-12], 2e-9, 60e-12, 13e-15, 2e-12, "after")
