@@ -231,7 +231,7 @@ The plan changed after the first landing: a free involution channel beside exp a
    * - The floor of sg13g2_nand3_1 A was said to be 2.57, not 1.75, from cancellation samples taken at exactly ``T + delta = 0``.
      - none, the numbers were wrong
      - The measured samples have output widths of 0.67 and 1.65 ps (rise ``(-7.58, 8.25)``, mapped fall ``(-4.09, 2.44)``), which give gaps of 5.81 ps down and 3.49 ps across and a pair floor of 1.745. The floor is computed over all samples by bisection on the ratio with a feasibility sweep.
-     - ``tests/test_floor.py`` (the pair by hand, a three-sample case by hand, exact exp samples, both orders, garbled sets)
+     - ``tests/test_floor.py`` (the pair and a three-sample case, each worked out in the test's comments, exact exp samples, both orders, garbled sets)
 
 Changes in the channel instances
 --------------------------------
@@ -258,11 +258,11 @@ Building the Hill and free channels and the floor turned up these faults and cor
      - low
      - A converged point is frozen.
      - ``tests/test_free.py`` (samples land on the curve within 1e-22 s)
-   * - The plan says the Hill channel's ``Vth`` trades off against a common scale of the exponents. Solved out, the delay functions depend on the ratio of the exponents alone at ``Vth = 0.5``, and another ``Vth`` only rescales the taus.
-     - none, the fit holds ``Vth`` at 0.5 and ``n_up`` at 1 as the plan says
+   * - "Efidel architecture", section "Involution channels", states that the Hill channel's ``Vth`` trades off against a common scale of the exponents. Solved out, the delay functions depend on the ratio of the exponents alone at ``Vth = 0.5``, and another ``Vth`` only rescales the taus.
+     - none, the fit holds ``Vth`` at 0.5 and ``n_up`` at 1 as that section has it
      - The method states the solved form.
      - ``tests/test_hill.py`` (scaled exponents give the same delays, and the fit recovers a known ratio)
-   * - The plan says that pairs of samples give only a lower bound of the floor. Each sample bounds one increasing function at single points, and such bounds can be met exactly when every pair of them can, so the sweep's answer equals the largest pair floor.
+   * - "Efidel architecture", section "Involution channels", states that pairs of samples give only a lower bound of the floor. Each sample bounds one increasing function at single points, and such bounds can be met exactly when every pair of them can, so the sweep's answer equals the largest pair floor.
      - none, the sweep is built as planned
      - The method states it.
      - ``tests/test_floor.py`` (the sweep against every pair on 20 random sets)
@@ -270,3 +270,7 @@ Building the Hill and free channels and the floor turned up these faults and cor
      - medium
      - ``efidel fit`` writes the delays and figures of both channel files rounded to 0.01 ps and 0.01, and ``[[rebuilt]]`` compares that file.
      - ``tests/test_cli.py`` and the ``[[rebuilt]]`` item in CI
+   * - Every ngspice command acts on the circuit loaded last, so a second testbench made in the same process (as the pulse tests do) took the first one's runs without any error, and alterparam works only on the newest circuit.
+     - medium, since the flows load one testbench per process
+     - Each deck's title carries a serial number, a testbench selects its own circuit by title before each run, and a pulse testbench whose circuit is no longer the newest refuses to run.
+     - ``tests/test_ngspice.py`` and ``tests/test_pulses.py``

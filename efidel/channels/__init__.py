@@ -16,3 +16,6 @@ def from_dict(data):
     if name not in INSTANCES:
         raise ValueError(f"unknown channel instance {name!r}; known: {', '.join(INSTANCES)}")
     return INSTANCES[name].from_dict(data)
+
+__all__ = ["EDGES", "INSTANCES", "Channel", "ExpChannel", "FreeChannel", "HillChannel", "Residual", "cancellation_point",
+           "from_dict", "involution_floor", "involution_residual", "involution_samples", "smallest_pulse"]

@@ -61,6 +61,18 @@ def finite_parameters(channel, names):
         object.__setattr__(channel, name, float(value))
 
 
+def waveform_parameters(channel, positive):
+    """The paper's parameters: finite, a causal pure delay, the named ones positive and Vth inside (0, 1)."""
+    finite_parameters(channel, list(channel.__dataclass_fields__))
+    if channel.tp < 0:
+        raise ValueError(f"tp = {channel.tp!r} is negative, so the channel would not be causal")
+    for name in positive:
+        if getattr(channel, name) <= 0:
+            raise ValueError(f"{name} = {getattr(channel, name)!r} must be positive")
+    if not 0 < channel.vth < 1:
+        raise ValueError(f"vth = {channel.vth!r} must lie strictly between 0 and 1")
+
+
 class Channel:
     """Base of the instances: each gives delta_up, delta_down, steady_up, steady_down and delta_precise.
 

@@ -1,13 +1,14 @@
 """The exp channel of the involution paper."""
 
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
 import mpmath
 import numpy as np
 from scipy.optimize import least_squares
 
-from .base import PRECISE_DIGITS, Channel, check_edge, check_samples, finite_parameters, sample_residuals, shaped, times
+from .base import (PRECISE_DIGITS, Channel, check_edge, check_samples, sample_residuals, shaped, times,
+                   waveform_parameters)
 
 ITERATIONS = 200
 PICO = 1e-12  # the fit works in ps, so that its steps are of one size
@@ -44,14 +45,7 @@ class ExpChannel(Channel):
     name = "exp"
 
     def __post_init__(self):
-        finite_parameters(self, [field.name for field in fields(self)])
-        if self.tp < 0:
-            raise ValueError(f"tp = {self.tp!r} is negative, so the channel would not be causal")
-        for name in ("tau_up", "tau_down"):
-            if getattr(self, name) <= 0:
-                raise ValueError(f"{name} = {getattr(self, name)!r} must be positive")
-        if not 0 < self.vth < 1:
-            raise ValueError(f"vth = {self.vth!r} must lie strictly between 0 and 1")
+        waveform_parameters(self, ("tau_up", "tau_down"))
 
     @property
     def steady_up(self):

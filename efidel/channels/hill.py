@@ -7,7 +7,8 @@ import mpmath
 import numpy as np
 from scipy.optimize import least_squares
 
-from .base import PRECISE_DIGITS, Channel, check_edge, check_samples, finite_parameters, sample_residuals, shaped, times
+from .base import (PRECISE_DIGITS, Channel, check_edge, check_samples, sample_residuals, shaped, times,
+                   waveform_parameters)
 
 ITERATIONS = 200
 PICO = 1e-12
@@ -45,14 +46,7 @@ class HillChannel(Channel):
     name = "hill"
 
     def __post_init__(self):
-        finite_parameters(self, [field.name for field in fields(self)])
-        if self.tp < 0:
-            raise ValueError(f"tp = {self.tp!r} is negative, so the channel would not be causal")
-        for name in ("tau_up", "tau_down", "n_up", "n_down"):
-            if getattr(self, name) <= 0:
-                raise ValueError(f"{name} = {getattr(self, name)!r} must be positive")
-        if not 0 < self.vth < 1:
-            raise ValueError(f"vth = {self.vth!r} must lie strictly between 0 and 1")
+        waveform_parameters(self, ("tau_up", "tau_down", "n_up", "n_down"))
 
     # the waveforms' own times to Vth
     @property
