@@ -123,3 +123,45 @@ def test_release_reports_a_listed_channel_that_now_passes():
     assert [e["name"] for e in released] == ["exp/c/inv/A-Y"]
     assert not missed and not unlisted
     assert stale == ["channel:exp/c/inv/A-Y"]
+
+
+def _exact_record(channel, sense):
+    """What measure_arc returns for a cell that behaves exactly as this channel, every third width unseen."""
+    offsets = np.geomspace(1e-12, 700e-12, 24)
+    samples, unseen, smallest = {"rise": [], "fall": []}, {"rise": [], "fall": []}, {}
+    for polarity in ("high", "low"):
+        first, second = fit.edges(sense, polarity)
+        star = channel.cancellation_point(second)
+        smallest[polarity] = {"ngspice": star + channel.steady(first), "cancelled": second, "cancellation": star}
+        for k, offset in enumerate(offsets):
+            point = (star + offset, float(channel.delta(second, star + offset)))
+            (unseen if fit.held_out(k) else samples)[second].append(point)
+    return {"cell": "cell", "related": "A", "pin": "Y", "when": "", "sense": sense, "slew": 18.6e-12, "load": 13e-15,
+            "quiet": 2e-9, "step": 2e-12, "steady": {"rise": channel.steady_up, "fall": channel.steady_down},
+            "transition": {"rise": channel.tau_up * math.log(4), "fall": channel.tau_down * math.log(4)},
+            "samples": samples, "unseen": unseen, "widest": 800e-12, "smallest_pulse": smallest,
+            "cancellation_distance": 0.0, "history_error": {"rise": 0.0, "fall": 0.0}}
+
+
+def test_every_instance_is_fitted_to_one_record():
+    entries = fit.fit_record(_exact_record(TRUE, "negative_unate"), "c")
+    assert [entry["name"] for entry in entries] == ["exp/c/cell/A-Y", "hill/c/cell/A-Y", "free/c/cell/A-Y"]
+    exp, hill, free = entries
+    assert exp["unseen_ratio"] < 0.01 and free["unseen_ratio"] < 0.05
+    assert exp["floor"] == hill["floor"] == free["floor"] < 1e-6
+    for entry in (exp, free):
+        for figures in entry["smallest_pulse"].values():
+            assert figures["ratio"] < 0.05
+    assert max(exp["involution_residual"]) < 1e-18
+
+    # the worst unseen point's distance from the cancellation point of its own edge
+    worst = hill["unseen_worst"]
+    assert worst["above_cancellation"] == pytest.approx(worst["T"] - TRUE.cancellation_point(worst["edge"]), abs=1e-18)
+    assert fit.misses(hill) == {} or all(key.startswith(("channel:hill/", "pulse:hill/")) for key in fit.misses(hill))
+
+
+def test_pulse_edges_follow_the_sense():
+    assert fit.edges("positive_unate", "high") == ("rise", "fall")
+    assert fit.edges("positive_unate", "low") == ("fall", "rise")
+    assert fit.edges("negative_unate", "high") == ("fall", "rise")
+    assert fit.edges("negative_unate", "low") == ("rise", "fall")

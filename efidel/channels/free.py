@@ -7,11 +7,14 @@ import mpmath
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from .base import EDGES, PRECISE_DIGITS, Channel, check_edge, check_samples, sample_residuals, shaped, times
+from .base import (EDGES, PRECISE_DIGITS, Channel, check_edge, check_samples, finite_parameters, sample_residuals,
+                   shaped, times)
 from .exp import ExpChannel
 
-# fixed before any unseen sample was looked at
+# knot count, fixed before any unseen sample was looked at
 KNOTS_PER_SIDE = 5
+
+# bending penalty, whose form was changed after the first fit's unseen figures had been seen
 SMOOTHING = 0.1
 ITERATIONS = 400
 
@@ -195,7 +198,7 @@ def _integral_precise(a, b, width):
 def bending(knots, shape, left, right):
     """SMOOTHING times each change of ds/dp from one run to the next, times the span of the two runs.
 
-    knots in s, tail slopes per ps. A straight s, which an exp channel has far from its cancellation
+    knots in seconds, tail slopes per ps. A straight s, which an exp channel has far from its cancellation
     point, costs nothing.
     """
     knots = np.asarray(knots) / PICO
@@ -225,11 +228,7 @@ class FreeChannel(Channel):
     name = "free"
 
     def __post_init__(self):
-        for name in ("steady_up", "steady_down", "slope_left", "slope_right"):
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ValueError(f"{name} = {value!r} is not a finite number")
-            object.__setattr__(self, name, float(value))
+        finite_parameters(self, ("steady_up", "steady_down", "slope_left", "slope_right"))
         for name in ("knots", "shape"):
             value = getattr(self, name)
             if not isinstance(value, (list, tuple)) or not all(
