@@ -246,7 +246,7 @@ Building the Hill and free channels and the floor turned up these faults and cor
      - Severity
      - Fix
      - Covered by
-   * - The first run of each pulse testbench started from the DC operating point, so the pilot pulse and every bisection run saw another state of a stack's inner nodes than the pulses that follow another pulse. On sg13g2_nand3_1 C the pilot's fall delay lay about 3.6 ps (its history error) from the trains', every rise sample moved by as much, and a free channel that holds the measured steady states missed the widest rise samples by 1.1 of the bound.
+   * - The first run of each pulse testbench started from the DC operating point, so the pilot pulse and every bisection run saw another state of a stack's inner nodes than the pulses that follow another pulse. On sg13g2_nand3_1 C the pilot's fall delay was 135.92 ps from the operating point against 132.02 ps after a conditioning pulse, every rise sample moved by as much, and a free channel that holds the measured steady states missed the widest fitted rise samples by 1.1 of the bound.
      - high
      - Every run starts with a conditioning pulse as wide as the quiet time, which is not measured. The exp figures of sg13g2_nand3_1 moved (A 3.79 to 3.75, B 5.17 to 4.62, C 5.67 to 4.76) and the inverter's did not.
      - ``tests/test_pulses.py`` (the quiet time and the bisection against a second run) and the figures in ``reports/channels_typ_1p20V_25C.md``
