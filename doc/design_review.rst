@@ -274,3 +274,41 @@ Building the Hill and free channels and the floor turned up these faults and cor
      - medium, since the flows load one testbench per process
      - Each deck's title carries a serial number, a testbench selects its own circuit by title before each run, and a pulse testbench whose circuit is no longer the newest refuses to run.
      - ``tests/test_ngspice.py`` and ``tests/test_pulses.py``
+
+Review of the channel instances
+-------------------------------
+
+The method as built after the changes above (``doc/method.rst``) was reviewed by a reviewer who had only the request, that description and the code, and who ran the code on the measured records and in ngspice. Six faults were shown, and each is fixed or stands open as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The free fit stopped on the change of its cost with the gradient still well off zero (optimality 0.02 to 0.27), so moving the samples of sg13g2_nand3_1 C by 1.1e-15 of themselves moved a free delay from 122.26 to 122.27 ps at the 0.01 ps of ``CORNER.figures.json``, and ``[[rebuilt]]`` would fail on another machine.
+     - medium
+     - The free fit runs to tolerances of 1e-12 within 1000 evaluations. It still lands in one of two minima on sg13g2_nand3_1 C (delays 0.12 ps apart), so the compared file holds fitted figures to 0.1 ps and 0.1 and no delay at a chosen T. Rounding can never rule out a flip, so the rate that remains was measured and is stated in ``doc/method.rst``, and the slack of the pending figures is 0.05.
+     - the ``[[rebuilt]]`` item in CI
+   * - The floor's sweep used the rule of a non-decreasing curve, so two fall samples at one T (d = -4 and +4 ps) gave a floor of 0 where a strictly increasing ``delta_up`` needs 2. Random sets on a coarse grid disagreed with the largest pair floor in 74 of 3000 cases.
+     - low, since measured samples do not tie
+     - A lower bound conflicts with an upper bound right of it when it is not below it, and with one at its own position when it exceeds it.
+     - ``tests/test_floor.py`` (tied samples, and the sweep against every pair on a 1 ps grid)
+   * - The unseen figure judges output width with the first edge at the steady delay, while near cancellation the first output edge of sg13g2_nand3_1 C comes up to 4.75 ps early (a 124.5 ps high pulse), 2.4 times the bound, which no single-history channel can follow.
+     - medium
+     - The worst first-edge shift per arc and polarity is measured over both trains and held to the bound like the other figures, so a channel of an arc whose first edge moves too far is a listed miss (``channel:NAME/first-edge``). sg13g2_inv_2 moves its first edge 4.7 ps (2.3 times the bound), so its free channel, which meets the unseen-point and smallest-pulse bounds, is not released.
+     - ``tests/test_fit.py`` (a first edge just past the bound in either polarity, a stale row) and ``reports/channels_typ_1p20V_25C.md``; each such miss stands in ``signoff/pending`` with its figure
+   * - The pilot pulse ran at the 20 ps step and a 2 ns quiet time whatever the arc then used, so its steady delays (sg13g2_nand3_1 C fall 132.02 ps, rise 64.83 ps) were not those of the samples' state and step (131.88 and 64.53 ps), and every sample of the other edge moved by as much.
+     - low, 0.05 to 0.1 of the bound here
+     - A pulse as wide as the quiet time is run again at the arc's quiet time and fine step, and gives the steady delays and transitions.
+     - ``tests/test_pulses.py`` and the figures in ``reports/channels_typ_1p20V_25C.md``
+   * - A listed miss could get worse, or better, without anything failing, since the figure in its pending row was never read (the free B channel at 9.0 or 90 times the bound still passed the release against its row of 1.15), and a listed channel that passed was only printed.
+     - low
+     - The release reads each row's figure (the number before "times the bound") and stops the build when it lies more than 0.05 from the measured one (the spread of the free channel's two minima on sg13g2_nand3_1 C is 0.016), when a row states none, or when a listed channel now passes.
+     - ``tests/test_fit.py`` (a figure just past the slack in both directions, a row without a figure) and ``tests/test_cli.py``
+   * - The conditioning pulse started one quiet time after the first edge, which added about 2 ns to each of the 32 bisection runs of an arc state (44% of its simulated time at the fine step), while a pulse ahead of the measured one changed its delays by 0.03 ps at most.
+     - low, cost only
+     - The conditioning pulse starts at the first edge time.
+     - ``tests/test_pulses.py`` (train times with and without a lead)

@@ -77,23 +77,23 @@ The exp and Hill shapes cannot bend where a cell bends near its cancellation poi
 
 The slope of the curve is ``dq/dp = tanh(s(p))``, where ``s`` is piecewise linear through the knots and straight beyond them with the positive slopes ``slope_left`` and ``slope_right``. ``|dq/dp| < 1`` everywhere, which is exactly the condition for a strictly increasing ``delta_up``, and the integral of ``tanh`` over a straight run of ``s`` is a difference of ``ln cosh``, so the curve is evaluated in closed form. The tails tend to the lines ``q = p - 2 steady_up`` and ``q = -p - 2 steady_down``. The channel file holds ``shape``, and the constant that is added to it to join both tails is solved when the channel is read, so both steady states hold exactly. The cancellation point is ``T* = q(0) / 2``, the same for both edges, and ``delta(T)`` is found from ``p + q(p) = 2 T`` by Newton steps kept inside a bracket (the left tail in closed form).
 
-The steady states are the measured ones from the pilot pulse. The knots are one at ``p = 0`` and five on each side, geometric from the smallest to the largest output width of the fitted samples of that edge. The fit is least squares of the shape and both tail slopes, from the exp channel fitted to the same samples (``s = -ln(delta')/2`` on the rise side), with at most 400 evaluations. A penalty of 0.1 times each change of ``ds/dp`` from one run to the next, times the span of the two runs in ps, keeps the curve smooth where samples are sparse. A straight ``s``, which an exp channel has far from its cancellation point, costs nothing.
+The steady states are the measured ones. The knots are one at ``p = 0`` and five on each side, geometric from the smallest to the largest output width of the fitted samples of that edge. The fit is least squares of the shape and both tail slopes, from the exp channel fitted to the same samples (``s = -ln(delta')/2`` on the rise side), with tolerances of 1e-12 and at most 1000 evaluations. A penalty of 0.1 times each change of ``ds/dp`` from one run to the next, times the span of the two runs in ps, keeps the curve smooth where samples are sparse. A straight ``s``, which an exp channel has far from its cancellation point, costs nothing.
 
 The knot count was fixed before any unseen sample was looked at. The penalty was not. The first version penalised the second differences of ``s`` over the knot index with the same weight, and its unseen figures on the project's samples had been seen (sg13g2_inv_2 A 0.35, sg13g2_nand3_1 A, B and C 2.85, 2.06 and 5.91, with the pilot pulse still in the operating-point state described below) when a test on exact exp samples showed that it pulled the curve's tail down, 0.125 of the bound off an exact channel. The penalty on ``ds/dp`` brings that test to 0.013. Its unseen figures were not used to choose it, but they were measured after the first ones had been seen.
 
 Involution floor
 ~~~~~~~~~~~~~~~~
 
-No involution channel can come closer to a cell than the cell itself allows. From all samples of an arc state, fitted and unseen, ``efidel/channels/floor.py`` finds the least ratio at which one strictly increasing ``delta_up`` with its conjugate ``delta_down`` passes every sample. A rise sample may move vertically by its bound times the ratio, and a fall sample, mapped to the point ``(-d, -T)`` of ``delta_up``, horizontally by its own. Each sample gives a lower and an upper bound on ``delta_up`` at some ``T``, and a sweep from left to right decides whether any lower bound exceeds an upper bound at or right of it. Bisection on the ratio with 60 steps gives the floor. Because the bounds are bounds on one increasing function at single points, the sweep's answer equals the largest floor of any pair of samples, and a test holds the two equal on random sample sets. For example, the sg13g2_nand3_1 A rise sample ``(-7.58, 8.25)`` ps and fall sample ``(-2.44, 4.09)`` ps conflict, and the pair is resolved by moving the fall 3.49 ps across (1.745 of its 2 ps bound) or the rise 5.81 ps down, so its floor is 1.745.
+No involution channel can come closer to a cell than the cell itself allows. From all samples of an arc state, fitted and unseen, ``efidel/channels/floor.py`` finds the least ratio at which one strictly increasing ``delta_up`` with its conjugate ``delta_down`` passes every sample. A rise sample may move vertically by its bound times the ratio, and a fall sample, mapped to the point ``(-d, -T)`` of ``delta_up``, horizontally by its own. Each sample gives a lower and an upper bound on ``delta_up`` at some ``T``. A strictly increasing curve meets them when every lower bound lies below every upper bound right of it, and does not exceed one at its own position, and a sweep from left to right decides that. Bisection on the ratio with 60 steps gives the floor. Because the bounds are bounds on one increasing function at single points, the sweep's answer equals the largest floor of any pair of samples, and a test holds the two equal on random sample sets. For example, the sg13g2_nand3_1 A rise sample ``(-7.58, 8.25)`` ps and fall sample ``(-2.44, 4.09)`` ps conflict, and the pair is resolved by moving the fall 3.49 ps across (1.745 of its 2 ps bound) or the rise 5.81 ps down, so its floor is 1.745.
 
 Pulse testbench
 ~~~~~~~~~~~~~~~
 
 ``efidel/decks/pulses.sp`` puts an sg13g2_inv_2 in front of every input of the cell, and loads the deck once per cell. A behavioural source in front of each driver either follows the pulse train or holds the driver's input at a level, so one deck serves every arc and side state, and ``alterparam`` with ``reset`` sets a run. Times are taken at the 50% crossings of the cell's own input and output pins. ``efidel/decks/pulses_ideal.sp`` drives the pins directly with ideal ramps, for probes.
 
-Every run starts with a conditioning pulse as wide as the quiet time, which is not measured, so every measured pulse follows the quiet time after a transition, as every NLDM edge does. Without it the first pulse of each run, and so the pilot pulse and every bisection run, started from the DC operating point, where the inner nodes of a stack hold another state. The conditioning pulse moved the pilot's fall delay of sg13g2_nand3_1 C from 135.92 to 132.02 ps (B from 130.18 to 128.18 ps, A by 0.13 ps and the inverter by 0.01 ps at most). Every sample of the other edge had been shifted by as much, since ``d1`` enters both ``T`` and ``delta_2``, and a channel that holds the measured steady states could not meet them.
+Every run starts with a conditioning pulse as wide as the quiet time, which is not measured, so every measured pulse follows the quiet time after a transition, as every NLDM edge does. The conditioning pulse itself starts at the first edge time, since nothing precedes it but the operating point. Without it the first pulse of each run, and so the pilot pulse and every bisection run, started from the DC operating point, where the inner nodes of a stack hold another state. The conditioning pulse moved the pilot's fall delay of sg13g2_nand3_1 C from 135.92 to 132.02 ps (B from 130.18 to 128.18 ps, A by 0.13 ps and the inverter by 0.01 ps at most). Every sample of the other edge had been shifted by as much, since ``d1`` enters both ``T`` and ``delta_2``, and a channel that holds the measured steady states could not meet them.
 
-Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse gives the steady delays and transitions of both edges, and with them the quiet time and the time step, by the same rules as the NLDM runs.
+Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse at a 20 ps step gives the quiet time and the time step, by the same rules as the NLDM runs, and a pulse as wide as the quiet time is then run again at that quiet time and step, for at most three rounds while its own edges ask for a longer quiet time. Its delays and transitions are the steady ones, so they share the state and the discretisation of the samples. On sg13g2_nand3_1 C the pilot's own fall and rise delays were 0.14 and 0.30 ps longer than those at the fine step.
 
 Samples and fit
 ~~~~~~~~~~~~~~~
@@ -109,15 +109,16 @@ Figures per channel
 - The smallest pulse, from ngspice and from the channel (the root of ``D' = 0``), per polarity, with their difference over the same bound.
 - The involution residual, ``-delta_down(-delta_up(T)) - T`` and its mirror, at 200 values of T from just above the domain edge to the widest pulse measured. It is evaluated in mpmath, with enough digits for the distance from the edge. In double precision a delay equals its steady state far from the edge, and the check would measure rounding. For the free channel the joining constant is solved again at that precision.
 - The floor of the arc state.
+- The first-edge shift per polarity: the worst distance of a pulse's first output edge from the steady delay over both trains, and its ratio to the bound. Every channel puts that edge at the steady delay, and the unseen ratio, which judges the second edge against a first edge at the steady delay, does not see it. The cell's first edge moves when the second input edge begins before the output has crossed 50%: sg13g2_inv_2 puts the first edge of its smallest pulses 4.7 ps late, 2.3 times the bound.
 - The cancellation-point distance ``|T*_high - T*_low|``, where ``T* = D_min - d1`` for each polarity. An involution puts the two at the same place.
 - The history error of each edge: its steady delay after 1 us of quiet less that after 1 ns. Both runs use the 20 ps pilot step, so that the two share their discretisation.
 
 Misses and release
 ~~~~~~~~~~~~~~~~~~
 
-A channel misses when its unseen-point ratio or a smallest-pulse ratio is above 1. ``efidel fit`` then looks for its ``channel:`` or ``pulse:`` row in ``signoff/pending``, whose key names the instance (``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures, and a listed channel that now passes is printed so that its row can go.
+A channel misses when its unseen-point ratio, its arc's first-edge shift ratio or a smallest-pulse ratio is above 1. The first-edge shift is the same for every instance of an arc, because every single-history channel puts the first edge of a pulse at the steady delay, so it is listed under each instance (``channel:NAME/first-edge``). ``efidel fit`` then looks for its ``channel:`` or ``pulse:`` row in ``signoff/pending``, whose key names the instance (``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers the two minima of the free channel of sg13g2_nand3_1 C described below.
 
-``efidel fit`` also writes ``CORNER.figures.json``: each channel of both files with its steady delays, its delays at six values of ``T`` from 1 to 300 ps above the cell's cancellation point, its cancellation point and smallest pulses in ps, and its ratios, all rounded to 0.01. Sign-off's ``[[rebuilt]]`` compares this file with the committed one. The fitted parameters themselves are not reproducible past about seven digits from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here, and by up to 1.4e-7 when the samples were moved by 1e-15 of themselves), because a least-squares optimum is flat to rounding along some directions, while the delays that they give are.
+``efidel fit`` also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and first-edge shifts in ps, its ratios and its floor. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C is the worst case: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). A figure that lies close to a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
 
 Parts not built yet
 -------------------

@@ -40,12 +40,15 @@ def _fit_one(job):
 def run_fit(corner, cells, build, jobs, pending, slew=None, load=None, refit=False):
     """Channels of every arc state and instance, split into the released file and the listed misses."""
     try:
-        listed = [key for key, _ in pending_list.rows(pending)]
+        listed = dict(pending_list.rows(pending))
     except pending_list.PendingError as error:
         raise CharacterisationError(str(error)) from error
     paths = each_cell(_fit_one, [(cell, corner, build, slew, load, refit) for cell in cells], jobs)
     entries = [entry for path in paths for entry in json.loads(Path(path).read_text())["channels"]]
-    released, missed, unlisted, stale = fit.release(entries, listed)
+    try:
+        released, missed, unlisted, stale, misstated = fit.release(entries, listed)
+    except ValueError as error:
+        raise CharacterisationError(str(error)) from error
     folder = Path(build) / "channels"
     folder.mkdir(parents=True, exist_ok=True)
     head = {"generator": "efidel fit", "corner": corner.name, "cells": cells}
@@ -53,19 +56,28 @@ def run_fit(corner, cells, build, jobs, pending, slew=None, load=None, refit=Fal
     marked = head | {"note": "listed misses: never released, read only by circuit runs and re-measurement",
                      "channels": missed}
     (folder / f"{corner.name}.missed.json").write_text(json.dumps(marked, indent=1) + "\n")
-    summary = head | {"note": "figures of the two channel files at 0.01 ps, which [[rebuilt]] compares",
+    summary = head | {"note": "figures of the two channel files, measured ones to 0.01 and fitted ones to 0.1, "
+                                      "which [[rebuilt]] compares",
                       "channels": sorted([fit.figures(entry, True) for entry in released]
                                          + [fit.figures(entry, False) for entry in missed], key=lambda x: x["name"])}
     (folder / f"{corner.name}.figures.json").write_text(json.dumps(summary, indent=1) + "\n")
     for entry in missed:
-        found = ", ".join(f"{key.split(':')[0]} {figure:.2f}" + (f" {key.rsplit('/', 1)[1]}" if key.startswith("pulse:") else "")
+        found = ", ".join(f"{key.split(':')[0]} {figure:.2f}"
+                          + (f" {key.rsplit('/', 1)[1]}" if key.startswith("pulse:") or key.endswith("/first-edge") else "")
                           for key, figure in fit.misses(entry).items())
         print(f"miss {entry['name']}: {found} times the bound, left out of the released file")
-    for key in stale:
-        print(f"{key} is listed in {pending} but now passes: its row can go")
+    problems = []
     if unlisted:
-        rows = "; ".join(f"{key} at {figure:.2f} of the bound" for key, figure in sorted(unlisted.items()))
-        raise CharacterisationError(f"misses not named in {pending}: {rows}")
+        problems.append(f"misses not named in {pending}: "
+                        + "; ".join(f"{key} at {figure:.2f} of the bound" for key, figure in sorted(unlisted.items())))
+    if misstated:
+        problems.append(f"rows of {pending} whose figure is not the one measured: "
+                        + "; ".join(f"{key} states {stated:.2f}, measured {figure:.2f}"
+                                    for key, (stated, figure) in sorted(misstated.items())))
+    if stale:
+        problems.append(f"rows of {pending} whose channel now passes, so the row must go: {', '.join(stale)}")
+    if problems:
+        raise CharacterisationError(". ".join(problems))
     return folder / f"{corner.name}.json"
 
 

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import time
 from pathlib import Path
 
@@ -10,7 +11,8 @@ import numpy as np
 from . import arcs as arc_rules
 from . import pulses
 from .channels import INSTANCES, from_dict, involution_floor, involution_residual, involution_samples, smallest_pulse
-from .characterise import PILOT_STEP, QUIET_MIN, CharacterisationError, fine_step, limit, quiet_needed, quiet_time
+from .characterise import (PILOT_STEP, QUIET_MIN, QUIET_TRIES, CharacterisationError, fine_step, limit, quiet_needed,
+                           quiet_time)
 
 HOLD_EVERY = 3
 
@@ -78,10 +80,24 @@ def measure_arc(bench, arc, slew, load):
     first, second = edges(arc.sense, "high")
     steady = {first: pilot.first_delay, second: pilot.second_delay}
     transition = pulses.transitions(bench, "high", arc)
-    quiet = quiet_time(quiet_needed(steady.values(), transition.values()))
-    step = fine_step([*steady.values(), *transition.values()])
+
+    # steady state again at the quiet time and step of the samples, as the NLDM runs repeat their pilot
+    for _ in range(QUIET_TRIES):
+        quiet = quiet_time(quiet_needed(steady.values(), transition.values()))
+        step = fine_step([*steady.values(), *transition.values()])
+        again = bench.run(arc, "high", [quiet], quiet, slew, load, step, f"{where}, steady")[0]
+        if again is None or not again.propagated:
+            raise CharacterisationError(f"{bench.cell} {where}: a {quiet * 1e9:g} ns pulse did not propagate; log {bench.log}")
+        steady = {first: again.first_delay, second: again.second_delay}
+        transition = pulses.transitions(bench, "high", arc)
+        if quiet_time(quiet_needed(steady.values(), transition.values())) <= quiet:
+            break
+    else:
+        raise CharacterisationError(f"{bench.cell} {where}: the quiet time still grows after {QUIET_TRIES} runs; "
+                                    f"log {bench.log}")
 
     samples, unseen, smallest, widest = {"rise": [], "fall": []}, {"rise": [], "fall": []}, {}, 0.0
+    first_edge_shift = {}
     for polarity in ("high", "low"):
         first_edge, edge = edges(arc.sense, polarity)
         label = f"{where}, {polarity} pulses"
@@ -98,6 +114,12 @@ def measure_arc(bench, arc, slew, load):
                 widest = max(widest, pulse.width_in)
         unseen[edge] += [pulse.sample(steady[first_edge]) for pulse in fresh if pulse is not None and pulse.propagated]
 
+        # a channel puts every first edge at the steady delay, which a short pulse's first edge need not take
+        seen = [pulse for pulse in train + fresh if pulse is not None and pulse.propagated]
+        worst = max(seen, key=lambda pulse: (ratio(pulse.first_delay, steady[first_edge]), -pulse.width_in))
+        first_edge_shift[polarity] = {"edge": first_edge, "shift": worst.first_delay - steady[first_edge],
+                                      "width": worst.width_in, "ratio": ratio(worst.first_delay, steady[first_edge])}
+
     # history: both steady delays after 1 ns and after 1 us of quiet
     history = {}
     for wait in HISTORY_QUIET:
@@ -111,7 +133,7 @@ def measure_arc(bench, arc, slew, load):
         "cell": bench.cell, "related": arc.related, "pin": arc.pin, "when": arc.when if arc.side else "",
         "sense": arc.sense, "slew": slew, "load": load, "quiet": quiet, "step": step,
         "steady": steady, "transition": transition, "samples": samples, "unseen": unseen, "widest": widest,
-        "smallest_pulse": smallest,
+        "smallest_pulse": smallest, "first_edge_shift": first_edge_shift,
         "cancellation_distance": abs(smallest["high"]["cancellation"] - smallest["low"]["cancellation"]),
         "history_error": {edge: history[HISTORY_QUIET[1]][edge] - history[HISTORY_QUIET[0]][edge]
                           for edge in ("rise", "fall")},
@@ -128,7 +150,8 @@ def fit_record(record, corner):
     floor = involution_floor({edge: samples[edge] + unseen[edge] for edge in samples})
     measured = {figures["cancelled"]: figures["cancellation"] for figures in record["smallest_pulse"].values()}
     shared = {key: record[key] for key in ("cell", "related", "pin", "when", "sense", "slew", "load", "quiet", "step",
-                                          "steady", "transition", "cancellation_distance", "history_error")}
+                                          "steady", "transition", "first_edge_shift", "cancellation_distance",
+                                          "history_error")}
     entries = []
     for instance, kind in INSTANCES.items():
         channel = kind.fit(samples, record["steady"], record["transition"])
@@ -192,38 +215,42 @@ def refit_cell(cell, corner, build):
     return out
 
 
-# figures of the written channel files that [[rebuilt]] compares, at a resolution well inside the bound
-FIGURE_OFFSETS = (1e-12, 3e-12, 10e-12, 30e-12, 100e-12, 300e-12)
+# figures of the written channel files that [[rebuilt]] compares, well inside the bound
+MEASURED_DIGITS = 2
+FITTED_DIGITS = 1
 
 
-def _ps(value):
-    return round(value * 1e12, 2) + 0.0
+def _ps(value, digits):
+    return round(value * 1e12, digits) + 0.0
 
 
 def figures(entry, released):
-    """A channel's delays and figures in ps and ratios, rounded to 0.01.
+    """A channel's figures, measured ones to 0.01 and fitted ones to 0.1, in ps and ratios.
 
-    Fitted parameters are not reproducible past about seven digits between machines (a least-squares
-    optimum is flat to rounding along some directions), while the delays they give at the samples are,
-    so the committed and the rebuilt files are compared through these.
+    Fitted parameters are not reproducible from one machine to another, since a least-squares optimum
+    is flat to rounding along some directions. When the samples of sg13g2_nand3_1 C moved by 1e-15 of
+    themselves, its free channel moved by up to 0.12 ps between two minima, so the file holds no delay
+    at a chosen T, only figures that both minima share at this resolution.
     """
     channel = from_dict(entry["parameters"])
-    delays = {}
-    for polarity, found in entry["smallest_pulse"].items():
-        first_edge, second_edge = edges(entry["sense"], polarity)
-        star = found["ngspice"] - entry["steady"][first_edge]
-        delays[second_edge] = [[_ps(star + offset), _ps(channel.delta(second_edge, star + offset))]
-                               for offset in FIGURE_OFFSETS]
     return {
         "name": entry["name"], "released": released,
-        "steady_ps": {edge: _ps(channel.steady(edge)) for edge in ("rise", "fall")},
-        "delays_ps": delays,
-        "cancellation_ps": _ps(channel.cancellation_point("rise")),
-        "smallest_pulse_ps": {polarity: {"ngspice": _ps(found["ngspice"]), "model": _ps(found["model"])}
+        "steady_ps": {edge: _ps(channel.steady(edge), FITTED_DIGITS) for edge in ("rise", "fall")},
+        "cancellation_ps": _ps(channel.cancellation_point("rise"), FITTED_DIGITS),
+        "smallest_pulse_ps": {polarity: {"ngspice": _ps(found["ngspice"], MEASURED_DIGITS),
+                                         "model": _ps(found["model"], FITTED_DIGITS)}
                               for polarity, found in entry["smallest_pulse"].items()},
-        "unseen_ratio": round(entry["unseen_ratio"], 2), "fitted_ratio": round(entry["fitted_ratio"], 2),
-        "floor": round(entry["floor"], 2),
+        "first_edge_shift_ps": {polarity: _ps(found["shift"], MEASURED_DIGITS)
+                                for polarity, found in entry["first_edge_shift"].items()},
+        "unseen_ratio": round(entry["unseen_ratio"], FITTED_DIGITS),
+        "fitted_ratio": round(entry["fitted_ratio"], FITTED_DIGITS),
+        "floor": round(entry["floor"], MEASURED_DIGITS),
     }
+
+
+def first_edge_ratio(entry):
+    """The worst first-edge shift of the arc over the bound, which every single-history channel inherits."""
+    return max(figures["ratio"] for figures in entry["first_edge_shift"].values())
 
 
 def misses(entry):
@@ -231,28 +258,50 @@ def misses(entry):
     found = {}
     if entry["unseen_ratio"] > 1:
         found[f"channel:{entry['name']}"] = entry["unseen_ratio"]
+    if first_edge_ratio(entry) > 1:
+        found[f"channel:{entry['name']}/first-edge"] = first_edge_ratio(entry)
     for polarity, figures in entry["smallest_pulse"].items():
         if figures["ratio"] > 1:
             found[f"pulse:{entry['name']}/{polarity}"] = figures["ratio"]
     return found
 
 
+FIGURE = re.compile(r"(\d+(?:\.\d+)?) times the bound")
+
+# the free fit of sg13g2_nand3_1 C lands in two minima whose unseen ratios lie 0.016 apart when its samples
+# move by 1e-15 of themselves, as they can from one machine to another
+FIGURE_SLACK = 0.05
+
+
+def listed_figure(key, reason):
+    """The figure that a pending row states, the first number before 'times the bound'."""
+    found = FIGURE.search(reason)
+    if not found:
+        raise ValueError(f"the pending row {key} states no figure ('N times the bound'): {reason!r}")
+    return float(found.group(1))
+
+
 def release(entries, listed):
     """Split channels into the released file and the listed misses.
 
-    Returns (released, missed, unlisted, stale): unlisted misses stop the build, and stale rows are
-    listed channels that now pass, reported so that their rows can go.
+    listed maps pending keys to their reasons. Returns (released, missed, unlisted, stale, misstated):
+    unlisted misses, listed channels that now pass and rows whose figure is more than 0.05 from the
+    one measured now all stop the build, so that the list stays true.
     """
-    released, missed, unlisted = [], [], {}
+    released, missed, unlisted, misstated = [], [], {}, {}
     for entry in entries:
         found = misses(entry)
         if not found:
             released.append(entry)
             continue
         missed.append(entry)
-        unlisted.update({key: figure for key, figure in found.items() if key not in listed})
+        for key, figure in found.items():
+            if key not in listed:
+                unlisted[key] = figure
+            elif abs(listed_figure(key, listed[key]) - figure) > FIGURE_SLACK + 1e-9:
+                misstated[key] = (listed_figure(key, listed[key]), figure)
     current = {key for entry in entries for key in misses(entry)}
-    measured = {f"channel:{entry['name']}" for entry in entries}
+    measured = {f"channel:{entry['name']}{part}" for entry in entries for part in ("", "/first-edge")}
     measured |= {f"pulse:{entry['name']}/{polarity}" for entry in entries for polarity in entry["smallest_pulse"]}
     stale = sorted(key for key in listed if key in measured and key not in current)
-    return released, missed, unlisted, stale
+    return released, missed, unlisted, stale, misstated

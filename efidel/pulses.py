@@ -71,9 +71,12 @@ def extract(time, pin, output, vdd, windows, input_first, output_first):
     return pulses
 
 
-def train_times(widths, quiet, ramp):
-    """Start of each slot, each pulse following the quiet time after the previous pulse has ended."""
-    starts, now = [], FIRST_EDGE + quiet
+def train_times(widths, quiet, ramp, lead=None):
+    """Start of each slot, each pulse following the quiet time after the previous pulse has ended.
+
+    The first pulse starts lead after the first edge time (default: the quiet time).
+    """
+    starts, now = [], FIRST_EDGE + (quiet if lead is None else lead)
     for width in widths:
         starts.append(now)
         now += width + min(width, ramp) + quiet
@@ -117,7 +120,8 @@ class PulseBench(Testbench):
         if len(widths) > SLOTS:
             raise PulseError(f"{len(widths)} pulses do not fit in {SLOTS} slots")
         ramp = measure.ramp_time(slew)
-        starts, stop = train_times(widths, quiet, ramp)
+        # the conditioning pulse starts from the operating point, so it needs no quiet time ahead of it
+        starts, stop = train_times(widths, quiet, ramp, 0.0 if condition else None)
         settings = {"ramp": ramp, "base": 1.0 if polarity == "high" else 0.0, "cload": load}
         for pin in self.inputs:
             settings[f"select_{pin.lower()}"] = 1.0 if pin == arc.related else 0.0

@@ -91,6 +91,10 @@ def _parameters(entry):
             f"{len(p['knots'])} knots, tail slopes of s {p['slope_left'] / ps:.4f} and {p['slope_right'] / ps:.4f} per ps")
 
 
+def _first_edge(entry):
+    return max(figures["ratio"] for figures in entry["first_edge_shift"].values())
+
+
 def _arc_label(entry):
     return f"{entry['cell']} {entry['related']}->{entry['pin']}" + (f" when {entry['when']}" if entry["when"] else "")
 
@@ -110,7 +114,7 @@ def write_channels(folder, corner, out, run_name, cells):
     arcs = {}
     for entry in entries:
         arcs.setdefault(_arc_label(entry), []).append(entry)
-    missed = [entry for entry in entries if entry["unseen_ratio"] > 1
+    missed = [entry for entry in entries if entry["unseen_ratio"] > 1 or _first_edge(entry) > 1
               or any(figures["ratio"] > 1 for figures in entry["smallest_pulse"].values())]
 
     lines = [f"# Involution channels at {corner}", "", f"Made by {run_name}.", "",
@@ -125,12 +129,17 @@ def write_channels(folder, corner, out, run_name, cells):
                   "channel file.", ""]
         lines += [f"- {entry['name']}: unseen points {entry['unseen_ratio']:.2f}, smallest pulse "
                   + ", ".join(f"{polarity} {figures['ratio']:.2f}" for polarity, figures in entry["smallest_pulse"].items())
-                  + f" (floor {entry['floor']:.2f})" for entry in missed]
+                  + f", first edge {_first_edge(entry):.2f} (floor {entry['floor']:.2f})" for entry in missed]
     else:
         lines += [f"No channel misses: all {len(entries)} are released."]
     released = [entry["name"] for entry in entries if entry not in missed]
     lines += ["", "## Released", "", (f"{len(released)} of {len(entries)} channels meet every bound and are in the released "
                                       "channel file: " + ", ".join(released) + ".") if released else "No channel is released."]
+    widths_only = [entry["name"] for entry in missed if entry["unseen_ratio"] <= 1 and _first_edge(entry) > 1
+                   and all(figures["ratio"] <= 1 for figures in entry["smallest_pulse"].values())]
+    if widths_only:
+        lines += ["", "These channels meet the unseen-point and smallest-pulse bounds and miss only on the first edge, "
+                  "which the cell moves and no single-history channel can: " + ", ".join(widths_only) + "."]
 
     lines += ["", "## Instances side by side", "",
               "The worst unseen point is given by its edge, its T and its distance above the cell's own cancellation "
@@ -141,7 +150,7 @@ def write_channels(folder, corner, out, run_name, cells):
         for entry in group:
             worst = entry["unseen_worst"]
             lines.append(f"| {label} | {entry['floor']:.2f} | {entry['instance']} | {entry['unseen_ratio']:.2f} "
-                         f"| {entry['fitted_ratio']:.2f} | {worst['edge']} at T = {worst['T'] * ps:.1f} ps, "
+                         f"| {entry['fitted_ratio']:.2f} | {worst['edge']} at T = {round(worst['T'] * ps, 1) + 0.0:.1f} ps, "
                          f"{worst['above_cancellation'] * ps:+.1f} ps from T* "
                          f"| {entry['smallest_pulse']['high']['ratio']:.2f}, {entry['smallest_pulse']['low']['ratio']:.2f} |")
 
@@ -169,11 +178,14 @@ def write_channels(folder, corner, out, run_name, cells):
               "The smallest pulse is the width at the cell's input. Its ngspice figure comes from a 14-step bisection, "
               "each instance's from the root of the output width. The cancellation distance is how far apart the two "
               "polarities' cancellation points lie in the cell itself. The history error is the steady delay after 1 us "
-              "of quiet less that after 1 ns.", "",
+              "of quiet less that after 1 ns. The first-edge shift is the worst distance of a pulse's first output "
+              "edge from the steady delay over the pulse trains, and its ratio to the bound. Every channel puts that "
+              "edge at the steady delay, so the unseen ratio, which judges the second edge against a first edge at "
+              "the steady delay, does not see it.", "",
               "| arc | pulse | cancelled edge | smallest ngspice ps | "
               + " | ".join(f"{instance} ps" for instance in instances)
-              + " | cancellation distance ps | history error of that edge ps |",
-              "|---|---|---|---|" + "---|" * len(instances) + "---|---|"]
+              + " | cancellation distance ps | history error of that edge ps | first-edge shift ps (ratio) |",
+              "|---|---|---|---|" + "---|" * len(instances) + "---|---|---|"]
     for label, group in arcs.items():
         first = group[0]
         for polarity, figures in first["smallest_pulse"].items():
@@ -181,7 +193,9 @@ def write_channels(folder, corner, out, run_name, cells):
             models = " | ".join(f"{entry['smallest_pulse'][polarity]['model'] * ps:.2f}" for entry in group)
             lines.append(f"| {label} | {polarity} | {second} | {figures['ngspice'] * ps:.2f} | {models} "
                          f"| {first['cancellation_distance'] * ps:.2f} "
-                         f"| {round(first['history_error'][second] * ps, 3) + 0.0:.3f} |")
+                         f"| {round(first['history_error'][second] * ps, 3) + 0.0:.3f} "
+                         f"| {first['first_edge_shift'][polarity]['shift'] * ps:+.2f} "
+                         f"({first['first_edge_shift'][polarity]['ratio']:.2f}) |")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
     return out

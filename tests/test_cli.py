@@ -12,7 +12,8 @@ def _entry(name, unseen):
     return {"name": name, "unseen_ratio": unseen, "fitted_ratio": unseen, "floor": 0.1, "sense": "negative_unate",
             "parameters": channel.as_dict(), "steady": {"rise": channel.steady_up, "fall": channel.steady_down},
             "smallest_pulse": {"high": {"ngspice": 30e-12, "model": 31e-12, "ratio": 0.5},
-                               "low": {"ngspice": 32e-12, "model": 31e-12, "ratio": 0.5}}}
+                               "low": {"ngspice": 32e-12, "model": 31e-12, "ratio": 0.5}},
+            "first_edge_shift": {"high": {"ratio": 0.5, "shift": 1.234e-12}, "low": {"ratio": 0.5, "shift": -0.5e-12}}}
 
 
 @pytest.fixture
@@ -47,13 +48,26 @@ def test_a_listed_miss_is_left_out_and_reported(fake_fits, capsys):
     assert "never released" in missed["note"]
     assert "miss exp/c/bad/A-Y: channel 2.50 times the bound" in capsys.readouterr().out
 
-    # the figures that [[rebuilt]] compares hold both files at 0.01 ps
+    # the figures that [[rebuilt]] compares hold both files, fitted figures to 0.1 ps
     figures = json.loads((fake_fits / "channels" / "c.figures.json").read_text())["channels"]
     assert [(entry["name"], entry["released"]) for entry in figures] == [("exp/c/bad/A-Y", False), ("exp/c/good/A-Y", True)]
-    assert figures[0]["steady_ps"] == {"rise": round(ExpChannel(8e-12, 30e-12, 22e-12, 0.43).steady_up * 1e12, 2),
-                                       "fall": round(ExpChannel(8e-12, 30e-12, 22e-12, 0.43).steady_down * 1e12, 2)}
+    assert figures[0]["steady_ps"] == {"rise": round(ExpChannel(8e-12, 30e-12, 22e-12, 0.43).steady_up * 1e12, 1),
+                                       "fall": round(ExpChannel(8e-12, 30e-12, 22e-12, 0.43).steady_down * 1e12, 1)}
+    assert figures[0]["smallest_pulse_ps"]["high"] == {"ngspice": 30.0, "model": 31.0}
+    assert figures[0]["first_edge_shift_ps"] == {"high": 1.23, "low": -0.5}
 
 
 def test_a_missing_pending_list_fails(fake_fits):
     with pytest.raises(CharacterisationError):
         cli.run_fit(corners.Corner("c", "tt", 1.2, 25.0), ["good"], fake_fits, 1, fake_fits / "missing")
+
+
+def test_a_misstated_or_stale_row_stops_the_fit(fake_fits):
+    pending = fake_fits / "pending"
+    pending.write_text("channel:exp/c/bad/A-Y  unseen points 1.9 times the bound\n")
+    with pytest.raises(CharacterisationError, match="states 1.90, measured 2.50"):
+        cli.run_fit(corners.Corner("c", "tt", 1.2, 25.0), ["good", "bad"], fake_fits, 1, pending)
+    pending.write_text("channel:exp/c/bad/A-Y  unseen points 2.5 times the bound\n"
+                       "channel:exp/c/good/A-Y  unseen points 1.2 times the bound\n")
+    with pytest.raises(CharacterisationError, match="now passes, so the row must go: channel:exp/c/good/A-Y"):
+        cli.run_fit(corners.Corner("c", "tt", 1.2, 25.0), ["good", "bad"], fake_fits, 1, pending)

@@ -69,7 +69,8 @@ def test_a_case_just_past_the_bound_is_a_miss_for_each_instance(channel):
             assert (worst > 1) is missed
             name = f"{channel.name}/c/cell/A-Y"
             found = fit.misses({"name": name, "unseen_ratio": worst,
-                                "smallest_pulse": {"high": {"ratio": 0.5}, "low": {"ratio": 0.5}}})
+                                "smallest_pulse": {"high": {"ratio": 0.5}, "low": {"ratio": 0.5}},
+                                "first_edge_shift": {"high": {"ratio": 0.5}, "low": {"ratio": 0.5}}})
             assert (f"channel:{name}" in found) is missed
 
 
@@ -101,28 +102,58 @@ def test_held_out_is_every_third_width():
     assert [k for k in range(9) if fit.held_out(k)] == [2, 5, 8]
 
 
-def entry(name, unseen, pulse_high=0.5, pulse_low=0.5):
+def entry(name, unseen, pulse_high=0.5, pulse_low=0.5, first_edge=(0.5, 0.5)):
     return {"name": name, "unseen_ratio": unseen,
-            "smallest_pulse": {"high": {"ratio": pulse_high}, "low": {"ratio": pulse_low}}}
+            "smallest_pulse": {"high": {"ratio": pulse_high}, "low": {"ratio": pulse_low}},
+            "first_edge_shift": {"high": {"ratio": first_edge[0]}, "low": {"ratio": first_edge[1]}}}
+
+
+@pytest.mark.parametrize("first_edge, missed", [((0.99, 0.2), False), ((1.01, 0.2), True), ((0.2, 1.01), True),
+                                                ((0.2, 0.99), False)])
+def test_a_first_edge_just_past_the_bound_is_a_miss(first_edge, missed):
+    found = fit.misses(entry("free/c/inv/A-Y", 0.3, first_edge=first_edge))
+    assert found == ({"channel:free/c/inv/A-Y/first-edge": max(first_edge)} if missed else {})
+
+
+def test_a_stale_first_edge_row_is_reported():
+    listed = {"channel:free/c/inv/A-Y/first-edge": "first edge 2.34 times the bound"}
+    *_, stale, misstated = fit.release([entry("free/c/inv/A-Y", 0.3)], listed)
+    assert stale == ["channel:free/c/inv/A-Y/first-edge"] and not misstated
 
 
 def test_release_leaves_out_listed_misses_and_stops_on_unlisted():
     entries = [entry("exp/c/inv/A-Y", 0.6), entry("exp/c/nand/A-Y@B&C", 2.5, pulse_low=1.2),
                entry("exp/c/nand/B-Y@A&C", 1.01)]
-    listed = ["channel:exp/c/nand/A-Y@B&C", "pulse:exp/c/nand/A-Y@B&C/low"]
-    released, missed, unlisted, stale = fit.release(entries, listed)
+    listed = {"channel:exp/c/nand/A-Y@B&C": "unseen points 2.50 times the bound",
+              "pulse:exp/c/nand/A-Y@B&C/low": "smallest pulse 1.20 times the bound"}
+    released, missed, unlisted, stale, misstated = fit.release(entries, listed)
     assert [e["name"] for e in released] == ["exp/c/inv/A-Y"]
     assert [e["name"] for e in missed] == ["exp/c/nand/A-Y@B&C", "exp/c/nand/B-Y@A&C"]
     assert unlisted == {"channel:exp/c/nand/B-Y@A&C": 1.01}
-    assert stale == []
+    assert stale == [] and misstated == {}
 
 
 def test_release_reports_a_listed_channel_that_now_passes():
     entries = [entry("exp/c/inv/A-Y", 0.99)]
-    released, missed, unlisted, stale = fit.release(entries, ["channel:exp/c/inv/A-Y", "brief:other"])
+    listed = {"channel:exp/c/inv/A-Y": "unseen points 1.02 times the bound", "brief:other": "not built yet"}
+    released, missed, unlisted, stale, misstated = fit.release(entries, listed)
     assert [e["name"] for e in released] == ["exp/c/inv/A-Y"]
-    assert not missed and not unlisted
+    assert not missed and not unlisted and not misstated
     assert stale == ["channel:exp/c/inv/A-Y"]
+
+
+@pytest.mark.parametrize("measured, stated, wrong", [(2.5, 2.451, False), (2.5, 2.549, False), (2.5, 2.449, True),
+                                                     (2.5, 2.551, True), (9.0, 2.50, True)])
+def test_a_listed_figure_just_past_its_slack_is_misstated(measured, stated, wrong):
+    entries = [entry("free/c/nand/B-Y@A&C", measured)]
+    listed = {"channel:free/c/nand/B-Y@A&C": f"unseen points {stated} times the bound; the floor is 2.04"}
+    *_, misstated = fit.release(entries, listed)
+    assert (misstated == {"channel:free/c/nand/B-Y@A&C": (stated, measured)}) is wrong
+
+
+def test_a_listed_row_without_a_figure_fails():
+    with pytest.raises(ValueError, match="states no figure"):
+        fit.release([entry("free/c/nand/B-Y@A&C", 2.5)], {"channel:free/c/nand/B-Y@A&C": "misses its bound"})
 
 
 def _exact_record(channel, sense):
@@ -140,6 +171,8 @@ def _exact_record(channel, sense):
             "quiet": 2e-9, "step": 2e-12, "steady": {"rise": channel.steady_up, "fall": channel.steady_down},
             "transition": {"rise": channel.tau_up * math.log(4), "fall": channel.tau_down * math.log(4)},
             "samples": samples, "unseen": unseen, "widest": 800e-12, "smallest_pulse": smallest,
+            "first_edge_shift": {polarity: {"edge": fit.edges(sense, polarity)[0], "shift": 0.0, "width": 1e-10, "ratio": 0.0}
+                                 for polarity in ("high", "low")},
             "cancellation_distance": 0.0, "history_error": {"rise": 0.0, "fall": 0.0}}
 
 

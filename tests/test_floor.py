@@ -59,6 +59,30 @@ def test_the_sweep_against_every_pair():
         assert involution_floor(samples) == pytest.approx(pairs, rel=1e-9, abs=1e-12)
 
 
+def test_tied_samples():
+    # two falls at one T: a strictly increasing delta_up passes their height once, so 8 ps over two 2 ps bounds
+    samples = {"rise": [(0.0, 10 * PS)], "fall": [(2 * PS, -4 * PS), (2 * PS, 4 * PS)]}
+    assert involution_floor(samples) == pytest.approx(2.0, abs=1e-9)
+    # two rises at one T likewise
+    samples = {"rise": [(0.0, 10 * PS), (0.0, 14 * PS)], "fall": [(30 * PS, 30 * PS)]}
+    assert involution_floor(samples) == pytest.approx(1.0, abs=1e-9)
+    # equal delays at two T need only an arbitrarily small move
+    samples = {"rise": [(0.0, 10 * PS), (5 * PS, 10 * PS)], "fall": [(30 * PS, 30 * PS)]}
+    assert involution_floor(samples) < 1e-12
+
+
+def test_the_sweep_against_every_pair_on_a_coarse_grid():
+    # ties on a 1 ps grid, which the measured samples do not have
+    generator = np.random.default_rng(11)
+    for _ in range(200):
+        samples = {edge: [(float(t), float(d)) for t, d in
+                          zip(generator.integers(-5, 6, 4) * PS, generator.integers(-5, 6, 4) * PS)]
+                   for edge in ("rise", "fall")}
+        points = [(edge,) + point for edge in samples for point in samples[edge]]
+        pairs = max(pair_floor(a, b) for a, b in itertools.combinations(points, 2))
+        assert involution_floor(samples) == pytest.approx(pairs, rel=1e-9, abs=1e-12)
+
+
 def test_a_ratio_just_past_the_floor():
     samples = {"rise": [(-7.58 * PS, 8.25 * PS)], "fall": [(-2.44 * PS, 4.09 * PS)]}
     assert not feasible(samples, 1.745 - 1e-6) and feasible(samples, 1.745 + 1e-6)

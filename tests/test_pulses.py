@@ -86,8 +86,11 @@ def test_input_edges_out_of_order_fail():
 
 def test_train_times_keep_the_quiet_time():
     starts, stop = pulses.train_times([50e-12, 300e-12], 2e-9, 100e-12)
+    assert starts[0] == pytest.approx(pulses.FIRST_EDGE + 2e-9)
     assert starts[1] - (starts[0] + 50e-12 + 50e-12) == pytest.approx(2e-9)
     assert stop - (starts[1] + 300e-12 + 100e-12) == pytest.approx(2e-9)
+    led, _ = pulses.train_times([50e-12, 300e-12], 2e-9, 100e-12, lead=0.0)
+    assert led[0] == pulses.FIRST_EDGE and led[1] - led[0] == pytest.approx(starts[1] - starts[0])
 
 
 def test_train_widths():

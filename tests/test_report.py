@@ -28,6 +28,8 @@ def _channel(name, when, unseen, pulse=0.5, instance="exp"):
             "unseen_worst": {"edge": "rise", "T": 5e-12, "above_cancellation": 2e-12, "ngspice": 3e-11, "model": 3.1e-11},
             "involution_residual": [1e-60, 2e-60], "cancellation_distance": 1e-12,
             "history_error": {"rise": 0.0, "fall": 1e-12},
+            "first_edge_shift": {"high": {"edge": "fall", "shift": -4.75e-12, "width": 1.2e-10, "ratio": 0.79},
+                                 "low": {"edge": "rise", "shift": 1e-12, "width": 6e-11, "ratio": 0.5}},
             "smallest_pulse": {"high": {"ngspice": 3e-11, "model": 3.1e-11, "ratio": pulse},
                                "low": {"ngspice": 3e-11, "model": 2.9e-11, "ratio": 0.4}}}
 
@@ -60,6 +62,7 @@ def test_channel_report_lists_every_miss(tmp_path):
     text = report.write_channels(_channel_files(tmp_path, inverter, nand), "c", tmp_path / "r.md", "a test",
                                  ["inv", "nand"]).read_text()
     assert "2 of 3 channels miss" in text
+    assert "| -4.75 (0.79) |" in text
     assert "- inv:" in text and "- nand:" in text and "- nand-ok:" not in text
 
 
@@ -72,3 +75,12 @@ def test_channel_report_needs_every_cell(tmp_path):
 def test_channel_report_needs_channels(tmp_path):
     with pytest.raises(ValueError):
         report.write_channels(_channel_files(tmp_path, [], []), "c", tmp_path / "r.md", "a test", ["inv", "nand"])
+
+
+def test_a_first_edge_miss_is_listed(tmp_path):
+    late = _channel("inv", "", 0.3)
+    late["first_edge_shift"]["low"]["ratio"] = 2.34
+    text = report.write_channels(_channel_files(tmp_path, [late], [_channel("nand", "B&C", 0.5)]), "c", tmp_path / "r.md",
+                                 "a test", ["inv", "nand"]).read_text()
+    assert "1 of 2 channels miss" in text and "first edge 2.34" in text
+    assert "miss only on the first edge, which the cell moves and no single-history channel can: inv." in text

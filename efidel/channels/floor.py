@@ -46,18 +46,21 @@ def bounds(samples, ratio):
 
 
 def feasible(samples, ratio):
-    """Whether an increasing curve meets every bound: no lower bound may exceed an upper one at or right of it.
+    """Whether a strictly increasing curve meets every bound.
 
-    The sweep runs left to right, taking lower bounds before upper ones at the same position, because a
-    strictly increasing delta_up has one value at each T.
+    A lower bound must lie below every upper bound right of it, and must not exceed one at its own
+    position, where the curve has one value. The sweep runs left to right and keeps the highest lower
+    bound left of the current position apart from those at it.
     """
     lower, upper = bounds(samples, ratio)
     events = sorted([(x, 0, value) for x, value in lower] + [(x, 1, value) for x, value in upper])
-    highest = -math.inf
-    for _, kind, value in events:
+    left, here, position = -math.inf, -math.inf, None
+    for x, kind, value in events:
+        if x != position:
+            left, here, position = max(left, here), -math.inf, x
         if kind == 0:
-            highest = max(highest, value)
-        elif highest > value:
+            here = max(here, value)
+        elif left >= value or here > value:
             return False
     return True
 

@@ -16,7 +16,8 @@ KNOTS_PER_SIDE = 5
 
 # bending penalty, whose form was changed after the first fit's unseen figures had been seen
 SMOOTHING = 0.1
-ITERATIONS = 400
+ITERATIONS = 1000
+TOLERANCE = 1e-12
 
 PICO = 1e-12
 SHAPE_LIMIT = 15.0
@@ -389,5 +390,6 @@ class FreeChannel(Channel):
             return np.concatenate([sample_residuals(channel(parameters), samples, steady),
                                    bending(knots, shape, math.exp(parameters[-2]), math.exp(parameters[-1]))])
 
-        solution = least_squares(residuals, first, bounds=(lower, upper), max_nfev=iterations, method="trf")
+        solution = least_squares(residuals, first, bounds=(lower, upper), max_nfev=iterations, method="trf",
+                                 ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE)
         return channel(solution.x)

@@ -1,6 +1,6 @@
 # Efidel
 
-Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it measures as NLDM Liberty. Its purpose is a delay calculator that follows every transition through involution channels, so that a short pulse at a reduced supply can be seen to die or get through. This release holds the backbone (libngspice through ctypes, the kit's corner and thresholds, NLDM tables) and three involution channel instances fitted from pulse trains (exp, Hill and a free involution curve), with each arc's involution floor, for sg13g2_inv_2 and sg13g2_nand3_1 at the nominal corner. The free channel of sg13g2_inv_2 A meets its bounds and is released. Every other channel misses, and each miss stands in `signoff/pending` with its figure (see `reports/channels_typ_1p20V_25C.md`). The stacked arcs of sg13g2_nand3_1 have floors of 1.74 to 2.71 times the bound, so no involution channel can meet the bound on all of their samples. The other cells, the low-supply corner, the circuits and the benches are listed as open there too.
+Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it measures as NLDM Liberty. Its purpose is a delay calculator that follows every transition through involution channels, so that a short pulse at a reduced supply can be seen to die or get through. This release holds the backbone (libngspice through ctypes, the kit's corner and thresholds, NLDM tables) and three involution channel instances fitted from pulse trains (exp, Hill and a free involution curve), with each arc's involution floor, for sg13g2_inv_2 and sg13g2_nand3_1 at the nominal corner. No channel is released yet, and each miss stands in `signoff/pending` with its figure (see `reports/channels_typ_1p20V_25C.md`). The free channel of sg13g2_inv_2 A follows the pulse widths within a third of the bound, but the cell's first output edge of its shortest pulses comes 4.7 ps after the steady delay, 2.3 times the bound, and no single-history channel can move it. The stacked arcs of sg13g2_nand3_1 have floors of 1.72 to 3.22 times the bound, so no involution channel can meet the bound on all of their samples. The other cells, the low-supply corner, the circuits and the benches are listed as open there too.
 
 ## Commands
 
@@ -12,7 +12,7 @@ Run the tests:
 
     .venv/bin/python -m pytest -q
 
-The main job writes `build/char/CORNER/CELL.json` (the measured tables), `build/liberty/efidel_CORNER.lib`, the channels of each cell under `build/channels/CORNER/`, and one run folder per cell and testbench under `build/runs/`, holding the deck as loaded and the ngspice log. `efidel fit` measures the pulse samples of every arc state, fits every instance to them, and writes the released channel file `build/channels/CORNER.json`, the listed misses in `build/channels/CORNER.missed.json` and the figures of both at 0.01 ps in `build/channels/CORNER.figures.json`. It stops with an error when a channel misses without a row in `signoff/pending`. `efidel fit --refit` fits again to the samples of the last measurement without running ngspice. `efidel corners` lists the corners. `.ci/run` does all of the above and then signs off. The method is described in `doc/method.rst`.
+The main job writes `build/char/CORNER/CELL.json` (the measured tables), `build/liberty/efidel_CORNER.lib`, the channels of each cell under `build/channels/CORNER/`, and one run folder per cell and testbench under `build/runs/`, holding the deck as loaded and the ngspice log. `efidel fit` measures the pulse samples of every arc state, fits every instance to them, and writes the released channel file `build/channels/CORNER.json`, the listed misses in `build/channels/CORNER.missed.json` and the figures of both in `build/channels/CORNER.figures.json`. It stops with an error when a channel misses without a row in `signoff/pending`, when a listed channel now passes, and when a row's figure is more than 0.05 from the measured one. `efidel fit --refit` fits again to the samples of the last measurement without running ngspice. `efidel corners` lists the corners. `.ci/run` does all of the above and then signs off. The method is described in `doc/method.rst`.
 
 ## Sign-off
 
