@@ -47,18 +47,6 @@ def test_both_orders_give_one_floor():
     assert involution_floor(samples) == involution_floor(reversed_samples)
 
 
-def test_the_sweep_against_every_pair():
-    # an increasing curve meets point bounds exactly when every pair of them allows it, so the two agree
-    generator = np.random.default_rng(7)
-    for _ in range(20):
-        samples = {edge: [(float(t), float(d)) for t, d in
-                          zip(generator.uniform(-50, 300, 6) * PS, generator.uniform(-20, 80, 6) * PS)]
-                   for edge in ("rise", "fall")}
-        points = [(edge,) + point for edge in samples for point in samples[edge]]
-        pairs = max(pair_floor(a, b) for a, b in itertools.combinations(points, 2))
-        assert involution_floor(samples) == pytest.approx(pairs, rel=1e-9, abs=1e-12)
-
-
 def test_tied_samples():
     # two falls at one T: a strictly increasing delta_up passes their height once, so 8 ps over two 2 ps bounds
     samples = {"rise": [(0.0, 10 * PS)], "fall": [(2 * PS, -4 * PS), (2 * PS, 4 * PS)]}
@@ -71,13 +59,17 @@ def test_tied_samples():
     assert involution_floor(samples) < 1e-12
 
 
-def test_the_sweep_against_every_pair_on_a_coarse_grid():
-    # ties on a 1 ps grid, which the measured samples do not have
-    generator = np.random.default_rng(11)
-    for _ in range(200):
-        samples = {edge: [(float(t), float(d)) for t, d in
-                          zip(generator.integers(-5, 6, 4) * PS, generator.integers(-5, 6, 4) * PS)]
-                   for edge in ("rise", "fall")}
+@pytest.mark.parametrize("seed, count, grid", [(7, 20, False), (11, 200, True)])
+def test_the_sweep_against_every_pair(seed, count, grid):
+    # an increasing curve meets point bounds exactly when every pair of them allows it, so the two agree;
+    # the 1 ps grid makes ties, which the measured samples do not have
+    generator = np.random.default_rng(seed)
+    for _ in range(count):
+        if grid:
+            times = generator.integers(-5, 6, (2, 4, 2)) * PS
+        else:
+            times = np.stack([generator.uniform(-50, 300, (2, 6)), generator.uniform(-20, 80, (2, 6))], axis=-1) * PS
+        samples = {edge: [(float(t), float(d)) for t, d in times[k]] for k, edge in enumerate(("rise", "fall"))}
         points = [(edge,) + point for edge in samples for point in samples[edge]]
         pairs = max(pair_floor(a, b) for a, b in itertools.combinations(points, 2))
         assert involution_floor(samples) == pytest.approx(pairs, rel=1e-9, abs=1e-12)

@@ -147,6 +147,21 @@ class Channel:
         return cls(**{key: value for key, value in data.items() if key != "name"})
 
 
+class WaveformChannel(Channel):
+    """An instance of the paper's analog model: a pure delay Tp and the waveforms' time constants."""
+
+    positive = ("tau_up", "tau_down")
+
+    def __post_init__(self):
+        waveform_parameters(self, self.positive)
+
+    def scale(self):
+        return self.steady_up + self.steady_down + self.tau_up + self.tau_down
+
+    def near_edge_scale(self):
+        return min(self.tau_up, self.tau_down)
+
+
 def cancellation_point(channel, edge):
     return channel.cancellation_point(edge)
 

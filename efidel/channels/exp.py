@@ -7,8 +7,7 @@ import mpmath
 import numpy as np
 from scipy.optimize import least_squares
 
-from .base import (PRECISE_DIGITS, Channel, check_edge, check_samples, sample_residuals, shaped, times,
-                   waveform_parameters)
+from .base import PRECISE_DIGITS, WaveformChannel, check_edge, check_samples, sample_residuals, shaped, times
 
 ITERATIONS = 200
 PICO = 1e-12  # the fit works in ps, so that its steps are of one size
@@ -34,7 +33,7 @@ def _delay(T, steady, far, tau_self, tau_other):
 
 
 @dataclass(frozen=True)
-class ExpChannel(Channel):
+class ExpChannel(WaveformChannel):
     """f_up(t) = 1 - exp(-t / tau_up), f_down(t) = exp(-t / tau_down), times in seconds."""
 
     tp: float
@@ -44,8 +43,6 @@ class ExpChannel(Channel):
 
     name = "exp"
 
-    def __post_init__(self):
-        waveform_parameters(self, ("tau_up", "tau_down"))
 
     @property
     def steady_up(self):
@@ -54,12 +51,6 @@ class ExpChannel(Channel):
     @property
     def steady_down(self):
         return self.tp - self.tau_down * math.log(self.vth)
-
-    def scale(self):
-        return self.steady_up + self.steady_down + self.tau_up + self.tau_down
-
-    def near_edge_scale(self):
-        return min(self.tau_up, self.tau_down)
 
     def involution_digits(self, largest):
         # far from the edge the delay differs from its steady state by exp(-T / tau)

@@ -7,8 +7,7 @@ import mpmath
 import numpy as np
 from scipy.optimize import least_squares
 
-from .base import (PRECISE_DIGITS, Channel, check_edge, check_samples, sample_residuals, shaped, times,
-                   waveform_parameters)
+from .base import PRECISE_DIGITS, WaveformChannel, check_edge, check_samples, sample_residuals, shaped, times
 
 ITERATIONS = 200
 PICO = 1e-12
@@ -28,7 +27,7 @@ def _delay(T, steady, far, tau_self, tau_other, power):
 
 
 @dataclass(frozen=True)
-class HillChannel(Channel):
+class HillChannel(WaveformChannel):
     """f_up(t) = t^n_up / (t^n_up + tau_up^n_up), f_down(t) = tau_down^n_down / (t^n_down + tau_down^n_down).
 
     Solving the limiter gives delta_up(T) = steady_up - tau_up * (tau_down / (T + steady_down))^(n_down / n_up)
@@ -45,8 +44,7 @@ class HillChannel(Channel):
 
     name = "hill"
 
-    def __post_init__(self):
-        waveform_parameters(self, ("tau_up", "tau_down", "n_up", "n_down"))
+    positive = ("tau_up", "tau_down", "n_up", "n_down")
 
     # the waveforms' own times to Vth
     @property
@@ -64,12 +62,6 @@ class HillChannel(Channel):
     @property
     def ratio(self):
         return self.n_down / self.n_up
-
-    def scale(self):
-        return self.steady_up + self.steady_down + self.tau_up + self.tau_down
-
-    def near_edge_scale(self):
-        return min(self.tau_up, self.tau_down)
 
     def involution_digits(self, largest):
         # the delay differs from its steady state by a power of the distance, which costs digits
