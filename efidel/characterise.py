@@ -101,7 +101,9 @@ def output_edge(sense, input_edge):
 
 
 def limit(measured):
-    return max(ARC_LIMIT_PCT / 100 * abs(measured), ARC_LIMIT_S)
+    """The arc limit, the larger of 5% and 2 ps, of a time or an array of times."""
+    bound = np.maximum(ARC_LIMIT_PCT / 100 * np.abs(measured), ARC_LIMIT_S)
+    return float(bound) if np.ndim(bound) == 0 else bound
 
 
 def fine_step(times):
@@ -117,6 +119,7 @@ class Testbench:
     """A cell's deck, loaded once into the process's libngspice, with its own run folder and log."""
 
     error = CharacterisationError
+    newest = False
 
     def __init__(self, cell, corner, run_folder, kit=None):
         self.kit = kit or open_kit()
@@ -147,8 +150,6 @@ class Testbench:
         with self.log.open("a") as handle:
             handle.write("\n".join(self.spice.lines) + "\n")
         self.spice.lines.clear()
-
-    newest = False
 
     def select(self):
         self.spice.select(self.title, self.newest)

@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 from .channels import from_dict
+from .fit import edges, first_edge_ratio, misses
 from .liberty import slowest_index
 
 EDGES = (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition"))
@@ -91,10 +92,6 @@ def _parameters(entry):
             f"{len(p['knots'])} knots, tail slopes of s {p['slope_left'] / ps:.4f} and {p['slope_right'] / ps:.4f} per ps")
 
 
-def _first_edge(entry):
-    return max(figures["ratio"] for figures in entry["first_edge_shift"].values())
-
-
 def _arc_label(entry):
     return f"{entry['cell']} {entry['related']}->{entry['pin']}" + (f" when {entry['when']}" if entry["when"] else "")
 
@@ -114,8 +111,7 @@ def write_channels(folder, corner, out, run_name, cells):
     arcs = {}
     for entry in entries:
         arcs.setdefault(_arc_label(entry), []).append(entry)
-    missed = [entry for entry in entries if entry["unseen_ratio"] > 1 or _first_edge(entry) > 1
-              or any(figures["ratio"] > 1 for figures in entry["smallest_pulse"].values())]
+    missed = [entry for entry in entries if misses(entry)]
 
     lines = [f"# Involution channels at {corner}", "", f"Made by {run_name}.", "",
              "Each arc state is fitted at one characteristic point: the cell is driven by sg13g2_inv_2 from a ramp of "
@@ -129,14 +125,13 @@ def write_channels(folder, corner, out, run_name, cells):
                   "channel file.", ""]
         lines += [f"- {entry['name']}: unseen points {entry['unseen_ratio']:.2f}, smallest pulse "
                   + ", ".join(f"{polarity} {figures['ratio']:.2f}" for polarity, figures in entry["smallest_pulse"].items())
-                  + f", first edge {_first_edge(entry):.2f} (floor {entry['floor']:.2f})" for entry in missed]
+                  + f", first edge {first_edge_ratio(entry):.2f} (floor {entry['floor']:.2f})" for entry in missed]
     else:
         lines += [f"No channel misses: all {len(entries)} are released."]
     released = [entry["name"] for entry in entries if entry not in missed]
     lines += ["", "## Released", "", (f"{len(released)} of {len(entries)} channels meet every bound and are in the released "
                                       "channel file: " + ", ".join(released) + ".") if released else "No channel is released."]
-    widths_only = [entry["name"] for entry in missed if entry["unseen_ratio"] <= 1 and _first_edge(entry) > 1
-                   and all(figures["ratio"] <= 1 for figures in entry["smallest_pulse"].values())]
+    widths_only = [entry["name"] for entry in missed if all(key.endswith("/first-edge") for key in misses(entry))]
     if widths_only:
         lines += ["", "These channels meet the unseen-point and smallest-pulse bounds and miss only on the first edge, "
                   "which the cell moves and no single-history channel can: " + ", ".join(widths_only) + "."]
@@ -189,7 +184,7 @@ def write_channels(folder, corner, out, run_name, cells):
     for label, group in arcs.items():
         first = group[0]
         for polarity, figures in first["smallest_pulse"].items():
-            second = "rise" if (polarity == "high") == (first["sense"] == "negative_unate") else "fall"
+            second = edges(first["sense"], polarity)[1]
             models = " | ".join(f"{entry['smallest_pulse'][polarity]['model'] * ps:.2f}" for entry in group)
             lines.append(f"| {label} | {polarity} | {second} | {figures['ngspice'] * ps:.2f} | {models} "
                          f"| {first['cancellation_distance'] * ps:.2f} "

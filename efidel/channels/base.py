@@ -7,7 +7,7 @@ import mpmath
 import numpy as np
 from scipy.optimize import brentq
 
-from ..characterise import ARC_LIMIT_PCT, ARC_LIMIT_S, limit
+from ..characterise import limit
 
 EDGES = ("rise", "fall")
 
@@ -247,9 +247,8 @@ def sample_residuals(channel, samples, steady):
     for edge, points in samples.items():
         T, measured = np.array(points, dtype=float).reshape(-1, 2).T
         model = np.asarray(channel.delta(edge, T), dtype=float)
-        bound = np.maximum(ARC_LIMIT_PCT / 100 * np.abs(measured), ARC_LIMIT_S)
         dead = ~np.isfinite(model)
-        error = np.where(dead, 0.0, model - measured) / bound
+        error = np.where(dead, 0.0, model - measured) / limit(measured)
         error[dead] = PENALTY * (1 + (channel.domain_edge(edge) - T[dead]) / channel.scale())
         found.append(error)
     for edge, delay in steady.items():
