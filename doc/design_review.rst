@@ -312,3 +312,67 @@ The method as built after the changes above (``doc/method.rst``) was reviewed by
      - low, cost only
      - The conditioning pulse starts at the first edge time.
      - ``tests/test_pulses.py`` (train times with and without a lead)
+
+Changes for the six cells and the CI schedule
+---------------------------------------------
+
+Loading one testbench per cell for both stages, and characterising the other four cells, turned up these faults. Each was measured on this project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With an sg13g2_inv_2 driver in front of every input of the shared deck, the idle drivers are evaluated in every NLDM run. Nine NLDM points of sg13g2_nand3_1 took 6.8 s against 3.3 s without the drivers.
+     - high, cost only
+     - The deck has one driver, switched onto the related input of a pulse run, and the side inputs stay on their ideal sources in both stages. Holding the side inputs ideally removes the output's kick on them, and the floors of sg13g2_nand3_1 moved from 1.72, 2.04 and 3.22 (side inputs behind drivers, the committed run of 2026-12-20) to 1.79, 1.73 and 1.81.
+     - ``tests/test_cellbench.py`` (side inputs held, a blocked state) and ``reports/channels_typ_1p20V_25C.md``
+   * - An NLDM point run after a pulse train kept the train's parameters and breakpoints, which moved the time steps: the rise delay of sg13g2_inv_2 at 50 ps and 10 fF was 42.8059 ps after a train against 42.8043 ps before it.
+     - low, 0.0016 ps
+     - Before the first NLDM point after a train, every parameter goes back to the deck's own and the circuit is reset.
+     - ``tests/test_cellbench.py`` (a point, a train and the point again give identical delays)
+   * - The 1 us history run of each arc at the 20 ps pilot step took 68 s on sg13g2_nand3_1 C, two thirds of the arc's 107 s of pulse runs.
+     - medium, cost only
+     - Both history runs use a largest step of 1 ns, since the PWL breakpoints set the step at the edges. The 1 us run took 1.2 s, and its delays agreed within 0.08 ps with those at 20 ps.
+     - the history error of every arc state in ``reports/channels_typ_1p20V_25C.md``
+   * - The measuring run of an NLDM point went on for a whole quiet time after its last input edge, at the fine step, although its output settles long before.
+     - low, cost only
+     - The run ends the point's own need (four delays and five transitions) after the last edge. On sg13g2_xor2_1 16 points took 13.0 s against 15.9 s, with identical delays and transitions.
+     - ``tests/test_characterise.py`` (a light and a heavy point with and without the short tail are identical)
+
+Review of the six cells and the CI schedule
+-------------------------------------------
+
+The shared testbench, the committed models with their stamp, the CI sample, the worker schedule and the mapping were reviewed by a reviewer who had only the request, the plan, ``doc/method.rst`` and the code, and who ran the code on a full run of the six cells and in ngspice. The switched testbench held against a plain deck (delays within 0.056 ps, input charge within 0.45%, leakage within 2e-5 of itself), no state leaked from the NLDM runs into the pulse runs, and the worker pool neither hung nor lost a failed worker. Five faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Yosys could not map any design onto the six cells. ABC's library mappers need a two-input AND or NAND, which the cells lack (``Nf_ManCutMatch`` asserts on ``y = ~(a & b)`` alone), and every combinational network made ABC print "The network is combinational", which the no-warning rule refuses.
+     - high
+     - ABC maps onto Yosys's own NAND, AOI3, XOR and MUX gates with Yosys's script less ``scorr`` and ``dretime``, and a techmap (``designs/cells_map.v``) puts the cells in their place, a two-input NAND being sg13g2_nand3_1 with C tied high. A cell missing from the library fails the hierarchy check.
+     - ``tests/test_synth.py`` (the cell counts on the committed library, a library without the mapped cells, a garbled library, a warning) and ``efidel map`` in CI
+   * - Each record took its source hash when it was written, minutes after its worker had imported the code, so files edited during a run gave records of the old code the new hash (the xor2_1 and mux2_1 records of a full run).
+     - medium
+     - The stamp is taken once before the workers start and passed to them, and each worker checks it when it starts and before it writes a record. A run whose sources change fails.
+     - ``tests/test_stamp.py`` (a change during a run)
+   * - The hash left out the kit and the simulator, so the committed records of the cells that CI does not re-measure would stand after a change of the device models or of ngspice.
+     - low
+     - The stamp is the hash of the package's sources, the kit's models, OSDI files, netlist, LEF and typical Liberty, and the ngspice release. The package is hashed whole, because a narrower list of modules could miss one that changes what is measured, so a change in the report or the command line also needs a new run.
+     - ``tests/test_stamp.py`` (a changed model file, a missing kit file, a banner without a release)
+   * - The budget of the plan is short. The full run on 8 cores took 33 min, 81 core-minutes, NLDM points ran at 1.8 to 6.6 runs per second per core, and sg13g2_xor2_1 alone needs 1319 s of the CI sample against 101 s for sg13g2_inv_2 and 877 s for sg13g2_a21oi_1. Workers ordered by arc-state count put sg13g2_inv_2 and sg13g2_xor2_1 on one core.
+     - medium
+     - Workers are ordered by the seconds of the committed run. The reviewer also proposed that CI measure the sample's tables at the characteristic point only. We keep whole tables, because the Liberty that CI signs off must hold what CI has measured. The budget is restated from the measured run in ``reports/ci_budget.md``, with the room that it leaves for the low-supply corner.
+     - ``tests/test_schedule.py`` (the committed run orders the cells, in both orders) and ``reports/ci_budget.md``
+   * - The committed Liberty of the old layout carried no stamp and would have kept ``efidel stamps`` failing after ``efidel keep``.
+     - low
+     - The old layout is gone, and ``efidel stamps`` fails on any JSON or Liberty file under ``models/`` that carries no stamp.
+     - ``efidel stamps`` in CI

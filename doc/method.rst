@@ -6,9 +6,11 @@ Efidel measures every number it writes in ngspice, on the kit's own transistor n
 Testbench
 ---------
 
-Each cell at each corner gets one testbench (``efidel/decks/nldm.sp``): the cell, an ideal supply, one PWL source on every input and a capacitor on the output. The deck loads the kit's ngspice corner libraries with the sections that a tt corner uses (``mos_tt`` for low- and high-voltage MOS, ``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt``) and the bond-pad library, which is what the sign-off command loads for the same corner. The PSP, R3 and varactor OSDI models are loaded before the deck.
+Each cell at each corner gets one testbench (``efidel/decks/cell.sp``), which serves the NLDM runs and the pulse trains alike, so the models are read once per cell and corner. It holds the cell, an ideal supply, a capacitor on the output, an ideal PWL source on every input and one sg13g2_inv_2 driver fed by the pulse train. Each input reaches its source through a 1 ohm resistor and the driver's output through a 1e15 ohm one, and ``alter`` on these two resistors closes one and opens the other. The driver has a supply of its own, so the leakage runs see only the cell's. The deck loads the kit's ngspice corner libraries with the sections that a tt corner uses (``mos_tt`` for low- and high-voltage MOS, ``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt``) and the bond-pad library, which is what the sign-off command loads for the same corner. The PSP, R3 and varactor OSDI models are loaded before the deck.
 
-A worker process owns one libngspice (``efidel/ngspice.py``, through ctypes, with ``num_threads=1``) and one run folder, ``build/runs/CORNER/CELL/``, which holds the deck as it was loaded and the whole ngspice log. The deck is loaded once. Every point after that is set by ``alter`` on the PWL sources and the load capacitor. A run that fails, does not converge, or leaves a waveform that cannot be measured raises an error naming the cell, arc, side state, slew, load and the log. It never becomes a value.
+A worker process owns one libngspice (``efidel/ngspice.py``, through ctypes, with ``num_threads=1``) and one run folder, ``build/runs/CORNER/CELL/``, which holds the deck as it was loaded and the whole ngspice log. The worker runs the cell's NLDM points first and then its pulse trains on the same loaded circuit. Every NLDM point is set by ``alter`` on the PWL sources, the switches and the load capacitor. A pulse run sets the deck's parameters by ``alterparam`` and reloads the circuit from its deck with ``reset``, which also brings every altered value back to the deck's. Before the first NLDM point after a pulse run, the parameters go back to the deck's own and the circuit is reset once more, so an NLDM point is the same whatever ran before it (a test runs a point, a train and the point again, and asks for identical delays). A run that fails, does not converge, or leaves a waveform that cannot be measured raises an error naming the cell, arc, side state, slew, load and the log. It never becomes a value.
+
+The idle driver costs time in every NLDM run, since ngspice evaluates its transistors at every step. With a driver on every input, the NLDM points of sg13g2_nand3_1 took twice as long as without, so the deck has one driver, which is switched onto the related input of a pulse run while the side inputs stay on their ideal sources.
 
 Arcs and side states
 --------------------
@@ -20,7 +22,7 @@ Stimulus and quiet time
 
 The switching input starts high, falls, then rises and falls again. The rise and the last fall are measured, so one transient gives both output edges. Each edge is a straight ramp whose 20 to 80% time is the table's slew, so it runs ``slew / 0.6`` from rail to rail. Each measured edge starts exactly one quiet time after the end of the previous ramp.
 
-The quiet time is 2 ns, or four delays plus five output transitions of the point when that is longer, rounded up to 0.5 ns. The inner nodes of a stack keep drifting long after the output has settled, so a fixed rule is the only way that two runs describe the same state. A pilot transient at a 20 ps step sizes the quiet time. The measuring run is repeated with a longer quiet time if its own edges need one, at most three times.
+The quiet time is 2 ns, or four delays plus five output transitions of the point when that is longer, rounded up to 0.5 ns. The inner nodes of a stack keep drifting long after the output has settled, so a fixed rule is the only way that two runs describe the same state. A pilot transient at a 20 ps step sizes the quiet time. The measuring run is repeated with a longer quiet time if its own edges need one, at most three times. It ends the point's need (four delays and five transitions, unrounded) after the last ramp rather than a whole quiet time, which leaves every delay and transition as it was and saves a sixth of the run.
 
 We keep the kit's thresholds: delays between 50% crossings, transitions between 20% and 80%, and ``slew_derate_from_library : 1``. The header reader refuses a library that states other thresholds.
 
@@ -39,7 +41,7 @@ Sign-off compares the table with ngspice between grid points as well, so we chec
 Capacitance and leakage
 -----------------------
 
-Input capacitance is the charge that the input source delivers over a rising and a falling edge at the fastest slew into 1 fF, divided by the supply, averaged over the pin's side states. A test compares it with the time that a 20 kohm source takes to charge the pin to half the supply. Leakage is the power that all sources deliver at the DC operating point, in each of the cell's input vectors, and the cell's figure is their mean.
+Input capacitance is the charge that the input source delivers over a rising and a falling edge at the fastest slew into 1 fF, divided by the supply, averaged over the pin's side states. Both edges integrate over the same time after their start, the ramp and the point's need, because the inner nodes of a stack keep drawing charge through the input long after its edge. Integrated over a whole quiet time instead, the fall charge of sg13g2_nand3_1 B and C was 0.5 and 0.6% larger. A test compares it with the time that a 20 kohm source takes to charge the pin to half the supply. Leakage is the power that all sources deliver at the DC operating point, in each of the cell's input vectors, and the cell's figure is their mean.
 
 Involution channels
 -------------------
@@ -89,7 +91,7 @@ No involution channel can come closer to a cell than the cell itself allows. Fro
 Pulse testbench
 ~~~~~~~~~~~~~~~
 
-``efidel/decks/pulses.sp`` puts an sg13g2_inv_2 in front of every input of the cell, and loads the deck once per cell. A behavioural source in front of each driver either follows the pulse train or holds the driver's input at a level, so one deck serves every arc and side state, and ``alterparam`` with ``reset`` sets a run. Times are taken at the 50% crossings of the cell's own input and output pins. ``efidel/decks/pulses_ideal.sp`` drives the pins directly with ideal ramps, for probes.
+The pulse runs use the same deck, with the driver switched onto the related input and the side inputs held at their levels by their ideal sources, as in the NLDM runs. The train feeds the driver's input, so one deck serves every arc and side state. Times are taken at the 50% crossings of the cell's own input and output pins. ``efidel/decks/pulses_ideal.sp`` drives the pins directly with ideal ramps, for probes.
 
 Every run starts with a conditioning pulse as wide as the quiet time, which is not measured, so every measured pulse follows the quiet time after a transition, as every NLDM edge does. The conditioning pulse itself starts at the first edge time, since nothing precedes it but the operating point. Without it the first pulse of each run, and so the pilot pulse and every bisection run, started from the DC operating point, where the inner nodes of a stack hold another state. The conditioning pulse moved the pilot's fall delay of sg13g2_nand3_1 C from 135.92 to 132.02 ps (B from 130.18 to 128.18 ps, A by 0.13 ps and the inverter by 0.01 ps at most). Every sample of the other edge had been shifted by as much, since ``d1`` enters both ``T`` and ``delta_2``, and a channel that holds the measured steady states could not meet them.
 
@@ -111,14 +113,28 @@ Figures per channel
 - The floor of the arc state.
 - The first-edge shift per polarity: the worst distance of a pulse's first output edge from the steady delay over both trains, and its ratio to the bound. Every channel puts that edge at the steady delay, and the unseen ratio, which judges the second edge against a first edge at the steady delay, does not see it. The cell's first edge moves when the second input edge begins before the output has crossed 50%: sg13g2_inv_2 puts the first edge of its smallest pulses 4.7 ps late, 2.3 times the bound.
 - The cancellation-point distance ``|T*_high - T*_low|``, where ``T* = D_min - d1`` for each polarity. An involution puts the two at the same place.
-- The history error of each edge: its steady delay after 1 us of quiet less that after 1 ns. Both runs use the 20 ps pilot step, so that the two share their discretisation.
+- The history error of each edge: its steady delay after 1 us of quiet less that after 1 ns. Both runs use a largest step of 1 ns, so that the two share their discretisation and the PWL breakpoints set the step at the edges. On sg13g2_nand3_1 C a 20 ps step took 68 s for the 1 us run and a 1 ns step 1.2 s, and the delays of the two agreed within 0.08 ps.
 
 Misses and release
 ~~~~~~~~~~~~~~~~~~
 
-A channel misses when its unseen-point ratio, its arc's first-edge shift ratio or a smallest-pulse ratio is above 1. The first-edge shift is the same for every instance of an arc, because every single-history channel puts the first edge of a pulse at the steady delay, so it is listed under each instance (``channel:NAME/first-edge``). ``efidel fit`` then looks for its ``channel:`` or ``pulse:`` row in ``signoff/pending``, whose key names the instance (``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers the two minima of the free channel of sg13g2_nand3_1 C described below.
+A channel misses when its unseen-point ratio, its arc's first-edge shift ratio or a smallest-pulse ratio is above 1. The first-edge shift is the same for every instance of an arc, because every single-history channel puts the first edge of a pulse at the steady delay, so it is listed under each instance (``channel:NAME/first-edge``). ``efidel run`` (or ``efidel fit``) then looks for its ``channel:`` or ``pulse:`` row in ``signoff/pending``, whose key names the instance (``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers the two minima of the free channel of sg13g2_nand3_1 C described below.
 
-``efidel fit`` also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and first-edge shifts in ps, its ratios and its floor. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C is the worst case: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). A figure that lies close to a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
+The same step also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and first-edge shifts in ps, its ratios and its floor. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C is the worst case: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). A figure that lies close to a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
+
+Committed models and the CI sample
+----------------------------------
+
+All six cells at a corner take far longer than CI may, so ``efidel run`` makes them outside CI, and ``efidel keep`` copies the whole corner into ``models/``: each cell's tables record (``models/char/CORNER/CELL.json``) and pulse record with its fitted channels (``models/channels/CORNER/CELL.json``), the Liberty, the three channel files, and ``models/CORNER.run.json``, which names the run and holds each cell's performance. Every file that Efidel writes carries the sha256 of the method's sources, the package's modules and deck templates by path and content (``efidel/stamp.py``), in a ``source`` field or the Liberty's header comment. The stamp also covers the kit's device models, OSDI files, netlist, LEF and typical Liberty, and the ngspice release, and it is taken once before the workers start. Each worker checks it again when it starts and before it writes a record, so a run whose sources change on the way fails. ``efidel keep`` refuses a corner that is not whole or was made by other sources, and ``efidel stamps`` fails when any committed file carries another stamp than this checkout, or none, so a change in the method must come with a new run of all cells.
+
+CI re-measures a fixed sample, tables and channels at the characteristic point: sg13g2_inv_2, sg13g2_xor2_1 (a positive- and a negative-unate side state and the non-unate default group) and sg13g2_a21oi_1. ``efidel run --models models`` then writes the corner's Liberty and channel files from the fresh records of the sample and the committed records of the other three cells, so sign-off judges a whole library that holds what CI has just measured. A sample cell without a fresh record fails, and so does a committed record of other sources. ``[[rebuilt]]`` compares that library and its channel figures with the committed ones, so a sample that moves is caught.
+
+The worker of sg13g2_inv_2 goes first, because the channel load of every cell is two of its inputs, so the other workers run their tables and then wait for its record before their trains. The other cells follow by the falling length of their committed run (by arc-state count where there is none), so that the workers end together.
+
+Mapping
+-------
+
+``efidel map`` maps ``designs/small.v``, a 4-bit adder whose sum can be swapped for the NAND of its operands, onto a written library with Yosys. ABC's library mappers need a two-input AND or NAND among the cells, which the six cells lack, so ABC maps onto Yosys's own NAND, AOI3, XOR and MUX gates, and ``designs/cells_map.v`` puts the library's cells in their place. A two-input NAND becomes sg13g2_nand3_1 with C tied high. Yosys's ABC script runs without ``scorr`` and ``dretime``, which warn on a network without flip-flops. The library is read for its cells and their areas, and a cell that it lacks fails the hierarchy check. A warning, an error or a cell left unmapped fails. CI maps the library that it has just written, and a test holds the cell counts on the committed library (12 sg13g2_nand3_1, 8 sg13g2_xor2_1 and 4 sg13g2_mux2_1).
 
 Parts not built yet
 -------------------

@@ -1,20 +1,17 @@
 """NLDM characterisation of one cell at one corner, on one loaded testbench."""
 
-import itertools
 import json
 import math
 import time as clock
 from dataclasses import dataclass
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
 from . import arcs as arc_rules
-from . import measure, ngspice, tables
+from . import measure, ngspice, stamp, tables
 from .kit import open_kit
-
-DECKS = Path(__file__).parent / "decks"
+from .testbench import CharacterisationError, Testbench
 
 # stimulus and settings
 QUIET_MIN = 2e-9
@@ -37,13 +34,6 @@ REFINE_ROUNDS = 3
 MAX_INDEX = 16
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-
-
-_SERIAL = itertools.count(1)
-
-
-class CharacterisationError(RuntimeError):
-    """A run or measurement that failed, naming the cell, arc, point and log."""
 
 
 @dataclass
@@ -72,20 +62,31 @@ def quiet_time(needed):
     return max(QUIET_MIN, round(steps * QUIET_STEP * 1e12) * 1e-12)
 
 
-def stimulus(vdd, slew, quiet):
+def stimulus(vdd, slew, quiet, tail=None):
     """PWL of the switching input: a settling fall, then the measured rise and fall.
 
     Returns (pairs, [rise start, fall start], stop time). Each edge starts after the quiet time
-    from the end of the previous ramp.
+    from the end of the previous ramp, and the run ends the tail (default: the quiet time) after
+    the last ramp.
     """
     ramp = measure.ramp_time(slew)
     settle = FIRST_EDGE
     rise = settle + ramp + quiet
     fall = rise + ramp + quiet
-    stop = fall + ramp + quiet
+    stop = fall + ramp + (quiet if tail is None else tail)
     pairs = [(0.0, vdd), (settle, vdd), (settle + ramp, 0.0), (rise, 0.0), (rise + ramp, vdd),
              (fall, vdd), (fall + ramp, 0.0), (stop, 0.0)]
     return pairs, [rise, fall], stop
+
+
+def charge_windows(starts, stop):
+    """One window per input edge, each as long as the last one, which ends with the run.
+
+    The inner nodes of a stack draw charge through the input long after its edge, so both edges
+    integrate over the same time after their start.
+    """
+    length = stop - starts[-1]
+    return [(start, start + length) for start in starts]
 
 
 def _pwl(pairs):
@@ -115,65 +116,8 @@ def fine_step(times):
     return min(PILOT_STEP, *(limit(time) for time in times))
 
 
-class Testbench:
-    """A cell's deck, loaded once into the process's libngspice, with its own run folder and log."""
-
-    error = CharacterisationError
-    newest = False
-
-    def __init__(self, cell, corner, run_folder, kit=None):
-        self.kit = kit or open_kit()
-        self.cell, self.corner = cell, corner
-        self.folder = Path(run_folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.log = self.folder / "ngspice.log"
-        self.log.write_text("")
-        self.ports = self.kit.ports(cell)
-        self.output = arc_rules.FUNCTIONS[cell][0]
-        self.inputs = arc_rules.inputs_of(self.ports, self.output)
-        self.spice = ngspice.instance()
-        self.runs = 0
-        self._load()
-
-    def deck(self):
-        raise NotImplementedError
-
-    def substitute(self, template, **fields):
-        """A deck template filled with the kit, corner and cell."""
-        text = Template((DECKS / template).read_text()).substitute(
-            cell=self.cell, corner=self.corner.name, models="\n".join(self.kit.model_lines()),
-            netlist=self.kit.netlist, temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
-            ports=" ".join(self.ports).replace("VDD", "vdd").replace("VSS", "vss"), output=self.output, **fields)
-        return text.splitlines()
-
-    def _flush(self):
-        with self.log.open("a") as handle:
-            handle.write("\n".join(self.spice.lines) + "\n")
-        self.spice.lines.clear()
-
-    def select(self):
-        self.spice.select(self.title, self.newest)
-
-    def _load(self):
-        lines = self.deck()
-        lines[0] = f"{lines[0]}, bench {next(_SERIAL)}"
-        self.title = lines[0]
-        (self.folder / "deck.sp").write_text("\n".join(lines) + "\n")
-        for path in self.kit.osdi:
-            self.spice.checked(f"osdi {path}")
-        try:
-            self.spice.circuit(lines)
-        except ngspice.SpiceError as error:
-            raise self.error(f"{self.cell} at {self.corner.name}: {error}; log {self.log}") from error
-        finally:
-            self._flush()
-
-
 class Bench(Testbench):
-    """The NLDM testbench: ideal ramps on the inputs, swept by alter."""
-
-    def deck(self):
-        return self.substitute("nldm.sp", sources="\n".join(f"v_{pin} {pin} 0 pwl(0 0 1 0)" for pin in self.inputs))
+    """The NLDM runs: ideal ramps on the inputs, swept by alter."""
 
     def _set(self, pin, pairs):
         self.spice.checked(f"alter @v_{pin.lower()}[pwl] = [ {_pwl(pairs)} ]")
@@ -200,6 +144,7 @@ class Bench(Testbench):
         """
         where = f"{arc.related}->{arc.pin} when {arc.when}, slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
         self.select()
+        self.connect(True)
         for pin, level in arc.side:
             self._hold(pin, level)
         self.spice.checked(f"alter cload {load:.6e}")
@@ -214,18 +159,19 @@ class Bench(Testbench):
                     raise
         quiet = quiet_time(quiet_needed(pilot.delay.values(), pilot.transition.values()))
         step = fine_step([*pilot.delay.values(), *pilot.transition.values()])
+        tail = min(quiet, quiet_needed(pilot.delay.values(), pilot.transition.values()))
         for tries in range(1, QUIET_TRIES + 1):
-            point = self._run(arc, slew, quiet, step, where)
+            point = self._run(arc, slew, quiet, step, where, tail)
             point.runs = tries + 1
-            needed = quiet_time(quiet_needed(point.delay.values(), point.transition.values()))
-            if needed <= quiet:
+            needed = quiet_needed(point.delay.values(), point.transition.values())
+            if quiet_time(needed) <= quiet:
                 return point
-            quiet = needed
+            quiet, tail = quiet_time(needed), min(quiet_time(needed), needed)
         raise CharacterisationError(f"{self.cell} {where}: quiet time {quiet * 1e9:g} ns still grows after "
                                     f"{QUIET_TRIES} runs; log {self.log}")
 
-    def _run(self, arc, slew, quiet, step, where):
-        pairs, starts, stop = stimulus(self.corner.vdd, slew, quiet)
+    def _run(self, arc, slew, quiet, step, where, tail=None):
+        pairs, starts, stop = stimulus(self.corner.vdd, slew, quiet, tail)
         self._set(arc.related, pairs)
         self._transient(stop + FIRST_EDGE, where, step)
         try:
@@ -241,17 +187,18 @@ class Bench(Testbench):
         vdd = self.corner.vdd
         delay, transition, charge = {}, {}, {}
         windows = [(starts[0], starts[1]), (starts[1], stop)]
-        for input_edge, (start, end) in zip(("rise", "fall"), windows):
+        for input_edge, (start, end), (begin, finish) in zip(("rise", "fall"), windows, charge_windows(starts, stop)):
             edge = output_edge(arc.sense, input_edge)
             delay[edge] = measure.delay(time, source, target, vdd, input_edge, edge, start, end)
             transition[edge] = measure.slew(time, target, vdd, edge, start, end)
-            charge[input_edge] = measure.charge(time, current, start, end)
+            charge[input_edge] = measure.charge(time, current, begin, finish)
         return Point(delay, transition, charge, quiet, 1)
 
     def leakage(self):
         """Power drawn from every source in each input state, at the DC operating point."""
         states = []
         self.select()
+        self.connect(True)
         for when, levels in arc_rules.input_states(self.ports, self.output):
             for pin, level in levels.items():
                 self._hold(pin, level)
@@ -307,11 +254,16 @@ def _refined(index, marked):
     return sorted(index + extra)
 
 
-def characterise(cell, corner, build, slews=None, loads=None):
-    """Tables, capacitances and leakage of a cell; writes build/char/CORNER/CELL.json."""
+def characterise(cell, corner, build, slews=None, loads=None, bench=None, source=None):
+    """Tables, capacitances and leakage of a cell; writes build/char/CORNER/CELL.json.
+
+    source is the stamp that the run took when it began, which must still hold when the record is written.
+    """
     began = clock.time()
+    source = source or stamp.current()
     kit = open_kit()
-    bench = Bench(cell, corner, Path(build) / "runs" / corner.name / cell, kit)
+    bench = bench or Bench(cell, corner, Path(build) / "runs" / corner.name / cell, kit)
+    runs = bench.runs
     arcs = arc_rules.cell_arcs(cell, bench.ports)
     max_capacitance = kit.max_capacitance(cell, bench.output)
     slews = list(slews or geometric(SLEW_MIN, SLEW_MAX, SLEW_POINTS))
@@ -338,7 +290,7 @@ def characterise(cell, corner, build, slews=None, loads=None):
                                     f"by {worst:.2f} times the arc limit after {round_number} refinements")
 
     result = {
-        "generator": "efidel characterise",
+        "generator": "efidel characterise", "source": source,
         "cell": cell, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "area": kit.area(cell), "slews": slews, "loads": loads, "inputs": bench.inputs,
         "outputs": {bench.output: {"function": arc_rules.FUNCTIONS[cell][1], "max_capacitance": max_capacitance}},
@@ -361,7 +313,11 @@ def characterise(cell, corner, build, slews=None, loads=None):
         result["capacitance"][pin] = {edge: float(np.mean([abs(c[edge]) for c in charges])) / corner.vdd
                                       for edge in ("rise", "fall")}
 
-    result["performance"] = {"runs": bench.runs, "points": len(points), "seconds": clock.time() - began}
+    result["performance"] = {"runs": bench.runs - runs, "points": len(points), "seconds": clock.time() - began}
+    try:
+        stamp.unchanged(source, f"{cell} at {corner.name}")
+    except stamp.StampError as error:
+        raise CharacterisationError(str(error)) from error
     out = Path(build) / "char" / corner.name / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arc_rules
-from . import pulses
+from . import pulses, stamp
 from .channels import INSTANCES, from_dict, involution_floor, involution_residual, involution_samples, smallest_pulse
 from .characterise import (PILOT_STEP, QUIET_MIN, QUIET_TRIES, CharacterisationError, fine_step, limit, quiet_needed,
                            quiet_time)
@@ -22,6 +22,11 @@ LOAD_INVERTERS = 2
 TRAIN_WIDTHS = 24
 NARROWEST = 1e-12
 HISTORY_QUIET = (1e-9, 1e-6)
+
+# A 20 ps step took 68 s over the 1 us history run of sg13g2_nand3_1 C and a 1 ns step 1.2 s, and the
+# delays of both runs agreed within 0.08 ps, since the PWL breakpoints set the step at the edges.
+HISTORY_STEP = 1e-9
+LOAD_CELL = "sg13g2_inv_2"
 
 
 def held_out(index):
@@ -48,13 +53,16 @@ def unseen_error(channel, unseen):
     return worst, where
 
 
-def characteristic_load(build, corner):
-    """Two sg13g2_inv_2 inputs, as measured at the corner."""
-    path = Path(build) / "char" / corner.name / "sg13g2_inv_2.json"
-    if not path.exists():
-        raise CharacterisationError(f"the channel load needs sg13g2_inv_2 characterised at {corner.name} ({path} is missing)")
-    capacitance = json.loads(path.read_text())["capacitance"]["A"]
-    return LOAD_INVERTERS * (capacitance["rise"] + capacitance["fall"]) / 2
+def characteristic_load(build, corner, models=None):
+    """Two sg13g2_inv_2 inputs, as measured at the corner: in this build, else in the committed models."""
+    folders = [Path(build)] + ([Path(models)] if models else [])
+    for folder in folders:
+        path = folder / "char" / corner.name / f"{LOAD_CELL}.json"
+        if path.exists():
+            capacitance = json.loads(path.read_text())["capacitance"]["A"]
+            return LOAD_INVERTERS * (capacitance["rise"] + capacitance["fall"]) / 2
+    raise CharacterisationError(f"the channel load needs {LOAD_CELL} characterised at {corner.name} "
+                                f"(no record under {', '.join(str(folder) for folder in folders)})")
 
 
 def edges(sense, polarity):
@@ -123,7 +131,7 @@ def measure_arc(bench, arc, slew, load):
     # history: both steady delays after 1 ns and after 1 us of quiet
     history = {}
     for wait in HISTORY_QUIET:
-        pair = bench.run(arc, "high", [wait, wait], wait, slew, load, PILOT_STEP, f"{where}, history {wait:g} s",
+        pair = bench.run(arc, "high", [wait, wait], wait, slew, load, HISTORY_STEP, f"{where}, history {wait:g} s",
                          condition=False)
         if not all(pulse is not None and pulse.propagated for pulse in pair):
             raise CharacterisationError(f"{bench.cell} {where}: a history pulse did not propagate; log {bench.log}")
@@ -183,18 +191,25 @@ def channel_name(entry, corner):
     return f"{entry['instance']}/{corner}/{entry['cell']}/{entry['related']}-{entry['pin']}{state}"
 
 
-def fit_cell(cell, corner, build, slew=None, load=None):
+def fit_cell(cell, corner, build, slew=None, load=None, bench=None, models=None, source=None):
     """Every arc state of a cell at the characteristic point; writes build/channels/CORNER/CELL.json."""
     began = time.time()
-    bench = pulses.PulseBench(cell, corner, Path(build) / "runs" / corner.name / f"{cell}-pulses")
-    load = load or characteristic_load(build, corner)
+    source = source or stamp.current()
+    bench = bench or pulses.CellBench(cell, corner, Path(build) / "runs" / corner.name / cell)
+    runs = bench.runs
+    load = load or characteristic_load(build, corner, models)
     records = [measure_arc(bench, arc, slew or CHANNEL_SLEW, load) for arc in arc_rules.cell_arcs(cell, bench.ports)]
     measured = time.time()
     entries = [entry for record in records for entry in fit_record(record, corner.name)]
     out = Path(build) / "channels" / corner.name / f"{cell}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    result = {"generator": "efidel fit", "cell": cell, "corner": corner.name, "arcs": records, "channels": entries,
-              "performance": {"runs": bench.runs, "measure_seconds": measured - began,
+    try:
+        stamp.unchanged(source, f"{cell} at {corner.name}")
+    except stamp.StampError as error:
+        raise CharacterisationError(str(error)) from error
+    result = {"generator": "efidel fit", "cell": cell, "corner": corner.name, "source": source,
+              "arcs": records, "channels": entries,
+              "performance": {"runs": bench.runs - runs, "measure_seconds": measured - began,
                               "fit_seconds": time.time() - measured}}
     out.write_text(json.dumps(result, indent=1) + "\n")
     return out

@@ -5,11 +5,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure, ngspice
-from .characterise import CharacterisationError, FIRST_EDGE, Testbench
+from .characterise import FIRST_EDGE, Bench
+from .testbench import SLOTS, SPACING, UNUSED, CharacterisationError, Testbench
 
-SLOTS = 48
-UNUSED = 1e-6  # unused slots wait this long past the end of the run
-SPACING = 1e-8
 BISECTION_STEPS = 14
 PILOT_TRIES = 5
 
@@ -84,29 +82,10 @@ def train_times(widths, quiet, ramp, lead=None):
 
 
 class PulseBench(Testbench):
-    """One cell with an sg13g2_inv_2 driver on every input, loaded once, set by alterparam."""
+    """The pulse trains: an sg13g2_inv_2 driver on the related input, the others held, set by alterparam."""
 
     error = PulseError
-    template = "pulses.sp"
     newest = True
-
-    def deck(self):
-        slots = " ".join(f"s{k}={UNUSED + k * SPACING:.6e} w{k}=1n" for k in range(SLOTS))
-        levels = " ".join(f"select_{pin.lower()}=0 level_{pin.lower()}=0" for pin in self.inputs)
-        points = ["0 {base*vdd}"]
-        for k in range(SLOTS):
-            rise = f"min(w{k},ramp)"
-            peak = f"{{vdd*(base+(1-2*base)*{rise}/ramp)}}"
-            points += [f"{{s{k}}} {{base*vdd}}", f"{{s{k}+{rise}}} {peak}", f"{{s{k}+w{k}+1f}} {peak}",
-                       f"{{s{k}+w{k}+1f+{rise}}} {{base*vdd}}"]
-        drivers = [line for pin in self.inputs for line in self.drive(pin)]
-        return self.substitute(self.template, parameters="\n".join(f".param {chunk}" for chunk in (slots, levels)),
-                               train=" ".join(points), drivers="\n".join(drivers))
-
-    def drive(self, pin):
-        name = pin.lower()
-        return [f"b_{pin} in_{pin} 0 v={{select_{name}}}*v(train)+(1-{{select_{name}}})*{{vdd*(1-level_{name})}}",
-                f"xdrive_{pin} {pin} in_{pin} vdd vss sg13g2_inv_2"]
 
     def run(self, arc, polarity, widths, quiet, slew, load, step, where, condition=True):
         """One transient of pulses at the driver's input; returns the pulses seen at the cell.
@@ -132,9 +111,8 @@ class PulseBench(Testbench):
         self.runs += 1
         try:
             self.select()
-            for name, value in settings.items():
-                self.spice.checked(f"alterparam {name}={value:.9e}")
-            self.spice.checked("reset")
+            self.settle(settings)
+            self.connect(False, arc.related)
             self.spice.checked("destroy all")
             self.spice.checked(f"tran 1p {stop + FIRST_EDGE:.6e} 0 {step:.3e}")
             time = self.spice.vector("time")
@@ -159,10 +137,19 @@ class IdealPulseBench(PulseBench):
 
     template = "pulses_ideal.sp"
 
-    def drive(self, pin):
+    def connect(self, ideal, related=None):
+        if ideal:
+            raise PulseError("the ideal-ramp pulse testbench has no NLDM sources")
+        self.ideal = False
+
+    def drivers(self):
         # the train idles at the driver's input level, so the pin follows its complement
-        name = pin.lower()
-        return [f"b_{pin} {pin} 0 v={{select_{name}}}*({{vdd}}-v(train))+(1-{{select_{name}}})*{{vdd*level_{name}}}"]
+        return [f"b_{pin} {pin} 0 v={{select_{pin.lower()}}}*({{vdd}}-v(train))+(1-{{select_{pin.lower()}}})*{{vdd*level_{pin.lower()}}}"
+                for pin in self.inputs]
+
+
+class CellBench(PulseBench, Bench):
+    """Both stages of a cell on one loaded deck, so its models are read once per corner."""
 
 
 def smallest_pulse(bench, arc, polarity, low, high, quiet, slew, load, step, where):

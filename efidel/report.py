@@ -27,20 +27,39 @@ def kit_median(report_json, corner):
     return found
 
 
-def write(char_folder, corner, out, report_json=None, run_name=""):
-    cells = sorted(Path(char_folder).glob("*.json"))
+def run_words(root, corner):
+    """The words naming the run that made a corner's committed files, from its run.json."""
+    path = Path(root) / f"{corner}.run.json"
+    try:
+        run = json.loads(path.read_text())
+        return f"{run['run']}, kept on {run['kept']} on {run['machine']}"
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"no run named for {corner} ({path}: {error}); give --run") from error
+
+
+def _record(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+
+
+def write(root, corner, out, report_json=None, run_name="", cells=None):
+    """Tables' figures of every arc state and the performance of every cell, from ROOT/char and ROOT/channels."""
+    cells = cells or [path.stem for path in sorted((Path(root) / "char" / corner).glob("*.json"))]
     if not cells:
-        raise ValueError(f"no characterisation under {char_folder}")
+        raise ValueError(f"no characterisation under {Path(root) / 'char' / corner}")
     lines = [f"# NLDM tables at {corner}", "",
              f"Made by {run_name}." if run_name else "", "",
              "## Arcs", "",
              "Delays and transitions in ps at three entries of each table: the fastest input into the lightest load, "
-             "the middle entry, and the slowest input into the heaviest load.", "",
+             "the middle entry, and the slowest input into the heaviest load. The slowest state is the one that the "
+             "default group takes at that entry.", "",
              "| cell | arc | when | sense | edge | slew ps | load fF | delay ps | transition ps | slowest state |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    performance = []
-    for path in cells:
-        data = json.loads(path.read_text())
+    grids, performance = [], []
+    for cell in cells:
+        data = _record(Path(root) / "char" / corner / f"{cell}.json")
         slews, loads = data["slews"], data["loads"]
         groups = {}
         for arc in data["arcs"]:
@@ -54,19 +73,32 @@ def write(char_folder, corner, out, report_json=None, run_name=""):
                             f"| {data['cell']} | {related}->{pin} | {arc['when'] or '-'} | {arc['sense']} | {edge} "
                             f"| {slews[i] * 1e12:.1f} | {loads[j] * 1e15:.1f} | {arc[delay_table][i][j] * 1e12:.2f} "
                             f"| {arc[transition_table][i][j] * 1e12:.2f} | {states[slowest[i][j]]['when'] or '-'} |")
-        run = data["performance"]
-        grid = data["grid"]
+        tables, grid = data["performance"], data["grid"]
+        grids.append(f"| {cell} | {len(data['arcs'])} | {len(slews)} x {len(loads)} | {grid['worst_between_ratio']:.2f} "
+                     f"| {grid['cells_above_margin']} | {grid['rounds']} |")
+        channels_path = Path(root) / "channels" / corner / f"{cell}.json"
+        if channels_path.exists():
+            channels = _record(channels_path)["performance"]
+            pulse = (f"{channels['runs']} | {channels['runs'] / channels['measure_seconds']:.2f} "
+                     f"| {channels['measure_seconds']:.0f} | {channels['fit_seconds']:.0f}")
+        else:
+            pulse = "- | - | - | -"
         performance.append(
-            f"| {data['cell']} | {len(slews)} x {len(loads)} | {grid['worst_between_ratio']:.2f} "
-            f"| {grid['cells_above_margin']} | {run['points']} "
-            f"| {run['runs'] / run['points']:.2f} | {run['runs'] / run['seconds']:.1f} | {run['seconds']:.0f} |")
+            f"| {cell} | {tables['points']} | {tables['runs'] / tables['points']:.2f} "
+            f"| {tables['runs'] / tables['seconds']:.1f} | {tables['seconds']:.0f} | {pulse} |")
 
-    lines += ["", "## Grid and performance", "",
-              "Each worker is one process with one libngspice on one core. The between-point ratio is the worst miss "
-              "of bilinear interpolation at the middle of every grid cell, over the arc limit.", "",
-              "| cell | grid | worst between-point ratio | grid cells above half the limit | points run | runs per point "
-              "| runs per second | wall s |",
-              "|---|---|---|---|---|---|---|---|", *performance]
+    lines += ["", "## Grid", "",
+              "The between-point ratio is the worst miss of bilinear interpolation at the middle of every grid cell, "
+              "over the arc limit. A grid cell above half the limit is split, at most three rounds.", "",
+              "| cell | arc states | grid | worst between-point ratio | grid cells above half the limit | rounds |",
+              "|---|---|---|---|---|---|", *grids]
+    lines += ["", "## Performance", "",
+              "Each cell runs in one worker process with one libngspice on one core, which loads the cell's testbench "
+              "once and runs the NLDM points and then the pulse trains on it. Wall times are the worker's own; the "
+              "channel fit runs on the same core after the trains.", "",
+              "| cell | NLDM points | runs per point | NLDM runs per second per core | tables s | pulse runs "
+              "| pulse runs per second per core | pulse trains s | channel fit s |",
+              "|---|---|---|---|---|---|---|---|---|", *performance]
 
     if report_json:
         medians = kit_median(report_json, corner)
@@ -114,9 +146,9 @@ def write_channels(folder, corner, out, run_name, cells):
     missed = [entry for entry in entries if misses(entry)]
 
     lines = [f"# Involution channels at {corner}", "", f"Made by {run_name}.", "",
-             "Each arc state is fitted at one characteristic point: the cell is driven by sg13g2_inv_2 from a ramp of "
-             f"{entries[0]['slew'] * ps:.1f} ps (20 to 80%) and loaded with two sg13g2_inv_2 inputs "
-             f"({entries[0]['load'] * 1e15:.2f} fF). Every instance ({', '.join(instances)}) is fitted to the same "
+             "Each arc state is fitted at one characteristic point: the related input is driven by sg13g2_inv_2 from a "
+             f"ramp of {entries[0]['slew'] * ps:.1f} ps (20 to 80%), the side inputs are held at their levels by ideal "
+             f"sources, and the output is loaded with two sg13g2_inv_2 inputs ({entries[0]['load'] * 1e15:.2f} fF). Every instance ({', '.join(instances)}) is fitted to the same "
              "samples. A ratio is an error over the bound, the larger of 5% and 2 ps, so a ratio above 1 is a miss. "
              "The floor is the least worst ratio that any involution channel can reach on all of the arc's samples, "
              "fitted and unseen, so an arc whose floor is above 1 misses with every instance.", "", "## Misses", ""]

@@ -25,6 +25,12 @@ def test_every_measured_edge_follows_the_quiet_time():
                 assert start - previous_end == pytest.approx(quiet, abs=1e-18)
             assert stop - (starts[1] + ramp) == pytest.approx(quiet)
             assert pairs[0][1] == 1.2 and pairs[-1][1] == 0.0
+            shorter = characterise.stimulus(1.2, slew, quiet, tail=0.3e-9)
+            assert shorter[1] == starts and shorter[0][:-1] == pairs[:-1]
+            assert shorter[2] - (starts[1] + ramp) == pytest.approx(0.3e-9)
+            rise, fall = characterise.charge_windows(shorter[1], shorter[2])
+            assert rise[0] == starts[0] and fall == (starts[1], shorter[2])
+            assert rise[1] - rise[0] == pytest.approx(fall[1] - fall[0], abs=1e-21)
 
 
 def test_quiet_time_rule():
@@ -173,6 +179,18 @@ def test_a_crossing_repeated_at_the_fine_setting(inverter, monkeypatch, slew, lo
         assert abs(coarse.transition[edge] - fine.transition[edge]) < 0.2 * characterise.limit(fine.transition[edge])
 
 
+@pytest.mark.parametrize("slew, load", [(characterise.SLEW_MIN, characterise.LOAD_MIN), (1e-9, 200e-15)])
+def test_the_short_tail_leaves_the_point_as_it_was(inverter, monkeypatch, slew, load):
+    """The run ends the point's need after the last edge, not a whole quiet time, and measures the same."""
+    arc = _inverter_arc()
+    short = inverter.run_point(arc, slew, load)
+    full = characterise.Bench._run
+    monkeypatch.setattr(characterise.Bench, "_run", lambda self, arc, slew, quiet, step, where, tail=None:
+                        full(self, arc, slew, quiet, step, where))
+    whole = inverter.run_point(arc, slew, load)
+    assert short.delay == whole.delay and short.transition == whole.transition
+
+
 def test_a_failed_run_names_cell_arc_point_and_log(inverter, monkeypatch):
     monkeypatch.setattr(characterise, "PILOT_STEP", float("nan"))
     with pytest.raises(CharacterisationError) as caught:
@@ -191,7 +209,7 @@ def test_pin_capacitance_against_an_rc_charge(inverter, nominal):
 
     spice = inverter.spice
     lines = inverter.deck()
-    lines = [line for line in lines if not line.lower().startswith("v_a ")]
+    lines = [line for line in lines if not line.lower().startswith(("v_a ", "r_ideal_a ", "r_drive_a "))]
     lines.insert(-1, "v_src src 0 pwl(0 0 10p {vdd})")
     lines.insert(-1, "r_src src a 20k")
     spice.circuit(lines)

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from efidel import cli, corners, fit
+from efidel import cli, corners, fit, stamp
 from efidel.channels import ExpChannel
 from efidel.characterise import CharacterisationError
 
@@ -18,13 +18,14 @@ def _entry(name, unseen):
 
 @pytest.fixture
 def fake_fits(tmp_path, monkeypatch):
-    def fake(cell, corner, build, slew=None, load=None):
-        path = tmp_path / f"{cell}.json"
+    def fake(cell, corner, build, slew=None, load=None, models=None):
+        path = tmp_path / "channels" / corner.name / f"{cell}.json"
         ratio = {"good": 0.5, "bad": 2.5}[cell]
-        path.write_text(json.dumps({"channels": [_entry(f"exp/c/{cell}/A-Y", ratio)]}))
+        path.write_text(json.dumps({"cell": cell, "source": stamp.current(),
+                                    "channels": [_entry(f"exp/c/{cell}/A-Y", ratio)]}))
         return path
     monkeypatch.setattr(fit, "fit_cell", fake)
-    (tmp_path / "channels").mkdir()
+    (tmp_path / "channels" / "c").mkdir(parents=True)
     return tmp_path
 
 

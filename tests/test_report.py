@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -84,3 +85,40 @@ def test_a_first_edge_miss_is_listed(tmp_path):
                                  "a test", ["inv", "nand"]).read_text()
     assert "1 of 2 channels miss" in text and "first edge 2.34" in text
     assert "miss only on the first edge, which the cell moves and no single-history channel can: inv." in text
+
+
+def _tables_root(tmp_path, with_channels):
+    data = json.loads((Path(__file__).parent / "cases" / "characterisation_nand3.json").read_text())
+    data |= {"performance": {"runs": 40, "points": 19, "seconds": 8.0},
+             "grid": {"worst_between_ratio": 0.41, "cells_above_margin": 0, "rounds": 0}}
+    (tmp_path / "char" / "c").mkdir(parents=True)
+    (tmp_path / "char" / "c" / "sg13g2_nand3_1.json").write_text(json.dumps(data))
+    if with_channels:
+        (tmp_path / "channels" / "c").mkdir(parents=True)
+        (tmp_path / "channels" / "c" / "sg13g2_nand3_1.json").write_text(
+            json.dumps({"performance": {"runs": 120, "measure_seconds": 100.0, "fit_seconds": 35.0}}))
+    return tmp_path
+
+
+def test_performance_per_cell_against_its_records(tmp_path):
+    root = _tables_root(tmp_path, True)
+    text = report.write(root, "c", tmp_path / "r.md", run_name="a test run", cells=["sg13g2_nand3_1"]).read_text()
+    assert "Made by a test run." in text
+    # 40 runs over 19 points in 8 s; 120 pulse runs in 100 s
+    assert "| sg13g2_nand3_1 | 19 | 2.11 | 5.0 | 8 | 120 | 1.20 | 100 | 35 |" in text
+
+
+def test_a_cell_without_channels_shows_none_and_one_without_tables_fails(tmp_path):
+    root = _tables_root(tmp_path, False)
+    text = report.write(root, "c", tmp_path / "r.md", cells=["sg13g2_nand3_1"]).read_text()
+    assert "| sg13g2_nand3_1 | 19 | 2.11 | 5.0 | 8 | - | - | - | - |" in text
+    with pytest.raises(ValueError, match="cannot read"):
+        report.write(root, "c", tmp_path / "r.md", cells=["sg13g2_nand3_1", "sg13g2_xor2_1"])
+
+
+def test_the_run_words_come_from_the_run_file(tmp_path):
+    (tmp_path / "c.run.json").write_text(json.dumps({"run": "efidel run", "kept": "2026-12-21", "machine": "x86_64, 8 cores"}))
+    assert report.run_words(tmp_path, "c") == "efidel run, kept on 2026-12-21 on x86_64, 8 cores"
+    (tmp_path / "c.run.json").write_text("{garbled")
+    with pytest.raises(ValueError, match="no run named"):
+        report.run_words(tmp_path, "c")

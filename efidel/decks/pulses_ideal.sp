@@ -2,7 +2,7 @@
 $models
 .include $netlist
 .temp $temp
-.param vdd=$vdd ramp=100p base=0 cload=1f
+.param vdd=$vdd $head
 $parameters
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,12 +1,14 @@
-* Efidel pulse testbench: $cell behind sg13g2_inv_2 drivers at $corner
+* Efidel testbench: $cell at $corner
 $models
 .include $netlist
 .temp $temp
-.param vdd=$vdd ramp=100p base=0 cload=1f
+.param vdd=$vdd $head
 $parameters
 vdd vdd 0 {vdd}
 vss vss 0 0
+vdd_drive vdd_drive 0 {vdd}
 v_train train 0 pwl($train)
+$sources
 $drivers
 xdut $ports $cell
 cload $output 0 {cload}

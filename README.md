@@ -1,18 +1,30 @@
 # Efidel
 
-Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it measures as NLDM Liberty. Its purpose is a delay calculator that follows every transition through involution channels, so that a short pulse at a reduced supply can be seen to die or get through. This release holds the backbone (libngspice through ctypes, the kit's corner and thresholds, NLDM tables) and three involution channel instances fitted from pulse trains (exp, Hill and a free involution curve), with each arc's involution floor, for sg13g2_inv_2 and sg13g2_nand3_1 at the nominal corner. No channel is released yet, and each miss stands in `signoff/pending` with its figure (see `reports/channels_typ_1p20V_25C.md`). The free channel of sg13g2_inv_2 A follows the pulse widths within a third of the bound, but the cell's first output edge of its shortest pulses comes 4.7 ps after the steady delay, 2.3 times the bound, and no single-history channel can move it. The stacked arcs of sg13g2_nand3_1 have floors of 1.72 to 3.22 times the bound, so no involution channel can meet the bound on all of their samples. The other cells, the low-supply corner, the circuits and the benches are listed as open there too.
+Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it measures as NLDM Liberty. Its purpose is a delay calculator that follows every transition through involution channels, so that a short pulse at a reduced supply can be seen to die or get through. This release holds the backbone (libngspice through ctypes, one testbench per cell for the tables and the pulse trains, the kit's corner and thresholds, NLDM tables) for all six cells at the nominal corner, and three involution channel instances fitted from pulse trains (exp, Hill and a free involution curve) for each of their 20 arc states, with each arc state's involution floor. Sign-off's arcs and reference checks pass for the six cells (`reports/nldm_typ_1p20V_25C.md`). No channel is released yet, and each miss stands in `signoff/pending` with its figure (`reports/channels_typ_1p20V_25C.md`). The free channel meets the unseen-point bound on sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand3_1 A and two states of sg13g2_a21oi_1 B1, but 15 of the 20 arc states move the first output edge of short pulses by more than the bound, which no single-history channel can follow, and 12 have floors above 1 (up to 8.5 on sg13g2_xor2_1 A with B low), so no involution channel can meet the bound on all of their samples. The low-supply corner, the circuits and the benches are listed as open there too.
 
 ## Commands
 
-Set up (Debian, as root) and run the main job:
+Set up (Debian, as root) and run the main job, which characterises all six cells at the nominal corner:
 
-    bash .ci/setup && .venv/bin/efidel run --corner typ_1p20V_25C --cells sg13g2_inv_2 sg13g2_nand3_1 && .venv/bin/efidel fit --corner typ_1p20V_25C --cells sg13g2_inv_2 sg13g2_nand3_1
+    bash .ci/setup && .venv/bin/efidel run --corner typ_1p20V_25C
 
 Run the tests:
 
     .venv/bin/python -m pytest -q
 
-The main job writes `build/char/CORNER/CELL.json` (the measured tables), `build/liberty/efidel_CORNER.lib`, the channels of each cell under `build/channels/CORNER/`, and one run folder per cell and testbench under `build/runs/`, holding the deck as loaded and the ngspice log. `efidel fit` measures the pulse samples of every arc state, fits every instance to them, and writes the released channel file `build/channels/CORNER.json`, the listed misses in `build/channels/CORNER.missed.json` and the figures of both in `build/channels/CORNER.figures.json`. It stops with an error when a channel misses without a row in `signoff/pending`, when a listed channel now passes, and when a row's figure is more than 0.05 from the measured one. `efidel fit --refit` fits again to the samples of the last measurement without running ngspice. `efidel corners` lists the corners. `.ci/run` does all of the above and then signs off. The method is described in `doc/method.rst`.
+`efidel run` gives each cell one worker process, which loads the cell's testbench once, measures its NLDM tables and then the pulse samples of every arc state, and fits every channel instance to them. It writes `build/char/CORNER/CELL.json` (the measured tables), `build/channels/CORNER/CELL.json` (the pulse samples and fits), one run folder per cell under `build/runs/`, holding the deck as loaded and the ngspice log, and then the corner's files: `build/liberty/efidel_CORNER.lib`, the released channel file `build/channels/CORNER.json`, the listed misses in `build/channels/CORNER.missed.json` and the figures of both in `build/channels/CORNER.figures.json`. It stops with an error when a channel misses without a row in `signoff/pending`, when a listed channel now passes, and when a row's figure is more than 0.05 from the measured one. With `--cells` and `--models models`, the cells not run come from the committed records, which is how CI builds the library.
+
+| command | what it does |
+|---|---|
+| `efidel keep --corner C --run WORDS` | copies a whole corner from `build/` into `models/` with the run that made it |
+| `efidel stamps` | fails when a committed file was made by other sources, another kit or another ngspice than these |
+| `efidel liberty --corner C` | writes the Liberty and channel files again from the records, for example after a change of `signoff/pending` |
+| `efidel fit --corner C --refit` | fits the channels again to the samples of the last measurement, without ngspice |
+| `efidel map --liberty LIB` | maps `designs/small.v` onto a library with Yosys, refusing any warning |
+| `efidel report --corner C` | writes the tables' report (or with `--channels` the channels' report) of a build or, with `--build models`, of the committed run |
+| `efidel corners`, `efidel pending` | list the corners and the open items |
+
+All six cells take about 33 minutes on 8 cores, far longer than CI may, so the committed files under `models/` come from such a run (`models/README.md`). `.ci/run` runs the tests, checks the stamps of the committed files, re-measures sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_a21oi_1, writes the corner's library from them and the committed records of the other three cells, maps the small design, and signs off. The method is described in `doc/method.rst`.
 
 ## Sign-off
 
