@@ -127,7 +127,7 @@ Committed models and the CI sample
 
 All six cells at a corner take far longer than CI may, so ``efidel run`` makes them outside CI, and ``efidel keep`` copies the whole corner into ``models/``: each cell's tables record (``models/char/CORNER/CELL.json``) and pulse record with its fitted channels (``models/channels/CORNER/CELL.json``), the Liberty, the three channel files, and ``models/CORNER.run.json``, which names the run and holds each cell's performance. Every file that Efidel writes carries the sha256 of the method's sources, the package's modules and deck templates by path and content (``efidel/stamp.py``), in a ``source`` field or the Liberty's header comment. The stamp also covers the kit's device models, OSDI files, netlist, LEF and typical Liberty, and the ngspice release, and it is taken once before the workers start. Each worker checks it again when it starts and before it writes a record, so a run whose sources change on the way fails. ``efidel keep`` refuses a corner that is not whole or was made by other sources, and ``efidel stamps`` fails when any committed file carries another stamp than this checkout, or none, so a change in the method must come with a new run of all cells.
 
-CI re-measures a fixed sample, tables and channels at the characteristic point: sg13g2_inv_2, sg13g2_xor2_1 (a positive- and a negative-unate side state and the non-unate default group) and sg13g2_a21oi_1. ``efidel run --models models`` then writes the corner's Liberty and channel files from the fresh records of the sample and the committed records of the other three cells, so sign-off judges a whole library that holds what CI has just measured. A sample cell without a fresh record fails, and so does a committed record of other sources. ``[[rebuilt]]`` compares that library and its channel figures with the committed ones, so a sample that moves is caught.
+CI re-measures a fixed sample, tables and channels at the characteristic point: sg13g2_inv_2, sg13g2_xor2_1 (a positive- and a negative-unate side state and the non-unate default group) and sg13g2_a21oi_1. Their tables are run on the committed grids without the between-point check (``efidel run --committed-grid``), since the committed run of the same sources has made that check, and every point is measured on its own, so the tables come out as with the check (a test asks for identical tables). ``efidel run --models models`` then writes the corner's Liberty and channel files from the fresh records of the sample and the committed records of the other three cells, so sign-off judges a whole library that holds what CI has just measured. A sample cell without a fresh record fails, and so does a committed record of other sources. ``[[rebuilt]]`` compares that library and its channel figures with the committed ones, so a sample that moves is caught.
 
 The worker of sg13g2_inv_2 goes first, because the channel load of every cell is two of its inputs, so the other workers run their tables and then wait for its record before their trains. The other cells follow by the falling length of their committed run (by arc-state count where there is none), so that the workers end together.
 

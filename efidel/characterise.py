@@ -254,10 +254,12 @@ def _refined(index, marked):
     return sorted(index + extra)
 
 
-def characterise(cell, corner, build, slews=None, loads=None, bench=None, source=None):
+def characterise(cell, corner, build, slews=None, loads=None, bench=None, source=None, between=True):
     """Tables, capacitances and leakage of a cell; writes build/char/CORNER/CELL.json.
 
     source is the stamp that the run took when it began, which must still hold when the record is written.
+    Without between, only the given grid is run, with no check between its points and no refinement.
+    CI runs a committed grid this way, because the committed run of the same sources has made that check.
     """
     began = clock.time()
     source = source or stamp.current()
@@ -276,8 +278,11 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
                 if (arc.name, pair) not in points:
                     points[arc.name, pair] = bench.run_point(arc, *pair)
 
+    worst, cells, round_number = None, {}, 0
     for round_number in range(REFINE_ROUNDS + 1):
         sweep([(s, c) for s in slews for c in loads])
+        if not between:
+            break
         sweep([((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
                for i in range(len(slews) - 1) for j in range(len(loads) - 1)])
         worst, cells = grid_check(arcs, points, slews, loads)
@@ -285,7 +290,7 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
         if not (split[0] or split[1]) or round_number == REFINE_ROUNDS:
             break
         slews, loads = _refined(slews, split[0]), _refined(loads, split[1])
-    if worst > 1:
+    if between and worst > 1:
         raise CharacterisationError(f"{cell} at {corner.name}: bilinear interpolation misses ngspice between grid points "
                                     f"by {worst:.2f} times the arc limit after {round_number} refinements")
 
@@ -297,7 +302,8 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
         "capacitance": {}, "leakage": bench.leakage(), "arcs": [],
         "grid": {"worst_between_ratio": worst, "margin": REFINE_MARGIN, "rounds": round_number,
                  "cells_above_margin": len(cells),
-                 "grid_points": len(slews) * len(loads), "between_points": (len(slews) - 1) * (len(loads) - 1)},
+                 "grid_points": len(slews) * len(loads),
+                 "between_points": (len(slews) - 1) * (len(loads) - 1) if between else 0},
     }
     for arc in arcs:
         entry = {"related": arc.related, "pin": arc.pin, "when": arc.when if arc.side else "", "sense": arc.sense}

@@ -67,6 +67,10 @@ def main(argv=None):
             command.add_argument("--load", type=float, default=None, help="probe: load, F")
         if name == "fit":
             command.add_argument("--refit", action="store_true", help="fit again to the samples of the last measurement")
+        if name == "run":
+            command.add_argument("--committed-grid", action="store_true",
+                                 help="run each cell's tables on its committed grid in --models, without the "
+                                      "between-point check")
     keeping = commands.add_parser("keep", help="commit a whole corner's records and files to the models")
     keeping.add_argument("--corner", required=True)
     keeping.add_argument("--models", default="models")
@@ -130,8 +134,10 @@ def main(argv=None):
             return 0
         if options.command == "run":
             pending_list.rows(options.pending)
+            if options.committed_grid and not options.models:
+                raise CharacterisationError("--committed-grid needs --models")
             for paths in schedule.run_cells(corner, cells, options.build, options.jobs, options.models, options.slew,
-                                            options.load):
+                                            options.load, options.committed_grid):
                 print(f"wrote {', '.join(paths)}")
         if options.command == "characterise":
             for path in run_characterise(corner, cells, options.build, options.jobs):

@@ -74,7 +74,8 @@ def write(root, corner, out, report_json=None, run_name="", cells=None):
                             f"| {slews[i] * 1e12:.1f} | {loads[j] * 1e15:.1f} | {arc[delay_table][i][j] * 1e12:.2f} "
                             f"| {arc[transition_table][i][j] * 1e12:.2f} | {states[slowest[i][j]]['when'] or '-'} |")
         tables, grid = data["performance"], data["grid"]
-        grids.append(f"| {cell} | {len(data['arcs'])} | {len(slews)} x {len(loads)} | {grid['worst_between_ratio']:.2f} "
+        worst = "not run" if grid["worst_between_ratio"] is None else f"{grid['worst_between_ratio']:.2f}"
+        grids.append(f"| {cell} | {len(data['arcs'])} | {len(slews)} x {len(loads)} | {worst} "
                      f"| {grid['cells_above_margin']} | {grid['rounds']} |")
         channels_path = Path(root) / "channels" / corner / f"{cell}.json"
         if channels_path.exists():

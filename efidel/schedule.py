@@ -25,11 +25,12 @@ def _share(ready):
 
 def _cell(job):
     """Tables, then channels, of one cell on one loaded testbench."""
-    cell, corner, build, models, slew, load, source = job
+    cell, corner, build, models, slew, load, source, grid = job
     try:
         stamp.unchanged(source, f"{cell} at {corner.name}")
         bench = pulses.CellBench(cell, corner, Path(build) / "runs" / corner.name / cell)
-        tables = characterise(cell, corner, build, bench=bench, source=source)
+        slews, loads = grid or (None, None)
+        tables = characterise(cell, corner, build, slews, loads, bench=bench, source=source, between=grid is None)
     finally:
         # the other cells' channel load is this cell's pin capacitance, so they wait for its tables
         if cell == fit.LOAD_CELL and _ready is not None:
@@ -62,13 +63,26 @@ def order(cells, corner=None, models=None):
     return sorted(cells, key=lambda cell: (cell != fit.LOAD_CELL, -length[cell], cell))
 
 
-def run_cells(corner, cells, build, jobs, models=None, slew=None, load=None):
+def committed_grid(cell, corner, models):
+    """The slews and loads of a cell's committed tables, which must carry the stamp of this checkout."""
+    path = Path(models) / "char" / corner.name / f"{cell}.json"
+    try:
+        stamp.check([path])
+        data = json.loads(path.read_text())
+        return [float(x) for x in data["slews"]], [float(x) for x in data["loads"]]
+    except (stamp.StampError, OSError, ValueError, KeyError, TypeError) as error:
+        raise CharacterisationError(f"no committed grid of {cell} at {corner.name} ({path}: {error})") from error
+
+
+def run_cells(corner, cells, build, jobs, models=None, slew=None, load=None, committed=False):
     """One worker process per cell, each with its own libngspice and run folder.
 
     The stamp is taken once, before any worker starts, and every record must still match it when written.
+    With committed, each cell's tables are run on its committed grid, without the between-point check.
     """
     source = stamp.current()
-    work = [(cell, corner, str(build), models, slew, load, source) for cell in order(cells, corner, models)]
+    grids = {cell: committed_grid(cell, corner, models) if committed else None for cell in cells}
+    work = [(cell, corner, str(build), models, slew, load, source, grids[cell]) for cell in order(cells, corner, models)]
     if jobs <= 1 or len(work) == 1:
         _share(None)
         return [_cell(job) for job in work]

@@ -1,3 +1,4 @@
+import json
 import math
 
 import pytest
@@ -228,3 +229,17 @@ def test_leakage_of_both_inverter_states(inverter):
     states = {state["when"]: state["power"] for state in inverter.leakage()}
     assert set(states) == {"!A", "A"}
     assert all(1e-12 < power < 1e-8 for power in states.values())
+
+
+def test_a_given_grid_without_the_between_check_gives_the_same_tables(inverter, nominal, tmp_path):
+    slews, loads = [50e-12, 60e-12], [10e-15, 12e-15]
+    checked = json.loads(characterise.characterise("sg13g2_inv_2", nominal, tmp_path / "checked", slews, loads,
+                                                   bench=inverter).read_text())
+    plain = json.loads(characterise.characterise("sg13g2_inv_2", nominal, tmp_path / "plain", slews, loads,
+                                                 bench=inverter, between=False).read_text())
+    assert checked["performance"]["points"] == 5 and plain["performance"]["points"] == 4
+    assert checked["grid"]["rounds"] == 0 and checked["grid"]["worst_between_ratio"] < 0.5
+    assert plain["grid"]["worst_between_ratio"] is None and plain["grid"]["between_points"] == 0
+    for name in characterise.TABLES:
+        assert plain["arcs"][0][name] == checked["arcs"][0][name]
+    assert plain["capacitance"] == checked["capacitance"]

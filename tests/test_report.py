@@ -122,3 +122,13 @@ def test_the_run_words_come_from_the_run_file(tmp_path):
     (tmp_path / "c.run.json").write_text("{garbled")
     with pytest.raises(ValueError, match="no run named"):
         report.run_words(tmp_path, "c")
+
+
+def test_a_grid_run_without_the_between_check_says_so(tmp_path):
+    root = _tables_root(tmp_path, False)
+    path = root / "char" / "c" / "sg13g2_nand3_1.json"
+    data = json.loads(path.read_text())
+    data["grid"]["worst_between_ratio"] = None
+    path.write_text(json.dumps(data))
+    text = report.write(root, "c", tmp_path / "r.md", cells=["sg13g2_nand3_1"]).read_text()
+    assert "| sg13g2_nand3_1 | 3 | 3 x 3 | not run | 0 | 0 |" in text

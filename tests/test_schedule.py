@@ -139,3 +139,17 @@ def test_keep_refuses_a_corner_that_is_not_whole_or_not_current(tmp_path):
     with pytest.raises(CharacterisationError, match="not whole"):
         schedule.keep(corner, build, models, "a run")
     assert not models.exists()
+
+
+def test_the_committed_grid_needs_a_current_record(folders):
+    corner, _, models = folders
+    slews, loads = schedule.committed_grid("sg13g2_nand3_1", corner, models)
+    data = case("nand3", "sg13g2_nand3_1")
+    assert slews == data["slews"] and loads == data["loads"]
+    path = models / "char" / corner.name / "sg13g2_nand3_1.json"
+    path.write_text(json.dumps(json.loads(path.read_text()) | {"source": "f" * 64}))
+    with pytest.raises(CharacterisationError, match="no committed grid"):
+        schedule.committed_grid("sg13g2_nand3_1", corner, models)
+    path.unlink()
+    with pytest.raises(CharacterisationError, match="no committed grid"):
+        schedule.committed_grid("sg13g2_nand3_1", corner, models)

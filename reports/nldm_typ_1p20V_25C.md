@@ -1,6 +1,6 @@
 # NLDM tables at typ_1p20V_25C
 
-Made by efidel run --corner typ_1p20V_25C --jobs 8 (six workers on this project's 8-core machine, 33 min, kept on 2026-12-21), and the kit median by signoff run signoff/efidel.toml on the library it wrote.
+Made by efidel run --corner typ_1p20V_25C --jobs 8 (six workers on this project's 8-core machine, 32 min, kept on 2026-12-21), and the kit median by signoff run signoff/efidel.toml on the library it wrote.
 
 ## Arcs
 
@@ -148,12 +148,12 @@ Each cell runs in one worker process with one libngspice on one core, which load
 
 | cell | NLDM points | runs per point | NLDM runs per second per core | tables s | pulse runs | pulse runs per second per core | pulse trains s | channel fit s |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 219 | 2.01 | 7.0 | 63 | 40 | 1.65 | 24 | 14 |
-| sg13g2_nand3_1 | 657 | 2.09 | 3.8 | 361 | 120 | 1.14 | 105 | 52 |
-| sg13g2_a21oi_1 | 1095 | 2.08 | 3.7 | 618 | 200 | 1.19 | 168 | 95 |
-| sg13g2_xor2_1 | 876 | 2.08 | 2.3 | 793 | 160 | 0.80 | 199 | 448 |
-| sg13g2_mux2_1 | 1314 | 2.01 | 1.7 | 1524 | 240 | 0.78 | 306 | 156 |
-| sg13g2_buf_8 | 219 | 2.02 | 3.9 | 114 | 40 | 1.13 | 35 | 12 |
+| sg13g2_inv_2 | 219 | 2.01 | 6.7 | 66 | 40 | 1.75 | 23 | 11 |
+| sg13g2_nand3_1 | 657 | 2.09 | 4.1 | 333 | 120 | 1.16 | 104 | 47 |
+| sg13g2_a21oi_1 | 1095 | 2.08 | 4.0 | 573 | 200 | 1.22 | 164 | 69 |
+| sg13g2_xor2_1 | 876 | 2.08 | 2.5 | 745 | 160 | 0.99 | 162 | 392 |
+| sg13g2_mux2_1 | 1314 | 2.01 | 1.9 | 1399 | 240 | 0.74 | 326 | 176 |
+| sg13g2_buf_8 | 219 | 2.02 | 3.9 | 112 | 40 | 1.18 | 34 | 11 |
 
 ## Kit median
 
