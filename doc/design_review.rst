@@ -338,6 +338,14 @@ Loading one testbench per cell for both stages, and characterising the other fou
      - medium, cost only
      - Both history runs use a largest step of 1 ns, since the PWL breakpoints set the step at the edges. The 1 us run took 1.2 s, and its delays agreed within 0.08 ps with those at 20 ps.
      - the history error of every arc state in ``reports/channels_typ_1p20V_25C.md``
+   * - CI took 24 min 40 s on two cores, 22 min 30 s of it for the sample, whose worker of sg13g2_xor2_1 alone ran 1342 s (770 s of tables, 192 s of trains, 380 s of fitting). That left no room for the low-supply corner's sample within 40 minutes.
+     - high
+     - CI runs the sample's tables on their committed grids without the points between them (``efidel run --committed-grid``), because the committed run of the same sources has made that check and every point is measured on its own. CI then took 19 min 55 s.
+     - ``tests/test_characterise.py`` (a grid without the check gives identical tables and capacitances), the ``[[rebuilt]]`` item in CI and ``reports/ci_budget.md``
+   * - Integrating the input charge over the whole window of each edge made the fall window of sg13g2_nand3_1 B and C shorter than the rise window once the measuring run ended early, and their fall capacitance fell by 0.5 and 0.6%, because the inner nodes draw charge through the input long after the edge.
+     - low
+     - Both edges integrate over the same time after their start, the ramp and the point's need.
+     - ``tests/test_characterise.py`` (the two windows are equal) and the RC check of the pin capacitance
    * - The measuring run of an NLDM point went on for a whole quiet time after its last input edge, at the fine step, although its output settles long before.
      - low, cost only
      - The run ends the point's own need (four delays and five transitions) after the last edge. On sg13g2_xor2_1 16 points took 13.0 s against 15.9 s, with identical delays and transitions.
@@ -370,7 +378,7 @@ The shared testbench, the committed models with their stamp, the CI sample, the 
      - ``tests/test_stamp.py`` (a changed model file, a missing kit file, a banner without a release)
    * - The budget of the plan is short. The full run on 8 cores took 33 min, 81 core-minutes, NLDM points ran at 1.8 to 6.6 runs per second per core, and sg13g2_xor2_1 alone needs 1319 s of the CI sample against 101 s for sg13g2_inv_2 and 877 s for sg13g2_a21oi_1. Workers ordered by arc-state count put sg13g2_inv_2 and sg13g2_xor2_1 on one core.
      - medium
-     - Workers are ordered by the seconds of the committed run. The reviewer also proposed that CI measure the sample's tables at the characteristic point only. We keep whole tables, because the Liberty that CI signs off must hold what CI has measured. The budget is restated from the measured run in ``reports/ci_budget.md``, with the room that it leaves for the low-supply corner.
+     - Workers are ordered by the seconds of the committed run. The reviewer also proposed that CI measure the sample's tables at the characteristic point only. We keep whole tables, because the Liberty that CI signs off must hold what CI has measured, and run them on the committed grids without the points between them (see the row above on the CI time). The budget is restated from the measured run in ``reports/ci_budget.md``, with the room that it leaves for the low-supply corner.
      - ``tests/test_schedule.py`` (the committed run orders the cells, in both orders) and ``reports/ci_budget.md``
    * - The committed Liberty of the old layout carried no stamp and would have kept ``efidel stamps`` failing after ``efidel keep``.
      - low

@@ -24,7 +24,7 @@ Run the tests:
 | `efidel report --corner C` | writes the tables' report (or with `--channels` the channels' report) of a build or, with `--build models`, of the committed run |
 | `efidel corners`, `efidel pending` | list the corners and the open items |
 
-All six cells take about 33 minutes on 8 cores, far longer than CI may, so the committed files under `models/` come from such a run (`models/README.md`). `.ci/run` runs the tests, checks the stamps of the committed files, re-measures sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_a21oi_1 on their committed grids, writes the corner's library from them and the committed records of the other three cells, maps the small design, and signs off. The method is described in `doc/method.rst`.
+All six cells take about 32 minutes on 8 cores, far longer than CI may, so the committed files under `models/` come from such a run (`models/README.md`). `.ci/run` runs the tests, checks the stamps of the committed files, re-measures sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_a21oi_1 on their committed grids, writes the corner's library from them and the committed records of the other three cells, maps the small design, and signs off. The method is described in `doc/method.rst`.
 
 ## Sign-off
 
