@@ -29,7 +29,7 @@ Plan review
    * - Leaving misses out automatically hides the planted fault and breaks the circuits. The a21oi edge swap is 7.4 ps off on A1 (22 ps on B1) and would simply be dropped and listed, and a cell missing at one corner would change the Yosys mapping there.
      - high
      - Only what ``signoff/pending`` already names is left out, and an unlisted miss stops the build with its figures. The benches judge the written files, the fault swaps edges after validation, and Yosys maps once with the nominal Liberty. The circuits use every fitted channel, listed misses included, and mark those gates.
-     - ``tests/test_fit.py`` (an unlisted miss stops the build, a listed one is left out and reported); the fault and the sign-off benches are not built yet (brief:fault-a21oi-swap, brief:channel-playback)
+     - ``tests/test_fit.py`` (an unlisted miss stops the build, a listed one is left out and reported); the ``[[fault]]`` a21oi_edge_swap, caught by the channels bench's ``channels_listed_exp`` in every ``signoff run``, and ``tests/test_playback.py`` (the same swap takes a released channel past the bound)
    * - Settling to 0.5 ps never happens on stacked inputs. The nand3_1 C fall at 0.9 V grows from 180.6 ps after 0.5 ns of quiet to 194.2 ps after 16 us, about 1 ps per doubling, and at 1.2 V such a stopping rule ends 4.5 ps short against a 4.4 ps bound.
      - high
      - Every deck uses one stated quiet time (at least 2 ns, longer at heavy loads), width sweeps end at a fixed count, and the drift between 1 ns and 1 us is reported per arc as its history error.
@@ -75,7 +75,7 @@ A second review worked five cases from the plan and the specification by reading
    * - A channel missing from both the channel file and the pending list passes. If a listed nand3_1 C channel at 0.9 V loses its pending row, CI never refits it and the channels bench judges only the channels present, so a release can go out without it.
      - high
      - The channels bench derives every expected channel from the locked cells and corners (arc, side state and instance) and fails unless each is in the released channel file or named by a ``channel:`` row.
-     - not built yet (brief:channels-bench-expected-arcs)
+     - ``tests/test_playback.py`` (a channel neither released nor listed, a listed one missing from the missed file, a released one with a row, a row that names no channel) and the channels and pulses benches in every ``signoff run``
    * - The NAND circuit needs the missed channels that the released file leaves out. The simulator reads only that file and CI cannot refit a nand3_1 channel, so on a clean clone a listed nand3_1 miss leaves the circuit without parameters, and CI cannot see a listed channel that now passes.
      - high
      - Missed channels are written per corner to ``CORNER.missed.json``, marked as never released, and committed under ``models/channels/``. CI refits every channel of the cells it characterises, so a listed channel is measured again on every run and one that now passes is printed. The circuits that will read the file are not built yet (``brief:circuits``).
@@ -223,7 +223,7 @@ The plan changed after the first landing: a free involution channel beside exp a
    * - The CI budget dropped the factor of nine of the channel table. A 3 by 3 table for sg13g2_inv_2 and sg13g2_a21oi_1 at both corners is 4,200 to 8,700 core-seconds, 35 to 73 minutes on 2 cores, against 15 in the plan, and the benches re-run trains for every committed arc state.
      - high
      - CI re-measures the sample at the characteristic point only, the benches play back a fixed small count of widths, and both are priced from a measured run before they join CI.
-     - not built yet (brief:nldm-schedule, brief:channel-table, brief:channel-playback)
+     - the channel table is not built yet (brief:channel-table); the benches' cost is in ``reports/playback_typ_1p20V_25C.md`` and ``reports/ci_budget.md``, measured on 2 cores
    * - CI signed off the committed libraries, not what it built, and the sample held no positive-unate or non-unate arc, so a change that treats every arc as inverting would pass.
      - medium
      - The sample adds sg13g2_xor2_1, each corner's Liberty is written from the fresh sample and the committed records of the other cells, and committed files carry a hash of the method's sources that CI checks.
@@ -384,3 +384,79 @@ The shared testbench, the committed models with their stamp, the CI sample, the 
      - low
      - The old layout is gone, and ``efidel stamps`` fails on any JSON or Liberty file under ``models/`` that carries no stamp.
      - ``efidel stamps`` in CI
+
+Changes for the playback benches
+--------------------------------
+
+Building the channels and pulses benches and the planted fault turned up these faults. Each was measured on this project's runs at typ_1p20V_25C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Driver widths taken as multiples of the smallest pulse recorded at the cell's input died. On sg13g2_buf_8 with high pulses the recorded width is 48.81 ps, and a 54.07 ps driver pulse reached the input at 47.6 ps and did not propagate, because the driver narrows a pulse by 2.8 ps when it is wide and by 6.1 ps at 56 ps.
+     - high
+     - The first train of each arc state and polarity carries two calibration pulses (1.35 and 2.2 times the recorded width), and a straight line through them places the widths of the second train at the input. A pulse of the second train that does not propagate stops the bench.
+     - ``tests/test_playback.py`` (the placement between, beyond and in the last interval of the calibration points, and points that do not grow) and the channels bench in every ``signoff run``
+   * - A listed channel plays back slightly worse than the fit saw it, because the bench measures the same figure at other widths. The playback exceeded the fit's unseen-point figure by up to 0.04 (sg13g2_a21oi_1 B1 with A1 low and A2 high, exp, 3.92 and 3.96), and the first pulses bench, which halved a bracket from 1 ps ten times, its smallest-pulse figure by as much (sg13g2_mux2_1 A0 with A1 and S low, low pulses), so ``listed_INSTANCE`` came out at up to 1.03 against the rows of the fit.
+     - medium
+     - Each ``channel:`` and ``pulse:`` row states the worse of the two figures, rounded up to 0.01, written by ``python3 -m benches.rows``. ``efidel run`` holds the row within 0.05 of the fit's figure as before, and the generator refuses a figure that cannot meet both checks.
+     - ``tests/test_rows.py`` (the worse figure in either order, a playback just within and just past the 0.05, a bench of other files)
+   * - A miss that only the playback finds cannot be listed. If the fit of a channel passes and its playback misses, ``efidel run`` would call a row for it stale, so the channel stays released and fails ``released_INSTANCE``.
+     - medium
+     - Open. ``benches/rows.py`` refuses such a row with the figures of both, so the case is seen when it comes. No channel is released at typ_1p20V_25C. The closest case is the exp channel of sg13g2_a21oi_1 B1 with A1 low and A2 high, whose smallest low pulse is 0.98 of the bound in the fit and 0.96 in the playback. The unseen points of every channel that passes the fit play back at 0.43 of the bound at most. Release would have to read the benches' results to leave such a channel out.
+     - ``tests/test_rows.py`` (the row refused at a fit of 1.0 and a playback of 1.01)
+   * - Signoff 1.6c drops its liberty item ``typ_0p90V_25C/present`` as soon as the configuration holds ``[[spec]]`` rows, even with every row limited to typ_1p20V_25C, so the locked low-supply corner with no library passes with a note, and the run says SIGNOFF PASS.
+     - high
+     - The row ``brief:library-typ_0p90V_25C`` keeps the corner open with a reason that starts with ``tool:``, and ``python3 -m benches.corners`` stands in for the item in CI. It fails when a locked corner has neither a lib nor such a row, and when a corner with a lib still has one.
+     - ``tests/test_corners.py`` (each case, and the project's own files) and ``benches.corners`` in CI
+   * - The planted fault could not be built. The stamp covers the whole package, so a patched writer refuses the committed records, and a crash is no catch.
+     - medium
+     - The fault's build gives the copy's records the stamp of the patched sources (``tests/faults/restamp.py``), as a whole run made with the patch would, since the patch changes nothing before the channel files are written. The helper refuses to run unless the package it imports is the copy's and holds the deliberate bug.
+     - the ``[[fault]]`` a21oi_edge_swap, caught by ``channels_listed_exp`` (4.13)
+   * - CI with both corners does not fit the plan's 40 minutes. At the nominal corner the benches and the fault add about 4.4 minutes to the sign-off run on two cores, and the sample, run once per corner, would take about 35 minutes of the estimated 46.
+     - medium
+     - Open (``brief:ci-time-both-corners``). The benches keep small fixed counts (four runs per arc state for the channels, 22 for the smallest pulses), and the sample is the part to shorten.
+     - ``reports/ci_budget.md``, from the clean-clone CI run and the priced sign-off runs
+   * - A coarser largest time step would have made the benches cheap, but a 10 ps step moved the output widths of sg13g2_nand3_1 by up to 0.66 ps against the fit's own step of 2.9 ps, a third of a 2 ps bound.
+     - medium
+     - The benches keep the fit's step and end each run four times the arc's slowest delay or transition after the last pulse instead of a whole quiet time (``efidel/pulses.py``, ``tail``).
+     - ``tests/test_playback.py`` (a sample of the fit repeated within 5% of the bound)
+
+Review of the playback benches
+------------------------------
+
+The benches, the rows generator, the corner check, the planted fault and its restamp helper were reviewed by a reviewer who had the plan, the design reviews and the code, and who ran both benches on 2 cores (65 s and 108 s) and the patch's swap on the fit's samples. The fault was found to be caught on all three instances of the listed arc state (exp 15.2, Hill 17.6 and free 19.2 times the bound against rows of 3.64, 4.99 and 1.17), the restamp helper unable to write into the project, and the measurement definitions those of the fit. Five faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``efidel pending`` would let a row hold the benches' rows open. Sign-off names a spec item after its row (``efidel:spec:channels_listed_exp``), and the check refused only ``spec:channels`` and ``spec:channels:ITEM``. A wildcard row such as ``efidel:spec:*`` passed as well.
+     - high
+     - A spec row named after an accuracy bench (``channels``, ``pulses``, ``paths``, alone or followed by ``_``) is refused, and a row with ``*`` is refused when it covers any accuracy item.
+     - ``tests/test_pending.py`` (the rows' own names, ``efidel:spec:*``, ``efidel:*``, ``*:arcs:*``, ``brief:*``, and wildcards that cover none)
+   * - The listed figures had no room. With rows at the worse figure rounded up, ``listed_exp`` was 0.9997, and a refit of sg13g2_a21oi_1 or sg13g2_xor2_1 on another machine, whose figures can move by 0.016 to 0.036, would fail CI while ``efidel run`` still accepted the row.
+     - high
+     - A listed channel is held to its row's figure plus 0.05, the slack within which ``efidel run`` holds the row to the fit. The fault is still caught, at about four times that.
+     - ``tests/test_playback.py`` (a playback just within and just past the row plus 0.05, and a listed channel without a row of that kind)
+   * - The pulses bench was coarser than that slack. Eight halvings of a bracket of 0.8 of the recorded width leave a step of 0.0625 of the bound above 40 ps, always on the propagating side. The bench's smallest pulse of sg13g2_a21oi_1 B1 with A1 low and A2 high, low pulses, lay 0.38 ps above the fit's.
+     - medium
+     - A bracket of 0.8 to 1.4 times the recorded width and ten halvings, a last step of 0.012 of the bound at 117 ps and 0.009 at 30 ps.
+     - ``tests/test_playback.py`` (the smallest pulses of sg13g2_inv_2 against the committed fit) and the pulses bench
+   * - ``benches/rows.py`` could not write a corner's first rows. It only replaced rows that stood, and the benches refuse a miss that no row names, so the low-supply corner would need its rows written by other means.
+     - medium
+     - Without ``--played`` the generator writes the fit's figures alone, and a corner without rows gets them before the section of parts not built yet.
+     - ``tests/test_rows.py`` (a corner's first rows, the block placed before the parts not built)
+   * - A channel file entry was not checked against its own parameters. An ``exp`` entry holding a free channel's parameters was read as a free channel, so ``released_exp`` would report another model.
+     - low
+     - The parameters' name must be the entry's instance.
+     - ``tests/test_playback.py`` (an entry of mixed instances)

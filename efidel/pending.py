@@ -3,8 +3,12 @@
 import re
 from pathlib import Path
 
+# sign-off's rows are NAME:CHECK:ITEM, NAME being the configuration's (or NAME-VARIANT)
+NAME = "efidel"
+
 # checks whose figures are accuracy gates: they must pass, never stand open
-ACCURACY_CHECKS = ("reference", "arcs", "spec:channels", "spec:pulses", "spec:paths")
+ACCURACY_CHECKS = ("reference", "arcs")
+ACCURACY_SPECS = ("channels", "pulses", "paths")  # the benches, whose rows are named BENCH or BENCH_FIGURE
 ACCURACY_BRIEFS = ("kit-median", "unseen-points", "timed-paths")
 
 
@@ -29,12 +33,29 @@ def rows(path):
     return found
 
 
-def is_accuracy(key):
-    """Whether a row would hold open an accuracy gate."""
+def _accuracy_item(key):
     name, _, rest = key.partition(":")
     if name == "brief":
         return rest in ACCURACY_BRIEFS
-    return any(rest == check or rest.startswith(check + ":") for check in ACCURACY_CHECKS)
+    if name != NAME and not name.startswith(NAME + "-"):
+        return False
+    check, _, item = rest.partition(":")
+    if check in ACCURACY_CHECKS:
+        return True
+    row = item.split(":")[0]
+    return check == "spec" and any(row == bench or row.startswith(bench + "_") for bench in ACCURACY_SPECS)
+
+
+def is_accuracy(key):
+    """Whether a row would hold open an accuracy gate; a row with * does when it covers one."""
+    if "*" not in key:
+        return _accuracy_item(key)
+    examples = [f"brief:{brief}" for brief in ACCURACY_BRIEFS]
+    for name in (NAME, NAME + "-x"):
+        examples += [f"{name}:{check}{item}" for check in ACCURACY_CHECKS for item in ("", ":x")]
+        examples += [f"{name}:spec:{bench}{row}" for bench in ACCURACY_SPECS for row in ("", "_x", ":x")]
+    pattern = re.compile(".*".join(re.escape(part) for part in key.split("*")))
+    return any(pattern.fullmatch(example) for example in examples)
 
 
 def check(path):

@@ -87,13 +87,14 @@ class PulseBench(Testbench):
     error = PulseError
     newest = True
 
-    def run(self, arc, polarity, widths, quiet, slew, load, step, where, condition=True):
+    def run(self, arc, polarity, widths, quiet, slew, load, step, where, condition=True, tail=None):
         """One transient of pulses at the driver's input; returns the pulses seen at the cell.
 
         polarity is the cell input's pulse: "high" idles low and pulses high. A conditioning pulse of
         the quiet time's width goes first and is not returned, so that every returned pulse follows
         the quiet time after a transition, as every NLDM edge does, and none starts from the operating
-        point, where a stack's inner nodes hold another state.
+        point, where a stack's inner nodes hold another state. The run ends tail after the last pulse,
+        by default the quiet time.
         """
         widths = ([quiet] if condition else []) + list(widths)
         if len(widths) > SLOTS:
@@ -101,6 +102,8 @@ class PulseBench(Testbench):
         ramp = measure.ramp_time(slew)
         # the conditioning pulse starts from the operating point, so it needs no quiet time ahead of it
         starts, stop = train_times(widths, quiet, ramp, 0.0 if condition else None)
+        if tail is not None:
+            stop += tail - quiet
         settings = {"ramp": ramp, "base": 1.0 if polarity == "high" else 0.0, "cload": load}
         for pin in self.inputs:
             settings[f"select_{pin.lower()}"] = 1.0 if pin == arc.related else 0.0

@@ -19,7 +19,10 @@ def test_rows_of_a_list(tmp_path):
 @pytest.mark.parametrize("key", ["efidel:reference", "efidel:reference:typ_1p20V_25C/plain", "efidel:arcs",
                                  "efidel:arcs:sg13g2_inv_2/typ_1p20V_25C/delay/A-Y/fall", "efidel:spec:channels",
                                  "efidel:spec:paths:typ_0p90V_25C", "brief:unseen-points", "brief:timed-paths",
-                                 "brief:kit-median"])
+                                 "brief:kit-median", "efidel:spec:channels_listed_exp",
+                                 "efidel:spec:pulses_released_free", "efidel:spec:paths_worst",
+                                 "efidel:spec:*", "efidel:*", "*:arcs:*", "efidel:spec:channels_*", "brief:*",
+                                 "efidel-dense:reference"])
 def test_an_accuracy_row_fails(tmp_path, key):
     with pytest.raises(pending.PendingError, match="accuracy"):
         pending.check(write(tmp_path, f"brief:x  not built\n{key}  some reason\n"))
@@ -27,7 +30,8 @@ def test_an_accuracy_row_fails(tmp_path, key):
 
 @pytest.mark.parametrize("key", ["efidel:liberty:sg13g2_buf_8/typ_1p20V_25C/present", "efidel:referenced",
                                  "efidel:spec:channels-playback", "brief:timed-paths-report", "channel:exp/c/x/A-Y",
-                                 "pulse:exp/c/x/A-Y/high", "miss:a-case", "efidel:arcsx"])
+                                 "pulse:exp/c/x/A-Y/high", "miss:a-case", "efidel:arcsx", "efidel:liberty:*/present",
+                                 "channel:*", "efidel:spec:channelsx", "efidel:spec:pathsx_worst"])
 def test_other_rows_pass(tmp_path, key):
     assert pending.check(write(tmp_path, f"{key}  some reason\n")) == [(key, "some reason")]
 

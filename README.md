@@ -1,6 +1,6 @@
 # Efidel
 
-Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it measures as NLDM Liberty. Its purpose is a delay calculator that follows every transition through involution channels, so that a short pulse at a reduced supply can be seen to die or get through. This release holds the backbone (libngspice through ctypes, one testbench per cell for the tables and the pulse trains, the kit's corner and thresholds, NLDM tables) for all six cells at the nominal corner, and three involution channel instances fitted from pulse trains (exp, Hill and a free involution curve) for each of their 20 arc states, with each arc state's involution floor. Sign-off's arcs and reference checks pass for the six cells (`reports/nldm_typ_1p20V_25C.md`). No channel is released yet, and each miss stands in `signoff/pending` with its figure (`reports/channels_typ_1p20V_25C.md`). The free channel meets the unseen-point bound on sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand3_1 A and two states of sg13g2_a21oi_1 B1, but 15 of the 20 arc states move the first output edge of short pulses by more than the bound, which no single-history channel can follow, and 12 have floors above 1 (up to 8.5 on sg13g2_xor2_1 A with B low), so no involution channel can meet the bound on all of their samples. The low-supply corner, the circuits and the benches are listed as open there too.
+Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it measures as NLDM Liberty. Its purpose is a delay calculator that follows every transition through involution channels, so that a short pulse at a reduced supply can be seen to die or get through. This release holds the backbone (libngspice through ctypes, one testbench per cell for the tables and the pulse trains, the kit's corner and thresholds, NLDM tables) for all six cells at the nominal corner, and three involution channel instances fitted from pulse trains (exp, Hill and a free involution curve) for each of their 20 arc states, with each arc state's involution floor. Sign-off's arcs and reference checks pass for the six cells (`reports/nldm_typ_1p20V_25C.md`). No channel is released yet, and each miss stands in `signoff/pending` with its figure (`reports/channels_typ_1p20V_25C.md`). The free channel meets the unseen-point bound on sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand3_1 A and two states of sg13g2_a21oi_1 B1, but 15 of the 20 arc states move the first output edge of short pulses by more than the bound, which no single-history channel can follow, and 12 have floors above 1 (up to 8.5 on sg13g2_xor2_1 A with B low), so no involution channel can meet the bound on all of their samples. The low-supply corner and the circuits are listed as open there too.
 
 ## Commands
 
@@ -23,12 +23,19 @@ Run the tests:
 | `efidel map --liberty LIB` | maps `designs/small.v` onto a library with Yosys, refusing any warning |
 | `efidel report --corner C` | writes the tables' report (or with `--channels` the channels' report) of a build or, with `--build models`, of the committed run |
 | `efidel corners`, `efidel pending` | list the corners and the open items |
+| `.venv/bin/python -m benches.playback channels` (or `pulses`) | the sign-off benches, which `signoff run` starts at every corner with a library |
+| `.venv/bin/python -m benches.rows --corner C --missed F --played DIR` | writes the corner's `channel:` and `pulse:` rows from the fit and the benches' results |
+| `.venv/bin/python -m benches.report --corner C --played DIR --run WORDS --out F` | writes the playback report of a sign-off run |
 
 All six cells take about 32 minutes on 8 cores, far longer than CI may, so the committed files under `models/` come from such a run (`models/README.md`). `.ci/run` runs the tests, checks the stamps of the committed files, re-measures sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_a21oi_1 on their committed grids, writes the corner's library from them and the committed records of the other three cells, maps the small design, and signs off. The method is described in `doc/method.rst`.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff run signoff/efidel.toml` re-simulates the written Liberty against the kit's transistor netlists, compares it with the kit's own tables, and checks that OpenSTA and Yosys read it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is named in `signoff/pending`. CI prints that list with `efidel pending`, which fails when a row would hold an accuracy check open (the kit median, the arcs, the unseen points or the timed paths), since those must pass. `signoff/efidel.limits.toml` is a locked copy of the specification's kit, corners and cells, and must not be edited here.
+The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff run signoff/efidel.toml` re-simulates the written Liberty against the kit's transistor netlists, compares it with the kit's own tables, and checks that OpenSTA and Yosys read it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is named in `signoff/pending`. CI prints that list with `efidel pending`, which fails when a row would hold an accuracy check open (the kit median, the arcs, the unseen points or the timed paths), since those must pass.
+
+The channel files are played back by two benches of ours (`benches/playback.py`), which sign-off runs at every corner that has a library: `channels` judges every channel at widths the fit never used, and `pulses` its smallest pulse. A released channel must come within the bound, and a listed one within the figure that its row states. Both fail unless every channel that the locked cells call for is released or listed. The planted fault `tests/faults/a21oi_edge_swap.patch`, which swaps the two delay functions of sg13g2_a21oi_1 B1 where the channel files are written, must be caught by the channels bench. At typ_1p20V_25C both benches take about 3 minutes on two cores (`reports/playback_typ_1p20V_25C.md`). Signoff 1.6c drops its check that every locked corner has a library once the configuration holds these benches' rows, so `python3 -m benches.corners` stands in for it in CI (the row `brief:library-typ_0p90V_25C`).
+
+`signoff/efidel.limits.toml` is a locked copy of the specification's kit, corners and cells, and must not be edited here.
 
 ## Corners
 

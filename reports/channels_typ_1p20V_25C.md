@@ -1,6 +1,6 @@
 # Involution channels at typ_1p20V_25C
 
-Made by efidel run --corner typ_1p20V_25C --jobs 8, six workers on this project's 8-core machine, 32 min, kept on 2026-12-21 on x86_64, 8 cores.
+Made by efidel run --corner typ_1p20V_25C --jobs 6, six workers pinned to six cores of this project's 8-core machine, 34 min, kept on 2026-12-21 on x86_64, 8 cores.
 
 Each arc state is fitted at one characteristic point: the related input is driven by sg13g2_inv_2 from a ramp of 18.6 ps (20 to 80%), the side inputs are held at their levels by ideal sources, and the output is loaded with two sg13g2_inv_2 inputs (13.39 fF). Every instance (exp, hill, free) is fitted to the same samples. A ratio is an error over the bound, the larger of 5% and 2 ps, so a ratio above 1 is a miss. The floor is the least worst ratio that any involution channel can reach on all of the arc's samples, fitted and unseen, so an arc whose floor is above 1 misses with every instance.
 

@@ -1,6 +1,6 @@
 # NLDM tables at typ_1p20V_25C
 
-Made by efidel run --corner typ_1p20V_25C --jobs 8 (six workers on this project's 8-core machine, 32 min, kept on 2026-12-21), and the kit median by signoff run signoff/efidel.toml on the library it wrote.
+Made by efidel run --corner typ_1p20V_25C --jobs 6 (six workers pinned to six cores of this project's 8-core machine, 34 min, kept on 2026-12-21), and the kit median by signoff run signoff/efidel.toml on the library it wrote.
 
 ## Arcs
 
@@ -148,12 +148,12 @@ Each cell runs in one worker process with one libngspice on one core, which load
 
 | cell | NLDM points | runs per point | NLDM runs per second per core | tables s | pulse runs | pulse runs per second per core | pulse trains s | channel fit s |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 219 | 2.01 | 6.7 | 66 | 40 | 1.75 | 23 | 11 |
-| sg13g2_nand3_1 | 657 | 2.09 | 4.1 | 333 | 120 | 1.16 | 104 | 47 |
-| sg13g2_a21oi_1 | 1095 | 2.08 | 4.0 | 573 | 200 | 1.22 | 164 | 69 |
-| sg13g2_xor2_1 | 876 | 2.08 | 2.5 | 745 | 160 | 0.99 | 162 | 392 |
-| sg13g2_mux2_1 | 1314 | 2.01 | 1.9 | 1399 | 240 | 0.74 | 326 | 176 |
-| sg13g2_buf_8 | 219 | 2.02 | 3.9 | 112 | 40 | 1.18 | 34 | 11 |
+| sg13g2_inv_2 | 219 | 2.01 | 6.7 | 65 | 40 | 1.54 | 26 | 14 |
+| sg13g2_nand3_1 | 657 | 2.09 | 3.6 | 384 | 120 | 1.00 | 120 | 53 |
+| sg13g2_a21oi_1 | 1095 | 2.08 | 3.4 | 671 | 200 | 1.04 | 192 | 96 |
+| sg13g2_xor2_1 | 876 | 2.08 | 2.1 | 855 | 160 | 0.79 | 202 | 417 |
+| sg13g2_mux2_1 | 1314 | 2.01 | 1.6 | 1613 | 240 | 0.84 | 285 | 162 |
+| sg13g2_buf_8 | 219 | 2.02 | 3.6 | 122 | 40 | 1.03 | 39 | 12 |
 
 ## Kit median
 
