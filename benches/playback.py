@@ -3,21 +3,7 @@
     python3 -m benches.playback channels    # unseen-point ratios at widths the fit never used
     python3 -m benches.playback pulses      # the smallest pulse, by bisection with a fixed step count
 
-signoff runs each as a command at every corner with a library. It reads $SIGNOFF_CORNER, _VDD and _TEMP,
-includes $SIGNOFF_HEADER (the kit's models at the corner) and $SIGNOFF_NETLIST (the cells) in its decks,
-and works in $SIGNOFF_DIR. It judges the channel files written for the library being signed off
-(build/channels/CORNER.json and CORNER.missed.json), and prints, per channel instance,
-
-    released_INSTANCE = worst ratio over the bound of the released channels, 0 where none is released
-    released_count_INSTANCE = how many are released
-    listed_INSTANCE = worst playback ratio of a listed miss over the figure its pending row states, plus 0.05
-
-A listed channel whose pending list names no figure of the kind judged is held to the bound itself, plus 0.05,
-the slack within which efidel run holds a row to the fit's own figure.
-Every channel that the locked cells and corners call for (arc, side state and instance) must be in the
-released file or in the missed file and named by a channel: or pulse: row; a missing or garbled file, a row
-that names no expected channel, a pulse that does not do what the bench needs and a failed run stop the
-bench with a non-zero exit.
+The figures and their rules are described in doc/method.rst, "Playback benches".
 """
 
 import argparse

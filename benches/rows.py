@@ -1,15 +1,10 @@
 """The channel: and pulse: rows of one corner in signoff/pending, written from the fit and the playback benches.
 
     python3 -m benches.rows --corner typ_1p20V_25C --missed models/channels/typ_1p20V_25C.missed.json \\
-        --played build/signoff/efidel/spec
+        [--played build/signoff/efidel/spec]
 
-Each row states the worst of two measurements of the same figure: the fit's, at the widths it held back
-(which `efidel run` checks the row against, within 0.05), and the playback's, at widths the fit never used
-(which the channels and pulses benches check the row against, within the same 0.05). It is rounded up to
-0.01, so that neither measurement exceeds it. Without --played the rows state the fit's figures alone, as
-a corner's first rows must, since the benches refuse a miss that no row names. The rows of the corner are
-replaced where they stand, or go before the section of parts not built yet, under one comment line that
-names this generator. Every other line of the list is kept.
+Each row states the worse of the fit's figure and the playback's, rounded up to 0.01; without --played, the
+fit's alone, as a corner's first rows must.
 """
 
 import argparse

@@ -418,7 +418,7 @@ Building the channels and pulses benches and the planted fault turned up these f
      - medium
      - The fault's build gives the copy's records the stamp of the patched sources (``tests/faults/restamp.py``), as a whole run made with the patch would, since the patch changes nothing before the channel files are written. The helper refuses to run unless the package it imports is the copy's and holds the deliberate bug.
      - the ``[[fault]]`` a21oi_edge_swap, caught by ``channels_listed_exp`` (4.13)
-   * - CI with both corners does not fit the plan's 40 minutes. At the nominal corner the benches and the fault add about 4.4 minutes to the sign-off run on two cores, and the sample, run once per corner, would take about 35 minutes of the estimated 46.
+   * - CI with both corners does not fit the plan's 40 minutes. At the nominal corner the benches and the fault add about 4.4 minutes to the sign-off run on two cores, and the sample, run once per corner, would take about 36 minutes of the estimated 46.
      - medium
      - Open (``brief:ci-time-both-corners``). The benches keep small fixed counts (four runs per arc state for the channels, 22 for the smallest pulses), and the sample is the part to shorten.
      - ``reports/ci_budget.md``, from the clean-clone CI run and the priced sign-off runs

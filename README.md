@@ -33,7 +33,7 @@ All six cells take about 32 minutes on 8 cores, far longer than CI may, so the c
 
 The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff run signoff/efidel.toml` re-simulates the written Liberty against the kit's transistor netlists, compares it with the kit's own tables, and checks that OpenSTA and Yosys read it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is named in `signoff/pending`. CI prints that list with `efidel pending`, which fails when a row would hold an accuracy check open (the kit median, the arcs, the unseen points or the timed paths), since those must pass.
 
-The channel files are played back by two benches of ours (`benches/playback.py`), which sign-off runs at every corner that has a library: `channels` judges every channel at widths the fit never used, and `pulses` its smallest pulse. A released channel must come within the bound, and a listed one within the figure that its row states. Both fail unless every channel that the locked cells call for is released or listed. The planted fault `tests/faults/a21oi_edge_swap.patch`, which swaps the two delay functions of sg13g2_a21oi_1 B1 where the channel files are written, must be caught by the channels bench. At typ_1p20V_25C both benches take about 3 minutes on two cores (`reports/playback_typ_1p20V_25C.md`). Signoff 1.6c drops its check that every locked corner has a library once the configuration holds these benches' rows, so `python3 -m benches.corners` stands in for it in CI (the row `brief:library-typ_0p90V_25C`).
+The channel files are played back by two benches of ours (`benches/playback.py`), which sign-off runs at every corner that has a library: `channels` judges every channel at widths the fit never used, and `pulses` its smallest pulse. A released channel must come within the bound, and a listed one within the figure that its row states. Both fail unless every channel that the locked cells call for is released or listed. The planted fault `tests/faults/a21oi_edge_swap.patch`, which swaps the two delay functions of sg13g2_a21oi_1 B1 where the channel files are written, must be caught by the channels bench. At typ_1p20V_25C the benches and the fault add about 4.5 minutes to the sign-off run on two cores (`reports/ci_budget.md`, and the benches' figures in `reports/playback_typ_1p20V_25C.md`). Signoff 1.6c drops its check that every locked corner has a library once the configuration holds these benches' rows, so `python3 -m benches.corners` stands in for it in CI (the row `brief:library-typ_0p90V_25C`).
 
 `signoff/efidel.limits.toml` is a locked copy of the specification's kit, corners and cells, and must not be edited here.
 
