@@ -155,7 +155,7 @@ def channel_file(path, corner):
         if not isinstance(entry["parameters"], dict) or entry["parameters"].get("name") != entry["instance"]:
             raise PlaybackError(f"{path} channel {entry['name']} holds the parameters of another instance")
         try:
-            channel = from_dict(entry["parameters"])
+            from_dict(entry["parameters"])
             recorded = {polarity: float(entry["smallest_pulse"][polarity]["ngspice"]) for polarity in POLARITIES}
             conditions = [float(entry[key]) for key in ("slew", "load", "quiet", "step")]
             conditions += [float(entry[key][edge]) for key in ("steady", "transition") for edge in ("rise", "fall")]
@@ -163,7 +163,7 @@ def channel_file(path, corner):
             raise PlaybackError(f"{path} channel {entry['name']}: {error}") from error
         if not all(value > 0 and math.isfinite(value) for value in [*recorded.values(), *conditions]):
             raise PlaybackError(f"{path} channel {entry['name']}: its conditions, delays and smallest pulses must be positive")
-        entries.append((entry, channel))
+        entries.append(entry)
     return data["source"], entries
 
 
@@ -200,7 +200,7 @@ def reconcile(wanted, released, missed, listed, corner):
     problems = []
     names = {}
     for label, entries in (("released", released), ("missed", missed)):
-        for entry, _ in entries:
+        for entry in entries:
             if entry["name"] in names:
                 problems.append(f"{entry['name']} is in the {names[entry['name']]} and the {label} file")
             names[entry["name"]] = label
@@ -272,7 +272,7 @@ class ArcState:
 def arc_states(entries, wanted):
     """Group the written channels by arc state; their conditions must agree."""
     states = {}
-    for entry, channel in entries:
+    for entry in entries:
         arc, instance = wanted[entry["name"]]
         conditions = {key: float(entry[key]) for key in ("slew", "load", "quiet", "step")}
         recorded = {polarity: float(entry["smallest_pulse"][polarity]["ngspice"]) for polarity in POLARITIES}
@@ -490,7 +490,7 @@ def judge(kind, setting, files, pending, limits, jobs):
     kit = SignoffKit(setting.header, setting.netlist, ports)
     began = time.time()
     results, cost = play(kind, states, setting.corner, kit, setting.folder, jobs)
-    released_names = {entry["name"] for entry, _ in released}
+    released_names = {entry["name"] for entry in released}
     found = figures(kind, results, released_names, listed)
     details = {"bench": kind, "corner": setting.corner.name, "source": source, "seconds": time.time() - began, "jobs": jobs,
                "cost": cost, "widths": list(WIDTHS), "bisection_steps": BISECTION_STEPS, "figures": found,

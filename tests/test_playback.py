@@ -116,9 +116,9 @@ def test_every_arc_state_and_instance_is_expected():
 
 
 def _split(wanted, listed_names):
-    entries = [({"name": name}, None) for name in wanted]
-    released = [item for item in entries if item[0]["name"] not in listed_names]
-    missed = [item for item in entries if item[0]["name"] in listed_names]
+    entries = [{"name": name} for name in wanted]
+    released = [item for item in entries if item["name"] not in listed_names]
+    missed = [item for item in entries if item["name"] in listed_names]
     return released, missed
 
 
@@ -134,7 +134,7 @@ def test_an_expected_channel_neither_released_nor_listed_fails():
     wanted = _wanted()
     lost = f"exp/{CORNER}/sg13g2_nand3_1/C-Y@A&B"
     released, missed = _split(wanted, set())
-    released = [item for item in released if item[0]["name"] != lost]
+    released = [item for item in released if item["name"] != lost]
     problems = pb.reconcile(wanted, released, missed, {}, CORNER)
     assert problems == [f"{lost} is neither released nor named by a channel: row"]
 
@@ -182,7 +182,7 @@ def test_the_rows_give_each_channel_its_figures():
 
 def test_a_channel_file_that_is_missing_garbled_or_of_another_corner_fails(tmp_path):
     good = entry()
-    assert pb.channel_file(write(tmp_path / "good.json", [good]), CORNER)[1][0][0] == good
+    assert pb.channel_file(write(tmp_path / "good.json", [good]), CORNER)[1][0] == good
     with pytest.raises(pb.PlaybackError, match="cannot read"):
         pb.channel_file(tmp_path / "missing.json", CORNER)
     (tmp_path / "garbled.json").write_text('{"corner": "typ_1p20V_25C", "channels": [')
@@ -213,21 +213,21 @@ def test_a_channel_file_that_is_missing_garbled_or_of_another_corner_fails(tmp_p
 def test_instances_of_one_arc_state_must_share_their_conditions():
     wanted = _wanted()
     exp, hill = entry("exp"), entry("hill")
-    states = pb.arc_states([(exp, None), (hill, None)], wanted)
+    states = pb.arc_states([exp, hill], wanted)
     (state,) = states.values()
     assert state.tail == pytest.approx(4 * 34e-12 if 4 * 34e-12 > 0.5e-9 else 0.5e-9)
     with pytest.raises(pb.PlaybackError, match="other conditions"):
-        pb.arc_states([(exp, None), (hill | {"load": 14e-15}, None)], wanted)
+        pb.arc_states([exp, hill | {"load": 14e-15}], wanted)
     with pytest.raises(pb.PlaybackError, match="written as positive_unate"):
-        pb.arc_states([(entry("exp", sense="positive_unate"), None)], wanted)
+        pb.arc_states([entry("exp", sense="positive_unate")], wanted)
 
 
 def test_the_tail_follows_the_slowest_delay_and_stops_at_the_quiet_time():
     wanted = _wanted()
     slow = entry(steady={"rise": 200e-12, "fall": 150e-12}, transition={"rise": 100e-12, "fall": 90e-12})
-    assert next(iter(pb.arc_states([(slow, None)], wanted).values())).tail == pytest.approx(800e-12)
+    assert next(iter(pb.arc_states([slow], wanted).values())).tail == pytest.approx(800e-12)
     slower = entry(steady={"rise": 600e-12, "fall": 150e-12})
-    assert next(iter(pb.arc_states([(slower, None)], wanted).values())).tail == pytest.approx(2e-9)
+    assert next(iter(pb.arc_states([slower], wanted).values())).tail == pytest.approx(2e-9)
 
 
 # ---- signoff's corner and netlist
