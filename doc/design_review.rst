@@ -460,3 +460,37 @@ The benches, the rows generator, the corner check, the planted fault and its res
      - low
      - The parameters' name must be the entry's instance.
      - ``tests/test_playback.py`` (an entry of mixed instances)
+
+Changes for the low-supply corner
+---------------------------------
+
+Characterising the six cells at typ_0p90V_25C turned up these faults. Each was measured on this project's runs on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Sign-off measures every arc in a transient that starts from the DC operating point, while the tables held the state 2 ns after the previous edge. On sg13g2_nand3_1 C at 0.9 V, 18.6 ps and 1 fF, the fall delay is 112.59 ps after 2 ns of quiet, 117.54 ps after 128 ns and 122.58 ps from the operating point (limit 6.13 ps), so no quiet time that a table can afford reaches sign-off's state. At 1.2 V the same gap was 1.16 times the limit in delay and 1.65 times in transition on sg13g2_nand3_1 C, and 1.10 and 1.33 times on sg13g2_xor2_1 B with A high. Sign-off's arcs check had passed at 1.2 V, but it simulates only one grid point, one point between and any sharp bend of each table.
+     - high
+     - Each table edge is measured from the operating point of its input state, in a transient of its own, as sign-off does. The pulse trains keep their stated quiet time, since a channel describes a history, and each arc's history error is still reported. The tables of both corners were measured again.
+     - ``tests/test_characterise.py`` (the stimulus of each edge, the tail rule, a run four times as long measuring the same) and sign-off's arcs check at both corners
+   * - At 0.9 V the output transitions at the kit's ``max_capacitance`` run past the 2.5 ns top of the slew index: the sg13g2_nand3_1 fall into 300 fF takes 5.23 ns behind a 2.5 ns input and 5.31 ns behind a 6 ns one, sg13g2_a21oi_1 and sg13g2_xor2_1 up to 4.70 ns.
+     - high
+     - The slew index top is a property of the corner (2.5 ns nominal, 6 ns at 0.9 V), and ``efidel liberty`` refuses a library whose slowest transition passes the lowest top of its cells. Its ``max_capacitance`` stays the kit's.
+     - ``tests/test_liberty.py`` (the slowest transition and the lowest top in both orders, a transition just past the top) and ``tests/test_characterise.py`` (the index of each corner)
+   * - The free channel of sg13g2_xor2_1 B with A low at 0.9 V crashed the involution check. Near the domain edge the float64 start of the mpmath Newton steps was minus infinity, and ``1 + tanh(s)`` there is zero at any precision, so the step divided by zero and the whole worker stopped. The same code had returned after 100 steps without a converged answer whenever the steps ended in rounding noise, which was the case on every free channel.
+     - high
+     - Newton starts at the first knot when the float64 answer is not finite, the slope is written as ``2 / (1 + exp(-2 s))``, the best point is kept, and a point that does not meet the goal within 2^(32 - precision) of its scale is an error. The residuals of all 20 committed free channels at 1.2 V were unchanged.
+     - ``tests/test_free.py`` (the channel of that case, and a Newton run cut to one step, which fails)
+   * - The CI sample at two corners did not fit the plan's 40 minutes when each corner had a pool of its own, since the longest cell of each corner sets that pool's end.
+     - medium
+     - ``efidel run`` takes several corners, and every cell of every corner runs in one pool: each corner's sg13g2_inv_2 first, because that corner's other cells wait for its pin capacitance, and then the longest jobs of either corner by their committed run. The operating-point tables also halved the table time (sg13g2_xor2_1 at 1.2 V on its committed grid from 455 s to 213 s).
+     - ``tests/test_schedule.py`` (both corners in one plan, the longest job of either corner first in both orders) and ``reports/ci_budget.md``
+   * - The kit ships no Liberty at 0.90 V, so sign-off's reference check compares nothing at that corner and says so only in a note, which the NLDM report took as a report without a kit median and refused.
+     - low
+     - The report quotes sign-off's note for a corner without a kit median, and still fails when the report holds neither.
+     - ``tests/test_report.py``

@@ -17,12 +17,14 @@ Arcs and side states
 
 The logic of each cell is written in ``efidel/arcs.py`` as a Liberty function. An arc from input X is measured in every assignment of the other inputs that makes the output follow X, and each such side state is one ``timing`` group with its ``when``. For example, ``sg13g2_xor2_1`` A is measured with B low (positive unate) and with B high (negative unate), and ``sg13g2_a21oi_1`` B1 in three states of A1 and A2. A default group without ``when`` follows, holding entry by entry the delay of the slowest state and the transition of that same state. The six cells have 20 arc states in all.
 
-Stimulus and quiet time
------------------------
+Stimulus
+--------
 
-The switching input starts high, falls, then rises and falls again. The rise and the last fall are measured, so one transient gives both output edges. Each edge is a straight ramp whose 20 to 80% time is the table's slew, so it runs ``slew / 0.6`` from rail to rail. Each measured edge starts exactly one quiet time after the end of the previous ramp.
+Each output edge of a table entry is measured from the DC operating point of its input state. One transient holds the switching input at its starting level, starts the edge 10 ps into the run, and ends after the point's need: four delays plus five output transitions, the longer edge of each. A second transient does the same for the other input edge, so a point takes two measuring runs. Each edge is a straight ramp whose 20 to 80% time is the table's slew, so it runs ``slew / 0.6`` from rail to rail. Sign-off measures each arc the same way, in a transient that starts from the operating point with the edge a fraction of a nanosecond in.
 
-The quiet time is 2 ns, or four delays plus five output transitions of the point when that is longer, rounded up to 0.5 ns. The inner nodes of a stack keep drifting long after the output has settled, so a fixed rule is the only way that two runs describe the same state. A pilot transient at a 20 ps step sizes the quiet time. The measuring run is repeated with a longer quiet time if its own edges need one, at most three times. It ends the point's need (four delays and five transitions, unrounded) after the last ramp rather than a whole quiet time, which leaves every delay and transition as it was and saves a sixth of the run.
+The tables used to hold the state 2 ns after the previous edge, but the inner nodes of a stack keep drifting for much longer than any quiet time we could afford. On sg13g2_nand3_1 C at 0.9 V, 18.6 ps and 1 fF, the fall delay is 112.59 ps after 2 ns of quiet, 114.51 after 8 ns, 115.87 after 32 ns and 117.54 after 128 ns, and 122.58 ps from the operating point, whose limit is 6.13 ps (probe on this machine, 2 ps step up to 8 ns and 5 ps beyond). At 1.2 V the same change moved the tables of sg13g2_nand3_1 C by up to 1.16 times the limit in delay and 1.65 times in transition (the fall delay at 283 ps and 1 fF went from 117.30 to 124.52 ps), and those of sg13g2_xor2_1 B with A high by 1.10 and 1.33 times, each at the lightest load (both cells rerun on their committed grids). A longer quiet time would only have moved the tables part of the way, so the tables now describe the state that sign-off measures. The pulse trains still use a stated quiet time between pulses, since a channel describes a history, and the history error of each channel gives the drift between 1 ns and 1 us of quiet.
+
+A pilot pair of transients at a 20 ps step sizes the need and the step. The pilot ends 2 ns after its ramp, and that window doubles, at most five times, until both edges complete. The measuring runs are repeated with the longer need if their own edges ask for one, at most three times. Starting from the operating point also shortened the tables, because no run waits through a quiet time: on the committed grids at 1.2 V the tables of sg13g2_nand3_1 took 100 s and those of sg13g2_xor2_1 213 s, against about 200 s and 455 s with the quiet time.
 
 We keep the kit's thresholds: delays between 50% crossings, transitions between 20% and 80%, and ``slew_derate_from_library : 1``. The header reader refuses a library that states other thresholds.
 
@@ -34,14 +36,16 @@ Transients use gear integration at ``reltol=1e-3`` and ``trtol=0.15``. The large
 Grid
 ----
 
-The index is geometric, from the kit's fastest slew (18.6 ps) to 2.5 ns in 10 points, and from 1 fF to the output's ``max_capacitance`` in 12 points. The ``max_capacitance`` is the design limit that the kit's typical library states for that pin. It is read at run time, and no table value is taken from the kit's files.
+The index is geometric, from the kit's fastest slew (18.6 ps) to the corner's slew top in 10 points, and from 1 fF to the output's ``max_capacitance`` in 12 points. The ``max_capacitance`` is the design limit that the kit's typical library states for that pin, at both corners. It is read at run time, and no table value is taken from the kit's files.
+
+Every output of the library drives some input of it, so no output transition may run past the slew index, which is also every input's ``max_transition``. The slew top is the kit's 2.5 ns at the nominal corner, where the slowest transition is 2499.3 ps (sg13g2_a21oi_1 B1 with A1 high, rising into 300 fF). At 0.9 V the slowest is the sg13g2_nand3_1 fall into its 300 fF, 5.23 ns behind a 2.5 ns input and 5.31 ns behind a 6 ns one, so the index there ends at 6 ns. ``efidel liberty`` refuses a library whose slowest transition passes the lowest slew top of its cells, naming the arc.
 
 Sign-off compares the table with ngspice between grid points as well, so we check that first. Every grid cell's middle point is simulated, and bilinear interpolation of the four corners must come within half of the arc limit of it, for the delay and the transition of both edges in every side state. Where it does not, the two intervals of that cell are split at their middles and the check runs again, for at most three rounds and at most 16 points per axis. The worst ratio is recorded with the tables.
 
 Capacitance and leakage
 -----------------------
 
-Input capacitance is the charge that the input source delivers over a rising and a falling edge at the fastest slew into 1 fF, divided by the supply, averaged over the pin's side states. Both edges integrate over the same time after their start, the ramp and the point's need, because the inner nodes of a stack keep drawing charge through the input long after its edge. Integrated over a whole quiet time instead, the fall charge of sg13g2_nand3_1 B and C was 0.5 and 0.6% larger. A test compares it with the time that a 20 kohm source takes to charge the pin to half the supply. Leakage is the power that all sources deliver at the DC operating point, in each of the cell's input vectors, and the cell's figure is their mean.
+Input capacitance is the charge that the input source delivers over a rising and a falling edge at the fastest slew into 1 fF, divided by the supply, averaged over the pin's side states. Both edges integrate over the same time after their start, the ramp and the point's need, because the inner nodes of a stack keep drawing charge through the input long after its edge. Integrated over a whole quiet time instead, the fall charge of sg13g2_nand3_1 B and C was 0.5 and 0.6% larger. Starting from the operating point moved the pin capacitances by up to 2.3% at 1.2 V (sg13g2_nand3_1 C rise 2.1% up, sg13g2_xor2_1 B rise 2.3% down). A test compares it with the time that a 20 kohm source takes to charge the pin to half the supply. Leakage is the power that all sources deliver at the DC operating point, in each of the cell's input vectors, and the cell's figure is their mean.
 
 Involution channels
 -------------------

@@ -21,7 +21,6 @@ PILOT_TRIES = 5
 FIRST_EDGE = 10e-12
 PILOT_STEP = 20e-12
 SLEW_MIN = 18.6e-12  # the kit's fastest input transition
-SLEW_MAX = 2.5e-9
 LOAD_MIN = 1e-15
 SLEW_POINTS = 10
 LOAD_POINTS = 12
@@ -41,7 +40,7 @@ class Point:
     delay: dict       # output edge -> seconds
     transition: dict  # output edge -> seconds
     charge: dict      # input edge -> coulombs from the input source
-    quiet: float
+    tail: float       # run time after the input ramp
     runs: int
 
 
@@ -62,31 +61,21 @@ def quiet_time(needed):
     return max(QUIET_MIN, round(steps * QUIET_STEP * 1e12) * 1e-12)
 
 
-def stimulus(vdd, slew, quiet, tail=None):
-    """PWL of the switching input: a settling fall, then the measured rise and fall.
+def stimulus(vdd, slew, input_edge, tail):
+    """PWL of the switching input: one edge from the operating point of its starting level.
 
-    Returns (pairs, [rise start, fall start], stop time). Each edge starts after the quiet time
-    from the end of the previous ramp, and the run ends the tail (default: the quiet time) after
-    the last ramp.
+    Returns (pairs, start, stop). The edge starts FIRST_EDGE into the run, and the run ends the tail
+    after the ramp.
     """
     ramp = measure.ramp_time(slew)
-    settle = FIRST_EDGE
-    rise = settle + ramp + quiet
-    fall = rise + ramp + quiet
-    stop = fall + ramp + (quiet if tail is None else tail)
-    pairs = [(0.0, vdd), (settle, vdd), (settle + ramp, 0.0), (rise, 0.0), (rise + ramp, vdd),
-             (fall, vdd), (fall + ramp, 0.0), (stop, 0.0)]
-    return pairs, [rise, fall], stop
-
-
-def charge_windows(starts, stop):
-    """One window per input edge, each as long as the last one, which ends with the run.
-
-    The inner nodes of a stack draw charge through the input long after its edge, so both edges
-    integrate over the same time after their start.
-    """
-    length = stop - starts[-1]
-    return [(start, start + length) for start in starts]
+    if input_edge not in ("rise", "fall"):
+        raise CharacterisationError(f"input edge is rise or fall, not {input_edge!r}")
+    if not tail > 0:
+        raise CharacterisationError(f"tail {tail} is not a positive time")
+    before, after = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    start = FIRST_EDGE
+    stop = start + ramp + tail
+    return [(0.0, before), (start, before), (start + ramp, after), (stop, after)], start, stop
 
 
 def _pwl(pairs):
@@ -137,10 +126,10 @@ class Bench(Testbench):
             self._flush()
 
     def run_point(self, arc, slew, load):
-        """Delay and transition of both output edges, after the stated quiet time.
+        """Delay and transition of both output edges, each from the operating point of its input state.
 
-        A pilot run at a coarse step sizes the quiet time and the step; the measuring run is
-        repeated with a longer quiet time if its own edges need one.
+        A pilot run at a coarse step sizes the tail and the step. The measuring runs are repeated with
+        a longer tail if their own edges need one.
         """
         where = f"{arc.related}->{arc.pin} when {arc.when}, slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
         self.select()
@@ -151,48 +140,47 @@ class Bench(Testbench):
         pilot = None
         for doubling in range(PILOT_TRIES):
             try:
-                pilot = self._run(arc, slew, QUIET_MIN * 2**doubling, PILOT_STEP, where)
+                pilot = self._run(arc, slew, PILOT_STEP, where, QUIET_MIN * 2**doubling)
                 break
             except CharacterisationError:
                 # a heavy load can take longer than the window to switch, so the window grows
                 if doubling == PILOT_TRIES - 1:
                     raise
-        quiet = quiet_time(quiet_needed(pilot.delay.values(), pilot.transition.values()))
+        tail = quiet_needed(pilot.delay.values(), pilot.transition.values())
         step = fine_step([*pilot.delay.values(), *pilot.transition.values()])
-        tail = min(quiet, quiet_needed(pilot.delay.values(), pilot.transition.values()))
         for tries in range(1, QUIET_TRIES + 1):
-            point = self._run(arc, slew, quiet, step, where, tail)
-            point.runs = tries + 1
+            point = self._run(arc, slew, step, where, tail)
+            point.runs = 2 * (tries + 1)
             needed = quiet_needed(point.delay.values(), point.transition.values())
-            if quiet_time(needed) <= quiet:
+            if needed <= tail:
                 return point
-            quiet, tail = quiet_time(needed), min(quiet_time(needed), needed)
-        raise CharacterisationError(f"{self.cell} {where}: quiet time {quiet * 1e9:g} ns still grows after "
+            tail = needed
+        raise CharacterisationError(f"{self.cell} {where}: the tail {tail * 1e9:g} ns still grows after "
                                     f"{QUIET_TRIES} runs; log {self.log}")
 
-    def _run(self, arc, slew, quiet, step, where, tail=None):
-        pairs, starts, stop = stimulus(self.corner.vdd, slew, quiet, tail)
-        self._set(arc.related, pairs)
-        self._transient(stop + FIRST_EDGE, where, step)
-        try:
-            return self._measure(arc, starts, stop, quiet)
-        except measure.MeasureError as error:
-            raise CharacterisationError(f"{self.cell} {where}: {error}; log {self.log}") from error
+    def _run(self, arc, slew, step, where, tail):
+        """Both input edges, each in its own transient from the operating point."""
+        point = Point({}, {}, {}, tail, 1)
+        for input_edge in ("rise", "fall"):
+            pairs, start, stop = stimulus(self.corner.vdd, slew, input_edge, tail)
+            self._set(arc.related, pairs)
+            self._transient(stop + FIRST_EDGE, where, step)
+            try:
+                self._measure(arc, input_edge, start, stop, point)
+            except measure.MeasureError as error:
+                raise CharacterisationError(f"{self.cell} {where}: {error}; log {self.log}") from error
+        return point
 
-    def _measure(self, arc, starts, stop, quiet):
+    def _measure(self, arc, input_edge, start, stop, point):
         time = self.spice.vector("time")
         source = self.spice.vector(arc.related.lower())
         target = self.spice.vector(self.output.lower())
         current = self.spice.vector(f"v_{arc.related.lower()}#branch")
         vdd = self.corner.vdd
-        delay, transition, charge = {}, {}, {}
-        windows = [(starts[0], starts[1]), (starts[1], stop)]
-        for input_edge, (start, end), (begin, finish) in zip(("rise", "fall"), windows, charge_windows(starts, stop)):
-            edge = output_edge(arc.sense, input_edge)
-            delay[edge] = measure.delay(time, source, target, vdd, input_edge, edge, start, end)
-            transition[edge] = measure.slew(time, target, vdd, edge, start, end)
-            charge[input_edge] = measure.charge(time, current, begin, finish)
-        return Point(delay, transition, charge, quiet, 1)
+        edge = output_edge(arc.sense, input_edge)
+        point.delay[edge] = measure.delay(time, source, target, vdd, input_edge, edge, start, stop)
+        point.transition[edge] = measure.slew(time, target, vdd, edge, start, stop)
+        point.charge[input_edge] = measure.charge(time, current, start, stop)
 
     def leakage(self):
         """Power drawn from every source in each input state, at the DC operating point."""
@@ -261,6 +249,8 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
     Without between, only the given grid is run, with no check between its points and no refinement.
     CI runs a committed grid this way, because the committed run of the same sources has made that check.
     """
+    if not slews and not corner.slew_top:
+        raise CharacterisationError(f"corner {corner.name} states no slew index top")
     began = clock.time()
     source = source or stamp.current()
     kit = open_kit()
@@ -268,7 +258,7 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
     runs = bench.runs
     arcs = arc_rules.cell_arcs(cell, bench.ports)
     max_capacitance = kit.max_capacitance(cell, bench.output)
-    slews = list(slews or geometric(SLEW_MIN, SLEW_MAX, SLEW_POINTS))
+    slews = list(slews or geometric(SLEW_MIN, corner.slew_top, SLEW_POINTS))
     loads = list(loads or geometric(LOAD_MIN, max_capacitance, LOAD_POINTS))
     points = {}
 
@@ -310,7 +300,7 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
         for name in TABLES:
             edge, kind = ("rise" if "rise" in name else "fall"), ("delay" if name.startswith("cell") else "transition")
             entry[name] = [[getattr(points[arc.name, (s, c)], kind)[edge] for c in loads] for s in slews]
-        entry["quiet_max"] = max(points[arc.name, (s, c)].quiet for s in slews for c in loads)
+        entry["tail_max"] = max(points[arc.name, (s, c)].tail for s in slews for c in loads)
         result["arcs"].append(entry)
 
     # charge over swing at the fastest slew and lightest load, averaged over side states

@@ -46,6 +46,32 @@ def run_fit(corner, cells, build, jobs, pending, slew=None, load=None, refit=Fal
     return schedule.write_channels(corner, cells, build, pending, models)
 
 
+def run_corners(options):
+    """Every cell of every corner in one pool, then each corner's Liberty and channel files."""
+    chosen = [corners.find(name) for name in dict.fromkeys(options.corner)]
+    cells = options.cells or list(arcs.CELLS)
+    unknown = [cell for cell in cells if cell not in arcs.FUNCTIONS]
+    if unknown:
+        raise KitError(f"unknown cells: {', '.join(unknown)}")
+    pending_list.rows(options.pending)
+    if options.committed_grid and not options.models:
+        raise CharacterisationError("--committed-grid needs --models")
+    for paths in schedule.run_cells(chosen, cells, options.build, options.jobs, options.models, options.slew,
+                                    options.load, options.committed_grid):
+        print(f"wrote {', '.join(paths)}")
+    failed = []
+    for corner in chosen:
+        print(f"wrote {schedule.write_liberty(corner, cells, options.build, options.models)}")
+        try:
+            print(f"wrote {schedule.write_channels(corner, cells, options.build, options.pending, options.models)}")
+        except CharacterisationError as error:
+            # the other corners' files are still written, so that every corner's misses are seen at once
+            print(f"efidel: {corner.name}: {error}", file=sys.stderr)
+            failed.append(corner.name)
+    if failed:
+        raise CharacterisationError(f"the channel files of {', '.join(failed)} were refused")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="efidel", description="Involution-channel delay calculation for sg13g2 cells.")
     parser.add_argument("--build", default="build", help="results folder (default: build)")
@@ -55,7 +81,11 @@ def main(argv=None):
                        ("run", "tables and channels of each cell on one loaded testbench, then the corner's files"),
                        ("fit", "measure pulse samples and fit every channel instance of each arc state")):
         command = commands.add_parser(name, help=text)
-        command.add_argument("--corner", required=True)
+        if name == "run":
+            command.add_argument("--corner", required=True, nargs="+",
+                                 help="one or more corners, whose cells share one pool of workers")
+        else:
+            command.add_argument("--corner", required=True)
         command.add_argument("--cells", nargs="+", default=None, help="default: every cell")
         command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
         command.add_argument("--models", default=None,
@@ -81,10 +111,13 @@ def main(argv=None):
     listing.add_argument("--list", default="signoff/pending")
     commands.add_parser("corners", help="list the corners")
     summary = commands.add_parser("report", help="write the Markdown report of a corner from a build or the models")
-    summary.add_argument("--corner", required=True)
+    which = summary.add_mutually_exclusive_group(required=True)
+    which.add_argument("--corner")
+    which.add_argument("--corners", nargs=2, metavar="CORNER",
+                       help="two corners side by side, the nominal one first (e.g. typ_1p20V_25C typ_0p90V_25C)")
     summary.add_argument("--signoff", default=None, help="sign-off report.json whose kit median to quote")
     summary.add_argument("--out", required=True)
-    summary.add_argument("--run", default=None, help="words naming the run (default: the corner's run.json)")
+    summary.add_argument("--run", default=None, help="words naming the run (default: each corner's run.json)")
     summary.add_argument("--cells", nargs="+", default=None, help="default: every cell")
     summary.add_argument("--channels", action="store_true", help="report the channels instead of the NLDM tables")
     mapping = commands.add_parser("map", help="map the small design onto a library with Yosys")
@@ -109,6 +142,22 @@ def main(argv=None):
             counts = synth.map_design(options.liberty, options.out or Path(options.build) / "map")
             print(", ".join(f"{count} {cell}" for cell, count in counts.items()))
             return 0
+        if options.command == "report" and options.corners:
+            if options.channels or options.signoff:
+                raise ValueError("--channels and --signoff go with --corner, not with --corners")
+            known = {corner.name for corner in corners.all_corners()}
+            unknown = [name for name in options.corners if name not in known]
+            if unknown:
+                raise KitError(f"unknown corners: {', '.join(unknown)}; corners are {', '.join(sorted(known))}")
+            root = Path(options.build)
+            runs = {name: options.run if options.run is not None else report.run_words(root, name)
+                    for name in options.corners}
+            cells = options.cells or list(arcs.CELLS)
+            print(f"wrote {report.write_corners(root, options.corners, options.out, runs, cells)}")
+            return 0
+        if options.command == "run":
+            run_corners(options)
+            return 0
         corner = corners.find(options.corner)
         if options.command == "keep":
             print(f"wrote {schedule.keep(corner, options.build, options.models, options.run)}")
@@ -132,19 +181,11 @@ def main(argv=None):
                               options.refit, options.models)
             print(f"wrote {written}")
             return 0
-        if options.command == "run":
-            pending_list.rows(options.pending)
-            if options.committed_grid and not options.models:
-                raise CharacterisationError("--committed-grid needs --models")
-            for paths in schedule.run_cells(corner, cells, options.build, options.jobs, options.models, options.slew,
-                                            options.load, options.committed_grid):
-                print(f"wrote {', '.join(paths)}")
         if options.command == "characterise":
             for path in run_characterise(corner, cells, options.build, options.jobs):
                 print(f"wrote {path}")
-        if options.command in ("liberty", "run"):
+        if options.command == "liberty":
             print(f"wrote {schedule.write_liberty(corner, cells, options.build, options.models)}")
-        if options.command in ("liberty", "run"):
             print(f"wrote {schedule.write_channels(corner, cells, options.build, options.pending, options.models)}")
     except (CharacterisationError, KitError, pending_list.PendingError, stamp.StampError, synth.SynthError,
             ValueError) as error:

@@ -2,6 +2,7 @@
 
 import json
 from pathlib import Path
+from statistics import median
 
 from .channels import from_dict
 from .fit import edges, first_edge_ratio, misses
@@ -16,15 +17,23 @@ def _points(slews, loads):
 
 
 def kit_median(report_json, corner):
-    """The kit median errors that sign-off reports for a corner; a report without one is an error."""
+    """The kit median errors that sign-off reports for a corner, or its note that the kit ships none there.
+
+    Returns (figures, note), one of them empty. A report with neither for the corner is an error.
+    """
     try:
-        figures = json.loads(Path(report_json).read_text())["figures"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ValueError(f"cannot read the figures of {report_json}: {error}") from error
+        report = json.loads(Path(report_json).read_text())
+        figures = report["figures"]
+        notes = report["checks"]["reference"].get("notes", [])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ValueError(f"cannot read the reference check of {report_json}: {error}") from error
     found = {name: value for name, value in figures.items() if name.startswith(f"kit_median_error_{corner}_")}
-    if not found or not all(isinstance(value, (int, float)) for value in found.values()):
-        raise ValueError(f"{report_json} holds no kit median figure for {corner}")
-    return found
+    if found and all(isinstance(value, (int, float)) for value in found.values()):
+        return found, ""
+    unmatched = [note for note in notes if isinstance(note, str) and note.startswith(f"corner {corner} was not compared")]
+    if not found and unmatched:
+        return {}, unmatched[0]
+    raise ValueError(f"{report_json} holds no kit median figure for {corner} and no note that it was not compared")
 
 
 def run_words(root, corner):
@@ -102,11 +111,15 @@ def write(root, corner, out, report_json=None, run_name="", cells=None):
               "|---|---|---|---|---|---|---|---|---|", *performance]
 
     if report_json:
-        medians = kit_median(report_json, corner)
-        lines += ["", "## Kit median", "",
-                  "The median error of our delays and slews against the kit's own tables at this corner, as sign-off "
-                  "computes it (the specification allows 25% on plain netlists).", ""]
-        lines += [f"- `{name}` = {value:.2f}%" for name, value in sorted(medians.items())]
+        medians, note = kit_median(report_json, corner)
+        lines += ["", "## Kit median", ""]
+        if medians:
+            lines += ["The median error of our delays and slews against the kit's own tables at this corner, as "
+                      "sign-off computes it (the specification allows 25% on plain netlists).", ""]
+            lines += [f"- `{name}` = {value:.2f}%" for name, value in sorted(medians.items())]
+        else:
+            lines += ["The kit ships no tables at this corner, so sign-off's reference check compares nothing here. "
+                      f"Its note reads: {note}."]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(line for line in lines) + "\n")
     return out
@@ -224,6 +237,166 @@ def write_channels(folder, corner, out, run_name, cells):
                          f"| {round(first['history_error'][second] * ps, 3) + 0.0:.3f} "
                          f"| {first['first_edge_shift'][polarity]['shift'] * ps:+.2f} "
                          f"({first['first_edge_shift'][polarity]['ratio']:.2f}) |")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out
+
+
+def _ps(value):
+    return f"{round(value * 1e12, 2) + 0.0:.2f}"
+
+
+def _corner_records(root, corner, cells):
+    """The char and channels records of each cell at one corner, refusing a missing or garbled one."""
+    records = {}
+    for cell in cells:
+        found = []
+        for kind, keys in (("char", ("slews", "loads", "arcs")), ("channels", ("channels",))):
+            path = Path(root) / kind / corner / f"{cell}.json"
+            if not path.exists():
+                raise ValueError(f"no {kind} record of {cell} at {corner} ({path} is missing)")
+            data = _record(path)
+            if not isinstance(data, dict) or any(key not in data for key in keys):
+                raise ValueError(f"{path} is not a {kind} record (it needs {', '.join(keys)})")
+            found.append(data)
+        records[cell] = tuple(found)
+    return records
+
+
+def _matched(groups, what):
+    """Pair up entries keyed alike at both corners; an entry at one corner only is an error."""
+    keyed = []
+    for corner, entries in groups:
+        table = {}
+        for key, label, entry in entries:
+            if key in table:
+                raise ValueError(f"{what} {label} appears twice at {corner}")
+            table[key] = (label, entry)
+        keyed.append((corner, table))
+    (first, one), (second, other) = keyed
+    for corner, table, elsewhere, against in ((first, one, second, other), (second, other, first, one)):
+        for key, (label, _) in table.items():
+            if key not in against:
+                raise ValueError(f"{what} {label} is at {corner} but not at {elsewhere}")
+    return [(label, entry, other[key][1]) for key, (label, entry) in one.items()]
+
+
+def _arc_key(cell, arc):
+    label = f"{cell} {arc['related']}->{arc['pin']}" + (f" when {arc['when']}" if arc["when"] else "")
+    return (arc["related"], arc["pin"], arc["when"]), label, arc
+
+
+def _channel_key(entry):
+    return (entry["instance"], entry["cell"], entry["related"], entry["pin"], entry["when"]), entry["name"], entry
+
+
+def _worst_history(entry):
+    return max(entry["history_error"].values(), key=abs)
+
+
+def write_corners(root, corners, out, runs, cells=None):
+    """Tables and channels of two corners side by side, from ROOT/char and ROOT/channels of each."""
+    if len(corners) != 2:
+        raise ValueError(f"the side-by-side report takes two corners, not {len(corners)}")
+    first, second = corners
+    root = Path(root)
+    if cells is None:
+        found = set()
+        for corner in corners:
+            stems = {path.stem for kind in ("char", "channels") for path in (root / kind / corner).glob("*.json")}
+            if not stems:
+                raise ValueError(f"no records of {corner} under {root / 'char' / corner} or {root / 'channels' / corner}")
+            found |= stems
+        cells = sorted(found)
+    records = {corner: _corner_records(root, corner, cells) for corner in corners}
+
+    # header
+    lines = ["# Both corners side by side", ""]
+    lines += [f"- {corner}: made by {runs[corner]}." for corner in corners]
+    lines += ["", f"Read from the records of {', '.join(cells)} under `{root / 'char'}` and `{root / 'channels'}`.", ""]
+
+    # tables
+    lines += ["## Tables", "",
+              "Delays and transitions in ps at two entries of each corner's own tables, the fastest slew into the "
+              "lightest load [0][0] and the slowest slew into the heaviest load [last][last]. The grids may differ "
+              "between the corners, so these entries are each corner's own grid corners, which the first table of "
+              f"each cell gives in ps and fF. The ratios are the figures at {second} over those at {first} at [0][0]."]
+    for cell in cells:
+        lines += ["", f"### {cell}", "", "| corner | grid | slew index ps | load index fF |", "|---|---|---|---|"]
+        for corner in corners:
+            data = records[corner][cell][0]
+            slews, loads = data["slews"], data["loads"]
+            lines.append(f"| {corner} | {len(slews)} x {len(loads)} | {slews[0] * 1e12:.1f} to {slews[-1] * 1e12:.1f} "
+                         f"| {loads[0] * 1e15:.1f} to {loads[-1] * 1e15:.1f} |")
+        columns = [f"{corner} {figure} {entry}" for corner in corners
+                   for figure in ("delay", "transition") for entry in ("[0][0]", "[last][last]")]
+        lines += ["", "| arc | when | sense | edge | " + " | ".join(columns) + " | delay ratio | transition ratio |",
+                  "|---|---|---|---|" + "---|" * (len(columns) + 2)]
+        pairs = _matched([(corner, [_arc_key(cell, arc) for arc in records[corner][cell][0]["arcs"]])
+                          for corner in corners], "arc state")
+        for label, nominal, low in pairs:
+            if nominal["sense"] != low["sense"]:
+                raise ValueError(f"arc state {label} is {nominal['sense']} at {first} and {low['sense']} at {second}")
+            for edge, delay_table, transition_table in EDGES:
+                figures = [_ps(arc[table][i][j]) for arc in (nominal, low)
+                           for table in (delay_table, transition_table) for i, j in ((0, 0), (-1, -1))]
+                ratios = [f"{low[table][0][0] / nominal[table][0][0]:.2f}" for table in (delay_table, transition_table)]
+                lines.append(f"| {nominal['related']}->{nominal['pin']} | {nominal['when'] or '-'} | {nominal['sense']} "
+                             f"| {edge} | " + " | ".join(figures + ratios) + " |")
+
+    # channels
+    channels = _matched([(corner, [_channel_key(entry) for cell in cells for entry in records[corner][cell][1]["channels"]])
+                         for corner in corners], "channel")
+    if not channels:
+        raise ValueError(f"no channels of {', '.join(cells)} at {first} or {second}")
+    columns = [f"{corner} {figure}" for corner in corners
+               for figure in ("unseen ratio", "fitted ratio", "smallest pulse ratio high, low", "first-edge ratio",
+                              "floor", "steady rise, fall ps", "smallest pulse high, low ps", "history error ps")]
+    lines += ["", "## Channels", "",
+              "Ratios are errors over the bound, the larger of 5% and 2 ps, so a ratio above 1 is a miss. The steady "
+              "delays, the smallest pulses that ngspice lets through (at the cell's input) and the history error "
+              "belong to the arc state's measurement and are the same for every instance. The history error is that "
+              "of the edge where it is larger in magnitude.", "",
+              "| arc | instance | " + " | ".join(columns) + " |", "|---|---|" + "---|" * len(columns)]
+    for _, nominal, low in channels:
+        figures = []
+        for entry in (nominal, low):
+            pulse = entry["smallest_pulse"]
+            figures += [f"{entry['unseen_ratio']:.2f}", f"{entry['fitted_ratio']:.2f}",
+                        f"{pulse['high']['ratio']:.2f}, {pulse['low']['ratio']:.2f}",
+                        f"{first_edge_ratio(entry):.2f}", f"{entry['floor']:.2f}",
+                        f"{_ps(entry['steady']['rise'])}, {_ps(entry['steady']['fall'])}",
+                        f"{_ps(pulse['high']['ngspice'])}, {_ps(pulse['low']['ngspice'])}",
+                        _ps(_worst_history(entry))]
+        lines.append(f"| {_arc_label(nominal)} | {nominal['instance']} | " + " | ".join(figures) + " |")
+
+    # what the reduced supply changes
+    lines += ["", "## What the reduced supply changes", "",
+              f"Each sentence compares the channel records of {second} with those of {first}.", ""]
+    instances = list(dict.fromkeys(nominal["instance"] for _, nominal, _ in channels))
+    for instance in instances:
+        pairs = [(nominal, low) for _, nominal, low in channels if nominal["instance"] == instance]
+        higher = sum(low["unseen_ratio"] > nominal["unseen_ratio"] for nominal, low in pairs)
+        medians = [median(entry["unseen_ratio"] for entry in side) for side in zip(*pairs)]
+        floors = [sum(entry["floor"] > 1 for entry in side) for side in zip(*pairs)]
+        lines.append(f"- The {instance} channel has a higher unseen ratio at {second} than at {first} on {higher} of "
+                     f"{len(pairs)} arc states. Its median unseen ratio is {medians[0]:.2f} at {first} and "
+                     f"{medians[1]:.2f} at {second}, and the floor is above 1 on {floors[0]} of them at {first} "
+                     f"and on {floors[1]} at {second}.")
+    lines.append("")
+    for cell in cells:
+        states = {}
+        for _, nominal, low in channels:
+            if nominal["cell"] == cell:
+                states.setdefault((nominal["related"], nominal["pin"], nominal["when"]), (nominal, low))
+        if not states:
+            continue
+        ratios = [low["steady"][edge] / nominal["steady"][edge]
+                  for nominal, low in states.values() for edge in ("rise", "fall")]
+        count = f"{len(states)} arc state" + ("s" if len(states) != 1 else "")
+        lines.append(f"- The steady delay of {cell} at {second} is {sum(ratios) / len(ratios):.2f} times that at "
+                     f"{first}, the mean over both edges of its {count}.")
+
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
     return out

@@ -24,7 +24,7 @@ def _share(ready):
 
 
 def _cell(job):
-    """Tables, then channels, of one cell on one loaded testbench."""
+    """Tables, then channels, of one cell at one corner on one loaded testbench."""
     cell, corner, build, models, slew, load, source, grid = job
     try:
         stamp.unchanged(source, f"{cell} at {corner.name}")
@@ -34,9 +34,9 @@ def _cell(job):
     finally:
         # the other cells' channel load is this cell's pin capacitance, so they wait for its tables
         if cell == fit.LOAD_CELL and _ready is not None:
-            _ready.set()
+            _ready[corner.name].set()
     if _ready is not None and cell != fit.LOAD_CELL:
-        _ready.wait()
+        _ready[corner.name].wait()
     channels = fit.fit_cell(cell, corner, build, slew, load, bench=bench, models=models, source=source)
     return str(tables), str(channels)
 
@@ -51,16 +51,19 @@ def cost(cell, corner, models):
         return None
 
 
-def order(cells, corner=None, models=None):
-    """The load cell first, then the longest cells, so that the pool ends together.
+def plan(cells, corners, models=None):
+    """(cell, corner) jobs of one pool: every corner's load cell first, then the longest jobs.
 
-    The length is that of the committed run when every cell has one, else the count of arc states.
+    The length is that of the committed run when every job has one, else the count of arc states, and
+    ties keep the corners' order.
     """
     kit = open_kit()
-    length = {cell: cost(cell, corner, models) for cell in cells} if models else {}
+    jobs = [(cell, corner) for corner in corners for cell in cells]
+    length = {(cell, corner): cost(cell, corner, models) for cell, corner in jobs} if models else {}
     if not length or None in length.values():
-        length = {cell: len(arc_rules.cell_arcs(cell, kit.ports(cell))) for cell in cells}
-    return sorted(cells, key=lambda cell: (cell != fit.LOAD_CELL, -length[cell], cell))
+        length = {(cell, corner): len(arc_rules.cell_arcs(cell, kit.ports(cell))) for cell, corner in jobs}
+    rank = {id(corner): position for position, corner in enumerate(corners)}
+    return sorted(jobs, key=lambda job: (job[0] != fit.LOAD_CELL, -length[job], rank[id(job[1])], job[0]))
 
 
 def committed_grid(cell, corner, models):
@@ -74,22 +77,25 @@ def committed_grid(cell, corner, models):
         raise CharacterisationError(f"no committed grid of {cell} at {corner.name} ({path}: {error})") from error
 
 
-def run_cells(corner, cells, build, jobs, models=None, slew=None, load=None, committed=False):
-    """One worker process per cell, each with its own libngspice and run folder.
+def run_cells(corners, cells, build, jobs, models=None, slew=None, load=None, committed=False):
+    """One worker process per cell and corner, each with its own libngspice and run folder, in one pool.
 
     The stamp is taken once, before any worker starts, and every record must still match it when written.
     With committed, each cell's tables are run on its committed grid, without the between-point check.
     """
     source = stamp.current()
-    grids = {cell: committed_grid(cell, corner, models) if committed else None for cell in cells}
-    work = [(cell, corner, str(build), models, slew, load, source, grids[cell]) for cell in order(cells, corner, models)]
+    grids = {(cell, corner.name): committed_grid(cell, corner, models) if committed else None
+             for corner in corners for cell in cells}
+    work = [(cell, corner, str(build), models, slew, load, source, grids[cell, corner.name])
+            for cell, corner in plan(cells, corners, models)]
     if jobs <= 1 or len(work) == 1:
         _share(None)
         return [_cell(job) for job in work]
     context = multiprocessing.get_context("spawn")
-    ready = context.Event()
+    ready = {corner.name: context.Event() for corner in corners}
     if fit.LOAD_CELL not in cells or load is not None:
-        ready.set()
+        for event in ready.values():
+            event.set()
     with ProcessPoolExecutor(max_workers=min(jobs, len(work)), mp_context=context, initializer=_share,
                              initargs=(ready,), max_tasks_per_child=1) as pool:
         return list(pool.map(_cell, work))

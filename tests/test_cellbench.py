@@ -32,9 +32,10 @@ def test_both_stages_share_one_loaded_deck(bench):
 def test_the_nldm_runs_see_the_ideal_ramp_and_the_trains_the_driver(bench):
     # the same 50 ps ramp of the driver's input comes out slower from the driver into the pin
     bench.run_point(_arc(), 50e-12, 10e-15)
+    # the last run of a point is its falling input edge
     time, pin = bench.spice.vector("time"), bench.spice.vector("a")
-    start = characterise.FIRST_EDGE + measure.ramp_time(50e-12) + 2e-9
-    ideal = measure.slew(time, pin, VDD, "rise", start - 1e-12, start + 1e-9)
+    start = characterise.FIRST_EDGE
+    ideal = measure.slew(time, pin, VDD, "fall", start - 1e-12, start + 1e-9)
     assert ideal == pytest.approx(50e-12, rel=0.01)
 
     bench.run(_arc(), "high", [300e-12], 2e-9, 50e-12, 10e-15, 2e-12, "test")

@@ -12,26 +12,21 @@ def nominal():
     return corners.nominal()
 
 
-# stated quiet time
+# edges from the operating point, and the quiet time of the pulse trains
 
-def test_every_measured_edge_follows_the_quiet_time():
-    for slew in (18.6e-12, 0.4e-9, 2.5e-9):
-        for quiet in (2e-9, 7.5e-9):
-            pairs, starts, stop = characterise.stimulus(1.2, slew, quiet)
+def test_each_edge_starts_from_the_operating_point_of_its_level():
+    for slew in (18.6e-12, 0.4e-9, 6e-9):
+        for edge, before, after in (("rise", 0.0, 0.9), ("fall", 0.9, 0.0)):
+            pairs, start, stop = characterise.stimulus(0.9, slew, edge, 0.3e-9)
             ramp = slew / 0.6
-            times = [t for t, _ in pairs]
-            assert times == sorted(times)
-            for start in starts:
-                previous_end = max(t for t in times if t < start - 1e-18)
-                assert start - previous_end == pytest.approx(quiet, abs=1e-18)
-            assert stop - (starts[1] + ramp) == pytest.approx(quiet)
-            assert pairs[0][1] == 1.2 and pairs[-1][1] == 0.0
-            shorter = characterise.stimulus(1.2, slew, quiet, tail=0.3e-9)
-            assert shorter[1] == starts and shorter[0][:-1] == pairs[:-1]
-            assert shorter[2] - (starts[1] + ramp) == pytest.approx(0.3e-9)
-            rise, fall = characterise.charge_windows(shorter[1], shorter[2])
-            assert rise[0] == starts[0] and fall == (starts[1], shorter[2])
-            assert rise[1] - rise[0] == pytest.approx(fall[1] - fall[0], abs=1e-21)
+            assert [level for _, level in pairs] == [before, before, after, after]
+            assert [time for time, _ in pairs] == pytest.approx([0.0, start, start + ramp, stop], abs=1e-18)
+            assert start == characterise.FIRST_EDGE
+            assert stop - (start + ramp) == pytest.approx(0.3e-9)
+    with pytest.raises(CharacterisationError, match="rise or fall"):
+        characterise.stimulus(0.9, 50e-12, "up", 1e-9)
+    with pytest.raises(CharacterisationError, match="not a positive time"):
+        characterise.stimulus(0.9, 50e-12, "rise", 0.0)
 
 
 def test_quiet_time_rule():
@@ -45,6 +40,35 @@ def test_quiet_time_rule():
         characterise.quiet_time(float("nan"))
     with pytest.raises(CharacterisationError):
         characterise.quiet_time(-1e-12)
+
+
+def test_quiet_time_rule_at_the_low_supply():
+    """Figures of the order of sg13g2_nand3_1 at 0.9 V into the channel load: the rule takes the longer edge."""
+    delays, transitions = [112.6e-12, 51.3e-12], [78.4e-12, 43.2e-12]
+    need = 4 * 112.6e-12 + 5 * 78.4e-12
+    assert characterise.quiet_needed(delays, transitions) == pytest.approx(need)
+    assert characterise.quiet_needed(delays[::-1], transitions[::-1]) == pytest.approx(need)
+    assert characterise.quiet_time(need) == 2e-9
+
+    # a heavy point: 4 x 300 ps + 5 x 161 ps is 2.005 ns, just past 2 ns
+    slow = characterise.quiet_needed([300e-12, 250e-12], [161e-12, 90e-12])
+    assert slow == pytest.approx(2.005e-9)
+    assert characterise.quiet_time(slow) == 2.5e-9
+    assert characterise.quiet_needed([250e-12, 300e-12], [90e-12, 161e-12]) == pytest.approx(slow)
+    assert characterise.quiet_time(characterise.quiet_needed([300e-12], [159e-12])) == 2e-9
+
+
+def test_the_slew_index_ends_at_the_corner_top(nominal):
+    low = corners.low_supply()
+    assert nominal.slew_top == 2.5e-9 and low.slew_top == 6e-9
+    index = characterise.geometric(characterise.SLEW_MIN, low.slew_top, characterise.SLEW_POINTS)
+    assert index[0] == pytest.approx(18.6e-12) and index[-1] == pytest.approx(6e-9)
+
+
+def test_a_corner_without_a_slew_top_is_refused(tmp_path):
+    bare = corners.Corner("typ_0p90V_25C", "tt", 0.9, 25.0)
+    with pytest.raises(CharacterisationError, match="states no slew index top"):
+        characterise.characterise("sg13g2_inv_2", bare, tmp_path)
 
 
 def test_output_edge_follows_sense():
@@ -149,7 +173,8 @@ def _inverter_arc():
 
 def test_a_point_of_the_inverter(inverter):
     point = inverter.run_point(_inverter_arc(), 50e-12, 10e-15)
-    assert point.quiet == 2e-9 and point.runs == 2
+    assert point.runs == 4
+    assert point.tail >= characterise.quiet_needed(point.delay.values(), point.transition.values())
     for edge in ("rise", "fall"):
         assert 5e-12 < point.delay[edge] < 100e-12
         assert 5e-12 < point.transition[edge] < 200e-12
@@ -157,10 +182,11 @@ def test_a_point_of_the_inverter(inverter):
     assert point.charge["rise"] < 0 < point.charge["fall"]
 
 
-def test_a_heavy_point_waits_longer(inverter):
+def test_a_heavy_point_runs_longer(inverter):
+    light = inverter.run_point(_inverter_arc(), 50e-12, 10e-15)
     point = inverter.run_point(_inverter_arc(), 1e-9, 500e-15)
     needed = characterise.quiet_needed(point.delay.values(), point.transition.values())
-    assert point.quiet > 2e-9 and point.quiet >= needed
+    assert point.tail > 4 * light.tail and point.tail >= needed
 
 
 @pytest.mark.parametrize("slew, load", [(characterise.SLEW_MIN, characterise.LOAD_MIN), (55e-12, 1e-15),
@@ -182,12 +208,12 @@ def test_a_crossing_repeated_at_the_fine_setting(inverter, monkeypatch, slew, lo
 
 @pytest.mark.parametrize("slew, load", [(characterise.SLEW_MIN, characterise.LOAD_MIN), (1e-9, 200e-15)])
 def test_the_short_tail_leaves_the_point_as_it_was(inverter, monkeypatch, slew, load):
-    """The run ends the point's need after the last edge, not a whole quiet time, and measures the same."""
+    """The run ends the point's need after the edge, and a run four times as long measures the same."""
     arc = _inverter_arc()
     short = inverter.run_point(arc, slew, load)
     full = characterise.Bench._run
-    monkeypatch.setattr(characterise.Bench, "_run", lambda self, arc, slew, quiet, step, where, tail=None:
-                        full(self, arc, slew, quiet, step, where))
+    monkeypatch.setattr(characterise.Bench, "_run", lambda self, arc, slew, step, where, tail:
+                        full(self, arc, slew, step, where, 4 * tail))
     whole = inverter.run_point(arc, slew, load)
     assert short.delay == whole.delay and short.transition == whole.transition
 

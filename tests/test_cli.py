@@ -72,3 +72,32 @@ def test_a_misstated_or_stale_row_stops_the_fit(fake_fits):
                        "channel:exp/c/good/A-Y  unseen points 1.2 times the bound\n")
     with pytest.raises(CharacterisationError, match="now passes, so the row must go: channel:exp/c/good/A-Y"):
         cli.run_fit(corners.Corner("c", "tt", 1.2, 25.0), ["good", "bad"], fake_fits, 1, pending)
+
+
+def test_run_takes_both_corners_in_one_pool_and_writes_each(tmp_path, monkeypatch, capsys):
+    seen, written = [], []
+    monkeypatch.setattr(cli.schedule, "run_cells",
+                        lambda chosen, cells, *rest: seen.append(([c.name for c in chosen], cells)) or [])
+    monkeypatch.setattr(cli.schedule, "write_liberty", lambda corner, *rest: written.append(corner.name) or "lib")
+
+    def channels(corner, *rest):
+        if corner.name == "typ_1p20V_25C":
+            raise CharacterisationError("misses not named")
+        return "channels"
+    monkeypatch.setattr(cli.schedule, "write_channels", channels)
+    pending = tmp_path / "pending"
+    pending.write_text("brief:other  not built\n")
+    code = cli.main(["run", "--corner", "typ_1p20V_25C", "typ_0p90V_25C", "--cells", "sg13g2_inv_2",
+                     "--pending", str(pending)])
+    assert code == 1
+    assert seen == [(["typ_1p20V_25C", "typ_0p90V_25C"], ["sg13g2_inv_2"])]
+    # the refused corner does not keep the other's files from being written
+    assert written == ["typ_1p20V_25C", "typ_0p90V_25C"]
+    assert "the channel files of typ_1p20V_25C were refused" in capsys.readouterr().err
+
+
+def test_run_refuses_an_unknown_corner(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("brief:other  not built\n")
+    assert cli.main(["run", "--corner", "typ_1p20V_25C", "nokit_0p90V_25C", "--pending", str(pending)]) == 1
+    assert "unknown corner 'nokit_0p90V_25C'" in capsys.readouterr().err

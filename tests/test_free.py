@@ -1,11 +1,15 @@
 import json
 import math
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq, least_squares
 
 from efidel import fit
-from efidel.channels import ExpChannel, FreeChannel, involution_residual, involution_samples, smallest_pulse
+from efidel.channels import (ExpChannel, FreeChannel, free, from_dict, involution_residual, involution_samples,
+                             smallest_pulse)
 
 PS = 1e-12
 TRUE = ExpChannel(tp=8e-12, tau_up=30e-12, tau_down=22e-12, vth=0.43)
@@ -133,3 +137,63 @@ def test_garbled_parameters_fail(fitted, change):
 def test_garbled_or_empty_samples_fail(samples):
     with pytest.raises(ValueError):
         FreeChannel.fit(samples, {"rise": 3e-11, "fall": 3e-11}, {"rise": 2e-11, "fall": 2e-11})
+
+
+def test_shifts_of_many_rows_are_brentq_on_each_row():
+    rng = np.random.default_rng(3)
+    knots = np.array([-700, -100, -10, -1, 0, 1, 10, 100, 700]) * PS
+    shapes = rng.uniform(-3, 3, (20, len(knots)))
+    left, right = rng.uniform(1e9, 1e11, 20), rng.uniform(1e9, 1e11, 20)
+    found = free._shifts(knots, shapes, left, right, 30 * PS, 25 * PS)
+    for shape, slope_left, slope_right, shift in zip(shapes, left, right, found):
+        def mismatch(x):
+            return free._mismatch(knots, (shape + x)[None], slope_left, slope_right, 30 * PS, 25 * PS)[0]
+
+        low, high = -1.0, 1.0
+        while mismatch(low) > 0:
+            low *= 2
+        while mismatch(high) < 0:
+            high *= 2
+        assert shift == brentq(mismatch, low, high, xtol=free.SHIFT_XTOL, rtol=free.SHIFT_RTOL,
+                               maxiter=free.SHIFT_STEPS)
+
+
+def test_batched_differences_take_the_steps_of_two_point(monkeypatch):
+    found = {}
+
+    def captured(fun, x0, jac, bounds, **options):
+        found.update(fun=fun, x0=x0, jac=jac, bounds=bounds)
+        return SimpleNamespace(x=x0)
+
+    monkeypatch.setattr(free, "least_squares", captured)
+    samples = exact_samples(TRUE, np.geomspace(1 * PS, 700 * PS, 16))
+    steady = {"rise": TRUE.steady_up, "fall": TRUE.steady_down}
+    FreeChannel.fit(samples, steady, {"rise": TRUE.tau_up * math.log(4), "fall": TRUE.tau_down * math.log(4)})
+    monkeypatch.undo()
+
+    # a few steps, with every parameter at a bound at least once
+    options = {"bounds": found["bounds"], "max_nfev": 6, "method": "trf", "ftol": free.TOLERANCE,
+               "xtol": free.TOLERANCE, "gtol": free.TOLERANCE}
+    starts = [found["x0"], np.array(found["bounds"][1]) - 1e-9, np.array(found["bounds"][0]) + 1e-9]
+    for start in starts:
+        by_rows = least_squares(found["fun"], start, jac=found["jac"], **options)
+        by_columns = least_squares(found["fun"], start, jac="2-point", **options)
+        assert np.array_equal(by_rows.x, by_columns.x) and np.array_equal(by_rows.jac, by_columns.jac)
+
+
+def _deep_tail_case():
+    case = json.loads((Path(__file__).parent / "cases" / "free_xor2_b_low_0p90V.json").read_text())
+    return from_dict(case["parameters"]), case["widest"]
+
+
+def test_the_involution_check_reaches_the_deep_fall_tail():
+    """The float64 start of the Newton steps was minus infinity there, and 1 + tanh(s) cancelled to zero."""
+    channel, widest = _deep_tail_case()
+    assert max(involution_residual(channel, involution_samples(channel, widest))) < 1e-60
+
+
+def test_newton_steps_that_do_not_settle_fail(monkeypatch):
+    channel, widest = _deep_tail_case()
+    monkeypatch.setattr(free, "PRECISE_STEPS", 1)
+    with pytest.raises(ValueError, match="did not converge in 1 Newton steps"):
+        involution_residual(channel, involution_samples(channel, widest))

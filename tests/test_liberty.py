@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from efidel.liberty import sdf_condition, slowest_index, slowest_state, write_library
+from efidel.liberty import index_reach, sdf_condition, slowest_index, slowest_state, write_library
 
 CASES = Path(__file__).parent / "cases"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -292,3 +292,33 @@ def test_slowest_index_in_both_orders_and_on_a_tie():
 def test_slowest_index_of_a_garbled_table_fails():
     with pytest.raises(ValueError):
         slowest_index([state("B", [[float("nan"), 1.0]], [[1.0, 1.0]]), state("!B", [[1.0, 1.0]], [[1.0, 1.0]])], "rise")
+
+
+# the slew index reaches the slowest transition of the library
+
+def _reaching(cell, top, transition):
+    characterisation = copy.deepcopy(case("nand3"))
+    characterisation["cell"] = cell
+    characterisation["slews"][-1] = top
+    characterisation["arcs"][1]["fall_transition"][2][2] = transition
+    return characterisation
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_index_reach_takes_the_slowest_transition_and_the_lowest_top(order):
+    library = [_reaching("sg13g2_nand3_1", 6e-9, 5.3e-9), _reaching("sg13g2_inv_2", 5.5e-9, 2.2e-9)][::order]
+    slowest, where, top, lowest = index_reach(library)
+    assert slowest == 5.3e-9 and where == "sg13g2_nand3_1 B->Y when A&C fall"
+    assert top == 5.5e-9 and lowest == "sg13g2_inv_2"
+
+
+def test_a_transition_just_past_the_index_top_is_refused(tmp_path):
+    written(tmp_path, [_reaching("sg13g2_nand3_1", 6e-9, 6e-9)])
+    with pytest.raises(ValueError, match=r"sg13g2_nand3_1 B->Y when A&C fall takes 6000.0 ps, past the slew index "
+                                         r"top of sg13g2_inv_2 \(5999.9 ps\)"):
+        written(tmp_path, [_reaching("sg13g2_nand3_1", 6e-9, 6e-9), _reaching("sg13g2_inv_2", 5.9999e-9, 1e-9)])
+
+
+def test_index_reach_of_no_transitions_fails():
+    with pytest.raises(ValueError, match="no transitions"):
+        index_reach([])

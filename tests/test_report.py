@@ -6,17 +6,36 @@ import pytest
 from efidel import report
 
 
+NOTE = "corner typ_0p90V_25C was not compared: the kit ships none of its cells at tt, 0.9 V, 25 C"
+
+
+def _signoff_report(path, figures, notes):
+    path.write_text(json.dumps({"figures": figures, "checks": {"reference": {"status": "pass", "notes": notes}}}))
+    return path
+
+
 def test_kit_median_needs_its_figure(tmp_path):
-    path = tmp_path / "report.json"
-    path.write_text(json.dumps({"figures": {"kit_median_error_typ_1p20V_25C_plain_pct": 3.5, "other": 1}}))
-    assert report.kit_median(path, "typ_1p20V_25C") == {"kit_median_error_typ_1p20V_25C_plain_pct": 3.5}
-    with pytest.raises(ValueError):
+    path = _signoff_report(tmp_path / "report.json", {"kit_median_error_typ_1p20V_25C_plain_pct": 3.5, "other": 1}, [])
+    assert report.kit_median(path, "typ_1p20V_25C") == ({"kit_median_error_typ_1p20V_25C_plain_pct": 3.5}, "")
+    with pytest.raises(ValueError, match="no kit median figure for typ_0p90V_25C"):
         report.kit_median(path, "typ_0p90V_25C")
     path.write_text("{not json")
     with pytest.raises(ValueError):
         report.kit_median(path, "typ_1p20V_25C")
     with pytest.raises(ValueError):
         report.kit_median(tmp_path / "missing.json", "typ_1p20V_25C")
+    path.write_text(json.dumps({"figures": {"kit_median_error_typ_1p20V_25C_plain_pct": 3.5}}))
+    with pytest.raises(ValueError, match="cannot read the reference check"):
+        report.kit_median(path, "typ_1p20V_25C")
+
+
+def test_a_corner_the_kit_does_not_ship_is_quoted_from_the_note(tmp_path):
+    path = _signoff_report(tmp_path / "report.json", {"kit_median_error_typ_1p20V_25C_plain_pct": 2.9}, [NOTE])
+    assert report.kit_median(path, "typ_0p90V_25C") == ({}, NOTE)
+    assert report.kit_median(path, "typ_1p20V_25C")[1] == ""
+    # the note of another corner does not stand in
+    with pytest.raises(ValueError, match="no kit median figure for nokit_0p90V_25C"):
+        report.kit_median(path, "nokit_0p90V_25C")
 
 
 def _channel(name, when, unseen, pulse=0.5, instance="exp"):

@@ -75,10 +75,24 @@ def test_without_models_only_the_fresh_cells_are_written(folders):
     assert schedule.records("char", corner, SAMPLE, build) == [build / "char" / corner.name / "sg13g2_xor2_1.json"]
 
 
+def _cells(jobs):
+    return [cell for cell, _ in jobs]
+
+
 def test_the_load_cell_runs_first_and_the_longest_next():
-    assert schedule.order(["sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_inv_2"]) == \
+    corner = corners.nominal()
+    assert _cells(schedule.plan(["sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_inv_2"], [corner])) == \
         ["sg13g2_inv_2", "sg13g2_a21oi_1", "sg13g2_xor2_1"]
-    assert schedule.order(["sg13g2_buf_8", "sg13g2_mux2_1"]) == ["sg13g2_mux2_1", "sg13g2_buf_8"]
+    assert _cells(schedule.plan(["sg13g2_buf_8", "sg13g2_mux2_1"], [corner])) == ["sg13g2_mux2_1", "sg13g2_buf_8"]
+
+
+def test_both_corners_share_one_pool_with_each_load_cell_first():
+    nominal, low = corners.all_corners()
+    jobs = schedule.plan(["sg13g2_xor2_1", "sg13g2_inv_2", "sg13g2_a21oi_1"], [nominal, low])
+    assert [(cell, corner.name) for cell, corner in jobs] == [
+        ("sg13g2_inv_2", nominal.name), ("sg13g2_inv_2", low.name),
+        ("sg13g2_a21oi_1", nominal.name), ("sg13g2_a21oi_1", low.name),
+        ("sg13g2_xor2_1", nominal.name), ("sg13g2_xor2_1", low.name)]
 
 
 def _performance(models, corner, cell, seconds):
@@ -95,10 +109,22 @@ def test_the_committed_run_orders_the_cells_in_both_orders(tmp_path, slower):
     for cell in cells:
         _performance(tmp_path, corner, cell, 900.0 if cell == slower else 700.0)
     faster = ({"sg13g2_xor2_1", "sg13g2_a21oi_1"} - {slower}).pop()
-    assert schedule.order(cells, corner, tmp_path) == ["sg13g2_inv_2", slower, faster]
+    assert _cells(schedule.plan(cells, [corner], tmp_path)) == ["sg13g2_inv_2", slower, faster]
     # a cell without a committed run sends every cell back to its arc count
     (tmp_path / "char" / corner.name / "sg13g2_xor2_1.json").unlink()
-    assert schedule.order(cells, corner, tmp_path) == ["sg13g2_inv_2", "sg13g2_a21oi_1", "sg13g2_xor2_1"]
+    assert _cells(schedule.plan(cells, [corner], tmp_path)) == ["sg13g2_inv_2", "sg13g2_a21oi_1", "sg13g2_xor2_1"]
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_the_longest_job_of_either_corner_runs_first(tmp_path, slower):
+    pair = corners.all_corners()
+    cells = ["sg13g2_inv_2", "sg13g2_xor2_1"]
+    for position, corner in enumerate(pair):
+        for cell in cells:
+            _performance(tmp_path, corner, cell, 900.0 if (cell == "sg13g2_xor2_1" and position == slower) else 100.0)
+    jobs = schedule.plan(cells, pair, tmp_path)
+    assert [(cell, corner.name) for cell, corner in jobs][2:] == [
+        ("sg13g2_xor2_1", pair[slower].name), ("sg13g2_xor2_1", pair[1 - slower].name)]
 
 
 def _whole_build(build, corner, source):

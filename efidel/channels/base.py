@@ -238,19 +238,23 @@ def check_samples(samples, steady):
                 raise ValueError(f"the {edge} sample {point!r} is not a pair of finite times")
 
 
-def sample_residuals(channel, samples, steady):
+def sample_residuals(channel, samples, steady, model=None):
     """Each sample's error over the bound at its measured value, and both steady delays likewise.
 
-    A sample inside the model's dead zone gets a large residual that still points the way out.
+    A sample inside the model's dead zone gets a large residual that still points the way out. model, when
+    given, maps each edge to the delays at its samples in place of the channel's, one row for each of several
+    channels that share this one's steady delays and scale, and the residuals come in rows alike.
     """
     found = []
     for edge, points in samples.items():
         T, measured = np.array(points, dtype=float).reshape(-1, 2).T
-        model = np.asarray(channel.delta(edge, T), dtype=float)
-        dead = ~np.isfinite(model)
-        error = np.where(dead, 0.0, model - measured) / limit(measured)
+        delays = np.asarray(channel.delta(edge, T) if model is None else model[edge], dtype=float)
+        dead = ~np.isfinite(delays)
+        error = np.where(dead, 0.0, delays - measured) / limit(measured)
+        T = np.broadcast_to(T, delays.shape)
         error[dead] = PENALTY * (1 + (channel.domain_edge(edge) - T[dead]) / channel.scale())
         found.append(error)
+    rows = found[0].shape[:-1]
     for edge, delay in steady.items():
-        found.append([(channel.delta(edge, math.inf) - delay) / limit(delay)])
-    return np.concatenate(found)
+        found.append(np.full(rows + (1,), (channel.delta(edge, math.inf) - delay) / limit(delay)))
+    return np.concatenate(found, axis=-1)

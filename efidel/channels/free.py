@@ -23,9 +23,14 @@ PICO = 1e-12
 SHAPE_LIMIT = 15.0
 SLOPE_LIMITS = (1e-4, 10.0)  # per ps
 SOLVE_STEPS = 64
-SHIFT_LIMIT = 60.0
 SMALL_STEP = 1e-3
 PRECISE_STEPS = 100
+
+# shift that joins both tails
+SHIFT_LIMIT = 60.0
+SHIFT_STEPS = 200
+SHIFT_XTOL = 1e-15
+SHIFT_RTOL = 4 * np.finfo(float).eps
 
 
 def _softplus(x):
@@ -37,10 +42,17 @@ def _logcosh(x):
     return x + np.log1p(np.exp(-2 * x)) - math.log(2.0)
 
 
+def _some(mask):
+    """Whether any of a mask is set, three times faster than ndarray.any on short masks."""
+    return np.count_nonzero(mask) > 0
+
+
 def _mean_tanh(a, b):
-    """Mean of tanh over a linear run from a to b."""
-    a, b = np.broadcast_arrays(np.asarray(a, dtype=float), np.asarray(b, dtype=float))
+    """Mean of tanh over a linear run from a to b, two arrays of one shape."""
+    a, b = np.asarray(a, dtype=float), np.asarray(b, dtype=float)
     close = np.abs(b - a) < SMALL_STEP
+    if not _some(close):
+        return (_logcosh(b) - _logcosh(a)) / (b - a)
     out = np.empty(a.shape)
     out[close] = (np.tanh(a[close]) + 4 * np.tanh((a[close] + b[close]) / 2) + np.tanh(b[close])) / 6
     far = ~close
@@ -48,92 +60,279 @@ def _mean_tanh(a, b):
     return out
 
 
-class _Curve:
-    """dq/dp = tanh(s(p)), s piecewise linear through the knots and straight beyond them.
+def _levels(knots, values, slope_left):
+    """L at the knots, for each row of s."""
+    widths = knots[..., 1:] - knots[..., :-1]
+    integrals = widths * _mean_tanh(values[:, :-1], values[:, 1:])
+    return (_softplus(2 * values[:, 0]) / slope_left)[:, None] + np.concatenate(
+        [np.zeros((len(values), 1)), np.cumsum(widths + integrals, axis=1)], axis=1)
+
+
+def _mismatch(knots, values, slope_left, slope_right, steady_up, steady_down):
+    """The right tail's L at the last knot less the left tail's, for each row of s, zero on a consistent curve."""
+    right = 2 * knots[-1] + 2 * (steady_down - steady_up) + _softplus(-2 * values[:, -1]) / slope_right
+    return _levels(knots, values, slope_left)[:, -1] - right
+
+
+class _Curves:
+    """Curves with dq/dp = tanh(s(p)), s piecewise linear through the knots and straight beyond them, one a row.
 
     L(p) = p + q(p) + 2 steady_down rises from 0 at p = -inf, so delta_up(T) = p - T where
-    L(p) = 2 (T + steady_down). The mirror of the curve gives delta_down the same way.
+    L(p) = 2 (T + steady_down). The mirror of a curve gives delta_down the same way. The evaluations take
+    one value per row, so that a fit solves the curves of all its trial parameters in one pass.
     """
 
-    def __init__(self, knots, values, slope_left, slope_right, steady_up, steady_down):
-        self.p = np.asarray(knots, dtype=float)
-        self.s = np.asarray(values, dtype=float)
-        self.left, self.right = float(slope_left), float(slope_right)
-        self.steady_up, self.steady_down = float(steady_up), float(steady_down)
-        widths = np.diff(self.p)
-        integrals = widths * _mean_tanh(self.s[:-1], self.s[1:])
-        self.L = float(_softplus(2 * self.s[0])) / self.left + np.concatenate([[0.0], np.cumsum(widths + integrals)])
+    def __init__(self, knots, values, levels, slope_left, slope_right, steady_up, steady_down):
+        self.p, self.s, self.L = knots, values, levels
+        self.left, self.right, self.steady_up, self.steady_down = slope_left, slope_right, steady_up, steady_down
 
-    def mirror(self):
-        curve = _Curve(-self.p[::-1], -self.s[::-1], self.right, self.left, self.steady_down, self.steady_up)
+    @classmethod
+    def pairs(cls, knots, values, slope_left, slope_right, steady_up, steady_down):
+        """Each curve, for delta_up, and after all of them their mirrors, for delta_down."""
+        values = np.asarray(values, dtype=float)
+        knots = np.broadcast_to(np.asarray(knots, dtype=float), values.shape)
+        count = len(values)
+        left = np.broadcast_to(np.asarray(slope_left, dtype=float), count)
+        right = np.broadcast_to(np.asarray(slope_right, dtype=float), count)
+        knots, values = np.concatenate([knots, -knots[:, ::-1]]), np.concatenate([values, -values[:, ::-1]])
+        left, right = np.concatenate([left, right]), np.concatenate([right, left])
+        return cls(knots, values, _levels(knots, values, left), left, right, np.repeat([steady_up, steady_down], count),
+                   np.repeat([steady_down, steady_up], count))
 
-        def values():
-            knots, values = self.precise_values()
-            return [-x for x in knots[::-1]], [-x for x in values[::-1]]
-
-        curve.precise_values = values
-        return curve
-
-    def mismatch(self):
-        """The right tail's L at the last knot less the left tail's, zero on a consistent curve."""
-        right = 2 * self.p[-1] + 2 * (self.steady_down - self.steady_up) + float(_softplus(-2 * self.s[-1])) / self.right
-        return self.L[-1] - right
-
-    def slope_s(self, p):
-        return np.interp(p, self.p, self.s) + np.where(p < self.p[0], self.left * (p - self.p[0]), 0.0) \
-            + np.where(p > self.p[-1], self.right * (p - self.p[-1]), 0.0)
+    def take(self, rows):
+        """The curves of the given rows, such as one for each value to evaluate."""
+        return _Curves(self.p[rows], self.s[rows], self.L[rows], self.left[rows], self.right[rows],
+                       self.steady_up[rows], self.steady_down[rows])
 
     def level(self, p):
-        """L(p) and s(p), vectorised."""
-        p = np.asarray(p, dtype=float)
-        s = self.slope_s(p)
-        out = np.empty(p.shape)
-        left = p < self.p[0]
-        right = p > self.p[-1]
+        """L(p) and s(p), each row at its own p.
+
+        Between the knots s takes np.interp's formula and its rule at a knot, so that it rounds as np.interp does.
+        """
+        out, s = np.empty(p.shape), np.empty(p.shape)
+        left = p < self.p[:, 0]
+        right = p > self.p[:, -1]
         inside = ~(left | right)
-        out[left] = _softplus(2 * s[left]) / self.left
-        out[right] = 2 * p[right] + 2 * (self.steady_down - self.steady_up) + _softplus(-2 * s[right]) / self.right
-        k = np.clip(np.searchsorted(self.p, p[inside], side="right") - 1, 0, len(self.p) - 2)
-        run = p[inside] - self.p[k]
-        out[inside] = self.L[k] + run + run * _mean_tanh(self.s[k], s[inside])
+
+        if _some(left):
+            s[left] = self.s[left, 0] + self.left[left] * (p[left] - self.p[left, 0])
+            out[left] = _softplus(2 * s[left]) / self.left[left]
+
+        if _some(right):
+            s[right] = self.s[right, -1] + self.right[right] * (p[right] - self.p[right, -1])
+            out[right] = 2 * p[right] + 2 * (self.steady_down[right] - self.steady_up[right]) \
+                + _softplus(-2 * s[right]) / self.right[right]
+
+        if _some(inside):
+            rows, x = np.flatnonzero(inside), p[inside]
+            k = np.minimum(np.count_nonzero(self.p[rows] <= x[:, None], axis=1) - 1, self.p.shape[1] - 2)
+            knot, value = self.p[rows, k], self.s[rows, k]
+            inner = (self.s[rows, k + 1] - value) / (self.p[rows, k + 1] - knot) * (x - knot) + value
+            inner = np.where(x == self.p[rows, -1], self.s[rows, -1], np.where(x == knot, value, inner))
+            s[inside] = inner
+            run = x - knot
+            out[inside] = self.L[rows, k] + run + run * _mean_tanh(value, s[inside])
         return out, s
 
     def delta_up(self, T):
-        values = times(T)
-        out = np.full(values.shape, -np.inf)
-        target = 2 * (values + self.steady_down)
-        out[np.isposinf(values)] = self.steady_up
-        live = (target > 0) & np.isfinite(values)
+        """delta_up of each row at its own T."""
+        out = np.full(T.shape, -np.inf)
+        target = 2 * (T + self.steady_down)
+        steady = np.isposinf(T)
+        out[steady] = self.steady_up[steady]
+        live = (target > 0) & np.isfinite(T)
+        if _some(live):
+            out[live] = self.take(live)._solve(target[live]) - T[live]
+        return out
+
+    def _solve(self, goal):
+        """p with L(p) = goal on each row."""
 
         # left tail in closed form, the rest by Newton steps kept inside a bracket between knots
-        goal = target[live]
         p = np.empty(goal.shape)
-        tail = goal <= self.L[0]
-        p[tail] = self.p[0] + (0.5 * np.log(np.expm1(self.left * goal[tail])) - self.s[0]) / self.left
+        tail = goal <= self.L[:, 0]
+        if _some(tail):
+            p[tail] = self.p[tail, 0] + (0.5 * np.log(np.expm1(self.left[tail] * goal[tail])) - self.s[tail, 0]) \
+                / self.left[tail]
         rest = ~tail
-        goal = goal[rest]
-        k = np.searchsorted(self.L, goal, side="right") - 1
-        low = self.p[k]
-        beyond = k >= len(self.p) - 1
-        rate = max(1 + math.tanh(self.s[-1]), 1e-300)
-        high = np.where(beyond, self.p[-1] + (goal - self.L[-1]) / rate,
-                        self.p[np.minimum(k + 1, len(self.p) - 1)])
+        if _some(rest):
+            p[rest] = self.take(rest)._newton(goal[rest])
+        return p
+
+    def _newton(self, goal):
+        """p with L(p) = goal on each row, from the bracket between the knots that holds it."""
+        every = np.arange(len(goal))
+        last = self.p.shape[1] - 1
+        k = np.count_nonzero(self.L <= goal[:, None], axis=1) - 1
+        low = self.p[every, k]
+        high = self.p[every, np.minimum(k + 1, last)]
+
+        # Take tanh at the last knot by math.tanh, not np.tanh, which can differ in the last bit: the committed
+        # channels were fitted with math.tanh here.
+        beyond = k >= last
+        rate = [max(1 + math.tanh(value), 1e-300) for value in self.s[beyond, -1]]
+        high[beyond] = self.p[beyond, -1] + (goal[beyond] - self.L[beyond, -1]) / rate
+
+        # A row leaves the steps once it is done, so it ends where it would end alone. Beyond the last knot,
+        # where tanh(s) rounds to 1, a Newton step lands on the bracket's edge and the guess only bisects, for
+        # some 34 steps, so those rows go on alone.
         guess = (low + high) / 2
-        done = np.zeros(goal.shape, dtype=bool)
+        found = guess.copy()
+        rows, curves = every, self
+        tolerance = 4 * np.finfo(float).eps * np.abs(goal)
         for _ in range(SOLVE_STEPS):
-            level, s = self.level(guess)
+            level, s = curves.level(guess)
             error = level - goal
-            done |= np.abs(error) <= 4 * np.finfo(float).eps * np.abs(goal)
-            if done.all():
-                break
-            high = np.where(~done & (error > 0), guess, high)
-            low = np.where(~done & (error <= 0), guess, low)
+            done = np.abs(error) <= tolerance
+            if _some(done):
+                found[rows[done]] = guess[done]
+                going = ~done
+                if not _some(going):
+                    return found
+                rows, curves = rows[going], curves.take(going)
+                goal, tolerance, guess, low, high, s, error = (
+                    x[going] for x in (goal, tolerance, guess, low, high, s, error))
+            high = np.where(error > 0, guess, high)
+            low = np.where(error <= 0, guess, low)
             step = guess - error / (1 + np.tanh(s))
             inside = (step > low) & (step < high)
-            guess = np.where(done, guess, np.where(inside, step, (low + high) / 2))
-        p[rest] = guess
-        out[live] = p - values[live]
-        return shaped(out, T)
+            guess = np.where(inside, step, (low + high) / 2)
+        found[rows] = guess
+        return found
+
+
+def _shifts(knots, shapes, slope_left, slope_right, steady_up, steady_down):
+    """The shift of s on each row of shapes that joins both tails of its curve.
+
+    The bracket doubles out from (-1, 1). Every row then takes the steps of scipy's brentq, as _brentq
+    transcribes it, while the mismatches of all rows are worked out together, so a row's shift is the one
+    that brentq gives it alone.
+    """
+    knots = np.asarray(knots, dtype=float)
+    shapes = np.asarray(shapes, dtype=float)
+    slope_left, slope_right = np.asarray(slope_left, dtype=float), np.asarray(slope_right, dtype=float)
+    count = len(shapes)
+
+    def mismatch(rows, shift):
+        return _mismatch(knots, shapes[rows] + shift[:, None], slope_left[rows], slope_right[rows], steady_up,
+                         steady_down)
+
+    # bracket
+    every = np.arange(count)
+    low, high = np.full(count, -1.0), np.full(count, 1.0)
+    at_low, at_high = mismatch(every, low), mismatch(every, high)
+    wider = (at_low > 0) & (low > -SHIFT_LIMIT)
+    while wider.any():
+        low[wider] *= 2
+        at_low[wider] = mismatch(every[wider], low[wider])
+        wider = (at_low > 0) & (low > -SHIFT_LIMIT)
+    wider = (at_high < 0) & (high < SHIFT_LIMIT)
+    while wider.any():
+        high[wider] *= 2
+        at_high[wider] = mismatch(every[wider], high[wider])
+        wider = (at_high < 0) & (high < SHIFT_LIMIT)
+    if not np.all((at_low <= 0) & (at_high >= 0)):
+        raise ValueError("no shift of the curve carries both steady states")
+
+    # Each row steps on its own and asks for its mismatch; the rows still stepping are evaluated together.
+    solvers = [_brentq(*start) for start in zip(low, high, at_low, at_high)]
+    shift = np.empty(count)
+    asked = {}
+    for row, solver in enumerate(solvers):
+        try:
+            asked[row] = next(solver)
+        except StopIteration as stop:
+            shift[row] = stop.value
+    while asked:
+        rows = np.fromiter(asked, dtype=int, count=len(asked))
+        for row, value in zip(rows, mismatch(rows, np.array([asked[row] for row in rows]))):
+            if math.isnan(value):
+                raise ValueError(f"the mismatch of the curve at shift {asked[row]!r} is NaN")
+            try:
+                asked[row] = solvers[row].send(float(value))
+            except StopIteration as stop:
+                shift[row] = stop.value
+                del asked[row]
+    return shift
+
+
+def _brentq(previous, current, at_previous, at_current):
+    """scipy's brentq (Zeros/brentq.c) line by line on one row, which yields each point and is sent its value.
+
+    The previous and the current point start at both ends of the bracket; the block lies across the root
+    from the current one.
+    """
+    previous, current, at_previous, at_current = float(previous), float(current), float(at_previous), float(at_current)
+    if at_previous == 0:
+        return previous
+    if at_current == 0:
+        return current
+    block = at_block = step_previous = step_current = 0.0
+    for _ in range(SHIFT_STEPS):
+        if at_previous != 0 and at_current != 0 and math.copysign(1, at_previous) != math.copysign(1, at_current):
+            block, at_block = previous, at_previous
+            step_previous = step_current = current - previous
+        if abs(at_block) < abs(at_current):
+            previous, current, block = current, block, current
+            at_previous, at_current, at_block = at_current, at_block, at_current
+
+        tolerance = (SHIFT_XTOL + SHIFT_RTOL * abs(current)) / 2
+        bisection = (block - current) / 2
+        if at_current == 0 or abs(bisection) < tolerance:
+            return current
+
+        # secant or inverse quadratic step, kept when short enough
+        short = False
+        if abs(step_previous) > tolerance and abs(at_current) < abs(at_previous):
+            # C divides by zero to an inf or a NaN, either of which fails the test for a short step
+            try:
+                if previous == block:
+                    trial = -at_current * (current - previous) / (at_current - at_previous)
+                else:
+                    slope_previous = (at_previous - at_current) / (previous - current)
+                    slope_block = (at_block - at_current) / (block - current)
+                    trial = -at_current * (at_block * slope_block - at_previous * slope_previous) \
+                        / (slope_block * slope_previous * (at_block - at_previous))
+            except ZeroDivisionError:
+                trial = math.nan
+            room = abs(step_previous) if abs(step_previous) < 3 * abs(bisection) - tolerance \
+                else 3 * abs(bisection) - tolerance
+            short = 2 * abs(trial) < room
+        if short:
+            step_previous, step_current = step_current, trial
+        else:
+            step_previous = step_current = bisection
+
+        previous, at_previous = current, at_current
+        current += step_current if abs(step_current) > tolerance else (tolerance if bisection > 0 else -tolerance)
+        at_current = yield current
+    raise RuntimeError(f"the shift of the curve did not converge in {SHIFT_STEPS} steps")
+
+
+class _Curve:
+    """One row of a _Curves, evaluated at any array of values, and again in mpmath."""
+
+    def __init__(self, curves, row, precise_values):
+        self.curves, self.row, self.precise_values = curves, row, precise_values
+        self.left, self.right = float(curves.left[row]), float(curves.right[row])
+        self.steady_down = float(curves.steady_down[row])
+
+    def _each(self, values):
+        return self.curves.take(np.full(values.size, self.row))
+
+    def slope_s(self, p):
+        p = np.asarray(p, dtype=float)
+        return self._each(p).level(p.ravel())[1].reshape(p.shape)
+
+    def level(self, p):
+        """L(p) and s(p) at an array of p."""
+        p = np.asarray(p, dtype=float)
+        level, s = self._each(p).level(p.ravel())
+        return level.reshape(p.shape), s.reshape(p.shape)
+
+    def delta_up(self, T):
+        values = times(T).ravel()
+        return shaped(self._each(values).delta_up(values), T)
 
     def _precise(self):
         """Knots, s and L at the knots in mpmath, with the shift solved again at the working precision."""
@@ -153,15 +352,15 @@ class _Curve:
         left, right = mpmath.mpf(self.left), mpmath.mpf(self.right)
         if p < knots[0]:
             s = values[0] + left * (p - knots[0])
-            return mpmath.log1p(mpmath.exp(2 * s)) / left, 1 + mpmath.tanh(s)
+            return mpmath.log1p(mpmath.exp(2 * s)) / left, _rising_precise(s)
         if p > knots[-1]:
             s = values[-1] + right * (p - knots[-1])
             run = p - knots[-1]
-            return levels[-1] + run + (_logcosh_precise(s) - _logcosh_precise(values[-1])) / right, 1 + mpmath.tanh(s)
+            return levels[-1] + run + (_logcosh_precise(s) - _logcosh_precise(values[-1])) / right, _rising_precise(s)
         k = max(0, min(len(knots) - 2, next(i for i in range(len(knots) - 1) if p <= knots[i + 1])))
         s = values[k] + (values[k + 1] - values[k]) * (p - knots[k]) / (knots[k + 1] - knots[k])
         run = p - knots[k]
-        return levels[k] + run + _integral_precise(values[k], s, run), 1 + mpmath.tanh(s)
+        return levels[k] + run + _integral_precise(values[k], s, run), _rising_precise(s)
 
     def delta_up_precise(self, T):
         """delta_up(T) in mpmath: Newton steps on L(p) = 2 (T + steady_down) from the float64 answer."""
@@ -174,14 +373,34 @@ class _Curve:
         if goal <= levels[0]:
             s = mpmath.log(mpmath.expm1(left * goal)) / 2
             return knots[0] + (s - values[0]) / left - T
-        p = mpmath.mpf(float(self.delta_up(float(T))) + float(T))
+        # close to the domain edge the float64 answer can be minus infinity while the goal lies above the
+        # left tail's end, so Newton starts at the first knot instead
+        start = float(self.delta_up(float(T))) + float(T)
+        p = mpmath.mpf(start) if math.isfinite(start) else knots[0]
+
+        # the steps can end in rounding noise above the stop test, so the best point is kept and checked
+        best, least = p, mpmath.inf
         for _ in range(PRECISE_STEPS):
             level, slope = self._level_precise(p)
+            if abs(level - goal) < least:
+                best, least = p, abs(level - goal)
             step = (level - goal) / slope
             p -= step
             if abs(step) <= abs(p) * mpmath.mpf(2) ** (4 - mpmath.mp.prec):
+                best, least = p, abs(self._level_precise(p)[0] - goal)
                 break
-        return p - T
+        if not least <= (abs(goal) + abs(best)) * mpmath.mpf(2) ** (32 - mpmath.mp.prec):
+            raise ValueError(f"delta_up({float(T):.6g} s) did not converge in {PRECISE_STEPS} Newton steps")
+        return best - T
+
+
+def _rising_precise(s):
+    """1 + tanh(s), written so that it keeps its digits where s is far below zero.
+
+    Deep in the fall tail 1 + tanh(s) cancels to zero at any working precision, and the Newton step of
+    the involution check then divided by zero (sg13g2_xor2_1 at 0.9 V).
+    """
+    return 2 / (1 + mpmath.exp(-2 * s))
 
 
 def _logcosh_precise(x):
@@ -199,11 +418,12 @@ def _integral_precise(a, b, width):
 def bending(knots, shape, left, right):
     """SMOOTHING times each change of ds/dp from one run to the next, times the span of the two runs.
 
-    knots in seconds, tail slopes per ps. A straight s, which an exp channel has far from its cancellation
-    point, costs nothing.
+    knots in seconds, tail slopes per ps, and shape with its tail slopes may hold one curve a row. A
+    straight s, which an exp channel has far from its cancellation point, costs nothing.
     """
     knots = np.asarray(knots) / PICO
-    slopes = np.concatenate([[left], np.diff(shape) / np.diff(knots), [right]])
+    slopes = np.concatenate([np.asarray(left, dtype=float)[..., None], np.diff(shape) / np.diff(knots),
+                             np.asarray(right, dtype=float)[..., None]], axis=-1)
     widths = np.diff(knots)
     spans = (np.concatenate([[widths[0]], widths]) + np.concatenate([widths, [widths[-1]]])) / 2
     return SMOOTHING * np.diff(slopes) * spans
@@ -246,23 +466,12 @@ class FreeChannel(Channel):
         if not self.steady_up + self.steady_down > 0:
             raise ValueError("the two steady delays must add up to more than zero")
 
-        def mismatch(shift):
-            return _Curve(self.knots, np.add(self.shape, shift), self.slope_left, self.slope_right,
-                          self.steady_up, self.steady_down).mismatch()
-
-        low, high = -1.0, 1.0
-        while mismatch(low) > 0 and low > -SHIFT_LIMIT:
-            low *= 2
-        while mismatch(high) < 0 and high < SHIFT_LIMIT:
-            high *= 2
-        if not mismatch(low) <= 0 <= mismatch(high):
-            raise ValueError("no shift of the curve carries both steady states")
-        shift = brentq(mismatch, low, high, xtol=1e-15, rtol=4 * np.finfo(float).eps, maxiter=200)
-        up = _Curve(self.knots, np.add(self.shape, shift), self.slope_left, self.slope_right,
-                    self.steady_up, self.steady_down)
-        up.precise_values = self._precise_values
-        object.__setattr__(self, "_up", up)
-        object.__setattr__(self, "_down", up.mirror())
+        shift = float(_shifts(self.knots, [self.shape], [self.slope_left], [self.slope_right], self.steady_up,
+                              self.steady_down)[0])
+        curves = _Curves.pairs(self.knots, [np.add(self.shape, shift)], [self.slope_left], [self.slope_right],
+                               self.steady_up, self.steady_down)
+        object.__setattr__(self, "_up", _Curve(curves, 0, self._precise_values))
+        object.__setattr__(self, "_down", _Curve(curves, 1, self._precise_mirror))
         object.__setattr__(self, "shift", shift)
 
     def _precise_values(self):
@@ -282,6 +491,10 @@ class FreeChannel(Channel):
 
         shift = mpmath.findroot(mismatch, mpmath.mpf(self.shift))
         return knots, [x + shift for x in shape]
+
+    def _precise_mirror(self):
+        knots, values = self._precise_values()
+        return [-x for x in knots[::-1]], [-x for x in values[::-1]]
 
     def _curve(self, edge):
         return self._up if check_edge(edge) == "rise" else self._down
@@ -385,11 +598,56 @@ class FreeChannel(Channel):
             return cls(steady["rise"], steady["fall"], tuple(knots), tuple(shape),
                        math.exp(parameters[-2]) / PICO, math.exp(parameters[-1]) / PICO)
 
-        def residuals(parameters):
-            shape = np.insert(parameters[:-2], centre, 0.0)
-            return np.concatenate([sample_residuals(channel(parameters), samples, steady),
-                                   bending(knots, shape, math.exp(parameters[-2]), math.exp(parameters[-1]))])
+        # steady delays and knots stay fixed, so the start's domain edges and scale hold for every trial
+        start = channel(first)
+        sample_times = {edge: np.array(points, dtype=float).reshape(-1, 2)[:, 0] for edge, points in samples.items()}
 
-        solution = least_squares(residuals, first, bounds=(lower, upper), max_nfev=iterations, method="trf",
-                                 ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE)
+        def residual_rows(rows):
+            """The residuals of each row of parameters, the curves of all rows solved together."""
+            shapes = np.insert(rows[:, :-2], centre, 0.0, axis=1)
+            tails = np.array([[math.exp(x) for x in row[-2:]] for row in rows])
+            slopes = tails / PICO
+            shifts = _shifts(knots, shapes, slopes[:, 0], slopes[:, 1], steady["rise"], steady["fall"])
+            curves = _Curves.pairs(knots, shapes + shifts[:, None], slopes[:, 0], slopes[:, 1], steady["rise"],
+                                   steady["fall"])
+
+            # both edges in one solve, the rise on the curves and the fall on their mirrors
+            count = len(rows)
+            curve_rows = np.concatenate([np.repeat(np.arange(count) + (0 if edge == "rise" else count), len(T))
+                                         for edge, T in sample_times.items()])
+            values = np.concatenate([np.tile(T, count) for T in sample_times.values()])
+            delays = curves.take(curve_rows).delta_up(values)
+            sizes = [count * len(T) for T in sample_times.values()]
+            model = {edge: part.reshape(count, -1)
+                     for edge, part in zip(sample_times, np.split(delays, np.cumsum(sizes)[:-1]))}
+
+            bends = bending(knots, shapes, tails[:, 0], tails[:, 1])
+            return np.concatenate([sample_residuals(start, samples, steady, model), bends], axis=1)
+
+        def residuals(parameters):
+            return residual_rows(parameters[None])[0]
+
+        def jacobian(parameters):
+            return _differences(residual_rows, parameters, np.asarray(lower), np.asarray(upper))
+
+        solution = least_squares(residuals, first, jac=jacobian, bounds=(lower, upper), max_nfev=iterations,
+                                 method="trf", ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE)
         return channel(solution.x)
+
+
+def _differences(residual_rows, x, lower, upper):
+    """Forward differences of the residuals in every parameter, the stepped vectors solved as rows of one batch.
+
+    The steps are those of scipy's '2-point' scheme, turned back or cut short at a bound the same way, so the
+    fit takes the path that it takes with jac='2-point'.
+    """
+    step = np.finfo(np.float64).eps ** 0.5 * ((x >= 0).astype(float) * 2 - 1) * np.maximum(1.0, np.abs(x))
+    below, above = x - lower, upper - x
+    fits = np.abs(step) <= np.maximum(below, above)
+    outside = (x + step < lower) | (x + step > upper)
+    step = np.where(fits, np.where(outside, -step, step), np.where(above >= below, above, -below))
+
+    rows = np.tile(x, (len(x) + 1, 1))
+    rows[np.arange(1, len(x) + 1), np.arange(len(x))] = x + step
+    values = residual_rows(rows)
+    return ((values[1:] - values[0]) / ((x + step) - x)[:, None]).T
