@@ -24,7 +24,7 @@ Each output edge of a table entry is measured from the DC operating point of its
 
 The tables used to hold the state 2 ns after the previous edge, but the inner nodes of a stack keep drifting for much longer than any quiet time we could afford. On sg13g2_nand3_1 C at 0.9 V, 18.6 ps and 1 fF, the fall delay is 112.59 ps after 2 ns of quiet, 114.51 after 8 ns, 115.87 after 32 ns and 117.54 after 128 ns, and 122.58 ps from the operating point, whose limit is 6.13 ps (probe on this machine, 2 ps step up to 8 ns and 5 ps beyond). At 1.2 V the same change moved the tables of sg13g2_nand3_1 C by up to 1.16 times the limit in delay and 1.65 times in transition (the fall delay at 283 ps and 1 fF went from 117.30 to 124.52 ps), and those of sg13g2_xor2_1 B with A high by 1.10 and 1.33 times, each at the lightest load (both cells rerun on their committed grids). A longer quiet time would only have moved the tables part of the way, so the tables now describe the state that sign-off measures. The pulse trains still use a stated quiet time between pulses, since a channel describes a history, and the history error of each channel gives the drift between 1 ns and 1 us of quiet.
 
-A pilot pair of transients at a 20 ps step sizes the need and the step. The pilot ends 2 ns after its ramp, and that window doubles, at most five times, until both edges complete. The measuring runs are repeated with the longer need if their own edges ask for one, at most three times. Starting from the operating point also shortened the tables, because no run waits through a quiet time: on the committed grids at 1.2 V the tables of sg13g2_nand3_1 took 100 s and those of sg13g2_xor2_1 213 s, against about 200 s and 455 s with the quiet time.
+A pilot pair of transients at a 20 ps step sizes the need and the step. The pilot ends 2 ns after its ramp, and that window doubles, at most five times, until both edges complete. The measuring runs are repeated with the longer need if their own edges ask for one, at most three times. Starting from the operating point also shortened the tables, because no run waits through a quiet time: on its committed grid at 1.2 V the tables of sg13g2_xor2_1 took 213 s, against 455 s in the last CI run with the quiet time (both on a loaded machine).
 
 We keep the kit's thresholds: delays between 50% crossings, transitions between 20% and 80%, and ``slew_derate_from_library : 1``. The header reader refuses a library that states other thresholds.
 
@@ -97,16 +97,16 @@ Pulse testbench
 
 The pulse runs use the same deck, with the driver switched onto the related input and the side inputs held at their levels by their ideal sources, as in the NLDM runs. The train feeds the driver's input, so one deck serves every arc and side state. Times are taken at the 50% crossings of the cell's own input and output pins. ``efidel/decks/pulses_ideal.sp`` drives the pins directly with ideal ramps, for probes.
 
-Every run starts with a conditioning pulse as wide as the quiet time, which is not measured, so every measured pulse follows the quiet time after a transition, as every NLDM edge does. The conditioning pulse itself starts at the first edge time, since nothing precedes it but the operating point. Without it the first pulse of each run, and so the pilot pulse and every bisection run, started from the DC operating point, where the inner nodes of a stack hold another state. The conditioning pulse moved the pilot's fall delay of sg13g2_nand3_1 C from 135.92 to 132.02 ps (B from 130.18 to 128.18 ps, A by 0.13 ps and the inverter by 0.01 ps at most). Every sample of the other edge had been shifted by as much, since ``d1`` enters both ``T`` and ``delta_2``, and a channel that holds the measured steady states could not meet them.
+A pulse run keeps a stated quiet time between its pulses: 2 ns, or the need of the pilot's edges (four delays plus five transitions) rounded up to 0.5 ns when that is longer. Every run starts with a conditioning pulse as wide as the quiet time, which is not measured, so every measured pulse follows the quiet time after a transition. The conditioning pulse itself starts at the first edge time, since nothing precedes it but the operating point. Without it the first pulse of each run, and so the pilot pulse and every bisection run, started from the DC operating point, where the inner nodes of a stack hold another state. The conditioning pulse moved the pilot's fall delay of sg13g2_nand3_1 C from 135.92 to 132.02 ps (B from 130.18 to 128.18 ps, A by 0.13 ps and the inverter by 0.01 ps at most). Every sample of the other edge had been shifted by as much, since ``d1`` enters both ``T`` and ``delta_2``, and a channel that holds the measured steady states could not meet them.
 
-Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse at a 20 ps step gives the quiet time and the time step, by the same rules as the NLDM runs, and a pulse as wide as the quiet time is then run again at that quiet time and step, for at most three rounds while its own edges ask for a longer quiet time. Its delays and transitions are the steady ones, so they share the state and the discretisation of the samples. On sg13g2_nand3_1 C the pilot's own fall and rise delays were 0.14 and 0.30 ps longer than those at the fine step.
+Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse at a 20 ps step gives the quiet time and the time step (the step by the same rule as the NLDM runs), and a pulse as wide as the quiet time is then run again at that quiet time and step, for at most three rounds while its own edges ask for a longer quiet time. Its delays and transitions are the steady ones, so they share the state and the discretisation of the samples. On sg13g2_nand3_1 C the pilot's own fall and rise delays were 0.14 and 0.30 ps longer than those at the fine step.
 
 Samples and fit
 ~~~~~~~~~~~~~~~
 
 For each polarity, a 14-step bisection of the driver's pulse width finds the smallest pulse that moves the output through 50%, from a bracket of 1 ps to the pilot's width, which is checked at both ends first. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
 
-The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit. Those widths, and a second train at the widths halfway between fitted ones, give the unseen-point error: the worst ``|delta_model - delta_ngspice|`` over the larger of 5% and 2 ps. ``efidel fit --refit`` fits every instance again to the samples of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
+The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit. Those widths, and a second train at the widths halfway between fitted ones, give the unseen-point error: the worst ``|delta_model - delta_ngspice|`` over the larger of 5% and 2 ps. The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. Refitted to the committed samples at 1.2 V, it gave every figure unchanged and took 73 s instead of 254 s for sg13g2_xor2_1 and 40 s instead of 56 s for sg13g2_a21oi_1 (two refits at a time on this machine). ``efidel fit --refit`` fits every instance again to the samples of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
 
 Figures per channel
 ~~~~~~~~~~~~~~~~~~~
@@ -131,9 +131,9 @@ Committed models and the CI sample
 
 All six cells at a corner take far longer than CI may, so ``efidel run`` makes them outside CI, and ``efidel keep`` copies the whole corner into ``models/``: each cell's tables record (``models/char/CORNER/CELL.json``) and pulse record with its fitted channels (``models/channels/CORNER/CELL.json``), the Liberty, the three channel files, and ``models/CORNER.run.json``, which names the run and holds each cell's performance. Every file that Efidel writes carries the sha256 of the method's sources, the package's modules and deck templates by path and content (``efidel/stamp.py``), in a ``source`` field or the Liberty's header comment. The stamp also covers the kit's device models, OSDI files, netlist, LEF and typical Liberty, and the ngspice release, and it is taken once before the workers start. Each worker checks it again when it starts and before it writes a record, so a run whose sources change on the way fails. ``efidel keep`` refuses a corner that is not whole or was made by other sources, and ``efidel stamps`` fails when any committed file carries another stamp than this checkout, or none, so a change in the method must come with a new run of all cells.
 
-CI re-measures a fixed sample, tables and channels at the characteristic point: sg13g2_inv_2, sg13g2_xor2_1 (a positive- and a negative-unate side state and the non-unate default group) and sg13g2_a21oi_1. Their tables are run on the committed grids without the between-point check (``efidel run --committed-grid``), since the committed run of the same sources has made that check, and every point is measured on its own, so the tables come out as with the check (a test asks for identical tables). ``efidel run --models models`` then writes the corner's Liberty and channel files from the fresh records of the sample and the committed records of the other three cells, so sign-off judges a whole library that holds what CI has just measured. A sample cell without a fresh record fails, and so does a committed record of other sources. ``[[rebuilt]]`` compares that library and its channel figures with the committed ones, so a sample that moves is caught.
+CI re-measures a fixed sample at both corners, tables and channels at the characteristic point: sg13g2_inv_2, sg13g2_xor2_1 (a positive- and a negative-unate side state and the non-unate default group) and sg13g2_a21oi_1. Their tables are run on the committed grids without the between-point check (``efidel run --committed-grid``), since the committed run of the same sources has made that check, and every point is measured on its own, so the tables come out as with the check (a test asks for identical tables). ``efidel run --models models`` then writes the corner's Liberty and channel files from the fresh records of the sample and the committed records of the other three cells, so sign-off judges a whole library that holds what CI has just measured. A sample cell without a fresh record fails, and so does a committed record of other sources. ``[[rebuilt]]`` compares that library and its channel figures with the committed ones, so a sample that moves is caught.
 
-The worker of sg13g2_inv_2 goes first, because the channel load of every cell is two of its inputs, so the other workers run their tables and then wait for its record before their trains. The other cells follow by the falling length of their committed run (by arc-state count where there is none), so that the workers end together.
+``efidel run`` takes one or more corners, and every cell of every corner runs in one pool of workers. The workers of sg13g2_inv_2 go first, one per corner, because the channel load of every cell is two of its inputs at that corner, so the other workers of that corner run their tables and then wait for its record before their trains. The other jobs follow by the falling length of their committed run (by arc-state count where a job has none), whichever corner they belong to, so that the workers end together. Each corner's Liberty and channel files are then written, and a corner whose channel files are refused does not keep the others from being written.
 
 Mapping
 -------
