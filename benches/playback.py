@@ -167,6 +167,7 @@ def channel_file(path, corner):
     return data["source"], entries
 
 
+PLAYED = re.compile(r"times the bound[^:]* in the fit and (\d+(?:\.\d+)?) in the playback")
 KEY = re.compile(r"(?P<kind>channel|pulse):(?P<name>[^/]+/[^/]+/[^/]+/[^/]+?)(?:/(?P<part>first-edge|high|low))?$")
 
 
@@ -191,7 +192,11 @@ def listing(rows, corners):
             figure = fit.listed_figure(key, reason)
         except ValueError as error:
             raise PlaybackError(str(error)) from error
-        found.setdefault(name, {})[part] = figure
+
+        # a row whose playback lies further above the fit than the slack states both, and the bench holds
+        # the channel to the playback's
+        apart = PLAYED.search(reason)
+        found.setdefault(name, {})[part] = max(figure, float(apart.group(1))) if apart else figure
     return found
 
 

@@ -3,8 +3,8 @@
     python3 -m benches.rows --corner typ_1p20V_25C --missed models/channels/typ_1p20V_25C.missed.json \\
         [--played build/signoff/efidel/spec]
 
-Each row states the worse of the fit's figure and the playback's, rounded up to 0.01; without --played, the
-fit's alone, as a corner's first rows must.
+Each row states the worse of the fit's figure and the playback's, rounded up to 0.01, or both where the playback
+lies more than the slack above the fit; without --played, the fit's alone, as a corner's first rows must.
 """
 
 import argparse
@@ -17,6 +17,7 @@ from efidel import fit
 
 POLARITIES = ("high", "low")
 LATER = "# involution channels not built yet"
+PLAYBACK = "in the playback"
 INSTANCE_ORDER = ("exp", "hill", "free")
 
 
@@ -29,18 +30,30 @@ def rounded_up(value):
 
 
 def stated(name, what, fitted, played):
-    """The figure that a row states, or None where neither measurement misses."""
-    worst = max(fitted, played)
+    """The figures that a row states, (leading, playback), or None where neither measurement misses.
+
+    The leading figure is the worse of the two, rounded up to 0.01, where that lies within the slack of the
+    fit's, which efidel run holds the row to. Where the playback lies further above the fit, the leading
+    figure is the fit's, rounded up, and the playback's stands beside it for the benches; otherwise the
+    second figure is None.
+    """
     if fitted <= 1 < played:
         raise RowsError(f"{name}: the playback's {what} {played:.2f} misses where the fit's {fitted:.2f} passes, and "
                         "efidel run would take a row for it as a channel that now passes")
     if fitted <= 1:
         return None
-    figure = rounded_up(worst)
+    figure = rounded_up(max(fitted, played))
     if figure - fitted > fit.FIGURE_SLACK:
-        raise RowsError(f"{name}: the playback's {what} {played:.2f} lies more than {fit.FIGURE_SLACK} above the fit's "
-                        f"{fitted:.2f}, so no one figure serves both checks")
-    return figure
+        return rounded_up(fitted), figure
+    return figure, None
+
+
+def _figures(what, figures, unit):
+    """A row's opening: one figure, or the fit's and the playback's where they lie apart."""
+    leading, playback = figures
+    if playback is None:
+        return f"{what} {leading:.2f} times the bound{unit}"
+    return f"{what} {leading:.2f} times the bound{unit} in the fit and {playback:.2f} {PLAYBACK}"
 
 
 def _both(fitted, played):
@@ -55,9 +68,9 @@ def entry_rows(entry, played_channels=None, played_pulses=None):
         raise RowsError(f"{name} was not played back by both benches")
     rows = []
     played = None if alone else played_channels[name]["ratio"]
-    figure = stated(name, "unseen-point ratio", entry["unseen_ratio"], entry["unseen_ratio"] if alone else played)
-    if figure is not None:
-        rows.append((f"channel:{name}", f"unseen points {figure:.2f} times the bound (5% or 2 ps): "
+    figures = stated(name, "unseen-point ratio", entry["unseen_ratio"], entry["unseen_ratio"] if alone else played)
+    if figures is not None:
+        rows.append((f"channel:{name}", f"{_figures('unseen points', figures, ' (5% or 2 ps)')}: "
                      f"{_both(entry['unseen_ratio'], played)}; floor {entry['floor']:.2f}"))
     if fit.first_edge_ratio(entry) > 1:
         worst = max(entry["first_edge_shift"].values(), key=lambda found: found["ratio"])
@@ -68,10 +81,10 @@ def entry_rows(entry, played_channels=None, played_pulses=None):
     for polarity in POLARITIES:
         fitted = entry["smallest_pulse"][polarity]["ratio"]
         played = None if alone else played_pulses[name]["polarities"][polarity]["ratio"]
-        figure = stated(f"{name}/{polarity}", "smallest-pulse ratio", fitted, fitted if alone else played)
-        if figure is not None:
-            rows.append((f"pulse:{name}/{polarity}",
-                         f"smallest pulse {figure:.2f} times the bound from ngspice's: {_both(fitted, played)}; "
+        figures = stated(f"{name}/{polarity}", "smallest-pulse ratio", fitted, fitted if alone else played)
+        if figures is not None:
+            opening = _figures("smallest pulse", figures, " from ngspice's")
+            rows.append((f"pulse:{name}/{polarity}", f"{opening}: {_both(fitted, played)}; "
                          f"the cell's two edges cancel {entry['cancellation_distance'] * 1e12:.1f} ps apart"))
     return rows
 

@@ -126,6 +126,18 @@ A channel misses when its unseen-point ratio, its arc's first-edge shift ratio o
 
 The same step also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and first-edge shifts in ps, its ratios and its floor. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C is the worst case: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). A figure that lies close to a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
 
+The low-supply corner
+---------------------
+
+The sensor front end runs its logic at 0.90 V, 75% of the kit's nominal supply, at the nominal temperature. That corner is characterised by the same method as the nominal one, with the slew index reaching 6 ns (see Grid) and the channel load measured at that corner (two sg13g2_inv_2 inputs, 12.90 fF against 13.39 fF at 1.2 V). The kit ships no Liberty at 0.90 V, so sign-off's reference check has nothing to compare there and says so in a note, and only its arcs check judges our tables at that corner.
+
+The figures below come from the committed run of both corners (``models/typ_0p90V_25C.run.json``) and are set side by side in ``reports/corners.md``. Every steady delay is about twice the nominal one (1.95 to 2.05 times, by cell). Every channel misses at 0.90 V, as at 1.2 V, and the reduced supply makes each instance fit worse:
+
+- The exp and Hill channels have a higher unseen ratio on 16 of the 20 arc states. Their medians go from 4.64 to 5.60 (exp) and from 5.50 to 6.26 (Hill).
+- The free channel has a higher unseen ratio on 18 of 20. Its median goes from 1.42 to 2.78, and sg13g2_inv_2 and sg13g2_buf_8, where the floor stays at 0.24 and 0.00, come out at 2.30 and 0.40. The free fit of sg13g2_mux2_1 A0 and A1 with the other data input low reaches 10.7 and 10.2 where their floors are 3.17 and 3.15, so the fit, not the cell, sets those figures.
+- The floor stands above 1 on 9 arc states against 12 at 1.2 V, but it moves both ways. It rises on sg13g2_nand3_1 A (1.71 to 4.34), sg13g2_a21oi_1 A1 (1.43 to 3.40), sg13g2_xor2_1 A and B with the other input low (8.52 to 9.24 and 5.51 to 8.61) and sg13g2_mux2_1 S with A0 high (0.50 to 1.16). It falls to 0.54 or less on sg13g2_nand3_1 C and on three states of sg13g2_mux2_1.
+- The two polarities' cancellation points lie further apart (sg13g2_nand3_1 B and C 12.6 and 12.2 ps against 7.3 and 7.8, sg13g2_xor2_1 A with B low 36.2 against 20.7), and the history error grows with the slower leakage of the stacks (sg13g2_nand3_1 C 9.83 ps against 3.19, sg13g2_mux2_1 A0 and A1 with the other low 8.9 against 2.8).
+
 Committed models and the CI sample
 ----------------------------------
 

@@ -2,17 +2,18 @@ import json
 
 import pytest
 
-from benches import rows
+from benches import playback, rows
+from efidel import fit
 
 CORNER = "typ_1p20V_25C"
 NAME = f"exp/{CORNER}/sg13g2_inv_2/A-Y"
 
 
 def test_a_row_states_the_worse_of_fit_and_playback_in_either_order():
-    assert rows.stated(NAME, "ratio", 4.2424, 4.13) == 4.25
-    assert rows.stated(NAME, "ratio", 4.2424, 4.21) == 4.25
-    assert rows.stated(NAME, "ratio", 4.21, 4.2424) == 4.25
-    assert rows.stated(NAME, "ratio", 3.0, 3.0) == 3.0
+    assert rows.stated(NAME, "ratio", 4.2424, 4.13) == (4.25, None)
+    assert rows.stated(NAME, "ratio", 4.2424, 4.21) == (4.25, None)
+    assert rows.stated(NAME, "ratio", 4.21, 4.2424) == (4.25, None)
+    assert rows.stated(NAME, "ratio", 3.0, 3.0) == (3.0, None)
 
 
 def test_no_row_where_the_fit_passes_and_none_possible_where_only_the_playback_misses():
@@ -20,13 +21,27 @@ def test_no_row_where_the_fit_passes_and_none_possible_where_only_the_playback_m
     assert rows.stated(NAME, "ratio", 0.5, 1.0) is None
     with pytest.raises(rows.RowsError, match="misses where the fit"):
         rows.stated(NAME, "ratio", 1.0, 1.01)
-    assert rows.stated(NAME, "ratio", 1.01, 0.2) == 1.01
+    assert rows.stated(NAME, "ratio", 1.01, 0.2) == (1.01, None)
 
 
-def test_a_playback_further_above_the_fit_than_the_slack_cannot_be_stated():
-    assert rows.stated(NAME, "ratio", 2.0, 2.05) == 2.05
-    with pytest.raises(rows.RowsError, match="more than 0.05 above"):
-        rows.stated(NAME, "ratio", 2.0, 2.051)
+def test_a_playback_further_above_the_fit_than_the_slack_is_stated_beside_it():
+    assert rows.stated(NAME, "ratio", 2.0, 2.05) == (2.05, None)
+    assert rows.stated(NAME, "ratio", 2.0, 2.051) == (2.0, 2.06)
+    assert rows.stated(NAME, "ratio", 1.7412, 1.9977) == (1.75, 2.0)
+
+
+def test_a_row_with_both_figures_holds_efidel_run_to_the_fit_and_the_bench_to_the_playback():
+    found = rows.entry_rows(_entry(unseen=1.7412, high=0.5, low=0.5, first_edge=0.5),
+                            *_played(unseen=1.9977, high=0.5, low=0.5))
+    assert found[0] == (f"channel:{NAME}", "unseen points 1.75 times the bound (5% or 2 ps) in the fit and 2.00 in the "
+                                           "playback: the fit 1.74, the playback 2.00; floor 0.00")
+    key, reason = found[0]
+    assert fit.listed_figure(key, reason) == 1.75
+    assert playback.listing(found[:1], [CORNER]) == {NAME: {"unseen": 2.0}}
+    pulse = rows.entry_rows(_entry(unseen=0.5, high=1.3, low=0.5, first_edge=0.5), *_played(unseen=0.5, high=1.6))
+    assert pulse[-1][1].startswith("smallest pulse 1.30 times the bound from ngspice's in the fit and 1.60 in the "
+                                  "playback: the fit 1.30, the playback 1.60")
+    assert playback.listing([row for row in pulse if row[0].startswith("pulse:")], [CORNER]) == {NAME: {"high": 1.6}}
 
 
 def _entry(unseen=4.2424, high=1.2, low=0.9, first_edge=2.5):

@@ -1,6 +1,6 @@
 # Committed models
 
-These files are a copy of a whole corner's build, made by `efidel run` on all six cells and copied here by `efidel keep`. CI does not characterise every cell, so it writes each corner's library from the cells it re-measures and the records kept here. Every file carries the hash of the sources that made it (a `source` field, or the Liberty's header comment), and CI stops when that hash is not the one of the sources checked out.
+These files are a copy of both corners' builds, made by one `efidel run` on all six cells at typ_1p20V_25C and typ_0p90V_25C and copied here by `efidel keep`, one corner at a time. CI does not characterise every cell, so it writes each corner's library from the cells it re-measures and the records kept here. Every file carries the hash of the sources that made it (a `source` field, or the Liberty's header comment), and CI stops when that hash is not the one of the sources checked out.
 
 | path | what it holds |
 |---|---|
@@ -14,7 +14,8 @@ These files are a copy of a whole corner's build, made by `efidel run` on all si
 
 A change in the method is committed with a new run:
 
-    .venv/bin/efidel run --corner typ_1p20V_25C --jobs 8
-    .venv/bin/efidel keep --corner typ_1p20V_25C --run "efidel run --corner typ_1p20V_25C --jobs 8"
+    .venv/bin/efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8
+    .venv/bin/efidel keep --corner typ_1p20V_25C --run "efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8"
+    .venv/bin/efidel keep --corner typ_0p90V_25C --run "efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8"
 
 Sign-off's `[[rebuilt]]` entries compare the Liberty and the channel figures that CI has just written with the ones here, so a sample cell that moves by more than 1% or 0.5 ps in a table, or by a step of the figures' resolution, fails. The channel files themselves are not compared, because their fitted parameters are not reproducible from one machine to another.
