@@ -420,7 +420,7 @@ Building the channels and pulses benches and the planted fault turned up these f
      - the ``[[fault]]`` a21oi_edge_swap, caught by ``channels_listed_exp`` (4.13)
    * - CI with both corners does not fit the plan's 40 minutes. At the nominal corner the benches and the fault add about 4.4 minutes to the sign-off run on two cores, and the sample, run once per corner, would take about 36 minutes of the estimated 46.
      - medium
-     - Open (``brief:ci-time-both-corners``). The benches keep small fixed counts (four runs per arc state for the channels, 22 for the smallest pulses), and the sample is the part to shorten.
+     - The benches keep small fixed counts (four runs per arc state for the channels, 22 for the smallest pulses), and the sample was the part to shorten. Closed with the low-supply corner (below): CI with both corners took 31 min 44 s on two cores.
      - ``reports/ci_budget.md``, from the clean-clone CI run and the priced sign-off runs
    * - A coarser largest time step would have made the benches cheap, but a 10 ps step moved the output widths of sg13g2_nand3_1 by up to 0.66 ps against the fit's own step of 2.9 ps, a third of a 2 ps bound.
      - medium
@@ -488,8 +488,16 @@ Characterising the six cells at typ_0p90V_25C turned up these faults. Each was m
      - ``tests/test_free.py`` (the channel of that case, and a Newton run cut to one step, which fails)
    * - The CI sample at two corners did not fit the plan's 40 minutes when each corner had a pool of its own, since the longest cell of each corner sets that pool's end.
      - medium
-     - ``efidel run`` takes several corners, and every cell of every corner runs in one pool: each corner's sg13g2_inv_2 first, because that corner's other cells wait for its pin capacitance, and then the longest jobs of either corner by their committed run. The operating-point tables also halved the table time (sg13g2_xor2_1 at 1.2 V on its committed grid from 455 s to 213 s).
+     - ``efidel run`` takes several corners, and every cell of every corner runs in one pool: each corner's sg13g2_inv_2 first, because that corner's other cells wait for its pin capacitance, and then the longest jobs of either corner by their committed run. The operating-point tables and the batched free fit shortened the sample (sg13g2_xor2_1 at 1.2 V: tables 297 s against 455 s, fit 77 s against 433 s), and CI with both corners took 31 min 44 s on two cores, 21 min 37 s of it for the sample.
      - ``tests/test_schedule.py`` (both corners in one plan, the longest job of either corner first in both orders) and ``reports/ci_budget.md``
+   * - At 0.90 V the playback of six listed channels lay more than the 0.05 slack above the fit's figure (the free channel of sg13g2_a21oi_1 B1 with A1 low and A2 high 1.74 in the fit and 2.00 in the playback, with A1 high and A2 low 2.44 and 2.65, and four exp and Hill channels by 0.06 to 0.07), so ``benches/rows.py`` refused to write their rows, and no row could meet both ``efidel run``, which holds a row to the fit's figure, and the bench, which holds the playback to the row.
+     - high
+     - Such a row states both figures, the fit's first for ``efidel run`` and the playback's beside it ("1.75 times the bound in the fit and 2.01 in the playback"), and the bench holds the channel to the larger. A row whose two figures lie within the slack is written as before.
+     - ``tests/test_rows.py`` (a playback just within and just past the slack, and a row of both figures read by ``efidel run``'s parser and by the bench) and the spec rows at typ_0p90V_25C
+   * - The between-point refinement stops at 16 points per axis. At 0.90 V sg13g2_inv_2 and sg13g2_a21oi_1 reached that cap with three and two grid cells still above half the limit (worst 0.57 and 0.53), so the margin that the refinement keeps below sign-off's limit is smaller there.
+     - low
+     - None. Every grid cell is within 0.57 of the limit, and sign-off's arcs check, which simulates a point between grid points of every table, passed at both corners.
+     - the grid table of ``reports/nldm_typ_0p90V_25C.md`` and sign-off's arcs check
    * - The kit ships no Liberty at 0.90 V, so sign-off's reference check compares nothing at that corner and says so only in a note, which the NLDM report took as a report without a kit median and refused.
      - low
      - The report quotes sign-off's note for a corner without a kit median, and still fails when the report holds neither.

@@ -1,36 +1,34 @@
 # CI budget
 
-Measured by `.ci/run` on a clean clone of commit 0a8bcc0 with an empty HOME, pinned to two cores (`taskset -c 0,1`) on this project's 8-core machine, on 2026-12-21. The stage times are the ones that `.ci/run` prints, and the cell figures are the `performance` fields of the records that the run wrote. The run ended green after 25 min 2 s.
+Measured by `.ci/run` on a clean clone of commit 10a912e with an empty HOME, pinned to two cores (`taskset -c 0,1`) on this project's 8-core machine, on 2026-12-21. The stage times are the ones that `.ci/run` prints, and the cell figures are the `performance` fields of the records that the run wrote. The run ended green after 31 min 44 s, with SIGNOFF PASS.
 
 | stage | ends at | takes |
 |---|---|---|
-| setup and tests (481 tests) | 2 min 11 s | 2 min 11 s |
-| `efidel stamps` and the sample | 20 min 16 s | 18 min 5 s |
-| `efidel map` | 20 min 18 s | 2 s |
-| `signoff run`, the corner check and the pending list | 25 min 2 s | 4 min 44 s |
+| setup and tests (511 tests) | 1 min 39 s | 1 min 39 s |
+| `efidel stamps` and the sample at both corners | 23 min 16 s | 21 min 37 s |
+| `efidel map` onto both libraries | 23 min 20 s | 4 s |
+| `signoff run`, the corner check and the pending list | 31 min 44 s | 8 min 24 s |
 
-The sample runs in two workers, one per core. sg13g2_inv_2 goes first, and the other cells follow by the length of their committed run, so one worker ran sg13g2_inv_2 and then sg13g2_a21oi_1 (720 s) and the other sg13g2_xor2_1 (1077 s), which sets the stage's length.
+The sample runs in one pool of two workers, one per core, for both corners. Each corner's sg13g2_inv_2 goes first, and the other jobs follow by the length of their committed run, whichever corner they belong to.
 
-| cell | grid points | NLDM runs | tables s | pulse trains s | channel fit s | total s |
-|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 120 | 243 | 36 | 24 | 12 | 72 |
-| sg13g2_xor2_1 | 480 | 1005 | 455 | 188 | 433 | 1077 |
-| sg13g2_a21oi_1 | 600 | 1259 | 361 | 189 | 98 | 648 |
+| corner | cell | grid | NLDM points | NLDM runs | tables s | pulse trains s | channel fit s | total s |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_2 | 10 x 12 | 120 | 490 | 17 | 22 | 6 | 44 |
+| typ_1p20V_25C | sg13g2_xor2_1 | 10 x 12 | 480 | 2018 | 297 | 193 | 77 | 567 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | 10 x 12 | 600 | 2524 | 234 | 195 | 50 | 479 |
+| typ_0p90V_25C | sg13g2_inv_2 | 16 x 16 | 256 | 1051 | 39 | 14 | 8 | 61 |
+| typ_0p90V_25C | sg13g2_xor2_1 | 11 x 13 | 572 | 2556 | 367 | 109 | 40 | 517 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | 16 x 16 | 1280 | 5812 | 589 | 114 | 60 | 763 |
 
-The sample's tables are run on the committed grids, without the points between them. Before that change, on commit 5b5f1a9, CI took 24 min 40 s without the benches, with 770 s of tables for sg13g2_xor2_1 and 592 s for sg13g2_a21oi_1. On commit 2db8c63, with the committed grids and before the benches, it took 19 min 55 s, of which the sign-off run took 17 s.
+The six jobs hold 2431 s of work, so two workers need at least 20 minutes. A point takes two pilot runs and two measuring runs, each from the operating point of its input state. At 1.2 V the tables of sg13g2_xor2_1 took 297 s, against 455 s with the 2 ns quiet time in the CI run of commit 0a8bcc0, and its fit 77 s against 433 s, now that the free fit solves the curves of a whole Jacobian in one pass.
 
-## Sign-off benches
+## Sign-off
 
-The channels and pulses benches and the planted fault joined CI with the sign-off run. They were priced on this machine, pinned to two cores, before they joined, and the figures of each bench are in `reports/playback_typ_1p20V_25C.md`.
+| check | takes |
+|---|---|
+| logic, both corners | 368 s |
+| arcs, both corners (623 items) | 382 s |
+| spec: the channels and pulses benches at both corners | 365 s |
+| faults: the a21oi edge swap | 119 s |
 
-| run | channels bench | pulses bench | fault | whole sign-off run |
-|---|---|---|---|---|
-| the first benches alone (pulses: eight halvings from 1 ps up) | 61 s | 116 s | | |
-| the kept benches, `signoff run` of the committed models | 106 s | 202 s | 72 s | 4 min 38 s |
-| the kept benches in the CI run above | 122 s | 195 s | 83 s | 4 min 44 s |
-
-Inside the sign-off run the two benches run side by side with sign-off's own logic and arcs checks, so their wall times overlap. In the CI run the benches' workers spent 211 s (channels) and 370 s (pulses), 581 core-seconds for 20 arc states and 60 channels, about 29 core-seconds per arc state.
-
-## Both corners
-
-The low-supply corner has not been run in CI, so this is an estimate. CI runs the sample once per corner, and at the nominal corner its longest worker (sg13g2_xor2_1, 1077 s) sets the stage, so the two samples take about 36 minutes if the 0.9 V cells cost what the nominal ones do. The benches at 0.9 V, at the nominal corner's 29 core-seconds per arc state, add about 5 minutes, the fault about 1.5 more, and sign-off's own checks at a second corner about 2. CI with both corners would then end at about 46 minutes, past the plan's 40 and inside the 60 that CI may take. The benches and the fault are about 10 of those minutes, and the sample is the part to shorten (the free fit of sg13g2_xor2_1 alone takes 433 s). The row `brief:ci-time-both-corners` stands in `signoff/pending` until CI with both corners is measured under 40 minutes.
+The checks run side by side, so their times overlap, and the whole sign-off run took 8 min 24 s. The benches' own wall times were 119 s (channels) and 260 s (pulses) at typ_1p20V_25C and 95 s and 216 s at typ_0p90V_25C, each on two workers. The benches' figures are in `reports/playback_typ_1p20V_25C.md` and `reports/playback_typ_0p90V_25C.md`.
