@@ -40,7 +40,7 @@ The index is geometric, from the kit's fastest slew (18.6 ps) to the corner's sl
 
 Every output of the library drives some input of it, so no output transition may run past the slew index, which is also every input's ``max_transition``. The slew top is the kit's 2.5 ns at the nominal corner, where the slowest transition is 2499.3 ps (sg13g2_a21oi_1 B1 with A1 high, rising into 300 fF). At 0.9 V the slowest is the sg13g2_nand3_1 fall into its 300 fF, 5.23 ns behind a 2.5 ns input and 5.31 ns behind a 6 ns one, so the index there ends at 6 ns. ``efidel liberty`` refuses a library whose slowest transition passes the lowest slew top of its cells, naming the arc.
 
-Sign-off compares the table with ngspice between grid points as well, so we check that first. Every grid cell's middle point is simulated, and bilinear interpolation of the four corners must come within half of the arc limit of it, for the delay and the transition of both edges in every side state. Where it does not, the two intervals of that cell are split at their middles and the check runs again, for at most three rounds and at most 16 points per axis. The worst ratio is recorded with the tables.
+Sign-off compares the table with ngspice between grid points as well, so we check that first. Every grid cell's middle point is simulated, and bilinear interpolation of the four corners is compared with it, for the delay and the transition of both edges in every side state. Where it misses by more than half the arc limit, the two intervals of that cell are split at their middles and the check runs again, for at most three rounds and at most 16 points per axis. A miss of the whole limit after that stops the build. The worst ratio and the count of grid cells left above half the limit are recorded with the tables. At 0.9 V the cap binds after the first round on sg13g2_inv_2 and sg13g2_a21oi_1, which keep three and two grid cells above half the limit (worst 0.57 and 0.53).
 
 Capacitance and leakage
 -----------------------
@@ -177,6 +177,6 @@ Parts not built yet
 The channel table and the delay calculator are not built yet, and each stands in ``signoff/pending`` as a ``brief:`` row. When they are built, they follow these rules from the design reviews (``doc/design_review.rst``).
 
 - After a cancellation, the channel's ``t_last`` is the cancelling transition's own computed time ``t + delta(T)``, or minus infinity when T is at or below the domain edge. The cancelled pair is removed from the output only. A transition whose T lies at or below the new arc's domain edge is a cancellation, never a logarithm of a negative number.
-- One channel is solved per instance, arc and side state, with each edge's Liberty delay and waveform taken at that edge's own input slew, and it serves both edges. The involution check runs on these solved channels as well as on the fitted ones.
+- One channel is solved per instance, arc and side state, with each edge's steady delay and waveform taken at that edge's own input slew, and it serves both edges. The steady delays come from the channel records, which share the pulse trains' quiet-time state, and not from the Liberty, whose tables start from the operating point. The involution check runs on these solved channels as well as on the fitted ones.
 - Each cell's channel load grid runs from 1 fF to its ``max_capacitance``. A lookup outside the grid in load or slew is an error that names the instance, never a clamp.
 - The circuit runs read the listed misses from ``CORNER.missed.json`` and mark each gate that uses one. Nothing else reads that file.
