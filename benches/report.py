@@ -40,7 +40,8 @@ def write(corner, played, run, out):
              "recorded smallest pulse at the cell's input, each after the quiet time, and judges the second edge of "
              "each by the unseen-point rule of the fit. The pulses bench halves a bracket of driver widths "
              f"{pulses['bisection_steps']} times per polarity. A listed channel is judged against the figure that its "
-             "row in signoff/pending states, plus 0.05.", "",
+             "row in signoff/pending states, or the larger where it states the fit's and the playback's apart, plus "
+             "0.05.", "",
              "## Figures", "", "| figure | channels | pulses |", "|---|---|---|"]
     for name in channels["figures"]:
         lines.append(f"| {name} | {channels['figures'][name]:g} | {pulses['figures'][name]:g} |")

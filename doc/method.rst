@@ -165,9 +165,9 @@ The pulses bench finds the smallest pulse of each polarity by bisection of the d
 
 Both benches end a run four times the arc's slowest steady delay or transition after the last pulse (at least 0.5 ns, at most the quiet time), not a quiet time after it. Everything before that point is the fit's own run, including the largest time step. A coarser step was tried and dropped, because a 10 ps step moved output widths of sg13g2_nand3_1 by up to 0.66 ps. A test repeats one sample of the fit in the bench to within 5% of the bound, and the bench's smallest pulses of sg13g2_inv_2 come within a tenth of the bound of the committed fit's.
 
-Each bench prints three figures per instance. ``released_INSTANCE`` is the worst ratio over the released channels, and ``released_count_INSTANCE`` their number (the figure is 0 when none is released, as at typ_1p20V_25C today). ``listed_INSTANCE`` is the worst ratio of a listed channel over the figure that its row states plus 0.05, the slack within which ``efidel run`` holds a row to the fit's own figure, since a refit on another machine can move a figure by 0.016 to 0.036. A listed channel without a row of that kind (``channel:NAME`` for the channels bench, ``pulse:NAME/POLARITY`` for the pulses bench) is held to the bound plus the same slack. ``[[spec]]`` rows in ``signoff/efidel.toml`` hold every figure to at most 1, and ``efidel pending`` refuses a pending row that would hold any of them open, a wildcard row included.
+Each bench prints three figures per instance. ``released_INSTANCE`` is the worst ratio over the released channels, and ``released_count_INSTANCE`` their number (the figure is 0 when none is released, as at both corners today). ``listed_INSTANCE`` is the worst ratio of a listed channel over the figure that its row states plus 0.05, the slack within which ``efidel run`` holds a row to the fit's own figure, since a refit on another machine can move a figure by 0.016 to 0.036. A listed channel without a row of that kind (``channel:NAME`` for the channels bench, ``pulse:NAME/POLARITY`` for the pulses bench) is held to the bound plus the same slack. ``[[spec]]`` rows in ``signoff/efidel.toml`` hold every figure to at most 1, and ``efidel pending`` refuses a pending row that would hold any of them open, a wildcard row included.
 
-The bench measures the fit's figures again at other widths, so a listed channel can play back slightly worse than the fit saw it. At typ_1p20V_25C the playback exceeded the fit by up to 0.04 for unseen points (sg13g2_a21oi_1 B1 with A1 low and A2 high, exp, 3.92 and 3.96) and by up to 0.02 for the smallest pulse (sg13g2_mux2_1 A0 with A1 high and S low, Hill, high pulses, 2.32 and 2.34). Each ``channel:`` and ``pulse:`` row therefore states the worse of the two, rounded up to 0.01, and ``python3 -m benches.rows`` writes them from the missed file and the two benches' results. A corner's first rows come from the missed file alone, since the benches refuse a miss that no row names, and are written again once the benches have run. ``efidel run`` still holds each row within 0.05 of the fit's figure, and the generator refuses a figure that cannot meet both checks. It also refuses a miss that only the playback finds, where the fit passes, because ``efidel run`` would call its row stale. Such a channel would be released and would fail ``released_INSTANCE``, and no row could keep it out today.
+The bench measures the fit's figures again at other widths, so a listed channel can play back slightly worse than the fit saw it. At typ_1p20V_25C the playback exceeded the fit by up to 0.04 for unseen points (sg13g2_a21oi_1 B1 with A1 low and A2 high, exp, 3.92 and 3.96) and by up to 0.02 for the smallest pulse (sg13g2_mux2_1 A0 with A1 high and S low, Hill, high pulses, 2.32 and 2.34). Each ``channel:`` and ``pulse:`` row therefore states the worse of the two, rounded up to 0.01, and ``python3 -m benches.rows`` writes them from the missed file and the two benches' results. A corner's first rows come from the missed file alone, since the benches refuse a miss that no row names, and are written again once the benches have run. ``efidel run`` still holds each row within 0.05 of the fit's figure. Where the playback lies more than that above the fit, as on six listed channels at 0.9 V (the free channel of sg13g2_a21oi_1 B1 with A1 low and A2 high: 1.74 in the fit, 2.00 in the playback), the row states both ("1.75 times the bound in the fit and 2.01 in the playback"), and the bench holds the channel to the larger. It also refuses a miss that only the playback finds, where the fit passes, because ``efidel run`` would call its row stale. Such a channel would be released and would fail ``released_INSTANCE``, and no row could keep it out today.
 
 The planted fault of the request is ``tests/faults/a21oi_edge_swap.patch``. It swaps ``delta_up`` and ``delta_down`` of all three instances of sg13g2_a21oi_1 B1 with A1 and A2 low where ``efidel/schedule.py`` writes the channel files, after the fit's checks (for the exp and Hill channels the two taus, the exponents and ``Vth`` against ``1 - Vth``, for the free channel its curve mirrored in ``p``). The stamp covers the whole package, so the patched writer would refuse the committed records. The fault's build therefore gives the copy's records the stamp of the patched sources (``tests/faults/restamp.py``), as a whole run made with the patch would, and writes the channel files again. The channels bench catches it on ``channels_listed_exp``. A test shows that the same swap of a released channel (the free channel of sg13g2_a21oi_1 B1 with A1 high and A2 low, 0.39 of the bound) takes it past the bound.
 
