@@ -1,5 +1,6 @@
 """Pulse trains and the smallest propagating pulse, with the cell behind sg13g2_inv_2 drivers or ideal ramps."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -18,15 +19,29 @@ class PulseError(CharacterisationError):
 
 @dataclass
 class Pulse:
-    """One input pulse at the cell's pin and what came out."""
-    width_in: float          # at the cell's input, between its 50% crossings
-    width_out: float | None  # None where the output never crossed
-    first_delay: float | None
-    second_delay: float | None
+    """One input pulse at the cell's pin and what came out, as the 50% crossings of both pins in the run."""
+    input: tuple           # (first, second) edge at the cell's input
+    output: tuple | None   # None where the output never crossed
 
     @property
     def propagated(self):
-        return self.width_out is not None
+        return self.output is not None
+
+    @property
+    def width_in(self):
+        return self.input[1] - self.input[0]
+
+    @property
+    def width_out(self):
+        return None if self.output is None else self.output[1] - self.output[0]
+
+    @property
+    def first_delay(self):
+        return None if self.output is None else self.output[0] - self.input[0]
+
+    @property
+    def second_delay(self):
+        return None if self.output is None else self.output[1] - self.input[1]
 
     def sample(self, steady):
         """(T, delta of the second edge) with the first edge's steady delay d1.
@@ -37,6 +52,28 @@ class Pulse:
         if not self.propagated:
             return None
         return self.width_in - steady, self.width_out - self.width_in + steady
+
+    def as_record(self, driver):
+        return {"driver": driver, "input": list(self.input), "output": None if self.output is None else list(self.output)}
+
+    @classmethod
+    def from_record(cls, data):
+        """A pulse from its record; garbled or missing edge times are an error."""
+        def pair(value, what):
+            if (not isinstance(value, (list, tuple)) or len(value) != 2
+                    or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) for x in value)):
+                raise PulseError(f"the {what} edges {value!r} are not two finite times")
+            if not value[1] > value[0]:
+                raise PulseError(f"the {what} edges {value!r} are out of order")
+            return float(value[0]), float(value[1])
+
+        if not isinstance(data, dict) or "input" not in data or "output" not in data:
+            raise PulseError(f"a pulse record needs its input and output edges, not {data!r}")
+        edges_in = pair(data["input"], "input")
+        edges_out = None if data["output"] is None else pair(data["output"], "output")
+        if edges_out is not None and edges_out[0] < edges_in[0]:
+            raise PulseError(f"the output edges {edges_out!r} start before the input edges {edges_in!r}")
+        return cls(edges_in, edges_out)
 
 
 def opposite(edge):
@@ -58,14 +95,14 @@ def extract(time, pin, output, vdd, windows, input_first, output_first):
         if [kind for _, kind in ins] != ["first", "second"]:
             raise measure.MeasureError(f"input crosses {len(ins)} times between {start * 1e9:.4g} and {stop * 1e9:.4g} ns, "
                                        "not once each way in order")
-        width_in = ins[1][0] - ins[0][0]
+        edges_in = (ins[0][0], ins[1][0])
         if not outs:
-            pulses.append(Pulse(width_in, None, None, None))
+            pulses.append(Pulse(edges_in, None))
             continue
         if [kind for _, kind in outs] != ["first", "second"] or outs[0][0] < ins[0][0]:
             raise measure.MeasureError(f"output crosses {len(outs)} times between {start * 1e9:.4g} and {stop * 1e9:.4g} ns, "
                                        "not once each way after the input")
-        pulses.append(Pulse(width_in, outs[1][0] - outs[0][0], outs[0][0] - ins[0][0], outs[1][0] - ins[1][0]))
+        pulses.append(Pulse(edges_in, (outs[0][0], outs[1][0])))
     return pulses
 
 

@@ -171,14 +171,17 @@ def write_channels(corner, cells, build, pending, models=None):
                                          + [fit.figures(entry, False) for entry in missed], key=lambda x: x["name"])}
     (folder / f"{corner.name}.figures.json").write_text(json.dumps(summary, indent=1) + "\n")
     for entry in missed:
-        found = ", ".join(f"{key.split(':')[0]} {figure:.2f}"
+        found = "; ".join("fit stopped at its evaluation limit" if figure is None else
+                          f"{key.split(':')[0]} {figure:.2f}"
                           + (f" {key.rsplit('/', 1)[1]}" if key.startswith("pulse:") or key.endswith("/first-edge") else "")
+                          + " times the bound"
                           for key, figure in fit.misses(entry).items())
-        print(f"miss {entry['name']}: {found} times the bound, left out of the released file")
+        print(f"miss {entry['name']}: {found}, left out of the released file")
     problems = []
     if unlisted:
         problems.append(f"misses not named in {pending}: "
-                        + "; ".join(f"{key} at {figure:.2f} of the bound" for key, figure in sorted(unlisted.items())))
+                        + "; ".join(f"{key} (the fit stopped at its evaluation limit)" if figure is None
+                                    else f"{key} at {figure:.2f} of the bound" for key, figure in sorted(unlisted.items())))
     if misstated:
         problems.append(f"rows of {pending} whose figure is not the one measured: "
                         + "; ".join(f"{key} states {stated:.2f}, measured {figure:.2f}"

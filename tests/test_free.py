@@ -163,7 +163,7 @@ def test_batched_differences_take_the_steps_of_two_point(monkeypatch):
 
     def captured(fun, x0, jac, bounds, **options):
         found.update(fun=fun, x0=x0, jac=jac, bounds=bounds)
-        return SimpleNamespace(x=x0)
+        return SimpleNamespace(x=x0, status=1, nfev=0, cost=0.0, message="")
 
     monkeypatch.setattr(free, "least_squares", captured)
     samples = exact_samples(TRUE, np.geomspace(1 * PS, 700 * PS, 16))

@@ -173,6 +173,20 @@ def smallest_pulse(channel, first_edge, second_edge):
     return channel.cancellation_point(second_edge) + channel.steady(first_edge)
 
 
+class Outcome(NamedTuple):
+    """How a least-squares fit ended, from scipy's result; a fit that stops at its evaluation limit has status 0."""
+    converged: bool
+    evaluations: int
+    cost: float
+    status: int
+    message: str
+
+
+def outcome(solution):
+    return Outcome(bool(solution.status > 0), int(solution.nfev), float(solution.cost), int(solution.status),
+                   str(solution.message))
+
+
 class Residual(NamedTuple):
     up: float    # worst |-delta_down(-delta_up(T)) - T|
     down: float  # worst |-delta_up(-delta_down(T)) - T|

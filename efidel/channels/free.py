@@ -7,7 +7,7 @@ import mpmath
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from .base import (EDGES, PRECISE_DIGITS, Channel, check_edge, check_samples, finite_parameters, sample_residuals,
+from .base import (EDGES, PRECISE_DIGITS, Channel, check_edge, check_samples, finite_parameters, outcome, sample_residuals,
                    shaped, times)
 from .exp import ExpChannel
 
@@ -576,7 +576,7 @@ class FreeChannel(Channel):
         return np.array(values), 1 / (2 * tau_up), 1 / (2 * tau_down)
 
     @classmethod
-    def fit(cls, samples, steady, transitions, iterations=ITERATIONS):
+    def fit_outcome(cls, samples, steady, transitions, iterations=ITERATIONS):
         """Least squares of the shape and both tail slopes, with both steady delays as measured.
 
         The start is the exp channel fitted to the same samples, and a penalty on the bending of s keeps
@@ -632,7 +632,11 @@ class FreeChannel(Channel):
 
         solution = least_squares(residuals, first, jac=jacobian, bounds=(lower, upper), max_nfev=iterations,
                                  method="trf", ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE)
-        return channel(solution.x)
+        return channel(solution.x), outcome(solution)
+
+    @classmethod
+    def fit(cls, samples, steady, transitions, iterations=ITERATIONS):
+        return cls.fit_outcome(samples, steady, transitions, iterations)[0]
 
 
 def _differences(residual_rows, x, lower, upper):
