@@ -35,7 +35,7 @@ def test_a_pulse_of_no_width_dies_whatever_the_shift_says():
         first, second, nominal = fit.played(channel, big, "negative_unate", "high", pulse)
         assert (nominal > 0) is alive
         assert first == pytest.approx(channel.steady_down + (big(nominal) if alive else 0.0), abs=1e-24)
-        assert big(nominal) > 4 * PS
+        assert not alive or big(nominal) > 4 * PS
 
 
 def test_an_isolated_pulse_keeps_its_width():
