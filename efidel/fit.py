@@ -106,13 +106,10 @@ def measure_arc(bench, arc, slew, load):
         raise CharacterisationError(f"{bench.cell} {where}: the quiet time still grows after {QUIET_TRIES} runs; "
                                     f"log {bench.log}")
 
-    smallest, widest, first_edge_shift, trains = {}, 0.0, {}, {}
+    trains = {}
     for polarity in ("high", "low"):
-        first_edge, edge = edges(arc.sense, polarity)
         label = f"{where}, {polarity} pulses"
         driver, found = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, wide, quiet, slew, load, step, label)
-        smallest[polarity] = {"ngspice": found.width_in, "cancelled": edge,
-                              "cancellation": found.width_in - steady[first_edge]}
         widths = pulses.train_widths(driver, TRAIN_WIDTHS)
         train = bench.run(arc, polarity, widths, quiet, slew, load, step, label)
         fitted = [w for k, w in enumerate(widths) if not held_out(k)]
@@ -121,13 +118,6 @@ def measure_arc(bench, arc, slew, load):
         trains[polarity] = {"smallest": found.as_record(driver),
                             "train": [pulse_record(w, pulse) for w, pulse in zip(widths, train)],
                             "halfway": [pulse_record(w, pulse) for w, pulse in zip(middle, fresh)]}
-        seen = [pulse for pulse in train + fresh if pulse is not None and pulse.propagated]
-        widest = max([widest] + [pulse.width_in for pulse in seen])
-
-        # the cell's own first edge of short pulses against its steady delay
-        worst = max(seen, key=lambda pulse: (ratio(pulse.first_delay, steady[first_edge]), -pulse.width_in))
-        first_edge_shift[polarity] = {"edge": first_edge, "shift": worst.first_delay - steady[first_edge],
-                                      "width": worst.width_in, "ratio": ratio(worst.first_delay, steady[first_edge])}
 
     # history: both steady delays after 1 ns and after 1 us of quiet
     history = {}
@@ -136,18 +126,15 @@ def measure_arc(bench, arc, slew, load):
                          condition=False)
         if not all(pulse is not None and pulse.propagated for pulse in pair):
             raise CharacterisationError(f"{bench.cell} {where}: a history pulse did not propagate; log {bench.log}")
-        history[wait] = {second: pair[0].second_delay, first: pair[1].first_delay}
+        history[f"{wait:g}"] = [pulse.as_record(wait) for pulse in pair]
 
-    return {
+    record = {
         "cell": bench.cell, "related": arc.related, "pin": arc.pin, "when": arc.when if arc.side else "",
         "sense": arc.sense, "slew": slew, "load": load, "quiet": quiet, "step": step,
         "steady": steady, "transition": transition, "steady_pulse": again.as_record(quiet), "pulses": trains,
-        "widest": widest,
-        "smallest_pulse": smallest, "first_edge_shift": first_edge_shift,
-        "cancellation_distance": abs(smallest["high"]["cancellation"] - smallest["low"]["cancellation"]),
-        "history_error": {edge: history[HISTORY_QUIET[1]][edge] - history[HISTORY_QUIET[0]][edge]
-                          for edge in ("rise", "fall")},
+        "history_pulses": history,
     }
+    return record | measured_pulses(record).figures
 
 
 def pulse_record(driver, pulse):
@@ -165,6 +152,7 @@ class Measured:
     samples: dict   # output edge -> [(T, delta)] of the fitted widths
     unseen: dict    # the same of the held-back and halfway widths
     wide: object    # the steady state's own pulse
+    figures: dict   # the cell's own figures: smallest pulses, first-edge shift, widest pulse, history error
 
 
 def measured_pulses(record):
@@ -199,13 +187,42 @@ def measured_pulses(record):
                     kinds["fitted" if fitted else "unseen"].append(pulse)
                     (samples if fitted else unseen)[edge].append(pulse.sample(steady[first_edge]))
             found[polarity] = kinds
+        figures = cell_figures(record, steady, found, trains)
     except (KeyError, TypeError) as error:
         raise CharacterisationError(f"the record of {record.get('cell')} {record.get('related')} when "
                                     f"{record.get('when')} lacks its pulses ({error!r})") from error
     except pulses.PulseError as error:
         raise CharacterisationError(f"the record of {record.get('cell')} {record.get('related')} when "
                                     f"{record.get('when')}: {error}") from error
-    return Measured(steady, found, samples, unseen, wide)
+    return Measured(steady, found, samples, unseen, wide, figures)
+
+
+def cell_figures(record, steady, found, trains):
+    """The cell's own figures of an arc state, from the edge times of its smallest, train and history pulses."""
+    smallest, shifts, widest = {}, {}, 0.0
+    for polarity, kinds in found.items():
+        first_edge, edge = edges(record["sense"], polarity)
+        narrowest = pulses.Pulse.from_record(trains[polarity]["smallest"])
+        if not narrowest.propagated:
+            raise pulses.PulseError(f"the smallest {polarity} pulse did not propagate")
+        smallest[polarity] = {"ngspice": narrowest.width_in, "cancelled": edge,
+                              "cancellation": narrowest.width_in - steady[first_edge]}
+        seen = kinds["fitted"] + kinds["unseen"]
+        widest = max([widest] + [pulse.width_in for pulse in seen])
+        worst = max(seen, key=lambda pulse: (ratio(pulse.first_delay, steady[first_edge]), -pulse.width_in))
+        shifts[polarity] = {"edge": first_edge, "shift": worst.first_delay - steady[first_edge],
+                            "width": worst.width_in, "ratio": ratio(worst.first_delay, steady[first_edge])}
+    first, second = edges(record["sense"], "high")
+    history = {}
+    for wait in HISTORY_QUIET:
+        pair = [pulses.Pulse.from_record(entry) for entry in record["history_pulses"][f"{wait:g}"]]
+        if len(pair) != 2 or not all(pulse.propagated for pulse in pair):
+            raise pulses.PulseError(f"the history pulses after {wait:g} s are not two propagated pulses")
+        history[wait] = {second: pair[0].second_delay, first: pair[1].first_delay}
+    return {"widest": widest, "smallest_pulse": smallest, "first_edge_shift": shifts,
+            "cancellation_distance": abs(smallest["high"]["cancellation"] - smallest["low"]["cancellation"]),
+            "history_error": {edge: history[HISTORY_QUIET[1]][edge] - history[HISTORY_QUIET[0]][edge]
+                              for edge in ("rise", "fall")}}
 
 
 def played(channel, shift, sense, polarity, pulse):
@@ -292,10 +309,11 @@ def fit_record(record, corner):
     found = measured_pulses(record)
     samples, unseen = found.samples, found.unseen
     floor = involution_floor({edge: samples[edge] + unseen[edge] for edge in samples})
-    measured = {figures["cancelled"]: figures["cancellation"] for figures in record["smallest_pulse"].values()}
+    cell = found.figures
+    measured = {figures["cancelled"]: figures["cancellation"] for figures in cell["smallest_pulse"].values()}
     shared = {key: record[key] for key in ("cell", "related", "pin", "when", "sense", "slew", "load", "quiet", "step",
-                                          "steady", "transition", "first_edge_shift", "cancellation_distance",
-                                          "history_error")}
+                                          "steady", "transition")}
+    shared |= {key: cell[key] for key in ("first_edge_shift", "cancellation_distance", "history_error")}
     entries = []
     for instance, kind in INSTANCES.items():
         channel, outcome = kind.fit_outcome(samples, found.steady, record["transition"])
@@ -303,12 +321,12 @@ def fit_record(record, corner):
         figures = judge(channel, shifts, record["sense"], found.pulses, found.wide)
         worst, at = figures["unseen_second"]
         pulse_figures = {}
-        for polarity, smallest in record["smallest_pulse"].items():
+        for polarity, smallest in cell["smallest_pulse"].items():
             first_edge, second_edge = edges(record["sense"], polarity)
             model = smallest_pulse(channel, first_edge, second_edge)
             pulse_figures[polarity] = {"ngspice": smallest["ngspice"], "model": model,
                                        "ratio": ratio(model, smallest["ngspice"])}
-        residual = involution_residual(channel, involution_samples(channel, record["widest"]))
+        residual = involution_residual(channel, involution_samples(channel, cell["widest"]))
         entry = shared | {
             "instance": instance, "parameters": channel.as_dict(),
             "shift": {polarity: shift.as_dict() | {"edges": list(edges(record["sense"], polarity))}

@@ -182,11 +182,10 @@ def _pulse(channel, sense, polarity, T, start=3e-9, moved=None):
 def _exact_record(channel, sense, moved=None):
     """What measure_arc returns for a cell that behaves exactly as this channel, every third width unseen."""
     offsets = np.geomspace(1e-12, 700e-12, 24)
-    smallest, trains = {}, {}
+    trains = {}
     for polarity in ("high", "low"):
         first, second = fit.edges(sense, polarity)
         star = channel.cancellation_point(second)
-        smallest[polarity] = {"ngspice": star + channel.steady(first), "cancelled": second, "cancellation": star}
         trains[polarity] = {"smallest": _pulse(channel, sense, polarity, star + 1e-15, moved=moved),
                             "train": [_pulse(channel, sense, polarity, star + offset, moved=moved) for offset in offsets],
                             "halfway": [_pulse(channel, sense, polarity, star + offset, moved=moved)
@@ -197,10 +196,8 @@ def _exact_record(channel, sense, moved=None):
             "quiet": 2e-9, "step": 2e-12,
             "steady": {first: wide["output"][0] - wide["input"][0], second: wide["output"][1] - wide["input"][1]},
             "transition": {"rise": channel.tau_up * math.log(4), "fall": channel.tau_down * math.log(4)},
-            "steady_pulse": wide, "pulses": trains, "widest": 800e-12, "smallest_pulse": smallest,
-            "first_edge_shift": {polarity: {"edge": fit.edges(sense, polarity)[0], "shift": 0.0, "width": 1e-10, "ratio": 0.0}
-                                 for polarity in ("high", "low")},
-            "cancellation_distance": 0.0, "history_error": {"rise": 0.0, "fall": 0.0}}
+            "steady_pulse": wide, "pulses": trains,
+            "history_pulses": {"1e-09": [wide, wide], "1e-06": [wide, _pulse(channel, sense, "high", 2e-9, start=5e-9)]}}
 
 
 def test_every_instance_is_fitted_to_one_record():
@@ -219,7 +216,8 @@ def test_every_instance_is_fitted_to_one_record():
     # the worst unseen point's distance from the cancellation point of its own edge
     worst = hill["unseen_worst"]
     T = worst["width"] - TRUE.steady(fit.edges("negative_unate", worst["polarity"])[0])
-    assert worst["above_cancellation"] == pytest.approx(T - TRUE.cancellation_point(worst["edge"]), abs=1e-18)
+    # the record's smallest pulses lie 1e-15 s above the cancellation point
+    assert worst["above_cancellation"] == pytest.approx(T - TRUE.cancellation_point(worst["edge"]) - 1e-15, abs=1e-18)
     assert fit.misses(hill) == {} or all(key.startswith(("channel:hill/", "pulse:hill/", "fit:hill/"))
                                          for key in fit.misses(hill))
 
@@ -252,7 +250,7 @@ def test_an_exp_channel_whose_steady_delay_is_off_misses_on_its_first_edge():
 
 
 @pytest.mark.parametrize("garble", ["no steady pulse", "no output key", "reversed output", "text input",
-                                    "one edge", "steady disagrees"])
+                                    "one edge", "steady disagrees", "dead smallest", "one history pulse"])
 def test_missing_or_garbled_edge_times_fail(garble):
     record = _exact_record(TRUE, "negative_unate")
     pulse = record["pulses"]["low"]["train"][4]
@@ -266,6 +264,10 @@ def test_missing_or_garbled_edge_times_fail(garble):
         pulse["input"] = ["3e-9", pulse["input"][1]]
     elif garble == "one edge":
         pulse["input"] = pulse["input"][:1]
+    elif garble == "dead smallest":
+        record["pulses"]["high"]["smallest"]["output"] = None
+    elif garble == "one history pulse":
+        record["history_pulses"]["1e-06"] = record["history_pulses"]["1e-06"][:1]
     else:
         record["steady"]["rise"] *= 1.001
     with pytest.raises(CharacterisationError):
