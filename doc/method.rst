@@ -104,27 +104,41 @@ Each arc state is fitted at one characteristic point: the driver is fed from a r
 Samples and fit
 ~~~~~~~~~~~~~~~
 
-For each polarity, a 14-step bisection of the driver's pulse width finds the smallest pulse that moves the output through 50%, from a bracket of 1 ps to the pilot's width, which is checked at both ends first. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
+For each polarity, a 14-step bisection of the driver's pulse width finds the smallest pulse that moves the output through 50%, from a bracket of 1 ps to the pilot's width, which is checked at both ends first. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the steady pulse, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
 
-The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit. Those widths, and a second train at the widths halfway between fitted ones, give the unseen-point error: the worst ``|delta_model - delta_ngspice|`` over the larger of 5% and 2 ps. The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. Refitted to the committed samples at 1.2 V, it gave every figure unchanged and took 73 s instead of 254 s for sg13g2_xor2_1 and 40 s instead of 56 s for sg13g2_a21oi_1 (two refits at a time on this machine). ``efidel fit --refit`` fits every instance again to the samples of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
+The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit, and neither are the widths of a second train halfway between fitted ones. Every fit records whether it converged, its evaluation count and its cost, and a fit that stops at its evaluation limit is never released (``fit:NAME`` in ``signoff/pending``). The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. ``efidel fit --refit`` fits every instance again to the pulses of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
+
+Pulse shift
+~~~~~~~~~~~
+
+Every single-history channel puts the first output edge of a pulse at its steady delay, but the cell moves that edge when the second input edge arrives before the output has crossed 50%. On sg13g2_inv_2 A at 1.2 V the first edge of the smallest pulses comes 4.7 ps late. The samples define ``delta(T)`` on widths, so a fitted channel gives the right output width at the wrong place. We keep the channel as it is and move each output pulse whole by a shift of its nominal output width ``p`` (the width that the channel gives) and its polarity::
+
+    e(p) = (c0 + c1 x + c2 x^2) exp(-x^2),   x = p / w
+
+The four coefficients are fitted per arc state, instance and polarity to the first-edge times of the fitted widths, each residual over the bound of its measured first-edge delay: for each ``w`` on a geometric grid from the smallest nominal width to the sum of the channel's two steady delays the ``c`` are linear least squares, and a bounded search refines ``w`` around the best grid point. Capping ``w`` at the arc's own delay scale keeps ``e`` a short-pulse correction, so it cannot stand in for a steady delay that exp or Hill miss. The shift is held within its largest measured value, and it is zero for an infinite interval and for a nominal width of zero or less. A pulse that the channel kills therefore dies whatever ``e`` says, and an isolated pulse keeps its width. The form was chosen from a study that had seen the first edges of sg13g2_inv_2 and sg13g2_buf_8 at the nominal corner (both output edges within 0.36 of the bound, against 2.4 and 4.3 without it), and it was fixed before the unseen points of this run were measured.
+
+The channel's state and its cancellation never see the shifted times. In a train the shift applies to the nominal trace of a gate's output (``efidel/channels/shift.py``, shared by the benches and the delay calculator). A transition that bounds two short intervals takes the shifts of both, and the shift of an interval comes from the arc of the transition that closes it, so a pulse whose edges come from two arcs of a gate takes its second edge's shift. Where the shifts would put a transition at or before the one before it, the whole run of adjacent intervals involved keeps its nominal times, and the count of such intervals is reported. Reverting only the interval that went out of order is not enough: on sg13g2_nand3_1 C, with +6.03 ps on a high output pulse and -4.89 ps on a low one, a 3 ps high and a 4 ps low interval would leave the low one at -0.89 ps.
 
 Figures per channel
 ~~~~~~~~~~~~~~~~~~~
 
-- The unseen and fitted ratios, and where the worst unseen point lies: its edge, its ``T`` and its distance above the cell's own cancellation point for that edge.
+Each instance plays every measured pulse as the delay calculator will: the first output edge at the channel's own steady delay, the second at ``delta(T)`` with ``T`` taken from that steady delay, and both moved by ``e(p)``. Each edge's error is taken against ngspice's edge over the bound of ngspice's delay of that edge.
+
+- The unseen ratio: the worst second edge at the widths the fit never saw, after the shift, with the pulse where it lies (edge, ``T`` and the distance above the cell's own cancellation point), and the same figure before the shift. The fitted ratio is the same figure at the fitted widths.
+- The first-edge ratio: the worst first edge at every width and at the steady pulse, before and after the shift. The steady pulse charges both steady delays, which the free channel holds exactly and exp and Hill fit, so a channel whose steady delay is off fails here. The steady-delay error of each edge is reported apart, with the largest shift applied.
 - The smallest pulse, from ngspice and from the channel (the root of ``D' = 0``), per polarity, with their difference over the same bound.
 - The involution residual, ``-delta_down(-delta_up(T)) - T`` and its mirror, at 200 values of T from just above the domain edge to the widest pulse measured. It is evaluated in mpmath, with enough digits for the distance from the edge. In double precision a delay equals its steady state far from the edge, and the check would measure rounding. For the free channel the joining constant is solved again at that precision.
-- The floor of the arc state.
-- The first-edge shift per polarity: the worst distance of a pulse's first output edge from the steady delay over both trains, and its ratio to the bound. Every channel puts that edge at the steady delay, and the unseen ratio, which judges the second edge against a first edge at the steady delay, does not see it. The cell's first edge moves when the second input edge begins before the output has crossed 50%: sg13g2_inv_2 puts the first edge of its smallest pulses 4.7 ps late, 2.3 times the bound.
+- The floor of the arc state, and whether the fit converged, with its evaluations.
+- The cell's own first-edge shift per polarity: the worst distance of a pulse's first output edge from the cell's steady delay over both trains, which is what a channel without the shift would miss by.
 - The cancellation-point distance ``|T*_high - T*_low|``, where ``T* = D_min - d1`` for each polarity. An involution puts the two at the same place.
 - The history error of each edge: its steady delay after 1 us of quiet less that after 1 ns. Both runs use a largest step of 1 ns, so that the two share their discretisation and the PWL breakpoints set the step at the edges. On sg13g2_nand3_1 C a 20 ps step took 68 s for the 1 us run and a 1 ns step 1.2 s, and the delays of the two agreed within 0.08 ps.
 
 Misses and release
 ~~~~~~~~~~~~~~~~~~
 
-A channel misses when its unseen-point ratio, its arc's first-edge shift ratio or a smallest-pulse ratio is above 1. The first-edge shift is the same for every instance of an arc, because every single-history channel puts the first edge of a pulse at the steady delay, so it is listed under each instance (``channel:NAME/first-edge``). ``efidel run`` (or ``efidel fit``) then looks for its ``channel:`` or ``pulse:`` row in ``signoff/pending``, whose key names the instance (``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers the two minima of the free channel of sg13g2_nand3_1 C described below.
+A channel misses when its unseen ratio, its first-edge ratio or a smallest-pulse ratio is above 1, or when its fit stopped at the evaluation limit. ``efidel run`` (or ``efidel fit``) then looks for its row in ``signoff/pending``, whose key names the instance: ``channel:NAME`` for the unseen ratio, ``channel:NAME/first-edge``, ``pulse:NAME/POLARITY`` and ``fit:NAME`` (for example ``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers the two minima of the free channel of sg13g2_nand3_1 C described below. A ``fit:`` row states no figure.
 
-The same step also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and first-edge shifts in ps, its ratios and its floor. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C is the worst case: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). A figure that lies close to a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
+The same step also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and the cell's first-edge shifts in ps, its ratios (the first-edge ratio before and after the shift), its largest shift, whether it converged and its floor. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C is the worst case: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). A figure that lies close to a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
 
 The low-supply corner
 ---------------------
