@@ -162,7 +162,7 @@ def fit_record(record, corner):
                                           "history_error")}
     entries = []
     for instance, kind in INSTANCES.items():
-        channel = kind.fit(samples, record["steady"], record["transition"])
+        channel, outcome = kind.fit_outcome(samples, record["steady"], record["transition"])
         worst, at = unseen_error(channel, unseen)
         fitted_worst = max(ratio(channel.delta(edge, t), delta) for edge in samples for t, delta in samples[edge])
         pulse_figures = {}
@@ -179,7 +179,7 @@ def fit_record(record, corner):
             "unseen_worst": {"edge": at[0], "T": at[1], "above_cancellation": at[1] - measured[at[0]],
                              "ngspice": at[2], "model": at[3]},
             "fitted_ratio": fitted_worst, "smallest_pulse": pulse_figures, "involution_residual": residual,
-            "floor": floor,
+            "floor": floor, "outcome": outcome._asdict(),
         }
         entry["name"] = channel_name(entry, corner)
         entries.append(entry)
