@@ -174,16 +174,18 @@ def smallest_pulse(channel, first_edge, second_edge):
 
 
 class Outcome(NamedTuple):
-    """How a least-squares fit ended, from scipy's result; a fit that stops at its evaluation limit has status 0."""
+    """How a least-squares fit ended, from scipy's result."""
+
     converged: bool
     evaluations: int
     cost: float
     status: int
     message: str
 
-
-def outcome(solution):
-    return Outcome(bool(solution.status > 0), int(solution.nfev), float(solution.cost), int(solution.status),
+    @classmethod
+    def of(cls, solution):
+        # status 0 is the evaluation limit
+        return cls(int(solution.status) > 0, int(solution.nfev), float(solution.cost), int(solution.status),
                    str(solution.message))
 
 
