@@ -20,6 +20,7 @@ QUIET_TRIES = 3
 PILOT_TRIES = 5
 FIRST_EDGE = 10e-12
 PILOT_STEP = 20e-12
+STEP_DIGITS = 3
 SLEW_MIN = 18.6e-12  # the kit's fastest input transition
 LOAD_MIN = 1e-15
 SLEW_POINTS = 10
@@ -102,7 +103,12 @@ def fine_step(times):
     A step the size of the limit keeps delays and slews within a tenth of it of a run at 0.2 ps
     and reltol 1e-4, and slow edges need no finer step than 20 ps.
     """
-    return min(PILOT_STEP, *(limit(time) for time in times))
+    return round_step(min(PILOT_STEP, *(limit(time) for time in times)))
+
+
+def round_step(step):
+    """A step to STEP_DIGITS significant digits, so that the deck and the record hold the same number."""
+    return float(f"{step:.{STEP_DIGITS - 1}e}")
 
 
 class Bench(Testbench):
@@ -119,7 +125,7 @@ class Bench(Testbench):
         self.runs += 1
         try:
             self.spice.checked("destroy all")
-            self.spice.checked(f"tran 1p {stop:.6e} 0 {step:.3e}")
+            self.spice.checked(f"tran 1p {stop:.6e} 0 {float(step)!r}")
         except ngspice.SpiceError as error:
             raise CharacterisationError(f"{self.cell} {where}: {error}; log {self.log}") from error
         finally:

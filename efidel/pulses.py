@@ -5,11 +5,12 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure, ngspice
-from .characterise import FIRST_EDGE, Bench
+from .characterise import FIRST_EDGE, Bench, round_step
 from .testbench import SLOTS, SPACING, UNUSED, CharacterisationError, Testbench
 
 BISECTION_STEPS = 14
 PILOT_TRIES = 5
+PULSE_STEP = 1e-12
 
 
 class PulseError(CharacterisationError):
@@ -117,7 +118,7 @@ class PulseBench(Testbench):
             self.settle(settings)
             self.connect(False, arc.related)
             self.spice.checked("destroy all")
-            self.spice.checked(f"tran 1p {stop + FIRST_EDGE:.6e} 0 {step:.3e}")
+            self.spice.checked(f"tran 1p {stop + FIRST_EDGE:.6e} 0 {float(step)!r}")
             time = self.spice.vector("time")
             pin = self.spice.vector(arc.related.lower())
             output = self.spice.vector(self.output.lower())
@@ -185,6 +186,17 @@ def train_widths(smallest, count, span=20.0):
         raise PulseError(f"a train needs at least three widths and a positive smallest width, not {count} and {smallest}")
     offsets = np.geomspace(1e-3, 1.0, count - 1)
     return [smallest] + [float(smallest * (1 + (span - 1) * offset)) for offset in offsets]
+
+
+def pulse_step(step):
+    """Largest time step of the bisection and of both trains: the fit's step, but at most 1 ps.
+
+    Near the cancellation point the output is a runt whose 50% crossing moves with the time grid.
+    A 2 ps step still left samples next to the smallest pulse 0.86 of the bound off a 0.2 ps run
+    (sg13g2_xor2_1 B with A low at 1.2 V, where one width between propagating ones dies). The trains
+    are not split, so every width runs at this step.
+    """
+    return round_step(min(step, PULSE_STEP))
 
 
 def halfway(widths):

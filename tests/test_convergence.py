@@ -1,0 +1,271 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from efidel import arcs, characterise, convergence, corners, pulses
+from efidel.convergence import TOLERANCE, ConvergenceError
+from efidel.pulses import Pulse
+
+PS = 1e-12
+STEADY = 90 * PS
+
+
+def pulse(t, delta):
+    """The pulse whose sample is (T, delta) behind a first edge at STEADY."""
+    width_in = t + STEADY
+    return Pulse(width_in, delta + t, STEADY, STEADY)
+
+
+def dead(t):
+    return Pulse(t + STEADY, None, None, None)
+
+
+# a steep curve, 11 ps per ps near the threshold, and a flat one
+STEEP = [(0.0, 10 * PS), (1 * PS, 21 * PS), (2 * PS, 32 * PS)]
+FLAT = [(0.0, 50 * PS), (10 * PS, 51 * PS), (20 * PS, 52 * PS)]
+
+
+def judged(working, reference, smallest=(0.0, 10 * PS), smallest_reference=(0.0, 10 * PS)):
+    drivers = [float(k) for k in range(len(working))]
+    return convergence.judge(drivers, working, reference, pulse(*smallest), pulse(*smallest_reference), STEADY)
+
+
+# vertical and horizontal distance
+
+def test_a_sample_just_past_a_fifth_of_the_bound_vertically_fails():
+    bound = 0.05 * 51 * PS
+    for excess, passed in ((1.02, False), (0.98, True)):
+        sample = (10 * PS, 51 * PS + excess * TOLERANCE * bound)
+        verdict = convergence.sample_verdict(sample, FLAT[1], FLAT)
+        assert verdict["ratio"] == pytest.approx(excess * TOLERANCE)
+        assert verdict["horizontal"] > verdict["vertical"]
+        result = judged([pulse(*FLAT[0]), pulse(*sample)], [pulse(*FLAT[0]), pulse(*FLAT[1])],
+                        FLAT[2], FLAT[2])
+        assert result["passed"] is passed
+
+
+def test_a_sample_just_past_a_fifth_of_the_bound_horizontally_fails():
+    bound = 2 * PS
+    for excess, passed in ((1.02, False), (0.98, True)):
+        sample = (1 * PS + excess * TOLERANCE * bound, 21 * PS)
+        verdict = convergence.sample_verdict(sample, STEEP[1], STEEP)
+        assert verdict["ratio"] == pytest.approx(excess * TOLERANCE)
+        assert verdict["vertical"] == pytest.approx(11 * verdict["horizontal"])
+        result = judged([pulse(*STEEP[0]), pulse(*sample)], [pulse(*STEEP[0]), pulse(*STEEP[1])],
+                        STEEP[2], STEEP[2])
+        assert result["passed"] is passed
+
+
+def test_the_curve_runs_on_past_its_end_points():
+    assert convergence.vertical((-1 * PS, 0.0), STEEP) == pytest.approx(1 * PS)
+    assert convergence.horizontal((3 * PS, 43 * PS), STEEP) == pytest.approx(0.0, abs=1e-18)
+    assert convergence.horizontal((0.0, 100 * PS), FLAT[:2]) == pytest.approx(500 * PS)
+
+
+# threshold difference
+
+def test_a_pulse_that_dies_only_at_the_reference_step_is_a_threshold_difference():
+    result = judged([pulse(*STEEP[0]), pulse(*STEEP[1])], [dead(STEEP[0][0]), pulse(*STEEP[1])],
+                    smallest=STEEP[0], smallest_reference=(0.2 * PS, 12.2 * PS))
+    assert result["samples"][0]["ratio"] == "threshold"
+    assert result["samples"][1]["ratio"] == pytest.approx(0.0)
+    assert result["smallest"]["ratio"] == pytest.approx(0.2 * PS / (0.05 * (STEADY + 0.2 * PS)))
+    assert result["passed"]
+
+
+def test_a_pulse_that_dies_at_both_steps_gives_no_sample():
+    result = judged([dead(0.0), pulse(*STEEP[1])], [dead(0.0), pulse(*STEEP[1])], STEEP[2], STEEP[2])
+    assert result["samples"][0]["ratio"] == "dead"
+    assert result["worst_sample"] == pytest.approx(0.0)
+
+
+# smallest pulse
+
+def test_the_smallest_widths_just_past_and_inside_the_tolerance():
+    reference = 100 * PS
+    for excess, passed in ((1.01, False), (0.99, True)):
+        width = reference + excess * TOLERANCE * 5 * PS
+        assert convergence.width_verdict(width, reference)["ratio"] == pytest.approx(excess * TOLERANCE)
+        assert convergence.width_verdict(2 * reference - width, reference)["ratio"] == pytest.approx(excess * TOLERANCE)
+        smallest = (width - STEADY, 10 * PS)
+        result = judged([pulse(*STEEP[1]), pulse(*STEEP[2])], [pulse(*STEEP[1]), pulse(*STEEP[2])],
+                        smallest=smallest, smallest_reference=(reference - STEADY, 10 * PS))
+        assert result["passed"] is passed
+
+
+# worst of several
+
+def test_the_worst_ratio_is_picked_in_either_order():
+    near = (10 * PS, 51 * PS + 0.1 * 2.55 * PS)
+    far = (20 * PS, 52 * PS + 0.3 * 2.6 * PS)
+    reference = [pulse(*FLAT[1]), pulse(*FLAT[2])]
+    one = judged([pulse(*near), pulse(*far)], reference, FLAT[0], FLAT[0])
+    other = judged([pulse(*far), pulse(*near)], reference[::-1], FLAT[0], FLAT[0])
+    assert one["worst_sample"] == pytest.approx(0.3) and other["worst_sample"] == pytest.approx(0.3)
+    assert not one["passed"] and not other["passed"]
+
+
+def test_the_worst_of_sample_and_smallest_pulse_is_picked_in_either_order():
+    sample = (10 * PS, 51 * PS + 0.15 * 2.55 * PS)
+    reference = [pulse(*FLAT[0]), pulse(*FLAT[1])]
+    small = judged([pulse(*FLAT[0]), pulse(*sample)], reference, (FLAT[2][0] + 0.1 * 0.05 * (FLAT[2][0] + STEADY),
+                                                                     FLAT[2][1]), FLAT[2])
+    large = judged([pulse(*FLAT[0]), pulse(*sample)], reference, (FLAT[2][0] + 0.18 * 0.05 * (FLAT[2][0] + STEADY),
+                                                                     FLAT[2][1]), FLAT[2])
+    assert small["worst"] == pytest.approx(0.15) and large["worst"] == pytest.approx(0.18)
+
+
+# missing or garbled input
+
+def test_a_pulse_that_never_reached_the_cell_fails():
+    with pytest.raises(ConvergenceError):
+        judged([None, pulse(*STEEP[1])], [pulse(*STEEP[0]), pulse(*STEEP[1])])
+    with pytest.raises(ConvergenceError):
+        judged([pulse(*STEEP[0]), pulse(*STEEP[1])], [pulse(*STEEP[0]), None])
+
+
+def test_garbled_or_mismatched_input_fails():
+    good = [pulse(*STEEP[0]), pulse(*STEEP[1])]
+    with pytest.raises(ConvergenceError):
+        judged([pulse(*STEEP[0]), Pulse(math.nan, 5 * PS, 1.0, 1.0)], good)
+    with pytest.raises(ConvergenceError):
+        judged([pulse(*STEEP[0]), Pulse(100 * PS, math.inf, 1.0, 1.0)], good)
+    with pytest.raises(ConvergenceError):
+        judged(good, good[:1])
+    with pytest.raises(ConvergenceError):
+        convergence.judge([], [], [], pulse(*STEEP[0]), pulse(*STEEP[0]), STEADY)
+    with pytest.raises(ConvergenceError):
+        convergence.width_verdict(math.nan, 100 * PS)
+    with pytest.raises(ConvergenceError):
+        convergence.vertical((0.0, 0.0), STEEP[:1])
+    with pytest.raises(ConvergenceError):
+        convergence.vertical((0.0, 0.0), [(0.0, 1 * PS), (0.0, 2 * PS)])
+
+
+def test_a_smallest_pulse_that_does_not_propagate_fails():
+    with pytest.raises(ConvergenceError):
+        convergence.judge([0.0], [pulse(*STEEP[1])], [pulse(*STEEP[1])], dead(0.0), pulse(*STEEP[0]), STEADY)
+
+
+def test_the_verdict_is_plain_json():
+    import json
+    result = judged([pulse(*STEEP[0]), pulse(*STEEP[1])], [pulse(*STEEP[0]), pulse(*STEEP[1])], STEEP[2], STEEP[2])
+    assert json.loads(json.dumps(result))["passed"] is True
+
+
+# the step in the deck
+
+class Spy:
+    """Stands in for libngspice: keeps the commands, and gives flat waveforms."""
+
+    def __init__(self):
+        self.commands, self.lines = [], []
+
+    def checked(self, text):
+        self.commands.append(text)
+
+    def select(self, title, newest=False):
+        pass
+
+    def vector(self, name):
+        return np.linspace(0.0, 20e-9, 2001) if name == "time" else np.zeros(2001)
+
+    def step(self):
+        (line,) = [command for command in self.commands if command.startswith("tran ")]
+        return line.split()[-1]
+
+
+def spied(kind, tmp_path):
+    bench = kind.__new__(kind)
+    bench.spice, bench.runs, bench.log, bench.cell = Spy(), 0, tmp_path / "log", "sg13g2_inv_2"
+    bench.inputs, bench.output, bench.corner = ["A"], "Y", corners.Corner("c", "tt", 1.2, 25.0)
+    bench.title, bench.ideal = "deck", None
+    return bench
+
+
+@pytest.mark.parametrize("times, written", [([97.35e-12, 139.49e-12], "4.87e-12"), ([57.39e-12, 67.7e-12], "2.87e-12"),
+                                            ([1e-9, 2e-9], "2e-11")])
+def test_the_deck_holds_the_recorded_step_to_the_digit(tmp_path, times, written):
+    step = characterise.fine_step(times)
+    assert repr(step) == written
+
+    bench = spied(characterise.Bench, tmp_path)
+    bench._transient(1e-9, "here", step)
+    assert bench.spice.step() == written and float(bench.spice.step()) == step
+
+    bench = spied(pulses.PulseBench, tmp_path)
+    arc = arcs.Arc("sg13g2_inv_2", "A", "Y", (), "negative_unate")
+    bench.run(arc, "high", [100e-12], 2e-9, 18.6e-12, 13.39e-15, np.float64(step), "here")
+    assert bench.spice.step() == written and float(bench.spice.step()) == step
+
+
+def test_the_pulse_step_is_the_fit_step_at_most_one_picosecond():
+    assert pulses.pulse_step(4.87e-12) == 1e-12
+    assert pulses.pulse_step(1e-12) == 1e-12
+    assert pulses.pulse_step(0.5e-12) == 0.5e-12
+    assert pulses.pulse_step(0.123456e-12) == 0.123e-12
+
+
+def test_the_pulse_step_goes_into_the_deck_to_the_digit(tmp_path):
+    step = pulses.pulse_step(0.123456e-12)
+    bench = spied(pulses.PulseBench, tmp_path)
+    arc = arcs.Arc("sg13g2_inv_2", "A", "Y", (), "negative_unate")
+    bench.run(arc, "low", [100e-12, 120e-12], 2e-9, 18.6e-12, 13.39e-15, step, "here")
+    assert bench.spice.step() == "1.23e-13" and float(bench.spice.step()) == step
+
+
+# the runner, on a bench that answers from a threshold
+
+class Threshold:
+    """A bench whose pulses propagate from a driver width that depends on the step."""
+
+    cell = "sg13g2_inv_2"
+
+    def __init__(self, thresholds, garbled=None):
+        self.thresholds, self.garbled, self.runs = thresholds, garbled, 0
+
+    def run(self, arc, polarity, widths, quiet, slew, load, step, where, tail=None):
+        self.runs += 1
+        found = []
+        for width in widths:
+            if width == self.garbled:
+                found.append(None)
+            elif width >= self.thresholds[step]:
+                found.append(pulse(width - STEADY, 10 * PS + 11 * (width - self.thresholds[step])))
+            else:
+                found.append(dead(width))
+        return found
+
+
+def proof(bench, centre=100 * PS):
+    drivers = pulses.train_widths(centre, 24)[:4]
+    return convergence.step_proof(bench, None, "high", drivers, centre, 2e-9, 18.6e-12, 13.39e-15, 1e-12, STEADY, "here")
+
+
+def test_the_bisection_ends_within_the_resolution_above_the_threshold():
+    for threshold in (100.3 * PS, 99.2 * PS, 112 * PS):
+        bench = Threshold({1e-12: threshold})
+        driver, found = convergence.smallest_near(bench, None, "high", 100 * PS, 2e-9, 18.6e-12, 13.39e-15, 1e-12, "here")
+        assert threshold <= driver < threshold + convergence.RESOLUTION and found.propagated
+
+
+def test_a_threshold_outside_every_bracket_fails():
+    bench = Threshold({1e-12: 200 * PS})
+    with pytest.raises(ConvergenceError):
+        convergence.smallest_near(bench, None, "high", 100 * PS, 2e-9, 18.6e-12, 13.39e-15, 1e-12, "here")
+
+
+def test_the_runner_passes_a_step_that_moves_the_threshold_little_and_fails_one_that_moves_it_more():
+    close = proof(Threshold({1e-12: 100.1 * PS, convergence.REFERENCE_STEP: 100.0 * PS}))
+    assert close["passed"] and close["runs"] > 4 and json.loads(json.dumps(close))
+    far = proof(Threshold({1e-12: 101.2 * PS, convergence.REFERENCE_STEP: 100.0 * PS}))
+    assert not far["passed"] and far["smallest"]["ratio"] > TOLERANCE
+
+
+def test_the_runner_fails_on_a_pulse_that_never_reached_the_cell():
+    bench = Threshold({1e-12: 100 * PS, convergence.REFERENCE_STEP: 100 * PS},
+                      garbled=pulses.train_widths(100 * PS, 24)[2])
+    with pytest.raises(ConvergenceError):
+        proof(bench)
