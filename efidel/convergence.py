@@ -79,10 +79,17 @@ def horizontal(sample, points):
 
 
 def sample_verdict(sample, reference, points):
-    """One working-step sample against the 0.2 ps curve, over the bound of its own 0.2 ps sample."""
+    """One working-step sample against the 0.2 ps curve, over the bound of its own 0.2 ps sample.
+
+    A curve of one point gives no horizontal distance, so the sample is then judged by its vertical
+    distance from that point.
+    """
     if not (len(sample) == 2 and _finite(*sample) and len(reference) == 2 and _finite(*reference)):
         raise ConvergenceError(f"sample {sample} or its reference {reference} is not a finite (T, delta) pair")
-    down, across = vertical(sample, points), horizontal(sample, points)
+    if len({tuple(point) for point in points}) == 1 and tuple(points[0]) == tuple(reference):
+        down, across = abs(sample[1] - reference[1]), math.inf
+    else:
+        down, across = vertical(sample, points), horizontal(sample, points)
     bound = limit(reference[1])
     return {"vertical": down, "horizontal": across, "bound": bound, "ratio": min(down, across) / bound}
 
@@ -105,12 +112,37 @@ def _propagated(pulse, where):
     return pulse.propagated
 
 
+def curves(reference, smallest_reference, steady_first):
+    """The 0.2 ps samples in order of input width, cut wherever a width between them dies.
+
+    No curve may bridge a width that dies, since the cell has a threshold on each side of it. Returns
+    the pieces and the piece of each reference pulse by index.
+    """
+    ordered = sorted([(pulse.width_in, k) for k, pulse in enumerate(reference)]
+                     + [(smallest_reference.width_in, -1)])
+    pieces, piece_of, current = [], {}, []
+    for _, k in ordered:
+        pulse = smallest_reference if k < 0 else reference[k]
+        if not pulse.propagated:
+            if current:
+                pieces.append(current)
+            current = []
+            continue
+        current.append(pulse.sample(steady_first))
+        if k >= 0:
+            piece_of[k] = len(pieces)
+    if current:
+        pieces.append(current)
+    return pieces, piece_of
+
+
 def judge(drivers, working, reference, smallest, smallest_reference, steady_first):
     """Every driver width's sample at the working step against the 0.2 ps curve, and the smallest pulses.
 
     working and reference hold the pulses at the driver widths, smallest and smallest_reference the
-    smallest pulse at each step. A width that propagates at one step only is a threshold difference,
-    which the smallest-pulse comparison judges, and one that dies at both gives no sample.
+    smallest pulse at each step. Each sample is judged against the piece of the curve that holds its
+    own 0.2 ps sample. A width that propagates at one step only is a threshold difference, which the
+    smallest-pulse comparison judges, and one that dies at both gives no sample.
     """
     if not _finite(steady_first, *drivers) or not len(drivers) == len(working) == len(reference) or not drivers:
         raise ConvergenceError(f"{len(drivers)} driver widths, {len(working)} working and {len(reference)} "
@@ -119,15 +151,14 @@ def judge(drivers, working, reference, smallest, smallest_reference, steady_firs
         raise ConvergenceError("a smallest pulse that does not propagate")
     alive = {"working": [_propagated(pulse, f"working pulse at {driver}") for pulse, driver in zip(working, drivers)],
              "reference": [_propagated(pulse, f"reference pulse at {driver}") for pulse, driver in zip(reference, drivers)]}
-    points = [pulse.sample(steady_first) for pulse, live in zip(reference, alive["reference"]) if live]
-    points.append(smallest_reference.sample(steady_first))
+    pieces, piece_of = curves(reference, smallest_reference, steady_first)
 
     samples = []
     for k, driver in enumerate(drivers):
         entry = {"driver": driver}
         if alive["working"][k] and alive["reference"][k]:
             entry |= {"working": list(working[k].sample(steady_first)), "reference": list(reference[k].sample(steady_first))}
-            entry |= sample_verdict(entry["working"], entry["reference"], points)
+            entry |= sample_verdict(entry["working"], entry["reference"], pieces[piece_of[k]])
         elif alive["working"][k] or alive["reference"][k]:
             entry["ratio"] = "threshold"
         else:

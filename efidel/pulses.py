@@ -192,9 +192,9 @@ def pulse_step(step):
     """Largest time step of the bisection and of both trains: the fit's step, but at most 1 ps.
 
     Near the cancellation point the output is a runt whose 50% crossing moves with the time grid.
-    A 2 ps step still left samples next to the smallest pulse 0.86 of the bound off a 0.2 ps run
-    (sg13g2_xor2_1 B with A low at 1.2 V, where one width between propagating ones dies). The trains
-    are not split, so every width runs at this step.
+    A 2 ps step still left samples next to the smallest pulse 0.27 of the bound off a 0.2 ps run
+    (sg13g2_a21oi_1 B1 at 1.2 V), past the fifth that the step proof allows. The trains are not split,
+    so every width runs at this step.
     """
     return round_step(min(step, PULSE_STEP))
 

@@ -269,3 +269,25 @@ def test_the_runner_fails_on_a_pulse_that_never_reached_the_cell():
                       garbled=pulses.train_widths(100 * PS, 24)[2])
     with pytest.raises(ConvergenceError):
         proof(bench)
+
+
+# widths that die between propagating ones
+
+def test_no_curve_bridges_a_width_that_dies():
+    reference = [pulse(0.0, 10 * PS), dead(1 * PS), pulse(2 * PS, 12 * PS), pulse(3 * PS, 23 * PS)]
+    working = reference[:2] + [pulse(2 * PS, 11 * PS), reference[3]]
+    result = judged(working, reference, (0.0, 10 * PS), (0.0, 10 * PS))
+    assert result["samples"][1]["ratio"] == "dead"
+    assert result["samples"][2]["horizontal"] == pytest.approx(1 * PS / 11)
+    assert result["passed"]
+    bridged = convergence.sample_verdict((2 * PS, 11 * PS), (2 * PS, 12 * PS), [(0.0, 10 * PS), (2 * PS, 12 * PS)])
+    assert bridged["ratio"] > TOLERANCE
+
+
+def test_a_lone_sample_between_two_widths_that_die_is_judged_vertically():
+    reference = [pulse(0.0, 10 * PS), dead(1 * PS), pulse(2 * PS, 12 * PS), dead(3 * PS)]
+    for excess, passed in ((1.02, False), (0.98, True)):
+        working = reference[:2] + [pulse(2 * PS, 12 * PS + excess * TOLERANCE * 2 * PS), reference[3]]
+        result = judged(working, reference, (0.0, 10 * PS), (0.0, 10 * PS))
+        assert result["samples"][2]["ratio"] == pytest.approx(excess * TOLERANCE)
+        assert result["passed"] is passed
