@@ -10,13 +10,14 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arc_rules
-from . import pulses, stamp
+from . import convergence, pulses, stamp
 from .channels import (INSTANCES, NO_SHIFT, fit_shift, from_dict, involution_floor, involution_residual, involution_samples,
                        smallest_pulse)
 from .characterise import (PILOT_STEP, QUIET_MIN, QUIET_TRIES, CharacterisationError, fine_step, limit, quiet_needed,
                            quiet_time)
 
 HOLD_EVERY = 3
+PROOF_WIDTHS = 4  # the smallest pulse's width and the three nearest it
 
 # characteristic point and counts
 CHANNEL_SLEW = 18.6e-12  # the ramp into the driver, 20 to 80%: the kit's fastest
@@ -75,8 +76,12 @@ def edges(sense, polarity):
     return first, pulses.opposite(first)
 
 
-def measure_arc(bench, arc, slew, load):
-    """Samples of both delay functions of one arc state, with its steady state, smallest pulses and history."""
+def measure_arc(bench, arc, slew, load, proof=False):
+    """Samples of both delay functions of one arc state, with its steady state, smallest pulses and history.
+
+    With proof, the smallest pulse and the three train widths nearest it are run again at 0.2 ps, and a
+    sample that moves by more than a fifth of the bound stops the run.
+    """
     where = f"{arc.related}->{arc.pin} when {arc.when}"
 
     # pilot: steady delays, transitions, quiet time and step
@@ -94,7 +99,8 @@ def measure_arc(bench, arc, slew, load):
     # steady state again at the quiet time and step of the samples, as the NLDM runs repeat their pilot
     for _ in range(QUIET_TRIES):
         quiet = quiet_time(quiet_needed(steady.values(), transition.values()))
-        step = fine_step([*steady.values(), *transition.values()])
+        coarse = fine_step([*steady.values(), *transition.values()])
+        step = pulses.pulse_step(coarse)
         again = bench.run(arc, "high", [quiet], quiet, slew, load, step, f"{where}, steady")[0]
         if again is None or not again.propagated:
             raise CharacterisationError(f"{bench.cell} {where}: a {quiet * 1e9:g} ns pulse did not propagate; log {bench.log}")
@@ -106,10 +112,13 @@ def measure_arc(bench, arc, slew, load):
         raise CharacterisationError(f"{bench.cell} {where}: the quiet time still grows after {QUIET_TRIES} runs; "
                                     f"log {bench.log}")
 
-    trains = {}
+    trains, proofs = {}, {}
     for polarity in ("high", "low"):
         label = f"{where}, {polarity} pulses"
-        driver, found = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, wide, quiet, slew, load, step, label)
+
+        # the coarse bisection only brackets the smallest pulse, which a fine one then finds at the samples' step
+        driver, _ = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, wide, quiet, slew, load, coarse, label)
+        driver, found = convergence.smallest_near(bench, arc, polarity, driver, quiet, slew, load, step, label)
         widths = pulses.train_widths(driver, TRAIN_WIDTHS)
         train = bench.run(arc, polarity, widths, quiet, slew, load, step, label)
         fitted = [w for k, w in enumerate(widths) if not held_out(k)]
@@ -118,6 +127,9 @@ def measure_arc(bench, arc, slew, load):
         trains[polarity] = {"smallest": found.as_record(driver),
                             "train": [pulse_record(w, pulse) for w, pulse in zip(widths, train)],
                             "halfway": [pulse_record(w, pulse) for w, pulse in zip(middle, fresh)]}
+        if proof:
+            proofs[polarity] = step_proof(bench, arc, polarity, widths, driver, quiet, slew, load, step,
+                                          steady[edges(arc.sense, polarity)[0]], label)
 
     # history: both steady delays after 1 ns and after 1 us of quiet
     history = {}
@@ -132,9 +144,21 @@ def measure_arc(bench, arc, slew, load):
         "cell": bench.cell, "related": arc.related, "pin": arc.pin, "when": arc.when if arc.side else "",
         "sense": arc.sense, "slew": slew, "load": load, "quiet": quiet, "step": step,
         "steady": steady, "transition": transition, "steady_pulse": again.as_record(quiet), "pulses": trains,
-        "history_pulses": history,
+        "history_pulses": history, "step_proof": proofs or None,
     }
     return record | measured_pulses(record).figures
+
+
+def step_proof(bench, arc, polarity, widths, driver, quiet, slew, load, step, steady, where):
+    """The 0.2 ps proof of one polarity's samples nearest the smallest pulse; its verdict, or an error if it fails."""
+    verdict = convergence.step_proof(bench, arc, polarity, widths[:PROOF_WIDTHS], driver, quiet, slew, load, step,
+                                     steady, f"{where}, step proof")
+    if not verdict["passed"]:
+        raise CharacterisationError(
+            f"{bench.cell} {where}: samples at the {step * 1e12:g} ps step lie {verdict['worst']:.2f} of the bound from "
+            f"a {convergence.REFERENCE_STEP * 1e12:g} ps run (smallest pulse {verdict['smallest']['ratio']:.2f}, worst "
+            f"sample {verdict['worst_sample']:.2f}), past the {convergence.TOLERANCE:g} the method allows; log {bench.log}")
+    return verdict
 
 
 def pulse_record(driver, pulse):
@@ -360,14 +384,18 @@ def channel_name(entry, corner):
     return f"{entry['instance']}/{corner}/{entry['cell']}/{entry['related']}-{entry['pin']}{state}"
 
 
-def fit_cell(cell, corner, build, slew=None, load=None, bench=None, models=None, source=None):
-    """Every arc state of a cell at the characteristic point; writes build/channels/CORNER/CELL.json."""
+def fit_cell(cell, corner, build, slew=None, load=None, bench=None, models=None, source=None, proof=True):
+    """Every arc state of a cell at the characteristic point; writes build/channels/CORNER/CELL.json.
+
+    With proof, every arc state runs the step proof.
+    """
     began = time.time()
     source = source or stamp.current()
     bench = bench or pulses.CellBench(cell, corner, Path(build) / "runs" / corner.name / cell)
     runs = bench.runs
     load = load or characteristic_load(build, corner, models)
-    records = [measure_arc(bench, arc, slew or CHANNEL_SLEW, load) for arc in arc_rules.cell_arcs(cell, bench.ports)]
+    records = [measure_arc(bench, arc, slew or CHANNEL_SLEW, load, proof)
+               for arc in arc_rules.cell_arcs(cell, bench.ports)]
     measured = time.time()
     entries = [entry for record in records for entry in fit_record(record, corner.name)]
     out = Path(build) / "channels" / corner.name / f"{cell}.json"

@@ -138,18 +138,45 @@ def _parameters(entry):
             f"{len(p['knots'])} knots, tail slopes of s {p['slope_left'] / ps:.4f} and {p['slope_right'] / ps:.4f} per ps")
 
 
+def _proof_lines(records):
+    """The step proof of each arc state and polarity, or a plain statement of the states that did not run it."""
+    lines = ["", "## Step proof", "",
+             "The smallest pulse and the three train widths nearest it are run again at 0.2 ps. Each sample is judged "
+             "by the smaller of its vertical and horizontal distance from the 0.2 ps curve over its bound, and the "
+             "smallest pulse as a width. A width that propagates at one step only counts as a threshold difference. "
+             "The method allows 0.2 of the bound.", "",
+             "| arc | pulse | step ps | worst sample | smallest pulse ps (0.2 ps run) | its ratio | threshold widths "
+             "| runs | s |", "|---|---|---|---|---|---|---|---|---|"]
+    skipped = []
+    for record in records:
+        label = _arc_label(record)
+        if not record.get("step_proof"):
+            skipped.append(label)
+            continue
+        for polarity, proof in record["step_proof"].items():
+            threshold = sum(1 for sample in proof["samples"] if sample["ratio"] == "threshold")
+            lines.append(f"| {label} | {polarity} | {proof['step'] * 1e12:g} | {proof['worst_sample']:.3f} "
+                         f"| {proof['smallest']['step'] * 1e12:.2f} ({proof['smallest']['reference'] * 1e12:.2f}) "
+                         f"| {proof['smallest']['ratio']:.3f} | {threshold} | {proof['runs']} | {proof['seconds']:.0f} |")
+    if skipped:
+        lines += ["", "These arc states did not run the proof in this build: " + ", ".join(skipped) + "."]
+    return lines
+
+
 def _arc_label(entry):
     return f"{entry['cell']} {entry['related']}->{entry['pin']}" + (f" when {entry['when']}" if entry["when"] else "")
 
 
 def write_channels(folder, corner, out, run_name, cells):
     """Channel figures of every instance per arc state, misses first, from build/channels/CORNER/CELL.json."""
-    entries = []
+    entries, records = [], []
     for cell in cells:
         path = Path(folder) / corner / f"{cell}.json"
         if not path.exists():
             raise ValueError(f"no channels of {cell} at {corner} ({path} is missing)")
-        entries += json.loads(path.read_text())["channels"]
+        data = json.loads(path.read_text())
+        entries += data["channels"]
+        records += data.get("arcs", [])
     if not entries:
         raise ValueError(f"no channels of {', '.join(cells)} at {corner}")
     ps = 1e12
@@ -243,6 +270,8 @@ def write_channels(folder, corner, out, run_name, cells):
                          f"{max(multiple[instance]):.2f} | the multi-input cell {verdict} than the inverter |")
         floors = {label: group[0]["floor"] for label, group in arcs.items()}
         lines += ["", "Floors per arc: " + ", ".join(f"{label} {floor:.2f}" for label, floor in floors.items()) + "."]
+
+    lines += _proof_lines(records)
 
     lines += ["", "## Parameters", "", "| channel | parameters | involution residual s |", "|---|---|---|"]
     for entry in entries:

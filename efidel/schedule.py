@@ -25,7 +25,7 @@ def _share(ready):
 
 def _cell(job):
     """Tables, then channels, of one cell at one corner on one loaded testbench."""
-    cell, corner, build, models, slew, load, source, grid = job
+    cell, corner, build, models, slew, load, source, grid, proof = job
     try:
         stamp.unchanged(source, f"{cell} at {corner.name}")
         bench = pulses.CellBench(cell, corner, Path(build) / "runs" / corner.name / cell)
@@ -37,7 +37,7 @@ def _cell(job):
             _ready[corner.name].set()
     if _ready is not None and cell != fit.LOAD_CELL:
         _ready[corner.name].wait()
-    channels = fit.fit_cell(cell, corner, build, slew, load, bench=bench, models=models, source=source)
+    channels = fit.fit_cell(cell, corner, build, slew, load, bench=bench, models=models, source=source, proof=proof)
     return str(tables), str(channels)
 
 
@@ -77,17 +77,18 @@ def committed_grid(cell, corner, models):
         raise CharacterisationError(f"no committed grid of {cell} at {corner.name} ({path}: {error})") from error
 
 
-def run_cells(corners, cells, build, jobs, models=None, slew=None, load=None, committed=False):
+def run_cells(corners, cells, build, jobs, models=None, slew=None, load=None, committed=False, proven=None):
     """One worker process per cell and corner, each with its own libngspice and run folder, in one pool.
 
     The stamp is taken once, before any worker starts, and every record must still match it when written.
     With committed, each cell's tables are run on its committed grid, without the between-point check.
+    The cells in proven (default: all) run the step proof on every arc state.
     """
     source = stamp.current()
     grids = {(cell, corner.name): committed_grid(cell, corner, models) if committed else None
              for corner in corners for cell in cells}
-    work = [(cell, corner, str(build), models, slew, load, source, grids[cell, corner.name])
-            for cell, corner in plan(cells, corners, models)]
+    work = [(cell, corner, str(build), models, slew, load, source, grids[cell, corner.name],
+             proven is None or cell in proven) for cell, corner in plan(cells, corners, models)]
     if jobs <= 1 or len(work) == 1:
         _share(None)
         return [_cell(job) for job in work]

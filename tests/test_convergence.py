@@ -15,11 +15,11 @@ STEADY = 90 * PS
 def pulse(t, delta):
     """The pulse whose sample is (T, delta) behind a first edge at STEADY."""
     width_in = t + STEADY
-    return Pulse(width_in, delta + t, STEADY, STEADY)
+    return Pulse((0.0, width_in), (STEADY, STEADY + delta + t))
 
 
 def dead(t):
-    return Pulse(t + STEADY, None, None, None)
+    return Pulse((0.0, t + STEADY), None)
 
 
 # a steep curve, 11 ps per ps near the threshold, and a flat one
@@ -129,9 +129,9 @@ def test_a_pulse_that_never_reached_the_cell_fails():
 def test_garbled_or_mismatched_input_fails():
     good = [pulse(*STEEP[0]), pulse(*STEEP[1])]
     with pytest.raises(ConvergenceError):
-        judged([pulse(*STEEP[0]), Pulse(math.nan, 5 * PS, 1.0, 1.0)], good)
+        judged([pulse(*STEEP[0]), Pulse((0.0, math.nan), (1.0, 1.0 + 5 * PS))], good)
     with pytest.raises(ConvergenceError):
-        judged([pulse(*STEEP[0]), Pulse(100 * PS, math.inf, 1.0, 1.0)], good)
+        judged([pulse(*STEEP[0]), Pulse((0.0, 100 * PS), (1.0, math.inf))], good)
     with pytest.raises(ConvergenceError):
         judged(good, good[:1])
     with pytest.raises(ConvergenceError):

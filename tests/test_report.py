@@ -159,3 +159,18 @@ def test_a_grid_run_without_the_between_check_says_so(tmp_path):
     path.write_text(json.dumps(data))
     text = report.write(root, "c", tmp_path / "r.md", cells=["sg13g2_nand3_1"]).read_text()
     assert "| sg13g2_nand3_1 | 3 | 3 x 3 | not run | 0 | 0 |" in text
+
+
+def test_the_step_proof_of_each_arc_state_or_its_absence(tmp_path):
+    proof = {"step": 1e-12, "worst_sample": 0.137, "runs": 31, "seconds": 12.4,
+             "smallest": {"step": 35.41e-12, "reference": 35.39e-12, "ratio": 0.01},
+             "samples": [{"ratio": 0.137}, {"ratio": "threshold"}, {"ratio": 0.02}, {"ratio": 0.0}]}
+    folder = _channel_files(tmp_path, [_channel("inv", "", 0.5)], [_channel("nand", "B&C", 0.5)])
+    for cell, when, found in (("inv", "", {"high": proof, "low": proof}), ("nand", "B&C", None)):
+        path = folder / "c" / f"{cell}.json"
+        data = json.loads(path.read_text())
+        data["arcs"] = [{"cell": cell, "related": "A", "pin": "Y", "when": when, "step_proof": found}]
+        path.write_text(json.dumps(data))
+    text = report.write_channels(folder, "c", tmp_path / "r.md", "a test", ["inv", "nand"]).read_text()
+    assert "| inv A->Y | high | 1 | 0.137 | 35.41 (35.39) | 0.010 | 1 | 31 | 12 |" in text
+    assert "These arc states did not run the proof in this build: nand A->Y when B&C." in text
