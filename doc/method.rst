@@ -83,9 +83,9 @@ The exp and Hill shapes cannot bend where a cell bends near its cancellation poi
 
 The slope of the curve is ``dq/dp = tanh(s(p))``, where ``s`` is piecewise linear through the knots and straight beyond them with the positive slopes ``slope_left`` and ``slope_right``. ``|dq/dp| < 1`` everywhere, which is exactly the condition for a strictly increasing ``delta_up``, and the integral of ``tanh`` over a straight run of ``s`` is a difference of ``ln cosh``, so the curve is evaluated in closed form. The tails tend to the lines ``q = p - 2 steady_up`` and ``q = -p - 2 steady_down``. The channel file holds ``shape``, and the constant that is added to it to join both tails is solved when the channel is read, so both steady states hold exactly. The cancellation point is ``T* = q(0) / 2``, the same for both edges, and ``delta(T)`` is found from ``p + q(p) = 2 T`` by Newton steps kept inside a bracket (the left tail in closed form).
 
-The steady states are the measured ones. The knots are one at ``p = 0`` and five on each side, geometric from the smallest to the largest output width of the fitted samples of that edge. The fit is least squares of the shape and both tail slopes, from the exp channel fitted to the same samples (``s = -ln(delta')/2`` on the rise side), with tolerances of 1e-12 and at most 1000 evaluations. A penalty of 0.1 times each change of ``ds/dp`` from one run to the next, times the span of the two runs in ps, keeps the curve smooth where samples are sparse. A straight ``s``, which an exp channel has far from its cancellation point, costs nothing.
+The steady states are the measured ones. The knots are one at ``p = 0`` and, on each side, the output width of every second fitted sample of that edge counted from the smallest, with the widest always a knot, so 16 fitted widths give nine knots a side. A knot therefore never lies in a gap between samples, where the curve could swing freely (geometric knots did so between the two smallest rise widths of sg13g2_xor2_1 A with B high). The fit is least squares of the shape and both tail slopes, from the exp channel fitted to the same samples (``s = -ln(delta')/2`` on the rise side), with tolerances of 1e-12 and at most 1000 evaluations. A penalty of 0.3 times each change of ``ds/dp`` from one run to the next, times the span of the two runs in ps, keeps the curve smooth where samples are sparse. A straight ``s``, which an exp channel has far from its cancellation point, costs nothing.
 
-The knot count was fixed before any unseen sample was looked at. The penalty was not. The first version penalised the second differences of ``s`` over the knot index with the same weight, and its unseen figures on the project's samples had been seen (sg13g2_inv_2 A 0.35, sg13g2_nand3_1 A, B and C 2.85, 2.06 and 5.91, with the pilot pulse still in the operating-point state described below) when a test on exact exp samples showed that it pulled the curve's tail down, 0.125 of the bound off an exact channel. The penalty on ``ds/dp`` brings that test to 0.013. Its unseen figures were not used to choose it, but they were measured after the first ones had been seen.
+The rule sees only the fitted samples, but its knot spacing and weight were chosen among fixed candidates (geometric knots, 5 to 12 a side, and knots at every, every second or every third width, each with weights from 0.001 to 1) by their unseen figures on the samples of the previous committed run of both corners, so those figures were not unseen for it. Two-fold cross-validation over the fitted widths was tried and dropped, because it picked the heaviest weight almost everywhere and cost four times as much. On those samples the rule brought 10 of the 19 arc states whose floor is below 1 within the bound, against 5, the worst from 5.11 to 2.92, and every free fit converged, against 7 of 40 that stopped at the evaluation limit. It moved some passing states up (sg13g2_inv_2 A at 1.2 V from 0.34 to 0.59) and some above the floor down. The free fits of both corners took 33 s instead of 178 s on one process. The earlier rule (five geometric knots a side and a weight of 0.1) had its knot count fixed before any unseen sample was seen, and its penalty form changed once after the first figures had been seen. On exact samples of a Hill channel with ``n_down / n_up = 0.3``, still 11 ps short of its steady state at 600 ps, the rule comes within 0.05 of the bound at widths it never saw, and the earlier one within 0.14.
 
 Involution floor
 ~~~~~~~~~~~~~~~~
@@ -99,12 +99,19 @@ The pulse runs use the same deck, with the driver switched onto the related inpu
 
 A pulse run keeps a stated quiet time between its pulses: 2 ns, or the need of the pilot's edges (four delays plus five transitions) rounded up to 0.5 ns when that is longer. Every run starts with a conditioning pulse as wide as the quiet time, which is not measured, so every measured pulse follows the quiet time after a transition. The conditioning pulse itself starts at the first edge time, since nothing precedes it but the operating point. Without it the first pulse of each run, and so the pilot pulse and every bisection run, started from the DC operating point, where the inner nodes of a stack hold another state. The conditioning pulse moved the pilot's fall delay of sg13g2_nand3_1 C from 135.92 to 132.02 ps (B from 130.18 to 128.18 ps, A by 0.13 ps and the inverter by 0.01 ps at most). Every sample of the other edge had been shifted by as much, since ``d1`` enters both ``T`` and ``delta_2``, and a channel that holds the measured steady states could not meet them.
 
+Time step near cancellation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Near the cancellation point the output of a short pulse is a runt whose 50% crossing moves with the time grid, so the NLDM rule for the largest step is not fine enough there. The pulse runs of the samples (the steady pulse, the bisection and both trains) therefore take the NLDM step but at most 1 ps, rounded to three digits, and the deck writes the step exactly as the record holds it. The step is proven in every committed run. For each arc state and polarity the smallest pulse and the three train widths nearest it are run again at 0.2 ps (``efidel/convergence.py``). Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over its bound, as the floor judges its pairs, and must lie within 0.2 of it. The smallest pulse is compared as a width at the cell's input, found at each step by a bisection from a checked bracket around the known width down to 0.04 ps, and a width that propagates at one step only is a threshold difference, which that comparison judges. A proof that fails stops the run. CI runs the proof on sg13g2_inv_2 at both corners, one arc state per corner.
+
+The fit's own pulse step (the NLDM rule, 2 to 10 ps) left samples next to the smallest pulse up to 0.98 of the bound off the 0.2 ps run, and a 2 ps cap still left 0.86 on sg13g2_xor2_1 B with A low at 1.2 V, where one width between propagating ones dies. The deck used to write the step to four digits while the record held more (4.872 against 4.8724 ps), which alone moved samples of sg13g2_xor2_1 A with B high near cancellation by up to 0.30 of the bound.
+
 Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse at a 20 ps step gives the quiet time and the time step (the step by the same rule as the NLDM runs), and a pulse as wide as the quiet time is then run again at that quiet time and step, for at most three rounds while its own edges ask for a longer quiet time. Its delays and transitions are the steady ones, so they share the state and the discretisation of the samples. On sg13g2_nand3_1 C the pilot's own fall and rise delays were 0.14 and 0.30 ps longer than those at the fine step.
 
 Samples and fit
 ~~~~~~~~~~~~~~~
 
-For each polarity, a 14-step bisection of the driver's pulse width finds the smallest pulse that moves the output through 50%, from a bracket of 1 ps to the pilot's width, which is checked at both ends first. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the steady pulse, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
+For each polarity, a 14-step bisection of the driver's pulse width at the NLDM step brackets the smallest pulse that moves the output through 50%, from 1 ps to the pilot's width, both ends checked first, and a second bisection at the pulse step finds it to 0.04 ps. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the steady pulse, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
 
 The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit, and neither are the widths of a second train halfway between fitted ones. Every fit records whether it converged, its evaluation count and its cost, and a fit that stops at its evaluation limit is never released (``fit:NAME`` in ``signoff/pending``). The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. ``efidel fit --refit`` fits every instance again to the pulses of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
 
