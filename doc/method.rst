@@ -99,14 +99,14 @@ The pulse runs use the same deck, with the driver switched onto the related inpu
 
 A pulse run keeps a stated quiet time between its pulses: 2 ns, or the need of the pilot's edges (four delays plus five transitions) rounded up to 0.5 ns when that is longer. Every run starts with a conditioning pulse as wide as the quiet time, which is not measured, so every measured pulse follows the quiet time after a transition. The conditioning pulse itself starts at the first edge time, since nothing precedes it but the operating point. Without it the first pulse of each run, and so the pilot pulse and every bisection run, started from the DC operating point, where the inner nodes of a stack hold another state. The conditioning pulse moved the pilot's fall delay of sg13g2_nand3_1 C from 135.92 to 132.02 ps (B from 130.18 to 128.18 ps, A by 0.13 ps and the inverter by 0.01 ps at most). Every sample of the other edge had been shifted by as much, since ``d1`` enters both ``T`` and ``delta_2``, and a channel that holds the measured steady states could not meet them.
 
+Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse at a 20 ps step gives the quiet time and the time step (the step by the same rule as the NLDM runs), and a pulse as wide as the quiet time is then run again at that quiet time and step, for at most three rounds while its own edges ask for a longer quiet time. Its delays and transitions are the steady ones, so they share the state and the discretisation of the samples. On sg13g2_nand3_1 C the pilot's own fall and rise delays were 0.14 and 0.30 ps longer than those at the fine step.
+
 Time step near cancellation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Near the cancellation point the output of a short pulse is a runt whose 50% crossing moves with the time grid, so the NLDM rule for the largest step is not fine enough there. The pulse runs of the samples (the steady pulse, the bisection and both trains) therefore take the NLDM step but at most 1 ps, rounded to three digits, and the deck writes the step exactly as the record holds it. The step is proven in every committed run. For each arc state and polarity the smallest pulse and the three train widths nearest it are run again at 0.2 ps (``efidel/convergence.py``). Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over its bound, as the floor judges its pairs, and must lie within 0.2 of it. The smallest pulse is compared as a width at the cell's input, found at each step by a bisection from a checked bracket around the known width down to 0.04 ps, and a width that propagates at one step only is a threshold difference, which that comparison judges. A proof that fails stops the run. CI runs the proof on sg13g2_inv_2 at both corners, one arc state per corner.
 
 The fit's own pulse step (the NLDM rule, 2 to 10 ps) left samples next to the smallest pulse up to 0.98 of the bound off the 0.2 ps run, and a 2 ps cap still left 0.86 on sg13g2_xor2_1 B with A low at 1.2 V, where one width between propagating ones dies. The deck used to write the step to four digits while the record held more (4.872 against 4.8724 ps), which alone moved samples of sg13g2_xor2_1 A with B high near cancellation by up to 0.30 of the bound.
-
-Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse at a 20 ps step gives the quiet time and the time step (the step by the same rule as the NLDM runs), and a pulse as wide as the quiet time is then run again at that quiet time and step, for at most three rounds while its own edges ask for a longer quiet time. Its delays and transitions are the steady ones, so they share the state and the discretisation of the samples. On sg13g2_nand3_1 C the pilot's own fall and rise delays were 0.14 and 0.30 ps longer than those at the fine step.
 
 Samples and fit
 ~~~~~~~~~~~~~~~
