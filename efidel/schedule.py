@@ -173,9 +173,9 @@ def write_channels(corner, cells, build, pending, models=None):
     (folder / f"{corner.name}.figures.json").write_text(json.dumps(summary, indent=1) + "\n")
     for entry in missed:
         found = "; ".join("fit stopped at its evaluation limit" if figure is None else
-                          f"{key.split(':')[0]} {figure:.2f}"
+                          f"{key.split(':')[0]}"
                           + (f" {key.rsplit('/', 1)[1]}" if key.startswith("pulse:") or key.endswith("/first-edge") else "")
-                          + " times the bound"
+                          + f" {figure:.2f} times the bound"
                           for key, figure in fit.misses(entry).items())
         print(f"miss {entry['name']}: {found}, left out of the released file")
     problems = []
