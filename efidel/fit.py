@@ -76,11 +76,12 @@ def edges(sense, polarity):
     return first, pulses.opposite(first)
 
 
-def measure_arc(bench, arc, slew, load, proof=False):
+def measure_arc(bench, arc, slew, load, proof=True, committed=None):
     """Samples of both delay functions of one arc state, with its steady state, smallest pulses and history.
 
-    With proof, the smallest pulse and the three train widths nearest it are run again at 0.2 ps, and a
-    sample that moves by more than a fifth of the bound stops the run.
+    With proof, the smallest pulse and the three train widths nearest it are run again at 0.2 ps, and the
+    verdict is recorded. Without it, the arc state takes committed, the proof of the committed run of the
+    same sources, or none.
     """
     where = f"{arc.related}->{arc.pin} when {arc.when}"
 
@@ -128,8 +129,9 @@ def measure_arc(bench, arc, slew, load, proof=False):
                             "train": [pulse_record(w, pulse) for w, pulse in zip(widths, train)],
                             "halfway": [pulse_record(w, pulse) for w, pulse in zip(middle, fresh)]}
         if proof:
-            proofs[polarity] = step_proof(bench, arc, polarity, widths, driver, quiet, slew, load, step,
-                                          steady[edges(arc.sense, polarity)[0]], label)
+            proofs[polarity] = convergence.step_proof(bench, arc, polarity, widths[:PROOF_WIDTHS], driver, quiet, slew,
+                                                      load, step, steady[edges(arc.sense, polarity)[0]],
+                                                      f"{label}, step proof") | {"source": "this run"}
 
     # history: both steady delays after 1 ns and after 1 us of quiet
     history = {}
@@ -144,21 +146,9 @@ def measure_arc(bench, arc, slew, load, proof=False):
         "cell": bench.cell, "related": arc.related, "pin": arc.pin, "when": arc.when if arc.side else "",
         "sense": arc.sense, "slew": slew, "load": load, "quiet": quiet, "step": step,
         "steady": steady, "transition": transition, "steady_pulse": again.as_record(quiet), "pulses": trains,
-        "history_pulses": history, "step_proof": proofs or None,
+        "history_pulses": history, "step_proof": proofs if proof else committed,
     }
     return record | measured_pulses(record).figures
-
-
-def step_proof(bench, arc, polarity, widths, driver, quiet, slew, load, step, steady, where):
-    """The 0.2 ps proof of one polarity's samples nearest the smallest pulse; its verdict, or an error if it fails."""
-    verdict = convergence.step_proof(bench, arc, polarity, widths[:PROOF_WIDTHS], driver, quiet, slew, load, step,
-                                     steady, f"{where}, step proof")
-    if not verdict["passed"]:
-        raise CharacterisationError(
-            f"{bench.cell} {where}: samples at the {step * 1e12:g} ps step lie {verdict['worst']:.2f} of the bound from "
-            f"a {convergence.REFERENCE_STEP * 1e12:g} ps run (smallest pulse {verdict['smallest']['ratio']:.2f}, worst "
-            f"sample {verdict['worst_sample']:.2f}), past the {convergence.TOLERANCE:g} the method allows; log {bench.log}")
-    return verdict
 
 
 def pulse_record(driver, pulse):
@@ -338,6 +328,7 @@ def fit_record(record, corner):
     shared = {key: record[key] for key in ("cell", "related", "pin", "when", "sense", "slew", "load", "quiet", "step",
                                           "steady", "transition")}
     shared |= {key: cell[key] for key in ("first_edge_shift", "cancellation_distance", "history_error")}
+    proven = proof_summary(record.get("step_proof"))
     entries = []
     for instance, kind in INSTANCES.items():
         channel, outcome = kind.fit_outcome(samples, found.steady, record["transition"])
@@ -368,10 +359,42 @@ def fit_record(record, corner):
             "largest_shift": figures["largest_shift"][1],
             "steady_error": {edge: ratio(channel.steady(edge), found.steady[edge]) for edge in ("rise", "fall")},
             "smallest_pulse": pulse_figures, "involution_residual": residual, "floor": floor,
+            "step_proof": proven,
         }
         entry["name"] = channel_name(entry, corner)
         entries.append(entry)
     return entries
+
+
+def proof_summary(proofs):
+    """Whether an arc state's step proof passed at both polarities, its worst ratio and where it was run.
+
+    An arc state without a proof of both polarities is not proven, so none of its channels is released.
+    """
+    if not isinstance(proofs, dict) or set(proofs) != {"high", "low"}:
+        return None
+    try:
+        worst = max(float(proof["worst"]) for proof in proofs.values())
+        passed = all(proof["passed"] is True for proof in proofs.values())
+        sources = {proof["source"] for proof in proofs.values()}
+    except (KeyError, TypeError, ValueError) as error:
+        raise CharacterisationError(f"a garbled step proof ({error!r})") from error
+    if len(sources) != 1 or not math.isfinite(worst):
+        raise CharacterisationError(f"a garbled step proof (sources {sorted(sources)}, worst {worst})")
+    return {"passed": passed and worst <= convergence.TOLERANCE, "worst": worst, "source": sources.pop()}
+
+
+def committed_proofs(models, cell, corner):
+    """The step proof of each arc state of a cell's committed run, by (related, when); the record's stamp must be current."""
+    path = Path(models) / "channels" / corner.name / f"{cell}.json"
+    try:
+        stamp.check([path])
+        data = json.loads(path.read_text())
+        found = {(record["related"], record["when"]): record["step_proof"] for record in data["arcs"]}
+    except (stamp.StampError, OSError, ValueError, KeyError, TypeError) as error:
+        raise CharacterisationError(f"no committed step proof of {cell} at {corner.name} ({path}: {error})") from error
+    return {key: {polarity: proof | {"source": "committed run"} for polarity, proof in proofs.items()}
+            if isinstance(proofs, dict) else None for key, proofs in found.items()}
 
 
 def found_T(at, steady, sense):
@@ -387,14 +410,17 @@ def channel_name(entry, corner):
 def fit_cell(cell, corner, build, slew=None, load=None, bench=None, models=None, source=None, proof=True):
     """Every arc state of a cell at the characteristic point; writes build/channels/CORNER/CELL.json.
 
-    With proof, every arc state runs the step proof.
+    With proof, every arc state runs the step proof. Without it, each takes the proof of the committed run
+    in models, whose stamp must be that of these sources, or none, and then none of its channels is released.
     """
     began = time.time()
     source = source or stamp.current()
     bench = bench or pulses.CellBench(cell, corner, Path(build) / "runs" / corner.name / cell)
     runs = bench.runs
     load = load or characteristic_load(build, corner, models)
-    records = [measure_arc(bench, arc, slew or CHANNEL_SLEW, load, proof)
+    committed = {} if proof or models is None else committed_proofs(models, cell, corner)
+    records = [measure_arc(bench, arc, slew or CHANNEL_SLEW, load, proof,
+                           committed.get((arc.related, arc.when if arc.side else "")))
                for arc in arc_rules.cell_arcs(cell, bench.ports)]
     measured = time.time()
     entries = [entry for record in records for entry in fit_record(record, corner.name)]
@@ -457,6 +483,7 @@ def figures(entry, released):
         "first_edge_ratio": {when: round(entry["first_edge"][when], FITTED_DIGITS) for when in ("before", "after")},
         "largest_shift_ps": _ps(entry["largest_shift"]["shift"], FITTED_DIGITS),
         "converged": entry["fit"]["converged"],
+        "step_proven": bool((entry["step_proof"] or {}).get("passed")),
         "unseen_ratio": round(entry["unseen_ratio"], FITTED_DIGITS),
         "fitted_ratio": round(entry["fitted_ratio"], FITTED_DIGITS),
         "floor": round(entry["floor"], MEASURED_DIGITS),
@@ -469,7 +496,10 @@ def first_edge_ratio(entry):
 
 
 def misses(entry):
-    """Pending keys that this channel's figures call for, with the measured figure (None for a fit that stopped)."""
+    """Pending keys that this channel's figures call for, with the measured figure.
+
+    A fit that stopped at its limit (fit:) and an arc state whose step is not proven (step:) have no figure.
+    """
     found = {}
     if entry["unseen_ratio"] > 1:
         found[f"channel:{entry['name']}"] = entry["unseen_ratio"]
@@ -480,6 +510,8 @@ def misses(entry):
             found[f"pulse:{entry['name']}/{polarity}"] = figures["ratio"]
     if not entry["fit"]["converged"]:
         found[f"fit:{entry['name']}"] = None
+    if not (entry["step_proof"] or {}).get("passed"):
+        found[f"step:{entry['name']}"] = None
     return found
 
 
@@ -520,6 +552,6 @@ def release(entries, listed):
     current = {key for entry in entries for key in misses(entry)}
     measured = {f"channel:{entry['name']}{part}" for entry in entries for part in ("", "/first-edge")}
     measured |= {f"pulse:{entry['name']}/{polarity}" for entry in entries for polarity in entry["smallest_pulse"]}
-    measured |= {f"fit:{entry['name']}" for entry in entries}
+    measured |= {f"{kind}:{entry['name']}" for entry in entries for kind in ("fit", "step")}
     stale = sorted(key for key in listed if key in measured and key not in current)
     return released, missed, unlisted, stale, misstated

@@ -205,6 +205,11 @@ def write_channels(folder, corner, out, run_name, cells):
                                                for polarity, figures in entry["smallest_pulse"].items())]
         if not entry["fit"]["converged"]:
             parts.append(f"the fit stopped at its limit after {entry['fit']['evaluations']} evaluations")
+        proof = entry["step_proof"]
+        if proof is None:
+            parts.append("its arc state has no step proof")
+        elif not proof["passed"]:
+            parts.append(f"the step proof failed at {proof['worst']:.2f} of the bound")
         return ", ".join(parts) + f" (floor {entry['floor']:.2f})"
 
     if missed:

@@ -15,7 +15,7 @@ def _entry(name, unseen):
                                "low": {"ngspice": 32e-12, "model": 31e-12, "ratio": 0.5}},
             "first_edge_shift": {"high": {"ratio": 0.5, "shift": 1.234e-12}, "low": {"ratio": 0.5, "shift": -0.5e-12}},
             "first_edge": {"before": 1.26, "after": 0.44}, "largest_shift": {"shift": -3.46e-12},
-            "fit": {"converged": True}}
+            "fit": {"converged": True}, "step_proof": {"passed": True, "worst": 0.05, "source": "this run"}}
 
 
 @pytest.fixture

@@ -101,10 +101,11 @@ def test_held_out_is_every_third_width():
     assert [k for k in range(9) if fit.held_out(k)] == [2, 5, 8]
 
 
-def entry(name, unseen, pulse_high=0.5, pulse_low=0.5, first_edge=0.5, converged=True):
+def entry(name, unseen, pulse_high=0.5, pulse_low=0.5, first_edge=0.5, converged=True, proven=True):
     return {"name": name, "unseen_ratio": unseen,
             "smallest_pulse": {"high": {"ratio": pulse_high}, "low": {"ratio": pulse_low}},
-            "first_edge": {"before": 2.0, "after": first_edge}, "fit": {"converged": converged}}
+            "first_edge": {"before": 2.0, "after": first_edge}, "fit": {"converged": converged},
+            "step_proof": {"passed": proven, "worst": 0.05 if proven else 0.81, "source": "this run"}}
 
 
 @pytest.mark.parametrize("first_edge, missed", [(0.99, False), (1.01, True)])

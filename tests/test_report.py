@@ -54,7 +54,7 @@ def _channel(name, when, unseen, pulse=0.5, instance="exp", first=0.3, converged
                                "low": {"ngspice": 3e-11, "model": 2.9e-11, "ratio": 0.4}},
             "unseen_before": 2 * unseen, "first_edge": {"before": 2.1, "after": first},
             "largest_shift": {"shift": 4.25e-12}, "steady_error": {"rise": 0.61, "fall": 0.0},
-            "fit": {"converged": converged, "evaluations": 17 if converged else 1000}}
+            "fit": {"converged": converged, "evaluations": 17 if converged else 1000}, "step_proof": {"passed": True, "worst": 0.05, "source": "this run"}}
 
 
 def _channel_files(tmp_path, inverter, nand):

@@ -49,7 +49,7 @@ def _entry(unseen=4.2424, high=1.2, low=0.9, first_edge=2.5, converged=True):
     return {"name": NAME, "cell": "sg13g2_inv_2", "related": "A", "when": "", "instance": "exp",
             "unseen_ratio": unseen, "floor": 0.0, "cancellation_distance": 0.6e-12,
             "first_edge": {"before": 3.1, "after": first_edge}, "largest_shift": {"shift": 4.7e-12},
-            "fit": {"converged": converged, "evaluations": 200, "cost": 36.2},
+            "fit": {"converged": converged, "evaluations": 200, "cost": 36.2}, "step_proof": {"passed": True, "worst": 0.05, "source": "this run"},
             "smallest_pulse": {"high": {"ratio": high}, "low": {"ratio": low}}}
 
 
