@@ -112,11 +112,13 @@ def _propagated(pulse, where):
     return pulse.propagated
 
 
-def curves(reference, smallest_reference, steady_first):
+def curves(reference, smallest_reference, below_reference, steady_first):
     """The 0.2 ps samples in order of input width, cut wherever a width between them dies.
 
-    No curve may bridge a width that dies, since the cell has a threshold on each side of it. Returns
-    the pieces and the piece of each reference pulse by index.
+    No curve may bridge a width that dies, since the cell has a threshold on each side of it. The
+    piece of the smallest pulse starts where the output width is zero, at the widest pulse below it
+    that died (T, -T), because the reference widths lie too far apart to show how steeply the curve
+    falls there. Returns the pieces and the piece of each reference pulse by index.
     """
     ordered = sorted([(pulse.width_in, k) for k, pulse in enumerate(reference)]
                      + [(smallest_reference.width_in, -1)])
@@ -131,27 +133,34 @@ def curves(reference, smallest_reference, steady_first):
         current.append(pulse.sample(steady_first))
         if k >= 0:
             piece_of[k] = len(pieces)
+        else:
+            first = len(pieces)
     if current:
         pieces.append(current)
+    t = below_reference.width_in - steady_first
+    pieces[first].append((t, -t))
     return pieces, piece_of
 
 
-def judge(drivers, working, reference, smallest, smallest_reference, steady_first):
+def judge(drivers, working, reference, smallest, smallest_reference, below_reference, steady_first):
     """Every driver width's sample at the working step against the 0.2 ps curve, and the smallest pulses.
 
     working and reference hold the pulses at the driver widths, smallest and smallest_reference the
-    smallest pulse at each step. Each sample is judged against the piece of the curve that holds its
-    own 0.2 ps sample. A width that propagates at one step only is a threshold difference, which the
-    smallest-pulse comparison judges, and one that dies at both gives no sample.
+    smallest pulse at each step, and below_reference the widest pulse below it that died at 0.2 ps.
+    Each sample is judged against the piece of the curve that holds its own 0.2 ps sample. A width
+    that propagates at one step only is a threshold difference, which the smallest-pulse comparison
+    judges, and one that dies at both gives no sample.
     """
     if not _finite(steady_first, *drivers) or not len(drivers) == len(working) == len(reference) or not drivers:
         raise ConvergenceError(f"{len(drivers)} driver widths, {len(working)} working and {len(reference)} "
                                f"reference pulses, steady delay {steady_first}")
     if not (_propagated(smallest, "working smallest pulse") and _propagated(smallest_reference, "reference smallest pulse")):
         raise ConvergenceError("a smallest pulse that does not propagate")
+    if _propagated(below_reference, "reference pulse below the smallest") or not below_reference.width_in < smallest_reference.width_in:
+        raise ConvergenceError(f"the pulse below the smallest ({below_reference}) propagates or is not narrower")
     alive = {"working": [_propagated(pulse, f"working pulse at {driver}") for pulse, driver in zip(working, drivers)],
              "reference": [_propagated(pulse, f"reference pulse at {driver}") for pulse, driver in zip(reference, drivers)]}
-    pieces, piece_of = curves(reference, smallest_reference, steady_first)
+    pieces, piece_of = curves(reference, smallest_reference, below_reference, steady_first)
 
     samples = []
     for k, driver in enumerate(drivers):
@@ -177,7 +186,8 @@ def smallest_near(bench, arc, polarity, centre, quiet, slew, load, step, where, 
     """Bisection of the driver width from a bracket around centre, checked at both ends in one run.
 
     The bracket widens by WIDEN at most WIDEN_TRIES times until its low end dies and its high end
-    propagates. Halvings follow until it is narrower than RESOLUTION. Returns (driver, pulse).
+    propagates. Halvings follow until it is narrower than RESOLUTION. Returns the driver width, its
+    pulse and the pulse at the bracket's low end, the widest that died.
     """
     def alive(pulse, width):
         if pulse is None:
@@ -193,7 +203,7 @@ def smallest_near(bench, arc, polarity, centre, quiet, slew, load, step, where, 
     else:
         raise ConvergenceError(f"{bench.cell} {where}: no bracket up to {half * 1e12:.4g} ps around "
                                f"{centre * 1e12:.4g} ps holds the smallest pulse")
-    high_pulse = ends[1]
+    low_pulse, high_pulse = ends
     for _ in range(math.ceil(math.log2((high - low) / RESOLUTION))):
         middle = (low + high) / 2
         pulse = bench.run(arc, polarity, [middle], quiet, slew, load, step, f"{where}, {middle * 1e12:.5g} ps",
@@ -201,15 +211,15 @@ def smallest_near(bench, arc, polarity, centre, quiet, slew, load, step, where, 
         if alive(pulse, middle):
             high, high_pulse = middle, pulse
         else:
-            low = middle
-    return high, high_pulse
+            low, low_pulse = middle, pulse
+    return high, high_pulse, low_pulse
 
 
 def measure(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load, step, where, tail=None):
     """The smallest pulse and the pulses at the driver widths at one step."""
-    driver, smallest = smallest_near(bench, arc, polarity, smallest_driver, quiet, slew, load, step, where, tail)
+    driver, smallest, below = smallest_near(bench, arc, polarity, smallest_driver, quiet, slew, load, step, where, tail)
     found = bench.run(arc, polarity, drivers, quiet, slew, load, step, f"{where}, widths", tail=tail)
-    return {"step": step, "driver": driver, "smallest": smallest, "pulses": found}
+    return {"step": step, "driver": driver, "smallest": smallest, "below": below, "pulses": found}
 
 
 def step_proof(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load, step, steady_first, where,
@@ -230,7 +240,7 @@ def step_proof(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load
         raise ConvergenceError(f"{bench.cell} {where}: the reference was run at {reference['step']} s with "
                                f"{len(reference['pulses'])} widths, not at {REFERENCE_STEP} s with {len(drivers)}")
     verdict = judge(drivers, working["pulses"], reference["pulses"], working["smallest"], reference["smallest"],
-                    steady_first)
+                    reference["below"], steady_first)
     return verdict | {"step": step, "reference_step": REFERENCE_STEP, "polarity": polarity,
                       "smallest_driver": {"working": working["driver"], "reference": reference["driver"]},
                       "runs": bench.runs - runs, "seconds": time.time() - began}

@@ -29,7 +29,8 @@ FLAT = [(0.0, 50 * PS), (10 * PS, 51 * PS), (20 * PS, 52 * PS)]
 
 def judged(working, reference, smallest=(0.0, 10 * PS), smallest_reference=(0.0, 10 * PS)):
     drivers = [float(k) for k in range(len(working))]
-    return convergence.judge(drivers, working, reference, pulse(*smallest), pulse(*smallest_reference), STEADY)
+    below = dead(smallest_reference[0] - 0.03 * PS)
+    return convergence.judge(drivers, working, reference, pulse(*smallest), pulse(*smallest_reference), below, STEADY)
 
 
 # vertical and horizontal distance
@@ -42,7 +43,7 @@ def test_a_sample_just_past_a_fifth_of_the_bound_vertically_fails():
         assert verdict["ratio"] == pytest.approx(excess * TOLERANCE)
         assert verdict["horizontal"] > verdict["vertical"]
         result = judged([pulse(*FLAT[0]), pulse(*sample)], [pulse(*FLAT[0]), pulse(*FLAT[1])],
-                        FLAT[2], FLAT[2])
+                        FLAT[0], FLAT[0])
         assert result["passed"] is passed
 
 
@@ -54,7 +55,7 @@ def test_a_sample_just_past_a_fifth_of_the_bound_horizontally_fails():
         assert verdict["ratio"] == pytest.approx(excess * TOLERANCE)
         assert verdict["vertical"] == pytest.approx(11 * verdict["horizontal"])
         result = judged([pulse(*STEEP[0]), pulse(*sample)], [pulse(*STEEP[0]), pulse(*STEEP[1])],
-                        STEEP[2], STEEP[2])
+                        STEEP[0], STEEP[0])
         assert result["passed"] is passed
 
 
@@ -76,7 +77,7 @@ def test_a_pulse_that_dies_only_at_the_reference_step_is_a_threshold_difference(
 
 
 def test_a_pulse_that_dies_at_both_steps_gives_no_sample():
-    result = judged([dead(0.0), pulse(*STEEP[1])], [dead(0.0), pulse(*STEEP[1])], STEEP[2], STEEP[2])
+    result = judged([dead(0.0), pulse(*STEEP[1])], [dead(0.0), pulse(*STEEP[1])], STEEP[1], STEEP[1])
     assert result["samples"][0]["ratio"] == "dead"
     assert result["worst_sample"] == pytest.approx(0.0)
 
@@ -110,11 +111,27 @@ def test_the_worst_ratio_is_picked_in_either_order():
 def test_the_worst_of_sample_and_smallest_pulse_is_picked_in_either_order():
     sample = (10 * PS, 51 * PS + 0.15 * 2.55 * PS)
     reference = [pulse(*FLAT[0]), pulse(*FLAT[1])]
-    small = judged([pulse(*FLAT[0]), pulse(*sample)], reference, (FLAT[2][0] + 0.1 * 0.05 * (FLAT[2][0] + STEADY),
-                                                                     FLAT[2][1]), FLAT[2])
-    large = judged([pulse(*FLAT[0]), pulse(*sample)], reference, (FLAT[2][0] + 0.18 * 0.05 * (FLAT[2][0] + STEADY),
-                                                                     FLAT[2][1]), FLAT[2])
+    small = judged([pulse(*FLAT[0]), pulse(*sample)], reference, (0.1 * 0.05 * STEADY, FLAT[0][1]), FLAT[0])
+    large = judged([pulse(*FLAT[0]), pulse(*sample)], reference, (0.18 * 0.05 * STEADY, FLAT[0][1]), FLAT[0])
     assert small["worst"] == pytest.approx(0.15) and large["worst"] == pytest.approx(0.18)
+
+
+# the threshold end of the curve
+
+def test_the_curve_starts_where_the_output_width_is_zero():
+    reference = [pulse(0.0, 20.95 * PS), pulse(3.9 * PS, 36.06 * PS)]
+    working = [pulse(0.003 * PS, 19.18 * PS), pulse(3.9 * PS, 36.06 * PS)]
+    result = judged(working, reference, (0.003 * PS, 19.18 * PS), (0.0, 20.95 * PS))
+    assert result["samples"][0]["horizontal"] < 0.01 * PS and result["passed"]
+    alone = convergence.sample_verdict((0.003 * PS, 19.18 * PS), (0.0, 20.95 * PS), [(0.0, 20.95 * PS), (3.9 * PS, 36.06 * PS)])
+    assert alone["ratio"] > TOLERANCE
+
+
+def test_a_pulse_below_the_smallest_that_propagates_or_is_wider_fails():
+    good = [pulse(*STEEP[0]), pulse(*STEEP[1])]
+    for below in (pulse(-0.03 * PS, 9 * PS), dead(0.03 * PS)):
+        with pytest.raises(ConvergenceError):
+            convergence.judge([0.0, 1.0], good, good, good[0], good[0], below, STEADY)
 
 
 # missing or garbled input
@@ -135,7 +152,7 @@ def test_garbled_or_mismatched_input_fails():
     with pytest.raises(ConvergenceError):
         judged(good, good[:1])
     with pytest.raises(ConvergenceError):
-        convergence.judge([], [], [], pulse(*STEEP[0]), pulse(*STEEP[0]), STEADY)
+        convergence.judge([], [], [], pulse(*STEEP[0]), pulse(*STEEP[0]), dead(-1 * PS), STEADY)
     with pytest.raises(ConvergenceError):
         convergence.width_verdict(math.nan, 100 * PS)
     with pytest.raises(ConvergenceError):
@@ -146,12 +163,12 @@ def test_garbled_or_mismatched_input_fails():
 
 def test_a_smallest_pulse_that_does_not_propagate_fails():
     with pytest.raises(ConvergenceError):
-        convergence.judge([0.0], [pulse(*STEEP[1])], [pulse(*STEEP[1])], dead(0.0), pulse(*STEEP[0]), STEADY)
+        convergence.judge([0.0], [pulse(*STEEP[1])], [pulse(*STEEP[1])], dead(0.0), pulse(*STEEP[0]), dead(-1 * PS), STEADY)
 
 
 def test_the_verdict_is_plain_json():
     import json
-    result = judged([pulse(*STEEP[0]), pulse(*STEEP[1])], [pulse(*STEEP[0]), pulse(*STEEP[1])], STEEP[2], STEEP[2])
+    result = judged([pulse(*STEEP[0]), pulse(*STEEP[1])], [pulse(*STEEP[0]), pulse(*STEEP[1])], STEEP[0], STEEP[0])
     assert json.loads(json.dumps(result))["passed"] is True
 
 
@@ -235,7 +252,7 @@ class Threshold:
             elif width >= self.thresholds[step]:
                 found.append(pulse(width - STEADY, 10 * PS + 11 * (width - self.thresholds[step])))
             else:
-                found.append(dead(width))
+                found.append(Pulse(width, None, None, None))
         return found
 
 
@@ -247,8 +264,10 @@ def proof(bench, centre=100 * PS):
 def test_the_bisection_ends_within_the_resolution_above_the_threshold():
     for threshold in (100.3 * PS, 99.2 * PS, 112 * PS):
         bench = Threshold({1e-12: threshold})
-        driver, found = convergence.smallest_near(bench, None, "high", 100 * PS, 2e-9, 18.6e-12, 13.39e-15, 1e-12, "here")
+        driver, found, below = convergence.smallest_near(bench, None, "high", 100 * PS, 2e-9, 18.6e-12, 13.39e-15, 1e-12,
+                                                         "here")
         assert threshold <= driver < threshold + convergence.RESOLUTION and found.propagated
+        assert driver - convergence.RESOLUTION < below.width_in < threshold and not below.propagated
 
 
 def test_a_threshold_outside_every_bracket_fails():
