@@ -38,34 +38,43 @@ def _curve(points):
     return curve
 
 
-def _segments(curve):
-    """Each segment with the range of its parameter: the end segments run on past their outer points."""
+def _segments(curve, edge):
+    """Each segment with the range of its parameter: the end segments run on past their outer points.
+
+    A curve that starts at a threshold edge does not run on to the left of it.
+    """
     last = len(curve) - 2
     for k in range(last + 1):
-        low = -math.inf if k == 0 else 0.0
+        low = -math.inf if k == 0 and edge is None else 0.0
         high = math.inf if k == last else 1.0
         yield curve[k], curve[k + 1], low, high
 
 
-def vertical(sample, points):
-    """|delta - curve(T)| on the piecewise-linear curve through points, its end segments extended."""
+def vertical(sample, points, edge=None):
+    """|delta - curve(T)| on the piecewise-linear curve through points (inf left of a threshold edge)."""
     t, delta = sample
     curve = _curve(points)
-    for (t0, d0), (t1, d1), low, high in _segments(curve):
+    for (t0, d0), (t1, d1), low, high in _segments(curve, edge):
         if t1 == t0:
             continue
         share = (t - t0) / (t1 - t0)
         if low <= share <= high:
             return abs(delta - (d0 + share * (d1 - d0)))
+    if edge is not None:
+        return math.inf
     raise ConvergenceError(f"T = {t} lies on no segment of {curve}")
 
 
-def horizontal(sample, points):
-    """Distance in T from the sample to the nearest point of the curve at the sample's delta (inf if none)."""
+def horizontal(sample, points, edge=None):
+    """Distance in T from the sample to the nearest point of the curve at the sample's delta (inf if none).
+
+    Where the curve starts at a threshold edge, every delay below the edge's own (-edge, where the
+    output width is zero) lies at the edge, since narrower pulses die.
+    """
     t, delta = sample
     curve = _curve(points)
-    nearest = math.inf
-    for (t0, d0), (t1, d1), low, high in _segments(curve):
+    nearest = abs(t - edge) if edge is not None and delta <= -edge else math.inf
+    for (t0, d0), (t1, d1), low, high in _segments(curve, edge):
         if d1 == d0:
             if delta == d0:
                 left = -math.inf if low == -math.inf else t0
@@ -78,18 +87,18 @@ def horizontal(sample, points):
     return nearest
 
 
-def sample_verdict(sample, reference, points):
+def sample_verdict(sample, reference, points, edge=None):
     """One working-step sample against the 0.2 ps curve, over the bound of its own 0.2 ps sample.
 
-    A curve of one point gives no horizontal distance, so the sample is then judged by its vertical
-    distance from that point.
+    edge is the T at which the curve starts, if it starts at a threshold. A curve of one point gives
+    no horizontal distance, so the sample is then judged by its vertical distance from that point.
     """
     if not (len(sample) == 2 and _finite(*sample) and len(reference) == 2 and _finite(*reference)):
         raise ConvergenceError(f"sample {sample} or its reference {reference} is not a finite (T, delta) pair")
     if len({tuple(point) for point in points}) == 1 and tuple(points[0]) == tuple(reference):
         down, across = abs(sample[1] - reference[1]), math.inf
     else:
-        down, across = vertical(sample, points), horizontal(sample, points)
+        down, across = vertical(sample, points, edge), horizontal(sample, points, edge)
     bound = limit(reference[1])
     return {"vertical": down, "horizontal": across, "bound": bound, "ratio": min(down, across) / bound}
 
@@ -116,13 +125,14 @@ def curves(reference, smallest_reference, below_reference, steady_first):
     """The 0.2 ps samples in order of input width, cut wherever a width between them dies.
 
     No curve may bridge a width that dies, since the cell has a threshold on each side of it. The
-    piece of the smallest pulse starts where the output width is zero, at the widest pulse below it
-    that died (T, -T), because the reference widths lie too far apart to show how steeply the curve
-    falls there. Returns the pieces and the piece of each reference pulse by index.
+    piece of the smallest pulse starts at the edge where the output width is zero, at the widest
+    pulse below it that died, (T, -T), because the reference widths lie too far apart to show how
+    steeply the curve falls there. Returns the pieces as (points, edge) and the piece of each
+    reference pulse by index.
     """
     ordered = sorted([(pulse.width_in, k) for k, pulse in enumerate(reference)]
                      + [(smallest_reference.width_in, -1)])
-    pieces, piece_of, current = [], {}, []
+    pieces, piece_of, current, first = [], {}, [], None
     for _, k in ordered:
         pulse = smallest_reference if k < 0 else reference[k]
         if not pulse.propagated:
@@ -137,8 +147,9 @@ def curves(reference, smallest_reference, below_reference, steady_first):
             first = len(pieces)
     if current:
         pieces.append(current)
-    t = below_reference.width_in - steady_first
-    pieces[first].append((t, -t))
+    edge = below_reference.width_in - steady_first
+    pieces = [(points, None) for points in pieces]
+    pieces[first] = (pieces[first][0] + [(edge, -edge)], edge)
     return pieces, piece_of
 
 
@@ -167,7 +178,7 @@ def judge(drivers, working, reference, smallest, smallest_reference, below_refer
         entry = {"driver": driver}
         if alive["working"][k] and alive["reference"][k]:
             entry |= {"working": list(working[k].sample(steady_first)), "reference": list(reference[k].sample(steady_first))}
-            entry |= sample_verdict(entry["working"], entry["reference"], pieces[piece_of[k]])
+            entry |= sample_verdict(entry["working"], entry["reference"], *pieces[piece_of[k]])
         elif alive["working"][k] or alive["reference"][k]:
             entry["ratio"] = "threshold"
         else:

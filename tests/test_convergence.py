@@ -127,6 +127,17 @@ def test_the_curve_starts_where_the_output_width_is_zero():
     assert alone["ratio"] > TOLERANCE
 
 
+def test_a_runt_below_every_delay_of_the_curve_is_judged_by_its_distance_from_the_edge():
+    # zero output width at T = 0, then 0.03 ps wide at T = 0.03 ps and 1.45 ps wide at T = 0.09 ps
+    points = [(0.0, 0.0), (0.03 * PS, 0.0), (0.09 * PS, 1.36 * PS), (3 * PS, 6 * PS)]
+    for excess in (1.02, 0.98):
+        t = excess * TOLERANCE * 2 * PS
+        verdict = convergence.sample_verdict((t, -t + 0.01 * PS), points[2], points, edge=0.0)
+        assert verdict["horizontal"] == pytest.approx(t)
+        assert verdict["ratio"] == pytest.approx(excess * TOLERANCE)
+    assert convergence.sample_verdict((t, -t + 0.01 * PS), points[2], points)["ratio"] > 1
+
+
 def test_a_pulse_below_the_smallest_that_propagates_or_is_wider_fails():
     good = [pulse(*STEEP[0]), pulse(*STEEP[1])]
     for below in (pulse(-0.03 * PS, 9 * PS), dead(0.03 * PS)):
