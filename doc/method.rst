@@ -108,6 +108,15 @@ For each polarity, a 14-step bisection of the driver's pulse width finds the sma
 
 The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit. Those widths, and a second train at the widths halfway between fitted ones, give the unseen-point error: the worst ``|delta_model - delta_ngspice|`` over the larger of 5% and 2 ps. The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. Refitted to the committed samples at 1.2 V, it gave every figure unchanged and took 73 s instead of 254 s for sg13g2_xor2_1 and 40 s instead of 56 s for sg13g2_a21oi_1 (two refits at a time on this machine). ``efidel fit --refit`` fits every instance again to the samples of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
 
+Time step of the pulse runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Near the cancellation point the output is a runt whose 50% crossing moves with the time grid, so the step of the NLDM rule is too coarse for the pulses next to the smallest one. The bisection and both trains therefore run at a largest step of 1 ps, or at the fit's own step where that is finer (``pulses.pulse_step``), and no train is split. Every step is rounded to three significant digits where it is chosen, and the ``tran`` line writes exactly that number, so the deck and the record hold the same step.
+
+A step proof per arc state and polarity (``efidel/convergence.py``) shows that the step converges where it matters. The smallest pulse and the three train widths nearest it are run at the working step and at 0.2 ps, from the same driver widths. Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each working-step sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over the bound of its own 0.2 ps sample, as the floor judges its pairs. The curve starts at the threshold, at the widest 0.2 ps pulse that died, where the output width is zero, and a runt whose delay lies below every delay of the curve is judged by its distance from that edge. No curve bridges a width that dies between two that propagate. sg13g2_xor2_1 B with A low at 1.2 V, for example, kills a pulse about 2.5 ps wider than its smallest one and passes the next. The smallest pulse is bisected again at both steps, from a bracket 0.5 ps either side of the fit's width that is checked at both ends in one run and widened fourfold when it misses, down to 0.04 ps, and the two widths at the cell's input are compared. A width that propagates at one step only is a threshold difference, which that comparison judges. Every figure must lie within a fifth of the bound.
+
+At the characteristic point of the committed run (``reports/step_proof.md``), the fit's own steps (2 to 9.9 ps) left samples up to 0.46 of the bound off at 1.2 V and 0.85 at 0.9 V. A 2 ps step still left 0.27 on sg13g2_a21oi_1 B1 at 1.2 V. At 1 ps every one of the 40 arc states passed, with samples within 0.10 and smallest pulses within 0.03. The bisection and trains of a corner's 20 arc states took 2103 s at 1 ps against 827 s at the fit's step at 1.2 V, and 2376 s against 581 s at 0.9 V, mostly in the trains. The proof itself took 2992 and 3924 s, most of it in the 0.2 ps runs.
+
 Figures per channel
 ~~~~~~~~~~~~~~~~~~~
 
