@@ -101,12 +101,14 @@ A pulse run keeps a stated quiet time between its pulses: 2 ns, or the need of t
 
 Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse at a 20 ps step gives the quiet time and the NLDM rule's step, and a pulse as wide as the quiet time is then run again at that quiet time and at the pulse step described below, for at most three rounds while its own edges ask for a longer quiet time. Its delays and transitions are the steady ones, so they share the state and the discretisation of the samples. On sg13g2_nand3_1 C the pilot's own fall and rise delays were 0.14 and 0.30 ps longer than those at the fine step.
 
-Time step near cancellation
+Time step of the pulse runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Near the cancellation point the output of a short pulse is a runt whose 50% crossing moves with the time grid, so the NLDM rule for the largest step is not fine enough there. The pulse runs of the samples (the steady pulse, the bisection and both trains) therefore take the NLDM step but at most 1 ps, rounded to three digits, and the deck writes the step exactly as the record holds it. The step is proven in every committed run. For each arc state and polarity the smallest pulse and the three train widths nearest it are run again at 0.2 ps (``efidel/convergence.py``). Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over its bound, as the floor judges its pairs, and must lie within 0.2 of it. The smallest pulse is compared as a width at the cell's input, found at each step by a bisection from a checked bracket around the known width down to 0.04 ps, and a width that propagates at one step only is a threshold difference, which that comparison judges. A proof that fails stops the run. CI runs the proof on sg13g2_inv_2 at both corners, one arc state per corner.
+Near the cancellation point the output is a runt whose 50% crossing moves with the time grid, so the step of the NLDM rule is too coarse for the pulses next to the smallest one. The steady pulse, the bisection and both trains therefore run at a largest step of 1 ps, or at the NLDM rule's step where that is finer (``pulses.pulse_step``), and no train is split. Every step is rounded to three significant digits where it is chosen, and the ``tran`` line writes exactly that number, so the deck and the record hold the same step. The deck used to write the step to four digits while the record held more (4.872 against 4.8724 ps), which alone moved samples of sg13g2_xor2_1 A with B high near cancellation by up to 0.30 of the bound.
 
-The fit's own pulse step (the NLDM rule, 2 to 10 ps) left samples next to the smallest pulse up to 0.98 of the bound off the 0.2 ps run, and a 2 ps cap still left 0.86 on sg13g2_xor2_1 B with A low at 1.2 V, where one width between propagating ones dies. The deck used to write the step to four digits while the record held more (4.872 against 4.8724 ps), which alone moved samples of sg13g2_xor2_1 A with B high near cancellation by up to 0.30 of the bound.
+A step proof per arc state and polarity (``efidel/convergence.py``) shows that the step converges where it matters. The smallest pulse and the three train widths nearest it are run at the working step and at 0.2 ps, from the same driver widths. Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each working-step sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over the bound of its own 0.2 ps sample, as the floor judges its pairs. The curve starts at the threshold, at the widest 0.2 ps pulse that died, where the output width is zero, and a runt whose delay lies below every delay of the curve is judged by its distance from that edge. No curve bridges a width that dies between two that propagate. sg13g2_xor2_1 B with A low at 1.2 V, for example, kills a pulse about 2.5 ps wider than its smallest one and passes the next. The smallest pulse is bisected again at both steps, from a bracket 0.5 ps either side of the fit's width that is checked at both ends in one run and widened fourfold when it misses, down to 0.04 ps, and the two widths at the cell's input are compared. A width that propagates at one step only is a threshold difference, which that comparison judges. Every figure must lie within a fifth of the bound. Every committed run proves every arc state, and the verdict is kept in the record. An arc state that fails the proof, or has none, releases none of its channels, which stand in ``signoff/pending`` as ``step:NAME`` with the proof's figure in the reason. CI proves sg13g2_inv_2 at both corners, one arc state per corner, and the other cells of its sample take the proof of the committed run, whose stamp must be that of the same sources.
+
+At the characteristic point of the previous committed run (``reports/step_proof.md``, a study on this machine), the fit's own steps (2 to 9.9 ps) left samples up to 0.46 of the bound off at 1.2 V and 0.85 at 0.9 V. A 2 ps step still left 0.27 on sg13g2_a21oi_1 B1 at 1.2 V. At 1 ps every one of the 40 arc states passed, with samples within 0.10 and smallest pulses within 0.03. The bisection and trains of a corner's 20 arc states took 2103 s at 1 ps against 827 s at the fit's step at 1.2 V, and 2376 s against 581 s at 0.9 V, mostly in the trains. The proof itself took 2992 and 3924 s, most of it in the 0.2 ps runs.
 
 Samples and fit
 ~~~~~~~~~~~~~~~

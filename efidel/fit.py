@@ -18,6 +18,8 @@ from .characterise import (PILOT_STEP, QUIET_MIN, QUIET_TRIES, CharacterisationE
 
 HOLD_EVERY = 3
 PROOF_WIDTHS = 4  # the smallest pulse's width and the three nearest it
+PROOF_TAIL_DELAYS = 4.0
+PROOF_TAIL_LEAST = 0.5e-9
 
 # characteristic point and counts
 CHANNEL_SLEW = 18.6e-12  # the ramp into the driver, 20 to 80%: the kit's fastest
@@ -114,12 +116,14 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
                                     f"log {bench.log}")
 
     trains, proofs = {}, {}
+    # the proof's runs end once the last output edge has had time to come, as the benches' do
+    proof_tail = min(max(PROOF_TAIL_DELAYS * max(*steady.values(), *transition.values()), PROOF_TAIL_LEAST), quiet)
     for polarity in ("high", "low"):
         label = f"{where}, {polarity} pulses"
 
         # the coarse bisection only brackets the smallest pulse, which a fine one then finds at the samples' step
         driver, _ = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, wide, quiet, slew, load, coarse, label)
-        driver, found = convergence.smallest_near(bench, arc, polarity, driver, quiet, slew, load, step, label)
+        driver, found, _ = convergence.smallest_near(bench, arc, polarity, driver, quiet, slew, load, step, label)
         widths = pulses.train_widths(driver, TRAIN_WIDTHS)
         train = bench.run(arc, polarity, widths, quiet, slew, load, step, label)
         fitted = [w for k, w in enumerate(widths) if not held_out(k)]
@@ -131,7 +135,7 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
         if proof:
             proofs[polarity] = convergence.step_proof(bench, arc, polarity, widths[:PROOF_WIDTHS], driver, quiet, slew,
                                                       load, step, steady[edges(arc.sense, polarity)[0]],
-                                                      f"{label}, step proof") | {"source": "this run"}
+                                                      f"{label}, step proof", tail=proof_tail) | {"source": "this run"}
 
     # history: both steady delays after 1 ns and after 1 us of quiet
     history = {}

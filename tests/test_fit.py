@@ -1,9 +1,10 @@
+import json
 import math
 
 import numpy as np
 import pytest
 
-from efidel import fit, pulses
+from efidel import corners, fit, pulses, stamp
 from efidel.channels import NO_SHIFT, ExpChannel, FreeChannel, HillChannel, PulseShift
 from efidel.testbench import CharacterisationError
 
@@ -114,6 +115,46 @@ def test_a_first_edge_just_past_the_bound_is_a_miss(first_edge, missed):
     assert found == ({"channel:free/c/inv/A-Y/first-edge": first_edge} if missed else {})
 
 
+@pytest.mark.parametrize("worst, passed", [(0.199, True), (0.201, False)])
+def test_an_arc_state_whose_step_proof_fails_releases_no_channel(worst, passed):
+    proofs = {"high": {"worst": 0.01, "passed": True, "source": "this run"},
+              "low": {"worst": worst, "passed": passed, "source": "this run"}}
+    summary = fit.proof_summary(proofs)
+    assert summary == {"passed": passed, "worst": worst, "source": "this run"}
+    found = fit.misses(entry("free/c/inv/A-Y", 0.3) | {"step_proof": summary})
+    assert found == ({} if passed else {"step:free/c/inv/A-Y": None})
+    # in either order of the polarities
+    assert fit.proof_summary({"low": proofs["high"], "high": proofs["low"]})["worst"] == worst
+
+
+def test_an_arc_state_without_a_proof_of_both_polarities_is_not_proven():
+    one = {"high": {"worst": 0.01, "passed": True, "source": "this run"}}
+    assert fit.proof_summary(None) is None and fit.proof_summary(one) is None
+    assert fit.misses(entry("free/c/inv/A-Y", 0.3) | {"step_proof": None}) == {"step:free/c/inv/A-Y": None}
+    with pytest.raises(CharacterisationError, match="garbled"):
+        fit.proof_summary({"high": one["high"], "low": {"worst": "x", "passed": True, "source": "this run"}})
+    with pytest.raises(CharacterisationError, match="garbled"):
+        fit.proof_summary({"high": one["high"], "low": one["high"] | {"source": "committed run"}})
+
+
+def test_the_committed_proof_stands_in_only_with_the_current_stamp(tmp_path):
+    proof = {"worst": 0.03, "passed": True, "source": "this run"}
+    folder = tmp_path / "channels" / "c"
+    folder.mkdir(parents=True)
+    record = {"related": "A", "when": "", "step_proof": {"high": proof, "low": proof}}
+    corner = corners.Corner("c", "tt", 1.2, 25.0)
+    for source, works in ((stamp.current(), True), ("0" * 64, False)):
+        (folder / "inv.json").write_text(json.dumps({"source": source, "arcs": [record]}))
+        if works:
+            found = fit.committed_proofs(tmp_path, "inv", corner)[("A", "")]
+            assert found["low"] == proof | {"source": "committed run"}
+        else:
+            with pytest.raises(CharacterisationError, match="no committed step proof"):
+                fit.committed_proofs(tmp_path, "inv", corner)
+    with pytest.raises(CharacterisationError, match="no committed step proof"):
+        fit.committed_proofs(tmp_path, "nand", corner)
+
+
 def test_a_fit_that_stopped_at_its_limit_is_never_released():
     stopped = entry("free/c/inv/A-Y", 0.3, converged=False)
     assert fit.misses(stopped) == {"fit:free/c/inv/A-Y": None}
@@ -198,6 +239,7 @@ def _exact_record(channel, sense, moved=None):
             "steady": {first: wide["output"][0] - wide["input"][0], second: wide["output"][1] - wide["input"][1]},
             "transition": {"rise": channel.tau_up * math.log(4), "fall": channel.tau_down * math.log(4)},
             "steady_pulse": wide, "pulses": trains,
+            "step_proof": {polarity: {"worst": 0.05, "passed": True, "source": "this run"} for polarity in ("high", "low")},
             "history_pulses": {"1e-09": [wide, wide], "1e-06": [wide, _pulse(channel, sense, "high", 2e-9, start=5e-9)]}}
 
 
@@ -219,6 +261,7 @@ def test_every_instance_is_fitted_to_one_record():
     T = worst["width"] - TRUE.steady(fit.edges("negative_unate", worst["polarity"])[0])
     # the record's smallest pulses lie 1e-15 s above the cancellation point
     assert worst["above_cancellation"] == pytest.approx(T - TRUE.cancellation_point(worst["edge"]) - 1e-15, abs=1e-18)
+    assert exp["step_proof"] == {"passed": True, "worst": 0.05, "source": "this run"}
     assert fit.misses(hill) == {} or all(key.startswith(("channel:hill/", "pulse:hill/", "fit:hill/"))
                                          for key in fit.misses(hill))
 
@@ -246,7 +289,7 @@ def test_an_exp_channel_whose_steady_delay_is_off_misses_on_its_first_edge():
         entry = {"name": "exp/c/cell/A-Y", "unseen_ratio": figures["unseen_second"][0],
                  "smallest_pulse": {"high": {"ratio": 0.0}, "low": {"ratio": 0.0}},
                  "first_edge": {"before": figures["first_before"][0], "after": figures["first"][0]},
-                 "fit": {"converged": True}}
+                 "fit": {"converged": True}, "step_proof": {"passed": True, "worst": 0.0, "source": "this run"}}
         assert ("channel:exp/c/cell/A-Y/first-edge" in fit.misses(entry)) is missed
 
 

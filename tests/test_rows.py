@@ -79,6 +79,18 @@ def test_a_fit_that_stopped_has_a_row_without_a_figure():
     assert playback.listing(found, [CORNER]) == {NAME: {}}
 
 
+def test_an_arc_state_without_a_proven_step_has_a_row_without_a_figure():
+    failed = {"passed": False, "worst": 0.81, "source": "committed run"}
+    for proof, reason in ((failed, "the step proof of its arc state failed in the committed run: samples near the "
+                                    "smallest pulse lie 0.81 of the bound from a 0.2 ps run, where the method allows "
+                                    "0.2, so it is never released"),
+                          (None, "its arc state has no step proof, so it is never released")):
+        found = rows.entry_rows(_entry(unseen=0.5, high=0.5, low=0.5, first_edge=0.5) | {"step_proof": proof},
+                                *_played(unseen=0.5, high=0.5, low=0.5, first_edge=0.5))
+        assert found == [(f"step:{NAME}", reason)]
+        assert playback.listing(found, [CORNER]) == {NAME: {}}
+
+
 def _setup(tmp_path, source="a" * 64, bench_source=None):
     tmp_path.mkdir(parents=True, exist_ok=True)
     missed = tmp_path / "missed.json"
