@@ -544,8 +544,8 @@ A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit'
      - Covered by
    * - The pulse trains' step (the NLDM rule, 2 to 10 ps) was not fine enough near the cancellation point. Rerun at 0.2 ps, points within a few picoseconds of it moved by up to 1.07 times the bound, and the smallest-pulse samples of sg13g2_xor2_1 A with B high were about twice the bound off.
      - high
-     - The steady pulse, the bisection and both trains run at the NLDM step but at most 1 ps (a 2 ps cap still left 0.86 of the bound on sg13g2_xor2_1 B with A low). Every committed run proves the step on every arc state against 0.2 ps, and a failed proof stops the run.
-     - ``tests/test_convergence.py`` and the step proof of the committed run (``reports/channels_CORNER.md``)
+     - The steady pulse, the bisection and both trains run at the NLDM step but at most 1 ps (a 2 ps cap still left up to 0.27 of the bound on sg13g2_a21oi_1 B1 at 1.2 V). Every committed run proves the step on every arc state against 0.2 ps, and an arc state that fails the proof, or has none, releases no channel and stands in ``signoff/pending`` as ``step:NAME``.
+     - ``tests/test_convergence.py``, ``tests/test_fit.py`` (a proof just past and just inside a fifth of the bound, a missing proof) and the step proof of the committed run (``reports/channels_CORNER.md``)
    * - The steady delays of exp and Hill were never charged: the unseen ratio and the first-edge figure both used ngspice's own ``d1``. On a single wide pulse exp was 0.8 to 1.2 times the bound off and Hill 1.9 to 3.9 times.
      - high
      - Every instance plays each pulse from its own ``delta(inf)``, both edges after its shift, and the first-edge ratio includes the wide pulse that gives the steady delays. The steady-delay error is reported per edge.
@@ -556,7 +556,7 @@ A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit'
      - ``tests/test_characterise.py`` (the deck's step is the recorded one)
    * - Finding 14 of the plan's review: the step check could not pass at the smallest pulse, where ``delta`` rises 11.5 ps per ps of T and a 14-step bisection stops up to 0.12 ps above the threshold, and a "smallest pulse" may not propagate at the other step.
      - high
-     - A sample is judged by the smaller of its vertical and horizontal distance from the 0.2 ps curve. The smallest pulse is compared as a width, bisected at each step to 0.04 ps from a checked bracket, and a width that propagates at one step only is a threshold difference.
+     - A sample is judged by the smaller of its vertical and horizontal distance from the 0.2 ps curve, which starts at its threshold and never bridges a width that dies between two that propagate (sg13g2_xor2_1 B with A low at 1.2 V kills a pulse about 2.5 ps wider than its smallest and passes the next). The smallest pulse is compared as a width, bisected at each step to 0.04 ps from a checked bracket, and a width that propagates at one step only is a threshold difference.
      - ``tests/test_convergence.py`` (a sample just past and just inside a fifth of the bound, vertically and horizontally, and a pulse that dies only at 0.2 ps)
    * - Finding 15: the CI budget did not close once the converged step was priced.
      - high
