@@ -124,8 +124,7 @@ class Bench(Testbench):
     def _transient(self, stop, where, step):
         self.runs += 1
         try:
-            self.spice.checked("destroy all")
-            self.spice.checked(f"tran 1p {stop:.6e} 0 {float(step)!r}")
+            self.transient(stop, step)
         except ngspice.SpiceError as error:
             raise CharacterisationError(f"{self.cell} {where}: {error}; log {self.log}") from error
         finally:
@@ -261,7 +260,7 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
     source = source or stamp.current()
     kit = open_kit()
     bench = bench or Bench(cell, corner, Path(build) / "runs" / corner.name / cell, kit)
-    runs = bench.runs
+    runs, repeats = bench.runs, bench.repeats
     arcs = arc_rules.cell_arcs(cell, bench.ports)
     max_capacitance = kit.max_capacitance(cell, bench.output)
     slews = list(slews or geometric(SLEW_MIN, corner.slew_top, SLEW_POINTS))
@@ -315,7 +314,8 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
         result["capacitance"][pin] = {edge: float(np.mean([abs(c[edge]) for c in charges])) / corner.vdd
                                       for edge in ("rise", "fall")}
 
-    result["performance"] = {"runs": bench.runs - runs, "points": len(points), "seconds": clock.time() - began}
+    result["performance"] = {"runs": bench.runs - runs, "repeats": bench.repeats - repeats, "points": len(points),
+                             "seconds": clock.time() - began}
     try:
         stamp.unchanged(source, f"{cell} at {corner.name}")
     except stamp.StampError as error:

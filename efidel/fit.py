@@ -420,7 +420,7 @@ def fit_cell(cell, corner, build, slew=None, load=None, bench=None, models=None,
     began = time.time()
     source = source or stamp.current()
     bench = bench or pulses.CellBench(cell, corner, Path(build) / "runs" / corner.name / cell)
-    runs = bench.runs
+    runs, repeats = bench.runs, bench.repeats
     load = load or characteristic_load(build, corner, models)
     committed = {} if proof or models is None else committed_proofs(models, cell, corner)
     records = [measure_arc(bench, arc, slew or CHANNEL_SLEW, load, proof,
@@ -436,7 +436,8 @@ def fit_cell(cell, corner, build, slew=None, load=None, bench=None, models=None,
         raise CharacterisationError(str(error)) from error
     result = {"generator": "efidel fit", "cell": cell, "corner": corner.name, "source": source,
               "arcs": records, "channels": entries,
-              "performance": {"runs": bench.runs - runs, "measure_seconds": measured - began,
+              "performance": {"runs": bench.runs - runs, "repeats": bench.repeats - repeats,
+                              "measure_seconds": measured - began,
                               "fit_seconds": time.time() - measured}}
     out.write_text(json.dumps(result, indent=1) + "\n")
     return out
