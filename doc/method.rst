@@ -147,19 +147,19 @@ Misses and release
 
 A channel misses when its unseen ratio, its first-edge ratio or a smallest-pulse ratio is above 1, when its fit stopped at the evaluation limit, or when its arc state's step is not proven. ``efidel run`` (or ``efidel fit``) then looks for its row in ``signoff/pending``, whose key names the instance: ``channel:NAME`` for the unseen ratio, ``channel:NAME/first-edge``, ``pulse:NAME/POLARITY``, ``fit:NAME`` and ``step:NAME`` (for example ``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers the two minima of the free channel of sg13g2_nand3_1 C described below. A ``fit:`` or ``step:`` row states no figure that is held to the measured one.
 
-The same step also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and the cell's first-edge shifts in ps, its ratios (the first-edge ratio before and after the shift), its largest shift, whether it converged and its floor. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C is the worst case: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). A figure that lies close to a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
+The same step also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and the cell's first-edge shifts in ps, its ratios (the first-edge ratio before and after the shift), its largest shift, whether it converged and its floor. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C was the worst case with the earlier knot rule: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). A figure that lies close to a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
 
 The low-supply corner
 ---------------------
 
 The sensor front end runs its logic at 0.90 V, 75% of the kit's nominal supply, at the nominal temperature. That corner is characterised by the same method as the nominal one, with the slew index reaching 6 ns (see Grid) and the channel load measured at that corner (two sg13g2_inv_2 inputs, 12.90 fF against 13.39 fF at 1.2 V). The kit ships no Liberty at 0.90 V, so sign-off's reference check has nothing to compare there and says so in a note, and only its arcs check judges our tables at that corner.
 
-The figures below come from the committed run of both corners (``models/typ_0p90V_25C.run.json``) and are set side by side in ``reports/corners.md``. Every steady delay is about twice the nominal one (1.95 to 2.05 times, by cell). Every channel misses at 0.90 V, as at 1.2 V, and the reduced supply makes each instance fit worse:
+The figures below come from the committed run of both corners (``models/typ_0p90V_25C.run.json``, samples at the proven 1 ps step) and are set side by side in ``reports/corners.md``. Every steady delay is about twice the nominal one. Only the free channel of sg13g2_inv_2 A is released at 0.90 V, against five at 1.2 V, and the reduced supply makes each instance fit worse:
 
-- The exp and Hill channels have a higher unseen ratio on 16 of the 20 arc states. Their medians go from 4.64 to 5.60 (exp) and from 5.50 to 6.26 (Hill).
-- The free channel has a higher unseen ratio on 18 of 20. Its median goes from 1.42 to 2.78, and sg13g2_inv_2 and sg13g2_buf_8, where the floor stays at 0.24 and 0.00, come out at 2.30 and 0.40. The free fit of sg13g2_mux2_1 A0 and A1 with the other data input low reaches 10.7 and 10.2 where their floors are 3.17 and 3.15, so the fit, not the cell, sets those figures.
-- The floor stands above 1 on 9 arc states against 12 at 1.2 V, but it moves both ways. It rises on sg13g2_nand3_1 A (1.71 to 4.34), sg13g2_a21oi_1 A1 (1.43 to 3.40), sg13g2_xor2_1 A and B with the other input low (8.52 to 9.24 and 5.51 to 8.61) and sg13g2_mux2_1 S with A0 high (0.50 to 1.16). It falls to 0.54 or less on sg13g2_nand3_1 C and on three states of sg13g2_mux2_1.
-- The two polarities' cancellation points lie further apart (sg13g2_nand3_1 B and C 12.6 and 12.2 ps against 7.3 and 7.8, sg13g2_xor2_1 A with B low 36.2 against 20.7), and the history error grows with the slower leakage of the stacks (sg13g2_nand3_1 C 9.83 ps against 3.19, sg13g2_mux2_1 A0 and A1 with the other low 8.9 against 2.8).
+- The unseen ratio is higher at 0.90 V on 20 of 20 arc states for exp, 19 for Hill and 19 for free. The medians go from 6.88 to 10.49 (exp), from 15.59 to 21.24 (Hill) and from 1.21 to 2.81 (free).
+- The floor stands above 1 on 16 arc states against 15 at 1.2 V, and it moves both ways. It rises on sg13g2_nand3_1 (A 2.03 to 4.16, B 3.05 to 6.27, C 3.27 to 4.79), sg13g2_a21oi_1 A1 and A2 (2.13 to 3.49, 1.14 to 2.19), the two states of sg13g2_a21oi_1 B1 with A1 or A2 high (0.91 and 0.96 to 1.27 and 1.42) and every state of sg13g2_xor2_1 (A with B low 9.61 to 11.20). It falls on four states of sg13g2_mux2_1 (S with A0 high from 1.35 to 0.82).
+- The pulse shift grows with the delays: the free channels' largest shifts are 5.1 ps on sg13g2_inv_2 and 8.6 ps on sg13g2_buf_8 at 1.2 V, and 8.2 and 21.9 ps at 0.90 V.
+- The two polarities' cancellation points lie further apart (sg13g2_nand3_1 B and C 12.6 ps against 7.3 and 7.6, sg13g2_xor2_1 A with B low 36.0 against 20.7), and the history error grows with the slower leakage of the stacks (sg13g2_nand3_1 C 9.83 ps against 3.19, sg13g2_mux2_1 A0 and A1 with the other low 8.85 and 8.86 against 2.82 and 2.86).
 
 Committed models and the CI sample
 ----------------------------------
