@@ -582,3 +582,11 @@ A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit'
      - medium
      - Each pulse is kept as its edge times at the cell's input and output, and every sample and figure of the cell is formed again from them when the channels are fitted.
      - ``tests/test_fit.py`` (missing or garbled edge times fail)
+   * - A channel transient stopped with "Timestep too small" where ngspice's time grid landed within rounding of a source's breakpoint: once in the NLDM runs of sg13g2_mux2_1 at 0.9 V (S with A0 high, 6 ns into 1 fF) and once in the pulse runs of sg13g2_xor2_1 at 1.2 V, in the first run of this change, which stopped both workers.
+     - high
+     - Such a transient runs once more at half the step, which only refines it, and is counted in the record's performance. Any other failure, or a second one, is an error.
+     - ``tests/test_transient.py`` and the committed run (``repeats`` in ``models/CORNER.run.json``)
+   * - The release judges each output edge after the shift, and the shift's error on the first edge carries into the second, so the two errors can cancel in the output width. The released free channels put the width of unseen pulses up to 1.32 times the bound off (sg13g2_inv_2 A at 0.9 V), and sg13g2_a21oi_1 A2 with A1 high at 1.2 V is released with a floor of 1.14 (its unseen ratio 0.93, its width ratio 1.15).
+     - medium
+     - Open. The release follows the figures that the issue states, and the width is reported here and in ``signoff/pending``.
+     - open with ``brief:pulse-width-figure``
