@@ -574,7 +574,7 @@ A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit'
      - low
      - The interval takes the shift of the arc of the transition that closes it.
      - ``tests/test_shift.py`` (a two-arc pulse)
-   * - The free fit's knots and smoothing were fixed by hand, and where an arc's floor is low the curve's flexibility set the figure (sg13g2_xor2_1 A with B high, floor 0.04 and free 1.46 on the previous samples). Seven of 40 free fits stopped at the evaluation limit, and nothing reported it.
+   * - The free fit's knot count and smoothing were constants that no rule set, and where an arc's floor is low the curve's flexibility set the figure (sg13g2_xor2_1 A with B high, floor 0.04 and free 1.46 on the previous samples). Seven of 40 free fits stopped at the evaluation limit, and nothing reported it.
      - high
      - Knots at every second fitted width and a bending weight of 0.3, a rule that reads only the fitted samples but was chosen by its unseen figures on the previous samples. Every fit reports whether it converged, and one that stopped at its limit is never released (``fit:NAME``).
      - ``tests/test_free.py`` (a slow approach recovered within a tenth of the bound, a fit cut at its limit reports it) and ``tests/test_fit.py`` (the fits never read the unseen pulses, a stopped fit is listed)
