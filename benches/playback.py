@@ -177,11 +177,13 @@ def shifts(entry):
 
 
 PLAYED = re.compile(r"times the bound[^:]* in the fit and (\d+(?:\.\d+)?) in the playback")
-KEY = re.compile(r"(?P<kind>channel|pulse|fit|step):(?P<name>[^/]+/[^/]+/[^/]+/[^/]+?)(?:/(?P<part>first-edge|high|low))?$")
+KEY = re.compile(r"(?P<kind>channel|pulse):(?P<name>[^/]+/[^/]+/[^/]+/[^/]+?)"
+                 r"(?:/(?P<part>first-edge|unconverged|unproven|high|low))?$")
+UNFIGURED = ("unconverged", "unproven")
 
 
 def listing(rows, corners):
-    """Figures that the channel:, pulse:, fit: and step: rows state, by channel name.
+    """Figures that the channel: and pulse: rows state, by channel name.
 
     Returns {name: {"unseen": figure, "first-edge": ..., "high": ..., "low": ...}}, each part present where a
     row states it, for the rows that name a channel; a row that is not of this form, or names a corner not
@@ -189,16 +191,15 @@ def listing(rows, corners):
     """
     found = {}
     for key, reason in rows:
-        if not key.startswith(("channel:", "pulse:", "fit:", "step:")):
+        if not key.startswith(("channel:", "pulse:")):
             continue
         match = KEY.match(key)
-        if (not match or (match["kind"] == "pulse") != (match["part"] in POLARITIES)
-                or (match["kind"] in ("fit", "step") and match["part"])):
+        if not match or (match["kind"] == "pulse") != (match["part"] in POLARITIES):
             raise PlaybackError(f"the pending row {key} names no channel figure")
         name = match["name"]
         if name.split("/")[1] not in corners:
             raise PlaybackError(f"the pending row {key} names a corner that is not locked")
-        if match["kind"] in ("fit", "step"):
+        if match["part"] in UNFIGURED:
             # a fit that stopped at its limit, or an arc state whose step is not proven, is listed without a
             # figure and held to the bound
             found.setdefault(name, {})

@@ -233,23 +233,36 @@ def measure(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load, s
     return {"step": step, "driver": driver, "smallest": smallest, "below": below, "pulses": found}
 
 
+def _given(bench, where, side, found, step, drivers):
+    """An earlier measure() must be of this step and of these driver widths."""
+    keys = {"step", "driver", "smallest", "below", "pulses"}
+    if not isinstance(found, dict) or set(found) != keys:
+        held = sorted(found) if isinstance(found, dict) else repr(found)
+        raise ConvergenceError(f"{bench.cell} {where}: the {side} side holds {held}, not {sorted(keys)}")
+    if found["step"] != step or len(found["pulses"]) != len(drivers):
+        raise ConvergenceError(f"{bench.cell} {where}: the {side} side was run at {found['step']} s with "
+                               f"{len(found['pulses'])} widths, not at {step} s with {len(drivers)}")
+
+
 def step_proof(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load, step, steady_first, where,
-               tail=None, reference=None):
+               tail=None, reference=None, working=None):
     """The proof of one arc state and polarity at the working step; a JSON-able verdict.
 
     drivers are the driver widths to rerun (the smallest and the three nearest it), smallest_driver
     the fit's smallest propagating driver width, and steady_first the first edge's steady delay that
-    the fit's samples use at both steps. reference may hold an earlier measure() at REFERENCE_STEP of
-    the same drivers, which is then not run again.
+    the fit's samples use at both steps. working and reference may each hold an earlier measure() of
+    the same drivers, at step and at REFERENCE_STEP; such a side is then not run again. The fit passes
+    its own bisection and train as working, so that the proof judges the very samples that it fits.
     """
     began, runs = time.time(), bench.runs
-    working = measure(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load, step, f"{where}, working step", tail)
+    if working is None:
+        working = measure(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load, step,
+                          f"{where}, working step", tail)
+    _given(bench, where, "working", working, step, drivers)
     if reference is None:
         reference = measure(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load, REFERENCE_STEP,
                             f"{where}, reference step", tail)
-    elif reference["step"] != REFERENCE_STEP or len(reference["pulses"]) != len(drivers):
-        raise ConvergenceError(f"{bench.cell} {where}: the reference was run at {reference['step']} s with "
-                               f"{len(reference['pulses'])} widths, not at {REFERENCE_STEP} s with {len(drivers)}")
+    _given(bench, where, "reference", reference, REFERENCE_STEP, drivers)
     verdict = judge(drivers, working["pulses"], reference["pulses"], working["smallest"], reference["smallest"],
                     reference["below"], steady_first)
     return verdict | {"step": step, "reference_step": REFERENCE_STEP, "polarity": polarity,

@@ -123,7 +123,7 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
 
         # the coarse bisection only brackets the smallest pulse, which a fine one then finds at the samples' step
         driver, _ = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, wide, quiet, slew, load, coarse, label)
-        driver, found, _ = convergence.smallest_near(bench, arc, polarity, driver, quiet, slew, load, step, label)
+        driver, found, below = convergence.smallest_near(bench, arc, polarity, driver, quiet, slew, load, step, label)
         widths = pulses.train_widths(driver, TRAIN_WIDTHS)
         train = bench.run(arc, polarity, widths, quiet, slew, load, step, label)
         fitted = [w for k, w in enumerate(widths) if not held_out(k)]
@@ -133,9 +133,13 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
                             "train": [pulse_record(w, pulse) for w, pulse in zip(widths, train)],
                             "halfway": [pulse_record(w, pulse) for w, pulse in zip(middle, fresh)]}
         if proof:
+            # the proof judges the fit's own bisection and train widths, and reruns only the reference step
+            working = {"step": step, "driver": driver, "smallest": found, "below": below,
+                       "pulses": train[:PROOF_WIDTHS]}
             proofs[polarity] = convergence.step_proof(bench, arc, polarity, widths[:PROOF_WIDTHS], driver, quiet, slew,
                                                       load, step, steady[edges(arc.sense, polarity)[0]],
-                                                      f"{label}, step proof", tail=proof_tail) | {"source": "this run"}
+                                                      f"{label}, step proof", tail=proof_tail,
+                                                      working=working) | {"source": "this run"}
 
     # history: both steady delays after 1 ns and after 1 us of quiet
     history = {}
@@ -503,7 +507,8 @@ def first_edge_ratio(entry):
 def misses(entry):
     """Pending keys that this channel's figures call for, with the measured figure.
 
-    A fit that stopped at its limit (fit:) and an arc state whose step is not proven (step:) have no figure.
+    A fit that stopped at its limit (channel:NAME/unconverged) and an arc state whose step is not proven
+    (channel:NAME/unproven) have no figure.
     """
     found = {}
     if entry["unseen_ratio"] > 1:
@@ -514,9 +519,9 @@ def misses(entry):
         if figures["ratio"] > 1:
             found[f"pulse:{entry['name']}/{polarity}"] = figures["ratio"]
     if not entry["fit"]["converged"]:
-        found[f"fit:{entry['name']}"] = None
+        found[f"channel:{entry['name']}/unconverged"] = None
     if not (entry["step_proof"] or {}).get("passed"):
-        found[f"step:{entry['name']}"] = None
+        found[f"channel:{entry['name']}/unproven"] = None
     return found
 
 
@@ -555,8 +560,8 @@ def release(entries, listed):
             elif figure is not None and abs(listed_figure(key, listed[key]) - figure) > FIGURE_SLACK + 1e-9:
                 misstated[key] = (listed_figure(key, listed[key]), figure)
     current = {key for entry in entries for key in misses(entry)}
-    measured = {f"channel:{entry['name']}{part}" for entry in entries for part in ("", "/first-edge")}
+    measured = {f"channel:{entry['name']}{part}" for entry in entries
+                for part in ("", "/first-edge", "/unconverged", "/unproven")}
     measured |= {f"pulse:{entry['name']}/{polarity}" for entry in entries for polarity in entry["smallest_pulse"]}
-    measured |= {f"{kind}:{entry['name']}" for entry in entries for kind in ("fit", "step")}
     stale = sorted(key for key in listed if key in measured and key not in current)
     return released, missed, unlisted, stale, misstated

@@ -18,7 +18,7 @@ from .testbench import CharacterisationError
 _ready = None
 
 # misses that state no figure
-UNFIGURED = {"fit": "the fit stopped at its evaluation limit", "step": "its arc state's step is not proven"}
+UNFIGURED = {"unconverged": "the fit stopped at its evaluation limit", "unproven": "its arc state's step is not proven"}
 
 
 def _share(ready):
@@ -175,7 +175,7 @@ def write_channels(corner, cells, build, pending, models=None):
                                          + [fit.figures(entry, False) for entry in missed], key=lambda x: x["name"])}
     (folder / f"{corner.name}.figures.json").write_text(json.dumps(summary, indent=1) + "\n")
     for entry in missed:
-        found = "; ".join(UNFIGURED[key.split(":")[0]] if figure is None else
+        found = "; ".join(UNFIGURED[key.rsplit('/', 1)[1]] if figure is None else
                           f"{key.split(':')[0]}"
                           + (f" {key.rsplit('/', 1)[1]}" if key.startswith("pulse:") or key.endswith("/first-edge") else "")
                           + f" {figure:.2f} times the bound"
@@ -184,7 +184,7 @@ def write_channels(corner, cells, build, pending, models=None):
     problems = []
     if unlisted:
         problems.append(f"misses not named in {pending}: "
-                        + "; ".join(f"{key} ({UNFIGURED[key.split(':')[0]]})" if figure is None
+                        + "; ".join(f"{key} ({UNFIGURED[key.rsplit('/', 1)[1]]})" if figure is None
                                     else f"{key} at {figure:.2f} of the bound" for key, figure in sorted(unlisted.items())))
     if misstated:
         problems.append(f"rows of {pending} whose figure is not the one measured: "

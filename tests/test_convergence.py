@@ -294,6 +294,31 @@ def test_the_runner_passes_a_step_that_moves_the_threshold_little_and_fails_one_
     assert not far["passed"] and far["smallest"]["ratio"] > TOLERANCE
 
 
+def test_the_fit_s_own_working_runs_are_judged_and_only_the_reference_step_runs():
+    thresholds = {1e-12: 100.1 * PS, convergence.REFERENCE_STEP: 100.0 * PS}
+    drivers = pulses.train_widths(100 * PS, 24)[:4]
+    args = (None, "high", drivers, 100 * PS, 2e-9, 18.6e-12, 13.39e-15)
+    alone = Threshold(thresholds)
+    working = convergence.measure(alone, *args, 1e-12, "fit")
+    whole, given = proof(Threshold(thresholds)), Threshold(thresholds)
+    found = convergence.step_proof(given, *args, 1e-12, STEADY, "here", working=working)
+    assert found["runs"] == alone.runs == whole["runs"] - alone.runs
+    assert {k: v for k, v in found.items() if k not in ("runs", "seconds")} == \
+        {k: v for k, v in whole.items() if k not in ("runs", "seconds")}
+
+
+def test_working_runs_of_another_step_or_width_count_or_garbled_fail():
+    drivers = pulses.train_widths(100 * PS, 24)[:4]
+    args = (None, "high", drivers, 100 * PS, 2e-9, 18.6e-12, 13.39e-15)
+    bench = Threshold({1e-12: 100.1 * PS, 2e-12: 100.1 * PS, convergence.REFERENCE_STEP: 100.0 * PS})
+    other_step = convergence.measure(bench, *args, 2e-12, "fit")
+    fewer = convergence.measure(bench, None, "high", drivers[:3], *args[3:], 1e-12, "fit")
+    garbled = {"step": 1e-12, "pulses": []}
+    for working in (other_step, fewer, garbled, "nothing"):
+        with pytest.raises(ConvergenceError):
+            convergence.step_proof(bench, *args, 1e-12, STEADY, "here", working=working)
+
+
 def test_the_runner_fails_on_a_pulse_that_never_reached_the_cell():
     bench = Threshold({1e-12: 100 * PS, convergence.REFERENCE_STEP: 100 * PS},
                       garbled=pulses.train_widths(100 * PS, 24)[2])

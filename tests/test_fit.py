@@ -122,7 +122,7 @@ def test_an_arc_state_whose_step_proof_fails_releases_no_channel(worst, passed):
     summary = fit.proof_summary(proofs)
     assert summary == {"passed": passed, "worst": worst, "source": "this run"}
     found = fit.misses(entry("free/c/inv/A-Y", 0.3) | {"step_proof": summary})
-    assert found == ({} if passed else {"step:free/c/inv/A-Y": None})
+    assert found == ({} if passed else {"channel:free/c/inv/A-Y/unproven": None})
     # in either order of the polarities
     assert fit.proof_summary({"low": proofs["high"], "high": proofs["low"]})["worst"] == worst
 
@@ -130,7 +130,7 @@ def test_an_arc_state_whose_step_proof_fails_releases_no_channel(worst, passed):
 def test_an_arc_state_without_a_proof_of_both_polarities_is_not_proven():
     one = {"high": {"worst": 0.01, "passed": True, "source": "this run"}}
     assert fit.proof_summary(None) is None and fit.proof_summary(one) is None
-    assert fit.misses(entry("free/c/inv/A-Y", 0.3) | {"step_proof": None}) == {"step:free/c/inv/A-Y": None}
+    assert fit.misses(entry("free/c/inv/A-Y", 0.3) | {"step_proof": None}) == {"channel:free/c/inv/A-Y/unproven": None}
     with pytest.raises(CharacterisationError, match="garbled"):
         fit.proof_summary({"high": one["high"], "low": {"worst": "x", "passed": True, "source": "this run"}})
     with pytest.raises(CharacterisationError, match="garbled"):
@@ -157,16 +157,16 @@ def test_the_committed_proof_stands_in_only_with_the_current_stamp(tmp_path):
 
 def test_a_fit_that_stopped_at_its_limit_is_never_released():
     stopped = entry("free/c/inv/A-Y", 0.3, converged=False)
-    assert fit.misses(stopped) == {"fit:free/c/inv/A-Y": None}
+    assert fit.misses(stopped) == {"channel:free/c/inv/A-Y/unconverged": None}
     released, missed, unlisted, *_ = fit.release([stopped], {})
-    assert not released and unlisted == {"fit:free/c/inv/A-Y": None}
+    assert not released and unlisted == {"channel:free/c/inv/A-Y/unconverged": None}
 
     # its row states no figure, and is stale once the fit converges
-    row = {"fit:free/c/inv/A-Y": "the fit stopped at its evaluation limit"}
+    row = {"channel:free/c/inv/A-Y/unconverged": "the fit stopped at its evaluation limit"}
     released, missed, unlisted, stale, misstated = fit.release([stopped], row)
     assert [e["name"] for e in missed] == ["free/c/inv/A-Y"] and not unlisted and not stale and not misstated
     *_, stale, _ = fit.release([entry("free/c/inv/A-Y", 0.3)], row)
-    assert stale == ["fit:free/c/inv/A-Y"]
+    assert stale == ["channel:free/c/inv/A-Y/unconverged"]
 
 
 def test_a_stale_first_edge_row_is_reported():
@@ -262,7 +262,7 @@ def test_every_instance_is_fitted_to_one_record():
     # the record's smallest pulses lie 1e-15 s above the cancellation point
     assert worst["above_cancellation"] == pytest.approx(T - TRUE.cancellation_point(worst["edge"]) - 1e-15, abs=1e-18)
     assert exp["step_proof"] == {"passed": True, "worst": 0.05, "source": "this run"}
-    assert fit.misses(hill) == {} or all(key.startswith(("channel:hill/", "pulse:hill/", "fit:hill/"))
+    assert fit.misses(hill) == {} or all(key.startswith(("channel:hill/", "pulse:hill/"))
                                          for key in fit.misses(hill))
 
 

@@ -173,6 +173,15 @@ def test_the_rows_give_each_channel_its_figures():
     assert pb.listing(rows, [CORNER]) == {name: {"unseen": 4.93, "first-edge": 2.83, "low": 3.28}}
 
 
+def test_a_stopped_fit_or_unproven_step_lists_the_channel_without_a_figure():
+    name = f"free/{CORNER}/sg13g2_xor2_1/A-X@!B"
+    for part in ("unconverged", "unproven"):
+        rows = [(f"channel:{name}/{part}", "the fit stopped at its evaluation limit, so it is never released")]
+        assert pb.listing(rows, [CORNER]) == {name: {}}
+    with pytest.raises(pb.PlaybackError, match="names no channel figure"):
+        pb.listing([(f"pulse:{name}/unconverged", "the fit stopped")], [CORNER])
+
+
 def test_a_channel_file_that_is_missing_garbled_or_of_another_corner_fails(tmp_path):
     good = entry()
     assert pb.channel_file(write(tmp_path / "good.json", [good]), CORNER)[1][0] == good

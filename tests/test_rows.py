@@ -74,7 +74,7 @@ def test_the_rows_of_one_channel():
 def test_a_fit_that_stopped_has_a_row_without_a_figure():
     found = rows.entry_rows(_entry(unseen=0.5, high=0.5, low=0.5, first_edge=0.5, converged=False),
                             *_played(unseen=0.5, high=0.5, low=0.5, first_edge=0.5))
-    assert found == [(f"fit:{NAME}", "the fit stopped at its evaluation limit after 200 evaluations, cost 36.2, so it "
+    assert found == [(f"channel:{NAME}/unconverged", "the fit stopped at its evaluation limit after 200 evaluations, cost 36.2, so it "
                                      "is never released")]
     assert playback.listing(found, [CORNER]) == {NAME: {}}
 
@@ -87,7 +87,7 @@ def test_an_arc_state_without_a_proven_step_has_a_row_without_a_figure():
                           (None, "its arc state has no step proof, so it is never released")):
         found = rows.entry_rows(_entry(unseen=0.5, high=0.5, low=0.5, first_edge=0.5) | {"step_proof": proof},
                                 *_played(unseen=0.5, high=0.5, low=0.5, first_edge=0.5))
-        assert found == [(f"step:{NAME}", reason)]
+        assert found == [(f"channel:{NAME}/unproven", reason)]
         assert playback.listing(found, [CORNER]) == {NAME: {}}
 
 
