@@ -544,7 +544,7 @@ A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit'
      - Covered by
    * - The pulse trains' step (the NLDM rule, 2 to 10 ps) was not fine enough near the cancellation point. Rerun at 0.2 ps, points within a few picoseconds of it moved by up to 1.07 times the bound, and the smallest-pulse samples of sg13g2_xor2_1 A with B high were about twice the bound off.
      - high
-     - The steady pulse, the bisection and both trains run at the NLDM step but at most 1 ps (a 2 ps cap still left up to 0.27 of the bound on sg13g2_a21oi_1 B1 at 1.2 V). Every committed run proves the step on every arc state against 0.2 ps, and an arc state that fails the proof, or has none, releases no channel and stands in ``signoff/pending`` as ``step:NAME``.
+     - The steady pulse, the bisection and both trains run at the NLDM step but at most 1 ps (a 2 ps cap still left up to 0.27 of the bound on sg13g2_a21oi_1 B1 at 1.2 V). Every committed run proves the step on every arc state against 0.2 ps, and an arc state that fails the proof, or has none, releases no channel and stands in ``signoff/pending`` as ``channel:NAME/unproven``.
      - ``tests/test_convergence.py``, ``tests/test_fit.py`` (a proof just past and just inside a fifth of the bound, a missing proof) and the step proof of the committed run (``reports/channels_CORNER.md``)
    * - The steady delays of exp and Hill were never charged: the unseen ratio and the first-edge figure both used ngspice's own ``d1``. On a single wide pulse exp was 0.8 to 1.2 times the bound off and Hill 1.9 to 3.9 times.
      - high
@@ -576,7 +576,7 @@ A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit'
      - ``tests/test_shift.py`` (a two-arc pulse)
    * - The free fit's knot count and smoothing were constants that no rule set, and where an arc's floor is low the curve's flexibility set the figure (sg13g2_xor2_1 A with B high, floor 0.04 and free 1.46 on the previous samples). Seven of 40 free fits stopped at the evaluation limit, and nothing reported it.
      - high
-     - Knots at every second fitted width and a bending weight of 0.3, a rule that reads only the fitted samples but was chosen by its unseen figures on the previous samples. Every fit reports whether it converged, and one that stopped at its limit is never released (``fit:NAME``).
+     - Knots at every second fitted width and a bending weight of 0.3, a rule that reads only the fitted samples but was chosen by its unseen figures on the previous samples. Every fit reports whether it converged, and one that stopped at its limit is never released (``channel:NAME/unconverged``).
      - ``tests/test_free.py`` (a slow approach recovered within a tenth of the bound, a fit cut at its limit reports it) and ``tests/test_fit.py`` (the fits never read the unseen pulses, a stopped fit is listed)
    * - The records kept only the samples, so no figure could be formed again from what was measured.
      - medium
@@ -590,3 +590,11 @@ A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit'
      - medium
      - Open. The release follows the figures that the issue states, and the width is reported here and in ``signoff/pending``.
      - open with ``brief:pulse-width-figure``
+   * - A fit that stopped at its limit and an arc state without a passing step proof were listed as ``fit:NAME`` and ``step:NAME``, kinds that the locked pending list does not admit. Sign-off's ``lock`` check failed on the one such row, ``fit:free/typ_1p20V_25C/sg13g2_xor2_1/A-X@!B``, in a CI run on a clean clone.
+     - high
+     - Both are channel rows: ``channel:NAME/unconverged`` and ``channel:NAME/unproven``, which state no figure and hold the channel to the bound in the benches.
+     - ``tests/test_fit.py``, ``tests/test_rows.py``, ``tests/test_playback.py`` (both kinds listed without a figure) and sign-off's ``lock`` check in CI
+   * - The step proof ran the working step again (a bisection and four widths per polarity) that the fit had just run, and so proved a second run of the samples rather than the fitted ones.
+     - low
+     - The fit gives the proof its own bisection and train, and the proof reruns only the 0.2 ps side. A working side of another step or width count, or a garbled one, fails.
+     - ``tests/test_convergence.py`` (the given working side gives the same verdict as a rerun, with the reference runs alone)
