@@ -596,5 +596,5 @@ A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit'
      - ``tests/test_fit.py``, ``tests/test_rows.py``, ``tests/test_playback.py`` (both kinds listed without a figure) and sign-off's ``lock`` check in CI
    * - The step proof ran the working step again (a bisection and four widths per polarity) that the fit had just run, and so proved a second run of the samples rather than the fitted ones.
      - low
-     - The fit gives the proof its own bisection and train, and the proof reruns only the 0.2 ps side. A working side of another step or width count, or a garbled one, fails.
-     - ``tests/test_convergence.py`` (the given working side gives the same verdict as a rerun, with the reference runs alone)
+     - The fit gives the proof its own bisection and train, and the proof reruns only the 0.2 ps side. A working side of another step or width count, or a garbled one, fails. In the committed run the proof ran 286 times per corner against 572, and every verdict stayed the same to the digit.
+     - ``tests/test_convergence.py`` (the given working side gives the same verdict as a rerun, with the reference runs alone) and the committed run (``models/CORNER.run.json``)

@@ -108,7 +108,7 @@ Near the cancellation point the output is a runt whose 50% crossing moves with t
 
 A step proof per arc state and polarity (``efidel/convergence.py``) shows that the step converges where it matters. The fit's own smallest pulse and the three train widths nearest it, run at the working step, are run again at 0.2 ps from the same driver widths, so that the proof judges the very samples that the fit uses. Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each working-step sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over the bound of its own 0.2 ps sample, as the floor judges its pairs. The curve starts at the threshold, at the widest 0.2 ps pulse that died, where the output width is zero, and a runt whose delay lies below every delay of the curve is judged by its distance from that edge. No curve bridges a width that dies between two that propagate. sg13g2_xor2_1 B with A low at 1.2 V, for example, kills a pulse about 2.5 ps wider than its smallest one and passes the next. The smallest pulse is bisected again at 0.2 ps as the fit bisects it at the working step, from a bracket 0.5 ps either side of the fit's width that is checked at both ends in one run and widened fourfold when it misses, down to 0.04 ps, and the two widths at the cell's input are compared. A width that propagates at one step only is a threshold difference, which that comparison judges. Every figure must lie within a fifth of the bound. Every committed run proves every arc state, and the verdict is kept in the record. An arc state that fails the proof, or has none, releases none of its channels, which stand in ``signoff/pending`` as ``channel:NAME/unproven`` with the proof's figure in the reason. CI proves sg13g2_inv_2 at both corners, one arc state per corner, and the other cells of its sample take the proof of the committed run, whose stamp must be that of the same sources.
 
-At the characteristic point of the previous committed run (``reports/step_proof.md``, a study on this machine), the fit's own steps (2 to 9.9 ps) left samples up to 0.46 of the bound off at 1.2 V and 0.85 at 0.9 V. A 2 ps step still left 0.27 on sg13g2_a21oi_1 B1 at 1.2 V. At 1 ps every one of the 40 arc states passed, with samples within 0.10 and smallest pulses within 0.03. The bisection and trains of a corner's 20 arc states took 2103 s at 1 ps against 827 s at the fit's step at 1.2 V, and 2376 s against 581 s at 0.9 V, mostly in the trains. The proof itself took 2992 and 3924 s, most of it in the 0.2 ps runs.
+At the characteristic point of the previous committed run (``reports/step_proof.md``, a study on this machine), the fit's own steps (2 to 9.9 ps) left samples up to 0.46 of the bound off at 1.2 V and 0.85 at 0.9 V. A 2 ps step still left 0.27 on sg13g2_a21oi_1 B1 at 1.2 V. At 1 ps every one of the 40 arc states passed, with samples within 0.10 and smallest pulses within 0.03. The bisection and trains of a corner's 20 arc states took 2103 s at 1 ps against 827 s at the fit's step at 1.2 V, and 2376 s against 581 s at 0.9 V, mostly in the trains. The proof itself took 2992 and 3924 s, most of it in the 0.2 ps runs. Since the proof takes the fit's own working-step runs, it runs 286 times per corner in the committed run (``models/CORNER.run.json``) against 572 when it ran the working step again, and took 2085 s against 2872 s at 1.2 V and 2770 s against 3559 s at 0.9 V, with the same verdicts to the digit.
 
 Samples and fit
 ~~~~~~~~~~~~~~~

@@ -1,6 +1,6 @@
 # Involution channels at typ_0p90V_25C
 
-Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 66 min 51 s, kept on 2026-12-21 on x86_64, 8 cores.
+Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 59 min 2 s, kept on 2026-12-21 on x86_64, 8 cores.
 
 Each arc state is fitted at one characteristic point: the related input is driven by sg13g2_inv_2 from a ramp of 18.6 ps (20 to 80%), the side inputs are held at their levels by ideal sources, and the output is loaded with two sg13g2_inv_2 inputs (12.90 fF). Every instance (exp, hill, free) is fitted to the same samples. A ratio is an error over the bound, the larger of 5% and 2 ps, so a ratio above 1 is a miss. Each instance plays every measured pulse as the delay calculator will: the first output edge at the channel's own steady delay, the second at delta(T) with T taken from it, and both moved by the pulse shift e(p) of the pulse's nominal output width. The unseen ratio judges the second edge at widths the fit never used, and the first-edge ratio the first edge at every width and at the wide pulse that gives the steady delays. The floor is the least worst ratio that any involution channel can reach on all of the arc's samples, fitted and unseen, so an arc whose floor is above 1 misses with every instance.
 
@@ -186,46 +186,46 @@ The smallest pulse and the three train widths nearest it are run again at 0.2 ps
 
 | arc | pulse | step ps | worst sample | smallest pulse ps (0.2 ps run) | its ratio | threshold widths | runs | s |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 A->Y | high | 1 | 0.020 | 62.24 (62.22) | 0.004 | 0 | 14 | 26 |
-| sg13g2_inv_2 A->Y | low | 1 | 0.054 | 63.97 (63.95) | 0.006 | 0 | 14 | 29 |
-| sg13g2_nand3_1 A->Y when B&C | high | 1 | 0.039 | 238.96 (238.87) | 0.008 | 0 | 14 | 75 |
-| sg13g2_nand3_1 A->Y when B&C | low | 1 | 0.018 | 95.11 (95.08) | 0.007 | 0 | 14 | 64 |
-| sg13g2_nand3_1 B->Y when A&C | high | 1 | 0.033 | 252.93 (252.84) | 0.007 | 0 | 14 | 88 |
-| sg13g2_nand3_1 B->Y when A&C | low | 1 | 0.018 | 104.46 (104.45) | 0.001 | 0 | 14 | 87 |
-| sg13g2_nand3_1 C->Y when A&B | high | 1 | 0.045 | 258.87 (258.81) | 0.005 | 0 | 14 | 95 |
-| sg13g2_nand3_1 C->Y when A&B | low | 1 | 0.012 | 109.87 (109.83) | 0.007 | 0 | 14 | 92 |
-| sg13g2_a21oi_1 A1->Y when A2&!B1 | high | 1 | 0.018 | 179.79 (179.76) | 0.003 | 0 | 14 | 70 |
-| sg13g2_a21oi_1 A1->Y when A2&!B1 | low | 1 | 0.013 | 197.84 (197.83) | 0.000 | 0 | 14 | 71 |
-| sg13g2_a21oi_1 A2->Y when A1&!B1 | high | 1 | 0.007 | 185.19 (185.16) | 0.003 | 0 | 14 | 78 |
-| sg13g2_a21oi_1 A2->Y when A1&!B1 | low | 1 | 0.016 | 213.59 (213.59) | 0.000 | 0 | 14 | 75 |
-| sg13g2_a21oi_1 B1->Y when !A1&!A2 | high | 1 | 0.030 | 79.81 (79.78) | 0.008 | 0 | 14 | 64 |
-| sg13g2_a21oi_1 B1->Y when !A1&!A2 | low | 1 | 0.032 | 137.93 (137.89) | 0.006 | 0 | 14 | 60 |
-| sg13g2_a21oi_1 B1->Y when !A1&A2 | high | 1 | 0.031 | 79.62 (79.59) | 0.008 | 0 | 14 | 58 |
-| sg13g2_a21oi_1 B1->Y when !A1&A2 | low | 1 | 0.030 | 186.55 (186.48) | 0.008 | 0 | 14 | 63 |
-| sg13g2_a21oi_1 B1->Y when A1&!A2 | high | 1 | 0.031 | 79.81 (79.78) | 0.008 | 0 | 14 | 68 |
-| sg13g2_a21oi_1 B1->Y when A1&!A2 | low | 1 | 0.034 | 204.10 (204.07) | 0.004 | 0 | 14 | 64 |
-| sg13g2_xor2_1 A->X when !B | high | 1 | 0.004 | 200.83 (200.87) | 0.003 | 1 | 14 | 108 |
-| sg13g2_xor2_1 A->X when !B | low | 1 | 0.012 | 194.99 (194.96) | 0.003 | 0 | 14 | 108 |
-| sg13g2_xor2_1 A->X when B | high | 1 | 0.014 | 193.60 (193.57) | 0.003 | 0 | 14 | 117 |
-| sg13g2_xor2_1 A->X when B | low | 1 | 0.027 | 224.38 (224.35) | 0.003 | 0 | 14 | 108 |
-| sg13g2_xor2_1 B->X when !A | high | 1 | 0.009 | 207.30 (207.27) | 0.003 | 0 | 26 | 196 |
-| sg13g2_xor2_1 B->X when !A | low | 1 | 0.010 | 182.55 (182.54) | 0.000 | 0 | 14 | 98 |
-| sg13g2_xor2_1 B->X when A | high | 1 | 0.013 | 187.19 (187.17) | 0.003 | 0 | 14 | 107 |
-| sg13g2_xor2_1 B->X when A | low | 1 | 0.024 | 207.31 (207.27) | 0.003 | 0 | 14 | 101 |
-| sg13g2_mux2_1 A0->X when !A1&!S | high | 1 | 0.006 | 173.11 (173.11) | 0.000 | 0 | 14 | 111 |
-| sg13g2_mux2_1 A0->X when !A1&!S | low | 1 | 0.009 | 232.41 (232.38) | 0.003 | 0 | 14 | 116 |
-| sg13g2_mux2_1 A0->X when A1&!S | high | 1 | 0.004 | 167.97 (167.94) | 0.003 | 0 | 14 | 108 |
-| sg13g2_mux2_1 A0->X when A1&!S | low | 1 | 0.007 | 228.02 (228.02) | 0.000 | 0 | 14 | 108 |
-| sg13g2_mux2_1 A1->X when !A0&S | high | 1 | 0.002 | 172.60 (172.61) | 0.001 | 0 | 14 | 100 |
-| sg13g2_mux2_1 A1->X when !A0&S | low | 1 | 0.012 | 231.91 (231.88) | 0.003 | 0 | 14 | 103 |
-| sg13g2_mux2_1 A1->X when A0&S | high | 1 | 0.005 | 168.53 (168.54) | 0.001 | 0 | 14 | 127 |
-| sg13g2_mux2_1 A1->X when A0&S | low | 1 | 0.007 | 228.07 (228.04) | 0.003 | 0 | 14 | 99 |
-| sg13g2_mux2_1 S->X when !A0&A1 | high | 1 | 0.000 | 179.62 (179.59) | 0.003 | 0 | 14 | 97 |
-| sg13g2_mux2_1 S->X when !A0&A1 | low | 1 | 0.001 | 233.56 (233.59) | 0.002 | 1 | 14 | 104 |
-| sg13g2_mux2_1 S->X when A0&!A1 | high | 1 | 0.004 | 241.36 (241.33) | 0.002 | 0 | 14 | 117 |
-| sg13g2_mux2_1 S->X when A0&!A1 | low | 1 | 0.005 | 186.01 (186.01) | 0.000 | 0 | 14 | 114 |
-| sg13g2_buf_8 A->X | high | 1 | 0.004 | 95.59 (95.55) | 0.008 | 0 | 14 | 41 |
-| sg13g2_buf_8 A->X | low | 1 | 0.002 | 101.01 (101.04) | 0.005 | 1 | 14 | 44 |
+| sg13g2_inv_2 A->Y | high | 1 | 0.020 | 62.24 (62.22) | 0.004 | 0 | 7 | 23 |
+| sg13g2_inv_2 A->Y | low | 1 | 0.054 | 63.97 (63.95) | 0.006 | 0 | 7 | 21 |
+| sg13g2_nand3_1 A->Y when B&C | high | 1 | 0.039 | 238.96 (238.87) | 0.008 | 0 | 7 | 55 |
+| sg13g2_nand3_1 A->Y when B&C | low | 1 | 0.018 | 95.11 (95.08) | 0.007 | 0 | 7 | 45 |
+| sg13g2_nand3_1 B->Y when A&C | high | 1 | 0.033 | 252.93 (252.84) | 0.007 | 0 | 7 | 49 |
+| sg13g2_nand3_1 B->Y when A&C | low | 1 | 0.018 | 104.46 (104.45) | 0.001 | 0 | 7 | 57 |
+| sg13g2_nand3_1 C->Y when A&B | high | 1 | 0.045 | 258.87 (258.81) | 0.005 | 0 | 7 | 78 |
+| sg13g2_nand3_1 C->Y when A&B | low | 1 | 0.012 | 109.87 (109.83) | 0.007 | 0 | 7 | 66 |
+| sg13g2_a21oi_1 A1->Y when A2&!B1 | high | 1 | 0.018 | 179.79 (179.76) | 0.003 | 0 | 7 | 52 |
+| sg13g2_a21oi_1 A1->Y when A2&!B1 | low | 1 | 0.013 | 197.84 (197.83) | 0.000 | 0 | 7 | 62 |
+| sg13g2_a21oi_1 A2->Y when A1&!B1 | high | 1 | 0.007 | 185.19 (185.16) | 0.003 | 0 | 7 | 54 |
+| sg13g2_a21oi_1 A2->Y when A1&!B1 | low | 1 | 0.016 | 213.59 (213.59) | 0.000 | 0 | 7 | 67 |
+| sg13g2_a21oi_1 B1->Y when !A1&!A2 | high | 1 | 0.030 | 79.81 (79.78) | 0.008 | 0 | 7 | 55 |
+| sg13g2_a21oi_1 B1->Y when !A1&!A2 | low | 1 | 0.032 | 137.93 (137.89) | 0.006 | 0 | 7 | 37 |
+| sg13g2_a21oi_1 B1->Y when !A1&A2 | high | 1 | 0.031 | 79.62 (79.59) | 0.008 | 0 | 7 | 42 |
+| sg13g2_a21oi_1 B1->Y when !A1&A2 | low | 1 | 0.030 | 186.55 (186.48) | 0.008 | 0 | 7 | 52 |
+| sg13g2_a21oi_1 B1->Y when A1&!A2 | high | 1 | 0.031 | 79.81 (79.78) | 0.008 | 0 | 7 | 68 |
+| sg13g2_a21oi_1 B1->Y when A1&!A2 | low | 1 | 0.034 | 204.10 (204.07) | 0.004 | 0 | 7 | 62 |
+| sg13g2_xor2_1 A->X when !B | high | 1 | 0.004 | 200.83 (200.87) | 0.003 | 1 | 7 | 66 |
+| sg13g2_xor2_1 A->X when !B | low | 1 | 0.012 | 194.99 (194.96) | 0.003 | 0 | 7 | 66 |
+| sg13g2_xor2_1 A->X when B | high | 1 | 0.014 | 193.60 (193.57) | 0.003 | 0 | 7 | 81 |
+| sg13g2_xor2_1 A->X when B | low | 1 | 0.027 | 224.38 (224.35) | 0.003 | 0 | 7 | 90 |
+| sg13g2_xor2_1 B->X when !A | high | 1 | 0.009 | 207.30 (207.27) | 0.003 | 0 | 13 | 146 |
+| sg13g2_xor2_1 B->X when !A | low | 1 | 0.010 | 182.55 (182.54) | 0.000 | 0 | 7 | 99 |
+| sg13g2_xor2_1 B->X when A | high | 1 | 0.013 | 187.19 (187.17) | 0.003 | 0 | 7 | 73 |
+| sg13g2_xor2_1 B->X when A | low | 1 | 0.024 | 207.31 (207.27) | 0.003 | 0 | 7 | 91 |
+| sg13g2_mux2_1 A0->X when !A1&!S | high | 1 | 0.006 | 173.11 (173.11) | 0.000 | 0 | 7 | 94 |
+| sg13g2_mux2_1 A0->X when !A1&!S | low | 1 | 0.009 | 232.41 (232.38) | 0.003 | 0 | 7 | 93 |
+| sg13g2_mux2_1 A0->X when A1&!S | high | 1 | 0.004 | 167.97 (167.94) | 0.003 | 0 | 7 | 70 |
+| sg13g2_mux2_1 A0->X when A1&!S | low | 1 | 0.007 | 228.02 (228.02) | 0.000 | 0 | 7 | 90 |
+| sg13g2_mux2_1 A1->X when !A0&S | high | 1 | 0.002 | 172.60 (172.61) | 0.001 | 0 | 7 | 95 |
+| sg13g2_mux2_1 A1->X when !A0&S | low | 1 | 0.012 | 231.91 (231.88) | 0.003 | 0 | 7 | 86 |
+| sg13g2_mux2_1 A1->X when A0&S | high | 1 | 0.005 | 168.53 (168.54) | 0.001 | 0 | 7 | 70 |
+| sg13g2_mux2_1 A1->X when A0&S | low | 1 | 0.007 | 228.07 (228.04) | 0.003 | 0 | 7 | 71 |
+| sg13g2_mux2_1 S->X when !A0&A1 | high | 1 | 0.000 | 179.62 (179.59) | 0.003 | 0 | 7 | 80 |
+| sg13g2_mux2_1 S->X when !A0&A1 | low | 1 | 0.001 | 233.56 (233.59) | 0.002 | 1 | 7 | 77 |
+| sg13g2_mux2_1 S->X when A0&!A1 | high | 1 | 0.004 | 241.36 (241.33) | 0.002 | 0 | 7 | 102 |
+| sg13g2_mux2_1 S->X when A0&!A1 | low | 1 | 0.005 | 186.01 (186.01) | 0.000 | 0 | 7 | 118 |
+| sg13g2_buf_8 A->X | high | 1 | 0.004 | 95.59 (95.55) | 0.008 | 0 | 7 | 31 |
+| sg13g2_buf_8 A->X | low | 1 | 0.002 | 101.01 (101.04) | 0.005 | 1 | 7 | 36 |
 
 ## Parameters
 

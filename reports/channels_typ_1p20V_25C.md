@@ -1,6 +1,6 @@
 # Involution channels at typ_1p20V_25C
 
-Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 66 min 51 s, kept on 2026-12-21 on x86_64, 8 cores.
+Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 59 min 2 s, kept on 2026-12-21 on x86_64, 8 cores.
 
 Each arc state is fitted at one characteristic point: the related input is driven by sg13g2_inv_2 from a ramp of 18.6 ps (20 to 80%), the side inputs are held at their levels by ideal sources, and the output is loaded with two sg13g2_inv_2 inputs (13.39 fF). Every instance (exp, hill, free) is fitted to the same samples. A ratio is an error over the bound, the larger of 5% and 2 ps, so a ratio above 1 is a miss. Each instance plays every measured pulse as the delay calculator will: the first output edge at the channel's own steady delay, the second at delta(T) with T taken from it, and both moved by the pulse shift e(p) of the pulse's nominal output width. The unseen ratio judges the second edge at widths the fit never used, and the first-edge ratio the first edge at every width and at the wide pulse that gives the steady delays. The floor is the least worst ratio that any involution channel can reach on all of the arc's samples, fitted and unseen, so an arc whose floor is above 1 misses with every instance.
 
@@ -186,46 +186,46 @@ The smallest pulse and the three train widths nearest it are run again at 0.2 ps
 
 | arc | pulse | step ps | worst sample | smallest pulse ps (0.2 ps run) | its ratio | threshold widths | runs | s |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 A->Y | high | 1 | 0.007 | 35.32 (35.31) | 0.005 | 0 | 14 | 29 |
-| sg13g2_inv_2 A->Y | low | 1 | 0.004 | 36.66 (36.67) | 0.007 | 1 | 14 | 26 |
-| sg13g2_nand3_1 A->Y when B&C | high | 1 | 0.060 | 111.22 (111.13) | 0.016 | 0 | 14 | 69 |
-| sg13g2_nand3_1 A->Y when B&C | low | 1 | 0.035 | 54.54 (54.47) | 0.025 | 0 | 14 | 56 |
-| sg13g2_nand3_1 B->Y when A&C | high | 1 | 0.045 | 117.63 (117.57) | 0.010 | 0 | 14 | 59 |
-| sg13g2_nand3_1 B->Y when A&C | low | 1 | 0.032 | 59.60 (59.56) | 0.014 | 0 | 14 | 56 |
-| sg13g2_nand3_1 C->Y when A&B | high | 1 | 0.061 | 121.15 (121.06) | 0.015 | 0 | 14 | 52 |
-| sg13g2_nand3_1 C->Y when A&B | low | 1 | 0.034 | 63.27 (63.23) | 0.013 | 0 | 14 | 53 |
-| sg13g2_a21oi_1 A1->Y when A2&!B1 | high | 1 | 0.028 | 87.08 (87.02) | 0.014 | 0 | 14 | 65 |
-| sg13g2_a21oi_1 A1->Y when A2&!B1 | low | 1 | 0.051 | 106.92 (106.86) | 0.011 | 0 | 14 | 63 |
-| sg13g2_a21oi_1 A2->Y when A1&!B1 | high | 1 | 0.017 | 88.91 (88.88) | 0.006 | 0 | 14 | 58 |
-| sg13g2_a21oi_1 A2->Y when A1&!B1 | low | 1 | 0.043 | 114.93 (114.83) | 0.017 | 0 | 14 | 58 |
-| sg13g2_a21oi_1 B1->Y when !A1&!A2 | high | 1 | 0.023 | 44.64 (44.57) | 0.029 | 0 | 14 | 48 |
-| sg13g2_a21oi_1 B1->Y when !A1&!A2 | low | 1 | 0.067 | 75.67 (75.57) | 0.026 | 0 | 14 | 40 |
-| sg13g2_a21oi_1 B1->Y when !A1&A2 | high | 1 | 0.024 | 44.65 (44.59) | 0.028 | 0 | 14 | 53 |
-| sg13g2_a21oi_1 B1->Y when !A1&A2 | low | 1 | 0.066 | 100.53 (100.40) | 0.026 | 0 | 14 | 53 |
-| sg13g2_a21oi_1 B1->Y when A1&!A2 | high | 1 | 0.027 | 44.90 (44.84) | 0.028 | 0 | 14 | 54 |
-| sg13g2_a21oi_1 B1->Y when A1&!A2 | low | 1 | 0.060 | 111.05 (110.98) | 0.013 | 0 | 14 | 55 |
-| sg13g2_xor2_1 A->X when !B | high | 1 | 0.007 | 102.88 (102.85) | 0.006 | 0 | 14 | 90 |
-| sg13g2_xor2_1 A->X when !B | low | 1 | 0.016 | 98.49 (98.45) | 0.007 | 0 | 14 | 83 |
-| sg13g2_xor2_1 A->X when B | high | 1 | 0.010 | 92.30 (92.31) | 0.001 | 0 | 14 | 69 |
-| sg13g2_xor2_1 A->X when B | low | 1 | 0.036 | 119.39 (119.33) | 0.010 | 0 | 14 | 77 |
-| sg13g2_xor2_1 B->X when !A | high | 1 | 0.084 | 107.79 (107.77) | 0.005 | 0 | 26 | 145 |
-| sg13g2_xor2_1 B->X when !A | low | 1 | 0.017 | 92.27 (92.23) | 0.008 | 0 | 14 | 86 |
-| sg13g2_xor2_1 B->X when A | high | 1 | 0.025 | 89.71 (89.68) | 0.007 | 0 | 14 | 86 |
-| sg13g2_xor2_1 B->X when A | low | 1 | 0.037 | 110.78 (110.71) | 0.012 | 0 | 14 | 71 |
-| sg13g2_mux2_1 A0->X when !A1&!S | high | 1 | 0.003 | 83.44 (83.45) | 0.001 | 0 | 14 | 98 |
-| sg13g2_mux2_1 A0->X when !A1&!S | low | 1 | 0.009 | 115.91 (115.91) | 0.001 | 0 | 14 | 93 |
-| sg13g2_mux2_1 A0->X when A1&!S | high | 1 | 0.003 | 79.58 (79.55) | 0.007 | 0 | 14 | 102 |
-| sg13g2_mux2_1 A0->X when A1&!S | low | 1 | 0.012 | 116.71 (116.70) | 0.001 | 0 | 14 | 98 |
-| sg13g2_mux2_1 A1->X when !A0&S | high | 1 | 0.001 | 83.29 (83.29) | 0.001 | 0 | 14 | 93 |
-| sg13g2_mux2_1 A1->X when !A0&S | low | 1 | 0.008 | 115.73 (115.69) | 0.006 | 0 | 14 | 107 |
-| sg13g2_mux2_1 A1->X when A0&S | high | 1 | 0.003 | 79.83 (79.83) | 0.001 | 0 | 14 | 92 |
-| sg13g2_mux2_1 A1->X when A0&S | low | 1 | 0.012 | 116.70 (116.66) | 0.007 | 0 | 14 | 87 |
-| sg13g2_mux2_1 S->X when !A0&A1 | high | 1 | 0.002 | 85.19 (85.16) | 0.008 | 0 | 14 | 72 |
-| sg13g2_mux2_1 S->X when !A0&A1 | low | 1 | 0.005 | 118.75 (118.75) | 0.000 | 0 | 14 | 74 |
-| sg13g2_mux2_1 S->X when A0&!A1 | high | 1 | 0.002 | 121.56 (121.53) | 0.004 | 0 | 14 | 103 |
-| sg13g2_mux2_1 S->X when A0&!A1 | low | 1 | 0.010 | 88.70 (88.70) | 0.000 | 0 | 14 | 115 |
-| sg13g2_buf_8 A->X | high | 1 | 0.011 | 48.64 (48.60) | 0.017 | 0 | 14 | 44 |
-| sg13g2_buf_8 A->X | low | 1 | 0.003 | 51.59 (51.61) | 0.009 | 1 | 14 | 41 |
+| sg13g2_inv_2 A->Y | high | 1 | 0.007 | 35.32 (35.31) | 0.005 | 0 | 7 | 21 |
+| sg13g2_inv_2 A->Y | low | 1 | 0.004 | 36.66 (36.67) | 0.007 | 1 | 7 | 21 |
+| sg13g2_nand3_1 A->Y when B&C | high | 1 | 0.060 | 111.22 (111.13) | 0.016 | 0 | 7 | 62 |
+| sg13g2_nand3_1 A->Y when B&C | low | 1 | 0.035 | 54.54 (54.47) | 0.025 | 0 | 7 | 45 |
+| sg13g2_nand3_1 B->Y when A&C | high | 1 | 0.045 | 117.63 (117.57) | 0.010 | 0 | 7 | 37 |
+| sg13g2_nand3_1 B->Y when A&C | low | 1 | 0.032 | 59.60 (59.56) | 0.014 | 0 | 7 | 39 |
+| sg13g2_nand3_1 C->Y when A&B | high | 1 | 0.061 | 121.15 (121.06) | 0.015 | 0 | 7 | 37 |
+| sg13g2_nand3_1 C->Y when A&B | low | 1 | 0.034 | 63.27 (63.23) | 0.013 | 0 | 7 | 33 |
+| sg13g2_a21oi_1 A1->Y when A2&!B1 | high | 1 | 0.028 | 87.08 (87.02) | 0.014 | 0 | 7 | 57 |
+| sg13g2_a21oi_1 A1->Y when A2&!B1 | low | 1 | 0.051 | 106.92 (106.86) | 0.011 | 0 | 7 | 32 |
+| sg13g2_a21oi_1 A2->Y when A1&!B1 | high | 1 | 0.017 | 88.91 (88.88) | 0.006 | 0 | 7 | 35 |
+| sg13g2_a21oi_1 A2->Y when A1&!B1 | low | 1 | 0.043 | 114.93 (114.83) | 0.017 | 0 | 7 | 41 |
+| sg13g2_a21oi_1 B1->Y when !A1&!A2 | high | 1 | 0.023 | 44.64 (44.57) | 0.029 | 0 | 7 | 39 |
+| sg13g2_a21oi_1 B1->Y when !A1&!A2 | low | 1 | 0.067 | 75.67 (75.57) | 0.026 | 0 | 7 | 32 |
+| sg13g2_a21oi_1 B1->Y when !A1&A2 | high | 1 | 0.024 | 44.65 (44.59) | 0.028 | 0 | 7 | 38 |
+| sg13g2_a21oi_1 B1->Y when !A1&A2 | low | 1 | 0.066 | 100.53 (100.40) | 0.026 | 0 | 7 | 34 |
+| sg13g2_a21oi_1 B1->Y when A1&!A2 | high | 1 | 0.027 | 44.90 (44.84) | 0.028 | 0 | 7 | 33 |
+| sg13g2_a21oi_1 B1->Y when A1&!A2 | low | 1 | 0.060 | 111.05 (110.98) | 0.013 | 0 | 7 | 43 |
+| sg13g2_xor2_1 A->X when !B | high | 1 | 0.007 | 102.88 (102.85) | 0.006 | 0 | 7 | 52 |
+| sg13g2_xor2_1 A->X when !B | low | 1 | 0.016 | 98.49 (98.45) | 0.007 | 0 | 7 | 58 |
+| sg13g2_xor2_1 A->X when B | high | 1 | 0.010 | 92.30 (92.31) | 0.001 | 0 | 7 | 52 |
+| sg13g2_xor2_1 A->X when B | low | 1 | 0.036 | 119.39 (119.33) | 0.010 | 0 | 7 | 47 |
+| sg13g2_xor2_1 B->X when !A | high | 1 | 0.016 | 107.79 (107.77) | 0.005 | 0 | 13 | 92 |
+| sg13g2_xor2_1 B->X when !A | low | 1 | 0.017 | 92.27 (92.23) | 0.008 | 0 | 7 | 68 |
+| sg13g2_xor2_1 B->X when A | high | 1 | 0.025 | 89.71 (89.68) | 0.007 | 0 | 7 | 54 |
+| sg13g2_xor2_1 B->X when A | low | 1 | 0.037 | 110.78 (110.71) | 0.012 | 0 | 7 | 62 |
+| sg13g2_mux2_1 A0->X when !A1&!S | high | 1 | 0.003 | 83.44 (83.45) | 0.001 | 0 | 7 | 55 |
+| sg13g2_mux2_1 A0->X when !A1&!S | low | 1 | 0.009 | 115.91 (115.91) | 0.001 | 0 | 7 | 71 |
+| sg13g2_mux2_1 A0->X when A1&!S | high | 1 | 0.003 | 79.58 (79.55) | 0.007 | 0 | 7 | 75 |
+| sg13g2_mux2_1 A0->X when A1&!S | low | 1 | 0.012 | 116.71 (116.70) | 0.001 | 0 | 7 | 68 |
+| sg13g2_mux2_1 A1->X when !A0&S | high | 1 | 0.001 | 83.29 (83.29) | 0.001 | 0 | 7 | 71 |
+| sg13g2_mux2_1 A1->X when !A0&S | low | 1 | 0.008 | 115.73 (115.69) | 0.006 | 0 | 7 | 85 |
+| sg13g2_mux2_1 A1->X when A0&S | high | 1 | 0.003 | 79.83 (79.83) | 0.001 | 0 | 7 | 71 |
+| sg13g2_mux2_1 A1->X when A0&S | low | 1 | 0.012 | 116.70 (116.66) | 0.007 | 0 | 7 | 80 |
+| sg13g2_mux2_1 S->X when !A0&A1 | high | 1 | 0.002 | 85.19 (85.16) | 0.008 | 0 | 7 | 81 |
+| sg13g2_mux2_1 S->X when !A0&A1 | low | 1 | 0.005 | 118.75 (118.75) | 0.000 | 0 | 7 | 82 |
+| sg13g2_mux2_1 S->X when A0&!A1 | high | 1 | 0.002 | 121.56 (121.53) | 0.004 | 0 | 7 | 80 |
+| sg13g2_mux2_1 S->X when A0&!A1 | low | 1 | 0.010 | 88.70 (88.70) | 0.000 | 0 | 7 | 55 |
+| sg13g2_buf_8 A->X | high | 1 | 0.011 | 48.64 (48.60) | 0.017 | 0 | 7 | 21 |
+| sg13g2_buf_8 A->X | low | 1 | 0.003 | 51.59 (51.61) | 0.009 | 1 | 7 | 24 |
 
 ## Parameters
 

@@ -1,7 +1,7 @@
 # Both corners side by side
 
-- typ_1p20V_25C: made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 66 min 51 s, kept on 2026-12-21 on x86_64, 8 cores.
-- typ_0p90V_25C: made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 66 min 51 s, kept on 2026-12-21 on x86_64, 8 cores.
+- typ_1p20V_25C: made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 59 min 2 s, kept on 2026-12-21 on x86_64, 8 cores.
+- typ_0p90V_25C: made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 59 min 2 s, kept on 2026-12-21 on x86_64, 8 cores.
 
 Read from the records of sg13g2_inv_2, sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_xor2_1, sg13g2_mux2_1, sg13g2_buf_8 under `models/char` and `models/channels`.
 

@@ -1,6 +1,6 @@
 # NLDM tables at typ_0p90V_25C
 
-Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 32 min 43 s, kept on 2026-12-21 on x86_64, 8 cores.
+Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 59 min 2 s, kept on 2026-12-21 on x86_64, 8 cores.
 
 ## Arcs
 
@@ -21,7 +21,7 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 242.4 | 13.4 | 351.04 | 291.80 | B&C |
 | sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 6000.0 | 300.0 | 6690.58 | 5306.07 | B&C |
 | sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 18.6 | 1.0 | 48.25 | 37.99 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 242.4 | 13.4 | 227.20 | 136.06 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 242.4 | 13.4 | 227.19 | 136.06 | A&C |
 | sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 6000.0 | 300.0 | 4645.15 | 2750.91 | A&C |
 | sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 18.6 | 1.0 | 114.32 | 78.43 | A&C |
 | sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 242.4 | 13.4 | 379.30 | 291.83 | A&C |
@@ -33,16 +33,16 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 242.4 | 13.4 | 392.01 | 291.84 | A&B |
 | sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 6000.0 | 300.0 | 6568.91 | 5285.50 | A&B |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 18.6 | 1.0 | 87.26 | 53.57 | A2&!B1 |
-| sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 460.5 | 17.9 | 473.15 | 312.41 | A2&!B1 |
+| sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 460.5 | 17.9 | 473.15 | 312.42 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 6000.0 | 300.0 | 5940.39 | 4647.57 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | fall | 18.6 | 1.0 | 75.47 | 57.22 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | fall | 460.5 | 17.9 | 437.73 | 268.80 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | fall | 6000.0 | 300.0 | 5590.91 | 3753.08 | A2&!B1 |
 | sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | rise | 18.6 | 1.0 | 101.48 | 65.69 | A1&!B1 |
-| sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | rise | 460.5 | 17.9 | 490.38 | 324.52 | A1&!B1 |
+| sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | rise | 460.5 | 17.9 | 490.38 | 324.48 | A1&!B1 |
 | sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | rise | 6000.0 | 300.0 | 5959.62 | 4661.48 | A1&!B1 |
 | sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | fall | 18.6 | 1.0 | 84.47 | 57.23 | A1&!B1 |
-| sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | fall | 460.5 | 17.9 | 451.39 | 262.25 | A1&!B1 |
+| sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | fall | 460.5 | 17.9 | 451.39 | 262.23 | A1&!B1 |
 | sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | fall | 6000.0 | 300.0 | 5565.68 | 3690.88 | A1&!B1 |
 | sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | rise | 18.6 | 1.0 | 50.40 | 38.49 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | rise | 460.5 | 17.9 | 394.94 | 252.34 | A1&!A2 |
@@ -54,10 +54,10 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | rise | 460.5 | 17.9 | 464.23 | 331.17 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | rise | 6000.0 | 300.0 | 6062.40 | 4701.17 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 18.6 | 1.0 | 33.10 | 20.07 | A1&!A2 |
-| sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 460.5 | 17.9 | 341.58 | 165.68 | A1&!A2 |
+| sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 460.5 | 17.9 | 341.58 | 165.67 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 6000.0 | 300.0 | 4561.30 | 2362.19 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 18.6 | 1.0 | 33.28 | 20.07 | A1&!A2 |
-| sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 460.5 | 17.9 | 342.02 | 165.16 | A1&!A2 |
+| sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 460.5 | 17.9 | 342.02 | 165.15 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 6000.0 | 300.0 | 4561.73 | 2361.69 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 18.6 | 1.0 | 33.51 | 22.71 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 460.5 | 17.9 | 342.33 | 174.57 | A1&!A2 |
@@ -66,22 +66,22 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 242.4 | 13.4 | 393.38 | 242.77 | !B |
 | sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 6000.0 | 300.0 | 4768.78 | 4527.71 | B |
 | sg13g2_xor2_1 | A->X | B | negative_unate | rise | 18.6 | 1.0 | 105.41 | 68.74 | !B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 242.4 | 13.4 | 349.48 | 255.51 | !B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 242.4 | 13.4 | 349.48 | 255.46 | !B |
 | sg13g2_xor2_1 | A->X | B | negative_unate | rise | 6000.0 | 300.0 | 5961.58 | 4664.76 | B |
 | sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 18.6 | 1.0 | 172.63 | 42.63 | !B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 242.4 | 13.4 | 344.52 | 113.35 | !B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 242.4 | 13.4 | 344.52 | 113.36 | !B |
 | sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 6000.0 | 300.0 | 2580.72 | 1830.03 | B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 18.6 | 1.0 | 84.21 | 58.04 | !B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 242.4 | 13.4 | 308.10 | 202.77 | !B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 18.6 | 1.0 | 84.21 | 58.03 | !B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 242.4 | 13.4 | 308.10 | 202.82 | !B |
 | sg13g2_xor2_1 | A->X | B | negative_unate | fall | 6000.0 | 300.0 | 5565.68 | 3690.92 | B |
 | sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 18.6 | 1.0 | 138.86 | 68.75 | !A |
 | sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 242.4 | 13.4 | 387.63 | 255.37 | !A |
 | sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 6000.0 | 300.0 | 4628.16 | 4536.31 | A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 18.6 | 1.0 | 91.42 | 57.38 | !A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 18.6 | 1.0 | 91.42 | 57.37 | !A |
 | sg13g2_xor2_1 | B->X | A | negative_unate | rise | 242.4 | 13.4 | 333.59 | 243.07 | !A |
 | sg13g2_xor2_1 | B->X | A | negative_unate | rise | 6000.0 | 300.0 | 5942.94 | 4651.55 | A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 18.6 | 1.0 | 159.02 | 42.67 | !A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 242.4 | 13.4 | 322.72 | 113.71 | !A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 18.6 | 1.0 | 159.02 | 42.66 | !A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 242.4 | 13.4 | 322.72 | 113.72 | !A |
 | sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 6000.0 | 300.0 | 2439.27 | 1834.08 | A |
 | sg13g2_xor2_1 | B->X | A | negative_unate | fall | 18.6 | 1.0 | 74.86 | 58.04 | !A |
 | sg13g2_xor2_1 | B->X | A | negative_unate | fall | 242.4 | 13.4 | 293.24 | 203.21 | !A |
@@ -107,11 +107,11 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | fall | 18.6 | 1.0 | 195.32 | 57.68 | A0&S |
 | sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | fall | 351.4 | 13.4 | 431.11 | 126.57 | !A0&S |
 | sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | fall | 6000.0 | 300.0 | 2797.99 | 1828.95 | !A0&S |
-| sg13g2_mux2_1 | A1->X | A0&S | positive_unate | fall | 18.6 | 1.0 | 202.48 | 43.15 | A0&S |
+| sg13g2_mux2_1 | A1->X | A0&S | positive_unate | fall | 18.6 | 1.0 | 202.47 | 43.15 | A0&S |
 | sg13g2_mux2_1 | A1->X | A0&S | positive_unate | fall | 351.4 | 13.4 | 421.03 | 114.72 | !A0&S |
 | sg13g2_mux2_1 | A1->X | A0&S | positive_unate | fall | 6000.0 | 300.0 | 2727.98 | 1831.07 | !A0&S |
 | sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 18.6 | 1.0 | 162.64 | 36.19 | A0&!A1 |
-| sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 351.4 | 13.4 | 397.49 | 120.95 | A0&!A1 |
+| sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 351.4 | 13.4 | 397.50 | 120.95 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 6000.0 | 300.0 | 3127.23 | 2209.45 | !A0&A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | rise | 18.6 | 1.0 | 228.16 | 36.36 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | rise | 351.4 | 13.4 | 456.90 | 120.93 | A0&!A1 |
@@ -137,9 +137,9 @@ The between-point ratio is the worst miss of bilinear interpolation at the middl
 |---|---|---|---|---|---|
 | sg13g2_inv_2 | 1 | 16 x 16 | 0.57 | 3 | 1 |
 | sg13g2_nand3_1 | 3 | 12 x 14 | 0.50 | 0 | 1 |
-| sg13g2_a21oi_1 | 5 | 16 x 16 | 0.53 | 2 | 1 |
+| sg13g2_a21oi_1 | 5 | 16 x 16 | 0.52 | 2 | 1 |
 | sg13g2_xor2_1 | 4 | 11 x 13 | 0.47 | 0 | 1 |
-| sg13g2_mux2_1 | 6 | 11 x 13 | 0.37 | 0 | 1 |
+| sg13g2_mux2_1 | 6 | 11 x 13 | 0.38 | 0 | 1 |
 | sg13g2_buf_8 | 1 | 10 x 12 | 0.48 | 0 | 0 |
 
 ## Performance
@@ -148,12 +148,12 @@ Each cell runs in one worker process with one libngspice on one core, which load
 
 | cell | NLDM points | runs per point | NLDM runs per second per core | tables s | pulse runs | pulse runs per second per core | pulse trains s | channel fit s |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 535 | 4.12 | 15.1 | 146 | 40 | 1.35 | 30 | 17 |
-| sg13g2_nand3_1 | 1029 | 4.57 | 7.7 | 613 | 120 | 1.46 | 82 | 56 |
-| sg13g2_a21oi_1 | 2675 | 4.53 | 8.5 | 1423 | 200 | 1.66 | 121 | 57 |
-| sg13g2_xor2_1 | 1124 | 4.47 | 5.4 | 938 | 160 | 1.64 | 98 | 32 |
-| sg13g2_mux2_1 | 1686 | 4.24 | 4.3 | 1674 | 240 | 1.14 | 210 | 71 |
-| sg13g2_buf_8 | 219 | 4.33 | 11.9 | 79 | 40 | 1.46 | 27 | 7 |
+| sg13g2_inv_2 | 535 | 4.12 | 24.5 | 90 | 66 | 0.79 | 84 | 10 |
+| sg13g2_nand3_1 | 1029 | 4.57 | 8.4 | 562 | 216 | 0.33 | 650 | 31 |
+| sg13g2_a21oi_1 | 2675 | 4.53 | 9.4 | 1285 | 351 | 0.34 | 1041 | 54 |
+| sg13g2_xor2_1 | 1124 | 4.47 | 6.0 | 836 | 285 | 0.22 | 1272 | 43 |
+| sg13g2_mux2_1 | 1686 | 4.24 | 4.7 | 1519 | 399 | 0.20 | 1953 | 62 |
+| sg13g2_buf_8 | 219 | 4.33 | 14.2 | 67 | 66 | 0.51 | 129 | 11 |
 
 ## Kit median
 

@@ -1,6 +1,6 @@
 # NLDM tables at typ_1p20V_25C
 
-Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 32 min 43 s, kept on 2026-12-21 on x86_64, 8 cores.
+Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 59 min 2 s, kept on 2026-12-21 on x86_64, 8 cores.
 
 ## Arcs
 
@@ -12,10 +12,10 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_inv_2 | A->Y | - | negative_unate | rise | 283.1 | 32.8 | 160.88 | 117.94 | - |
 | sg13g2_inv_2 | A->Y | - | negative_unate | rise | 2500.0 | 600.0 | 1919.86 | 1441.47 | - |
 | sg13g2_inv_2 | A->Y | - | negative_unate | fall | 18.6 | 1.0 | 15.32 | 6.47 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 283.1 | 32.8 | 152.96 | 99.95 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 283.1 | 32.8 | 152.96 | 99.94 | - |
 | sg13g2_inv_2 | A->Y | - | negative_unate | fall | 2500.0 | 600.0 | 1786.73 | 1168.59 | - |
 | sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 18.6 | 1.0 | 24.71 | 17.51 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 283.1 | 22.4 | 194.23 | 138.41 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 283.1 | 22.4 | 194.23 | 138.40 | B&C |
 | sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 2500.0 | 300.0 | 1926.04 | 1448.00 | B&C |
 | sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 18.6 | 1.0 | 43.11 | 36.11 | B&C |
 | sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 283.1 | 22.4 | 267.52 | 216.20 | B&C |
@@ -30,13 +30,13 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 283.1 | 22.4 | 204.81 | 142.39 | A&B |
 | sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 2500.0 | 300.0 | 1936.85 | 1453.80 | A&B |
 | sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 18.6 | 1.0 | 58.89 | 36.13 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 283.1 | 22.4 | 270.18 | 210.51 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 283.1 | 22.4 | 270.19 | 210.51 | A&B |
 | sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 2500.0 | 300.0 | 2579.22 | 2427.16 | A&B |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 18.6 | 1.0 | 47.66 | 29.46 | A2&!B1 |
-| sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 283.1 | 22.4 | 259.57 | 210.36 | A2&!B1 |
+| sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 283.1 | 22.4 | 259.58 | 210.36 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 2500.0 | 300.0 | 2556.24 | 2479.62 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | fall | 18.6 | 1.0 | 38.06 | 29.01 | A2&!B1 |
-| sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | fall | 283.1 | 22.4 | 234.16 | 164.65 | A2&!B1 |
+| sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | fall | 283.1 | 22.4 | 234.16 | 164.67 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | fall | 2500.0 | 300.0 | 2261.37 | 1771.38 | A2&!B1 |
 | sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | rise | 18.6 | 1.0 | 56.55 | 37.95 | A1&!B1 |
 | sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | rise | 283.1 | 22.4 | 269.70 | 218.48 | A1&!B1 |
@@ -54,10 +54,10 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | rise | 283.1 | 22.4 | 267.21 | 223.65 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | rise | 2500.0 | 300.0 | 2689.22 | 2499.30 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 18.6 | 1.0 | 19.85 | 10.02 | A1&!A2 |
-| sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 283.1 | 22.4 | 179.14 | 113.50 | A1&!A2 |
+| sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 283.1 | 22.4 | 179.14 | 113.51 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 2500.0 | 300.0 | 1790.02 | 1170.54 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 18.6 | 1.0 | 20.02 | 10.01 | A1&!A2 |
-| sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 283.1 | 22.4 | 179.46 | 113.15 | A1&!A2 |
+| sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 283.1 | 22.4 | 179.46 | 113.14 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 2500.0 | 300.0 | 1790.03 | 1170.53 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 18.6 | 1.0 | 20.24 | 12.72 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 283.1 | 22.4 | 179.94 | 119.20 | A1&!A2 |
@@ -81,7 +81,7 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_xor2_1 | B->X | A | negative_unate | rise | 283.1 | 22.4 | 260.68 | 211.97 | !A |
 | sg13g2_xor2_1 | B->X | A | negative_unate | rise | 2500.0 | 300.0 | 2557.45 | 2481.34 | A |
 | sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 18.6 | 1.0 | 78.61 | 22.03 | !A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 283.1 | 22.4 | 215.94 | 87.08 | A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 283.1 | 22.4 | 215.94 | 87.09 | A |
 | sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 2500.0 | 300.0 | 1035.58 | 910.86 | A |
 | sg13g2_xor2_1 | B->X | A | negative_unate | fall | 18.6 | 1.0 | 37.63 | 29.51 | !A |
 | sg13g2_xor2_1 | B->X | A | negative_unate | fall | 283.1 | 22.4 | 234.09 | 164.83 | A |
@@ -99,7 +99,7 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_mux2_1 | A0->X | A1&!S | positive_unate | fall | 283.1 | 22.4 | 254.51 | 86.31 | !A1&!S |
 | sg13g2_mux2_1 | A0->X | A1&!S | positive_unate | fall | 2500.0 | 300.0 | 1156.93 | 909.05 | !A1&!S |
 | sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | rise | 18.6 | 1.0 | 74.67 | 19.36 | !A0&S |
-| sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | rise | 283.1 | 22.4 | 230.17 | 102.62 | !A0&S |
+| sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | rise | 283.1 | 22.4 | 230.17 | 102.63 | !A0&S |
 | sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | rise | 2500.0 | 300.0 | 1251.99 | 1213.00 | A0&S |
 | sg13g2_mux2_1 | A1->X | A0&S | positive_unate | rise | 18.6 | 1.0 | 70.05 | 22.88 | !A0&S |
 | sg13g2_mux2_1 | A1->X | A0&S | positive_unate | rise | 283.1 | 22.4 | 227.62 | 104.62 | !A0&S |
@@ -111,7 +111,7 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_mux2_1 | A1->X | A0&S | positive_unate | fall | 283.1 | 22.4 | 254.58 | 86.33 | !A0&S |
 | sg13g2_mux2_1 | A1->X | A0&S | positive_unate | fall | 2500.0 | 300.0 | 1156.99 | 909.05 | !A0&S |
 | sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 18.6 | 1.0 | 78.78 | 19.34 | A0&!A1 |
-| sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 283.1 | 22.4 | 231.07 | 102.12 | A0&!A1 |
+| sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 283.1 | 22.4 | 231.06 | 102.12 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 2500.0 | 300.0 | 1263.13 | 1212.04 | !A0&A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | rise | 18.6 | 1.0 | 111.12 | 19.50 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | rise | 283.1 | 22.4 | 254.48 | 100.86 | A0&!A1 |
@@ -123,10 +123,10 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 283.1 | 22.4 | 276.54 | 83.79 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 2500.0 | 300.0 | 1098.66 | 902.08 | !A0&A1 |
 | sg13g2_buf_8 | A->X | - | positive_unate | rise | 18.6 | 1.0 | 44.33 | 11.52 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | rise | 283.1 | 69.8 | 162.79 | 48.95 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | rise | 283.1 | 69.8 | 162.80 | 48.93 | - |
 | sg13g2_buf_8 | A->X | - | positive_unate | rise | 2500.0 | 2400.0 | 1219.73 | 1210.50 | - |
 | sg13g2_buf_8 | A->X | - | positive_unate | fall | 18.6 | 1.0 | 51.67 | 12.85 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | fall | 283.1 | 69.8 | 167.41 | 44.31 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | fall | 283.1 | 69.8 | 167.41 | 44.32 | - |
 | sg13g2_buf_8 | A->X | - | positive_unate | fall | 2500.0 | 2400.0 | 1038.09 | 906.01 | - |
 
 ## Grid
@@ -148,12 +148,12 @@ Each cell runs in one worker process with one libngspice on one core, which load
 
 | cell | NLDM points | runs per point | NLDM runs per second per core | tables s | pulse runs | pulse runs per second per core | pulse trains s | channel fit s |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 219 | 4.08 | 17.1 | 52 | 40 | 1.12 | 36 | 15 |
-| sg13g2_nand3_1 | 657 | 4.15 | 9.9 | 275 | 120 | 0.96 | 125 | 39 |
-| sg13g2_a21oi_1 | 1095 | 4.19 | 9.7 | 473 | 200 | 0.90 | 223 | 49 |
-| sg13g2_xor2_1 | 876 | 4.20 | 5.9 | 625 | 160 | 0.96 | 167 | 49 |
-| sg13g2_mux2_1 | 1314 | 4.22 | 5.2 | 1064 | 240 | 0.84 | 287 | 76 |
-| sg13g2_buf_8 | 219 | 4.27 | 11.6 | 81 | 40 | 0.98 | 41 | 11 |
+| sg13g2_inv_2 | 219 | 4.07 | 29.5 | 30 | 66 | 0.83 | 80 | 8 |
+| sg13g2_nand3_1 | 657 | 4.15 | 11.4 | 240 | 210 | 0.42 | 505 | 23 |
+| sg13g2_a21oi_1 | 1095 | 4.18 | 11.8 | 389 | 342 | 0.44 | 771 | 56 |
+| sg13g2_xor2_1 | 876 | 4.20 | 6.8 | 543 | 285 | 0.30 | 949 | 55 |
+| sg13g2_mux2_1 | 1314 | 4.22 | 5.8 | 956 | 396 | 0.23 | 1713 | 38 |
+| sg13g2_buf_8 | 219 | 4.28 | 17.4 | 54 | 66 | 0.77 | 86 | 7 |
 
 ## Kit median
 
