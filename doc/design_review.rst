@@ -598,3 +598,7 @@ A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit'
      - low
      - The fit gives the proof its own bisection and train, and the proof reruns only the 0.2 ps side. A working side of another step or width count, or a garbled one, fails. In the committed run the proof ran 286 times per corner against 572, and every verdict stayed the same to the digit.
      - ``tests/test_convergence.py`` (the given working side gives the same verdict as a rerun, with the reference runs alone) and the committed run (``models/CORNER.run.json``)
+   * - A released channel is judged at the widths the fit never saw, and its own fitted samples are not judged. In the committed run, four of the five released free channels miss fitted samples, by up to 2.27 times the bound (sg13g2_a21oi_1 A2 with A1 high at typ_1p20V_25C), so a release can rest on where the unseen widths happen to fall.
+     - medium
+     - Open. The figure is reported per channel (fitted ratio in ``reports/channels_CORNER.md``) and stands in ``signoff/pending``.
+     - open with ``brief:fitted-samples-figure``

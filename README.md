@@ -2,7 +2,7 @@
 
 Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it measures as NLDM Liberty. Its purpose is a delay calculator that follows every transition through involution channels, so that a short pulse at a reduced supply can be seen to die or get through. This release holds the backbone (libngspice through ctypes, one testbench per cell for the tables and the pulse trains, NLDM tables measured from each input state's operating point) for all six cells at both corners, the kit's nominal typ_1p20V_25C and the sensor front end's typ_0p90V_25C, and three involution channel instances fitted from pulse trains (exp, Hill and a free involution curve) for each of their 20 arc states at each corner, with each arc state's involution floor. Sign-off's arcs check passes for the six cells at both corners, and its reference check at the nominal corner (`reports/nldm_typ_1p20V_25C.md`, `reports/nldm_typ_0p90V_25C.md`). The kit ships no tables at 0.90 V, so the reference check has nothing to compare there, as sign-off's note says.
 
-Five channels are released, all of them free channels: sg13g2_inv_2 A at both corners, and sg13g2_buf_8 A, sg13g2_a21oi_1 A2 with A1 high and B1 with A1 and A2 low at typ_1p20V_25C (`models/channels/CORNER.json`). Each plays both output edges of pulses the fit never saw within the bound, after moving each output pulse by its pulse shift `e(p)`, and its smallest pulse too. The other 115 channels miss and stand in `signoff/pending` with their figures (`reports/channels_typ_1p20V_25C.md`, `reports/channels_typ_0p90V_25C.md`, and both corners side by side in `reports/corners.md`). The pulse samples near cancellation now run at a 1 ps step that each arc state proves against a 0.2 ps run, and on those samples 15 arc states at 1.2 V and 16 at 0.9 V have involution floors above 1 (up to 11.2 on sg13g2_xor2_1 A with B low), so no single involution channel can meet the bound on all of their samples. The exp and Hill channels now answer for their own steady delays, which they miss by up to 1.65 and 4.26 times the bound. Note that a release judges each output edge, not the output width, and the released channels put the width of unseen pulses up to 1.32 times the bound off (sg13g2_inv_2 at 0.9 V), which is listed as open. The circuits and the delay calculator are listed as open too.
+Five channels are released, all of them free channels: sg13g2_inv_2 A at both corners, and sg13g2_buf_8 A, sg13g2_a21oi_1 A2 with A1 high and B1 with A1 and A2 low at typ_1p20V_25C (`models/channels/CORNER.json`). Each plays both output edges of pulses the fit never saw within the bound, after moving each output pulse by its pulse shift `e(p)`, and its smallest pulse too. The other 115 channels miss and stand in `signoff/pending` with their figures (`reports/channels_typ_1p20V_25C.md`, `reports/channels_typ_0p90V_25C.md`, and both corners side by side in `reports/corners.md`). The pulse samples near cancellation now run at a 1 ps step that each arc state proves against a 0.2 ps run, and on those samples 15 arc states at 1.2 V and 16 at 0.9 V have involution floors above 1 (up to 11.2 on sg13g2_xor2_1 A with B low), so no single involution channel can meet the bound on all of their samples. The exp and Hill channels now answer for their own steady delays, which they miss by up to 1.65 and 4.26 times the bound. Note that a release judges each output edge, not the output width, and the released channels put the width of unseen pulses up to 1.32 times the bound off (sg13g2_inv_2 at 0.9 V), which is listed as open. No figure judges a released channel at its own fitted widths either, where four of the five miss by up to 2.27 times the bound (sg13g2_a21oi_1 A2 at 1.2 V, `reports/channels_typ_1p20V_25C.md`), which is listed as open too. The circuits and the delay calculator are listed as open too.
 
 ## Commands
 
