@@ -1,7 +1,7 @@
 """The channel files of a corner played back in ngspice, as sign-off's channels and pulses benches.
 
     python3 -m benches.playback channels    # unseen-point ratios at widths the fit never used
-    python3 -m benches.playback pulses      # the smallest pulse, by bisection with a fixed step count
+    python3 -m benches.playback pulses      # the smallest pulse, by bisection of the driver's width
 
 The figures and their rules are described in doc/method.rst, "Playback benches".
 """
@@ -20,7 +20,7 @@ from multiprocessing import get_context
 from pathlib import Path
 
 from efidel import arcs as arc_rules
-from efidel import fit, pulses
+from efidel import convergence, fit, pulses
 from efidel import pending as pending_list
 from efidel.channels import INSTANCES, PulseShift, from_dict, smallest_pulse
 from efidel.corners import Corner
@@ -38,6 +38,11 @@ CALIBRATION = (1.35, 2.2)
 # width, 0.07 ps at 117 ps (0.012 of its bound) and 0.018 ps at 30 ps (0.009 of its bound)
 BRACKET = (0.8, 1.4)
 BISECTION_STEPS = 10
+# where the record of the run that wrote the channel files gives the driver width of its smallest pulse, the
+# bisection starts there instead, as the fit's own does (efidel/convergence.py): a bracket 0.5 ps either side,
+# widened fourfold when it misses, halved down to 0.04 ps; the record must hold the very input width that the
+# channel file states, or it is of another run and not used
+RECORDS = ("build/channels", "models/channels")
 
 KINDS = ("channels", "pulses")
 FIELDS = ("name", "cell", "related", "pin", "when", "sense", "slew", "load", "quiet", "step", "instance",
@@ -290,6 +295,7 @@ class ArcState:
     tail: float
     sense: str = ""
     channels: dict = field(default_factory=dict)  # name -> (instance, parameters, shift), rebuilt in the worker
+    drivers: dict = field(default_factory=dict)   # polarity -> the record's driver width of the smallest pulse
 
 
 def arc_states(entries, wanted):
@@ -308,6 +314,36 @@ def arc_states(entries, wanted):
             raise PlaybackError(f"{entry['name']} was fitted at other conditions than the other instances of its arc state")
         state.sense = entry["sense"]
         state.channels[entry["name"]] = (instance, entry["parameters"], entry["shift"])
+    return states
+
+
+def record_drivers(states, corner, folders):
+    """Give each arc state the driver widths of its smallest pulses from the record of the run that wrote it.
+
+    The first folder whose CORNER/CELL.json holds the arc state with the very input width of the channel
+    file's smallest pulse gives it; a record of another run is passed over, and a missing file gives none.
+    A record that cannot be read, or whose arc state lacks its smallest pulse, is an error.
+    """
+    for state in states.values():
+        for folder in folders:
+            path = Path(folder) / corner / f"{state.arc.cell}.json"
+            if not path.is_file():
+                continue
+            try:
+                arcs = json.loads(path.read_text())["arcs"]
+                found = [record for record in arcs if record["related"] == state.arc.related
+                         and record["when"] == (state.arc.when if state.arc.side else "")]
+                smallest = {polarity: found[0]["pulses"][polarity]["smallest"] for polarity in POLARITIES} if found else {}
+                drivers = {polarity: (float(record["driver"]), pulses.Pulse.from_record(record).width_in)
+                           for polarity, record in smallest.items()}
+            except (OSError, ValueError, KeyError, TypeError, IndexError, pulses.PulseError) as error:
+                raise PlaybackError(f"cannot read the smallest pulses of {state.arc.cell} {state.arc.related} in "
+                                    f"{path}: {error!r}") from error
+            same = {polarity: driver for polarity, (driver, width) in drivers.items()
+                    if width == state.recorded[polarity] and math.isfinite(driver) and driver > 0}
+            if set(same) == set(POLARITIES):
+                state.drivers = same
+                break
     return states
 
 
@@ -370,6 +406,17 @@ def play_pulses(bench, state):
     arc, found = state.arc, {}
     for polarity in POLARITIES:
         label = f"{arc.related}->{arc.pin} when {arc.when}, {polarity} smallest pulse"
+        if polarity in state.drivers:
+            centre = state.drivers[polarity]
+            try:
+                driver, pulse, _ = convergence.smallest_near(bench, arc, polarity, centre, state.quiet, state.slew,
+                                                             state.load, state.step, label, tail=state.tail)
+            except convergence.ConvergenceError as error:
+                raise PlaybackError(f"{error}; log {bench.log}") from error
+            # the bisection stops once its bracket is narrower than the resolution
+            found[polarity] = {"driver": driver, "ngspice": pulse.width_in, "step": convergence.RESOLUTION,
+                               "centre": centre}
+            continue
         low, high = (factor * state.recorded[polarity] for factor in BRACKET)
         low_pulse, high_pulse = bench.train(state, polarity, [low, high], f"{label}, bracket")
         if low_pulse is not None and low_pulse.propagated:
@@ -385,7 +432,7 @@ def play_pulses(bench, state):
                 high, high_pulse = middle, pulse
             else:
                 low = middle
-        found[polarity] = {"driver": high, "ngspice": high_pulse.width_in, "step": high - low}
+        found[polarity] = {"driver": high, "ngspice": high_pulse.width_in, "step": high - low, "centre": None}
     return found
 
 
@@ -430,7 +477,7 @@ def pulse_ratios(state, smallest):
             model = float(smallest_pulse(channel, first_edge, second_edge))
             ratio = fit.ratio(model, found["ngspice"]) if math.isfinite(model) else math.inf
             by_polarity[polarity] = {"ngspice": found["ngspice"], "driver": found["driver"], "model": model,
-                                     "ratio": ratio}
+                                     "ratio": ratio, "centre": found["centre"]}
         result[name] = {"instance": instance, "polarities": by_polarity}
     return result
 
@@ -504,7 +551,7 @@ def figures(kind, results, released_names, listed):
     return out
 
 
-def judge(kind, setting, files, pending, limits, jobs):
+def judge(kind, setting, files, pending, limits, jobs, records=RECORDS):
     """The whole bench at one corner: returns (figures, details) or raises PlaybackError."""
     cells, corners = locked(limits)
     ports = netlist_ports(setting.netlist, cells)
@@ -522,6 +569,8 @@ def judge(kind, setting, files, pending, limits, jobs):
     if problems:
         raise PlaybackError("; ".join(problems))
     states = arc_states(released + missed, wanted)
+    if kind == "pulses":
+        record_drivers(states, setting.corner.name, records)
     kit = SignoffKit(setting.header, setting.netlist, ports)
     began = time.time()
     results, cost = play(kind, states, setting.corner, kit, setting.folder, jobs)
@@ -561,11 +610,14 @@ def main(argv=None, environ=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--limits", default="signoff/efidel.limits.toml", help="the locked cells and corners")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--records", nargs="+", default=list(RECORDS),
+                        help="folders of the channel records, whose smallest pulses start the pulses bench's bisection")
     options = parser.parse_args(argv)
     environ = os.environ if environ is None else environ
     try:
         where = setting(environ, options.limits)
-        found, details = judge(options.kind, where, options.files, options.pending, options.limits, options.jobs)
+        found, details = judge(options.kind, where, options.files, options.pending, options.limits, options.jobs,
+                               options.records)
     except PlaybackError as error:
         print(f"playback {options.kind}: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,20 @@ import json
 import sys
 from pathlib import Path
 
+from efidel import convergence
+
 KINDS = ("channels", "pulses")
+
+
+def _bisections(pulses):
+    """How the pulses bench's bisections started, one per arc state and polarity, from its results."""
+    starts = {(name.split("/", 1)[1], polarity): found.get("centre")
+              for name, one in pulses["channels"].items() for polarity, found in one["polarities"].items()}
+    centred = sum(centre is not None for centre in starts.values())
+    return (f"{centred} of {len(starts)} bisections started {convergence.BRACKET * 1e12:g} ps either side of the "
+            f"driver width that the record gives for the smallest pulse and ended below "
+            f"{convergence.RESOLUTION * 1e12:g} ps, and the others halved a bracket of 0.8 to 1.4 times the recorded "
+            f"width {pulses['bisection_steps']} times")
 
 
 def _figure(value):
@@ -39,8 +52,8 @@ def write(corner, played, run, out):
              f"{len(channels['widths'])} pulses placed at {', '.join(f'{w:g}' for w in channels['widths'])} times the "
              "recorded smallest pulse at the cell's input, each after the quiet time, and plays both edges of every "
              "pulse as the fit does: the first at the channel's own steady delay, the second at delta(T) from it, "
-             "both moved by the channel's pulse shift. The pulses bench halves a bracket of driver widths "
-             f"{pulses['bisection_steps']} times per polarity. A listed channel is judged against the figure that its "
+             "both moved by the channel's pulse shift. The pulses bench bisects the driver's width per polarity: "
+             f"{_bisections(pulses)}. A listed channel is judged against the figure that its "
              "row in signoff/pending states, or the larger where it states the fit's and the playback's apart, plus "
              "0.05.", "",
              "## Figures", "", "| figure | channels | pulses |", "|---|---|---|"]

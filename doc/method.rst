@@ -184,7 +184,7 @@ Before any run, a bench derives every expected channel from the locked cells and
 
 The channels bench runs two trains per arc state and polarity, each pulse after the quiet time. The first holds a wide pulse, whose first edge gives the steady delay, and two calibration pulses at 1.35 and 2.2 times the smallest pulse recorded at the cell's input. The driver narrows a pulse more near the smallest one (on sg13g2_buf_8 by 2.8 ps for a wide pulse and by 6.1 ps at 56 ps), so driver widths taken straight from the recorded width died. A straight line through the calibration points instead places the second train at 1.1, 1.2, 1.5, 3 and 7 times the recorded width at the input. Each instance plays every pulse of both trains as the fit does, the wide one included: the first edge at the channel's own steady delay, the second at ``delta(T)`` from it, both moved by the channel's pulse shift. The worst second edge is the channel's ratio and the worst first edge its first-edge ratio, so the wide pulse charges the steady delays. The fit's widths are the smallest driver width times ``1 + 19 o`` on a geometric grid of ``o``, and the points halfway between, so the bench's widths are none of them.
 
-The pulses bench finds the smallest pulse of each polarity by bisection of the driver's width. A bracket of 0.8 and 1.4 times the recorded width is checked at both ends in one run, and ten halvings follow, so the result lies within 0.6/1024 of the recorded width above the edge (0.07 ps at 117 ps, 0.012 of its bound). Each instance's smallest pulse is then judged by the same ratio.
+The pulses bench finds the smallest pulse of each polarity by bisection of the driver's width. Where the record of the run that wrote the channel files (``build/channels/CORNER/CELL.json``, else ``models/channels/CORNER/CELL.json``) holds the arc state with the very input width that the channel file states for its smallest pulse, the bisection starts from that record's driver width, as the fit's own does: a bracket 0.5 ps either side, checked at both ends in one run and widened fourfold when it misses, halved until it is narrower than 0.04 ps (five halvings from 1 ps), so the result lies within 0.04 ps above the edge (0.02 of the smallest bound, 2 ps). A record of another run is passed over, and a record that cannot be read stops the bench. Without a record, a bracket of 0.8 and 1.4 times the recorded width is checked at both ends in one run, and ten halvings follow, so the result lies within 0.6/1024 of the recorded width above the edge (0.07 ps at 117 ps, 0.012 of its bound). The record's start takes six runs per polarity against eleven: on two cores the pulses bench was the larger part of sign-off's spec stage, whose 923 s in the CI run of commit b2557c2 left ``.ci/run`` at 60 min 18 s. Each instance's smallest pulse is then judged by the same ratio.
 
 Both benches end a run four times the arc's slowest steady delay or transition after the last pulse (at least 0.5 ns, at most the quiet time), not a quiet time after it. Everything before that point is the fit's own run, including the largest time step. A coarser step was tried and dropped, because a 10 ps step moved output widths of sg13g2_nand3_1 by up to 0.66 ps. A test repeats one sample of the fit in the bench to within 5% of the bound, and the bench's smallest pulses of sg13g2_inv_2 come within a tenth of the bound of the committed fit's.
 

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from benches import playback as pb
-from efidel import arcs, corners, fit, pulses
+from efidel import arcs, convergence, corners, fit, pulses
 from efidel.channels import NO_SHIFT, from_dict
 from efidel.kit import open_kit
 
@@ -334,6 +334,103 @@ def test_the_smallest_pulse_repeats_the_committed_fit(signoff_like):
         assert found[polarity]["step"] < 0.1 * fit.limit(recorded[polarity])
         assert abs(found[polarity]["ngspice"] - recorded[polarity]) < 0.1 * fit.limit(recorded[polarity])
         assert not math.isclose(found[polarity]["ngspice"], 0)
+
+    # the same from the committed record's driver widths, in fewer runs
+    pb.record_drivers({INV: state}, CORNER, ["models/channels"])
+    assert set(state.drivers) == {"high", "low"}
+    runs = playing.runs
+    centred = pb.play_pulses(playing, state)
+    assert playing.runs - runs < runs
+    for polarity in ("high", "low"):
+        assert abs(centred[polarity]["ngspice"] - recorded[polarity]) < 0.05 * fit.limit(recorded[polarity])
+        assert centred[polarity]["driver"] == pytest.approx(found[polarity]["driver"], abs=0.1e-12)
+
+
+# ---- the pulses bench's bisection from the record's driver width
+
+PS = 1e-12
+
+
+class Edge:
+    """A bench whose pulses propagate from a driver width on, each reaching the cell 0.3 ps narrower."""
+
+    cell, log = "sg13g2_inv_2", "no log"
+
+    def __init__(self, threshold):
+        self.threshold, self.runs = threshold, 0
+
+    def run(self, arc, polarity, widths, quiet, slew, load, step, where, tail=None):
+        self.runs += 1
+        return [pulses.Pulse((0.0, width - 0.3 * PS), (30 * PS, width) if width >= self.threshold else None)
+                for width in widths]
+
+    def train(self, state, polarity, widths, where):
+        return self.run(state.arc, polarity, widths, state.quiet, state.slew, state.load, state.step, where,
+                        tail=state.tail)
+
+
+def test_the_bisection_starts_at_the_record_s_driver_and_ends_within_the_resolution():
+    bench = Edge(40.37 * PS)
+    state = inv_state({})
+    state.drivers = {"high": 40.2 * PS, "low": 40.6 * PS}
+    found = pb.play_pulses(bench, state)
+    for polarity in ("high", "low"):
+        assert 40.37 * PS <= found[polarity]["driver"] < 40.37 * PS + convergence.RESOLUTION
+        assert found[polarity]["ngspice"] == pytest.approx(found[polarity]["driver"] - 0.3 * PS)
+        assert found[polarity]["centre"] == state.drivers[polarity]
+    # a bracket run and five halvings per polarity, against eleven runs from the wide bracket
+    assert bench.runs == 12
+    name = f"exp/{CORNER}/sg13g2_inv_2/A-Y"
+    ratios = pb.pulse_ratios(inv_state({name: ("exp", dict(EXP), dict(NO_SHIFTS))}), found)
+    assert {polarity: one["centre"] for polarity, one in ratios[name]["polarities"].items()} == state.drivers
+    wide = Edge(40.37 * PS)
+    state.drivers = {}
+    found = pb.play_pulses(wide, state)
+    assert wide.runs == 22 and found["high"]["centre"] is None
+
+
+def test_a_record_driver_far_from_the_edge_widens_and_one_beyond_every_bracket_fails():
+    state = inv_state({})
+    state.drivers = {"high": 38 * PS, "low": 38 * PS}
+    found = pb.play_pulses(Edge(40.37 * PS), state)
+    assert 40.37 * PS <= found["low"]["driver"] < 40.37 * PS + convergence.RESOLUTION
+    state.drivers = {"high": 10 * PS, "low": 10 * PS}
+    with pytest.raises(pb.PlaybackError, match="no bracket"):
+        pb.play_pulses(Edge(200 * PS), state)
+
+
+def _record(folder, corner, driver, width, when=""):
+    path = folder / corner / "sg13g2_inv_2.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    smallest = {"driver": driver, "input": [1e-9, 1e-9 + width], "output": [1.03e-9, 1.04e-9 + width]}
+    path.write_text(json.dumps({"arcs": [{"related": "A", "when": when,
+                                          "pulses": {p: {"smallest": smallest} for p in ("high", "low")}}]}))
+    return path
+
+
+def test_the_record_of_the_run_that_wrote_the_files_gives_the_drivers(tmp_path):
+    width = 30e-12
+    recorded = (1e-9 + width) - 1e-9
+    other, same = tmp_path / "build", tmp_path / "models"
+    _record(other, CORNER, 33e-12, width + 1e-13)
+    _record(same, CORNER, 31e-12, width)
+    for folders, expected in (([other, same], 31e-12), ([same, other], 31e-12), ([other], None),
+                              ([tmp_path / "none"], None)):
+        state = inv_state({})
+        state.recorded = {"high": recorded, "low": recorded}
+        pb.record_drivers({INV: state}, CORNER, folders)
+        assert state.drivers == ({} if expected is None else {"high": expected, "low": expected})
+
+
+def test_a_garbled_record_fails(tmp_path):
+    path = _record(tmp_path, CORNER, 31e-12, 30e-12)
+    for text in ("{not json", json.dumps({"arcs": [{"related": "A", "when": "", "pulses": {"high": {}}}]}),
+                 json.dumps({"arcs": [{"related": "A", "when": "", "pulses": {
+                     p: {"smallest": {"driver": 31e-12, "input": [2e-9, 1e-9], "output": None}} for p in ("high", "low")}}]})):
+        path.write_text(text)
+        state = inv_state({})
+        with pytest.raises(pb.PlaybackError, match="cannot read the smallest pulses"):
+            pb.record_drivers({INV: state}, CORNER, [tmp_path])
 
 
 # ---- the planted swap on a released channel

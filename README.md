@@ -30,7 +30,7 @@ Run the tests:
 | `.venv/bin/python -m benches.rows --corner C --missed F --played DIR` | writes the corner's `channel:` and `pulse:` rows from the fit and the benches' results |
 | `.venv/bin/python -m benches.report --corner C --played DIR --run WORDS --out F` | writes the playback report of a sign-off run |
 
-All six cells at both corners take 59 minutes on 8 cores (the committed run, `models/CORNER.run.json`), far longer than CI may, so the committed files under `models/` come from such a run (`models/README.md`). `.ci/run` runs the tests, checks the stamps of the committed files, re-measures sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_a21oi_1 at both corners on their committed grids, writes each corner's library from them and the committed records of the other three cells, maps the small design onto both libraries, and signs off. The method is described in `doc/method.rst`.
+All six cells at both corners take 59 minutes on 8 cores (the committed run, `models/CORNER.run.json`), far longer than CI may, so the committed files under `models/` come from such a run (`models/README.md`). `.ci/run` checks the stamps of the committed files, re-measures sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_a21oi_1 at both corners on their committed grids while the tests run beside it, writes each corner's library from them and the committed records of the other three cells, maps the small design onto both libraries, and signs off. The method is described in `doc/method.rst`.
 
 ## Sign-off
 
