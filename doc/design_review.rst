@@ -604,5 +604,5 @@ A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit'
      - open with ``brief:fitted-samples-figure``
    * - ``.ci/run`` on a clean clone pinned to two cores took 60 min 18 s at commit b2557c2, past the 60-minute limit: the sample 33 min 30 s, sign-off 24 min 4 s, of which the spec stage 923 s and the faults 520 s. The pulses bench's bisections, eleven runs per polarity from a bracket of 0.8 to 1.4 times the recorded width, were the larger part of the spec stage.
      - high
-     - The pulses bench starts each bisection from the driver width that the record of the run that wrote the channel files gives for the smallest pulse, as the fit's own bisection does (six runs per polarity, 246 runs per corner against 440), and the tests run beside the sample. Neither the bound, the widths played nor any check changed; the bench's playback figures moved by at most 0.0125 of the bound.
+     - The pulses bench starts each bisection from the driver width that the record of the run that wrote the channel files gives for the smallest pulse, as the fit's own bisection does (six runs per polarity, 246 runs per corner against 440), and the tests run beside the sample. Neither the bound, the widths played nor any check changed; the bench's playback figures moved by at most 0.0125 of the bound. The same CI run then took 55 min 0 s (commit c8ddec6).
      - ``tests/test_playback.py`` (the start from the record, a record of another run passed over, a garbled record, a start beyond every bracket, and the committed inv_2 record in ngspice) and the CI run in ``reports/ci_budget.md``

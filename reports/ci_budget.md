@@ -1,34 +1,38 @@
 # CI budget
 
-Measured by `.ci/run` on a clean clone of commit 10a912e with an empty HOME, pinned to two cores (`taskset -c 0,1`) on this project's 8-core machine, on 2026-12-21. The stage times are the ones that `.ci/run` prints, and the cell figures are the `performance` fields of the records that the run wrote. The run ended green after 31 min 44 s, with SIGNOFF PASS.
+Measured by `.ci/run` on a clean clone of commit c8ddec6 with an empty HOME, pinned to two cores (`taskset -c 0,1`) on this project's 8-core machine, on 2026-12-21. The stage times are the ones that `.ci/run` prints, and the cell figures are the `performance` fields of the records that the run wrote. The run ended green after 55 min 0 s, with SIGNOFF PASS. That is inside the limit of 60 minutes and above the plan's 40, which `brief:ci-time-both-corners` in `signoff/pending` states.
 
 | stage | ends at | takes |
 |---|---|---|
-| setup and tests (511 tests) | 1 min 39 s | 1 min 39 s |
-| `efidel stamps` and the sample at both corners | 23 min 16 s | 21 min 37 s |
-| `efidel map` onto both libraries | 23 min 20 s | 4 s |
-| `signoff run`, the corner check and the pending list | 31 min 44 s | 8 min 24 s |
+| setup | 0 min 33 s | 33 s |
+| `efidel stamps`, the sample at both corners, and the tests (590 tests) beside it | 33 min 16 s | 32 min 43 s |
+| `efidel map` onto both libraries | 33 min 19 s | 3 s |
+| `signoff run`, the corner check and the pending list | 55 min 0 s | 21 min 41 s |
 
-The sample runs in one pool of two workers, one per core, for both corners. Each corner's sg13g2_inv_2 goes first, and the other jobs follow by the length of their committed run, whichever corner they belong to.
+The sample runs in one pool of two workers, one per core, for both corners. Each corner's sg13g2_inv_2 goes first, and the other jobs follow by the length of their committed run, whichever corner they belong to. The tests ran beside them as a third process and took 227 s.
 
-| corner | cell | grid | NLDM points | NLDM runs | tables s | pulse trains s | channel fit s | total s |
+| corner | cell | grid | NLDM points | NLDM runs | tables s | pulse trains and step proof s | channel fit s | total s |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_2 | 10 x 12 | 120 | 490 | 17 | 22 | 6 | 44 |
-| typ_1p20V_25C | sg13g2_xor2_1 | 10 x 12 | 480 | 2018 | 297 | 193 | 77 | 567 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | 10 x 12 | 600 | 2524 | 234 | 195 | 50 | 479 |
-| typ_0p90V_25C | sg13g2_inv_2 | 16 x 16 | 256 | 1051 | 39 | 14 | 8 | 61 |
-| typ_0p90V_25C | sg13g2_xor2_1 | 11 x 13 | 572 | 2556 | 367 | 109 | 40 | 517 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | 16 x 16 | 1280 | 5812 | 589 | 114 | 60 | 763 |
+| typ_1p20V_25C | sg13g2_inv_2 | 10 x 12 | 120 | 488 | 36 | 168 | 15 | 218 |
+| typ_1p20V_25C | sg13g2_xor2_1 | 10 x 12 | 480 | 2016 | 258 | 459 | 52 | 769 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | 10 x 12 | 600 | 2518 | 207 | 380 | 41 | 628 |
+| typ_0p90V_25C | sg13g2_inv_2 | 16 x 16 | 256 | 1053 | 48 | 74 | 8 | 130 |
+| typ_0p90V_25C | sg13g2_xor2_1 | 11 x 13 | 572 | 2556 | 388 | 537 | 35 | 960 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | 16 x 16 | 1280 | 5804 | 600 | 453 | 40 | 1093 |
 
-The six jobs hold 2431 s of work, so two workers need at least 20 minutes. A point takes two pilot runs and two measuring runs, each from the operating point of its input state. At 1.2 V the tables of sg13g2_xor2_1 took 297 s, against 455 s with the 2 ns quiet time in the CI run of commit 0a8bcc0, and its fit 77 s against 433 s, now that the free fit solves the curves of a whole Jacobian in one pass.
+The six jobs hold 3798 s of work, so two workers need at least 31.7 minutes. The pulse trains run at the 1 ps pulse step, and only sg13g2_inv_2 runs its step proof in CI (the other cells take the committed proof). One transient of sg13g2_xor2_1 at typ_1p20V_25C stopped on a time step too small and ran again at half the step (`repeats` in its record).
 
 ## Sign-off
 
 | check | takes |
 |---|---|
-| logic, both corners | 368 s |
-| arcs, both corners (623 items) | 382 s |
-| spec: the channels and pulses benches at both corners | 365 s |
-| faults: the a21oi edge swap | 119 s |
+| logic, both corners | 620 s |
+| arcs, both corners (623 items) | 669 s |
+| spec: the channels and pulses benches at both corners | 689 s |
+| faults: the a21oi edge swap and the shift sign | 609 s |
 
-The checks run side by side, so their times overlap, and the whole sign-off run took 8 min 24 s. The benches' own wall times were 119 s (channels) and 260 s (pulses) at typ_1p20V_25C and 95 s and 216 s at typ_0p90V_25C, each on two workers. The benches' figures are in `reports/playback_typ_1p20V_25C.md` and `reports/playback_typ_0p90V_25C.md`.
+The checks other than the faults run side by side, so their times overlap, and the faults follow them. The benches' own wall times were 280 s (channels, 80 runs) and 319 s (pulses, 246 runs) at typ_1p20V_25C and 323 s and 353 s at typ_0p90V_25C, each on two workers. Each fault runs the channels bench again at both corners: 265 s and 336 s for the a21oi edge swap, 250 s and 317 s for the shift sign. The benches' figures are in `reports/playback_typ_1p20V_25C.md` and `reports/playback_typ_0p90V_25C.md`.
+
+## Before this commit
+
+The same run on a clean clone of commit b2557c2 ended green after 60 min 18 s, past the limit. There the tests ran before the sample (tests done at 2 min 42 s, sample at 36 min 12 s), and the pulses bench halved a bracket of 0.8 to 1.4 times the recorded width ten times per polarity (440 runs per corner), so the spec stage took 923 s and the faults 520 s. The pulses bench now starts each bisection from the driver width that the record gives for the smallest pulse (246 runs per corner), and the tests run beside the sample.
