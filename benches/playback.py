@@ -22,7 +22,7 @@ from pathlib import Path
 from efidel import arcs as arc_rules
 from efidel import fit, pulses
 from efidel import pending as pending_list
-from efidel.channels import INSTANCES, PulseShift, from_dict, smallest_pulse
+from efidel.channels import INSTANCES, from_dict, smallest_pulse
 from efidel.corners import Corner
 from efidel.kit import KitError, open_kit, subckt_ports
 
@@ -30,7 +30,7 @@ from efidel.kit import KitError, open_kit, subckt_ports
 # the fit's widths are the smallest driver width times (1 + 19 o) on a geometric grid of o and the
 # halfway points between them, so these are widths that it never used
 WIDTHS = (1.1, 1.2, 1.5, 3.0, 7.0)
-# driver widths of the first train, which place the others and are played too
+# driver widths of the first train, which place the others and are samples too
 CALIBRATION = (1.35, 2.2)
 
 # the smallest pulse: a bracket of driver widths, as multiples of the recorded smallest pulse at the cell's
@@ -41,7 +41,7 @@ BISECTION_STEPS = 10
 
 KINDS = ("channels", "pulses")
 FIELDS = ("name", "cell", "related", "pin", "when", "sense", "slew", "load", "quiet", "step", "instance",
-          "parameters", "shift", "smallest_pulse", "steady", "transition")
+          "parameters", "smallest_pulse", "steady", "transition")
 
 # a run ends this long after the last pulse's second input edge: four times the arc's slowest steady delay
 # or transition, and at least 0.5 ns, which leaves the output's last crossing well inside the run
@@ -156,7 +156,6 @@ def channel_file(path, corner):
             raise PlaybackError(f"{path} channel {entry['name']} holds the parameters of another instance")
         try:
             from_dict(entry["parameters"])
-            shifts(entry)
             recorded = {polarity: float(entry["smallest_pulse"][polarity]["ngspice"]) for polarity in POLARITIES}
             conditions = [float(entry[key]) for key in ("slew", "load", "quiet", "step")]
             conditions += [float(entry[key][edge]) for key in ("steady", "transition") for edge in ("rise", "fall")]
@@ -168,41 +167,26 @@ def channel_file(path, corner):
     return data["source"], entries
 
 
-def shifts(entry):
-    """The pulse shift of each polarity of a written channel."""
-    if not isinstance(entry["shift"], dict) or set(entry["shift"]) != set(POLARITIES):
-        raise ValueError(f"the pulse shift must give both polarities, not {entry['shift']!r}")
-    return {polarity: PulseShift.from_dict({key: value for key, value in entry["shift"][polarity].items() if key != "edges"})
-            for polarity in POLARITIES}
-
-
 PLAYED = re.compile(r"times the bound[^:]* in the fit and (\d+(?:\.\d+)?) in the playback")
-KEY = re.compile(r"(?P<kind>channel|pulse|fit|step):(?P<name>[^/]+/[^/]+/[^/]+/[^/]+?)(?:/(?P<part>first-edge|high|low))?$")
+KEY = re.compile(r"(?P<kind>channel|pulse):(?P<name>[^/]+/[^/]+/[^/]+/[^/]+?)(?:/(?P<part>first-edge|high|low))?$")
 
 
 def listing(rows, corners):
-    """Figures that the channel:, pulse:, fit: and step: rows state, by channel name.
+    """Figures that the channel: and pulse: rows state, by channel name.
 
-    Returns {name: {"unseen": figure, "first-edge": ..., "high": ..., "low": ...}}, each part present where a
-    row states it, for the rows that name a channel; a row that is not of this form, or names a corner not
-    locked, is an error.
+    Returns {name: {"unseen": figure or None, "first-edge": ..., "high": ..., "low": ...}} for the rows
+    that name a channel; a row that is not of this form, or names a corner not locked, is an error.
     """
     found = {}
     for key, reason in rows:
-        if not key.startswith(("channel:", "pulse:", "fit:", "step:")):
+        if not key.startswith(("channel:", "pulse:")):
             continue
         match = KEY.match(key)
-        if (not match or (match["kind"] == "pulse") != (match["part"] in POLARITIES)
-                or (match["kind"] in ("fit", "step") and match["part"])):
+        if not match or (match["kind"] == "pulse") != (match["part"] in POLARITIES):
             raise PlaybackError(f"the pending row {key} names no channel figure")
         name = match["name"]
         if name.split("/")[1] not in corners:
             raise PlaybackError(f"the pending row {key} names a corner that is not locked")
-        if match["kind"] in ("fit", "step"):
-            # a fit that stopped at its limit, or an arc state whose step is not proven, is listed without a
-            # figure and held to the bound
-            found.setdefault(name, {})
-            continue
         part = match["part"] or "unseen"
         try:
             figure = fit.listed_figure(key, reason)
@@ -287,8 +271,7 @@ class ArcState:
     step: float
     recorded: dict
     tail: float
-    sense: str = ""
-    channels: dict = field(default_factory=dict)  # name -> (instance, parameters, shift), rebuilt in the worker
+    channels: dict = field(default_factory=dict)  # name -> (instance, parameters), rebuilt in the worker
 
 
 def arc_states(entries, wanted):
@@ -305,8 +288,7 @@ def arc_states(entries, wanted):
         state = states.setdefault(arc, ArcState(arc, recorded=recorded, **conditions))
         if {key: getattr(state, key) for key in conditions} != conditions or state.recorded != recorded:
             raise PlaybackError(f"{entry['name']} was fitted at other conditions than the other instances of its arc state")
-        state.sense = entry["sense"]
-        state.channels[entry["name"]] = (instance, entry["parameters"], entry["shift"])
+        state.channels[entry["name"]] = (instance, entry["parameters"])
     return states
 
 
@@ -331,14 +313,15 @@ def driver_widths(calibration, targets):
 
 
 def play_channels(bench, state):
-    """Every played pulse of both polarities: the wide pulse, the calibration pulses and the bench's widths.
+    """Samples (edge, T, delta) of both polarities at the bench's widths, after a wide pulse for the steady state.
 
     A driver pulse reaches the cell's input narrower or wider, by an amount that grows near the smallest
     pulse, so a first train (the wide pulse and two calibration pulses) places the widths of the second.
-    Each pulse keeps its edge times at the cell's input and output.
+    Both trains' pulses other than the wide one are samples.
     """
     arc, found = state.arc, []
     for polarity in POLARITIES:
+        first_edge, second_edge = fit.edges(arc.sense, polarity)
         label = f"{arc.related}->{arc.pin} when {arc.when}, {polarity} playback"
         smallest = state.recorded[polarity]
         first = [state.quiet] + [factor * smallest for factor in CALIBRATION]
@@ -346,6 +329,7 @@ def play_channels(bench, state):
         if any(pulse is None or not pulse.propagated for pulse in train):
             raise PlaybackError(f"{bench.cell} {label}: a calibration pulse of {CALIBRATION} times the recorded smallest "
                                 f"pulse ({smallest * 1e12:.4g} ps) did not propagate; log {bench.log}")
+        steady = train[0].first_delay
         widths = driver_widths([(width, pulse.width_in) for width, pulse in zip(first, train)],
                                [factor * smallest for factor in WIDTHS])
         second = bench.train(state, polarity, widths, label)
@@ -354,9 +338,10 @@ def play_channels(bench, state):
             raise PlaybackError(f"{bench.cell} {label}: driver pulses of {', '.join(dead)} did not propagate, though "
                                 f"they were placed at {WIDTHS} times the recorded smallest pulse at the cell's input "
                                 f"({smallest * 1e12:.4g} ps); log {bench.log}")
-        for number, (width, pulse) in enumerate(list(zip(first, train)) + list(zip(widths, second))):
-            found.append({"polarity": polarity, "driver": width, "wide": number == 0, "input": list(pulse.input),
-                          "output": list(pulse.output)})
+        for width, pulse in list(zip(first, train))[1:] + list(zip(widths, second)):
+            T, delta = pulse.sample(steady)
+            found.append({"polarity": polarity, "edge": second_edge, "driver": width, "width_in": pulse.width_in,
+                          "T": T, "delta": delta})
     return found
 
 
@@ -388,40 +373,27 @@ def play_pulses(bench, state):
     return found
 
 
-def channel_ratios(state, played):
-    """Each instance's worst error over the bound of each output edge at the played pulses, after its pulse shift.
-
-    The first edge takes the channel's own steady delay and the second delta(T) with T from it, both moved
-    by the shift of the pulse's nominal width, as the fit judges them.
-    """
+def channel_ratios(state, samples):
+    """Each instance's worst error over the bound at the played samples, and where it lies."""
     result = {}
-    for name, (instance, parameters, written) in state.channels.items():
-        channel, shift = from_dict(parameters), shifts({"shift": written})
-        worst = {"first": (-1.0, None), "second": (-1.0, None)}
-        for found in played:
-            pulse = pulses.Pulse(tuple(found["input"]), tuple(found["output"]))
-            first_edge, second_edge = fit.edges(state.sense, found["polarity"])
-            first, second, width = fit.played(channel, shift[found["polarity"]], state.sense, found["polarity"], pulse)
-            ratios = {"first": fit.ratio(first, pulse.first_delay),
-                      "second": fit.ratio(second, pulse.second_delay) if math.isfinite(second) else math.inf}
-            models = {"first": (first_edge, first, pulse.first_delay), "second": (second_edge, second, pulse.second_delay)}
-            for part, value in ratios.items():
-                if value > worst[part][0]:
-                    edge, model, measured = models[part]
-                    worst[part] = (value, {"polarity": found["polarity"], "edge": edge, "width_in": pulse.width_in,
-                                           "T": pulse.width_in - channel.steady(first_edge), "nominal_width": width,
-                                           "ngspice": measured, "model": model})
-        if worst["second"][1] is None:
-            raise PlaybackError(f"{name}: no pulse to judge it by")
-        result[name] = {"instance": instance, "ratio": worst["second"][0], "at": worst["second"][1],
-                        "first_ratio": worst["first"][0], "first_at": worst["first"][1]}
+    for name, (instance, parameters) in state.channels.items():
+        channel = from_dict(parameters)
+        worst, where = -1.0, None
+        for sample in samples:
+            model = float(channel.delta(sample["edge"], sample["T"]))
+            found = fit.ratio(model, sample["delta"]) if math.isfinite(model) else math.inf
+            if found > worst:
+                worst, where = found, sample | {"model": model}
+        if where is None:
+            raise PlaybackError(f"{name}: no sample to judge it by")
+        result[name] = {"instance": instance, "ratio": worst, "at": where}
     return result
 
 
 def pulse_ratios(state, smallest):
     """Each instance's smallest pulses against the ones just found, per polarity."""
     result = {}
-    for name, (instance, parameters, _) in state.channels.items():
+    for name, (instance, parameters) in state.channels.items():
         channel = from_dict(parameters)
         by_polarity = {}
         for polarity, found in smallest.items():
@@ -488,8 +460,7 @@ def figures(kind, results, released_names, listed):
     for name, result in results.items():
         instance = result["instance"]
         if kind == "channels":
-            parts = [(result["ratio"], listed.get(name, {}).get("unseen")),
-                     (result["first_ratio"], listed.get(name, {}).get("first-edge"))]
+            parts = [(result["ratio"], listed.get(name, {}).get("unseen"))]
         else:
             parts = [(found["ratio"], listed.get(name, {}).get(polarity))
                      for polarity, found in result["polarities"].items()]
@@ -539,12 +510,10 @@ def describe(kind, details):
     for name, found in details["channels"].items():
         status = "released" if found["released"] else "listed"
         if kind == "channels":
-            at, first = found["at"], found["first_at"]
-            lines.append(f"# {name} ({status}): second edge {found['ratio']:.2f} times the bound at T {at['T'] * 1e12:.2f} ps "
-                         f"({at['edge']}, ngspice {at['ngspice'] * 1e12:.2f} ps, model {at['model'] * 1e12:.2f} ps), "
-                         f"first edge {found['first_ratio']:.2f} at a {first['width_in'] * 1e12:.2f} ps pulse "
-                         f"({first['edge']}, ngspice {first['ngspice'] * 1e12:.2f} ps, model {first['model'] * 1e12:.2f} ps); "
-                         f"stated {found['stated'].get('unseen', 'none')} and {found['stated'].get('first-edge', 'none')}")
+            at = found["at"]
+            lines.append(f"# {name} ({status}): {found['ratio']:.2f} times the bound at T {at['T'] * 1e12:.2f} ps "
+                         f"({at['edge']}, ngspice {at['delta'] * 1e12:.2f} ps, model {at['model'] * 1e12:.2f} ps); "
+                         f"stated {found['stated'].get('unseen', 'none')}")
         else:
             for polarity, each in found["polarities"].items():
                 lines.append(f"# {name}/{polarity} ({status}): {each['ratio']:.2f} times the bound, smallest pulse "

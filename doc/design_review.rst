@@ -528,65 +528,3 @@ The changes above were reviewed by a reviewer who had only the request, the plan
      - low
      - Measured: CI with both corners took 31 min 44 s on two cores (``reports/ci_budget.md``). The ranking is left as it is, since changing it changes the method's sources and needs new runs of both corners.
      - ``reports/ci_budget.md``
-
-Changes for converged samples and the pulse shift
--------------------------------------------------
-
-A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit's testbench found three faults in how the channels were measured and judged, and the review of the plan's pulse shift, converged step and delay calculator added five findings. Each row names the test or run that covers its fix.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 8 34 24
-
-   * - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - The pulse trains' step (the NLDM rule, 2 to 10 ps) was not fine enough near the cancellation point. Rerun at 0.2 ps, points within a few picoseconds of it moved by up to 1.07 times the bound, and the smallest-pulse samples of sg13g2_xor2_1 A with B high were about twice the bound off.
-     - high
-     - The steady pulse, the bisection and both trains run at the NLDM step but at most 1 ps (a 2 ps cap still left up to 0.27 of the bound on sg13g2_a21oi_1 B1 at 1.2 V). Every committed run proves the step on every arc state against 0.2 ps, and an arc state that fails the proof, or has none, releases no channel and stands in ``signoff/pending`` as ``step:NAME``.
-     - ``tests/test_convergence.py``, ``tests/test_fit.py`` (a proof just past and just inside a fifth of the bound, a missing proof) and the step proof of the committed run (``reports/channels_CORNER.md``)
-   * - The steady delays of exp and Hill were never charged: the unseen ratio and the first-edge figure both used ngspice's own ``d1``. On a single wide pulse exp was 0.8 to 1.2 times the bound off and Hill 1.9 to 3.9 times.
-     - high
-     - Every instance plays each pulse from its own ``delta(inf)``, both edges after its shift, and the first-edge ratio includes the wide pulse that gives the steady delays. The steady-delay error is reported per edge.
-     - ``tests/test_fit.py`` (an exp channel whose ``delta(inf)`` is 1.5 bounds off misses on its first edge, and one 0.95 off passes)
-   * - The deck wrote the step as ``{step:.3e}`` (4.872 ps) while the record held 4.8724 ps, which alone moved samples of sg13g2_xor2_1 A with B high near cancellation by up to 0.30 of the bound.
-     - medium
-     - Every step is rounded to three digits when it is chosen and written to the deck exactly as recorded.
-     - ``tests/test_characterise.py`` (the deck's step is the recorded one)
-   * - Finding 14 of the plan's review: the step check could not pass at the smallest pulse, where ``delta`` rises 11.5 ps per ps of T and a 14-step bisection stops up to 0.12 ps above the threshold, and a "smallest pulse" may not propagate at the other step.
-     - high
-     - A sample is judged by the smaller of its vertical and horizontal distance from the 0.2 ps curve, which starts at its threshold and never bridges a width that dies between two that propagate (sg13g2_xor2_1 B with A low at 1.2 V kills a pulse about 2.5 ps wider than its smallest and passes the next). The smallest pulse is compared as a width, bisected at each step to 0.04 ps from a checked bracket, and a width that propagates at one step only is a threshold difference.
-     - ``tests/test_convergence.py`` (a sample just past and just inside a fifth of the bound, vertically and horizontally, and a pulse that dies only at 0.2 ps)
-   * - Finding 15: the CI budget did not close once the converged step was priced.
-     - high
-     - The 0.2 ps proof runs in the committed run, stamped with the method's sources, and CI runs it only on sg13g2_inv_2 at each corner. The new stages were priced in CI on two cores.
-     - ``reports/ci_budget.md``
-   * - Finding 19: keeping one interval at its nominal times can put the next one out of order (sg13g2_nand3_1 C, shifts of +6.03 and -4.89 ps on a 3 ps and a 4 ps interval).
-     - low
-     - The whole run of adjacent intervals involved keeps its nominal times, and the count is returned.
-     - ``tests/test_shift.py`` (that case, and a transition that takes the shifts of both intervals it bounds)
-   * - Finding 20: the step proof covers only the characteristic point, and slow table points have flatter runts and a larger step.
-     - low
-     - Open: the proof is to run at the slowest point of the channel table, which is not built yet.
-     - open with ``brief:channel-table``
-   * - Finding 21: no shift was defined for a pulse whose edges come from different arcs.
-     - low
-     - The interval takes the shift of the arc of the transition that closes it.
-     - ``tests/test_shift.py`` (a two-arc pulse)
-   * - The free fit's knot count and smoothing were constants that no rule set, and where an arc's floor is low the curve's flexibility set the figure (sg13g2_xor2_1 A with B high, floor 0.04 and free 1.46 on the previous samples). Seven of 40 free fits stopped at the evaluation limit, and nothing reported it.
-     - high
-     - Knots at every second fitted width and a bending weight of 0.3, a rule that reads only the fitted samples but was chosen by its unseen figures on the previous samples. Every fit reports whether it converged, and one that stopped at its limit is never released (``fit:NAME``).
-     - ``tests/test_free.py`` (a slow approach recovered within a tenth of the bound, a fit cut at its limit reports it) and ``tests/test_fit.py`` (the fits never read the unseen pulses, a stopped fit is listed)
-   * - The records kept only the samples, so no figure could be formed again from what was measured.
-     - medium
-     - Each pulse is kept as its edge times at the cell's input and output, and every sample and figure of the cell is formed again from them when the channels are fitted.
-     - ``tests/test_fit.py`` (missing or garbled edge times fail)
-   * - A channel transient stopped with "Timestep too small" where ngspice's time grid landed within rounding of a source's breakpoint: once in the NLDM runs of sg13g2_mux2_1 at 0.9 V (S with A0 high, 6 ns into 1 fF) and once in the pulse runs of sg13g2_xor2_1 at 1.2 V, in the first run of this change, which stopped both workers.
-     - high
-     - Such a transient runs once more at half the step, which only refines it, and is counted in the record's performance. Any other failure, or a second one, is an error.
-     - ``tests/test_transient.py`` and the committed run (``repeats`` in ``models/CORNER.run.json``)
-   * - The release judges each output edge after the shift, and the shift's error on the first edge carries into the second, so the two errors can cancel in the output width. The released free channels put the width of unseen pulses up to 1.32 times the bound off (sg13g2_inv_2 A at 0.9 V), and sg13g2_a21oi_1 A2 with A1 high at 1.2 V is released with a floor of 1.14 (its unseen ratio 0.93, its width ratio 1.15).
-     - medium
-     - Open. The release follows the figures that the issue states, and the width is reported here and in ``signoff/pending``.
-     - open with ``brief:pulse-width-figure``

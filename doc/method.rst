@@ -83,9 +83,9 @@ The exp and Hill shapes cannot bend where a cell bends near its cancellation poi
 
 The slope of the curve is ``dq/dp = tanh(s(p))``, where ``s`` is piecewise linear through the knots and straight beyond them with the positive slopes ``slope_left`` and ``slope_right``. ``|dq/dp| < 1`` everywhere, which is exactly the condition for a strictly increasing ``delta_up``, and the integral of ``tanh`` over a straight run of ``s`` is a difference of ``ln cosh``, so the curve is evaluated in closed form. The tails tend to the lines ``q = p - 2 steady_up`` and ``q = -p - 2 steady_down``. The channel file holds ``shape``, and the constant that is added to it to join both tails is solved when the channel is read, so both steady states hold exactly. The cancellation point is ``T* = q(0) / 2``, the same for both edges, and ``delta(T)`` is found from ``p + q(p) = 2 T`` by Newton steps kept inside a bracket (the left tail in closed form).
 
-The steady states are the measured ones. The knots are one at ``p = 0`` and, on each side, the output width of every second fitted sample of that edge counted from the smallest, with the widest always a knot, so 16 fitted widths give nine knots a side. A knot therefore never lies in a gap between samples, where the curve could swing freely (geometric knots did so between the two smallest rise widths of sg13g2_xor2_1 A with B high). The fit is least squares of the shape and both tail slopes, from the exp channel fitted to the same samples (``s = -ln(delta')/2`` on the rise side), with tolerances of 1e-12 and at most 1000 evaluations. A penalty of 0.3 times each change of ``ds/dp`` from one run to the next, times the span of the two runs in ps, keeps the curve smooth where samples are sparse. A straight ``s``, which an exp channel has far from its cancellation point, costs nothing.
+The steady states are the measured ones. The knots are one at ``p = 0`` and five on each side, geometric from the smallest to the largest output width of the fitted samples of that edge. The fit is least squares of the shape and both tail slopes, from the exp channel fitted to the same samples (``s = -ln(delta')/2`` on the rise side), with tolerances of 1e-12 and at most 1000 evaluations. A penalty of 0.1 times each change of ``ds/dp`` from one run to the next, times the span of the two runs in ps, keeps the curve smooth where samples are sparse. A straight ``s``, which an exp channel has far from its cancellation point, costs nothing.
 
-The rule sees only the fitted samples, but its knot spacing and weight were chosen among fixed candidates (geometric knots, 5 to 12 a side, and knots at every, every second or every third width, each with weights from 0.001 to 1) by their unseen figures on the samples of the previous committed run of both corners, so those figures were not unseen for it. Two-fold cross-validation over the fitted widths was tried and dropped, because it picked the heaviest weight almost everywhere and cost four times as much. On those samples the rule brought 10 of the 19 arc states whose floor is below 1 within the bound, against 5, the worst from 5.11 to 2.92, and every free fit converged, against 7 of 40 that stopped at the evaluation limit. It moved some passing states up (sg13g2_inv_2 A at 1.2 V from 0.34 to 0.59) and some above the floor down. The free fits of both corners took 33 s instead of 178 s on one process. The earlier rule (five geometric knots a side and a weight of 0.1) had its knot count fixed before any unseen sample was seen, and its penalty form changed once after the first figures had been seen. On exact samples of a Hill channel with ``n_down / n_up = 0.3``, still 11 ps short of its steady state at 600 ps, the rule comes within 0.05 of the bound at widths it never saw, and the earlier one within 0.14.
+The knot count was fixed before any unseen sample was looked at. The penalty was not. The first version penalised the second differences of ``s`` over the knot index with the same weight, and its unseen figures on the project's samples had been seen (sg13g2_inv_2 A 0.35, sg13g2_nand3_1 A, B and C 2.85, 2.06 and 5.91, with the pilot pulse still in the operating-point state described below) when a test on exact exp samples showed that it pulled the curve's tail down, 0.125 of the bound off an exact channel. The penalty on ``ds/dp`` brings that test to 0.013. Its unseen figures were not used to choose it, but they were measured after the first ones had been seen.
 
 Involution floor
 ~~~~~~~~~~~~~~~~
@@ -99,67 +99,44 @@ The pulse runs use the same deck, with the driver switched onto the related inpu
 
 A pulse run keeps a stated quiet time between its pulses: 2 ns, or the need of the pilot's edges (four delays plus five transitions) rounded up to 0.5 ns when that is longer. Every run starts with a conditioning pulse as wide as the quiet time, which is not measured, so every measured pulse follows the quiet time after a transition. The conditioning pulse itself starts at the first edge time, since nothing precedes it but the operating point. Without it the first pulse of each run, and so the pilot pulse and every bisection run, started from the DC operating point, where the inner nodes of a stack hold another state. The conditioning pulse moved the pilot's fall delay of sg13g2_nand3_1 C from 135.92 to 132.02 ps (B from 130.18 to 128.18 ps, A by 0.13 ps and the inverter by 0.01 ps at most). Every sample of the other edge had been shifted by as much, since ``d1`` enters both ``T`` and ``delta_2``, and a channel that holds the measured steady states could not meet them.
 
-Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse at a 20 ps step gives the quiet time and the NLDM rule's step, and a pulse as wide as the quiet time is then run again at that quiet time and at the pulse step described below, for at most three rounds while its own edges ask for a longer quiet time. Its delays and transitions are the steady ones, so they share the state and the discretisation of the samples. On sg13g2_nand3_1 C the pilot's own fall and rise delays were 0.14 and 0.30 ps longer than those at the fine step.
-
-Time step of the pulse runs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Near the cancellation point the output is a runt whose 50% crossing moves with the time grid, so the step of the NLDM rule is too coarse for the pulses next to the smallest one. The steady pulse, the bisection and both trains therefore run at a largest step of 1 ps, or at the NLDM rule's step where that is finer (``pulses.pulse_step``), and no train is split. Every step is rounded to three significant digits where it is chosen, and the ``tran`` line writes exactly that number, so the deck and the record hold the same step. The deck used to write the step to four digits while the record held more (4.872 against 4.8724 ps), which alone moved samples of sg13g2_xor2_1 A with B high near cancellation by up to 0.30 of the bound.
-
-A step proof per arc state and polarity (``efidel/convergence.py``) shows that the step converges where it matters. The smallest pulse and the three train widths nearest it are run at the working step and at 0.2 ps, from the same driver widths. Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each working-step sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over the bound of its own 0.2 ps sample, as the floor judges its pairs. The curve starts at the threshold, at the widest 0.2 ps pulse that died, where the output width is zero, and a runt whose delay lies below every delay of the curve is judged by its distance from that edge. No curve bridges a width that dies between two that propagate. sg13g2_xor2_1 B with A low at 1.2 V, for example, kills a pulse about 2.5 ps wider than its smallest one and passes the next. The smallest pulse is bisected again at both steps, from a bracket 0.5 ps either side of the fit's width that is checked at both ends in one run and widened fourfold when it misses, down to 0.04 ps, and the two widths at the cell's input are compared. A width that propagates at one step only is a threshold difference, which that comparison judges. Every figure must lie within a fifth of the bound. Every committed run proves every arc state, and the verdict is kept in the record. An arc state that fails the proof, or has none, releases none of its channels, which stand in ``signoff/pending`` as ``step:NAME`` with the proof's figure in the reason. CI proves sg13g2_inv_2 at both corners, one arc state per corner, and the other cells of its sample take the proof of the committed run, whose stamp must be that of the same sources.
-
-At the characteristic point of the previous committed run (``reports/step_proof.md``, a study on this machine), the fit's own steps (2 to 9.9 ps) left samples up to 0.46 of the bound off at 1.2 V and 0.85 at 0.9 V. A 2 ps step still left 0.27 on sg13g2_a21oi_1 B1 at 1.2 V. At 1 ps every one of the 40 arc states passed, with samples within 0.10 and smallest pulses within 0.03. The bisection and trains of a corner's 20 arc states took 2103 s at 1 ps against 827 s at the fit's step at 1.2 V, and 2376 s against 581 s at 0.9 V, mostly in the trains. The proof itself took 2992 and 3924 s, most of it in the 0.2 ps runs.
+Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse at a 20 ps step gives the quiet time and the time step (the step by the same rule as the NLDM runs), and a pulse as wide as the quiet time is then run again at that quiet time and step, for at most three rounds while its own edges ask for a longer quiet time. Its delays and transitions are the steady ones, so they share the state and the discretisation of the samples. On sg13g2_nand3_1 C the pilot's own fall and rise delays were 0.14 and 0.30 ps longer than those at the fine step.
 
 Samples and fit
 ~~~~~~~~~~~~~~~
 
-For each polarity, a 14-step bisection of the driver's pulse width at the NLDM step brackets the smallest pulse that moves the output through 50%, from 1 ps to the pilot's width, both ends checked first, and a second bisection at the pulse step finds it to 0.04 ps. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the steady pulse, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
+For each polarity, a 14-step bisection of the driver's pulse width finds the smallest pulse that moves the output through 50%, from a bracket of 1 ps to the pilot's width, which is checked at both ends first. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
 
-The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit, and neither are the widths of a second train halfway between fitted ones. Every fit records whether it converged, its evaluation count and its cost, and a fit that stops at its evaluation limit is never released (``fit:NAME`` in ``signoff/pending``). The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. ``efidel fit --refit`` fits every instance again to the pulses of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
-
-Pulse shift
-~~~~~~~~~~~
-
-Every single-history channel puts the first output edge of a pulse at its steady delay, but the cell moves that edge when the second input edge arrives before the output has crossed 50%. On sg13g2_inv_2 A at 1.2 V the first edge of the smallest pulses comes 4.7 ps late. The samples define ``delta(T)`` on widths, so a fitted channel gives the right output width at the wrong place. We keep the channel as it is and move each output pulse whole by a shift of its nominal output width ``p`` (the width that the channel gives) and its polarity::
-
-    e(p) = (c0 + c1 x + c2 x^2) exp(-x^2),   x = p / w
-
-The four coefficients are fitted per arc state, instance and polarity to the first-edge times of the fitted widths, each residual over the bound of its measured first-edge delay: for each ``w`` on a geometric grid from the smallest nominal width to the sum of the channel's two steady delays the ``c`` are linear least squares, and a bounded search refines ``w`` around the best grid point. Capping ``w`` at the arc's own delay scale keeps ``e`` a short-pulse correction, so it cannot stand in for a steady delay that exp or Hill miss. The shift is held within its largest measured value, and it is zero for an infinite interval and for a nominal width of zero or less. A pulse that the channel kills therefore dies whatever ``e`` says, and an isolated pulse keeps its width. The form was chosen from a study that had seen the first edges of sg13g2_inv_2 and sg13g2_buf_8 at the nominal corner (both output edges within 0.36 of the bound, against 2.4 and 4.3 without it), and it was fixed before the unseen points of this run were measured.
-
-The channel's state and its cancellation never see the shifted times. In a train the shift applies to the nominal trace of a gate's output (``efidel/channels/shift.py``, shared by the benches and the delay calculator). A transition that bounds two short intervals takes the shifts of both, and the shift of an interval comes from the arc of the transition that closes it, so a pulse whose edges come from two arcs of a gate takes its second edge's shift. Where the shifts would put a transition at or before the one before it, the whole run of adjacent intervals involved keeps its nominal times, and the count of such intervals is reported. Reverting only the interval that went out of order is not enough: on sg13g2_nand3_1 C, with +6.03 ps on a high output pulse and -4.89 ps on a low one, a 3 ps high and a 4 ps low interval would leave the low one at -0.89 ps.
+The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit. Those widths, and a second train at the widths halfway between fitted ones, give the unseen-point error: the worst ``|delta_model - delta_ngspice|`` over the larger of 5% and 2 ps. The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. Refitted to the committed samples at 1.2 V, it gave every figure unchanged and took 73 s instead of 254 s for sg13g2_xor2_1 and 40 s instead of 56 s for sg13g2_a21oi_1 (two refits at a time on this machine). ``efidel fit --refit`` fits every instance again to the samples of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
 
 Figures per channel
 ~~~~~~~~~~~~~~~~~~~
 
-Each instance plays every measured pulse as the delay calculator will: the first output edge at the channel's own steady delay, the second at ``delta(T)`` with ``T`` taken from that steady delay, and both moved by ``e(p)``. Each edge's error is taken against ngspice's edge over the bound of ngspice's delay of that edge.
-
-- The unseen ratio: the worst second edge at the widths the fit never saw, after the shift, with the pulse where it lies (edge, ``T`` and the distance above the cell's own cancellation point), and the same figure before the shift. The fitted ratio is the same figure at the fitted widths.
-- The first-edge ratio: the worst first edge at every width and at the steady pulse, before and after the shift. The steady pulse charges both steady delays, which the free channel holds exactly and exp and Hill fit, so a channel whose steady delay is off fails here. The steady-delay error of each edge is reported apart, with the largest shift applied.
+- The unseen and fitted ratios, and where the worst unseen point lies: its edge, its ``T`` and its distance above the cell's own cancellation point for that edge.
 - The smallest pulse, from ngspice and from the channel (the root of ``D' = 0``), per polarity, with their difference over the same bound.
 - The involution residual, ``-delta_down(-delta_up(T)) - T`` and its mirror, at 200 values of T from just above the domain edge to the widest pulse measured. It is evaluated in mpmath, with enough digits for the distance from the edge. In double precision a delay equals its steady state far from the edge, and the check would measure rounding. For the free channel the joining constant is solved again at that precision.
-- The floor of the arc state, and whether the fit converged, with its evaluations.
-- The cell's own first-edge shift per polarity: the worst distance of a pulse's first output edge from the cell's steady delay over both trains, which is what a channel without the shift would miss by.
+- The floor of the arc state.
+- The first-edge shift per polarity: the worst distance of a pulse's first output edge from the steady delay over both trains, and its ratio to the bound. Every channel puts that edge at the steady delay, and the unseen ratio, which judges the second edge against a first edge at the steady delay, does not see it. The cell's first edge moves when the second input edge begins before the output has crossed 50%: sg13g2_inv_2 puts the first edge of its smallest pulses 4.7 ps late, 2.3 times the bound.
 - The cancellation-point distance ``|T*_high - T*_low|``, where ``T* = D_min - d1`` for each polarity. An involution puts the two at the same place.
 - The history error of each edge: its steady delay after 1 us of quiet less that after 1 ns. Both runs use a largest step of 1 ns, so that the two share their discretisation and the PWL breakpoints set the step at the edges. On sg13g2_nand3_1 C a 20 ps step took 68 s for the 1 us run and a 1 ns step 1.2 s, and the delays of the two agreed within 0.08 ps.
 
 Misses and release
 ~~~~~~~~~~~~~~~~~~
 
-A channel misses when its unseen ratio, its first-edge ratio or a smallest-pulse ratio is above 1, when its fit stopped at the evaluation limit, or when its arc state's step is not proven. ``efidel run`` (or ``efidel fit``) then looks for its row in ``signoff/pending``, whose key names the instance: ``channel:NAME`` for the unseen ratio, ``channel:NAME/first-edge``, ``pulse:NAME/POLARITY``, ``fit:NAME`` and ``step:NAME`` (for example ``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers the two minima of the free channel of sg13g2_nand3_1 C described below. A ``fit:`` or ``step:`` row states no figure that is held to the measured one.
+A channel misses when its unseen-point ratio, its arc's first-edge shift ratio or a smallest-pulse ratio is above 1. The first-edge shift is the same for every instance of an arc, because every single-history channel puts the first edge of a pulse at the steady delay, so it is listed under each instance (``channel:NAME/first-edge``). ``efidel run`` (or ``efidel fit``) then looks for its ``channel:`` or ``pulse:`` row in ``signoff/pending``, whose key names the instance (``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers the two minima of the free channel of sg13g2_nand3_1 C described below.
 
-The same step also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and the cell's first-edge shifts in ps, its ratios (the first-edge ratio before and after the shift), its largest shift, whether it converged and its floor. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C was the worst case with the earlier knot rule: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). A figure that lies close to a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
+The same step also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and first-edge shifts in ps, its ratios and its floor. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C is the worst case: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). A figure that lies close to a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
 
 The low-supply corner
 ---------------------
 
 The sensor front end runs its logic at 0.90 V, 75% of the kit's nominal supply, at the nominal temperature. That corner is characterised by the same method as the nominal one, with the slew index reaching 6 ns (see Grid) and the channel load measured at that corner (two sg13g2_inv_2 inputs, 12.90 fF against 13.39 fF at 1.2 V). The kit ships no Liberty at 0.90 V, so sign-off's reference check has nothing to compare there and says so in a note, and only its arcs check judges our tables at that corner.
 
-The figures below come from the committed run of both corners (``models/typ_0p90V_25C.run.json``, samples at the proven 1 ps step) and are set side by side in ``reports/corners.md``. Every steady delay is about twice the nominal one. Only the free channel of sg13g2_inv_2 A is released at 0.90 V, against five at 1.2 V, and the reduced supply makes each instance fit worse:
+The figures below come from the committed run of both corners (``models/typ_0p90V_25C.run.json``) and are set side by side in ``reports/corners.md``. Every steady delay is about twice the nominal one (1.95 to 2.05 times, by cell). Every channel misses at 0.90 V, as at 1.2 V, and the reduced supply makes each instance fit worse:
 
-- The unseen ratio is higher at 0.90 V on 20 of 20 arc states for exp, 19 for Hill and 19 for free. The medians go from 6.88 to 10.49 (exp), from 15.59 to 21.24 (Hill) and from 1.21 to 2.81 (free).
-- The floor stands above 1 on 16 arc states against 15 at 1.2 V, and it moves both ways. It rises on sg13g2_nand3_1 (A 2.03 to 4.16, B 3.05 to 6.27, C 3.27 to 4.79), sg13g2_a21oi_1 A1 and A2 (2.13 to 3.49, 1.14 to 2.19), the two states of sg13g2_a21oi_1 B1 with A1 or A2 high (0.91 and 0.96 to 1.27 and 1.42) and every state of sg13g2_xor2_1 (A with B low 9.61 to 11.20). It falls on four states of sg13g2_mux2_1 (S with A0 high from 1.35 to 0.82).
-- The pulse shift grows with the delays: the free channels' largest shifts are 5.1 ps on sg13g2_inv_2 and 8.6 ps on sg13g2_buf_8 at 1.2 V, and 8.2 and 21.9 ps at 0.90 V.
-- The two polarities' cancellation points lie further apart (sg13g2_nand3_1 B and C 12.6 ps against 7.3 and 7.6, sg13g2_xor2_1 A with B low 36.0 against 20.7), and the history error grows with the slower leakage of the stacks (sg13g2_nand3_1 C 9.83 ps against 3.19, sg13g2_mux2_1 A0 and A1 with the other low 8.85 and 8.86 against 2.82 and 2.86).
+- The exp and Hill channels have a higher unseen ratio on 16 of the 20 arc states. Their medians go from 4.64 to 5.60 (exp) and from 5.50 to 6.26 (Hill).
+- The free channel has a higher unseen ratio on 18 of 20. Its median goes from 1.42 to 2.78, and sg13g2_inv_2 and sg13g2_buf_8, where the floor stays at 0.24 and 0.00, come out at 2.30 and 0.40. The free fit of sg13g2_mux2_1 A0 and A1 with the other data input low reaches 10.7 and 10.2 where their floors are 3.17 and 3.15, so the fit, not the cell, sets those figures.
+- The floor stands above 1 on 9 arc states against 12 at 1.2 V, but it moves both ways. It rises on sg13g2_nand3_1 A (1.71 to 4.34), sg13g2_a21oi_1 A1 (1.43 to 3.40), sg13g2_xor2_1 A and B with the other input low (8.52 to 9.24 and 5.51 to 8.61) and sg13g2_mux2_1 S with A0 high (0.50 to 1.16). It falls to 0.54 or less on sg13g2_nand3_1 C and on three states of sg13g2_mux2_1.
+- The two polarities' cancellation points lie further apart (sg13g2_nand3_1 B and C 12.6 and 12.2 ps against 7.3 and 7.8, sg13g2_xor2_1 A with B low 36.2 against 20.7), and the history error grows with the slower leakage of the stacks (sg13g2_nand3_1 C 9.83 ps against 3.19, sg13g2_mux2_1 A0 and A1 with the other low 8.9 against 2.8).
 
 Committed models and the CI sample
 ----------------------------------
@@ -180,15 +157,15 @@ Playback benches
 
 The channel files are models that neither OpenSTA nor Yosys reads, so sign-off plays them back in ngspice. ``benches/playback.py`` holds two benches, ``channels`` and ``pulses``, which ``signoff run`` starts as commands at every corner that has a library. Each reads the channel files written for that library (``build/channels/CORNER.json`` and ``CORNER.missed.json``) and runs the fit's pulse testbench on the model header and netlist that sign-off gives. The benches make no record, so they sit outside the package and its stamp.
 
-Before any run, a bench derives every expected channel from the locked cells and corners: each arc state that ``efidel/arcs.py`` finds for a cell of ``signoff/efidel.limits.toml``, in each instance. Each one must be in the released file, or in the missed file and named by a ``channel:``, ``pulse:``, ``fit:`` or ``step:`` row. The bench stops with an error on a channel that is in neither, in both files, released with a row, or listed and missing from the missed file, on a written channel or row that no locked cell calls for, on a file that cannot be read or lacks a field, on a row that states no figure, and on any failed run.
+Before any run, a bench derives every expected channel from the locked cells and corners: each arc state that ``efidel/arcs.py`` finds for a cell of ``signoff/efidel.limits.toml``, in each instance. Each one must be in the released file, or in the missed file and named by a ``channel:`` or ``pulse:`` row. The bench stops with an error on a channel that is in neither, in both files, released with a row, or listed and missing from the missed file, on a written channel or row that no locked cell calls for, on a file that cannot be read or lacks a field, on a row that states no figure, and on any failed run.
 
-The channels bench runs two trains per arc state and polarity, each pulse after the quiet time. The first holds a wide pulse, whose first edge gives the steady delay, and two calibration pulses at 1.35 and 2.2 times the smallest pulse recorded at the cell's input. The driver narrows a pulse more near the smallest one (on sg13g2_buf_8 by 2.8 ps for a wide pulse and by 6.1 ps at 56 ps), so driver widths taken straight from the recorded width died. A straight line through the calibration points instead places the second train at 1.1, 1.2, 1.5, 3 and 7 times the recorded width at the input. Each instance plays every pulse of both trains as the fit does, the wide one included: the first edge at the channel's own steady delay, the second at ``delta(T)`` from it, both moved by the channel's pulse shift. The worst second edge is the channel's ratio and the worst first edge its first-edge ratio, so the wide pulse charges the steady delays. The fit's widths are the smallest driver width times ``1 + 19 o`` on a geometric grid of ``o``, and the points halfway between, so the bench's widths are none of them.
+The channels bench runs two trains per arc state and polarity, each pulse after the quiet time. The first holds a wide pulse, whose first edge gives the steady delay, and two calibration pulses at 1.35 and 2.2 times the smallest pulse recorded at the cell's input. The driver narrows a pulse more near the smallest one (on sg13g2_buf_8 by 2.8 ps for a wide pulse and by 6.1 ps at 56 ps), so driver widths taken straight from the recorded width died. A straight line through the calibration points instead places the second train at 1.1, 1.2, 1.5, 3 and 7 times the recorded width at the input. Every pulse but the wide one is a sample ``(T, delta)`` by the fit's rule, and each instance is judged by the fit's unseen-point ratio. The fit's widths are the smallest driver width times ``1 + 19 o`` on a geometric grid of ``o``, and the points halfway between, so the bench's widths are none of them.
 
 The pulses bench finds the smallest pulse of each polarity by bisection of the driver's width. A bracket of 0.8 and 1.4 times the recorded width is checked at both ends in one run, and ten halvings follow, so the result lies within 0.6/1024 of the recorded width above the edge (0.07 ps at 117 ps, 0.012 of its bound). Each instance's smallest pulse is then judged by the same ratio.
 
 Both benches end a run four times the arc's slowest steady delay or transition after the last pulse (at least 0.5 ns, at most the quiet time), not a quiet time after it. Everything before that point is the fit's own run, including the largest time step. A coarser step was tried and dropped, because a 10 ps step moved output widths of sg13g2_nand3_1 by up to 0.66 ps. A test repeats one sample of the fit in the bench to within 5% of the bound, and the bench's smallest pulses of sg13g2_inv_2 come within a tenth of the bound of the committed fit's.
 
-Each bench prints three figures per instance. ``released_INSTANCE`` is the worst ratio over the released channels, and ``released_count_INSTANCE`` their number (the figure is 0 when none is released, as at both corners today). ``listed_INSTANCE`` is the worst ratio of a listed channel over the figure that its row states plus 0.05, the slack within which ``efidel run`` holds a row to the fit's own figure, since a refit on another machine can move a figure by 0.016 to 0.036. A listed channel is held on each figure to its own row (``channel:NAME`` for the second edge and ``channel:NAME/first-edge`` for the first in the channels bench, ``pulse:NAME/POLARITY`` in the pulses bench), and where no row of that kind stands, or only a ``fit:`` or ``step:`` row, to the bound plus the same slack. ``[[spec]]`` rows in ``signoff/efidel.toml`` hold every figure to at most 1, and ``efidel pending`` refuses a pending row that would hold any of them open, a wildcard row included.
+Each bench prints three figures per instance. ``released_INSTANCE`` is the worst ratio over the released channels, and ``released_count_INSTANCE`` their number (the figure is 0 when none is released, as at both corners today). ``listed_INSTANCE`` is the worst ratio of a listed channel over the figure that its row states plus 0.05, the slack within which ``efidel run`` holds a row to the fit's own figure, since a refit on another machine can move a figure by 0.016 to 0.036. A listed channel without a row of that kind (``channel:NAME`` for the channels bench, ``pulse:NAME/POLARITY`` for the pulses bench) is held to the bound plus the same slack. ``[[spec]]`` rows in ``signoff/efidel.toml`` hold every figure to at most 1, and ``efidel pending`` refuses a pending row that would hold any of them open, a wildcard row included.
 
 The bench measures the fit's figures again at other widths, so a listed channel can play back slightly worse than the fit saw it. At typ_1p20V_25C the playback exceeded the fit by up to 0.04 for unseen points (sg13g2_a21oi_1 B1 with A1 low and A2 high, exp, 3.92 and 3.96) and by up to 0.02 for the smallest pulse (sg13g2_mux2_1 A0 with A1 high and S low, Hill, high pulses, 2.32 and 2.34). Each ``channel:`` and ``pulse:`` row therefore states the worse of the two, rounded up to 0.01, and ``python3 -m benches.rows`` writes them from the missed file and the two benches' results. A corner's first rows come from the missed file alone, since the benches refuse a miss that no row names, and are written again once the benches have run. ``efidel run`` still holds each row within 0.05 of the fit's figure. Where the playback lies more than that above the fit, as on six listed channels at 0.9 V (the free channel of sg13g2_a21oi_1 B1 with A1 low and A2 high: 1.74 in the fit, 2.00 in the playback), the row states both ("1.75 times the bound in the fit and 2.01 in the playback"), and the bench holds the channel to the larger. It also refuses a miss that only the playback finds, where the fit passes, because ``efidel run`` would call its row stale. Such a channel would be released and would fail ``released_INSTANCE``, and no row could keep it out today.
 

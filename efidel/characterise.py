@@ -20,7 +20,6 @@ QUIET_TRIES = 3
 PILOT_TRIES = 5
 FIRST_EDGE = 10e-12
 PILOT_STEP = 20e-12
-STEP_DIGITS = 3
 SLEW_MIN = 18.6e-12  # the kit's fastest input transition
 LOAD_MIN = 1e-15
 SLEW_POINTS = 10
@@ -103,12 +102,7 @@ def fine_step(times):
     A step the size of the limit keeps delays and slews within a tenth of it of a run at 0.2 ps
     and reltol 1e-4, and slow edges need no finer step than 20 ps.
     """
-    return round_step(min(PILOT_STEP, *(limit(time) for time in times)))
-
-
-def round_step(step):
-    """A step to STEP_DIGITS significant digits, so that the deck and the record hold the same number."""
-    return float(f"{step:.{STEP_DIGITS - 1}e}")
+    return min(PILOT_STEP, *(limit(time) for time in times))
 
 
 class Bench(Testbench):
@@ -124,7 +118,8 @@ class Bench(Testbench):
     def _transient(self, stop, where, step):
         self.runs += 1
         try:
-            self.transient(stop, step)
+            self.spice.checked("destroy all")
+            self.spice.checked(f"tran 1p {stop:.6e} 0 {step:.3e}")
         except ngspice.SpiceError as error:
             raise CharacterisationError(f"{self.cell} {where}: {error}; log {self.log}") from error
         finally:
@@ -260,7 +255,7 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
     source = source or stamp.current()
     kit = open_kit()
     bench = bench or Bench(cell, corner, Path(build) / "runs" / corner.name / cell, kit)
-    runs, repeats = bench.runs, bench.repeats
+    runs = bench.runs
     arcs = arc_rules.cell_arcs(cell, bench.ports)
     max_capacitance = kit.max_capacitance(cell, bench.output)
     slews = list(slews or geometric(SLEW_MIN, corner.slew_top, SLEW_POINTS))
@@ -314,8 +309,7 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
         result["capacitance"][pin] = {edge: float(np.mean([abs(c[edge]) for c in charges])) / corner.vdd
                                       for edge in ("rise", "fall")}
 
-    result["performance"] = {"runs": bench.runs - runs, "repeats": bench.repeats - repeats, "points": len(points),
-                             "seconds": clock.time() - began}
+    result["performance"] = {"runs": bench.runs - runs, "points": len(points), "seconds": clock.time() - began}
     try:
         stamp.unchanged(source, f"{cell} at {corner.name}")
     except stamp.StampError as error:

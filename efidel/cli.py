@@ -56,12 +56,8 @@ def run_corners(options):
     pending_list.rows(options.pending)
     if options.committed_grid and not options.models:
         raise CharacterisationError("--committed-grid needs --models")
-    proven = options.proof_cells if options.proof_cells is not None else cells
-    unknown = [cell for cell in proven if cell not in cells]
-    if unknown:
-        raise KitError(f"--proof-cells names cells that are not run: {', '.join(unknown)}")
     for paths in schedule.run_cells(chosen, cells, options.build, options.jobs, options.models, options.slew,
-                                    options.load, options.committed_grid, proven):
+                                    options.load, options.committed_grid):
         print(f"wrote {', '.join(paths)}")
     failed = []
     for corner in chosen:
@@ -102,8 +98,6 @@ def main(argv=None):
         if name == "fit":
             command.add_argument("--refit", action="store_true", help="fit again to the samples of the last measurement")
         if name == "run":
-            command.add_argument("--proof-cells", nargs="*", default=None,
-                                 help="cells whose every arc state runs the 0.2 ps step proof (default: every cell run)")
             command.add_argument("--committed-grid", action="store_true",
                                  help="run each cell's tables on its committed grid in --models, without the "
                                       "between-point check")

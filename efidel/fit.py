@@ -4,22 +4,17 @@ import json
 import math
 import re
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import arcs as arc_rules
-from . import convergence, pulses, stamp
-from .channels import (INSTANCES, NO_SHIFT, fit_shift, from_dict, involution_floor, involution_residual, involution_samples,
-                       smallest_pulse)
+from . import pulses, stamp
+from .channels import INSTANCES, from_dict, involution_floor, involution_residual, involution_samples, smallest_pulse
 from .characterise import (PILOT_STEP, QUIET_MIN, QUIET_TRIES, CharacterisationError, fine_step, limit, quiet_needed,
                            quiet_time)
 
 HOLD_EVERY = 3
-PROOF_WIDTHS = 4  # the smallest pulse's width and the three nearest it
-PROOF_TAIL_DELAYS = 4.0
-PROOF_TAIL_LEAST = 0.5e-9
 
 # characteristic point and counts
 CHANNEL_SLEW = 18.6e-12  # the ramp into the driver, 20 to 80%: the kit's fastest
@@ -78,13 +73,8 @@ def edges(sense, polarity):
     return first, pulses.opposite(first)
 
 
-def measure_arc(bench, arc, slew, load, proof=True, committed=None):
-    """Samples of both delay functions of one arc state, with its steady state, smallest pulses and history.
-
-    With proof, the smallest pulse and the three train widths nearest it are run again at 0.2 ps, and the
-    verdict is recorded. Without it, the arc state takes committed, the proof of the committed run of the
-    same sources, or none.
-    """
+def measure_arc(bench, arc, slew, load):
+    """Samples of both delay functions of one arc state, with its steady state, smallest pulses and history."""
     where = f"{arc.related}->{arc.pin} when {arc.when}"
 
     # pilot: steady delays, transitions, quiet time and step
@@ -102,8 +92,7 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
     # steady state again at the quiet time and step of the samples, as the NLDM runs repeat their pilot
     for _ in range(QUIET_TRIES):
         quiet = quiet_time(quiet_needed(steady.values(), transition.values()))
-        coarse = fine_step([*steady.values(), *transition.values()])
-        step = pulses.pulse_step(coarse)
+        step = fine_step([*steady.values(), *transition.values()])
         again = bench.run(arc, "high", [quiet], quiet, slew, load, step, f"{where}, steady")[0]
         if again is None or not again.propagated:
             raise CharacterisationError(f"{bench.cell} {where}: a {quiet * 1e9:g} ns pulse did not propagate; log {bench.log}")
@@ -115,27 +104,29 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
         raise CharacterisationError(f"{bench.cell} {where}: the quiet time still grows after {QUIET_TRIES} runs; "
                                     f"log {bench.log}")
 
-    trains, proofs = {}, {}
-    # the proof's runs end once the last output edge has had time to come, as the benches' do
-    proof_tail = min(max(PROOF_TAIL_DELAYS * max(*steady.values(), *transition.values()), PROOF_TAIL_LEAST), quiet)
+    samples, unseen, smallest, widest = {"rise": [], "fall": []}, {"rise": [], "fall": []}, {}, 0.0
+    first_edge_shift = {}
     for polarity in ("high", "low"):
+        first_edge, edge = edges(arc.sense, polarity)
         label = f"{where}, {polarity} pulses"
-
-        # the coarse bisection only brackets the smallest pulse, which a fine one then finds at the samples' step
-        driver, _ = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, wide, quiet, slew, load, coarse, label)
-        driver, found, _ = convergence.smallest_near(bench, arc, polarity, driver, quiet, slew, load, step, label)
+        driver, found = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, wide, quiet, slew, load, step, label)
+        smallest[polarity] = {"ngspice": found.width_in, "cancelled": edge,
+                              "cancellation": found.width_in - steady[first_edge]}
         widths = pulses.train_widths(driver, TRAIN_WIDTHS)
         train = bench.run(arc, polarity, widths, quiet, slew, load, step, label)
         fitted = [w for k, w in enumerate(widths) if not held_out(k)]
-        middle = pulses.halfway(fitted)
-        fresh = bench.run(arc, polarity, middle, quiet, slew, load, step, f"{label}, halfway")
-        trains[polarity] = {"smallest": found.as_record(driver),
-                            "train": [pulse_record(w, pulse) for w, pulse in zip(widths, train)],
-                            "halfway": [pulse_record(w, pulse) for w, pulse in zip(middle, fresh)]}
-        if proof:
-            proofs[polarity] = convergence.step_proof(bench, arc, polarity, widths[:PROOF_WIDTHS], driver, quiet, slew,
-                                                      load, step, steady[edges(arc.sense, polarity)[0]],
-                                                      f"{label}, step proof", tail=proof_tail) | {"source": "this run"}
+        fresh = bench.run(arc, polarity, pulses.halfway(fitted), quiet, slew, load, step, f"{label}, halfway")
+        for k, pulse in enumerate(train):
+            if pulse is not None and pulse.propagated:
+                (unseen if held_out(k) else samples)[edge].append(pulse.sample(steady[first_edge]))
+                widest = max(widest, pulse.width_in)
+        unseen[edge] += [pulse.sample(steady[first_edge]) for pulse in fresh if pulse is not None and pulse.propagated]
+
+        # a channel puts every first edge at the steady delay, which a short pulse's first edge need not take
+        seen = [pulse for pulse in train + fresh if pulse is not None and pulse.propagated]
+        worst = max(seen, key=lambda pulse: (ratio(pulse.first_delay, steady[first_edge]), -pulse.width_in))
+        first_edge_shift[polarity] = {"edge": first_edge, "shift": worst.first_delay - steady[first_edge],
+                                      "width": worst.width_in, "ratio": ratio(worst.first_delay, steady[first_edge])}
 
     # history: both steady delays after 1 ns and after 1 us of quiet
     history = {}
@@ -144,266 +135,55 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
                          condition=False)
         if not all(pulse is not None and pulse.propagated for pulse in pair):
             raise CharacterisationError(f"{bench.cell} {where}: a history pulse did not propagate; log {bench.log}")
-        history[f"{wait:g}"] = [pulse.as_record(wait) for pulse in pair]
+        history[wait] = {second: pair[0].second_delay, first: pair[1].first_delay}
 
-    record = {
+    return {
         "cell": bench.cell, "related": arc.related, "pin": arc.pin, "when": arc.when if arc.side else "",
         "sense": arc.sense, "slew": slew, "load": load, "quiet": quiet, "step": step,
-        "steady": steady, "transition": transition, "steady_pulse": again.as_record(quiet), "pulses": trains,
-        "history_pulses": history, "step_proof": proofs if proof else committed,
+        "steady": steady, "transition": transition, "samples": samples, "unseen": unseen, "widest": widest,
+        "smallest_pulse": smallest, "first_edge_shift": first_edge_shift,
+        "cancellation_distance": abs(smallest["high"]["cancellation"] - smallest["low"]["cancellation"]),
+        "history_error": {edge: history[HISTORY_QUIET[1]][edge] - history[HISTORY_QUIET[0]][edge]
+                          for edge in ("rise", "fall")},
     }
-    return record | measured_pulses(record).figures
 
 
-def pulse_record(driver, pulse):
-    """A train's pulse as its record: a pulse that never crossed at the cell's input has no edges."""
-    if pulse is None:
-        return {"driver": driver, "input": None, "output": None}
-    return pulse.as_record(driver)
-
-
-@dataclass
-class Measured:
-    """An arc state's pulses and samples, formed again from the edge times of its record."""
-    steady: dict    # output edge -> steady delay of the wide pulse
-    pulses: dict    # polarity -> {"fitted": [Pulse], "unseen": [Pulse]}, propagated pulses only
-    samples: dict   # output edge -> [(T, delta)] of the fitted widths
-    unseen: dict    # the same of the held-back and halfway widths
-    wide: object    # the steady state's own pulse
-    figures: dict   # the cell's own figures: smallest pulses, first-edge shift, widest pulse, history error
-
-
-def measured_pulses(record):
-    """The steady pulse, every propagated pulse of both polarities and their samples, from the edge times.
-
-    The record's steady delays must be the ones that its steady pulse gives. Missing or garbled edge times
-    are an error.
-    """
-    try:
-        wide = pulses.Pulse.from_record(record["steady_pulse"])
-        trains = record["pulses"]
-        if not wide.propagated:
-            raise pulses.PulseError("the steady pulse did not propagate")
-        first, second = edges(record["sense"], "high")
-        steady = {first: wide.first_delay, second: wide.second_delay}
-        if steady != {edge: record["steady"][edge] for edge in steady}:
-            raise pulses.PulseError(f"the steady delays {record['steady']} are not the steady pulse's {steady}")
-        found, samples, unseen = {}, {"rise": [], "fall": []}, {"rise": [], "fall": []}
-        for polarity in ("high", "low"):
-            first_edge, edge = edges(record["sense"], polarity)
-            kinds = {"fitted": [], "unseen": []}
-            for kind, entries in (("train", trains[polarity]["train"]), ("halfway", trains[polarity]["halfway"])):
-                if not isinstance(entries, list) or not entries:
-                    raise pulses.PulseError(f"the {polarity} {kind} holds no pulses")
-                for k, entry in enumerate(entries):
-                    if isinstance(entry, dict) and entry.get("input", 0) is None and entry.get("output", 0) is None:
-                        continue
-                    pulse = pulses.Pulse.from_record(entry)
-                    if not pulse.propagated:
-                        continue
-                    fitted = kind == "train" and not held_out(k)
-                    kinds["fitted" if fitted else "unseen"].append(pulse)
-                    (samples if fitted else unseen)[edge].append(pulse.sample(steady[first_edge]))
-            found[polarity] = kinds
-        figures = cell_figures(record, steady, found, trains)
-    except (KeyError, TypeError) as error:
-        raise CharacterisationError(f"the record of {record.get('cell')} {record.get('related')} when "
-                                    f"{record.get('when')} lacks its pulses ({error!r})") from error
-    except pulses.PulseError as error:
-        raise CharacterisationError(f"the record of {record.get('cell')} {record.get('related')} when "
-                                    f"{record.get('when')}: {error}") from error
-    return Measured(steady, found, samples, unseen, wide, figures)
-
-
-def cell_figures(record, steady, found, trains):
-    """The cell's own figures of an arc state, from the edge times of its smallest, train and history pulses."""
-    smallest, shifts, widest = {}, {}, 0.0
-    for polarity, kinds in found.items():
-        first_edge, edge = edges(record["sense"], polarity)
-        narrowest = pulses.Pulse.from_record(trains[polarity]["smallest"])
-        if not narrowest.propagated:
-            raise pulses.PulseError(f"the smallest {polarity} pulse did not propagate")
-        smallest[polarity] = {"ngspice": narrowest.width_in, "cancelled": edge,
-                              "cancellation": narrowest.width_in - steady[first_edge]}
-        seen = kinds["fitted"] + kinds["unseen"]
-        widest = max([widest] + [pulse.width_in for pulse in seen])
-        worst = max(seen, key=lambda pulse: (ratio(pulse.first_delay, steady[first_edge]), -pulse.width_in))
-        shifts[polarity] = {"edge": first_edge, "shift": worst.first_delay - steady[first_edge],
-                            "width": worst.width_in, "ratio": ratio(worst.first_delay, steady[first_edge])}
-    first, second = edges(record["sense"], "high")
-    history = {}
-    for wait in HISTORY_QUIET:
-        pair = [pulses.Pulse.from_record(entry) for entry in record["history_pulses"][f"{wait:g}"]]
-        if len(pair) != 2 or not all(pulse.propagated for pulse in pair):
-            raise pulses.PulseError(f"the history pulses after {wait:g} s are not two propagated pulses")
-        history[wait] = {second: pair[0].second_delay, first: pair[1].first_delay}
-    return {"widest": widest, "smallest_pulse": smallest, "first_edge_shift": shifts,
-            "cancellation_distance": abs(smallest["high"]["cancellation"] - smallest["low"]["cancellation"]),
-            "history_error": {edge: history[HISTORY_QUIET[1]][edge] - history[HISTORY_QUIET[0]][edge]
-                              for edge in ("rise", "fall")}}
-
-
-def played(channel, shift, sense, polarity, pulse):
-    """The channel's delays of both output edges of one isolated input pulse, moved by the pulse shift.
-
-    Returns (first delay, second delay, nominal output width). The first edge takes the channel's own
-    steady delay and the second delta(T) with T from it. A pulse whose nominal width is zero or less
-    dies in the channel; it keeps its nominal delays here, which the smallest-pulse figure judges.
-    """
-    first_edge, second_edge = edges(sense, polarity)
-    steady = channel.steady(first_edge)
-    second = float(channel.delta(second_edge, pulse.width_in - steady))
-    width = pulse.width_in + second - steady
-    moved = shift(width) if math.isfinite(width) and width > 0 else 0.0
-    return steady + moved, second + moved, width
-
-
-def pulse_shifts(channel, sense, found):
-    """The pulse shift of each polarity, fitted to the first edges of the fitted widths that the channel passes."""
-    shifts = {}
-    for polarity, kinds in found.items():
-        first_edge = edges(sense, polarity)[0]
-        steady = channel.steady(first_edge)
-        widths, moves, delays = [], [], []
-        for pulse in kinds["fitted"]:
-            width = played(channel, NO_SHIFT, sense, polarity, pulse)[2]
-            if math.isfinite(width) and width > 0:
-                widths.append(width)
-                moves.append(pulse.first_delay - steady)
-                delays.append(pulse.first_delay)
-        shifts[polarity] = fit_shift(widths, moves, delays, channel.steady_up + channel.steady_down)
-    return shifts
-
-
-def judge(channel, shifts, sense, found, wide):
-    """The release figures of one channel: both edges of every measured pulse, before and after the shift.
-
-    The second edge is judged at the unseen widths (unseen_second) and at the fitted ones (fitted_second),
-    the first edge at every width and at the steady pulse. Each figure is (worst ratio, where it lies).
-    """
-    figures = {}
-
-    def keep(key, value, where):
-        if key not in figures or value > figures[key][0]:
-            figures[key] = (value, where)
-
-    def second_ratio(model, pulse):
-        return ratio(model, pulse.second_delay) if math.isfinite(model) else math.inf
-
-    for polarity, kinds in found.items():
-        first_edge, second_edge = edges(sense, polarity)
-        steady = channel.steady(first_edge)
-        for kind, group in kinds.items():
-            for pulse in group:
-                first, second, width = played(channel, shifts[polarity], sense, polarity, pulse)
-                nominal = played(channel, NO_SHIFT, sense, polarity, pulse)[1]
-                moved = first - steady
-                where = {"polarity": polarity, "kind": kind, "width": pulse.width_in, "nominal_width": width,
-                         "shift": moved}
-                keep(f"{kind}_second", second_ratio(second, pulse),
-                     where | {"edge": second_edge, "ngspice": pulse.second_delay, "model": second})
-                keep(f"{kind}_second_before", second_ratio(nominal, pulse),
-                     where | {"edge": second_edge, "ngspice": pulse.second_delay, "model": nominal})
-                keep("first", ratio(first, pulse.first_delay),
-                     where | {"edge": first_edge, "ngspice": pulse.first_delay, "model": first})
-                keep("first_before", ratio(steady, pulse.first_delay),
-                     where | {"edge": first_edge, "ngspice": pulse.first_delay, "model": steady})
-                keep("largest_shift", abs(moved), where)
-
-    # the steady pulse charges both steady delays
-    for edge, delay in zip(edges(sense, "high"), (wide.first_delay, wide.second_delay)):
-        at = {"polarity": "high", "kind": "steady", "width": wide.width_in, "nominal_width": None, "shift": 0.0,
-              "edge": edge, "ngspice": delay, "model": channel.steady(edge)}
-        keep("first", ratio(channel.steady(edge), delay), at)
-        keep("first_before", ratio(channel.steady(edge), delay), at)
-    missing = [key for key in ("unseen_second", "fitted_second") if key not in figures]
-    if missing:
-        raise CharacterisationError(f"no propagated pulses to judge the {', '.join(missing)} edge figure by")
-    return figures
+def _points(found):
+    return {edge: [tuple(point) for point in found[edge]] for edge in ("rise", "fall")}
 
 
 def fit_record(record, corner):
     """Every channel instance fitted to one arc state's samples, with the figures by which it is released."""
-    found = measured_pulses(record)
-    samples, unseen = found.samples, found.unseen
+    samples, unseen = _points(record["samples"]), _points(record["unseen"])
     floor = involution_floor({edge: samples[edge] + unseen[edge] for edge in samples})
-    cell = found.figures
-    measured = {figures["cancelled"]: figures["cancellation"] for figures in cell["smallest_pulse"].values()}
+    measured = {figures["cancelled"]: figures["cancellation"] for figures in record["smallest_pulse"].values()}
     shared = {key: record[key] for key in ("cell", "related", "pin", "when", "sense", "slew", "load", "quiet", "step",
-                                          "steady", "transition")}
-    shared |= {key: cell[key] for key in ("first_edge_shift", "cancellation_distance", "history_error")}
-    proven = proof_summary(record.get("step_proof"))
+                                          "steady", "transition", "first_edge_shift", "cancellation_distance",
+                                          "history_error")}
     entries = []
     for instance, kind in INSTANCES.items():
-        channel, outcome = kind.fit_outcome(samples, found.steady, record["transition"])
-        shifts = pulse_shifts(channel, record["sense"], found.pulses)
-        figures = judge(channel, shifts, record["sense"], found.pulses, found.wide)
-        worst, at = figures["unseen_second"]
+        channel = kind.fit(samples, record["steady"], record["transition"])
+        worst, at = unseen_error(channel, unseen)
+        fitted_worst = max(ratio(channel.delta(edge, t), delta) for edge in samples for t, delta in samples[edge])
         pulse_figures = {}
-        for polarity, smallest in cell["smallest_pulse"].items():
+        for polarity, found in record["smallest_pulse"].items():
             first_edge, second_edge = edges(record["sense"], polarity)
             model = smallest_pulse(channel, first_edge, second_edge)
-            pulse_figures[polarity] = {"ngspice": smallest["ngspice"], "model": model,
-                                       "ratio": ratio(model, smallest["ngspice"])}
-        residual = involution_residual(channel, involution_samples(channel, cell["widest"]))
+            pulse_figures[polarity] = {"ngspice": found["ngspice"], "model": model, "ratio": ratio(model, found["ngspice"])}
+        residual = involution_residual(channel, involution_samples(channel, record["widest"]))
         entry = shared | {
             "instance": instance, "parameters": channel.as_dict(),
-            "shift": {polarity: shift.as_dict() | {"edges": list(edges(record["sense"], polarity))}
-                      for polarity, shift in shifts.items()},
-            "fit": outcome._asdict(),
             "samples": {edge: len(points) for edge, points in samples.items()},
             "unseen_samples": {edge: len(points) for edge, points in unseen.items()},
             "unseen_ratio": worst,
-            "unseen_worst": at | {"T": found_T(at, found.steady, record["sense"]),
-                                  "above_cancellation": found_T(at, found.steady, record["sense"]) - measured[at["edge"]]},
-            "unseen_before": figures["unseen_second_before"][0],
-            "fitted_ratio": figures["fitted_second"][0],
-            "first_edge": {"before": figures["first_before"][0], "after": figures["first"][0],
-                           "worst": figures["first"][1]},
-            "largest_shift": figures["largest_shift"][1],
-            "steady_error": {edge: ratio(channel.steady(edge), found.steady[edge]) for edge in ("rise", "fall")},
-            "smallest_pulse": pulse_figures, "involution_residual": residual, "floor": floor,
-            "step_proof": proven,
+            "unseen_worst": {"edge": at[0], "T": at[1], "above_cancellation": at[1] - measured[at[0]],
+                             "ngspice": at[2], "model": at[3]},
+            "fitted_ratio": fitted_worst, "smallest_pulse": pulse_figures, "involution_residual": residual,
+            "floor": floor,
         }
         entry["name"] = channel_name(entry, corner)
         entries.append(entry)
     return entries
-
-
-def proof_summary(proofs):
-    """Whether an arc state's step proof passed at both polarities, its worst ratio and where it was run.
-
-    An arc state without a proof of both polarities is not proven, so none of its channels is released.
-    """
-    if not isinstance(proofs, dict) or set(proofs) != {"high", "low"}:
-        return None
-    try:
-        worst = max(float(proof["worst"]) for proof in proofs.values())
-        passed = all(proof["passed"] is True for proof in proofs.values())
-        sources = {proof["source"] for proof in proofs.values()}
-    except (KeyError, TypeError, ValueError) as error:
-        raise CharacterisationError(f"a garbled step proof ({error!r})") from error
-    if len(sources) != 1 or not math.isfinite(worst):
-        raise CharacterisationError(f"a garbled step proof (sources {sorted(sources)}, worst {worst})")
-    return {"passed": passed and worst <= convergence.TOLERANCE, "worst": worst, "source": sources.pop()}
-
-
-def committed_proofs(models, cell, corner):
-    """The step proof of each arc state of a cell's committed run, by (related, when); the record's stamp must be current."""
-    path = Path(models) / "channels" / corner.name / f"{cell}.json"
-    try:
-        stamp.check([path])
-        data = json.loads(path.read_text())
-        found = {(record["related"], record["when"]): record["step_proof"] for record in data["arcs"]}
-    except (stamp.StampError, OSError, ValueError, KeyError, TypeError) as error:
-        raise CharacterisationError(f"no committed step proof of {cell} at {corner.name} ({path}: {error})") from error
-    return {key: {polarity: proof | {"source": "committed run"} for polarity, proof in proofs.items()}
-            if isinstance(proofs, dict) else None for key, proofs in found.items()}
-
-
-def found_T(at, steady, sense):
-    """T of a judged pulse as its sample states it, from the cell's steady delay of its first edge."""
-    return at["width"] - steady[edges(sense, at["polarity"])[0]]
 
 
 def channel_name(entry, corner):
@@ -411,21 +191,14 @@ def channel_name(entry, corner):
     return f"{entry['instance']}/{corner}/{entry['cell']}/{entry['related']}-{entry['pin']}{state}"
 
 
-def fit_cell(cell, corner, build, slew=None, load=None, bench=None, models=None, source=None, proof=True):
-    """Every arc state of a cell at the characteristic point; writes build/channels/CORNER/CELL.json.
-
-    With proof, every arc state runs the step proof. Without it, each takes the proof of the committed run
-    in models, whose stamp must be that of these sources, or none, and then none of its channels is released.
-    """
+def fit_cell(cell, corner, build, slew=None, load=None, bench=None, models=None, source=None):
+    """Every arc state of a cell at the characteristic point; writes build/channels/CORNER/CELL.json."""
     began = time.time()
     source = source or stamp.current()
     bench = bench or pulses.CellBench(cell, corner, Path(build) / "runs" / corner.name / cell)
-    runs, repeats = bench.runs, bench.repeats
+    runs = bench.runs
     load = load or characteristic_load(build, corner, models)
-    committed = {} if proof or models is None else committed_proofs(models, cell, corner)
-    records = [measure_arc(bench, arc, slew or CHANNEL_SLEW, load, proof,
-                           committed.get((arc.related, arc.when if arc.side else "")))
-               for arc in arc_rules.cell_arcs(cell, bench.ports)]
+    records = [measure_arc(bench, arc, slew or CHANNEL_SLEW, load) for arc in arc_rules.cell_arcs(cell, bench.ports)]
     measured = time.time()
     entries = [entry for record in records for entry in fit_record(record, corner.name)]
     out = Path(build) / "channels" / corner.name / f"{cell}.json"
@@ -436,8 +209,7 @@ def fit_cell(cell, corner, build, slew=None, load=None, bench=None, models=None,
         raise CharacterisationError(str(error)) from error
     result = {"generator": "efidel fit", "cell": cell, "corner": corner.name, "source": source,
               "arcs": records, "channels": entries,
-              "performance": {"runs": bench.runs - runs, "repeats": bench.repeats - repeats,
-                              "measure_seconds": measured - began,
+              "performance": {"runs": bench.runs - runs, "measure_seconds": measured - began,
                               "fit_seconds": time.time() - measured}}
     out.write_text(json.dumps(result, indent=1) + "\n")
     return out
@@ -485,10 +257,6 @@ def figures(entry, released):
                               for polarity, found in entry["smallest_pulse"].items()},
         "first_edge_shift_ps": {polarity: _ps(found["shift"], MEASURED_DIGITS)
                                 for polarity, found in entry["first_edge_shift"].items()},
-        "first_edge_ratio": {when: round(entry["first_edge"][when], FITTED_DIGITS) for when in ("before", "after")},
-        "largest_shift_ps": _ps(entry["largest_shift"]["shift"], FITTED_DIGITS),
-        "converged": entry["fit"]["converged"],
-        "step_proven": bool((entry["step_proof"] or {}).get("passed")),
         "unseen_ratio": round(entry["unseen_ratio"], FITTED_DIGITS),
         "fitted_ratio": round(entry["fitted_ratio"], FITTED_DIGITS),
         "floor": round(entry["floor"], MEASURED_DIGITS),
@@ -496,15 +264,12 @@ def figures(entry, released):
 
 
 def first_edge_ratio(entry):
-    """The first output edge's worst error over the bound, at the channel's own steady delay and after its shift."""
-    return entry["first_edge"]["after"]
+    """The worst first-edge shift of the arc over the bound, which every single-history channel inherits."""
+    return max(figures["ratio"] for figures in entry["first_edge_shift"].values())
 
 
 def misses(entry):
-    """Pending keys that this channel's figures call for, with the measured figure.
-
-    A fit that stopped at its limit (fit:) and an arc state whose step is not proven (step:) have no figure.
-    """
+    """Pending keys that this channel's figures call for, with the measured figure."""
     found = {}
     if entry["unseen_ratio"] > 1:
         found[f"channel:{entry['name']}"] = entry["unseen_ratio"]
@@ -513,10 +278,6 @@ def misses(entry):
     for polarity, figures in entry["smallest_pulse"].items():
         if figures["ratio"] > 1:
             found[f"pulse:{entry['name']}/{polarity}"] = figures["ratio"]
-    if not entry["fit"]["converged"]:
-        found[f"fit:{entry['name']}"] = None
-    if not (entry["step_proof"] or {}).get("passed"):
-        found[f"step:{entry['name']}"] = None
     return found
 
 
@@ -552,11 +313,10 @@ def release(entries, listed):
         for key, figure in found.items():
             if key not in listed:
                 unlisted[key] = figure
-            elif figure is not None and abs(listed_figure(key, listed[key]) - figure) > FIGURE_SLACK + 1e-9:
+            elif abs(listed_figure(key, listed[key]) - figure) > FIGURE_SLACK + 1e-9:
                 misstated[key] = (listed_figure(key, listed[key]), figure)
     current = {key for entry in entries for key in misses(entry)}
     measured = {f"channel:{entry['name']}{part}" for entry in entries for part in ("", "/first-edge")}
     measured |= {f"pulse:{entry['name']}/{polarity}" for entry in entries for polarity in entry["smallest_pulse"]}
-    measured |= {f"{kind}:{entry['name']}" for entry in entries for kind in ("fit", "step")}
     stale = sorted(key for key in listed if key in measured and key not in current)
     return released, missed, unlisted, stale, misstated

@@ -1,17 +1,15 @@
 """Pulse trains and the smallest propagating pulse, with the cell behind sg13g2_inv_2 drivers or ideal ramps."""
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import measure, ngspice
-from .characterise import FIRST_EDGE, Bench, round_step
+from .characterise import FIRST_EDGE, Bench
 from .testbench import SLOTS, SPACING, UNUSED, CharacterisationError, Testbench
 
 BISECTION_STEPS = 14
 PILOT_TRIES = 5
-PULSE_STEP = 1e-12
 
 
 class PulseError(CharacterisationError):
@@ -20,29 +18,15 @@ class PulseError(CharacterisationError):
 
 @dataclass
 class Pulse:
-    """One input pulse at the cell's pin and what came out, as the 50% crossings of both pins in the run."""
-    input: tuple           # (first, second) edge at the cell's input
-    output: tuple | None   # None where the output never crossed
+    """One input pulse at the cell's pin and what came out."""
+    width_in: float          # at the cell's input, between its 50% crossings
+    width_out: float | None  # None where the output never crossed
+    first_delay: float | None
+    second_delay: float | None
 
     @property
     def propagated(self):
-        return self.output is not None
-
-    @property
-    def width_in(self):
-        return self.input[1] - self.input[0]
-
-    @property
-    def width_out(self):
-        return None if self.output is None else self.output[1] - self.output[0]
-
-    @property
-    def first_delay(self):
-        return None if self.output is None else self.output[0] - self.input[0]
-
-    @property
-    def second_delay(self):
-        return None if self.output is None else self.output[1] - self.input[1]
+        return self.width_out is not None
 
     def sample(self, steady):
         """(T, delta of the second edge) with the first edge's steady delay d1.
@@ -53,28 +37,6 @@ class Pulse:
         if not self.propagated:
             return None
         return self.width_in - steady, self.width_out - self.width_in + steady
-
-    def as_record(self, driver):
-        return {"driver": driver, "input": list(self.input), "output": None if self.output is None else list(self.output)}
-
-    @classmethod
-    def from_record(cls, data):
-        """A pulse from its record; garbled or missing edge times are an error."""
-        def pair(value, what):
-            if (not isinstance(value, (list, tuple)) or len(value) != 2
-                    or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) for x in value)):
-                raise PulseError(f"the {what} edges {value!r} are not two finite times")
-            if not value[1] > value[0]:
-                raise PulseError(f"the {what} edges {value!r} are out of order")
-            return float(value[0]), float(value[1])
-
-        if not isinstance(data, dict) or "input" not in data or "output" not in data:
-            raise PulseError(f"a pulse record needs its input and output edges, not {data!r}")
-        edges_in = pair(data["input"], "input")
-        edges_out = None if data["output"] is None else pair(data["output"], "output")
-        if edges_out is not None and edges_out[0] < edges_in[0]:
-            raise PulseError(f"the output edges {edges_out!r} start before the input edges {edges_in!r}")
-        return cls(edges_in, edges_out)
 
 
 def opposite(edge):
@@ -96,14 +58,14 @@ def extract(time, pin, output, vdd, windows, input_first, output_first):
         if [kind for _, kind in ins] != ["first", "second"]:
             raise measure.MeasureError(f"input crosses {len(ins)} times between {start * 1e9:.4g} and {stop * 1e9:.4g} ns, "
                                        "not once each way in order")
-        edges_in = (ins[0][0], ins[1][0])
+        width_in = ins[1][0] - ins[0][0]
         if not outs:
-            pulses.append(Pulse(edges_in, None))
+            pulses.append(Pulse(width_in, None, None, None))
             continue
         if [kind for _, kind in outs] != ["first", "second"] or outs[0][0] < ins[0][0]:
             raise measure.MeasureError(f"output crosses {len(outs)} times between {start * 1e9:.4g} and {stop * 1e9:.4g} ns, "
                                        "not once each way after the input")
-        pulses.append(Pulse(edges_in, (outs[0][0], outs[1][0])))
+        pulses.append(Pulse(width_in, outs[1][0] - outs[0][0], outs[0][0] - ins[0][0], outs[1][0] - ins[1][0]))
     return pulses
 
 
@@ -154,7 +116,8 @@ class PulseBench(Testbench):
             self.select()
             self.settle(settings)
             self.connect(False, arc.related)
-            self.transient(stop + FIRST_EDGE, step)
+            self.spice.checked("destroy all")
+            self.spice.checked(f"tran 1p {stop + FIRST_EDGE:.6e} 0 {step:.3e}")
             time = self.spice.vector("time")
             pin = self.spice.vector(arc.related.lower())
             output = self.spice.vector(self.output.lower())
@@ -222,17 +185,6 @@ def train_widths(smallest, count, span=20.0):
         raise PulseError(f"a train needs at least three widths and a positive smallest width, not {count} and {smallest}")
     offsets = np.geomspace(1e-3, 1.0, count - 1)
     return [smallest] + [float(smallest * (1 + (span - 1) * offset)) for offset in offsets]
-
-
-def pulse_step(step):
-    """Largest time step of the bisection and of both trains: the fit's step, but at most 1 ps.
-
-    Near the cancellation point the output is a runt whose 50% crossing moves with the time grid.
-    A 2 ps step still left samples next to the smallest pulse 0.27 of the bound off a 0.2 ps run
-    (sg13g2_a21oi_1 B1 at 1.2 V), past the fifth that the step proof allows. The trains are not split,
-    so every width runs at this step.
-    """
-    return round_step(min(step, PULSE_STEP))
 
 
 def halfway(widths):

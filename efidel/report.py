@@ -138,45 +138,18 @@ def _parameters(entry):
             f"{len(p['knots'])} knots, tail slopes of s {p['slope_left'] / ps:.4f} and {p['slope_right'] / ps:.4f} per ps")
 
 
-def _proof_lines(records):
-    """The step proof of each arc state and polarity, or a plain statement of the states that did not run it."""
-    lines = ["", "## Step proof", "",
-             "The smallest pulse and the three train widths nearest it are run again at 0.2 ps. Each sample is judged "
-             "by the smaller of its vertical and horizontal distance from the 0.2 ps curve over its bound, and the "
-             "smallest pulse as a width. A width that propagates at one step only counts as a threshold difference. "
-             "The method allows 0.2 of the bound.", "",
-             "| arc | pulse | step ps | worst sample | smallest pulse ps (0.2 ps run) | its ratio | threshold widths "
-             "| runs | s |", "|---|---|---|---|---|---|---|---|---|"]
-    skipped = []
-    for record in records:
-        label = _arc_label(record)
-        if not record.get("step_proof"):
-            skipped.append(label)
-            continue
-        for polarity, proof in record["step_proof"].items():
-            threshold = sum(1 for sample in proof["samples"] if sample["ratio"] == "threshold")
-            lines.append(f"| {label} | {polarity} | {proof['step'] * 1e12:g} | {proof['worst_sample']:.3f} "
-                         f"| {proof['smallest']['step'] * 1e12:.2f} ({proof['smallest']['reference'] * 1e12:.2f}) "
-                         f"| {proof['smallest']['ratio']:.3f} | {threshold} | {proof['runs']} | {proof['seconds']:.0f} |")
-    if skipped:
-        lines += ["", "These arc states did not run the proof in this build: " + ", ".join(skipped) + "."]
-    return lines
-
-
 def _arc_label(entry):
     return f"{entry['cell']} {entry['related']}->{entry['pin']}" + (f" when {entry['when']}" if entry["when"] else "")
 
 
 def write_channels(folder, corner, out, run_name, cells):
     """Channel figures of every instance per arc state, misses first, from build/channels/CORNER/CELL.json."""
-    entries, records = [], []
+    entries = []
     for cell in cells:
         path = Path(folder) / corner / f"{cell}.json"
         if not path.exists():
             raise ValueError(f"no channels of {cell} at {corner} ({path} is missing)")
-        data = json.loads(path.read_text())
-        entries += data["channels"]
-        records += data.get("arcs", [])
+        entries += json.loads(path.read_text())["channels"]
     if not entries:
         raise ValueError(f"no channels of {', '.join(cells)} at {corner}")
     ps = 1e12
@@ -189,76 +162,38 @@ def write_channels(folder, corner, out, run_name, cells):
     lines = [f"# Involution channels at {corner}", "", f"Made by {run_name}.", "",
              "Each arc state is fitted at one characteristic point: the related input is driven by sg13g2_inv_2 from a "
              f"ramp of {entries[0]['slew'] * ps:.1f} ps (20 to 80%), the side inputs are held at their levels by ideal "
-             f"sources, and the output is loaded with two sg13g2_inv_2 inputs ({entries[0]['load'] * 1e15:.2f} fF). Every "
-             f"instance ({', '.join(instances)}) is fitted to the same samples. A ratio is an error over the bound, the "
-             "larger of 5% and 2 ps, so a ratio above 1 is a miss. Each instance plays every measured pulse as the "
-             "delay calculator will: the first output edge at the channel's own steady delay, the second at delta(T) "
-             "with T taken from it, and both moved by the pulse shift e(p) of the pulse's nominal output width. The "
-             "unseen ratio judges the second edge at widths the fit never used, and the first-edge ratio the first "
-             "edge at every width and at the wide pulse that gives the steady delays. The floor is the least worst "
-             "ratio that any involution channel can reach on all of the arc's samples, fitted and unseen, so an arc "
-             "whose floor is above 1 misses with every instance.", "", "## Misses", ""]
-
-    def stated(entry):
-        parts = [f"unseen points {entry['unseen_ratio']:.2f}", f"first edge {first_edge_ratio(entry):.2f}",
-                 "smallest pulse " + ", ".join(f"{polarity} {figures['ratio']:.2f}"
-                                               for polarity, figures in entry["smallest_pulse"].items())]
-        if not entry["fit"]["converged"]:
-            parts.append(f"the fit stopped at its limit after {entry['fit']['evaluations']} evaluations")
-        proof = entry["step_proof"]
-        if proof is None:
-            parts.append("its arc state has no step proof")
-        elif not proof["passed"]:
-            parts.append(f"the step proof failed at {proof['worst']:.2f} of the bound")
-        return ", ".join(parts) + f" (floor {entry['floor']:.2f})"
-
+             f"sources, and the output is loaded with two sg13g2_inv_2 inputs ({entries[0]['load'] * 1e15:.2f} fF). Every instance ({', '.join(instances)}) is fitted to the same "
+             "samples. A ratio is an error over the bound, the larger of 5% and 2 ps, so a ratio above 1 is a miss. "
+             "The floor is the least worst ratio that any involution channel can reach on all of the arc's samples, "
+             "fitted and unseen, so an arc whose floor is above 1 misses with every instance.", "", "## Misses", ""]
     if missed:
         lines += [f"{len(missed)} of {len(entries)} channels miss and stand in signoff/pending. None is in the released "
                   "channel file.", ""]
-        lines += [f"- {entry['name']}: {stated(entry)}" for entry in missed]
+        lines += [f"- {entry['name']}: unseen points {entry['unseen_ratio']:.2f}, smallest pulse "
+                  + ", ".join(f"{polarity} {figures['ratio']:.2f}" for polarity, figures in entry["smallest_pulse"].items())
+                  + f", first edge {first_edge_ratio(entry):.2f} (floor {entry['floor']:.2f})" for entry in missed]
     else:
         lines += [f"No channel misses: all {len(entries)} are released."]
-    released = [entry for entry in entries if entry not in missed]
-    lines += ["", "## Released", ""]
-    if released:
-        lines += [f"{len(released)} of {len(entries)} channels meet every bound and are in the released channel file.", ""]
-        lines += [f"- {entry['name']}: {stated(entry)}" for entry in released]
-    else:
-        lines += ["No channel is released."]
-    stopped = [entry["name"] for entry in entries if not entry["fit"]["converged"]]
-    lines += ["", "## Convergence", "",
-              (f"{len(stopped)} fits stopped at their evaluation limit and are never released: " + ", ".join(stopped) + ".")
-              if stopped else f"Every fit converged ({len(entries)} fits)."]
+    released = [entry["name"] for entry in entries if entry not in missed]
+    lines += ["", "## Released", "", (f"{len(released)} of {len(entries)} channels meet every bound and are in the released "
+                                      "channel file: " + ", ".join(released) + ".") if released else "No channel is released."]
+    widths_only = [entry["name"] for entry in missed if all(key.endswith("/first-edge") for key in misses(entry))]
+    if widths_only:
+        lines += ["", "These channels meet the unseen-point and smallest-pulse bounds and miss only on the first edge, "
+                  "which the cell moves and no single-history channel can: " + ", ".join(widths_only) + "."]
 
     lines += ["", "## Instances side by side", "",
               "The worst unseen point is given by its edge, its T and its distance above the cell's own cancellation "
-              "point for that edge (T* = D_min - d1, measured by bisection). The first edge is given before the pulse "
-              "shift (at the channel's own steady delay) and after it. The steady-delay error is the channel's own "
-              "steady delay against ngspice's on the wide pulse, rise and fall, which only exp and Hill can miss.", "",
-              "| arc | floor | instance | unseen ratio | before the shift | fitted ratio | worst unseen point "
-              "| first edge before, after | largest shift ps | steady-delay error rise, fall "
-              "| smallest pulse ratio high, low | evaluations |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "point for that edge (T* = D_min - d1, measured by bisection).", "",
+              "| arc | floor | instance | unseen ratio | fitted ratio | worst unseen point | smallest pulse ratio high, low |",
+              "|---|---|---|---|---|---|---|"]
     for label, group in arcs.items():
         for entry in group:
             worst = entry["unseen_worst"]
             lines.append(f"| {label} | {entry['floor']:.2f} | {entry['instance']} | {entry['unseen_ratio']:.2f} "
-                         f"| {entry['unseen_before']:.2f} | {entry['fitted_ratio']:.2f} "
-                         f"| {worst['edge']} at T = {round(worst['T'] * ps, 1) + 0.0:.1f} ps, "
+                         f"| {entry['fitted_ratio']:.2f} | {worst['edge']} at T = {round(worst['T'] * ps, 1) + 0.0:.1f} ps, "
                          f"{worst['above_cancellation'] * ps:+.1f} ps from T* "
-                         f"| {entry['first_edge']['before']:.2f}, {entry['first_edge']['after']:.2f} "
-                         f"| {entry['largest_shift']['shift'] * ps:+.2f} "
-                         f"| {entry['steady_error']['rise']:.2f}, {entry['steady_error']['fall']:.2f} "
-                         f"| {entry['smallest_pulse']['high']['ratio']:.2f}, {entry['smallest_pulse']['low']['ratio']:.2f} "
-                         f"| {entry['fit']['evaluations']}{'' if entry['fit']['converged'] else ', stopped'} |")
-
-    free = [entry for entry in entries if entry["instance"] == "free"]
-    if free:
-        lines += ["", "## The free channel against the floor", "",
-                  "| arc | floor | free unseen ratio | free fitted ratio | first edge after the shift |",
-                  "|---|---|---|---|---|"]
-        lines += [f"| {_arc_label(entry)} | {entry['floor']:.2f} | {entry['unseen_ratio']:.2f} "
-                  f"| {entry['fitted_ratio']:.2f} | {first_edge_ratio(entry):.2f} |" for entry in free]
+                         f"| {entry['smallest_pulse']['high']['ratio']:.2f}, {entry['smallest_pulse']['low']['ratio']:.2f} |")
 
     single = {instance: [e["unseen_ratio"] for e in entries if e["instance"] == instance and not e["when"]]
               for instance in instances}
@@ -276,8 +211,6 @@ def write_channels(folder, corner, out, run_name, cells):
         floors = {label: group[0]["floor"] for label, group in arcs.items()}
         lines += ["", "Floors per arc: " + ", ".join(f"{label} {floor:.2f}" for label, floor in floors.items()) + "."]
 
-    lines += _proof_lines(records)
-
     lines += ["", "## Parameters", "", "| channel | parameters | involution residual s |", "|---|---|---|"]
     for entry in entries:
         lines.append(f"| {entry['name']} | {_parameters(entry)} | {max(entry['involution_residual']):.1e} |")
@@ -286,12 +219,13 @@ def write_channels(folder, corner, out, run_name, cells):
               "The smallest pulse is the width at the cell's input. Its ngspice figure comes from a 14-step bisection, "
               "each instance's from the root of the output width. The cancellation distance is how far apart the two "
               "polarities' cancellation points lie in the cell itself. The history error is the steady delay after 1 us "
-              "of quiet less that after 1 ns. The cell's first-edge shift is the worst distance of a pulse's first "
-              "output edge from the cell's own steady delay over the pulse trains, and its ratio to the bound, which "
-              "is what a channel without the pulse shift would miss by.", "",
+              "of quiet less that after 1 ns. The first-edge shift is the worst distance of a pulse's first output "
+              "edge from the steady delay over the pulse trains, and its ratio to the bound. Every channel puts that "
+              "edge at the steady delay, so the unseen ratio, which judges the second edge against a first edge at "
+              "the steady delay, does not see it.", "",
               "| arc | pulse | cancelled edge | smallest ngspice ps | "
               + " | ".join(f"{instance} ps" for instance in instances)
-              + " | cancellation distance ps | history error of that edge ps | the cell's first-edge shift ps (ratio) |",
+              + " | cancellation distance ps | history error of that edge ps | first-edge shift ps (ratio) |",
               "|---|---|---|---|" + "---|" * len(instances) + "---|---|---|"]
     for label, group in arcs.items():
         first = group[0]

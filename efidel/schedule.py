@@ -17,9 +17,6 @@ from .testbench import CharacterisationError
 
 _ready = None
 
-# misses that state no figure
-UNFIGURED = {"fit": "the fit stopped at its evaluation limit", "step": "its arc state's step is not proven"}
-
 
 def _share(ready):
     global _ready
@@ -28,7 +25,7 @@ def _share(ready):
 
 def _cell(job):
     """Tables, then channels, of one cell at one corner on one loaded testbench."""
-    cell, corner, build, models, slew, load, source, grid, proof = job
+    cell, corner, build, models, slew, load, source, grid = job
     try:
         stamp.unchanged(source, f"{cell} at {corner.name}")
         bench = pulses.CellBench(cell, corner, Path(build) / "runs" / corner.name / cell)
@@ -40,7 +37,7 @@ def _cell(job):
             _ready[corner.name].set()
     if _ready is not None and cell != fit.LOAD_CELL:
         _ready[corner.name].wait()
-    channels = fit.fit_cell(cell, corner, build, slew, load, bench=bench, models=models, source=source, proof=proof)
+    channels = fit.fit_cell(cell, corner, build, slew, load, bench=bench, models=models, source=source)
     return str(tables), str(channels)
 
 
@@ -80,18 +77,17 @@ def committed_grid(cell, corner, models):
         raise CharacterisationError(f"no committed grid of {cell} at {corner.name} ({path}: {error})") from error
 
 
-def run_cells(corners, cells, build, jobs, models=None, slew=None, load=None, committed=False, proven=None):
+def run_cells(corners, cells, build, jobs, models=None, slew=None, load=None, committed=False):
     """One worker process per cell and corner, each with its own libngspice and run folder, in one pool.
 
     The stamp is taken once, before any worker starts, and every record must still match it when written.
     With committed, each cell's tables are run on its committed grid, without the between-point check.
-    The cells in proven (default: all) run the step proof on every arc state.
     """
     source = stamp.current()
     grids = {(cell, corner.name): committed_grid(cell, corner, models) if committed else None
              for corner in corners for cell in cells}
-    work = [(cell, corner, str(build), models, slew, load, source, grids[cell, corner.name],
-             proven is None or cell in proven) for cell, corner in plan(cells, corners, models)]
+    work = [(cell, corner, str(build), models, slew, load, source, grids[cell, corner.name])
+            for cell, corner in plan(cells, corners, models)]
     if jobs <= 1 or len(work) == 1:
         _share(None)
         return [_cell(job) for job in work]
@@ -175,17 +171,14 @@ def write_channels(corner, cells, build, pending, models=None):
                                          + [fit.figures(entry, False) for entry in missed], key=lambda x: x["name"])}
     (folder / f"{corner.name}.figures.json").write_text(json.dumps(summary, indent=1) + "\n")
     for entry in missed:
-        found = "; ".join(UNFIGURED[key.split(":")[0]] if figure is None else
-                          f"{key.split(':')[0]}"
+        found = ", ".join(f"{key.split(':')[0]} {figure:.2f}"
                           + (f" {key.rsplit('/', 1)[1]}" if key.startswith("pulse:") or key.endswith("/first-edge") else "")
-                          + f" {figure:.2f} times the bound"
                           for key, figure in fit.misses(entry).items())
-        print(f"miss {entry['name']}: {found}, left out of the released file")
+        print(f"miss {entry['name']}: {found} times the bound, left out of the released file")
     problems = []
     if unlisted:
         problems.append(f"misses not named in {pending}: "
-                        + "; ".join(f"{key} ({UNFIGURED[key.split(':')[0]]})" if figure is None
-                                    else f"{key} at {figure:.2f} of the bound" for key, figure in sorted(unlisted.items())))
+                        + "; ".join(f"{key} at {figure:.2f} of the bound" for key, figure in sorted(unlisted.items())))
     if misstated:
         problems.append(f"rows of {pending} whose figure is not the one measured: "
                         + "; ".join(f"{key} states {stated:.2f}, measured {figure:.2f}"

@@ -18,7 +18,6 @@ SPACING = 1e-8
 # the switches that put an input on its ideal source or on its driver
 CLOSED = 1.0
 OPEN = 1e15
-TIMESTEP_TOO_SMALL = "Timestep too small"
 
 _SERIAL = itertools.count(1)
 
@@ -52,7 +51,6 @@ class Testbench:
         self.inputs = arc_rules.inputs_of(self.ports, self.output)
         self.spice = ngspice.instance()
         self.runs = 0
-        self.repeats = 0
         self.ideal = None
         self._load()
 
@@ -115,27 +113,6 @@ class Testbench:
             driven = not ideal and pin == related
             self.spice.checked(f"alter r_ideal_{pin.lower()} {OPEN if driven else CLOSED:g}")
             self.spice.checked(f"alter r_drive_{pin.lower()} {CLOSED if driven else OPEN:g}")
-
-    def transient(self, stop, step):
-        """A transient to stop at the given largest step; returns the step that ran.
-
-        ngspice can stop with "Timestep too small" where its time grid lands within rounding of a source's
-        breakpoint, which happened once in each of about 5000 NLDM runs of sg13g2_mux2_1 at 0.9 V and the
-        pulse runs of sg13g2_xor2_1 at 1.2 V. Such a run is repeated once at half the step, which only
-        refines it, and counted. Any other failure, or a second one, is an error.
-        """
-        try:
-            self.spice.checked("destroy all")
-            self.spice.checked(f"tran 1p {stop:.6e} 0 {float(step)!r}")
-            return step
-        except ngspice.SpiceError as error:
-            if TIMESTEP_TOO_SMALL not in str(error):
-                raise
-        finer = float(f"{step / 2:.2e}")
-        self.repeats += 1
-        self.spice.checked("destroy all")
-        self.spice.checked(f"tran 1p {stop:.6e} 0 {finer!r}")
-        return finer
 
     def _flush(self):
         with self.log.open("a") as handle:

@@ -13,8 +13,7 @@ def _played(tmp_path, pulses_source="a" * 64, pulses_name=NAME, corner=CORNER):
     cost = {"sg13g2_inv_2": {"arc_states": 1, "runs": 4, "seconds": 3.5}}
     channels = {"corner": corner, "source": "a" * 64, "seconds": 61.0, "jobs": 2, "cost": cost, "widths": [1.1, 7.0],
                 "bisection_steps": 10, "figures": FIGURES,
-                "channels": {NAME: {"released": False, "ratio": 4.13, "first_ratio": 2.71,
-                                    "stated": {"unseen": 4.25, "first-edge": 2.75}}}}
+                "channels": {NAME: {"released": False, "ratio": 4.13, "stated": {"unseen": 4.25}}}}
     pulses = channels | {"source": pulses_source, "seconds": 140.0,
                          "channels": {pulses_name: {"released": False, "stated": {"high": 1.22},
                                                     "polarities": {"high": {"ratio": 1.2}, "low": {"ratio": 0.5}}}}}
@@ -30,7 +29,7 @@ def test_the_report_holds_figures_cost_and_each_channel(tmp_path):
     text = out.read_text()
     assert "| listed_exp | 0.9 | 0.9 |" in text
     assert "| sg13g2_inv_2 | 1 | 4 | 3.5 | 4 | 3.5 |" in text
-    assert f"| {NAME} | missed | 4.13 | 4.25 | 2.71 | 2.75 | 1.20 | 1.22 | 0.50 | none |" in text
+    assert f"| {NAME} | missed | 4.13 | 4.25 | 1.20 | 1.22 | 0.50 | none |" in text
     assert "in a test run" in text
 
 

@@ -80,19 +80,13 @@ def test_output_edge_follows_sense():
 
 
 def test_fine_step_follows_the_tightest_limit():
-    assert characterise.fine_step([30e-12, 100e-12]) == 2e-12
-    assert characterise.fine_step([100e-12, 30e-12]) == 2e-12
-    assert characterise.fine_step([100e-12, 200e-12]) == 5e-12
-    assert characterise.fine_step([200e-12, 100e-12]) == 5e-12
-    assert characterise.fine_step([390e-12, 500e-12]) == 19.5e-12
-    assert characterise.fine_step([401e-12, 500e-12]) == 20e-12
-    assert characterise.fine_step([-1e-12, 3e-9]) == 2e-12
-
-
-def test_fine_step_keeps_three_digits():
-    assert characterise.fine_step([97.3451e-12]) == 4.87e-12
-    assert characterise.fine_step([97.25e-12]) == 4.86e-12
-    assert characterise.fine_step([398.9e-12]) == 19.9e-12
+    assert characterise.fine_step([30e-12, 100e-12]) == pytest.approx(2e-12)
+    assert characterise.fine_step([100e-12, 30e-12]) == pytest.approx(2e-12)
+    assert characterise.fine_step([100e-12, 200e-12]) == pytest.approx(5e-12)
+    assert characterise.fine_step([200e-12, 100e-12]) == pytest.approx(5e-12)
+    assert characterise.fine_step([399e-12, 500e-12]) == pytest.approx(19.95e-12)
+    assert characterise.fine_step([401e-12, 500e-12]) == pytest.approx(20e-12)
+    assert characterise.fine_step([-1e-12, 3e-9]) == pytest.approx(2e-12)
 
 
 def test_limit_is_the_larger_of_five_percent_and_two_ps():

@@ -13,9 +13,7 @@ def _entry(name, unseen):
             "parameters": channel.as_dict(), "steady": {"rise": channel.steady_up, "fall": channel.steady_down},
             "smallest_pulse": {"high": {"ngspice": 30e-12, "model": 31e-12, "ratio": 0.5},
                                "low": {"ngspice": 32e-12, "model": 31e-12, "ratio": 0.5}},
-            "first_edge_shift": {"high": {"ratio": 0.5, "shift": 1.234e-12}, "low": {"ratio": 0.5, "shift": -0.5e-12}},
-            "first_edge": {"before": 1.26, "after": 0.44}, "largest_shift": {"shift": -3.46e-12},
-            "fit": {"converged": True}, "step_proof": {"passed": True, "worst": 0.05, "source": "this run"}}
+            "first_edge_shift": {"high": {"ratio": 0.5, "shift": 1.234e-12}, "low": {"ratio": 0.5, "shift": -0.5e-12}}}
 
 
 @pytest.fixture
@@ -58,8 +56,6 @@ def test_a_listed_miss_is_left_out_and_reported(fake_fits, capsys):
                                        "fall": round(ExpChannel(8e-12, 30e-12, 22e-12, 0.43).steady_down * 1e12, 1)}
     assert figures[0]["smallest_pulse_ps"]["high"] == {"ngspice": 30.0, "model": 31.0}
     assert figures[0]["first_edge_shift_ps"] == {"high": 1.23, "low": -0.5}
-    assert figures[0]["first_edge_ratio"] == {"before": 1.3, "after": 0.4} and figures[0]["largest_shift_ps"] == -3.5
-    assert figures[0]["converged"] is True
 
 
 def test_a_missing_pending_list_fails(fake_fits):

@@ -1,12 +1,10 @@
-import json
 import math
 
 import numpy as np
 import pytest
 
-from efidel import corners, fit, pulses, stamp
-from efidel.channels import NO_SHIFT, ExpChannel, FreeChannel, HillChannel, PulseShift
-from efidel.testbench import CharacterisationError
+from efidel import fit
+from efidel.channels import ExpChannel, FreeChannel, HillChannel
 
 TRUE = ExpChannel(tp=8e-12, tau_up=30e-12, tau_down=22e-12, vth=0.43)
 
@@ -70,7 +68,9 @@ def test_a_case_just_past_the_bound_is_a_miss_for_each_instance(channel):
             worst, _ = fit.unseen_error(channel, {edge: [(T, model + factor * 2e-12)]})
             assert (worst > 1) is missed
             name = f"{channel.name}/c/cell/A-Y"
-            found = fit.misses(entry(name, worst))
+            found = fit.misses({"name": name, "unseen_ratio": worst,
+                                "smallest_pulse": {"high": {"ratio": 0.5}, "low": {"ratio": 0.5}},
+                                "first_edge_shift": {"high": {"ratio": 0.5}, "low": {"ratio": 0.5}}})
             assert (f"channel:{name}" in found) is missed
 
 
@@ -102,71 +102,17 @@ def test_held_out_is_every_third_width():
     assert [k for k in range(9) if fit.held_out(k)] == [2, 5, 8]
 
 
-def entry(name, unseen, pulse_high=0.5, pulse_low=0.5, first_edge=0.5, converged=True, proven=True):
+def entry(name, unseen, pulse_high=0.5, pulse_low=0.5, first_edge=(0.5, 0.5)):
     return {"name": name, "unseen_ratio": unseen,
             "smallest_pulse": {"high": {"ratio": pulse_high}, "low": {"ratio": pulse_low}},
-            "first_edge": {"before": 2.0, "after": first_edge}, "fit": {"converged": converged},
-            "step_proof": {"passed": proven, "worst": 0.05 if proven else 0.81, "source": "this run"}}
+            "first_edge_shift": {"high": {"ratio": first_edge[0]}, "low": {"ratio": first_edge[1]}}}
 
 
-@pytest.mark.parametrize("first_edge, missed", [(0.99, False), (1.01, True)])
+@pytest.mark.parametrize("first_edge, missed", [((0.99, 0.2), False), ((1.01, 0.2), True), ((0.2, 1.01), True),
+                                                ((0.2, 0.99), False)])
 def test_a_first_edge_just_past_the_bound_is_a_miss(first_edge, missed):
     found = fit.misses(entry("free/c/inv/A-Y", 0.3, first_edge=first_edge))
-    assert found == ({"channel:free/c/inv/A-Y/first-edge": first_edge} if missed else {})
-
-
-@pytest.mark.parametrize("worst, passed", [(0.199, True), (0.201, False)])
-def test_an_arc_state_whose_step_proof_fails_releases_no_channel(worst, passed):
-    proofs = {"high": {"worst": 0.01, "passed": True, "source": "this run"},
-              "low": {"worst": worst, "passed": passed, "source": "this run"}}
-    summary = fit.proof_summary(proofs)
-    assert summary == {"passed": passed, "worst": worst, "source": "this run"}
-    found = fit.misses(entry("free/c/inv/A-Y", 0.3) | {"step_proof": summary})
-    assert found == ({} if passed else {"step:free/c/inv/A-Y": None})
-    # in either order of the polarities
-    assert fit.proof_summary({"low": proofs["high"], "high": proofs["low"]})["worst"] == worst
-
-
-def test_an_arc_state_without_a_proof_of_both_polarities_is_not_proven():
-    one = {"high": {"worst": 0.01, "passed": True, "source": "this run"}}
-    assert fit.proof_summary(None) is None and fit.proof_summary(one) is None
-    assert fit.misses(entry("free/c/inv/A-Y", 0.3) | {"step_proof": None}) == {"step:free/c/inv/A-Y": None}
-    with pytest.raises(CharacterisationError, match="garbled"):
-        fit.proof_summary({"high": one["high"], "low": {"worst": "x", "passed": True, "source": "this run"}})
-    with pytest.raises(CharacterisationError, match="garbled"):
-        fit.proof_summary({"high": one["high"], "low": one["high"] | {"source": "committed run"}})
-
-
-def test_the_committed_proof_stands_in_only_with_the_current_stamp(tmp_path):
-    proof = {"worst": 0.03, "passed": True, "source": "this run"}
-    folder = tmp_path / "channels" / "c"
-    folder.mkdir(parents=True)
-    record = {"related": "A", "when": "", "step_proof": {"high": proof, "low": proof}}
-    corner = corners.Corner("c", "tt", 1.2, 25.0)
-    for source, works in ((stamp.current(), True), ("0" * 64, False)):
-        (folder / "inv.json").write_text(json.dumps({"source": source, "arcs": [record]}))
-        if works:
-            found = fit.committed_proofs(tmp_path, "inv", corner)[("A", "")]
-            assert found["low"] == proof | {"source": "committed run"}
-        else:
-            with pytest.raises(CharacterisationError, match="no committed step proof"):
-                fit.committed_proofs(tmp_path, "inv", corner)
-    with pytest.raises(CharacterisationError, match="no committed step proof"):
-        fit.committed_proofs(tmp_path, "nand", corner)
-
-
-def test_a_fit_that_stopped_at_its_limit_is_never_released():
-    stopped = entry("free/c/inv/A-Y", 0.3, converged=False)
-    assert fit.misses(stopped) == {"fit:free/c/inv/A-Y": None}
-    released, missed, unlisted, *_ = fit.release([stopped], {})
-    assert not released and unlisted == {"fit:free/c/inv/A-Y": None}
-
-    # its row states no figure, and is stale once the fit converges
-    row = {"fit:free/c/inv/A-Y": "the fit stopped at its evaluation limit"}
-    released, missed, unlisted, stale, misstated = fit.release([stopped], row)
-    assert [e["name"] for e in missed] == ["free/c/inv/A-Y"] and not unlisted and not stale and not misstated
-    *_, stale, _ = fit.release([entry("free/c/inv/A-Y", 0.3)], row)
-    assert stale == ["fit:free/c/inv/A-Y"]
+    assert found == ({"channel:free/c/inv/A-Y/first-edge": max(first_edge)} if missed else {})
 
 
 def test_a_stale_first_edge_row_is_reported():
@@ -210,37 +156,24 @@ def test_a_listed_row_without_a_figure_fails():
         fit.release([entry("free/c/nand/B-Y@A&C", 2.5)], {"channel:free/c/nand/B-Y@A&C": "misses its bound"})
 
 
-def _pulse(channel, sense, polarity, T, start=3e-9, moved=None):
-    """The edge times of a pulse through a cell that behaves exactly as the channel, moved whole by moved(p)."""
-    first, second = fit.edges(sense, polarity)
-    steady = channel.steady(first)
-    width = T + steady
-    second_delay = float(channel.delta(second, T))
-    shift = moved(width + second_delay - steady) if moved else 0.0
-    return {"driver": width, "input": [start, start + width],
-            "output": [start + steady + shift, start + width + second_delay + shift]}
-
-
-def _exact_record(channel, sense, moved=None):
+def _exact_record(channel, sense):
     """What measure_arc returns for a cell that behaves exactly as this channel, every third width unseen."""
     offsets = np.geomspace(1e-12, 700e-12, 24)
-    trains = {}
+    samples, unseen, smallest = {"rise": [], "fall": []}, {"rise": [], "fall": []}, {}
     for polarity in ("high", "low"):
         first, second = fit.edges(sense, polarity)
         star = channel.cancellation_point(second)
-        trains[polarity] = {"smallest": _pulse(channel, sense, polarity, star + 1e-15, moved=moved),
-                            "train": [_pulse(channel, sense, polarity, star + offset, moved=moved) for offset in offsets],
-                            "halfway": [_pulse(channel, sense, polarity, star + offset, moved=moved)
-                                        for offset in np.sqrt(offsets[:-1] * offsets[1:])]}
-    wide = _pulse(channel, sense, "high", 2e-9)
-    first, second = fit.edges(sense, "high")
+        smallest[polarity] = {"ngspice": star + channel.steady(first), "cancelled": second, "cancellation": star}
+        for k, offset in enumerate(offsets):
+            point = (star + offset, float(channel.delta(second, star + offset)))
+            (unseen if fit.held_out(k) else samples)[second].append(point)
     return {"cell": "cell", "related": "A", "pin": "Y", "when": "", "sense": sense, "slew": 18.6e-12, "load": 13e-15,
-            "quiet": 2e-9, "step": 2e-12,
-            "steady": {first: wide["output"][0] - wide["input"][0], second: wide["output"][1] - wide["input"][1]},
+            "quiet": 2e-9, "step": 2e-12, "steady": {"rise": channel.steady_up, "fall": channel.steady_down},
             "transition": {"rise": channel.tau_up * math.log(4), "fall": channel.tau_down * math.log(4)},
-            "steady_pulse": wide, "pulses": trains,
-            "step_proof": {polarity: {"worst": 0.05, "passed": True, "source": "this run"} for polarity in ("high", "low")},
-            "history_pulses": {"1e-09": [wide, wide], "1e-06": [wide, _pulse(channel, sense, "high", 2e-9, start=5e-9)]}}
+            "samples": samples, "unseen": unseen, "widest": 800e-12, "smallest_pulse": smallest,
+            "first_edge_shift": {polarity: {"edge": fit.edges(sense, polarity)[0], "shift": 0.0, "width": 1e-10, "ratio": 0.0}
+                                 for polarity in ("high", "low")},
+            "cancellation_distance": 0.0, "history_error": {"rise": 0.0, "fall": 0.0}}
 
 
 def test_every_instance_is_fitted_to_one_record():
@@ -248,9 +181,7 @@ def test_every_instance_is_fitted_to_one_record():
     assert [entry["name"] for entry in entries] == ["exp/c/cell/A-Y", "hill/c/cell/A-Y", "free/c/cell/A-Y"]
     exp, hill, free = entries
     assert exp["unseen_ratio"] < 0.01 and free["unseen_ratio"] < 0.05
-    assert exp["first_edge"]["after"] < 0.01 and free["first_edge"]["after"] < 0.05
     assert exp["floor"] == hill["floor"] == free["floor"] < 1e-6
-    assert exp["fit"]["converged"] and free["fit"]["converged"]
     for entry in (exp, free):
         for figures in entry["smallest_pulse"].values():
             assert figures["ratio"] < 0.05
@@ -258,81 +189,8 @@ def test_every_instance_is_fitted_to_one_record():
 
     # the worst unseen point's distance from the cancellation point of its own edge
     worst = hill["unseen_worst"]
-    T = worst["width"] - TRUE.steady(fit.edges("negative_unate", worst["polarity"])[0])
-    # the record's smallest pulses lie 1e-15 s above the cancellation point
-    assert worst["above_cancellation"] == pytest.approx(T - TRUE.cancellation_point(worst["edge"]) - 1e-15, abs=1e-18)
-    assert exp["step_proof"] == {"passed": True, "worst": 0.05, "source": "this run"}
-    assert fit.misses(hill) == {} or all(key.startswith(("channel:hill/", "pulse:hill/", "fit:hill/"))
-                                         for key in fit.misses(hill))
-
-
-def test_the_pulse_shift_of_an_exact_cell_is_recovered():
-    true = PulseShift(4.7e-12, -9e-12, 1.5e-12, 20e-12, 4.7e-12)
-    entries = fit.fit_record(_exact_record(TRUE, "negative_unate", moved=true), "c")
-    exp = entries[0]
-    for polarity in ("high", "low"):
-        found = PulseShift.from_dict({k: v for k, v in exp["shift"][polarity].items() if k != "edges"})
-        p = np.geomspace(2e-12, 200e-12, 30)
-        assert np.max(np.abs(found(p) - true(p))) < 0.05 * 2e-12
-    assert exp["first_edge"]["before"] > 1.5 and exp["first_edge"]["after"] < 0.05
-    assert exp["unseen_ratio"] < 0.05 and exp["unseen_before"] > 1
-
-
-def test_an_exp_channel_whose_steady_delay_is_off_misses_on_its_first_edge():
-    # ngspice's wide pulse puts its first edge (a fall) 1.5 bounds (2 ps each here) after the channel's delta(inf)
-    found = fit.measured_pulses(_exact_record(TRUE, "negative_unate"))
-    for factor, missed in ((1.5, True), (0.95, False)):
-        wide = pulses.Pulse(found.wide.input, (found.wide.output[0] + factor * 2e-12, found.wide.output[1]))
-        figures = fit.judge(TRUE, {"high": NO_SHIFT, "low": NO_SHIFT}, "negative_unate", found.pulses, wide)
-        assert figures["first"][0] == pytest.approx(factor, rel=1e-6)
-        assert figures["first"][1]["kind"] == "steady" and figures["first"][1]["edge"] == "fall"
-        entry = {"name": "exp/c/cell/A-Y", "unseen_ratio": figures["unseen_second"][0],
-                 "smallest_pulse": {"high": {"ratio": 0.0}, "low": {"ratio": 0.0}},
-                 "first_edge": {"before": figures["first_before"][0], "after": figures["first"][0]},
-                 "fit": {"converged": True}, "step_proof": {"passed": True, "worst": 0.0, "source": "this run"}}
-        assert ("channel:exp/c/cell/A-Y/first-edge" in fit.misses(entry)) is missed
-
-
-@pytest.mark.parametrize("garble", ["no steady pulse", "no output key", "reversed output", "text input",
-                                    "one edge", "steady disagrees", "dead smallest", "one history pulse"])
-def test_missing_or_garbled_edge_times_fail(garble):
-    record = _exact_record(TRUE, "negative_unate")
-    pulse = record["pulses"]["low"]["train"][4]
-    if garble == "no steady pulse":
-        del record["steady_pulse"]
-    elif garble == "no output key":
-        del pulse["output"]
-    elif garble == "reversed output":
-        pulse["output"] = pulse["output"][::-1]
-    elif garble == "text input":
-        pulse["input"] = ["3e-9", pulse["input"][1]]
-    elif garble == "one edge":
-        pulse["input"] = pulse["input"][:1]
-    elif garble == "dead smallest":
-        record["pulses"]["high"]["smallest"]["output"] = None
-    elif garble == "one history pulse":
-        record["history_pulses"]["1e-06"] = record["history_pulses"]["1e-06"][:1]
-    else:
-        record["steady"]["rise"] *= 1.001
-    with pytest.raises(CharacterisationError):
-        fit.fit_record(record, "c")
-
-
-def test_the_fits_never_read_the_unseen_pulses():
-    record = _exact_record(TRUE, "negative_unate")
-    garbled = _exact_record(TRUE, "negative_unate")
-    rng = np.random.default_rng(7)
-    for polarity in ("high", "low"):
-        kinds = garbled["pulses"][polarity]
-        for k, pulse in enumerate(kinds["train"]):
-            if fit.held_out(k):
-                pulse["output"] = sorted(pulse["input"][0] + rng.uniform(0, 500e-12, 2))
-        for pulse in kinds["halfway"]:
-            pulse["output"] = sorted(pulse["input"][0] + rng.uniform(0, 500e-12, 2))
-    for clean, messy in zip(fit.fit_record(record, "c"), fit.fit_record(garbled, "c")):
-        assert clean["parameters"] == messy["parameters"]
-        assert clean["shift"] == messy["shift"]
-        assert messy["unseen_ratio"] > clean["unseen_ratio"]
+    assert worst["above_cancellation"] == pytest.approx(worst["T"] - TRUE.cancellation_point(worst["edge"]), abs=1e-18)
+    assert fit.misses(hill) == {} or all(key.startswith(("channel:hill/", "pulse:hill/")) for key in fit.misses(hill))
 
 
 def test_pulse_edges_follow_the_sense():

@@ -8,8 +8,8 @@ import pytest
 from scipy.optimize import brentq, least_squares
 
 from efidel import fit
-from efidel.channels import (INSTANCES, ExpChannel, FreeChannel, HillChannel, free, from_dict, involution_residual,
-                             involution_samples, smallest_pulse)
+from efidel.channels import (ExpChannel, FreeChannel, free, from_dict, involution_residual, involution_samples,
+                             smallest_pulse)
 
 PS = 1e-12
 TRUE = ExpChannel(tp=8e-12, tau_up=30e-12, tau_down=22e-12, vth=0.43)
@@ -137,56 +137,6 @@ def test_garbled_parameters_fail(fitted, change):
 def test_garbled_or_empty_samples_fail(samples):
     with pytest.raises(ValueError):
         FreeChannel.fit(samples, {"rise": 3e-11, "fall": 3e-11}, {"rise": 2e-11, "fall": 2e-11})
-    with pytest.raises(ValueError):
-        FreeChannel.fit_outcome(samples, {"rise": 3e-11, "fall": 3e-11}, {"rise": 2e-11, "fall": 2e-11})
-
-
-def _widths(*widths):
-    return [(width * PS / 2, width * PS / 2) for width in widths]
-
-
-@pytest.mark.parametrize("rise, expected", [
-    ((1, 2, 4, 8, 16), (1, 4, 16)),
-    ((1, 2, 4, 8, 16, 32), (1, 4, 16, 32)),
-    ((32, 16, 8, 4, 2, 1), (1, 4, 16, 32)),
-    ((1, 2, 2, 4), (1, 4)),
-    ((3, 1), (1, 3)),
-])
-def test_knots_at_every_second_width_and_the_widest(rise, expected):
-    knots = FreeChannel.knot_positions({"rise": _widths(*rise), "fall": _widths(5, 6, 7)})
-    assert knots / PS == pytest.approx([-7, -5, 0, *expected])
-
-
-@pytest.mark.parametrize("rise", [(4,), (4, 4), (0, 4)])
-def test_knots_need_two_widths_above_zero(rise):
-    with pytest.raises(ValueError, match="two distinct output widths"):
-        FreeChannel.knot_positions({"rise": _widths(*rise), "fall": _widths(5, 6, 7)})
-
-
-def test_slow_approach_to_the_steady_state_is_recovered():
-    # with n_down / n_up = 0.3 the rise is still 11 ps short of its steady state at T = 600 ps
-    true = HillChannel(tp=8e-12, tau_up=30e-12, tau_down=22e-12, n_up=1.0, n_down=0.3, vth=0.5)
-    samples = exact_samples(true, np.geomspace(1 * PS, 700 * PS, 16))
-    steady = {"rise": true.steady_up, "fall": true.steady_down}
-    transitions = {"rise": 3.75 * true.tau_up, "fall": 3.75 * true.tau_down}
-    channel, outcome = FreeChannel.fit_outcome(samples, steady, transitions)
-    assert outcome.converged and outcome.status > 0
-    worst, _ = fit.unseen_error(channel, exact_samples(true, np.geomspace(1.5 * PS, 600 * PS, 9)))
-    assert worst < 0.1
-
-
-@pytest.mark.parametrize("name", sorted(INSTANCES))
-def test_a_fit_at_its_evaluation_limit_has_not_converged(name):
-    samples = exact_samples(TRUE, np.geomspace(1 * PS, 700 * PS, 16))
-    steady = {"rise": TRUE.steady_up, "fall": TRUE.steady_down}
-    transitions = {"rise": TRUE.tau_up * math.log(4), "fall": TRUE.tau_down * math.log(4)}
-    channel, outcome = INSTANCES[name].fit_outcome(samples, steady, transitions, iterations=2)
-    assert not outcome.converged and outcome.status == 0 and outcome.evaluations == 2
-    assert channel.name == name
-
-    # the same fit with room to finish
-    _, outcome = INSTANCES[name].fit_outcome(samples, steady, transitions)
-    assert outcome.converged and outcome.evaluations > 2
 
 
 def test_shifts_of_many_rows_are_brentq_on_each_row():
@@ -213,7 +163,7 @@ def test_batched_differences_take_the_steps_of_two_point(monkeypatch):
 
     def captured(fun, x0, jac, bounds, **options):
         found.update(fun=fun, x0=x0, jac=jac, bounds=bounds)
-        return SimpleNamespace(x=x0, status=1, nfev=1, cost=0.0, message="")
+        return SimpleNamespace(x=x0)
 
     monkeypatch.setattr(free, "least_squares", captured)
     samples = exact_samples(TRUE, np.geomspace(1 * PS, 700 * PS, 16))

@@ -5,7 +5,7 @@ import pytest
 
 from benches import playback as pb
 from efidel import arcs, corners, fit, pulses
-from efidel.channels import NO_SHIFT, from_dict
+from efidel.channels import from_dict
 from efidel.kit import open_kit
 
 CORNER = "typ_1p20V_25C"
@@ -18,7 +18,7 @@ def entry(instance="exp", cell="sg13g2_inv_2", related="A", pin="Y", when="", se
     found = {"instance": instance, "cell": cell, "related": related, "pin": pin, "when": when, "sense": sense,
              "slew": 18.6e-12, "load": 13e-15, "quiet": 2e-9, "step": 2e-12,
              "steady": {"rise": 34e-12, "fall": 33e-12}, "transition": {"rise": 33e-12, "fall": 27e-12},
-             "parameters": dict(EXP) if instance == "exp" else {"name": instance}, "shift": dict(NO_SHIFTS),
+             "parameters": dict(EXP) if instance == "exp" else {"name": instance},
              "smallest_pulse": {"high": {"ngspice": 30e-12}, "low": {"ngspice": 32e-12}}}
     found["name"] = fit.channel_name(found, CORNER)
     return found | changes
@@ -30,36 +30,43 @@ def write(path, entries, corner=CORNER, source="a" * 64):
 
 
 def inv_state(channels):
-    return pb.ArcState(INV, 18.6e-12, 13e-15, 2e-9, 2e-12, {"high": 30e-12, "low": 32e-12}, 0.5e-9, "negative_unate",
-                       channels)
+    return pb.ArcState(INV, 18.6e-12, 13e-15, 2e-9, 2e-12, {"high": 30e-12, "low": 32e-12}, 0.5e-9, channels)
 
 
-NO_SHIFTS = {polarity: NO_SHIFT.as_dict() | {"edges": list(fit.edges("negative_unate", polarity))}
-             for polarity in ("high", "low")}
-
-
-def played_at(channel, ratios, part="second"):
-    """Low pulses through the inverter whose second (fall) or first (rise) edge lies the given ratios of the
-    bound after the channel's; every delay here is above 40 ps, so the bound is 5% of it."""
+def samples_at(channel, ratios):
+    """Samples of the fall edge whose delay lies the given ratios of the bound above the channel's."""
     found = []
     for k, ratio in enumerate(ratios):
         T = 100e-12 + 50e-12 * k
-        width = T + channel.steady_up
-        first, second = channel.steady_up, float(channel.delta("fall", T))
-        assert first > 40e-12 and second > 40e-12
-        if part == "second":
-            second /= 1 + 0.05 * ratio
-        else:
-            first /= 1 + 0.05 * ratio
-        start = 3e-9 * (k + 1)
-        found.append({"polarity": "low", "driver": width, "wide": False, "input": [start, start + width],
-                      "output": [start + first, start + width + second]})
+        model = float(channel.delta("fall", T))
+        # delta + ratio * limit(delta) = model has delta = model / (1 + 0.05 ratio) above 40 ps
+        delta = model / (1 + 0.05 * ratio)
+        assert model > 40e-12
+        found.append({"polarity": "low", "edge": "fall", "driver": T, "width_in": T, "T": T, "delta": delta})
     return found
 
 
+# ---- the figures
+
+@pytest.mark.parametrize("ratios", [(0.99, 0.5), (0.5, 0.99)])
+def test_a_channel_within_its_bound_in_either_order(ratios):
+    name = entry()["name"]
+    found = pb.channel_ratios(inv_state({name: ("exp", EXP)}), samples_at(from_dict(EXP), ratios))
+    assert found[name]["ratio"] == pytest.approx(0.99, abs=1e-9)
+    assert pb.figures("channels", found, {name}, {})["released_exp"] == pytest.approx(0.99, abs=1e-9)
+
+
+@pytest.mark.parametrize("ratios", [(1.01, 0.2), (0.2, 1.01)])
+def test_a_channel_just_past_its_bound_in_either_order(ratios):
+    name = entry()["name"]
+    found = pb.channel_ratios(inv_state({name: ("exp", EXP)}), samples_at(from_dict(EXP), ratios))
+    figures = pb.figures("channels", found, {name}, {})
+    assert figures["released_exp"] == pytest.approx(1.01, abs=1e-9)
+    assert figures["released_count_exp"] == 1 and figures["listed_exp"] == 0
+
+
 def _results(**ratios):
-    return {f"exp/{CORNER}/sg13g2_inv_2/{name}": {"instance": "exp", "ratio": ratio, "first_ratio": 0.1}
-            for name, ratio in ratios.items()}
+    return {f"exp/{CORNER}/sg13g2_inv_2/{name}": {"instance": "exp", "ratio": ratio} for name, ratio in ratios.items()}
 
 
 @pytest.mark.parametrize("order", [("A1", "A2"), ("A2", "A1")])
@@ -316,8 +323,7 @@ def test_the_smallest_pulse_repeats_the_committed_fit(signoff_like):
     folder, corner, kit = signoff_like
     record = json.loads(open(f"models/channels/{CORNER}/sg13g2_inv_2.json").read())["channels"][0]
     recorded = {polarity: record["smallest_pulse"][polarity]["ngspice"] for polarity in ("high", "low")}
-    state = pb.ArcState(INV, record["slew"], record["load"], record["quiet"], record["step"], recorded, 0.5e-9,
-                        "negative_unate", {})
+    state = pb.ArcState(INV, record["slew"], record["load"], record["quiet"], record["step"], recorded, 0.5e-9, {})
     playing = pb.PlaybackBench("sg13g2_inv_2", corner, folder / "smallest", kit=kit)
     found = pb.play_pulses(playing, state)
     for polarity in ("high", "low"):
@@ -343,13 +349,11 @@ def test_the_edge_swap_takes_a_released_channel_past_the_bound():
     name = f"free/{CORNER}/sg13g2_a21oi_1/B1-Y@A1&!A2"
     (channel,) = [found for found in record["channels"] if found["name"] == name]
     (arc,) = [found for found in record["arcs"] if found["related"] == "B1" and found["when"] == "A1&!A2"]
-    found = fit.measured_pulses(arc)
-    played = [{"polarity": polarity, "input": list(pulse.input), "output": list(pulse.output)}
-              for polarity, kinds in found.pulses.items() for pulse in kinds["unseen"]]
+    samples = [{"edge": edge, "T": T, "delta": delta} for edge in ("rise", "fall") for T, delta in arc["unseen"][edge]]
     state = pb.ArcState(arcs.Arc("sg13g2_a21oi_1", "B1", "Y", (("A1", 1), ("A2", 0)), "negative_unate"),
-                        0, 0, 0, 0, {}, 0, "negative_unate", {name: ("free", channel["parameters"], channel["shift"])})
-    honest = pb.channel_ratios(state, played)[name]
-    state.channels[name] = ("free", _swapped_free(channel["parameters"]), channel["shift"])
-    swapped = pb.channel_ratios(state, played)[name]
-    assert honest["ratio"] == pytest.approx(channel["unseen_ratio"], abs=1e-6)
-    assert max(honest["ratio"], honest["first_ratio"]) < 5 < min(swapped["ratio"], swapped["first_ratio"])
+                        0, 0, 0, 0, {}, 0, {name: ("free", channel["parameters"])})
+    honest = pb.figures("channels", pb.channel_ratios(state, samples), {name}, {})
+    state.channels[name] = ("free", _swapped_free(channel["parameters"]))
+    swapped = pb.figures("channels", pb.channel_ratios(state, samples), {name}, {})
+    assert honest["released_free"] == pytest.approx(channel["unseen_ratio"], abs=1e-6)
+    assert honest["released_free"] < 1 < 5 < swapped["released_free"]

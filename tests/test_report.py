@@ -38,7 +38,7 @@ def test_a_corner_the_kit_does_not_ship_is_quoted_from_the_note(tmp_path):
         report.kit_median(path, "nokit_0p90V_25C")
 
 
-def _channel(name, when, unseen, pulse=0.5, instance="exp", first=0.3, converged=True):
+def _channel(name, when, unseen, pulse=0.5, instance="exp"):
     parameters = {"exp": {"name": "exp", "tp": 1e-12, "tau_up": 2e-11, "tau_down": 3e-11, "vth": 0.4},
                   "free": {"name": "free", "steady_up": 3e-11, "steady_down": 2e-11, "knots": [-1e-10, 0.0, 1e-10],
                            "shape": [-1.0, 0.0, 1.0], "slope_left": 1e10, "slope_right": 1e10}}[instance]
@@ -51,10 +51,7 @@ def _channel(name, when, unseen, pulse=0.5, instance="exp", first=0.3, converged
             "first_edge_shift": {"high": {"edge": "fall", "shift": -4.75e-12, "width": 1.2e-10, "ratio": 0.79},
                                  "low": {"edge": "rise", "shift": 1e-12, "width": 6e-11, "ratio": 0.5}},
             "smallest_pulse": {"high": {"ngspice": 3e-11, "model": 3.1e-11, "ratio": pulse},
-                               "low": {"ngspice": 3e-11, "model": 2.9e-11, "ratio": 0.4}},
-            "unseen_before": 2 * unseen, "first_edge": {"before": 2.1, "after": first},
-            "largest_shift": {"shift": 4.25e-12}, "steady_error": {"rise": 0.61, "fall": 0.0},
-            "fit": {"converged": converged, "evaluations": 17 if converged else 1000}, "step_proof": {"passed": True, "worst": 0.05, "source": "this run"}}
+                               "low": {"ngspice": 3e-11, "model": 2.9e-11, "ratio": 0.4}}}
 
 
 def _channel_files(tmp_path, inverter, nand):
@@ -86,9 +83,7 @@ def test_channel_report_lists_every_miss(tmp_path):
                                  ["inv", "nand"]).read_text()
     assert "2 of 3 channels miss" in text
     assert "| -4.75 (0.79) |" in text
-    misses, released = text.split("## Released")
-    assert "- inv:" in misses and "- nand:" in misses and "- nand-ok:" not in misses
-    assert "- nand-ok: unseen points 0.99, first edge 0.30" in released.split("## Convergence")[0]
+    assert "- inv:" in text and "- nand:" in text and "- nand-ok:" not in text
 
 
 def test_channel_report_needs_every_cell(tmp_path):
@@ -102,16 +97,13 @@ def test_channel_report_needs_channels(tmp_path):
         report.write_channels(_channel_files(tmp_path, [], []), "c", tmp_path / "r.md", "a test", ["inv", "nand"])
 
 
-def test_a_first_edge_miss_and_a_stopped_fit_are_listed(tmp_path):
-    late = _channel("inv", "", 0.3, first=2.34)
-    stopped = _channel("inv-free", "", 0.3, instance="free", converged=False)
-    text = report.write_channels(_channel_files(tmp_path, [late, stopped], [_channel("nand", "B&C", 0.5)]), "c",
-                                 tmp_path / "r.md", "a test", ["inv", "nand"]).read_text()
-    assert "2 of 3 channels miss" in text and "- inv: unseen points 0.30, first edge 2.34" in text
-    assert "the fit stopped at its limit after 1000 evaluations" in text
-    assert "1 fits stopped at their evaluation limit and are never released: inv-free." in text
-    assert "| 2.10, 2.34 | +4.25 | 0.61, 0.00 |" in text
-    assert "| inv | 0.20 | 0.30 | 0.30 | 0.30 |" not in text and "| inv | 0.20 | 0.30 | 0.30 |" not in text
+def test_a_first_edge_miss_is_listed(tmp_path):
+    late = _channel("inv", "", 0.3)
+    late["first_edge_shift"]["low"]["ratio"] = 2.34
+    text = report.write_channels(_channel_files(tmp_path, [late], [_channel("nand", "B&C", 0.5)]), "c", tmp_path / "r.md",
+                                 "a test", ["inv", "nand"]).read_text()
+    assert "1 of 2 channels miss" in text and "first edge 2.34" in text
+    assert "miss only on the first edge, which the cell moves and no single-history channel can: inv." in text
 
 
 def _tables_root(tmp_path, with_channels):
@@ -159,18 +151,3 @@ def test_a_grid_run_without_the_between_check_says_so(tmp_path):
     path.write_text(json.dumps(data))
     text = report.write(root, "c", tmp_path / "r.md", cells=["sg13g2_nand3_1"]).read_text()
     assert "| sg13g2_nand3_1 | 3 | 3 x 3 | not run | 0 | 0 |" in text
-
-
-def test_the_step_proof_of_each_arc_state_or_its_absence(tmp_path):
-    proof = {"step": 1e-12, "worst_sample": 0.137, "runs": 31, "seconds": 12.4,
-             "smallest": {"step": 35.41e-12, "reference": 35.39e-12, "ratio": 0.01},
-             "samples": [{"ratio": 0.137}, {"ratio": "threshold"}, {"ratio": 0.02}, {"ratio": 0.0}]}
-    folder = _channel_files(tmp_path, [_channel("inv", "", 0.5)], [_channel("nand", "B&C", 0.5)])
-    for cell, when, found in (("inv", "", {"high": proof, "low": proof}), ("nand", "B&C", None)):
-        path = folder / "c" / f"{cell}.json"
-        data = json.loads(path.read_text())
-        data["arcs"] = [{"cell": cell, "related": "A", "pin": "Y", "when": when, "step_proof": found}]
-        path.write_text(json.dumps(data))
-    text = report.write_channels(folder, "c", tmp_path / "r.md", "a test", ["inv", "nand"]).read_text()
-    assert "| inv A->Y | high | 1 | 0.137 | 35.41 (35.39) | 0.010 | 1 | 31 | 12 |" in text
-    assert "These arc states did not run the proof in this build: nand A->Y when B&C." in text

@@ -21,8 +21,6 @@ def _channel(corner, when, instance="exp", unseen=0.5, floor=0.2, steady=(20, 40
             "pin": "Y", "when": when, "unseen_ratio": unseen, "fitted_ratio": 0.3, "floor": floor,
             "smallest_pulse": {"high": {"ratio": 0.6, "ngspice": 31.5 * PS}, "low": {"ratio": 0.7, "ngspice": 28.25 * PS}},
             "first_edge_shift": {"high": {"ratio": 0.8}, "low": {"ratio": 1.1}},
-            "first_edge": {"before": 1.3, "after": 1.1}, "fit": {"converged": True, "evaluations": 20},
-            "step_proof": {"passed": True, "worst": 0.05, "source": "this run"},
             "steady": {"rise": steady[0] * PS, "fall": steady[1] * PS},
             "history_error": {"rise": 0.5 * PS, "fall": -1.25 * PS}}
 

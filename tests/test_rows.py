@@ -32,63 +32,38 @@ def test_a_playback_further_above_the_fit_than_the_slack_is_stated_beside_it():
 
 def test_a_row_with_both_figures_holds_efidel_run_to_the_fit_and_the_bench_to_the_playback():
     found = rows.entry_rows(_entry(unseen=1.7412, high=0.5, low=0.5, first_edge=0.5),
-                            *_played(unseen=1.9977, high=0.5, low=0.5, first_edge=0.5))
+                            *_played(unseen=1.9977, high=0.5, low=0.5))
     assert found[0] == (f"channel:{NAME}", "unseen points 1.75 times the bound (5% or 2 ps) in the fit and 2.00 in the "
-                                           "playback, second edge after the pulse shift: the fit 1.74, the playback "
-                                           "2.00; floor 0.00")
+                                           "playback: the fit 1.74, the playback 2.00; floor 0.00")
     key, reason = found[0]
     assert fit.listed_figure(key, reason) == 1.75
     assert playback.listing(found[:1], [CORNER]) == {NAME: {"unseen": 2.0}}
-    pulse = rows.entry_rows(_entry(unseen=0.5, high=1.3, low=0.5, first_edge=0.5), *_played(unseen=0.5, high=1.6, first_edge=0.5))
+    pulse = rows.entry_rows(_entry(unseen=0.5, high=1.3, low=0.5, first_edge=0.5), *_played(unseen=0.5, high=1.6))
     assert pulse[-1][1].startswith("smallest pulse 1.30 times the bound from ngspice's in the fit and 1.60 in the "
                                   "playback: the fit 1.30, the playback 1.60")
     assert playback.listing([row for row in pulse if row[0].startswith("pulse:")], [CORNER]) == {NAME: {"high": 1.6}}
 
 
-def _entry(unseen=4.2424, high=1.2, low=0.9, first_edge=2.5, converged=True):
+def _entry(unseen=4.2424, high=1.2, low=0.9, first_edge=2.5):
     return {"name": NAME, "cell": "sg13g2_inv_2", "related": "A", "when": "", "instance": "exp",
             "unseen_ratio": unseen, "floor": 0.0, "cancellation_distance": 0.6e-12,
-            "first_edge": {"before": 3.1, "after": first_edge}, "largest_shift": {"shift": 4.7e-12},
-            "fit": {"converged": converged, "evaluations": 200, "cost": 36.2}, "step_proof": {"passed": True, "worst": 0.05, "source": "this run"},
+            "first_edge_shift": {"high": {"shift": 4.7e-12, "width": 35.4e-12, "ratio": first_edge},
+                                 "low": {"shift": 4.8e-12, "width": 36.8e-12, "ratio": 1.1}},
             "smallest_pulse": {"high": {"ratio": high}, "low": {"ratio": low}}}
 
 
-def _played(unseen=4.13, high=1.22, low=0.95, first_edge=2.48):
-    return ({NAME: {"ratio": unseen, "first_ratio": first_edge}},
-            {NAME: {"polarities": {"high": {"ratio": high}, "low": {"ratio": low}}}})
+def _played(unseen=4.13, high=1.22, low=0.95):
+    return ({NAME: {"ratio": unseen}}, {NAME: {"polarities": {"high": {"ratio": high}, "low": {"ratio": low}}}})
 
 
 def test_the_rows_of_one_channel():
     found = rows.entry_rows(_entry(), *_played())
     assert [key for key, _ in found] == [f"channel:{NAME}", f"channel:{NAME}/first-edge", f"pulse:{NAME}/high"]
-    assert found[0][1].startswith("unseen points 4.25 times the bound (5% or 2 ps), second edge after the pulse shift: "
-                                  "the fit 4.24, the playback 4.13")
-    assert found[1][1] == ("first output edge 2.50 times the bound after the pulse shift: the fit 2.50, the playback 2.48; "
-                           "3.10 before it, largest shift +4.70 ps")
-    assert fit.listed_figure(*found[1]) == 2.5
+    assert found[0][1].startswith("unseen points 4.25 times the bound (5% or 2 ps): the fit 4.24, the playback 4.13")
+    assert found[1][1].startswith("first output edge +4.70 ps from the steady delay at a 35.4 ps pulse, 2.50 times")
     assert found[2][1].startswith("smallest pulse 1.22 times the bound from ngspice's: the fit 1.20, the playback 1.22")
     with pytest.raises(rows.RowsError, match="not played back"):
         rows.entry_rows(_entry(), {}, _played()[1])
-
-
-def test_a_fit_that_stopped_has_a_row_without_a_figure():
-    found = rows.entry_rows(_entry(unseen=0.5, high=0.5, low=0.5, first_edge=0.5, converged=False),
-                            *_played(unseen=0.5, high=0.5, low=0.5, first_edge=0.5))
-    assert found == [(f"fit:{NAME}", "the fit stopped at its evaluation limit after 200 evaluations, cost 36.2, so it "
-                                     "is never released")]
-    assert playback.listing(found, [CORNER]) == {NAME: {}}
-
-
-def test_an_arc_state_without_a_proven_step_has_a_row_without_a_figure():
-    failed = {"passed": False, "worst": 0.81, "source": "committed run"}
-    for proof, reason in ((failed, "the step proof of its arc state failed in the committed run: samples near the "
-                                    "smallest pulse lie 0.81 of the bound from a 0.2 ps run, where the method allows "
-                                    "0.2, so it is never released"),
-                          (None, "its arc state has no step proof, so it is never released")):
-        found = rows.entry_rows(_entry(unseen=0.5, high=0.5, low=0.5, first_edge=0.5) | {"step_proof": proof},
-                                *_played(unseen=0.5, high=0.5, low=0.5, first_edge=0.5))
-        assert found == [(f"step:{NAME}", reason)]
-        assert playback.listing(found, [CORNER]) == {NAME: {}}
 
 
 def _setup(tmp_path, source="a" * 64, bench_source=None):
@@ -108,8 +83,7 @@ def test_a_corner_s_first_rows_come_from_the_fit_alone(tmp_path):
     missed, _ = _setup(tmp_path)
     found = rows.corner_rows(CORNER, missed)
     assert [key for key, _ in found] == [f"channel:{NAME}", f"channel:{NAME}/first-edge", f"pulse:{NAME}/high"]
-    assert found[0][1].startswith("unseen points 4.25 times the bound (5% or 2 ps), second edge after the pulse shift: "
-                                  "the fit 4.24; floor")
+    assert found[0][1].startswith("unseen points 4.25 times the bound (5% or 2 ps): the fit 4.24; floor")
     assert found[2][1].startswith("smallest pulse 1.20 times the bound from ngspice's: the fit 1.20; the cell's")
 
 

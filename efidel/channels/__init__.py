@@ -1,12 +1,11 @@
 """Involution channel instances, chosen by the name in a channel file."""
 
-from .base import (EDGES, Channel, Outcome, Residual, cancellation_point, involution_residual, involution_samples,
+from .base import (EDGES, Channel, Residual, cancellation_point, involution_residual, involution_samples,
                    smallest_pulse)
 from .exp import ExpChannel
 from .floor import involution_floor
 from .free import FreeChannel
 from .hill import HillChannel
-from .shift import NO_SHIFT, PulseShift, by_second_edge, fit_shift, interval_shifts, shift_trace
 
 INSTANCES = {channel.name: channel for channel in (ExpChannel, HillChannel, FreeChannel)}
 
@@ -18,6 +17,5 @@ def from_dict(data):
         raise ValueError(f"unknown channel instance {name!r}; known: {', '.join(INSTANCES)}")
     return INSTANCES[name].from_dict(data)
 
-__all__ = ["EDGES", "INSTANCES", "NO_SHIFT", "Channel", "ExpChannel", "FreeChannel", "HillChannel", "Outcome", "PulseShift",
-           "Residual", "by_second_edge", "cancellation_point", "fit_shift", "from_dict", "interval_shifts",
-           "involution_floor", "involution_residual", "involution_samples", "shift_trace", "smallest_pulse"]
+__all__ = ["EDGES", "INSTANCES", "Channel", "ExpChannel", "FreeChannel", "HillChannel", "Residual", "cancellation_point",
+           "from_dict", "involution_floor", "involution_residual", "involution_samples", "smallest_pulse"]

@@ -173,22 +173,6 @@ def smallest_pulse(channel, first_edge, second_edge):
     return channel.cancellation_point(second_edge) + channel.steady(first_edge)
 
 
-class Outcome(NamedTuple):
-    """How a least-squares fit ended, from scipy's result."""
-
-    converged: bool
-    evaluations: int
-    cost: float
-    status: int
-    message: str
-
-    @classmethod
-    def of(cls, solution):
-        # status 0 is the evaluation limit
-        return cls(int(solution.status) > 0, int(solution.nfev), float(solution.cost), int(solution.status),
-                   str(solution.message))
-
-
 class Residual(NamedTuple):
     up: float    # worst |-delta_down(-delta_up(T)) - T|
     down: float  # worst |-delta_up(-delta_down(T)) - T|

@@ -7,7 +7,7 @@ import mpmath
 import numpy as np
 from scipy.optimize import least_squares
 
-from .base import PRECISE_DIGITS, Outcome, WaveformChannel, check_edge, check_samples, sample_residuals, shaped, times
+from .base import PRECISE_DIGITS, WaveformChannel, check_edge, check_samples, sample_residuals, shaped, times
 
 ITERATIONS = 200
 PICO = 1e-12  # the fit works in ps, so that its steps are of one size
@@ -88,10 +88,6 @@ class ExpChannel(WaveformChannel):
 
     @classmethod
     def fit(cls, samples, steady, transitions, iterations=ITERATIONS):
-        return cls.fit_outcome(samples, steady, transitions, iterations)[0]
-
-    @classmethod
-    def fit_outcome(cls, samples, steady, transitions, iterations=ITERATIONS):
         """Bounded least squares of both functions at once, each residual over the bound at its measured value.
 
         samples: {"rise": [(T, delta)], "fall": [...]}, steady and transitions {"rise": s, "fall": s}.
@@ -108,4 +104,4 @@ class ExpChannel(WaveformChannel):
             return sample_residuals(cls(*(parameters * units)), samples, steady)
 
         solution = least_squares(residuals, first, bounds=(lower, upper), max_nfev=iterations, method="trf")
-        return cls(*(solution.x * units)), Outcome.of(solution)
+        return cls(*(solution.x * units))

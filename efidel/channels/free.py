@@ -7,14 +7,15 @@ import mpmath
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from .base import (EDGES, PRECISE_DIGITS, Channel, Outcome, check_edge, check_samples, finite_parameters,
-                   sample_residuals, shaped, times)
+from .base import (EDGES, PRECISE_DIGITS, Channel, check_edge, check_samples, finite_parameters, sample_residuals,
+                   shaped, times)
 from .exp import ExpChannel
 
-# A knot at every second fitted width of each edge and a bending weight of 0.3 were chosen among fixed
-# candidates by their unseen figures on the committed samples of both corners.
-KNOT_EVERY = 2
-SMOOTHING = 0.3
+# knot count, fixed before any unseen sample was looked at
+KNOTS_PER_SIDE = 5
+
+# bending penalty, whose form was changed after the first fit's unseen figures had been seen
+SMOOTHING = 0.1
 ITERATIONS = 1000
 TOLERANCE = 1e-12
 
@@ -543,20 +544,13 @@ class FreeChannel(Channel):
     # fit
     @staticmethod
     def knot_positions(samples):
-        """The knot at p = 0 and, on each side, the output widths of every second fitted sample and the widest.
-
-        Knots sit only at sample widths, because a knot inside a gap between samples lets s swing there
-        (geometric knots did so between the two smallest rise widths of sg13g2_xor2_1 A with B high).
-        """
+        """The knot at p = 0 and KNOTS_PER_SIDE on each side, geometric over the fitted samples' own range."""
         sides = []
         for edge in EDGES:
-            widths = sorted({abs(t + d) for t, d in samples[edge]})
-            if len(widths) < 2 or not widths[0] > 0:
+            widths = sorted(abs(t + d) for t, d in samples[edge])
+            if len(widths) < 2 or not widths[0] > 0 or not widths[-1] > widths[0]:
                 raise ValueError(f"the {edge} samples need two distinct output widths above zero to place knots")
-            picked = widths[::KNOT_EVERY]
-            if picked[-1] != widths[-1]:
-                picked.append(widths[-1])
-            sides.append(np.array(picked))
+            sides.append(np.geomspace(widths[0], widths[-1], KNOTS_PER_SIDE))
         return np.concatenate([-sides[1][::-1], [0.0], sides[0]])
 
     @staticmethod
@@ -583,10 +577,6 @@ class FreeChannel(Channel):
 
     @classmethod
     def fit(cls, samples, steady, transitions, iterations=ITERATIONS):
-        return cls.fit_outcome(samples, steady, transitions, iterations)[0]
-
-    @classmethod
-    def fit_outcome(cls, samples, steady, transitions, iterations=ITERATIONS):
         """Least squares of the shape and both tail slopes, with both steady delays as measured.
 
         The start is the exp channel fitted to the same samples, and a penalty on the bending of s keeps
@@ -594,7 +584,7 @@ class FreeChannel(Channel):
         """
         check_samples(samples, steady)
         knots = cls.knot_positions(samples)
-        centre = int(np.flatnonzero(knots == 0.0)[0])
+        centre = KNOTS_PER_SIDE
         values, left, right = cls.curve_of(ExpChannel.fit(samples, steady, transitions), knots)
 
         lower = [-SHAPE_LIMIT] * (len(knots) - 1) + [math.log(SLOPE_LIMITS[0])] * 2
@@ -642,7 +632,7 @@ class FreeChannel(Channel):
 
         solution = least_squares(residuals, first, jac=jacobian, bounds=(lower, upper), max_nfev=iterations,
                                  method="trf", ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE)
-        return channel(solution.x), Outcome.of(solution)
+        return channel(solution.x)
 
 
 def _differences(residual_rows, x, lower, upper):

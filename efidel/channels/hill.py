@@ -7,7 +7,7 @@ import mpmath
 import numpy as np
 from scipy.optimize import least_squares
 
-from .base import PRECISE_DIGITS, Outcome, WaveformChannel, check_edge, check_samples, sample_residuals, shaped, times
+from .base import PRECISE_DIGITS, WaveformChannel, check_edge, check_samples, sample_residuals, shaped, times
 
 ITERATIONS = 200
 PICO = 1e-12
@@ -112,10 +112,6 @@ class HillChannel(WaveformChannel):
 
     @classmethod
     def fit(cls, samples, steady, transitions, iterations=ITERATIONS):
-        return cls.fit_outcome(samples, steady, transitions, iterations)[0]
-
-    @classmethod
-    def fit_outcome(cls, samples, steady, transitions, iterations=ITERATIONS):
         """Bounded least squares of Tp, both taus and n_down / n_up, with Vth 0.5 and n_up 1."""
         check_samples(samples, steady)
         if any(edge not in transitions for edge in ("rise", "fall")):
@@ -135,4 +131,4 @@ class HillChannel(WaveformChannel):
             return sample_residuals(channel(parameters), samples, steady)
 
         solution = least_squares(residuals, first, bounds=(lower, upper), max_nfev=iterations, method="trf")
-        return channel(solution.x), Outcome.of(solution)
+        return channel(solution.x)

@@ -2,7 +2,7 @@
 
 Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it measures as NLDM Liberty. Its purpose is a delay calculator that follows every transition through involution channels, so that a short pulse at a reduced supply can be seen to die or get through. This release holds the backbone (libngspice through ctypes, one testbench per cell for the tables and the pulse trains, NLDM tables measured from each input state's operating point) for all six cells at both corners, the kit's nominal typ_1p20V_25C and the sensor front end's typ_0p90V_25C, and three involution channel instances fitted from pulse trains (exp, Hill and a free involution curve) for each of their 20 arc states at each corner, with each arc state's involution floor. Sign-off's arcs check passes for the six cells at both corners, and its reference check at the nominal corner (`reports/nldm_typ_1p20V_25C.md`, `reports/nldm_typ_0p90V_25C.md`). The kit ships no tables at 0.90 V, so the reference check has nothing to compare there, as sign-off's note says.
 
-Five channels are released, all of them free channels: sg13g2_inv_2 A at both corners, and sg13g2_buf_8 A, sg13g2_a21oi_1 A2 with A1 high and B1 with A1 and A2 low at typ_1p20V_25C (`models/channels/CORNER.json`). Each plays both output edges of pulses the fit never saw within the bound, after moving each output pulse by its pulse shift `e(p)`, and its smallest pulse too. The other 115 channels miss and stand in `signoff/pending` with their figures (`reports/channels_typ_1p20V_25C.md`, `reports/channels_typ_0p90V_25C.md`, and both corners side by side in `reports/corners.md`). The pulse samples near cancellation now run at a 1 ps step that each arc state proves against a 0.2 ps run, and on those samples 15 arc states at 1.2 V and 16 at 0.9 V have involution floors above 1 (up to 11.2 on sg13g2_xor2_1 A with B low), so no single involution channel can meet the bound on all of their samples. The exp and Hill channels now answer for their own steady delays, which they miss by up to 1.65 and 4.26 times the bound. Note that a release judges each output edge, not the output width, and the released channels put the width of unseen pulses up to 1.32 times the bound off (sg13g2_inv_2 at 0.9 V), which is listed as open. The circuits and the delay calculator are listed as open too.
+No channel is released yet. Each of the 120 channels misses, and each miss stands in `signoff/pending` with its figure (`reports/channels_typ_1p20V_25C.md`, `reports/channels_typ_0p90V_25C.md`, and both corners side by side in `reports/corners.md`). At 1.2 V the free channel meets the unseen-point bound on sg13g2_inv_2, sg13g2_buf_8 and two states of sg13g2_a21oi_1 B1, but 15 of the 20 arc states move the first output edge of short pulses by more than the bound (16 at 0.90 V), which no single-history channel can follow, and 12 have floors above 1 (up to 8.5 on sg13g2_xor2_1 A with B low), so no involution channel can meet the bound on all of their samples. At 0.90 V every instance fits worse (the free channel's median unseen ratio goes from 1.42 to 2.78), and 9 arc states have floors above 1. The circuits and the delay calculator are listed as open too.
 
 ## Commands
 
@@ -14,7 +14,7 @@ Run the tests:
 
     .venv/bin/python -m pytest -q
 
-`efidel run` gives each cell at each corner one worker process, all in one pool, which loads the cell's testbench once, measures its NLDM tables and then the pulse samples of every arc state, proves their time step against a 0.2 ps run, and fits every channel instance and its pulse shift to them. It writes `build/char/CORNER/CELL.json` (the measured tables), `build/channels/CORNER/CELL.json` (the edge times of every pulse, the step proof and the fits), one run folder per cell under `build/runs/`, holding the deck as loaded and the ngspice log, and then each corner's files: `build/liberty/efidel_CORNER.lib`, the released channel file `build/channels/CORNER.json`, the listed misses in `build/channels/CORNER.missed.json` and the figures of both in `build/channels/CORNER.figures.json`. It stops with an error when a channel misses without a row in `signoff/pending`, when a listed channel now passes, and when a row's figure is more than 0.05 from the measured one. With `--cells` and `--models models`, the cells not run come from the committed records, which is how CI builds the library, and `--proof-cells` names the cells whose arc states run the step proof (every cell run, by default).
+`efidel run` gives each cell at each corner one worker process, all in one pool, which loads the cell's testbench once, measures its NLDM tables and then the pulse samples of every arc state, and fits every channel instance to them. It writes `build/char/CORNER/CELL.json` (the measured tables), `build/channels/CORNER/CELL.json` (the pulse samples and fits), one run folder per cell under `build/runs/`, holding the deck as loaded and the ngspice log, and then each corner's files: `build/liberty/efidel_CORNER.lib`, the released channel file `build/channels/CORNER.json`, the listed misses in `build/channels/CORNER.missed.json` and the figures of both in `build/channels/CORNER.figures.json`. It stops with an error when a channel misses without a row in `signoff/pending`, when a listed channel now passes, and when a row's figure is more than 0.05 from the measured one. With `--cells` and `--models models`, the cells not run come from the committed records, which is how CI builds the library.
 
 | command | what it does |
 |---|---|
@@ -27,7 +27,7 @@ Run the tests:
 | `efidel report --corners C1 C2` | writes both corners' tables and channels side by side |
 | `efidel corners`, `efidel pending` | list the corners and the open items |
 | `.venv/bin/python -m benches.playback channels` (or `pulses`) | the sign-off benches, which `signoff run` starts at every corner with a library |
-| `.venv/bin/python -m benches.rows --corner C --missed F --played DIR` | writes the corner's `channel:`, `pulse:` and `fit:` rows from the fit and the benches' results |
+| `.venv/bin/python -m benches.rows --corner C --missed F --played DIR` | writes the corner's `channel:` and `pulse:` rows from the fit and the benches' results |
 | `.venv/bin/python -m benches.report --corner C --played DIR --run WORDS --out F` | writes the playback report of a sign-off run |
 
 All six cells at both corners take about 33 minutes on 8 cores, far longer than CI may, so the committed files under `models/` come from such a run (`models/README.md`). `.ci/run` runs the tests, checks the stamps of the committed files, re-measures sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_a21oi_1 at both corners on their committed grids, writes each corner's library from them and the committed records of the other three cells, maps the small design onto both libraries, and signs off. The method is described in `doc/method.rst`.
@@ -36,7 +36,7 @@ All six cells at both corners take about 33 minutes on 8 cores, far longer than 
 
 The project needs the `signoff` command, which is installed on the machine and not part of this repository. `signoff run signoff/efidel.toml` re-simulates the written Liberty against the kit's transistor netlists, compares it with the kit's own tables, and checks that OpenSTA and Yosys read it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is named in `signoff/pending`. CI prints that list with `efidel pending`, which fails when a row would hold an accuracy check open (the kit median, the arcs, the unseen points or the timed paths), since those must pass.
 
-The channel files are played back by two benches of ours (`benches/playback.py`), which sign-off runs at both corners: `channels` plays both edges of pulses at widths the fit never used, each channel from its own steady delay and moved by its pulse shift, and `pulses` judges its smallest pulse. A released channel must come within the bound, and a listed one within the figure that its row states. Both fail unless every channel that the locked cells call for is released or listed. The planted fault `tests/faults/a21oi_edge_swap.patch`, which swaps the two delay functions of sg13g2_a21oi_1 B1 where the channel files are written, must be caught by the channels bench, and so must `tests/faults/shift_sign.patch`, which turns over the pulse shift of sg13g2_inv_2. The benches' figures are in `reports/playback_typ_1p20V_25C.md` and `reports/playback_typ_0p90V_25C.md`, and the time they take in `reports/ci_budget.md`. Signoff 1.6c drops its check that every locked corner has a library once the configuration holds these benches' rows, so `python3 -m benches.corners` checks in CI that both corners keep their libraries.
+The channel files are played back by two benches of ours (`benches/playback.py`), which sign-off runs at both corners: `channels` judges every channel at widths the fit never used, and `pulses` its smallest pulse. A released channel must come within the bound, and a listed one within the figure that its row states. Both fail unless every channel that the locked cells call for is released or listed. The planted fault `tests/faults/a21oi_edge_swap.patch`, which swaps the two delay functions of sg13g2_a21oi_1 B1 where the channel files are written, must be caught by the channels bench. The benches' figures are in `reports/playback_typ_1p20V_25C.md` and `reports/playback_typ_0p90V_25C.md`, and the time they take in `reports/ci_budget.md`. Signoff 1.6c drops its check that every locked corner has a library once the configuration holds these benches' rows, so `python3 -m benches.corners` checks in CI that both corners keep their libraries.
 
 `signoff/efidel.limits.toml` is a locked copy of the specification's kit, corners and cells, and must not be edited here.
 

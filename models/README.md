@@ -6,7 +6,7 @@ These files are a copy of both corners' builds, made by one `efidel run` on all 
 |---|---|
 | `CORNER.run.json` | the run that made the corner's files, its source hash and each cell's performance |
 | `char/CORNER/CELL.json` | the measured NLDM tables, pin capacitances and leakage states of a cell |
-| `channels/CORNER/CELL.json` | the edge times of every pulse of every arc state of a cell, its step proof, and every channel instance and pulse shift fitted to them |
+| `channels/CORNER/CELL.json` | the pulse samples of every arc state of a cell and every channel instance fitted to them |
 | `liberty/efidel_CORNER.lib` | the corner's Liberty, written from the six records |
 | `channels/CORNER.json` | the released channels |
 | `channels/CORNER.missed.json` | the channels that miss and stand in `signoff/pending`, marked as never released |
