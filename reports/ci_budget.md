@@ -36,3 +36,7 @@ The checks other than the faults run side by side, so their times overlap, and t
 ## Before this commit
 
 The same run on a clean clone of commit b2557c2 ended green after 60 min 18 s, past the limit. There the tests ran before the sample (tests done at 2 min 42 s, sample at 36 min 12 s), and the pulses bench halved a bracket of 0.8 to 1.4 times the recorded width ten times per polarity (440 runs per corner), so the spec stage took 923 s and the faults 520 s. The pulses bench now starts each bisection from the driver width that the record gives for the smallest pulse (246 runs per corner), and the tests run beside the sample.
+
+## A second run
+
+The same run on a clean clone of commit d87d929, whose sources are those of c8ddec6 (it changed only this report, a pending row and the design review), ended green after 59 min 10 s: setup at 0 min 26 s, the sample and the tests at 35 min 44 s, mapping at 35 min 46 s and sign-off at 59 min 8 s (logic 329 s, arcs 620 s, spec 687 s, faults 714 s). Two runs of the same sources on this machine thus lay 4 min 10 s apart, and the slower one ended less than a minute inside the limit, so the next stage that joins CI must first take time out of it.
