@@ -11,6 +11,15 @@ from . import pending as pending_list
 from .characterise import CharacterisationError, characterise
 from .kit import KitError
 
+MODELS = "models"
+
+
+def known_cells(cells):
+    unknown = [cell for cell in cells if cell not in arcs.FUNCTIONS]
+    if unknown:
+        raise KitError(f"unknown cells: {', '.join(unknown)}; the cells are {', '.join(arcs.CELLS)}")
+    return cells
+
 
 def each_cell(worker, work, jobs):
     """One fresh process per cell, each with its own libngspice and run folder."""
@@ -42,6 +51,15 @@ def run_fit(corner, cells, build, jobs, pending, slew=None, load=None, refit=Fal
         pending_list.rows(pending)
     except pending_list.PendingError as error:
         raise CharacterisationError(str(error)) from error
+
+    # what the channel files and the fits take from elsewhere, before any cell is fitted
+    schedule.check_standing(corner, cells, build, models, ("channels",))
+    if not refit and load is None:
+        schedule.load_record(corner, build, models)
+        if fit.LOAD_CELL not in cells:
+            # the load cell is not fitted here, so its record is the one that the corner's files take
+            load = fit.characteristic_load(build, corner, models, committed_first=True)
+
     each_cell(_fit_one, [(cell, corner, build, slew, load, refit, models) for cell in cells], jobs)
     return schedule.write_channels(corner, cells, build, pending, models)
 
@@ -49,10 +67,7 @@ def run_fit(corner, cells, build, jobs, pending, slew=None, load=None, refit=Fal
 def run_corners(options):
     """Every cell of every corner in one pool, then each corner's Liberty and channel files."""
     chosen = [corners.find(name) for name in dict.fromkeys(options.corner)]
-    cells = options.cells or list(arcs.CELLS)
-    unknown = [cell for cell in cells if cell not in arcs.FUNCTIONS]
-    if unknown:
-        raise KitError(f"unknown cells: {', '.join(unknown)}")
+    cells = known_cells(options.cells or list(arcs.CELLS))
     pending_list.rows(options.pending)
     if options.committed_grid and not options.models:
         raise CharacterisationError("--committed-grid needs --models")
@@ -60,20 +75,19 @@ def run_corners(options):
     unknown = [cell for cell in proven if cell not in cells]
     if unknown:
         raise KitError(f"--proof-cells names cells that are not run: {', '.join(unknown)}")
-    for paths in schedule.run_cells(chosen, cells, options.build, options.jobs, options.models, options.slew,
-                                    options.load, options.committed_grid, proven):
-        print(f"wrote {', '.join(paths)}")
+    schedule.run_cells(chosen, cells, options.build, options.jobs, options.models, options.slew, options.load,
+                       options.committed_grid, proven)
     failed = []
     for corner in chosen:
-        print(f"wrote {schedule.write_liberty(corner, cells, options.build, options.models)}")
         try:
-            print(f"wrote {schedule.write_channels(corner, cells, options.build, options.pending, options.models)}")
+            for path in schedule.write_corner(corner, cells, options.build, options.pending, options.models, timed=True):
+                print(f"wrote {path}")
         except CharacterisationError as error:
             # the other corners' files are still written, so that every corner's misses are seen at once
             print(f"efidel: {corner.name}: {error}", file=sys.stderr)
             failed.append(corner.name)
     if failed:
-        raise CharacterisationError(f"the channel files of {', '.join(failed)} were refused")
+        raise CharacterisationError(f"the files of {', '.join(failed)} were refused")
 
 
 def main(argv=None):
@@ -93,7 +107,8 @@ def main(argv=None):
         command.add_argument("--cells", nargs="+", default=None, help="default: every cell")
         command.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
         command.add_argument("--models", default=None,
-                             help="committed models whose records stand in for the cells not run (e.g. models)")
+                             help="committed models whose records stand in for the cells not run, before those "
+                                  f"in the build (default: {MODELS}, when that folder exists)")
         if name in ("run", "fit", "liberty"):
             command.add_argument("--pending", default="signoff/pending")
         if name in ("run", "fit"):
@@ -111,7 +126,8 @@ def main(argv=None):
     keeping.add_argument("--corner", required=True)
     keeping.add_argument("--models", default="models")
     keeping.add_argument("--run", required=True, help="words naming the run that made the files")
-    stamps = commands.add_parser("stamps", help="check that every committed file was made by these sources")
+    stamps = commands.add_parser("stamps", help="check that every committed file was made by these sources "
+                                                "and is as kept")
     stamps.add_argument("--models", default="models")
     listing = commands.add_parser("pending", help="print the pending list, refusing an accuracy check on it")
     listing.add_argument("--list", default="signoff/pending")
@@ -130,8 +146,13 @@ def main(argv=None):
     mapping.add_argument("--liberty", required=True)
     mapping.add_argument("--out", default=None, help="run folder (default: BUILD/map)")
     options = parser.parse_args(argv)
+    modelled = options.command in ("run", "fit", "liberty")
+    if modelled and options.models is None and Path(MODELS).is_dir():
+        options.models = MODELS
 
     try:
+        if modelled and options.models and not Path(options.models).is_dir():
+            raise CharacterisationError(f"there is no models folder {options.models}")
         if options.command == "pending":
             for key, reason in pending_list.check(options.list):
                 print(f"{key}  {reason}")
@@ -141,8 +162,8 @@ def main(argv=None):
                 print(f"{corner.name} process {corner.process} vdd {corner.vdd:g} V temp {corner.temp:g} C")
             return 0
         if options.command == "stamps":
-            paths = [path for path in sorted(Path(options.models).rglob("*")) if path.suffix in (".json", ".lib")]
-            print(f"{stamp.check(paths)} committed files carry the stamp {stamp.current()}")
+            count = stamp.check_models(options.models)
+            print(f"{count} committed files carry the stamp {stamp.current()} and the hashes of their run files")
             return 0
         if options.command == "map":
             counts = synth.map_design(options.liberty, options.out or Path(options.build) / "map")
@@ -156,10 +177,14 @@ def main(argv=None):
             if unknown:
                 raise KitError(f"unknown corners: {', '.join(unknown)}; corners are {', '.join(sorted(known))}")
             root = Path(options.build)
+            cells = known_cells(options.cells) if options.cells else None
             runs = {name: options.run if options.run is not None else report.run_words(root, name)
                     for name in options.corners}
-            cells = options.cells or list(arcs.CELLS)
-            print(f"wrote {report.write_corners(root, options.corners, options.out, runs, cells)}")
+            try:
+                written = report.write_corners(root, options.corners, options.out, runs, cells)
+            except (KeyError, TypeError, AttributeError, IndexError) as error:
+                raise ValueError(f"a record under {root} lacks what the report reads ({error!r})") from error
+            print(f"wrote {written}")
             return 0
         if options.command == "run":
             run_corners(options)
@@ -170,18 +195,15 @@ def main(argv=None):
             return 0
         if options.command == "report":
             root = Path(options.build)
+            cells = known_cells(options.cells) if options.cells else None
             run = options.run if options.run is not None else report.run_words(root, corner.name)
-            cells = options.cells or list(arcs.CELLS)
             if options.channels:
                 written = report.write_channels(root / "channels", corner.name, options.out, run, cells)
             else:
                 written = report.write(root, corner.name, options.out, options.signoff, run, cells)
             print(f"wrote {written}")
             return 0
-        cells = options.cells or list(arcs.CELLS)
-        unknown = [cell for cell in cells if cell not in arcs.FUNCTIONS]
-        if unknown:
-            raise KitError(f"unknown cells: {', '.join(unknown)}")
+        cells = known_cells(options.cells or list(arcs.CELLS))
         if options.command == "fit":
             written = run_fit(corner, cells, options.build, options.jobs, options.pending, options.slew, options.load,
                               options.refit, options.models)
@@ -191,8 +213,8 @@ def main(argv=None):
             for path in run_characterise(corner, cells, options.build, options.jobs):
                 print(f"wrote {path}")
         if options.command == "liberty":
-            print(f"wrote {schedule.write_liberty(corner, cells, options.build, options.models)}")
-            print(f"wrote {schedule.write_channels(corner, cells, options.build, options.pending, options.models)}")
+            for path in schedule.write_corner(corner, cells, options.build, options.pending, options.models):
+                print(f"wrote {path}")
     except (CharacterisationError, KitError, pending_list.PendingError, stamp.StampError, synth.SynthError,
             ValueError) as error:
         print(f"efidel: {error}", file=sys.stderr)

@@ -17,6 +17,9 @@ from .characterise import (PILOT_STEP, QUIET_MIN, QUIET_TRIES, CharacterisationE
                            quiet_time)
 
 HOLD_EVERY = 3
+# unseen widths between the smallest pulse and the first fitted width above it, as fractions of the driver's
+# step there; the error grows fastest next to the smallest pulse, and the halfway width lies at 0.5
+NEAR_FRACTIONS = (0.05, 0.15, 0.3)
 PROOF_WIDTHS = 4  # the smallest pulse's width and the three nearest it
 PROOF_TAIL_DELAYS = 4.0
 PROOF_TAIL_LEAST = 0.5e-9
@@ -58,9 +61,15 @@ def unseen_error(channel, unseen):
     return worst, where
 
 
-def characteristic_load(build, corner, models=None):
-    """Two sg13g2_inv_2 inputs, as measured at the corner: in this build, else in the committed models."""
+def characteristic_load(build, corner, models=None, committed_first=False):
+    """Two sg13g2_inv_2 inputs, as measured at the corner: in this build, else in the committed models.
+
+    With committed_first, which a run takes when it does not run the load cell, the committed models come
+    first, as they do for the corner's files.
+    """
     folders = [Path(build)] + ([Path(models)] if models else [])
+    if committed_first:
+        folders.reverse()
     for folder in folders:
         path = folder / "char" / corner.name / f"{LOAD_CELL}.json"
         if path.exists():
@@ -128,10 +137,12 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
         train = bench.run(arc, polarity, widths, quiet, slew, load, step, label)
         fitted = [w for k, w in enumerate(widths) if not held_out(k)]
         middle = pulses.halfway(fitted)
-        fresh = bench.run(arc, polarity, middle, quiet, slew, load, step, f"{label}, halfway")
+        close = near_widths(widths)
+        fresh = bench.run(arc, polarity, middle + close, quiet, slew, load, step, f"{label}, halfway and near")
         trains[polarity] = {"smallest": found.as_record(driver),
                             "train": [pulse_record(w, pulse) for w, pulse in zip(widths, train)],
-                            "halfway": [pulse_record(w, pulse) for w, pulse in zip(middle, fresh)]}
+                            "halfway": [pulse_record(w, pulse) for w, pulse in zip(middle, fresh)],
+                            "near": [pulse_record(w, pulse) for w, pulse in zip(close, fresh[len(middle):])]}
         if proof:
             # the proof judges the fit's own bisection and train widths, and reruns only the reference step
             working = {"step": step, "driver": driver, "smallest": found, "below": below,
@@ -159,6 +170,14 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
     return record | measured_pulses(record).figures
 
 
+def near_widths(widths):
+    """Driver widths at NEAR_FRACTIONS of the way from the smallest pulse's to the first fitted width above it."""
+    above = next((width for k, width in enumerate(widths[1:], 1) if not held_out(k)), None)
+    if above is None or not above > widths[0]:
+        raise CharacterisationError(f"no fitted width above the smallest pulse in the train {widths!r}")
+    return [float(widths[0] + fraction * (above - widths[0])) for fraction in NEAR_FRACTIONS]
+
+
 def pulse_record(driver, pulse):
     """A train's pulse as its record: a pulse that never crossed at the cell's input has no edges."""
     if pulse is None:
@@ -172,9 +191,10 @@ class Measured:
     steady: dict    # output edge -> steady delay of the wide pulse
     pulses: dict    # polarity -> {"fitted": [Pulse], "unseen": [Pulse]}, propagated pulses only
     samples: dict   # output edge -> [(T, delta)] of the fitted widths
-    unseen: dict    # the same of the held-back and halfway widths
+    unseen: dict    # the same of the held-back, halfway and near widths
     wide: object    # the steady state's own pulse
     figures: dict   # the cell's own figures: smallest pulses, first-edge shift, widest pulse, history error
+    dead: dict = None  # polarity -> near pulses that died at the cell's input width, [Pulse]
 
 
 def measured_pulses(record):
@@ -193,17 +213,27 @@ def measured_pulses(record):
         if steady != {edge: record["steady"][edge] for edge in steady}:
             raise pulses.PulseError(f"the steady delays {record['steady']} are not the steady pulse's {steady}")
         found, samples, unseen = {}, {"rise": [], "fall": []}, {"rise": [], "fall": []}
+        dead = {}
         for polarity in ("high", "low"):
             first_edge, edge = edges(record["sense"], polarity)
             kinds = {"fitted": [], "unseen": []}
-            for kind, entries in (("train", trains[polarity]["train"]), ("halfway", trains[polarity]["halfway"])):
+            dead[polarity] = []
+            for kind in ("train", "halfway", "near"):
+                entries = trains[polarity][kind]
                 if not isinstance(entries, list) or not entries:
                     raise pulses.PulseError(f"the {polarity} {kind} holds no pulses")
+                if kind == "near" and len(entries) != len(NEAR_FRACTIONS):
+                    raise pulses.PulseError(f"the {polarity} near widths are {len(entries)}, not {len(NEAR_FRACTIONS)}")
                 for k, entry in enumerate(entries):
                     if isinstance(entry, dict) and entry.get("input", 0) is None and entry.get("output", 0) is None:
+                        if kind == "near":
+                            raise pulses.PulseError(f"a {polarity} near pulse never crossed at the cell's input")
                         continue
                     pulse = pulses.Pulse.from_record(entry)
                     if not pulse.propagated:
+                        # the cell killed a pulse that is wider than its recorded smallest one
+                        if kind == "near":
+                            dead[polarity].append(pulse)
                         continue
                     fitted = kind == "train" and not held_out(k)
                     kinds["fitted" if fitted else "unseen"].append(pulse)
@@ -216,7 +246,7 @@ def measured_pulses(record):
     except pulses.PulseError as error:
         raise CharacterisationError(f"the record of {record.get('cell')} {record.get('related')} when "
                                     f"{record.get('when')}: {error}") from error
-    return Measured(steady, found, samples, unseen, wide, figures)
+    return Measured(steady, found, samples, unseen, wide, figures, dead)
 
 
 def cell_figures(record, steady, found, trains):
@@ -279,11 +309,14 @@ def pulse_shifts(channel, sense, found):
     return shifts
 
 
-def judge(channel, shifts, sense, found, wide):
+def judge(channel, shifts, sense, found, wide, dead=None):
     """The release figures of one channel: both edges of every measured pulse, before and after the shift.
 
     The second edge is judged at the unseen widths (unseen_second) and at the fitted ones (fitted_second),
     the first edge at every width and at the steady pulse. Each figure is (worst ratio, where it lies).
+    A near pulse that died in the cell (dead) agrees with a channel that kills it too; where the channel
+    passes it, the distance of the channel's smallest pulse from its input width counts as an unseen
+    second-edge error, as the channels bench counts it.
     """
     figures = {}
 
@@ -314,6 +347,18 @@ def judge(channel, shifts, sense, found, wide):
                      where | {"edge": first_edge, "ngspice": pulse.first_delay, "model": steady})
                 keep("largest_shift", abs(moved), where)
 
+    for polarity, group in (dead or {}).items():
+        first_edge, second_edge = edges(sense, polarity)
+        for pulse in group:
+            width = played(channel, shifts[polarity], sense, polarity, pulse)[2]
+            if not (math.isfinite(width) and width > 0):
+                continue
+            model = smallest_pulse(channel, first_edge, second_edge)
+            value = ratio(model, pulse.width_in) if math.isfinite(model) else math.inf
+            keep("unseen_second", value, {"polarity": polarity, "kind": "unseen", "width": pulse.width_in,
+                                          "nominal_width": width, "shift": 0.0, "edge": second_edge, "ngspice": None,
+                                          "model": None, "died": True, "smallest_model": model})
+
     # the steady pulse charges both steady delays
     for edge, delay in zip(edges(sense, "high"), (wide.first_delay, wide.second_delay)):
         at = {"polarity": "high", "kind": "steady", "width": wide.width_in, "nominal_width": None, "shift": 0.0,
@@ -341,7 +386,7 @@ def fit_record(record, corner):
     for instance, kind in INSTANCES.items():
         channel, outcome = kind.fit_outcome(samples, found.steady, record["transition"])
         shifts = pulse_shifts(channel, record["sense"], found.pulses)
-        figures = judge(channel, shifts, record["sense"], found.pulses, found.wide)
+        figures = judge(channel, shifts, record["sense"], found.pulses, found.wide, found.dead)
         worst, at = figures["unseen_second"]
         pulse_figures = {}
         for polarity, smallest in cell["smallest_pulse"].items():
@@ -475,27 +520,32 @@ def figures(entry, released):
     """A channel's figures, measured ones to 0.01 and fitted ones to 0.1, in ps and ratios.
 
     Fitted parameters are not reproducible from one machine to another, since a least-squares optimum
-    is flat to rounding along some directions. When the samples of sg13g2_nand3_1 C moved by 1e-15 of
-    themselves, its free channel moved by up to 0.12 ps between two minima, so the file holds no delay
-    at a chosen T, only figures that both minima share at this resolution.
+    is flat to rounding along some directions, so the file holds no delay at a chosen T, only figures.
+    With the samples moved by 1e-15 of themselves either way, the converged fits of the committed run gave
+    these figures to the digit. A fit that stopped at its limit has no fitted figure here, only its stop.
     """
-    channel = from_dict(entry["parameters"])
-    return {
+    measured = {
         "name": entry["name"], "released": released,
-        "steady_ps": {edge: _ps(channel.steady(edge), FITTED_DIGITS) for edge in ("rise", "fall")},
-        "cancellation_ps": _ps(channel.cancellation_point("rise"), FITTED_DIGITS),
-        "smallest_pulse_ps": {polarity: {"ngspice": _ps(found["ngspice"], MEASURED_DIGITS),
-                                         "model": _ps(found["model"], FITTED_DIGITS)}
+        "smallest_pulse_ps": {polarity: {"ngspice": _ps(found["ngspice"], MEASURED_DIGITS)}
                               for polarity, found in entry["smallest_pulse"].items()},
         "first_edge_shift_ps": {polarity: _ps(found["shift"], MEASURED_DIGITS)
                                 for polarity, found in entry["first_edge_shift"].items()},
-        "first_edge_ratio": {when: round(entry["first_edge"][when], FITTED_DIGITS) for when in ("before", "after")},
-        "largest_shift_ps": _ps(entry["largest_shift"]["shift"], FITTED_DIGITS),
         "converged": entry["fit"]["converged"],
         "step_proven": bool((entry["step_proof"] or {}).get("passed")),
+        "floor": round(entry["floor"], MEASURED_DIGITS),
+    }
+    if not entry["fit"]["converged"]:
+        return measured | {"evaluations": entry["fit"]["evaluations"]}
+    channel = from_dict(entry["parameters"])
+    for polarity, found in entry["smallest_pulse"].items():
+        measured["smallest_pulse_ps"][polarity]["model"] = _ps(found["model"], FITTED_DIGITS)
+    return measured | {
+        "steady_ps": {edge: _ps(channel.steady(edge), FITTED_DIGITS) for edge in ("rise", "fall")},
+        "cancellation_ps": _ps(channel.cancellation_point("rise"), FITTED_DIGITS),
+        "first_edge_ratio": {when: round(entry["first_edge"][when], FITTED_DIGITS) for when in ("before", "after")},
+        "largest_shift_ps": _ps(entry["largest_shift"]["shift"], FITTED_DIGITS),
         "unseen_ratio": round(entry["unseen_ratio"], FITTED_DIGITS),
         "fitted_ratio": round(entry["fitted_ratio"], FITTED_DIGITS),
-        "floor": round(entry["floor"], MEASURED_DIGITS),
     }
 
 
@@ -508,9 +558,15 @@ def misses(entry):
     """Pending keys that this channel's figures call for, with the measured figure.
 
     A fit that stopped at its limit (channel:NAME/unconverged) and an arc state whose step is not proven
-    (channel:NAME/unproven) have no figure.
+    (channel:NAME/unproven) have no figure. A stopped fit is listed by its stop alone, because its figures
+    lie where the processor's rounding left the fit and are not a measurement.
     """
     found = {}
+    if not entry["fit"]["converged"]:
+        found[f"channel:{entry['name']}/unconverged"] = None
+        if not (entry["step_proof"] or {}).get("passed"):
+            found[f"channel:{entry['name']}/unproven"] = None
+        return found
     if entry["unseen_ratio"] > 1:
         found[f"channel:{entry['name']}"] = entry["unseen_ratio"]
     if first_edge_ratio(entry) > 1:
@@ -518,8 +574,6 @@ def misses(entry):
     for polarity, figures in entry["smallest_pulse"].items():
         if figures["ratio"] > 1:
             found[f"pulse:{entry['name']}/{polarity}"] = figures["ratio"]
-    if not entry["fit"]["converged"]:
-        found[f"channel:{entry['name']}/unconverged"] = None
     if not (entry["step_proof"] or {}).get("passed"):
         found[f"channel:{entry['name']}/unproven"] = None
     return found

@@ -9,6 +9,9 @@ KIT = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
 TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
+# where .ci/setup looks when PDK_ROOT is unset or empty
+DEFAULT_PDK_ROOT = "/opt/pdk"
+
 # sections that a tt corner loads, as the sign-off command loads them
 MODEL_SECTIONS = (
     ("cornerMOSlv.lib", "mos_tt"),
@@ -93,14 +96,13 @@ class Kit:
 def open_kit(name=KIT, pdk_root=None):
     if name != KIT:
         raise KitError(f"unknown kit {name!r}: Efidel characterises {KIT} only")
-    base = pdk_root or os.environ.get("PDK_ROOT")
-    if not base:
-        raise KitError("PDK_ROOT is not set")
+    base = pdk_root or os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
     root = Path(base) / name
     kit = Kit(name, root)
     for path in (kit.netlist, kit.models, kit.typical_liberty, kit.lef):
         if not path.exists():
-            raise KitError(f"kit {name} has no {path}")
+            unset = "" if pdk_root or os.environ.get("PDK_ROOT") else f" (PDK_ROOT is not set, so {base} is taken)"
+            raise KitError(f"kit {name} has no {path}{unset}")
     return kit
 
 

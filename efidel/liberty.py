@@ -277,11 +277,27 @@ def index_reach(characterisations):
     return slowest, where, top, lowest
 
 
+def check(characterisation):
+    """Refuse a characterisation that the library cannot take, as write_library would."""
+    if not isinstance(characterisation, dict):
+        raise ValueError("not a JSON object")
+    try:
+        _validate(characterisation, 0)
+    except (KeyError, TypeError, AttributeError) as error:
+        raise ValueError(f"{characterisation.get('cell')}: garbled ({error!r})") from error
+
+
 def write_library(characterisations, path, library_name, source=None):
     """Write the characterisations of one corner as an NLDM Liberty library.
 
     source, the hash of the method's sources, goes into the header comment.
     """
+    text = library_text(characterisations, library_name, source)
+    Path(path).write_text(text, encoding="ascii")
+
+
+def library_text(characterisations, library_name, source=None):
+    """The library's text, refusing any characterisation before a line is formed."""
     if not characterisations:
         raise ValueError("no characterisations to write")
     for position, characterisation in enumerate(characterisations):
@@ -346,4 +362,7 @@ def write_library(characterisations, path, library_name, source=None):
     for characterisation in characterisations:
         lines += _cell(characterisation)
     lines.append("}")
-    Path(path).write_text("\n".join(lines) + "\n", encoding="ascii")
+    text = "\n".join(lines) + "\n"
+    # a character the file cannot hold fails here, before the file is opened
+    text.encode("ascii")
+    return text

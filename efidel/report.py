@@ -39,6 +39,9 @@ def kit_median(report_json, corner):
 def run_words(root, corner):
     """The words naming the run that made a corner's committed files, from its run.json."""
     path = Path(root) / f"{corner}.run.json"
+    if not path.exists():
+        raise ValueError(f"no run named for {corner}: {path} is missing (efidel keep writes one beside the "
+                         f"committed records), so give --run WORDS")
     try:
         run = json.loads(path.read_text())
         return f"{run['run']}, kept on {run['kept']} on {run['machine']}"
@@ -53,11 +56,62 @@ def _record(path):
         raise ValueError(f"cannot read {path}: {error}") from error
 
 
+def present(folder, corner, cells, what):
+    """The cells to report: every one with a record in FOLDER/CORNER, or the ones named, all of which must have one.
+
+    The error names every missing file and the command that writes it.
+    """
+    folder = Path(folder) / corner
+    if cells is None:
+        cells = [path.stem for path in sorted(folder.glob("*.json"))]
+        if not cells:
+            raise ValueError(f"no {what} records under {folder}; efidel run --corner {corner} writes them")
+        return cells
+    missing = [cell for cell in cells if not (folder / f"{cell}.json").exists()]
+    if missing:
+        raise ValueError(f"no {what} records of {', '.join(missing)} at {corner} "
+                         f"({', '.join(str(folder / f'{cell}.json') for cell in missing)} missing); "
+                         f"efidel run --corner {corner} --cells {' '.join(missing)} writes them")
+    return cells
+
+
+def _tables_rows(root, corner, cell, data):
+    """A cell's rows of the arcs table, its grid row and its performance row."""
+    rows, slews, loads = [], data["slews"], data["loads"]
+    groups = {}
+    for arc in data["arcs"]:
+        groups.setdefault((arc["related"], arc["pin"]), []).append(arc)
+    for (related, pin), states in groups.items():
+        for edge, delay_table, transition_table in EDGES:
+            slowest = slowest_index(states, edge)
+            for arc in states:
+                for i, j in _points(slews, loads):
+                    rows.append(
+                        f"| {data['cell']} | {related}->{pin} | {arc['when'] or '-'} | {arc['sense']} | {edge} "
+                        f"| {slews[i] * 1e12:.1f} | {loads[j] * 1e15:.1f} | {arc[delay_table][i][j] * 1e12:.2f} "
+                        f"| {arc[transition_table][i][j] * 1e12:.2f} | {states[slowest[i][j]]['when'] or '-'} |")
+    tables, checked = data["performance"], data["grid"]
+    worst = "not run" if checked["worst_between_ratio"] is None else f"{checked['worst_between_ratio']:.2f}"
+    grid = (f"| {cell} | {len(data['arcs'])} | {len(slews)} x {len(loads)} | {worst} "
+            f"| {checked['cells_above_margin']} | {checked['rounds']} |")
+    channels_path = Path(root) / "channels" / corner / f"{cell}.json"
+    if channels_path.exists():
+        channels = _record(channels_path)["performance"]
+        pulse = (f"{channels['runs']} | {channels['runs'] / channels['measure_seconds']:.2f} "
+                 f"| {channels['measure_seconds']:.0f} | {channels['fit_seconds']:.0f}")
+    else:
+        pulse = "- | - | - | -"
+    timing = (f"| {cell} | {tables['points']} | {tables['runs'] / tables['points']:.2f} "
+              f"| {tables['runs'] / tables['seconds']:.1f} | {tables['seconds']:.0f} | {pulse} |")
+    return rows, grid, timing
+
+
 def write(root, corner, out, report_json=None, run_name="", cells=None):
-    """Tables' figures of every arc state and the performance of every cell, from ROOT/char and ROOT/channels."""
-    cells = cells or [path.stem for path in sorted((Path(root) / "char" / corner).glob("*.json"))]
-    if not cells:
-        raise ValueError(f"no characterisation under {Path(root) / 'char' / corner}")
+    """Tables' figures of every arc state and the performance of every cell, from ROOT/char and ROOT/channels.
+
+    Without cells, every cell with a tables record is reported.
+    """
+    cells = present(Path(root) / "char", corner, cells, "tables")
     lines = [f"# NLDM tables at {corner}", "",
              f"Made by {run_name}." if run_name else "", "",
              "## Arcs", "",
@@ -68,34 +122,15 @@ def write(root, corner, out, report_json=None, run_name="", cells=None):
              "|---|---|---|---|---|---|---|---|---|---|"]
     grids, performance = [], []
     for cell in cells:
-        data = _record(Path(root) / "char" / corner / f"{cell}.json")
-        slews, loads = data["slews"], data["loads"]
-        groups = {}
-        for arc in data["arcs"]:
-            groups.setdefault((arc["related"], arc["pin"]), []).append(arc)
-        for (related, pin), states in groups.items():
-            for edge, delay_table, transition_table in EDGES:
-                slowest = slowest_index(states, edge)
-                for arc in states:
-                    for i, j in _points(slews, loads):
-                        lines.append(
-                            f"| {data['cell']} | {related}->{pin} | {arc['when'] or '-'} | {arc['sense']} | {edge} "
-                            f"| {slews[i] * 1e12:.1f} | {loads[j] * 1e15:.1f} | {arc[delay_table][i][j] * 1e12:.2f} "
-                            f"| {arc[transition_table][i][j] * 1e12:.2f} | {states[slowest[i][j]]['when'] or '-'} |")
-        tables, grid = data["performance"], data["grid"]
-        worst = "not run" if grid["worst_between_ratio"] is None else f"{grid['worst_between_ratio']:.2f}"
-        grids.append(f"| {cell} | {len(data['arcs'])} | {len(slews)} x {len(loads)} | {worst} "
-                     f"| {grid['cells_above_margin']} | {grid['rounds']} |")
-        channels_path = Path(root) / "channels" / corner / f"{cell}.json"
-        if channels_path.exists():
-            channels = _record(channels_path)["performance"]
-            pulse = (f"{channels['runs']} | {channels['runs'] / channels['measure_seconds']:.2f} "
-                     f"| {channels['measure_seconds']:.0f} | {channels['fit_seconds']:.0f}")
-        else:
-            pulse = "- | - | - | -"
-        performance.append(
-            f"| {cell} | {tables['points']} | {tables['runs'] / tables['points']:.2f} "
-            f"| {tables['runs'] / tables['seconds']:.1f} | {tables['seconds']:.0f} | {pulse} |")
+        path = Path(root) / "char" / corner / f"{cell}.json"
+        data = _record(path)
+        try:
+            rows, grid, timing = _tables_rows(root, corner, cell, data)
+        except (KeyError, TypeError, AttributeError, IndexError, ValueError, ZeroDivisionError) as error:
+            raise ValueError(f"{path} or its channel record lacks what the report reads ({error!r})") from error
+        lines += rows
+        grids.append(grid)
+        performance.append(timing)
 
     lines += ["", "## Grid", "",
               "The between-point ratio is the worst miss of bilinear interpolation at the middle of every grid cell, "
@@ -167,18 +202,33 @@ def _arc_label(entry):
     return f"{entry['cell']} {entry['related']}->{entry['pin']}" + (f" when {entry['when']}" if entry["when"] else "")
 
 
-def write_channels(folder, corner, out, run_name, cells):
-    """Channel figures of every instance per arc state, misses first, from build/channels/CORNER/CELL.json."""
+def write_channels(folder, corner, out, run_name, cells=None):
+    """Channel figures of every instance per arc state, misses first, from build/channels/CORNER/CELL.json.
+
+    Without cells, every cell with a channel record is reported.
+    """
+    cells = present(folder, corner, cells, "channel")
     entries, records = [], []
     for cell in cells:
         path = Path(folder) / corner / f"{cell}.json"
-        if not path.exists():
-            raise ValueError(f"no channels of {cell} at {corner} ({path} is missing)")
-        data = json.loads(path.read_text())
+        data = _record(path)
+        if not isinstance(data, dict) or not isinstance(data.get("channels"), list):
+            raise ValueError(f"{path} is not a channel record (it needs a list of channels)")
         entries += data["channels"]
         records += data.get("arcs", [])
     if not entries:
         raise ValueError(f"no channels of {', '.join(cells)} at {corner}")
+    try:
+        lines = _channel_lines(corner, run_name, entries, records)
+    except (KeyError, TypeError, AttributeError, IndexError, ValueError) as error:
+        raise ValueError(f"a channel record of {', '.join(cells)} under {Path(folder) / corner} lacks what the "
+                         f"report reads ({error!r})") from error
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out
+
+
+def _channel_lines(corner, run_name, entries, records):
     ps = 1e12
     instances = list(dict.fromkeys(entry["instance"] for entry in entries))
     arcs = {}
@@ -303,9 +353,7 @@ def write_channels(folder, corner, out, run_name, cells):
                          f"| {round(first['history_error'][second] * ps, 3) + 0.0:.3f} "
                          f"| {first['first_edge_shift'][polarity]['shift'] * ps:+.2f} "
                          f"({first['first_edge_shift'][polarity]['ratio']:.2f}) |")
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines) + "\n")
-    return out
+    return lines
 
 
 def _ps(value):
@@ -320,7 +368,8 @@ def _corner_records(root, corner, cells):
         for kind, keys in (("char", ("slews", "loads", "arcs")), ("channels", ("channels",))):
             path = Path(root) / kind / corner / f"{cell}.json"
             if not path.exists():
-                raise ValueError(f"no {kind} record of {cell} at {corner} ({path} is missing)")
+                raise ValueError(f"no {kind} record of {cell} at {corner} ({path} is missing); "
+                                 f"efidel run --corner {corner} --cells {cell} writes it")
             data = _record(path)
             if not isinstance(data, dict) or any(key not in data for key in keys):
                 raise ValueError(f"{path} is not a {kind} record (it needs {', '.join(keys)})")
@@ -371,7 +420,8 @@ def write_corners(root, corners, out, runs, cells=None):
         for corner in corners:
             stems = {path.stem for kind in ("char", "channels") for path in (root / kind / corner).glob("*.json")}
             if not stems:
-                raise ValueError(f"no records of {corner} under {root / 'char' / corner} or {root / 'channels' / corner}")
+                raise ValueError(f"no records of {corner} under {root / 'char' / corner} or {root / 'channels' / corner}; "
+                                 f"efidel run --corner {corner} writes them")
             found |= stems
         cells = sorted(found)
     records = {corner: _corner_records(root, corner, cells) for corner in corners}

@@ -5,7 +5,7 @@ import hashlib
 import json
 import re
 import subprocess
-from pathlib import Path
+from pathlib import Path, PurePosixPath
 
 from .kit import open_kit
 
@@ -13,6 +13,8 @@ PACKAGE = Path(__file__).parent
 SUFFIXES = (".py", ".sp", ".tcl")
 FORM = re.compile(r"[0-9a-f]{64}")
 LIBERTY = re.compile(r"source hash ([0-9a-f]+)")
+COMMITTED = (".json", ".lib")
+RUN = ".run.json"
 
 
 class StampError(ValueError):
@@ -107,4 +109,84 @@ def check(paths, expected=None):
     if stale:
         raise StampError(f"made by other sources than these ({expected[:12]}), so the method changed without new "
                          f"committed files: {', '.join(stale)}")
+    return len(paths)
+
+
+def digest(path):
+    """sha256 of a file's bytes."""
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise StampError(f"cannot hash {path}: {error}") from error
+
+
+def contents(models):
+    """Problems of the committed files against the hashes that their corners' run files recorded."""
+    models = Path(models)
+    problems = []
+    owners = {}
+    runs = sorted(models.glob(f"*{RUN}"))
+    if not runs:
+        problems.append(f"no run files in {models}")
+
+    for run in runs:
+        try:
+            data = json.loads(run.read_text())
+        except (OSError, ValueError) as error:
+            problems.append(f"{run} is not a readable run file: {error}")
+            continue
+        hashes = data.get("hashes") if isinstance(data, dict) else None
+        if not isinstance(hashes, dict) or not hashes:
+            problems.append(f"{run} records no hashes of its files, so it must be kept again")
+            # its files are not reported once more as unlisted
+            files = data.get("files") if isinstance(data, dict) else None
+            for name in files if isinstance(files, list) else []:
+                owners.setdefault(PurePosixPath(str(name)).as_posix(), []).append(run.name)
+            continue
+        files = data.get("files")
+        if files is not None and (not isinstance(files, list) or sorted(map(str, files)) != sorted(hashes)):
+            problems.append(f"{run} names other files in 'files' than in 'hashes'")
+
+        for name, value in sorted(hashes.items()):
+            relative = PurePosixPath(name)
+            if (relative.is_absolute() or ".." in relative.parts or relative.suffix not in COMMITTED
+                    or (len(relative.parts) == 1 and name.endswith(RUN))):
+                problems.append(f"{run} lists {name!r}, which is not a committed record under {models}")
+                continue
+            owners.setdefault(relative.as_posix(), []).append(run.name)
+            path = models / relative
+            if not isinstance(value, str) or not FORM.fullmatch(value):
+                problems.append(f"{run} records a garbled hash for {path}: {value!r}")
+            elif not path.is_file():
+                problems.append(f"{path} is missing, though {run} lists it")
+            else:
+                found = digest(path)
+                if found != value:
+                    problems.append(f"{path} was changed after it was kept ({found[:12]} now, {value[:12]} in {run})")
+
+    # every committed file in exactly one run file
+    for path in sorted(models.rglob("*")):
+        if path.suffix not in COMMITTED or not path.is_file() or (path.parent == models and path.name.endswith(RUN)):
+            continue
+        names = owners.get(path.relative_to(models).as_posix(), [])
+        if not names:
+            problems.append(f"{path} is listed by no run file")
+        elif len(names) > 1:
+            problems.append(f"{path} is listed by more than one run file ({', '.join(names)})")
+    return problems
+
+
+def check_models(models):
+    """The stamp of every committed file and the hash that its run file recorded; returns how many were checked."""
+    models = Path(models)
+    paths = [path for path in sorted(models.rglob("*")) if path.suffix in COMMITTED and path.is_file()]
+    problems = []
+    try:
+        check(paths)
+    except StampError as error:
+        problems.append(str(error))
+    problems += contents(models)
+    if problems:
+        raise StampError(f"the committed files in {models} fail their stamps or run files:\n  "
+                         + "\n  ".join(problems))
     return len(paths)

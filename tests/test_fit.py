@@ -169,6 +169,31 @@ def test_a_fit_that_stopped_at_its_limit_is_never_released():
     assert stale == ["channel:free/c/inv/A-Y/unconverged"]
 
 
+def test_a_stopped_fit_is_listed_by_its_stop_and_not_by_its_figures():
+    stopped = entry("free/c/inv/A-Y", 4.4, pulse_high=3.7, first_edge=1.08, converged=False)
+    assert fit.misses(stopped) == {"channel:free/c/inv/A-Y/unconverged": None}
+    unproven = stopped | {"step_proof": {"passed": False, "worst": 0.81, "source": "this run"}}
+    assert fit.misses(unproven) == {"channel:free/c/inv/A-Y/unconverged": None,
+                                    "channel:free/c/inv/A-Y/unproven": None}
+    # the same figures from a converged fit are misses by figure
+    assert set(fit.misses(stopped | {"fit": {"converged": True}})) == {
+        "channel:free/c/inv/A-Y", "channel:free/c/inv/A-Y/first-edge", "pulse:free/c/inv/A-Y/high"}
+
+
+def test_the_figures_of_a_stopped_fit_hold_only_what_ngspice_measured():
+    record = _exact_record(TRUE, "negative_unate")
+    free = fit.fit_record(record, "c")[2]
+    assert free["instance"] == "free"
+    written = fit.figures(free, True)
+    assert {"unseen_ratio", "fitted_ratio", "cancellation_ps", "steady_ps"} <= set(written)
+    assert set(written["smallest_pulse_ps"]["high"]) == {"ngspice", "model"}
+    stopped = free | {"fit": free["fit"] | {"converged": False, "evaluations": 1000}}
+    written = fit.figures(stopped, False)
+    assert written["evaluations"] == 1000 and not written["converged"]
+    assert not {"unseen_ratio", "fitted_ratio", "cancellation_ps", "steady_ps", "first_edge_ratio"} & set(written)
+    assert set(written["smallest_pulse_ps"]["high"]) == {"ngspice"}
+
+
 def test_a_stale_first_edge_row_is_reported():
     listed = {"channel:free/c/inv/A-Y/first-edge": "first edge 2.34 times the bound"}
     *_, stale, misstated = fit.release([entry("free/c/inv/A-Y", 0.3)], listed)
@@ -231,7 +256,9 @@ def _exact_record(channel, sense, moved=None):
         trains[polarity] = {"smallest": _pulse(channel, sense, polarity, star + 1e-15, moved=moved),
                             "train": [_pulse(channel, sense, polarity, star + offset, moved=moved) for offset in offsets],
                             "halfway": [_pulse(channel, sense, polarity, star + offset, moved=moved)
-                                        for offset in np.sqrt(offsets[:-1] * offsets[1:])]}
+                                        for offset in np.sqrt(offsets[:-1] * offsets[1:])],
+                            "near": [_pulse(channel, sense, polarity, star + offsets[0] + fraction * (offsets[1] - offsets[0]),
+                                            moved=moved) for fraction in fit.NEAR_FRACTIONS]}
     wide = _pulse(channel, sense, "high", 2e-9)
     first, second = fit.edges(sense, "high")
     return {"cell": "cell", "related": "A", "pin": "Y", "when": "", "sense": sense, "slew": 18.6e-12, "load": 13e-15,
@@ -340,3 +367,73 @@ def test_pulse_edges_follow_the_sense():
     assert fit.edges("positive_unate", "low") == ("fall", "rise")
     assert fit.edges("negative_unate", "high") == ("fall", "rise")
     assert fit.edges("negative_unate", "low") == ("rise", "fall")
+
+
+def test_near_widths_lie_between_the_smallest_pulse_and_the_first_fitted_width():
+    widths = [10.0, 12.0, 13.0, 15.0]
+    assert fit.near_widths(widths) == pytest.approx([10.0 + 2.0 * fraction for fraction in fit.NEAR_FRACTIONS])
+    assert all(10.0 < width < 11.0 for width in fit.near_widths(widths))
+    with pytest.raises(CharacterisationError, match="no fitted width above"):
+        fit.near_widths([10.0])
+    with pytest.raises(CharacterisationError, match="no fitted width above"):
+        fit.near_widths([10.0, 9.0, 13.0])
+
+
+def _near_record(ratio_at_near):
+    """An exact record whose first near pulse of the low polarity puts the exp channel ratio_at_near off."""
+    record = _exact_record(TRUE, "negative_unate")
+    entry = record["pulses"]["low"]["near"][0]
+    second = entry["output"][1] - entry["input"][1]
+    error = 0.0
+    for _ in range(50):
+        error = ratio_at_near * fit.limit(second + error)
+    entry["output"][1] += error
+    return record
+
+
+@pytest.mark.parametrize("ratio_at_near, pulled", [(1.03, True), (0.97, False)])
+def test_a_release_judges_the_widths_next_to_the_smallest_pulse(ratio_at_near, pulled):
+    exp = fit.fit_record(_near_record(ratio_at_near), "c")[0]
+    assert exp["instance"] == "exp"
+    assert exp["unseen_ratio"] == pytest.approx(ratio_at_near, abs=0.02)
+    assert exp["unseen_worst"]["polarity"] == "low"
+    assert ("channel:exp/c/cell/A-Y" in fit.misses(exp)) is pulled
+
+
+def test_a_near_pulse_that_died_is_judged_by_the_channels_smallest_pulse():
+    record = _exact_record(TRUE, "negative_unate")
+    killed = record["pulses"]["high"]["near"][1]
+    killed["output"] = None
+    found = fit.measured_pulses(record)
+    assert len(found.dead["high"]) == 1 and not found.dead["low"]
+    exp = fit.fit_record(record, "c")[0]
+    # the exact channel passes that width, so the distance of its smallest pulse counts, a few fs here
+    smallest = exp["smallest_pulse"]["high"]["model"]
+    width = killed["input"][1] - killed["input"][0]
+    assert width > smallest
+    assert exp["unseen_ratio"] >= fit.ratio(smallest, width)
+
+
+def test_a_record_without_its_near_pulses_fails():
+    record = _exact_record(TRUE, "negative_unate")
+    del record["pulses"]["low"]["near"]
+    with pytest.raises(CharacterisationError, match="lacks its pulses"):
+        fit.measured_pulses(record)
+    record = _exact_record(TRUE, "negative_unate")
+    record["pulses"]["low"]["near"] = record["pulses"]["low"]["near"][:1]
+    with pytest.raises(CharacterisationError, match="near widths"):
+        fit.measured_pulses(record)
+
+
+def test_the_channel_load_comes_from_the_build_unless_the_committed_record_is_asked_for_first(tmp_path):
+    corner = corners.find("typ_1p20V_25C")
+    for folder, capacitance in (("build", 3e-15), ("models", 5e-15)):
+        path = tmp_path / folder / "char" / corner.name / f"{fit.LOAD_CELL}.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(json.dumps({"capacitance": {"A": {"rise": capacitance, "fall": capacitance}}}))
+    build, models = tmp_path / "build", tmp_path / "models"
+    assert fit.characteristic_load(build, corner, models) == pytest.approx(6e-15)
+    assert fit.characteristic_load(build, corner, models, committed_first=True) == pytest.approx(10e-15)
+    assert fit.characteristic_load(build, corner, None, committed_first=True) == pytest.approx(6e-15)
+    with pytest.raises(CharacterisationError, match="needs sg13g2_inv_2"):
+        fit.characteristic_load(tmp_path / "none", corner, None)

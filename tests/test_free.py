@@ -8,7 +8,7 @@ import pytest
 from scipy.optimize import brentq, least_squares
 
 from efidel import fit
-from efidel.channels import (INSTANCES, ExpChannel, FreeChannel, HillChannel, free, from_dict, involution_residual,
+from efidel.channels import (INSTANCES, ExpChannel, FreeChannel, HillChannel, Outcome, free, from_dict, involution_residual,
                              involution_samples, smallest_pulse)
 
 PS = 1e-12
@@ -181,7 +181,9 @@ def test_a_fit_at_its_evaluation_limit_has_not_converged(name):
     steady = {"rise": TRUE.steady_up, "fall": TRUE.steady_down}
     transitions = {"rise": TRUE.tau_up * math.log(4), "fall": TRUE.tau_down * math.log(4)}
     channel, outcome = INSTANCES[name].fit_outcome(samples, steady, transitions, iterations=2)
-    assert not outcome.converged and outcome.status == 0 and outcome.evaluations == 2
+    # the free fit's start is a fit of its own, with the same limit
+    stages = 2 if name == "free" else 1
+    assert not outcome.converged and outcome.status == 0 and outcome.evaluations == 2 * stages
     assert channel.name == name
 
     # the same fit with room to finish
@@ -247,3 +249,14 @@ def test_newton_steps_that_do_not_settle_fail(monkeypatch):
     monkeypatch.setattr(free, "PRECISE_STEPS", 1)
     with pytest.raises(ValueError, match="did not converge in 1 Newton steps"):
         involution_residual(channel, involution_samples(channel, widest))
+
+
+def test_a_fit_whose_start_stopped_has_not_converged():
+    class Stage:
+        def __init__(self, status, nfev, message):
+            self.status, self.nfev, self.cost, self.message = status, nfev, 1.5, message
+
+    outcome = Outcome.of(Stage(2, 40, "done"), Stage(0, 1000, "limit"))
+    assert not outcome.converged and outcome.evaluations == 1040 and "start" in outcome.message
+    assert Outcome.of(Stage(2, 40, "done"), Stage(1, 90, "done")).converged
+    assert not Outcome.of(Stage(0, 1000, "limit"), Stage(1, 90, "done")).converged

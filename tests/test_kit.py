@@ -1,8 +1,11 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from efidel.kit import KitError, THRESHOLDS, lef_area, liberty_max_capacitance, open_kit, read, read_header, subckt_ports
+from efidel import kit as kit_module
+from efidel.kit import (DEFAULT_PDK_ROOT, KIT, KitError, THRESHOLDS, lef_area, liberty_max_capacitance, open_kit, read,
+                        read_header, subckt_ports)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -123,10 +126,34 @@ def test_wrong_kit():
         open_kit("nokit")
 
 
-def test_no_pdk_root(monkeypatch):
+@pytest.mark.parametrize("value", [None, ""])
+def test_an_unset_or_empty_pdk_root_takes_the_default(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    assert open_kit().root == Path(DEFAULT_PDK_ROOT) / KIT
+
+
+def test_the_default_pdk_root_without_a_kit_says_so(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(KitError, match="PDK_ROOT"):
+    monkeypatch.setattr(kit_module, "DEFAULT_PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match=f"PDK_ROOT is not set, so {tmp_path} is taken"):
         open_kit()
+
+
+def test_a_set_pdk_root_is_taken_over_the_default(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match=f"has no {tmp_path}/{KIT}/") as error:
+        open_kit()
+    assert "PDK_ROOT is not set" not in str(error.value)
+
+
+def test_setup_takes_the_same_default():
+    root = Path(__file__).parent.parent
+    for script in (".ci/setup", ".ci/run"):
+        defaults = re.findall(r"\$\{PDK_ROOT:-([^}]*)\}", (root / script).read_text())
+        assert defaults and set(defaults) == {DEFAULT_PDK_ROOT}, script
 
 
 def test_empty_pdk_root(tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from efidel.liberty import index_reach, sdf_condition, slowest_index, slowest_state, write_library
+from efidel.liberty import check, index_reach, sdf_condition, slowest_index, slowest_state, write_library
 
 CASES = Path(__file__).parent / "cases"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -322,3 +322,23 @@ def test_a_transition_just_past_the_index_top_is_refused(tmp_path):
 def test_index_reach_of_no_transitions_fails():
     with pytest.raises(ValueError, match="no transitions"):
         index_reach([])
+
+
+# a record checked on its own, and nothing written before the whole text is formed
+def test_check_takes_a_whole_record_and_refuses_a_garbled_one():
+    check(case("nand3"))
+    with pytest.raises(ValueError, match="not a JSON object"):
+        check([case("nand3")])
+    garbled = case("nand3") | {"capacitance": []}
+    with pytest.raises(ValueError, match="sg13g2_nand3_1: garbled"):
+        check(garbled)
+    with pytest.raises(ValueError, match="missing key slews"):
+        check({key: value for key, value in case("nand3").items() if key != "slews"})
+
+
+def test_a_character_the_file_cannot_hold_writes_no_file(tmp_path):
+    characterisation = case("nand3")
+    characterisation["outputs"]["Y"]["function"] = "!(A&B&C)\u00b7"
+    with pytest.raises(ValueError):
+        write_library([characterisation], tmp_path / "x.lib", "efidel_typ")
+    assert not (tmp_path / "x.lib").exists()

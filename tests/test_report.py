@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from efidel import report
+from efidel import cli, report
 
 
 NOTE = "corner typ_0p90V_25C was not compared: the kit ships none of its cells at tt, 0.9 V, 25 C"
@@ -139,7 +139,8 @@ def test_a_cell_without_channels_shows_none_and_one_without_tables_fails(tmp_pat
     root = _tables_root(tmp_path, False)
     text = report.write(root, "c", tmp_path / "r.md", cells=["sg13g2_nand3_1"]).read_text()
     assert "| sg13g2_nand3_1 | 19 | 2.11 | 5.0 | 8 | - | - | - | - |" in text
-    with pytest.raises(ValueError, match="cannot read"):
+    with pytest.raises(ValueError, match="no tables records of sg13g2_xor2_1 at c .*efidel run --corner c --cells "
+                                         "sg13g2_xor2_1 writes them"):
         report.write(root, "c", tmp_path / "r.md", cells=["sg13g2_nand3_1", "sg13g2_xor2_1"])
 
 
@@ -174,3 +175,87 @@ def test_the_step_proof_of_each_arc_state_or_its_absence(tmp_path):
     text = report.write_channels(folder, "c", tmp_path / "r.md", "a test", ["inv", "nand"]).read_text()
     assert "| inv A->Y | high | 1 | 0.137 | 35.41 (35.39) | 0.010 | 1 | 31 | 12 |" in text
     assert "These arc states did not run the proof in this build: nand A->Y when B&C." in text
+
+
+# what a build holds
+def test_without_cells_every_cell_with_a_record_is_reported(tmp_path):
+    root = _tables_root(tmp_path, True)
+    text = report.write(root, "c", tmp_path / "r.md", run_name="a test").read_text()
+    assert "| sg13g2_nand3_1 | 19 | 2.11 | 5.0 | 8 | 120 | 1.20 | 100 | 35 |" in text
+    folder = _channel_files(tmp_path / "both", [_channel("inv", "", 0.5)], [_channel("nand", "B&C", 0.5)])
+    text = report.write_channels(folder, "c", tmp_path / "c.md", "a test").read_text()
+    assert "- inv:" in text and "- nand:" in text
+
+
+def test_an_empty_build_names_the_folder_and_the_command(tmp_path):
+    with pytest.raises(ValueError, match=f"no tables records under {tmp_path / 'char' / 'c'}; efidel run --corner c "
+                                         "writes them"):
+        report.write(tmp_path, "c", tmp_path / "r.md")
+    with pytest.raises(ValueError, match=f"no channel records under {tmp_path / 'channels' / 'c'}; efidel run "
+                                         "--corner c writes them"):
+        report.write_channels(tmp_path / "channels", "c", tmp_path / "r.md", "a test")
+    assert not (tmp_path / "r.md").exists()
+
+
+def test_named_cells_without_records_are_all_named(tmp_path):
+    folder = _channel_files(tmp_path, [_channel("inv", "", 0.5)], [_channel("nand", "B&C", 0.5)])
+    with pytest.raises(ValueError, match="no channel records of xor, mux at c .*--cells xor mux writes them"):
+        report.write_channels(folder, "c", tmp_path / "r.md", "a test", ["inv", "xor", "nand", "mux"])
+
+
+@pytest.mark.parametrize("change", [lambda data: data.pop("grid"), lambda data: data.pop("arcs"),
+                                    lambda data: data["performance"].update(seconds=0.0),
+                                    lambda data: data["arcs"][0].pop("cell_rise")])
+def test_a_garbled_tables_record_is_named(tmp_path, change):
+    root = _tables_root(tmp_path, False)
+    path = root / "char" / "c" / "sg13g2_nand3_1.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match=f"{path} or its channel record lacks what the report reads"):
+        report.write(root, "c", tmp_path / "r.md")
+
+
+@pytest.mark.parametrize("change", [lambda entry: entry.pop("fit"), lambda entry: entry.update(parameters="garbled")])
+def test_a_garbled_channel_record_is_refused(tmp_path, change):
+    entry = _channel("nand", "B&C", 0.5)
+    change(entry)
+    folder = _channel_files(tmp_path, [_channel("inv", "", 0.5)], [entry])
+    with pytest.raises(ValueError, match="a channel record of inv, nand under .* lacks what the report reads"):
+        report.write_channels(folder, "c", tmp_path / "r.md", "a test")
+    (folder / "c" / "nand.json").write_text("{garbled")
+    with pytest.raises(ValueError, match="cannot read"):
+        report.write_channels(folder, "c", tmp_path / "r.md", "a test")
+
+
+NOMINAL = "typ_1p20V_25C"
+
+
+def _one_cell_build(root):
+    _tables_root(root / "tables", True)
+    for kind in ("char", "channels"):
+        (root / kind / NOMINAL).mkdir(parents=True)
+    (root / "char" / NOMINAL / "sg13g2_nand3_1.json").write_bytes(
+        (root / "tables" / "char" / "c" / "sg13g2_nand3_1.json").read_bytes())
+    (root / "channels" / NOMINAL / "sg13g2_nand3_1.json").write_text(json.dumps(
+        {"channels": [_channel("sg13g2_nand3_1", "", 0.5)],
+         "performance": {"runs": 120, "measure_seconds": 100.0, "fit_seconds": 35.0}}))
+    return root
+
+
+@pytest.mark.parametrize("channels", [[], ["--channels"]])
+def test_the_command_on_a_one_cell_and_an_empty_build(tmp_path, capsys, channels):
+    build, out = _one_cell_build(tmp_path / "build"), tmp_path / "r.md"
+    command = ["report", "--corner", NOMINAL, "--out", str(out), *channels]
+    assert cli.main(["--build", str(build), *command]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        f"efidel: no run named for {NOMINAL}: {build / f'{NOMINAL}.run.json'} is missing (efidel keep writes one "
+        "beside the committed records), so give --run WORDS"]
+    assert cli.main(["--build", str(build), *command, "--run", "a one-cell run"]) == 0
+    assert "sg13g2_nand3_1" in out.read_text()
+
+    kind = "channel" if channels else "tables"
+    folder = tmp_path / "empty" / ("channels" if channels else "char") / NOMINAL
+    assert cli.main(["--build", str(tmp_path / "empty"), *command, "--run", "a run"]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        f"efidel: no {kind} records under {folder}; efidel run --corner {NOMINAL} writes them"]

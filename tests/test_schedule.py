@@ -1,4 +1,6 @@
 import json
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -57,9 +59,19 @@ def test_a_sample_cell_missing_from_the_fresh_records_fails(folders):
 
 def test_a_cell_neither_fresh_nor_committed_fails(folders):
     corner, build, models = folders
-    (models / "char" / corner.name / "sg13g2_buf_8.json").unlink()
-    with pytest.raises(CharacterisationError, match="sg13g2_buf_8 has neither"):
+    for cell in ("sg13g2_buf_8", "sg13g2_inv_2"):
+        (models / "char" / corner.name / f"{cell}.json").unlink()
+    with pytest.raises(CharacterisationError, match=r"not run and have no record in .*: sg13g2_inv_2 \(char\), "
+                                                    r"sg13g2_buf_8 \(char\); run them with --cells$"):
         schedule.records("char", corner, SAMPLE, build, models)
+
+
+def test_a_cell_not_committed_comes_from_the_build(folders):
+    corner, build, models = folders
+    (models / "char" / corner.name / "sg13g2_buf_8.json").rename(build / "char" / corner.name / "sg13g2_buf_8.json")
+    paths = schedule.records("char", corner, SAMPLE, build, models)
+    assert paths[arcs.CELLS.index("sg13g2_buf_8")] == build / "char" / corner.name / "sg13g2_buf_8.json"
+    assert paths[arcs.CELLS.index("sg13g2_inv_2")] == models / "char" / corner.name / "sg13g2_inv_2.json"
 
 
 def test_a_committed_record_of_other_sources_fails(folders):
@@ -70,9 +82,18 @@ def test_a_committed_record_of_other_sources_fails(folders):
         schedule.records("char", corner, SAMPLE, build, models)
 
 
-def test_without_models_only_the_fresh_cells_are_written(folders):
-    corner, build, _ = folders
-    assert schedule.records("char", corner, SAMPLE, build) == [build / "char" / corner.name / "sg13g2_xor2_1.json"]
+def test_without_models_the_other_cells_come_from_the_build_or_fail(folders):
+    corner, build, models = folders
+    with pytest.raises(CharacterisationError, match=r"no record in .*build \(no --models\): sg13g2_inv_2 \(char\), "
+                                                    r"sg13g2_nand3_1 \(char\), sg13g2_a21oi_1 \(char\), "
+                                                    r"sg13g2_mux2_1 \(char\), sg13g2_buf_8 \(char\); run them with "
+                                                    r"--cells or give --models"):
+        schedule.records("char", corner, SAMPLE, build)
+    for cell in arcs.CELLS:
+        if cell not in SAMPLE:
+            (models / "char" / corner.name / f"{cell}.json").rename(build / "char" / corner.name / f"{cell}.json")
+    assert schedule.records("char", corner, SAMPLE, build) == [build / "char" / corner.name / f"{cell}.json"
+                                                                for cell in arcs.CELLS]
 
 
 def _cells(jobs):
@@ -179,3 +200,139 @@ def test_the_committed_grid_needs_a_current_record(folders):
     path.unlink()
     with pytest.raises(CharacterisationError, match="no committed grid"):
         schedule.committed_grid("sg13g2_nand3_1", corner, models)
+
+
+# a corner's files from every cell
+NOMINAL_ENTRY = json.loads((CASES / "channel_entry_exp.json").read_text())
+
+
+def _channels(folder, corner, cell, ratio=0.5, **record):
+    path = folder / "channels" / corner.name / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    entry = NOMINAL_ENTRY | {"name": f"exp/{corner.name}/{cell}/A-Y", "unseen_ratio": ratio}
+    path.write_text(json.dumps({"cell": cell, "source": stamp.current(), "arcs": [], "channels": [entry]} | record))
+    return path
+
+
+@pytest.fixture
+def corner_files(folders, tmp_path):
+    """The fresh xor2_1 fitted with one miss, and the committed channels of every cell, nand3_1 with a miss."""
+    corner, build, models = folders
+    fresh = build / "char" / corner.name / "sg13g2_xor2_1.json"
+    fresh.write_text(json.dumps(json.loads(fresh.read_text()) | {"performance": {"seconds": 29.6}}))
+    _channels(build, corner, "sg13g2_xor2_1", 1.5, performance={"measure_seconds": 70.2, "fit_seconds": 10.1})
+    for cell in arcs.CELLS:
+        _channels(models, corner, cell, 2.5 if cell == "sg13g2_nand3_1" else 0.5)
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"channel:exp/{corner.name}/{cell}/A-Y  unseen points {ratio} times the bound\n"
+                               for cell, ratio in (("sg13g2_xor2_1", 1.5), ("sg13g2_nand3_1", 2.5))))
+    return corner, build, models, pending
+
+
+def test_a_run_prints_a_line_per_cell_run_and_a_count_of_the_others(corner_files, capsys):
+    corner, build, models, pending = corner_files
+    library, released = schedule.write_corner(corner, SAMPLE, build, pending, models, timed=True)
+    assert library.exists() and json.loads(released.read_text())["cells"] == list(arcs.CELLS)
+    assert capsys.readouterr().out.splitlines() == [
+        f"sg13g2_xor2_1 {corner.name}: tables 30 s, channels 80 s, 0 released, 1 missed",
+        f"miss exp/{corner.name}/sg13g2_xor2_1/A-Y: channel 1.50 times the bound, left out of the released file",
+        f"{corner.name}: 5 cells not run, from {models}: 4 released, 1 missed"]
+
+
+def test_a_fresh_record_without_its_time_fails_before_any_file(corner_files):
+    corner, build, models, pending = corner_files
+    _channels(build, corner, "sg13g2_xor2_1", 1.5)
+    with pytest.raises(CharacterisationError, match="sg13g2_xor2_1 at .* state no time"):
+        schedule.write_corner(corner, SAMPLE, build, pending, models, timed=True)
+    assert not (build / "liberty").exists() and not (build / "channels" / f"{corner.name}.json").exists()
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["channels"][0].pop("parameters"),
+    lambda data: data["channels"][0]["smallest_pulse"].update(high="garbled"),
+    lambda data: data.update(channels={"not": "a list"}),
+    lambda data: data.update(cell="sg13g2_inv_2"),
+])
+def test_a_garbled_channel_record_is_named_before_any_file(corner_files, change):
+    corner, build, models, pending = corner_files
+    path = models / "channels" / corner.name / "sg13g2_buf_8.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(CharacterisationError, match=str(path)):
+        schedule.write_corner(corner, SAMPLE, build, pending, models)
+    assert not (build / "liberty").exists() and not (build / "channels" / f"{corner.name}.json").exists()
+
+
+@pytest.mark.parametrize("change", [lambda data: data.pop("slews"), lambda data: data.update(capacitance=[]),
+                                    lambda data: data["arcs"][0].update(sense="sideways")])
+def test_a_garbled_tables_record_is_named_before_any_file(corner_files, change):
+    corner, build, models, pending = corner_files
+    path = models / "char" / corner.name / "sg13g2_buf_8.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(CharacterisationError, match=str(path)):
+        schedule.write_corner(corner, SAMPLE, build, pending, models)
+    assert not (build / "liberty").exists() and not (build / "channels" / f"{corner.name}.json").exists()
+
+
+# inputs of a run
+def _load_cell(folder, corner, capacitance):
+    path = folder / "char" / corner.name / "sg13g2_inv_2.json"
+    data = json.loads(path.read_text())
+    data["capacitance"]["A"] = {"rise": capacitance, "fall": capacitance}
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("capacitance, good", [(0.0, False), (1e-18, True), (-1e-15, False), ("garbled", False)])
+def test_the_load_cell_record_must_give_a_positive_load(folders, capacitance, good):
+    corner, build, models = folders
+    path = _load_cell(models, corner, capacitance)
+    if good:
+        assert schedule.load_record(corner, build, models) == path
+    else:
+        with pytest.raises(CharacterisationError, match=str(path)):
+            schedule.load_record(corner, build, models)
+
+
+def test_the_load_cell_record_must_be_there(folders):
+    corner, build, models = folders
+    (models / "char" / corner.name / "sg13g2_inv_2.json").unlink()
+    with pytest.raises(CharacterisationError, match="the channel load needs the tables of sg13g2_inv_2"):
+        schedule.load_record(corner, build, models)
+
+
+def _unreached(monkeypatch):
+    def reached(*args, **options):
+        raise AssertionError("an ngspice run began")
+    monkeypatch.setattr(schedule, "_cell", reached)
+    monkeypatch.setattr(schedule.pulses, "CellBench", reached)
+
+
+def test_a_run_without_its_models_folder_stops_before_the_worker(folders, monkeypatch):
+    corner, build, models = folders
+    _unreached(monkeypatch)
+    with pytest.raises(CharacterisationError, match=f"there is no models folder {models / 'none'}"):
+        schedule.run_cells([corner], SAMPLE, build, 1, models / "none")
+
+
+def test_a_run_with_a_truncated_committed_record_stops_before_the_worker(corner_files, monkeypatch):
+    corner, build, models, _ = corner_files
+    _unreached(monkeypatch)
+    path = models / "channels" / corner.name / "sg13g2_mux2_1.json"
+    path.write_text(path.read_text()[:-2])
+    with pytest.raises(CharacterisationError, match=str(path)):
+        schedule.run_cells([corner], SAMPLE, build, 1, models)
+
+
+@pytest.mark.parametrize("name", ["a21oi_edge_swap", "shift_sign"])
+def test_the_planted_faults_apply_to_the_writer_as_it_stands(tmp_path, name):
+    root = Path(__file__).parent.parent
+    shutil.copytree(root / "efidel", tmp_path / "efidel")
+    patch = root / "tests" / "faults" / f"{name}.patch"
+    applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(patch)], cwd=tmp_path, capture_output=True,
+                             text=True, check=False)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "DELIBERATE TEST BUG" in (tmp_path / "efidel" / "schedule.py").read_text()

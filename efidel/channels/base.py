@@ -183,10 +183,14 @@ class Outcome(NamedTuple):
     message: str
 
     @classmethod
-    def of(cls, solution):
+    def of(cls, solution, start=None):
+        """The outcome of a fit, and with start the fit that gave its start: both must converge, and both count."""
         # status 0 is the evaluation limit
-        return cls(int(solution.status) > 0, int(solution.nfev), float(solution.cost), int(solution.status),
-                   str(solution.message))
+        stages = [start, solution] if start is not None else [solution]
+        converged = all(int(stage.status) > 0 for stage in stages)
+        message = str(solution.message) if int(stages[0].status) > 0 else f"the start's fit: {stages[0].message}"
+        return cls(converged, sum(int(stage.nfev) for stage in stages), float(solution.cost), int(solution.status),
+                   message)
 
 
 class Residual(NamedTuple):

@@ -10,6 +10,8 @@ from scipy.optimize import least_squares
 from .base import PRECISE_DIGITS, Outcome, WaveformChannel, check_edge, check_samples, sample_residuals, shaped, times
 
 ITERATIONS = 200
+# tight, so that the fit stops at its minimum and not where the processor's rounding of a flat step left it
+TOLERANCE = 1e-12
 PICO = 1e-12  # the fit works in ps, so that its steps are of one size
 
 LN2 = math.log(2.0)
@@ -107,5 +109,6 @@ class ExpChannel(WaveformChannel):
         def residuals(parameters):
             return sample_residuals(cls(*(parameters * units)), samples, steady)
 
-        solution = least_squares(residuals, first, bounds=(lower, upper), max_nfev=iterations, method="trf")
+        solution = least_squares(residuals, first, bounds=(lower, upper), max_nfev=iterations, method="trf",
+                                 ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE, x_scale="jac")
         return cls(*(solution.x * units)), Outcome.of(solution)

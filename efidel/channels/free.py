@@ -15,6 +15,11 @@ from .exp import ExpChannel
 # candidates by their unseen figures on the committed samples of both corners.
 KNOT_EVERY = 2
 SMOOTHING = 0.3
+
+# The fit first solves the curve at a bending weight of 1 and starts the working fit from there. Straight from
+# the exp channel's curve, trf's steps shrank to 1e-4 in a curved valley of sg13g2_xor2_1 A with B low at
+# both corners, which stopped at 1000 evaluations where the processor's rounding left it.
+START_SMOOTHING = 1.0
 ITERATIONS = 1000
 TOLERANCE = 1e-12
 
@@ -414,8 +419,8 @@ def _integral_precise(a, b, width):
     return width * (_logcosh_precise(b) - _logcosh_precise(a)) / (b - a)
 
 
-def bending(knots, shape, left, right):
-    """SMOOTHING times each change of ds/dp from one run to the next, times the span of the two runs.
+def bending(knots, shape, left, right, weight=SMOOTHING):
+    """weight times each change of ds/dp from one run to the next, times the span of the two runs.
 
     knots in seconds, tail slopes per ps, and shape with its tail slopes may hold one curve a row. A
     straight s, which an exp channel has far from its cancellation point, costs nothing.
@@ -425,7 +430,7 @@ def bending(knots, shape, left, right):
                              np.asarray(right, dtype=float)[..., None]], axis=-1)
     widths = np.diff(knots)
     spans = (np.concatenate([[widths[0]], widths]) + np.concatenate([widths, [widths[-1]]])) / 2
-    return SMOOTHING * np.diff(slopes) * spans
+    return weight * np.diff(slopes) * spans
 
 
 @dataclass(frozen=True)
@@ -631,7 +636,7 @@ class FreeChannel(Channel):
             model = {edge: part.reshape(count, -1)
                      for edge, part in zip(sample_times, np.split(delays, np.cumsum(sizes)[:-1]))}
 
-            bends = bending(knots, shapes, tails[:, 0], tails[:, 1])
+            bends = bending(knots, shapes, tails[:, 0], tails[:, 1], weight[0])
             return np.concatenate([sample_residuals(start, samples, steady, model), bends], axis=1)
 
         def residuals(parameters):
@@ -640,9 +645,14 @@ class FreeChannel(Channel):
         def jacobian(parameters):
             return _differences(residual_rows, parameters, np.asarray(lower), np.asarray(upper))
 
-        solution = least_squares(residuals, first, jac=jacobian, bounds=(lower, upper), max_nfev=iterations,
-                                 method="trf", ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE)
-        return channel(solution.x), Outcome.of(solution)
+        # a stiffer curve first, whose solution starts the fit of the working weight
+        weight = [START_SMOOTHING]
+        start_fit = least_squares(residuals, first, jac=jacobian, bounds=(lower, upper), max_nfev=iterations,
+                                  method="trf", ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE, x_scale="jac")
+        weight[0] = SMOOTHING
+        solution = least_squares(residuals, start_fit.x, jac=jacobian, bounds=(lower, upper), max_nfev=iterations,
+                                 method="trf", ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE, x_scale="jac")
+        return channel(solution.x), Outcome.of(solution, start_fit)
 
 
 def _differences(residual_rows, x, lower, upper):

@@ -10,6 +10,8 @@ from scipy.optimize import least_squares
 from .base import PRECISE_DIGITS, Outcome, WaveformChannel, check_edge, check_samples, sample_residuals, shaped, times
 
 ITERATIONS = 200
+# tight, so that the fit stops at its minimum and not where the processor's rounding of a flat step left it
+TOLERANCE = 1e-12
 PICO = 1e-12
 RATIO_LIMITS = (0.05, 20.0)
 
@@ -134,5 +136,6 @@ class HillChannel(WaveformChannel):
         def residuals(parameters):
             return sample_residuals(channel(parameters), samples, steady)
 
-        solution = least_squares(residuals, first, bounds=(lower, upper), max_nfev=iterations, method="trf")
+        solution = least_squares(residuals, first, bounds=(lower, upper), max_nfev=iterations, method="trf",
+                                 ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE, x_scale="jac")
         return channel(solution.x), Outcome.of(solution)
