@@ -4,7 +4,7 @@
                                [--pending signoff/pending]
 
 It stands in for signoff's liberty item CORNER/present, which signoff 1.6c drops once the configuration
-holds [[spec]] rows (the row brief:library-typ_0p90V_25C). A corner without a lib and without a row fails,
+holds [[spec]] rows (the tool: row efidel:liberty:typ_0p90V_25C/present). A corner without a lib and without a row fails,
 and so does a row for a corner that has a lib, so that the row goes when the library comes.
 """
 

@@ -32,6 +32,9 @@ from efidel.kit import KitError, open_kit, subckt_ports
 WIDTHS = (1.1, 1.2, 1.5, 3.0, 7.0)
 # driver widths of the first train, which place the others and are played too
 CALIBRATION = (1.35, 2.2)
+# widths at the cell's input near the smallest pulse, as fractions of the interval from the recorded smallest
+# pulse to the record's first fitted width above it (about 2% wider); the fit's halfway width lies at 0.5
+NEAR = (0.1, 0.2, 0.35)
 
 # the smallest pulse: a bracket of driver widths, as multiples of the recorded smallest pulse at the cell's
 # input, checked at both ends, then a fixed count of halvings; the last step is 0.6 / 2**10 of the recorded
@@ -204,9 +207,12 @@ def listing(rows, corners):
         name = match["name"]
         if name.split("/")[1] not in corners:
             raise PlaybackError(f"the pending row {key} names a corner that is not locked")
+        if match["part"] == "unconverged":
+            # a fit that stopped at its limit is listed by its stop, so its playback is printed but held to nothing
+            found.setdefault(name, {})["stopped"] = True
+            continue
         if match["part"] in UNFIGURED:
-            # a fit that stopped at its limit, or an arc state whose step is not proven, is listed without a
-            # figure and held to the bound
+            # an arc state whose step is not proven is listed without a figure and held to the bound
             found.setdefault(name, {})
             continue
         part = match["part"] or "unseen"
@@ -296,6 +302,8 @@ class ArcState:
     sense: str = ""
     channels: dict = field(default_factory=dict)  # name -> (instance, parameters, shift), rebuilt in the worker
     drivers: dict = field(default_factory=dict)   # polarity -> the record's driver width of the smallest pulse
+    near: dict = field(default_factory=dict)      # polarity -> the record's points near the smallest pulse and the
+                                                  # first fitted width above it (near_points)
 
 
 def arc_states(entries, wanted):
@@ -317,34 +325,86 @@ def arc_states(entries, wanted):
     return states
 
 
+def read_record(path):
+    """The arc states of one channel record."""
+    return json.loads(Path(path).read_text())["arcs"]
+
+
+def near_points(train, smallest):
+    """Calibration points near the smallest pulse from its recorded train, and the first fitted width above it.
+
+    smallest is the (driver width, input width) of the recorded smallest pulse. Returns the (driver width,
+    input width) of the smallest pulse and of every train pulse with a wider driver up to the first fitted
+    pulse that is wider at the input, whether it propagated or not, and the input width of that pulse. The
+    train's first pulse repeats the smallest and is passed over.
+    """
+    if not isinstance(train, list) or not train:
+        raise ValueError("the train holds no pulses")
+    points = [smallest]
+    for index, entry in enumerate(train):
+        # a pulse that never crossed at the cell's input is kept without edges
+        if isinstance(entry, dict) and entry.get("input", 0) is None:
+            continue
+        pulse = pulses.Pulse.from_record(entry)
+        if not float(entry["driver"]) > smallest[0]:
+            continue
+        points.append((float(entry["driver"]), pulse.width_in))
+        if not fit.held_out(index) and pulse.width_in > smallest[1]:
+            return points, pulse.width_in
+    raise ValueError(f"the train holds no fitted pulse wider than the smallest, {smallest[1] * 1e12:.4g} ps")
+
+
 def record_drivers(states, corner, folders):
     """Give each arc state the driver widths of its smallest pulses from the record of the run that wrote it.
 
     The first folder whose CORNER/CELL.json holds the arc state with the very input width of the channel
-    file's smallest pulse gives it; a record of another run is passed over, and a missing file gives none.
-    A record that cannot be read, or whose arc state lacks its smallest pulse, is an error.
+    file's smallest pulse gives it, with the driver and input widths of the record's pulses up to its first
+    fitted pulse above the smallest, which place the channels bench's widths near it. A record of another run is passed over,
+    and a missing file gives none. A record that cannot be read, or whose arc state lacks its smallest pulse
+    or its train, is an error. Each file is read once.
     """
+    records = {}
     for state in states.values():
         for folder in folders:
             path = Path(folder) / corner / f"{state.arc.cell}.json"
-            if not path.is_file():
-                continue
             try:
-                arcs = json.loads(path.read_text())["arcs"]
-                found = [record for record in arcs if record["related"] == state.arc.related
+                if path not in records:
+                    records[path] = read_record(path) if path.is_file() else None
+                if records[path] is None:
+                    continue
+                found = [record for record in records[path] if record["related"] == state.arc.related
                          and record["when"] == (state.arc.when if state.arc.side else "")]
                 smallest = {polarity: found[0]["pulses"][polarity]["smallest"] for polarity in POLARITIES} if found else {}
                 drivers = {polarity: (float(record["driver"]), pulses.Pulse.from_record(record).width_in)
                            for polarity, record in smallest.items()}
+                same = {polarity: driver for polarity, (driver, width) in drivers.items()
+                        if width == state.recorded[polarity] and math.isfinite(driver) and driver > 0}
+                if set(same) != set(POLARITIES):
+                    continue
+                near = {polarity: near_points(found[0]["pulses"][polarity]["train"], drivers[polarity])
+                        for polarity in POLARITIES}
             except (OSError, ValueError, KeyError, TypeError, IndexError, pulses.PulseError) as error:
-                raise PlaybackError(f"cannot read the smallest pulses of {state.arc.cell} {state.arc.related} in "
-                                    f"{path}: {error!r}") from error
-            same = {polarity: driver for polarity, (driver, width) in drivers.items()
-                    if width == state.recorded[polarity] and math.isfinite(driver) and driver > 0}
-            if set(same) == set(POLARITIES):
-                state.drivers = same
-                break
+                raise PlaybackError(f"cannot read the smallest pulses and trains of {state.arc.cell} {state.arc.related} "
+                                    f"in {path}: {error!r}") from error
+            state.drivers, state.near = same, near
+            break
     return states
+
+
+def near_widths(state, polarity):
+    """Input widths near the smallest pulse and the driver widths that place them.
+
+    The driver widths come from a straight line through the two nearest of the record's pulses. A line through
+    the first train's pulses put them up to 0.37 ps low on sg13g2_inv_2, where most died.
+    """
+    if polarity not in state.near:
+        raise PlaybackError(f"{state.arc.cell} {state.arc.related} when {state.arc.when}: no record of the run that "
+                            "wrote the channel files gives its smallest pulse and train, so no width near the "
+                            "smallest pulse can be placed")
+    points, high = state.near[polarity]
+    low = state.recorded[polarity]
+    targets = [low + fraction * (high - low) for fraction in NEAR]
+    return targets, driver_widths(points, targets)
 
 
 def driver_widths(calibration, targets):
@@ -371,13 +431,16 @@ def play_channels(bench, state):
     """Every played pulse of both polarities: the wide pulse, the calibration pulses and the bench's widths.
 
     A driver pulse reaches the cell's input narrower or wider, by an amount that grows near the smallest
-    pulse, so a first train (the wide pulse and two calibration pulses) places the widths of the second.
-    Each pulse keeps its edge times at the cell's input and output.
+    pulse, so a first train (the wide pulse and two calibration pulses) places the widths of the second,
+    and the record places those near the smallest pulse, which the second train plays too. Each pulse keeps
+    its edge times at the cell's input and output. A pulse near the smallest that dies in ngspice is kept
+    without output edges, and any other that dies stops the bench.
     """
     arc, found = state.arc, []
     for polarity in POLARITIES:
         label = f"{arc.related}->{arc.pin} when {arc.when}, {polarity} playback"
         smallest = state.recorded[polarity]
+        targets, near = near_widths(state, polarity)
         first = [state.quiet] + [factor * smallest for factor in CALIBRATION]
         train = bench.train(state, polarity, first, f"{label}, calibration")
         if any(pulse is None or not pulse.propagated for pulse in train):
@@ -385,15 +448,24 @@ def play_channels(bench, state):
                                 f"pulse ({smallest * 1e12:.4g} ps) did not propagate; log {bench.log}")
         widths = driver_widths([(width, pulse.width_in) for width, pulse in zip(first, train)],
                                [factor * smallest for factor in WIDTHS])
-        second = bench.train(state, polarity, widths, label)
+        second = bench.train(state, polarity, widths + near, label)
         dead = [f"{width * 1e12:.4g} ps" for width, pulse in zip(widths, second) if pulse is None or not pulse.propagated]
         if dead:
             raise PlaybackError(f"{bench.cell} {label}: driver pulses of {', '.join(dead)} did not propagate, though "
                                 f"they were placed at {WIDTHS} times the recorded smallest pulse at the cell's input "
                                 f"({smallest * 1e12:.4g} ps); log {bench.log}")
+        uncrossed = [f"{width * 1e12:.4g} ps" for width, pulse in zip(near, second[len(widths):]) if pulse is None]
+        if uncrossed:
+            raise PlaybackError(f"{bench.cell} {label}: driver pulses of {', '.join(uncrossed)} never crossed at the "
+                                f"cell's input; log {bench.log}")
         for number, (width, pulse) in enumerate(list(zip(first, train)) + list(zip(widths, second))):
-            found.append({"polarity": polarity, "driver": width, "wide": number == 0, "input": list(pulse.input),
-                          "output": list(pulse.output)})
+            found.append({"polarity": polarity, "driver": width, "wide": number == 0, "near": None,
+                          "input": list(pulse.input), "output": list(pulse.output)})
+        interval = state.near[polarity][1] - smallest
+        for fraction, target, width, pulse in zip(NEAR, targets, near, second[len(widths):]):
+            found.append({"polarity": polarity, "driver": width, "wide": False, "near": fraction,
+                          "offset": (pulse.width_in - target) / interval, "input": list(pulse.input),
+                          "output": list(pulse.output) if pulse.propagated else None})
     return found
 
 
@@ -440,15 +512,30 @@ def channel_ratios(state, played):
     """Each instance's worst error over the bound of each output edge at the played pulses, after its pulse shift.
 
     The first edge takes the channel's own steady delay and the second delta(T) with T from it, both moved
-    by the shift of the pulse's nominal width, as the fit judges them.
+    by the shift of the pulse's nominal width, as the fit judges them. A pulse that died in ngspice agrees
+    with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest
+    pulse from its input width, over the bound, counts as a second-edge error.
     """
     result = {}
     for name, (instance, parameters, written) in state.channels.items():
         channel, shift = from_dict(parameters), shifts({"shift": written})
         worst = {"first": (-1.0, None), "second": (-1.0, None)}
         for found in played:
-            pulse = pulses.Pulse(tuple(found["input"]), tuple(found["output"]))
             first_edge, second_edge = fit.edges(state.sense, found["polarity"])
+            if found["output"] is None:
+                pulse = pulses.Pulse(tuple(found["input"]), None)
+                width = fit.played(channel, shift[found["polarity"]], state.sense, found["polarity"], pulse)[2]
+                if not (math.isfinite(width) and width > 0):
+                    continue
+                model = float(smallest_pulse(channel, first_edge, second_edge))
+                value = fit.ratio(model, pulse.width_in) if math.isfinite(model) else math.inf
+                if value > worst["second"][0]:
+                    worst["second"] = (value, {"polarity": found["polarity"], "edge": second_edge, "died": True,
+                                               "width_in": pulse.width_in, "T": pulse.width_in - channel.steady(first_edge),
+                                               "nominal_width": width, "ngspice": None, "model": None,
+                                               "smallest_model": model})
+                continue
+            pulse = pulses.Pulse(tuple(found["input"]), tuple(found["output"]))
             first, second, width = fit.played(channel, shift[found["polarity"]], state.sense, found["polarity"], pulse)
             ratios = {"first": fit.ratio(first, pulse.first_delay),
                       "second": fit.ratio(second, pulse.second_delay) if math.isfinite(second) else math.inf}
@@ -456,13 +543,14 @@ def channel_ratios(state, played):
             for part, value in ratios.items():
                 if value > worst[part][0]:
                     edge, model, measured = models[part]
-                    worst[part] = (value, {"polarity": found["polarity"], "edge": edge, "width_in": pulse.width_in,
-                                           "T": pulse.width_in - channel.steady(first_edge), "nominal_width": width,
-                                           "ngspice": measured, "model": model})
-        if worst["second"][1] is None:
+                    worst[part] = (value, {"polarity": found["polarity"], "edge": edge, "died": False,
+                                           "width_in": pulse.width_in, "T": pulse.width_in - channel.steady(first_edge),
+                                           "nominal_width": width, "ngspice": measured, "model": model})
+        if worst["second"][1] is None or worst["first"][1] is None:
             raise PlaybackError(f"{name}: no pulse to judge it by")
         result[name] = {"instance": instance, "ratio": worst["second"][0], "at": worst["second"][1],
-                        "first_ratio": worst["first"][0], "first_at": worst["first"][1]}
+                        "first_ratio": worst["first"][0], "first_at": worst["first"][1],
+                        "near_offset": max((abs(found["offset"]) for found in played if found.get("near") is not None), default=None)}
     return result
 
 
@@ -526,13 +614,15 @@ def figures(kind, results, released_names, listed):
 
     A listed channel is held to the figure of its row of the kind judged (channel:NAME for channels,
     pulse:NAME/POLARITY for pulses), or to the bound where no such row stands, with the slack within which
-    efidel run holds a row to the fit's own figure.
+    efidel run holds a row to the fit's own figure. A channel whose fit stopped at its limit states no figure
+    and is held to none; its ratios stand in the results, and the stopped ones are counted.
     """
     out = {}
     for instance in INSTANCES:
         out[f"released_{instance}"] = 0.0
         out[f"released_count_{instance}"] = 0
         out[f"listed_{instance}"] = 0.0
+        out[f"stopped_count_{instance}"] = 0
     for name, result in results.items():
         instance = result["instance"]
         if kind == "channels":
@@ -544,6 +634,8 @@ def figures(kind, results, released_names, listed):
         if name in released_names:
             out[f"released_count_{instance}"] += 1
             out[f"released_{instance}"] = max(out[f"released_{instance}"], *(ratio for ratio, _ in parts))
+        elif listed.get(name, {}).get("stopped"):
+            out[f"stopped_count_{instance}"] += 1
         else:
             for ratio, stated in parts:
                 allowed = (stated if stated else 1.0) + fit.FIGURE_SLACK
@@ -569,15 +661,18 @@ def judge(kind, setting, files, pending, limits, jobs, records=RECORDS):
     if problems:
         raise PlaybackError("; ".join(problems))
     states = arc_states(released + missed, wanted)
-    if kind == "pulses":
-        record_drivers(states, setting.corner.name, records)
+    record_drivers(states, setting.corner.name, records)
+    if kind == "channels":
+        # an arc state without its record fails before any run
+        for state in states.values():
+            near_widths(state, POLARITIES[0])
     kit = SignoffKit(setting.header, setting.netlist, ports)
     began = time.time()
     results, cost = play(kind, states, setting.corner, kit, setting.folder, jobs)
     released_names = {entry["name"] for entry in released}
     found = figures(kind, results, released_names, listed)
     details = {"bench": kind, "corner": setting.corner.name, "source": source, "seconds": time.time() - began, "jobs": jobs,
-               "cost": cost, "widths": list(WIDTHS), "bisection_steps": BISECTION_STEPS, "figures": found,
+               "cost": cost, "widths": list(WIDTHS), "near": list(NEAR), "bisection_steps": BISECTION_STEPS, "figures": found,
                "channels": {name: results[name] | {"released": name in released_names,
                                                     "stated": listed.get(name, {})} for name in sorted(results)}}
     return found, details
@@ -590,8 +685,13 @@ def describe(kind, details):
         status = "released" if found["released"] else "listed"
         if kind == "channels":
             at, first = found["at"], found["first_at"]
-            lines.append(f"# {name} ({status}): second edge {found['ratio']:.2f} times the bound at T {at['T'] * 1e12:.2f} ps "
-                         f"({at['edge']}, ngspice {at['ngspice'] * 1e12:.2f} ps, model {at['model'] * 1e12:.2f} ps), "
+            if at["died"]:
+                where = (f"at a {at['width_in'] * 1e12:.2f} ps pulse that dies in ngspice and passes the channel "
+                         f"(smallest pulse {at['smallest_model'] * 1e12:.2f} ps)")
+            else:
+                where = (f"at T {at['T'] * 1e12:.2f} ps ({at['edge']}, ngspice {at['ngspice'] * 1e12:.2f} ps, "
+                         f"model {at['model'] * 1e12:.2f} ps)")
+            lines.append(f"# {name} ({status}): second edge {found['ratio']:.2f} times the bound {where}, "
                          f"first edge {found['first_ratio']:.2f} at a {first['width_in'] * 1e12:.2f} ps pulse "
                          f"({first['edge']}, ngspice {first['ngspice'] * 1e12:.2f} ps, model {first['model'] * 1e12:.2f} ps); "
                          f"stated {found['stated'].get('unseen', 'none')} and {found['stated'].get('first-edge', 'none')}")
@@ -611,7 +711,8 @@ def main(argv=None, environ=None):
     parser.add_argument("--limits", default="signoff/efidel.limits.toml", help="the locked cells and corners")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--records", nargs="+", default=list(RECORDS),
-                        help="folders of the channel records, whose smallest pulses start the pulses bench's bisection")
+                        help="folders of the channel records, whose smallest pulses and trains place the channels "
+                             "bench's widths near the smallest pulse and start the pulses bench's bisection")
     options = parser.parse_args(argv)
     environ = os.environ if environ is None else environ
     try:

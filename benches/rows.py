@@ -67,6 +67,13 @@ def entry_rows(entry, played_channels=None, played_pulses=None):
     if not alone and (name not in (played_channels or {}) or name not in (played_pulses or {})):
         raise RowsError(f"{name} was not played back by both benches")
     rows = []
+    if not entry["fit"]["converged"]:
+        # a stopped fit's figures lie where the processor's rounding left it, so its row states the stop alone
+        rows.append((f"channel:{name}/unconverged",
+                     f"the fit stopped at its limit after {entry['fit']['evaluations']} evaluations, so it is never "
+                     "released and states no figure"))
+        rows += _unproven(entry)
+        return rows
     played = None if alone else played_channels[name]["ratio"]
     figures = stated(name, "unseen-point ratio", entry["unseen_ratio"], entry["unseen_ratio"] if alone else played)
     if figures is not None:
@@ -88,17 +95,17 @@ def entry_rows(entry, played_channels=None, played_pulses=None):
             opening = _figures("smallest pulse", figures, " from ngspice's")
             rows.append((f"pulse:{name}/{polarity}", f"{opening}: {_both(fitted, played)}; "
                          f"the cell's two edges cancel {entry['cancellation_distance'] * 1e12:.1f} ps apart"))
-    if not entry["fit"]["converged"]:
-        rows.append((f"channel:{name}/unconverged",
-                     f"the fit stopped at its evaluation limit after {entry['fit']['evaluations']} evaluations, "
-                     f"cost {entry['fit']['cost']:.3g}, so it is never released"))
+    return rows + _unproven(entry)
+
+
+def _unproven(entry):
     proof = entry["step_proof"]
-    if not (proof or {}).get("passed"):
-        reason = ("its arc state has no step proof" if proof is None else
-                  f"the step proof of its arc state failed in the {proof['source']}: samples near the smallest pulse "
-                  f"lie {proof['worst']:.2f} of the bound from a 0.2 ps run, where the method allows 0.2")
-        rows.append((f"channel:{name}/unproven", f"{reason}, so it is never released"))
-    return rows
+    if (proof or {}).get("passed"):
+        return []
+    reason = ("its arc state has no step proof" if proof is None else
+              f"the step proof of its arc state failed in the {proof['source']}: samples near the smallest pulse "
+              f"lie {proof['worst']:.2f} of the bound from a 0.2 ps run, where the method allows 0.2")
+    return [(f"channel:{entry['name']}/unproven", f"{reason}, so it is never released")]
 
 
 def load(path, what):

@@ -83,7 +83,9 @@ The exp and Hill shapes cannot bend where a cell bends near its cancellation poi
 
 The slope of the curve is ``dq/dp = tanh(s(p))``, where ``s`` is piecewise linear through the knots and straight beyond them with the positive slopes ``slope_left`` and ``slope_right``. ``|dq/dp| < 1`` everywhere, which is exactly the condition for a strictly increasing ``delta_up``, and the integral of ``tanh`` over a straight run of ``s`` is a difference of ``ln cosh``, so the curve is evaluated in closed form. The tails tend to the lines ``q = p - 2 steady_up`` and ``q = -p - 2 steady_down``. The channel file holds ``shape``, and the constant that is added to it to join both tails is solved when the channel is read, so both steady states hold exactly. The cancellation point is ``T* = q(0) / 2``, the same for both edges, and ``delta(T)`` is found from ``p + q(p) = 2 T`` by Newton steps kept inside a bracket (the left tail in closed form).
 
-The steady states are the measured ones. The knots are one at ``p = 0`` and, on each side, the output width of every second fitted sample of that edge counted from the smallest, with the widest always a knot, so 16 fitted widths give nine knots a side. A knot therefore never lies in a gap between samples, where the curve could swing freely (geometric knots did so between the two smallest rise widths of sg13g2_xor2_1 A with B high). The fit is least squares of the shape and both tail slopes, from the exp channel fitted to the same samples (``s = -ln(delta')/2`` on the rise side), with tolerances of 1e-12 and at most 1000 evaluations. A penalty of 0.3 times each change of ``ds/dp`` from one run to the next, times the span of the two runs in ps, keeps the curve smooth where samples are sparse. A straight ``s``, which an exp channel has far from its cancellation point, costs nothing.
+The steady states are the measured ones. The knots are one at ``p = 0`` and, on each side, the output width of every second fitted sample of that edge counted from the smallest, with the widest always a knot, so 16 fitted widths give nine knots a side. A knot therefore never lies in a gap between samples, where the curve could swing freely (geometric knots did so between the two smallest rise widths of sg13g2_xor2_1 A with B high). The fit is least squares of the shape and both tail slopes, with tolerances of 1e-12, parameters scaled by the norms of the Jacobian's columns, and at most 1000 evaluations. A penalty of 0.3 times each change of ``ds/dp`` from one run to the next, times the span of the two runs in ps, keeps the curve smooth where samples are sparse. A straight ``s``, which an exp channel has far from its cancellation point, costs nothing. The fit runs twice. The first run starts from the exp channel fitted to the same samples (``s = -ln(delta')/2`` on the rise side) with a bending weight of 1, and the second starts from its solution with the working weight of 0.3. Both must converge, and the evaluations of both are counted.
+
+The two runs are there so that the fit ends at its minimum whatever the processor. On sg13g2_xor2_1 A with B low, the arc state with the highest floor (9.6 and 11.2), a single run from the exp curve shrank its steps to about 1e-4 in a curved valley and stopped at 1000 evaluations. Where it stopped followed the processor's rounding: on identical samples one machine converged after 153 evaluations (unseen 4.14) and another stopped at the limit (unseen 4.41, and 4.32 with another OpenBLAS kernel), and moving every sample by 1e-15 of itself gave 4.41, 4.35 and 3.78 on one machine. With the scaling alone 39 of the 40 free fits of the committed records converged, and with the stiffer first run all 40 did, in at most 390 evaluations. The exp and Hill fits take the same tolerances and scaling, and converged in at most 24 of their 200 evaluations. With every sample of every arc state moved by 1e-15 of itself either way, no figure of the channel files changed and the unseen ratios of converged fits moved by at most 7e-4 (a script calling ``fit.fit_record`` and ``fit.figures`` on the committed records, run on 2026-12-22 and not kept in the repository; a test repeats it on two arc states). Three other fits were tried on the same records and dropped: L-BFGS-B on the cost converged in 1 of 69 fits within 1000 evaluations (23 arc states with three perturbations each, before that study was stopped), damped Newton steps with the full finite-difference Hessian still crawled on sg13g2_xor2_1 A with B low at 1.2 V (cost 83 to 75.6 in 60 steps), and a first run at a weight of 3 stopped on sg13g2_xor2_1 B with A low at 0.9 V in two of three perturbations.
 
 The rule sees only the fitted samples, but its knot spacing and weight were chosen among fixed candidates (geometric knots, 5 to 12 a side, and knots at every, every second or every third width, each with weights from 0.001 to 1) by their unseen figures on the samples of the previous committed run of both corners, so those figures were not unseen for it. Two-fold cross-validation over the fitted widths was tried and dropped, because it picked the heaviest weight almost everywhere and cost four times as much. On those samples the rule brought 10 of the 19 arc states whose floor is below 1 within the bound, against 5, the worst from 5.11 to 2.92, and every free fit converged, against 7 of 40 that stopped at the evaluation limit. It moved some passing states up (sg13g2_inv_2 A at 1.2 V from 0.34 to 0.59) and some above the floor down. The free fits of both corners took 33 s instead of 178 s on one process. The earlier rule (five geometric knots a side and a weight of 0.1) had its knot count fixed before any unseen sample was seen, and its penalty form changed once after the first figures had been seen. On exact samples of a Hill channel with ``n_down / n_up = 0.3``, still 11 ps short of its steady state at 600 ps, the rule comes within 0.05 of the bound at widths it never saw, and the earlier one within 0.14.
 
@@ -113,9 +115,9 @@ At the characteristic point of the previous committed run (``reports/step_proof.
 Samples and fit
 ~~~~~~~~~~~~~~~
 
-For each polarity, a 14-step bisection of the driver's pulse width at the NLDM step brackets the smallest pulse that moves the output through 50%, from 1 ps to the pilot's width, both ends checked first, and a second bisection at the pulse step finds it to 0.04 ps. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the steady pulse, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
+For each polarity, a 14-step bisection of the driver's pulse width at the NLDM step brackets the smallest pulse that moves the output through 50%, from 1 ps to the pilot's width, both ends checked first, and a second bisection at the pulse step finds it to 0.04 ps. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. A second train holds the unseen widths halfway between fitted ones and three more between the smallest pulse and the first fitted width above it, at 0.05, 0.15 and 0.3 of the way in driver width. The error of a channel grows fastest next to its smallest pulse: a held-back probe (its own deck, seed 52081) put the released free channel of sg13g2_inv_2 A at 0.9 V 1.07 times the bound off on a low pulse only 0.14 ps above its smallest, where no unseen width of the fit or the benches lay. A near pulse that dies in the cell agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's width, over the bound, counts in the unseen ratio, as the channels bench counts it. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the steady pulse, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
 
-The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit, and neither are the widths of a second train halfway between fitted ones. Every fit records whether it converged, its evaluation count and its cost, and a fit that stops at its evaluation limit is never released (``channel:NAME/unconverged`` in ``signoff/pending``). The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. ``efidel fit --refit`` fits every instance again to the pulses of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
+The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit, and neither are the halfway and near widths of the second train. Every fit records whether it converged, its evaluation count and its cost, and a fit that stops at its evaluation limit is never released (``channel:NAME/unconverged`` in ``signoff/pending``). The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. ``efidel fit --refit`` fits every instance again to the pulses of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
 
 Pulse shift
 ~~~~~~~~~~~
@@ -145,9 +147,9 @@ Each instance plays every measured pulse as the delay calculator will: the first
 Misses and release
 ~~~~~~~~~~~~~~~~~~
 
-A channel misses when its unseen ratio, its first-edge ratio or a smallest-pulse ratio is above 1, when its fit stopped at the evaluation limit, or when its arc state's step is not proven. ``efidel run`` (or ``efidel fit``) then looks for its row in ``signoff/pending``, whose key names the instance: ``channel:NAME`` for the unseen ratio, ``channel:NAME/first-edge``, ``pulse:NAME/POLARITY``, ``channel:NAME/unconverged`` for a stopped fit and ``channel:NAME/unproven`` for an unproven step (for example ``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers the two minima of the free channel of sg13g2_nand3_1 C described below. An ``unconverged`` or ``unproven`` row states no figure that is held to the measured one. The locked pending list admits no other kinds of channel rows.
+A channel misses when its unseen ratio, its first-edge ratio or a smallest-pulse ratio is above 1, when its fit stopped at the evaluation limit, or when its arc state's step is not proven. A fit that stopped at its limit is listed by its stop alone, with its evaluation count in the row's reason, because its figures lie where the processor's rounding left the fit and are not a measurement. ``efidel run`` (or ``efidel fit``) then looks for its row in ``signoff/pending``, whose key names the instance: ``channel:NAME`` for the unseen ratio, ``channel:NAME/first-edge``, ``pulse:NAME/POLARITY``, ``channel:NAME/unconverged`` for a stopped fit and ``channel:NAME/unproven`` for an unproven step (for example ``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers the two minima of the free channel of sg13g2_nand3_1 C described below. An ``unconverged`` or ``unproven`` row states no figure that is held to the measured one. The locked pending list admits no other kinds of channel rows.
 
-The same step also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and the cell's first-edge shifts in ps, its ratios (the first-edge ratio before and after the shift), its largest shift, whether it converged and its floor. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C was the worst case with the earlier knot rule: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). A figure that lies close to a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
+The same step also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and the cell's first-edge shifts in ps, its ratios (the first-edge ratio before and after the shift), its largest shift, whether it converged and its floor. A fit that stopped at its limit has only the measured figures there and its evaluation count. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C was the worst case with the earlier knot rule: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). The fit as it is now was checked the same way on all 40 arc states (see Free channel). A figure that lies within about 1e-3 of a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
 
 The low-supply corner
 ---------------------
@@ -164,9 +166,11 @@ The figures below come from the committed run of both corners (``models/typ_0p90
 Committed models and the CI sample
 ----------------------------------
 
-All six cells at a corner take far longer than CI may, so ``efidel run`` makes them outside CI, and ``efidel keep`` copies the whole corner into ``models/``: each cell's tables record (``models/char/CORNER/CELL.json``) and pulse record with its fitted channels (``models/channels/CORNER/CELL.json``), the Liberty, the three channel files, and ``models/CORNER.run.json``, which names the run and holds each cell's performance. Every file that Efidel writes carries the sha256 of the method's sources, the package's modules and deck templates by path and content (``efidel/stamp.py``), in a ``source`` field or the Liberty's header comment. The stamp also covers the kit's device models, OSDI files, netlist, LEF and typical Liberty, and the ngspice release, and it is taken once before the workers start. Each worker checks it again when it starts and before it writes a record, so a run whose sources change on the way fails. ``efidel keep`` refuses a corner that is not whole or was made by other sources, and ``efidel stamps`` fails when any committed file carries another stamp than this checkout, or none, so a change in the method must come with a new run of all cells.
+All six cells at a corner take far longer than CI may, so ``efidel run`` makes them outside CI, and ``efidel keep`` copies the whole corner into ``models/``: each cell's tables record (``models/char/CORNER/CELL.json``) and pulse record with its fitted channels (``models/channels/CORNER/CELL.json``), the Liberty, the three channel files, and ``models/CORNER.run.json``, which names the run and holds each cell's performance. Every file that Efidel writes carries the sha256 of the method's sources, the package's modules and deck templates by path and content (``efidel/stamp.py``), in a ``source`` field or the Liberty's header comment. The stamp also covers the kit's device models, OSDI files, netlist, LEF and typical Liberty, and the ngspice release, and it is taken once before the workers start. Each worker checks it again when it starts and before it writes a record, so a run whose sources change on the way fails. ``efidel keep`` refuses a corner that is not whole or was made by other sources, and records the sha256 of every file that it copies in the corner's run file. ``efidel stamps`` fails when any committed file carries another stamp than this checkout, or none, so a change in the method must come with a new run of all cells. It also fails, naming the file, when a committed file's bytes differ from the hash that its run file recorded, when a listed file is missing, and when a committed record is listed by no run file, so a number changed in a committed file after its run fails CI.
 
-CI re-measures a fixed sample at both corners, tables and channels at the characteristic point: sg13g2_inv_2, sg13g2_xor2_1 (a positive- and a negative-unate side state and the non-unate default group) and sg13g2_a21oi_1. Their tables are run on the committed grids without the between-point check (``efidel run --committed-grid``), since the committed run of the same sources has made that check, and every point is measured on its own, so the tables come out as with the check (a test asks for identical tables). ``efidel run --models models`` then writes the corner's Liberty and channel files from the fresh records of the sample and the committed records of the other three cells, so sign-off judges a whole library that holds what CI has just measured. A sample cell without a fresh record fails, and so does a committed record of other sources. ``[[rebuilt]]`` compares that library and its channel figures with the committed ones, so a sample that moves is caught.
+A corner's files always hold every cell. The cells run come from the build, and every other cell from the committed models (``--models``, which is ``models`` by default when that folder exists), or else from the build, and a cell with neither stops the command with the names of all such cells. Every record that a command takes from elsewhere (the other cells' records, the load cell's tables, the committed proofs and grids) is read and stamp-checked before the first ngspice run, and every record of a corner is read and checked before the first of its files is written, so a garbled record leaves the written files as they were. The load cell's tables come from the build when the command runs that cell, and otherwise from the same place as the corner's files take them.
+
+CI re-measures a fixed sample, tables and channels at the characteristic point, from the list in ``.ci/sample`` (one line per corner, read by ``python3 -m benches.sample``): sg13g2_inv_2 at both corners with its step proof, sg13g2_a21oi_1 at typ_1p20V_25C (the planted fault's cell, a stack with three side states) and sg13g2_xor2_1 at typ_0p90V_25C (a positive- and a negative-unate side state and the non-unate default group). Each corner's sample runs in its own ``efidel run``, the two side by side. Their tables are run on the committed grids without the between-point check (``efidel run --committed-grid``), since the committed run of the same sources has made that check, and every point is measured on its own, so the tables come out as with the check (a test asks for identical tables). ``efidel run --models models`` then writes the corner's Liberty and channel files from the fresh records of the sample and the committed records of the other cells, so sign-off judges a whole library that holds what CI has just measured. A sample cell without a fresh record fails, and so does a committed record of other sources. ``[[rebuilt]]`` compares that library and its channel figures with the committed ones, so a sample that moves is caught.
 
 ``efidel run`` takes one or more corners, and every cell of every corner runs in one pool of workers. The workers of sg13g2_inv_2 go first, one per corner, because the channel load of every cell is two of its inputs at that corner, so the other workers of that corner run their tables and then wait for its record before their trains. The other jobs follow by the falling length of their committed run (by arc-state count where a job has none), whichever corner they belong to, so that the workers end together. Each corner's Liberty and channel files are then written, and a corner whose channel files are refused does not keep the others from being written.
 
@@ -182,7 +186,7 @@ The channel files are models that neither OpenSTA nor Yosys reads, so sign-off p
 
 Before any run, a bench derives every expected channel from the locked cells and corners: each arc state that ``efidel/arcs.py`` finds for a cell of ``signoff/efidel.limits.toml``, in each instance. Each one must be in the released file, or in the missed file and named by a ``channel:`` or ``pulse:`` row. The bench stops with an error on a channel that is in neither, in both files, released with a row, or listed and missing from the missed file, on a written channel or row that no locked cell calls for, on a file that cannot be read or lacks a field, on a row that states no figure, and on any failed run.
 
-The channels bench runs two trains per arc state and polarity, each pulse after the quiet time. The first holds a wide pulse, whose first edge gives the steady delay, and two calibration pulses at 1.35 and 2.2 times the smallest pulse recorded at the cell's input. The driver narrows a pulse more near the smallest one (on sg13g2_buf_8 by 2.8 ps for a wide pulse and by 6.1 ps at 56 ps), so driver widths taken straight from the recorded width died. A straight line through the calibration points instead places the second train at 1.1, 1.2, 1.5, 3 and 7 times the recorded width at the input. Each instance plays every pulse of both trains as the fit does, the wide one included: the first edge at the channel's own steady delay, the second at ``delta(T)`` from it, both moved by the channel's pulse shift. The worst second edge is the channel's ratio and the worst first edge its first-edge ratio, so the wide pulse charges the steady delays. The fit's widths are the smallest driver width times ``1 + 19 o`` on a geometric grid of ``o``, and the points halfway between, so the bench's widths are none of them.
+The channels bench runs two trains per arc state and polarity, each pulse after the quiet time. The first holds a wide pulse, whose first edge gives the steady delay, and two calibration pulses at 1.35 and 2.2 times the smallest pulse recorded at the cell's input. The driver narrows a pulse more near the smallest one (on sg13g2_buf_8 by 2.8 ps for a wide pulse and by 6.1 ps at 56 ps), so driver widths taken straight from the recorded width died. A straight line through the calibration points instead places the second train at 1.1, 1.2, 1.5, 3 and 7 times the recorded width at the input. The second train also holds three pulses at 0.1, 0.2 and 0.35 of the way from the recorded smallest pulse at the input to the record's first fitted width above it, which lies about 2% wider (63.97 and 65.33 ps for the low pulses of sg13g2_inv_2 at 0.9 V). The first train's line put such pulses of sg13g2_inv_2 0.02 to 0.37 ps below their targets, and five of the six died at 1.2 V. They are therefore placed by a straight line through the two nearest pulses of the record that the pulses bench reads (below), its smallest pulse and its train up to that fitted width, whose input widths are kept even where a pulse died. On all 40 arc states they landed within 0.007 of the interval of their targets (0.003 ps on sg13g2_inv_2), and an arc state without that record stops the bench. A pulse there that dies in ngspice agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's input width, over the bound, counts as a second-edge error, since the cell's own smallest pulse lies above that width (the free channel of sg13g2_xor2_1 B with A low at 1.2 V passes three such high pulses, at 0.05 to 0.14). Each instance plays every pulse of both trains as the fit does, the wide one included: the first edge at the channel's own steady delay, the second at ``delta(T)`` from it, both moved by the channel's pulse shift. The worst second edge is the channel's ratio and the worst first edge its first-edge ratio, so the wide pulse charges the steady delays. The fit's widths are the smallest driver width times ``1 + 19 o`` on a geometric grid of ``o``, and the points halfway between, so the bench's widths are none of them.
 
 The pulses bench finds the smallest pulse of each polarity by bisection of the driver's width. Where the record of the run that wrote the channel files (``build/channels/CORNER/CELL.json``, else ``models/channels/CORNER/CELL.json``) holds the arc state with the very input width that the channel file states for its smallest pulse, the bisection starts from that record's driver width, as the fit's own does: a bracket 0.5 ps either side, checked at both ends in one run and widened fourfold when it misses, halved until it is narrower than 0.04 ps (five halvings from 1 ps), so the result lies within 0.04 ps above the edge (0.02 of the smallest bound, 2 ps). A record of another run is passed over, and a record that cannot be read stops the bench. Without a record, a bracket of 0.8 and 1.4 times the recorded width is checked at both ends in one run, and ten halvings follow, so the result lies within 0.6/1024 of the recorded width above the edge (0.07 ps at 117 ps, 0.012 of its bound). The record's start takes six runs per polarity against eleven: on two cores the pulses bench was the larger part of sign-off's spec stage, whose 923 s in the CI run of commit b2557c2 left ``.ci/run`` at 60 min 18 s. Each instance's smallest pulse is then judged by the same ratio.
 

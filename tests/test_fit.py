@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -437,3 +438,38 @@ def test_the_channel_load_comes_from_the_build_unless_the_committed_record_is_as
     assert fit.characteristic_load(build, corner, None, committed_first=True) == pytest.approx(6e-15)
     with pytest.raises(CharacterisationError, match="needs sg13g2_inv_2"):
         fit.characteristic_load(tmp_path / "none", corner, None)
+
+
+def _committed_record(corner, cell, related, when):
+    path = Path(__file__).parents[1] / "models" / "channels" / corner / f"{cell}.json"
+    records = [record for record in json.loads(path.read_text())["arcs"]
+               if record["related"] == related and record["when"] == when]
+    assert len(records) == 1
+    return records[0]
+
+
+def _row_figures(entry):
+    """What the pending rows and the release read of a channel, at the rows' resolution."""
+    return {"misses": {key: None if figure is None else round(figure, 2) for key, figure in fit.misses(entry).items()},
+            "unseen": round(entry["unseen_ratio"], 2), "first": round(entry["first_edge"]["after"], 2),
+            "pulses": {polarity: round(found["ratio"], 2) for polarity, found in entry["smallest_pulse"].items()}}
+
+
+# the ill-conditioned free fit that followed the processor, and a converged arc state of a released channel
+@pytest.mark.parametrize("corner, cell, related, when", [("typ_0p90V_25C", "sg13g2_xor2_1", "A", "!B"),
+                                                         ("typ_0p90V_25C", "sg13g2_inv_2", "A", "")])
+def test_the_figures_hold_when_the_samples_move_by_one_part_in_1e15(monkeypatch, corner, cell, related, when):
+    record = _committed_record(corner, cell, related, when)
+    measured = fit.measured_pulses
+    found = []
+    for factor in (1e-15, -1e-15):
+        def moved(record, factor=factor):
+            result = measured(record)
+            result.samples = {edge: [(T * (1 + factor), delta * (1 + factor)) for T, delta in points]
+                              for edge, points in result.samples.items()}
+            return result
+        monkeypatch.setattr(fit, "measured_pulses", moved)
+        entries = fit.fit_record(record, corner)
+        assert all(entry["fit"]["converged"] for entry in entries)
+        found.append([(fit.figures(entry, False), _row_figures(entry)) for entry in entries])
+    assert found[0] == found[1]

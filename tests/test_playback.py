@@ -5,7 +5,7 @@ import pytest
 
 from benches import playback as pb
 from efidel import arcs, convergence, corners, fit, pulses
-from efidel.channels import NO_SHIFT, from_dict
+from efidel.channels import NO_SHIFT, from_dict, smallest_pulse
 from efidel.kit import open_kit
 
 CORNER = "typ_1p20V_25C"
@@ -76,6 +76,17 @@ def test_a_listed_channel_without_a_figure_of_that_kind_is_held_to_the_bound():
     first_edge_only = {f"exp/{CORNER}/sg13g2_inv_2/A": {"first-edge": 2.8}}
     assert pb.figures("channels", _results(A=1.06), set(), first_edge_only)["listed_exp"] == pytest.approx(1.06 / 1.05)
     assert pb.figures("channels", _results(A=1.04), set(), first_edge_only)["listed_exp"] < 1
+
+
+def test_a_channel_listed_by_its_stop_is_played_and_held_to_no_figure():
+    rows = [(f"channel:exp/{CORNER}/sg13g2_inv_2/A/unconverged", "the fit stopped at its limit after 200 evaluations"),
+            (f"channel:exp/{CORNER}/sg13g2_inv_2/B/unproven", "its arc state has no step proof")]
+    listed = pb.listing(rows, [CORNER])
+    assert listed == {f"exp/{CORNER}/sg13g2_inv_2/A": {"stopped": True}, f"exp/{CORNER}/sg13g2_inv_2/B": {}}
+    figures = pb.figures("channels", _results(A=7.0, B=0.5), set(), listed)
+    assert figures["listed_exp"] == pytest.approx(0.5 / 1.05) and figures["stopped_count_exp"] == 1
+    # the unproven one alone is still held to the bound
+    assert pb.figures("channels", _results(A=0.5, B=1.2), set(), listed)["listed_exp"] > 1
 
 
 def test_a_listed_channel_just_within_and_just_past_its_row():
@@ -175,9 +186,9 @@ def test_the_rows_give_each_channel_its_figures():
 
 def test_a_stopped_fit_or_unproven_step_lists_the_channel_without_a_figure():
     name = f"free/{CORNER}/sg13g2_xor2_1/A-X@!B"
-    for part in ("unconverged", "unproven"):
+    for part, listed in (("unconverged", {"stopped": True}), ("unproven", {})):
         rows = [(f"channel:{name}/{part}", "the fit stopped at its evaluation limit, so it is never released")]
-        assert pb.listing(rows, [CORNER]) == {name: {}}
+        assert pb.listing(rows, [CORNER]) == {name: listed}
     with pytest.raises(pb.PlaybackError, match="names no channel figure"):
         pb.listing([(f"pulse:{name}/unconverged", "the fit stopped")], [CORNER])
 
@@ -399,12 +410,23 @@ def test_a_record_driver_far_from_the_edge_widens_and_one_beyond_every_bracket_f
         pb.play_pulses(Edge(200 * PS), state)
 
 
-def _record(folder, corner, driver, width, when=""):
-    path = folder / corner / "sg13g2_inv_2.json"
+def _pulse(driver, width, propagated=True):
+    output = [1.03e-9, 1.04e-9 + width] if propagated else None
+    return {"driver": driver, "input": [1e-9, 1e-9 + width], "output": output}
+
+
+def _train(driver, width):
+    """The fit's train: the smallest pulse, the first fitted width 2% above it, a held-back one and more."""
+    return [_pulse(driver * (1 + 0.02 * k), width * (1 + 0.02 * k)) for k in range(5)]
+
+
+def _record(folder, corner, driver, width, when="", cell="sg13g2_inv_2", related="A", whens=None, train=None):
+    path = folder / corner / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    smallest = {"driver": driver, "input": [1e-9, 1e-9 + width], "output": [1.03e-9, 1.04e-9 + width]}
-    path.write_text(json.dumps({"arcs": [{"related": "A", "when": when,
-                                          "pulses": {p: {"smallest": smallest} for p in ("high", "low")}}]}))
+    polarities = {p: {"smallest": _pulse(driver, width), "train": train or _train(driver, width)}
+                  for p in ("high", "low")}
+    path.write_text(json.dumps({"arcs": [{"related": related, "when": each, "pulses": polarities}
+                                         for each in (whens or [when])]}))
     return path
 
 
@@ -420,6 +442,7 @@ def test_the_record_of_the_run_that_wrote_the_files_gives_the_drivers(tmp_path):
         state.recorded = {"high": recorded, "low": recorded}
         pb.record_drivers({INV: state}, CORNER, folders)
         assert state.drivers == ({} if expected is None else {"high": expected, "low": expected})
+        assert set(state.near) == (set() if expected is None else {"high", "low"})
 
 
 def test_a_garbled_record_fails(tmp_path):
@@ -431,6 +454,184 @@ def test_a_garbled_record_fails(tmp_path):
         state = inv_state({})
         with pytest.raises(pb.PlaybackError, match="cannot read the smallest pulses"):
             pb.record_drivers({INV: state}, CORNER, [tmp_path])
+
+
+# ---- widths near the smallest pulse, placed from the record
+
+def _width(width):
+    """A width as the record's edge times give it."""
+    return (1e-9 + width) - 1e-9
+
+
+def _near_state(tmp_path, **record):
+    _record(tmp_path, CORNER, 31e-12, 30e-12, **record)
+    state = inv_state({})
+    state.recorded = {"high": _width(30e-12), "low": _width(30e-12)}
+    pb.record_drivers({INV: state}, CORNER, [tmp_path])
+    return state
+
+
+def test_near_widths_lie_at_their_fractions_between_the_smallest_and_the_first_fitted_width(tmp_path):
+    state = _near_state(tmp_path)
+    (smallest, first), high = state.near["low"]
+    assert smallest == pytest.approx((31e-12, 30e-12)) and first == pytest.approx((31.62e-12, 30.6e-12))
+    assert high == pytest.approx(30.6e-12)
+    targets, drivers = pb.near_widths(state, "low")
+    assert pb.NEAR == (0.1, 0.2, 0.35)
+    assert targets == pytest.approx([30.06e-12, 30.12e-12, 30.21e-12])
+    assert drivers == pytest.approx([31.062e-12, 31.124e-12, 31.217e-12])
+
+
+def test_the_first_fitted_width_passes_over_held_back_and_narrower_pulses_but_not_dead_ones(tmp_path):
+    train = [_pulse(31e-12, 30e-12), {"driver": 30.5e-12, "input": None, "output": None}, _pulse(32e-12, 30.4e-12),
+             _pulse(31.5e-12, 29.9e-12), _pulse(32.5e-12, 30.8e-12, propagated=False), _pulse(33e-12, 31.2e-12)]
+    assert [fit.held_out(index) for index in range(6)] == [False, False, True, False, False, True]
+    state = _near_state(tmp_path, train=train)
+    points, high = state.near["high"]
+    assert [value for point in points for value in point] == pytest.approx(
+        [31e-12, 30e-12, 32e-12, 30.4e-12, 31.5e-12, 29.9e-12, 32.5e-12, 30.8e-12])
+    assert high == pytest.approx(30.8e-12)
+    # the two nearest points place each width
+    assert pb.near_widths(state, "high")[1] == pytest.approx([31.68e-12, 31.76e-12, 31.88e-12])
+
+
+def test_a_record_without_its_train_or_smallest_pulse_or_any_wider_fitted_pulse_fails(tmp_path):
+    path = _record(tmp_path, CORNER, 31e-12, 30e-12)
+    smallest = _pulse(31e-12, 30e-12)
+    narrow = [_pulse(31e-12, 30e-12), _pulse(30e-12, 29e-12)]
+    for polarities in ({"smallest": smallest}, {"smallest": smallest, "train": []},
+                       {"smallest": smallest, "train": narrow}, {"train": _train(31e-12, 30e-12)}):
+        path.write_text(json.dumps({"arcs": [{"related": "A", "when": "", "pulses": {"high": polarities,
+                                                                                    "low": polarities}}]}))
+        state = inv_state({})
+        state.recorded = {"high": _width(30e-12), "low": _width(30e-12)}
+        with pytest.raises(pb.PlaybackError, match="cannot read the smallest pulses and trains"):
+            pb.record_drivers({INV: state}, CORNER, [tmp_path])
+
+
+def test_without_a_record_the_channels_bench_places_nothing_and_fails_before_any_run(tmp_path):
+    state = inv_state({})
+    pb.record_drivers({INV: state}, CORNER, [tmp_path / "none"])
+    assert state.near == {}
+    with pytest.raises(pb.PlaybackError, match="no width near the smallest pulse can be placed"):
+        pb.near_widths(state, "high")
+    bench = Edge(20 * PS)
+    with pytest.raises(pb.PlaybackError, match="no width near the smallest pulse can be placed"):
+        pb.play_channels(bench, state)
+    assert bench.runs == 0
+
+
+def test_every_record_is_read_once_per_cell_and_folder(tmp_path, monkeypatch):
+    whens = ["!A1&!A2", "A1&!A2", "!A1&A2"]
+    for folder, width in (("build", 30.1e-12), ("models", 30e-12)):
+        _record(tmp_path / folder, CORNER, 31e-12, width, cell="sg13g2_a21oi_1", related="B1", whens=whens)
+    states = {}
+    for when in whens:
+        side = tuple((name.lstrip("!"), 0 if name.startswith("!") else 1) for name in when.split("&"))
+        arc = arcs.Arc("sg13g2_a21oi_1", "B1", "Y", side, "negative_unate")
+        states[arc] = pb.ArcState(arc, 18.6e-12, 13e-15, 2e-9, 1e-12, {"high": _width(30e-12), "low": _width(30e-12)},
+                                  0.5e-9)
+    reads = []
+    read = pb.read_record
+    monkeypatch.setattr(pb, "read_record", lambda path: reads.append(path) or read(path))
+    pb.record_drivers(states, CORNER, [tmp_path / "none", tmp_path / "build", tmp_path / "models"])
+    assert sorted(reads) == [tmp_path / "build" / CORNER / "sg13g2_a21oi_1.json",
+                             tmp_path / "models" / CORNER / "sg13g2_a21oi_1.json"]
+    assert all(set(state.near) == {"high", "low"} for state in states.values())
+
+
+def test_the_second_train_holds_the_near_widths_and_keeps_those_that_die(tmp_path):
+    state = _near_state(tmp_path)
+    state.near = {polarity: ([(30.3e-12, 30e-12), (30.9e-12, 30.6e-12)], 30.6e-12) for polarity in ("high", "low")}
+    bench = Edge(30.45e-12)
+    played = pb.play_channels(bench, state)
+    assert bench.runs == 4
+    near = [found for found in played if found["near"] is not None]
+    assert [found["near"] for found in near] == [0.1, 0.2, 0.35] * 2
+    assert [found["output"] is None for found in near] == [True, True, False] * 2
+    assert [found["driver"] for found in near] == pytest.approx([30.36e-12, 30.42e-12, 30.51e-12] * 2)
+    assert max(abs(found["offset"]) for found in near) < 1e-9
+    assert all(found["output"] is not None for found in played if found["near"] is None)
+    with pytest.raises(pb.PlaybackError, match="did not propagate"):
+        pb.play_channels(Edge(34e-12), state)
+
+
+# ---- a near pulse that dies in ngspice
+
+def _dead(width):
+    """A low pulse of this input width through the inverter that never came out."""
+    return {"polarity": "low", "driver": width, "wide": False, "near": 0.1, "offset": 0.0,
+            "input": [1e-9, 1e-9 + width], "output": None}
+
+
+def _channel_smallest():
+    return float(smallest_pulse(from_dict(EXP), *fit.edges("negative_unate", "low")))
+
+
+def _dead_at(ratio):
+    """The dead pulse whose distance from the channel's smallest pulse is ratio times the bound (2 ps below 40 ps)."""
+    width = _channel_smallest() + ratio * 2e-12
+    assert width < 40e-12
+    return _dead(width)
+
+
+def test_a_pulse_that_dies_in_ngspice_and_in_the_channel_agrees():
+    name = f"exp/{CORNER}/sg13g2_inv_2/A-Y"
+    channel = from_dict(EXP)
+    state = inv_state({name: ("exp", dict(EXP), dict(NO_SHIFTS))})
+    played = played_at(channel, [0.5]) + [_dead(_channel_smallest() - 1e-12)]
+    result = pb.channel_ratios(state, played)[name]
+    assert result["ratio"] == pytest.approx(0.5, abs=1e-6) and not result["at"]["died"]
+    assert result["near_offset"] == 0.0
+    # just below and just above the channel's own smallest pulse
+    below = pb.channel_ratios(state, played_at(channel, [0.0]) + [_dead(_channel_smallest() - 0.01e-12)])[name]
+    assert below["ratio"] == pytest.approx(0.0, abs=1e-6) and not below["at"]["died"]
+    above = pb.channel_ratios(state, played_at(channel, [0.0]) + [_dead(_channel_smallest() + 0.01e-12)])[name]
+    assert above["ratio"] == pytest.approx(0.005, rel=0.01) and above["at"]["died"]
+
+
+@pytest.mark.parametrize("dead_first", [False, True])
+def test_a_pulse_that_dies_in_ngspice_and_passes_the_channel_counts_its_distance(dead_first):
+    name = f"exp/{CORNER}/sg13g2_inv_2/A-Y"
+    channel = from_dict(EXP)
+    state = inv_state({name: ("exp", dict(EXP), dict(NO_SHIFTS))})
+    for dead, regular, expected in ((1.3, 0.5, 1.3), (0.2, 0.5, 0.5)):
+        played = [_dead_at(dead)] + played_at(channel, [regular])
+        if not dead_first:
+            played.reverse()
+        result = pb.channel_ratios(state, played)[name]
+        assert result["ratio"] == pytest.approx(expected, abs=1e-6)
+        assert result["at"]["died"] == (dead > regular)
+    # just within and just past the bound
+    assert pb.channel_ratios(state, [_dead_at(0.99)] + played_at(channel, [0.1]))[name]["ratio"] < 1
+    past = pb.channel_ratios(state, [_dead_at(1.01)] + played_at(channel, [0.1]))[name]
+    assert past["ratio"] > 1 and past["at"]["smallest_model"] == pytest.approx(_channel_smallest())
+    figures = pb.figures("channels", {name: past}, {name}, {})
+    assert figures["released_exp"] > 1
+    (line,) = pb.describe("channels", {"channels": {name: past | {"released": True, "stated": {}}}})
+    assert "dies in ngspice and passes the channel" in line
+
+
+def test_a_channel_judged_only_by_dead_pulses_fails():
+    name = f"exp/{CORNER}/sg13g2_inv_2/A-Y"
+    state = inv_state({name: ("exp", dict(EXP), dict(NO_SHIFTS))})
+    with pytest.raises(pb.PlaybackError, match="no pulse to judge it by"):
+        pb.channel_ratios(state, [_dead_at(0.5)])
+
+
+def test_the_near_widths_land_on_their_targets_in_ngspice(signoff_like):
+    folder, corner, kit = signoff_like
+    record = json.loads(open(f"models/channels/{CORNER}/sg13g2_inv_2.json").read())["channels"][0]
+    recorded = {polarity: record["smallest_pulse"][polarity]["ngspice"] for polarity in ("high", "low")}
+    state = pb.ArcState(INV, record["slew"], record["load"], record["quiet"], record["step"], recorded, 0.5e-9,
+                        "negative_unate", {})
+    pb.record_drivers({INV: state}, CORNER, ["models/channels"])
+    playing = pb.PlaybackBench("sg13g2_inv_2", corner, folder / "near", kit=kit)
+    played = pb.play_channels(playing, state)
+    near = [found for found in played if found["near"] is not None]
+    assert playing.runs == 4 and len(near) == 6
+    # a straight line through the record's two pulses put them within 0.003 ps on this machine
+    assert max(abs(found["offset"]) for found in near) < 0.02
 
 
 # ---- the planted swap on a released channel
@@ -449,9 +650,11 @@ def test_the_edge_swap_takes_a_released_channel_past_the_bound():
     name = f"free/{CORNER}/sg13g2_a21oi_1/B1-Y@A1&!A2"
     (channel,) = [found for found in record["channels"] if found["name"] == name]
     (arc,) = [found for found in record["arcs"] if found["related"] == "B1" and found["when"] == "A1&!A2"]
-    found = fit.measured_pulses(arc)
-    played = [{"polarity": polarity, "input": list(pulse.input), "output": list(pulse.output)}
-              for polarity, kinds in found.pulses.items() for pulse in kinds["unseen"]]
+    # the unseen pulses of the committed run: the held-back train widths and the halfway ones
+    played = [{"polarity": polarity, "input": entry["input"], "output": entry["output"]}
+              for polarity, trains in arc["pulses"].items()
+              for entry in [entry for k, entry in enumerate(trains["train"]) if fit.held_out(k)] + trains["halfway"]
+              if entry["output"] is not None]
     state = pb.ArcState(arcs.Arc("sg13g2_a21oi_1", "B1", "Y", (("A1", 1), ("A2", 0)), "negative_unate"),
                         0, 0, 0, 0, {}, 0, "negative_unate", {name: ("free", channel["parameters"], channel["shift"])})
     honest = pb.channel_ratios(state, played)[name]
@@ -459,3 +662,14 @@ def test_the_edge_swap_takes_a_released_channel_past_the_bound():
     swapped = pb.channel_ratios(state, played)[name]
     assert honest["ratio"] == pytest.approx(channel["unseen_ratio"], abs=1e-6)
     assert max(honest["ratio"], honest["first_ratio"]) < 5 < min(swapped["ratio"], swapped["first_ratio"])
+
+
+@pytest.mark.parametrize("offsets", [(-0.02, 0.01), (0.01, -0.02)])
+def test_the_near_offset_is_the_largest_distance_of_any_near_pulse(offsets):
+    name = f"exp/{CORNER}/sg13g2_inv_2/A-Y"
+    channel = from_dict(EXP)
+    state = inv_state({name: ("exp", dict(EXP), dict(NO_SHIFTS))})
+    played = played_at(channel, [0.5, 0.5])
+    for found, offset in zip(played, offsets):
+        found |= {"near": 0.1, "offset": offset}
+    assert pb.channel_ratios(state, played)[name]["near_offset"] == 0.02

@@ -72,11 +72,16 @@ def test_the_rows_of_one_channel():
 
 
 def test_a_fit_that_stopped_has_a_row_without_a_figure():
+    stopped = ("the fit stopped at its limit after 200 evaluations, so it is never released and states no figure")
     found = rows.entry_rows(_entry(unseen=0.5, high=0.5, low=0.5, first_edge=0.5, converged=False),
                             *_played(unseen=0.5, high=0.5, low=0.5, first_edge=0.5))
-    assert found == [(f"channel:{NAME}/unconverged", "the fit stopped at its evaluation limit after 200 evaluations, cost 36.2, so it "
-                                     "is never released")]
-    assert playback.listing(found, [CORNER]) == {NAME: {}}
+    assert found == [(f"channel:{NAME}/unconverged", stopped)]
+    assert playback.listing(found, [CORNER]) == {NAME: {"stopped": True}}
+
+    # figures that miss are not stated for a stopped fit, which is listed by its stop alone
+    found = rows.entry_rows(_entry(converged=False), *_played())
+    assert found == [(f"channel:{NAME}/unconverged", stopped)]
+    assert set(fit.misses(_entry(converged=False))) == {key for key, _ in found}
 
 
 def test_an_arc_state_without_a_proven_step_has_a_row_without_a_figure():
