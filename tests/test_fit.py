@@ -449,10 +449,10 @@ def _committed_record(corner, cell, related, when):
 
 
 def _row_figures(entry):
-    """What the pending rows and the release read of a channel, at the rows' resolution."""
-    return {"misses": {key: None if figure is None else round(figure, 2) for key, figure in fit.misses(entry).items()},
-            "unseen": round(entry["unseen_ratio"], 2), "first": round(entry["first_edge"]["after"], 2),
-            "pulses": {polarity: round(found["ratio"], 2) for polarity, found in entry["smallest_pulse"].items()}}
+    """The keys of a channel's pending rows and the figure that efidel run reads from each, as benches.rows writes them."""
+    from benches import rows
+    return {key: None if key.endswith(("/unconverged", "/unproven")) else fit.listed_figure(key, reason)
+            for key, reason in rows.entry_rows(entry)}
 
 
 # the ill-conditioned free fit that followed the processor, and a converged arc state of a released channel
