@@ -606,3 +606,51 @@ A held-back probe (its own deck, 288 pulses on six arcs) and a study on the fit'
      - high
      - The pulses bench starts each bisection from the driver width that the record of the run that wrote the channel files gives for the smallest pulse, as the fit's own bisection does (six runs per polarity, 246 runs per corner against 440), and the tests run beside the sample. Neither the bound, the widths played nor any check changed; the bench's playback figures moved by at most 0.0125 of the bound. The same CI run then took 55 min 0 s (commit c8ddec6).
      - ``tests/test_playback.py`` (the start from the record, a record of another run passed over, a garbled record, a start beyond every bracket, and the committed inv_2 record in ngspice) and the CI run in ``reports/ci_budget.md``
+
+Changes for reproducible fits and whole corners
+-----------------------------------------------
+
+A clean clone of main failed CI on another x86_64 machine, where a free fit stopped at its evaluation limit that the committed run had passed, and a held-back probe and a run as a new user found four more faults. Findings 26 and 27 are the plan's names for the first two. Each row names the test or run that covers its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 27: a fit's result follows the processor. The free fit of sg13g2_xor2_1 A with B low at typ_0p90V_25C stopped at 1000 evaluations (unseen 4.41) on another machine where the committed run had converged after 153 (4.14), on bit-identical samples. One or eight BLAS threads gave the same stop and OpenBLAS's Sandybridge kernel 4.32. On this machine the same records then stopped too, and moving every sample by 1e-15 of itself gave 4.41, 4.35 and 3.78. The trust region had shrunk to steps of about 1e-4 in a curved valley, so the stop lay where the rounding left it. The same arc state at 1.2 V stopped on every machine.
+     - high
+     - Every fit takes tolerances of 1e-12 and parameters scaled by the Jacobian's columns, and the free fit runs first at a bending weight of 1 and then from that solution at the working weight of 0.3. On the committed records all 40 free fits converged in at most 390 evaluations, and with every sample moved by 1e-15 either way no figure of the channel files changed. A fit that still stops is listed by its stop and evaluation count alone, and its figures file holds only what ngspice measured. The Python packages are pinned (``.ci/constraints.txt``). L-BFGS-B, Newton steps with the full Hessian and a first run at a weight of 3 were tried and dropped (``doc/method.rst``, Free channel).
+     - ``tests/test_fit.py`` (both signs of 1e-15 on the committed records of sg13g2_xor2_1 A with B low and sg13g2_inv_2 A at typ_0p90V_25C give equal figures, a stopped fit listed by its stop, its figures), ``tests/test_free.py`` (a fit whose start stopped has not converged), ``tests/test_rows.py`` and ``tests/test_playback.py`` (a stopped fit's row and bench), and a refit of the committed records of both corners under two OpenBLAS kernels (below)
+   * - Finding 26: the unseen widths left out the neighbourhood of the smallest pulse, where the error is largest. The held-back probe (seed 52081, its own deck) put the released free channel of sg13g2_inv_2 A at typ_0p90V_25C 2.13 ps late on the second edge of a 64.11 ps low pulse 0.14 ps above the smallest pulse (1.07 of the bound), where the project stated 0.93 unseen and 0.32 in playback. The nearest width that the benches played lay 10% above the smallest pulse.
+     - high
+     - The fit measures three unseen widths between the smallest pulse and the first fitted width above it (0.05, 0.15 and 0.3 of the driver's step there), in the halfway train, and the release judges them. The channels bench plays three more at 0.1, 0.2 and 0.35 of the way at the cell's input, placed by the record's own driver and input widths. A near pulse that dies agrees with a channel that kills it, and otherwise counts by the distance of the channel's smallest pulse. In the committed run the figure at these widths pulled three of the five released channels.
+     - ``tests/test_fit.py`` (a channel 1.03 of the bound off at a near width is pulled and one 0.97 off is kept, a near pulse that died, a record without its near pulses), ``tests/test_playback.py`` (the placement, the dead-pulse rule both ways) and the committed run (``reports/channels_CORNER.md``)
+   * - ``efidel fit --corner typ_1p20V_25C --cells sg13g2_inv_2 --refit`` after a run with ``--models models`` exited 0 and rewrote the corner's released file with one cell's channels and the missed file with 2 of 56, beside a six-cell Liberty.
+     - high
+     - A corner's files hold every cell: the cells run from the build, the others from the committed models (the default folder when it exists), else from the build, or the command refuses and names every missing cell.
+     - ``tests/test_cli.py`` (a refit of one of two cells keeps both, a cell in neither place refuses) and ``tests/test_schedule.py``
+   * - A missing or garbled ``--models`` folder or record stopped ``efidel run`` only after 48 s of ngspice runs and rewritten records, and ``efidel liberty`` with a truncated channel record rewrote the Liberty before it failed.
+     - medium
+     - Every record that a command takes from elsewhere is read and stamp-checked before the first ngspice run, and every record of a corner before the first of its files is written.
+     - ``tests/test_cli.py`` and ``tests/test_schedule.py`` (a missing models folder and a truncated record stop before the worker, a garbled channel record leaves the Liberty's bytes as they were)
+   * - ``efidel stamps`` checked only the stamp of each committed file, so a number changed in a committed channel file after its run passed CI.
+     - medium
+     - ``efidel keep`` records the sha256 of every file it copies in the corner's run file, and ``efidel stamps`` fails on a changed byte, a missing listed file, an unlisted record or a garbled hash, naming the file.
+     - ``tests/test_stamp.py`` (one changed digit, an unlisted and a missing file, garbled hashes)
+   * - The channel load came from the build's sg13g2_inv_2 record before the committed one, while the corner's files take a cell that is not run from the committed models first, so a run of other cells could fit at one load and write the other cell's record into the Liberty.
+     - low
+     - A run or fit that does not run the load cell takes its record from where the corner's files take it.
+     - ``tests/test_fit.py`` (the load from the build, or the committed record first)
+   * - Signoff 1.6c drops its check that every locked corner has a library once the configuration holds ``[[spec]]`` rows: with the typ_0p90V_25C lib taken out of a copy of the configuration, ``signoff run --only liberty`` passed with only a note.
+     - medium
+     - The item stays open in a ``tool:`` row of ``signoff/pending``, and ``python3 -m benches.corners`` stands in for it in CI. Signoff notes that nothing fails under that row.
+     - ``tests/test_corners.py`` and ``benches.corners`` in CI
+   * - The near widths add work to a CI that took 55 and 59 minutes of its 60 on two cores.
+     - high
+     - CI re-measures the narrower sample of the measurement-cost issue, read from ``.ci/sample`` by ``benches.sample``: sg13g2_inv_2 at both corners with its step proof, sg13g2_a21oi_1 at typ_1p20V_25C and sg13g2_xor2_1 at typ_0p90V_25C, one run per corner side by side.
+     - ``tests/test_sample.py`` and the CI run in ``reports/ci_budget.md``
+
+Outside CI, every arc state of the committed records of both corners was fitted again under ``OPENBLAS_CORETYPE=Haswell`` and under ``OPENBLAS_CORETYPE=Sandybridge``, with the kernel that each of numpy's and scipy's OpenBLAS reported, and all 120 channels gave the committed figures of ``models/channels/CORNER.figures.json`` to the digit (a script calling ``fit.fit_record`` and ``fit.figures``, run on 2026-12-22 and not kept in the repository; the free fits took at most 294 and 275 evaluations).

@@ -1,6 +1,6 @@
 # NLDM tables at typ_0p90V_25C
 
-Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 59 min 2 s, kept on 2026-12-21 on x86_64, 8 cores.
+Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 25 min 59 s, kept on 2026-12-22 on x86_64, 8 cores.
 
 ## Arcs
 
@@ -8,30 +8,6 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 
 | cell | arc | when | sense | edge | slew ps | load fF | delay ps | transition ps | slowest state |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 18.6 | 1.0 | 25.14 | 12.96 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 460.5 | 45.7 | 367.15 | 211.87 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 6000.0 | 600.0 | 4620.97 | 2738.66 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 18.6 | 1.0 | 23.83 | 10.49 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 460.5 | 45.7 | 360.81 | 180.70 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 6000.0 | 600.0 | 4554.21 | 2359.20 | - |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 18.6 | 1.0 | 41.58 | 32.14 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 242.4 | 13.4 | 219.91 | 131.90 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 6000.0 | 300.0 | 4635.21 | 2747.78 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 18.6 | 1.0 | 93.02 | 78.42 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 242.4 | 13.4 | 351.04 | 291.80 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 6000.0 | 300.0 | 6690.58 | 5306.07 | B&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 18.6 | 1.0 | 48.25 | 37.99 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 242.4 | 13.4 | 227.19 | 136.06 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 6000.0 | 300.0 | 4645.15 | 2750.91 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 18.6 | 1.0 | 114.32 | 78.43 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 242.4 | 13.4 | 379.30 | 291.83 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 6000.0 | 300.0 | 6744.05 | 5279.40 | A&C |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 18.6 | 1.0 | 51.25 | 43.18 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 242.4 | 13.4 | 232.30 | 139.85 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 6000.0 | 300.0 | 4654.29 | 2753.00 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 18.6 | 1.0 | 122.56 | 78.43 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 242.4 | 13.4 | 392.01 | 291.84 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 6000.0 | 300.0 | 6568.91 | 5285.50 | A&B |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 18.6 | 1.0 | 87.26 | 53.57 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 460.5 | 17.9 | 473.15 | 312.42 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 6000.0 | 300.0 | 5940.39 | 4647.57 | A2&!B1 |
@@ -62,30 +38,18 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 18.6 | 1.0 | 33.51 | 22.71 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 460.5 | 17.9 | 342.33 | 174.57 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 6000.0 | 300.0 | 4562.45 | 2372.48 | A1&!A2 |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 18.6 | 1.0 | 133.78 | 57.81 | !B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 242.4 | 13.4 | 393.38 | 242.77 | !B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 6000.0 | 300.0 | 4768.78 | 4527.71 | B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 18.6 | 1.0 | 105.41 | 68.74 | !B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 242.4 | 13.4 | 349.48 | 255.46 | !B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 6000.0 | 300.0 | 5961.58 | 4664.76 | B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 18.6 | 1.0 | 172.63 | 42.63 | !B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 242.4 | 13.4 | 344.52 | 113.36 | !B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 6000.0 | 300.0 | 2580.72 | 1830.03 | B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 18.6 | 1.0 | 84.21 | 58.03 | !B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 242.4 | 13.4 | 308.10 | 202.82 | !B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 6000.0 | 300.0 | 5565.68 | 3690.92 | B |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 18.6 | 1.0 | 138.86 | 68.75 | !A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 242.4 | 13.4 | 387.63 | 255.37 | !A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 6000.0 | 300.0 | 4628.16 | 4536.31 | A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 18.6 | 1.0 | 91.42 | 57.37 | !A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 242.4 | 13.4 | 333.59 | 243.07 | !A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 6000.0 | 300.0 | 5942.94 | 4651.55 | A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 18.6 | 1.0 | 159.02 | 42.66 | !A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 242.4 | 13.4 | 322.72 | 113.72 | !A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 6000.0 | 300.0 | 2439.27 | 1834.08 | A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 18.6 | 1.0 | 74.86 | 58.04 | !A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 242.4 | 13.4 | 293.24 | 203.21 | !A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 6000.0 | 300.0 | 5590.90 | 3753.11 | A |
+| sg13g2_buf_8 | A->X | - | positive_unate | rise | 18.6 | 1.0 | 84.18 | 21.93 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | rise | 460.5 | 69.8 | 352.56 | 85.80 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | rise | 6000.0 | 2400.0 | 2908.97 | 2210.09 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | fall | 18.6 | 1.0 | 97.33 | 24.75 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | fall | 460.5 | 69.8 | 354.37 | 80.93 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | fall | 6000.0 | 2400.0 | 2527.30 | 1827.61 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 18.6 | 1.0 | 25.14 | 12.96 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 460.5 | 45.7 | 367.15 | 211.87 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 6000.0 | 600.0 | 4620.97 | 2738.66 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 18.6 | 1.0 | 23.83 | 10.49 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 460.5 | 45.7 | 360.81 | 180.70 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 6000.0 | 600.0 | 4554.21 | 2359.20 | - |
 | sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | rise | 18.6 | 1.0 | 156.20 | 36.37 | !A1&!S |
 | sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | rise | 351.4 | 13.4 | 384.62 | 121.09 | !A1&!S |
 | sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | rise | 6000.0 | 300.0 | 2984.13 | 2212.44 | A1&!S |
@@ -122,12 +86,48 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 18.6 | 1.0 | 266.96 | 43.11 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 351.4 | 13.4 | 506.11 | 114.55 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 6000.0 | 300.0 | 2748.61 | 1814.08 | !A0&A1 |
-| sg13g2_buf_8 | A->X | - | positive_unate | rise | 18.6 | 1.0 | 84.18 | 21.93 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | rise | 460.5 | 69.8 | 352.56 | 85.80 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | rise | 6000.0 | 2400.0 | 2908.97 | 2210.09 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | fall | 18.6 | 1.0 | 97.33 | 24.75 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | fall | 460.5 | 69.8 | 354.37 | 80.93 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | fall | 6000.0 | 2400.0 | 2527.30 | 1827.61 | - |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 18.6 | 1.0 | 41.58 | 32.14 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 242.4 | 13.4 | 219.91 | 131.90 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 6000.0 | 300.0 | 4635.21 | 2747.78 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 18.6 | 1.0 | 93.02 | 78.42 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 242.4 | 13.4 | 351.04 | 291.80 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 6000.0 | 300.0 | 6690.58 | 5306.07 | B&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 18.6 | 1.0 | 48.25 | 37.99 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 242.4 | 13.4 | 227.19 | 136.06 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 6000.0 | 300.0 | 4645.15 | 2750.91 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 18.6 | 1.0 | 114.32 | 78.43 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 242.4 | 13.4 | 379.30 | 291.83 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 6000.0 | 300.0 | 6744.05 | 5279.40 | A&C |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 18.6 | 1.0 | 51.25 | 43.18 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 242.4 | 13.4 | 232.30 | 139.85 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 6000.0 | 300.0 | 4654.29 | 2753.00 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 18.6 | 1.0 | 122.56 | 78.43 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 242.4 | 13.4 | 392.01 | 291.84 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 6000.0 | 300.0 | 6568.91 | 5285.50 | A&B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 18.6 | 1.0 | 133.78 | 57.81 | !B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 242.4 | 13.4 | 393.38 | 242.77 | !B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 6000.0 | 300.0 | 4768.78 | 4527.71 | B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 18.6 | 1.0 | 105.41 | 68.74 | !B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 242.4 | 13.4 | 349.48 | 255.46 | !B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 6000.0 | 300.0 | 5961.58 | 4664.76 | B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 18.6 | 1.0 | 172.63 | 42.63 | !B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 242.4 | 13.4 | 344.52 | 113.36 | !B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 6000.0 | 300.0 | 2580.72 | 1830.03 | B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 18.6 | 1.0 | 84.21 | 58.03 | !B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 242.4 | 13.4 | 308.10 | 202.82 | !B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 6000.0 | 300.0 | 5565.68 | 3690.92 | B |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 18.6 | 1.0 | 138.86 | 68.75 | !A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 242.4 | 13.4 | 387.63 | 255.37 | !A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 6000.0 | 300.0 | 4628.16 | 4536.31 | A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 18.6 | 1.0 | 91.42 | 57.37 | !A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 242.4 | 13.4 | 333.59 | 243.07 | !A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 6000.0 | 300.0 | 5942.94 | 4651.55 | A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 18.6 | 1.0 | 159.02 | 42.66 | !A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 242.4 | 13.4 | 322.72 | 113.72 | !A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 6000.0 | 300.0 | 2439.27 | 1834.08 | A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 18.6 | 1.0 | 74.86 | 58.04 | !A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 242.4 | 13.4 | 293.24 | 203.21 | !A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 6000.0 | 300.0 | 5590.90 | 3753.11 | A |
 
 ## Grid
 
@@ -135,12 +135,12 @@ The between-point ratio is the worst miss of bilinear interpolation at the middl
 
 | cell | arc states | grid | worst between-point ratio | grid cells above half the limit | rounds |
 |---|---|---|---|---|---|
-| sg13g2_inv_2 | 1 | 16 x 16 | 0.57 | 3 | 1 |
-| sg13g2_nand3_1 | 3 | 12 x 14 | 0.50 | 0 | 1 |
 | sg13g2_a21oi_1 | 5 | 16 x 16 | 0.52 | 2 | 1 |
-| sg13g2_xor2_1 | 4 | 11 x 13 | 0.47 | 0 | 1 |
-| sg13g2_mux2_1 | 6 | 11 x 13 | 0.38 | 0 | 1 |
 | sg13g2_buf_8 | 1 | 10 x 12 | 0.48 | 0 | 0 |
+| sg13g2_inv_2 | 1 | 16 x 16 | 0.57 | 3 | 1 |
+| sg13g2_mux2_1 | 6 | 11 x 13 | 0.38 | 0 | 1 |
+| sg13g2_nand3_1 | 3 | 12 x 14 | 0.50 | 0 | 1 |
+| sg13g2_xor2_1 | 4 | 11 x 13 | 0.47 | 0 | 1 |
 
 ## Performance
 
@@ -148,12 +148,12 @@ Each cell runs in one worker process with one libngspice on one core, which load
 
 | cell | NLDM points | runs per point | NLDM runs per second per core | tables s | pulse runs | pulse runs per second per core | pulse trains s | channel fit s |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 535 | 4.12 | 24.5 | 90 | 66 | 0.79 | 84 | 10 |
-| sg13g2_nand3_1 | 1029 | 4.57 | 8.4 | 562 | 216 | 0.33 | 650 | 31 |
-| sg13g2_a21oi_1 | 2675 | 4.53 | 9.4 | 1285 | 351 | 0.34 | 1041 | 54 |
-| sg13g2_xor2_1 | 1124 | 4.47 | 6.0 | 836 | 285 | 0.22 | 1272 | 43 |
-| sg13g2_mux2_1 | 1686 | 4.24 | 4.7 | 1519 | 399 | 0.20 | 1953 | 62 |
-| sg13g2_buf_8 | 219 | 4.33 | 14.2 | 67 | 66 | 0.51 | 129 | 11 |
+| sg13g2_a21oi_1 | 2675 | 4.53 | 19.6 | 619 | 351 | 0.83 | 424 | 17 |
+| sg13g2_buf_8 | 219 | 4.33 | 26.2 | 36 | 66 | 1.23 | 54 | 3 |
+| sg13g2_inv_2 | 535 | 4.12 | 37.6 | 59 | 66 | 1.56 | 42 | 4 |
+| sg13g2_mux2_1 | 1686 | 4.24 | 9.8 | 732 | 399 | 0.50 | 798 | 25 |
+| sg13g2_nand3_1 | 1029 | 4.57 | 17.7 | 266 | 216 | 0.65 | 334 | 10 |
+| sg13g2_xor2_1 | 1124 | 4.47 | 12.3 | 410 | 285 | 0.50 | 571 | 18 |
 
 ## Kit median
 

@@ -1,6 +1,6 @@
 # NLDM tables at typ_1p20V_25C
 
-Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 59 min 2 s, kept on 2026-12-21 on x86_64, 8 cores.
+Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 25 min 59 s, kept on 2026-12-22 on x86_64, 8 cores.
 
 ## Arcs
 
@@ -8,30 +8,6 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 
 | cell | arc | when | sense | edge | slew ps | load fF | delay ps | transition ps | slowest state |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 18.6 | 1.0 | 16.24 | 8.35 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 283.1 | 32.8 | 160.88 | 117.94 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 2500.0 | 600.0 | 1919.86 | 1441.47 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 18.6 | 1.0 | 15.32 | 6.47 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 283.1 | 32.8 | 152.96 | 99.94 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 2500.0 | 600.0 | 1786.73 | 1168.59 | - |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 18.6 | 1.0 | 24.71 | 17.51 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 283.1 | 22.4 | 194.23 | 138.40 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 2500.0 | 300.0 | 1926.04 | 1448.00 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 18.6 | 1.0 | 43.11 | 36.11 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 283.1 | 22.4 | 267.52 | 216.20 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 2500.0 | 300.0 | 2737.21 | 2437.37 | B&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 18.6 | 1.0 | 28.91 | 21.71 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 283.1 | 22.4 | 200.16 | 140.55 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 2500.0 | 300.0 | 1931.61 | 1451.08 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 18.6 | 1.0 | 54.08 | 36.14 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 283.1 | 22.4 | 273.50 | 212.59 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 2500.0 | 300.0 | 2695.14 | 2426.35 | A&C |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 18.6 | 1.0 | 30.92 | 25.38 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 283.1 | 22.4 | 204.81 | 142.39 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 2500.0 | 300.0 | 1936.85 | 1453.80 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 18.6 | 1.0 | 58.89 | 36.13 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 283.1 | 22.4 | 270.19 | 210.51 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 2500.0 | 300.0 | 2579.22 | 2427.16 | A&B |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 18.6 | 1.0 | 47.66 | 29.46 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 283.1 | 22.4 | 259.58 | 210.36 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 2500.0 | 300.0 | 2556.24 | 2479.62 | A2&!B1 |
@@ -62,30 +38,18 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 18.6 | 1.0 | 20.24 | 12.72 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 283.1 | 22.4 | 179.94 | 119.20 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 2500.0 | 300.0 | 1791.75 | 1176.10 | A1&!A2 |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 18.6 | 1.0 | 69.41 | 31.43 | !B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 283.1 | 22.4 | 285.89 | 203.19 | !B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 2500.0 | 300.0 | 2139.45 | 2425.74 | B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 18.6 | 1.0 | 58.22 | 39.19 | !B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 283.1 | 22.4 | 270.62 | 219.80 | !B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 2500.0 | 300.0 | 2567.61 | 2490.40 | B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 18.6 | 1.0 | 87.36 | 21.98 | !B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 283.1 | 22.4 | 221.33 | 85.83 | B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 2500.0 | 300.0 | 1034.59 | 909.70 | B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 18.6 | 1.0 | 43.26 | 29.50 | !B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 283.1 | 22.4 | 231.40 | 158.60 | B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 2500.0 | 300.0 | 2179.24 | 1743.50 | B |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 18.6 | 1.0 | 73.16 | 39.20 | !A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 283.1 | 22.4 | 274.29 | 210.26 | !A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 2500.0 | 300.0 | 2085.45 | 2431.52 | A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 18.6 | 1.0 | 49.46 | 31.12 | !A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 283.1 | 22.4 | 260.68 | 211.97 | !A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 2500.0 | 300.0 | 2557.45 | 2481.34 | A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 18.6 | 1.0 | 78.61 | 22.03 | !A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 283.1 | 22.4 | 215.94 | 87.09 | A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 2500.0 | 300.0 | 1035.58 | 910.86 | A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 18.6 | 1.0 | 37.63 | 29.51 | !A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 283.1 | 22.4 | 234.09 | 164.83 | A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 2500.0 | 300.0 | 2261.36 | 1771.39 | A |
+| sg13g2_buf_8 | A->X | - | positive_unate | rise | 18.6 | 1.0 | 44.33 | 11.52 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | rise | 283.1 | 69.8 | 162.80 | 48.93 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | rise | 2500.0 | 2400.0 | 1219.73 | 1210.50 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | fall | 18.6 | 1.0 | 51.67 | 12.85 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | fall | 283.1 | 69.8 | 167.41 | 44.32 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | fall | 2500.0 | 2400.0 | 1038.09 | 906.01 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 18.6 | 1.0 | 16.24 | 8.35 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 283.1 | 32.8 | 160.88 | 117.94 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 2500.0 | 600.0 | 1919.86 | 1441.47 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 18.6 | 1.0 | 15.32 | 6.47 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 283.1 | 32.8 | 152.96 | 99.94 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 2500.0 | 600.0 | 1786.73 | 1168.59 | - |
 | sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | rise | 18.6 | 1.0 | 74.86 | 19.46 | !A1&!S |
 | sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | rise | 283.1 | 22.4 | 230.30 | 102.65 | !A1&!S |
 | sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | rise | 2500.0 | 300.0 | 1252.07 | 1213.00 | A1&!S |
@@ -122,12 +86,48 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 18.6 | 1.0 | 133.70 | 22.75 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 283.1 | 22.4 | 276.54 | 83.79 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 2500.0 | 300.0 | 1098.66 | 902.08 | !A0&A1 |
-| sg13g2_buf_8 | A->X | - | positive_unate | rise | 18.6 | 1.0 | 44.33 | 11.52 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | rise | 283.1 | 69.8 | 162.80 | 48.93 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | rise | 2500.0 | 2400.0 | 1219.73 | 1210.50 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | fall | 18.6 | 1.0 | 51.67 | 12.85 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | fall | 283.1 | 69.8 | 167.41 | 44.32 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | fall | 2500.0 | 2400.0 | 1038.09 | 906.01 | - |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 18.6 | 1.0 | 24.71 | 17.51 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 283.1 | 22.4 | 194.23 | 138.40 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 2500.0 | 300.0 | 1926.04 | 1448.00 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 18.6 | 1.0 | 43.11 | 36.11 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 283.1 | 22.4 | 267.52 | 216.20 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 2500.0 | 300.0 | 2737.21 | 2437.37 | B&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 18.6 | 1.0 | 28.91 | 21.71 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 283.1 | 22.4 | 200.16 | 140.55 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 2500.0 | 300.0 | 1931.61 | 1451.08 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 18.6 | 1.0 | 54.08 | 36.14 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 283.1 | 22.4 | 273.50 | 212.59 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 2500.0 | 300.0 | 2695.14 | 2426.35 | A&C |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 18.6 | 1.0 | 30.92 | 25.38 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 283.1 | 22.4 | 204.81 | 142.39 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 2500.0 | 300.0 | 1936.85 | 1453.80 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 18.6 | 1.0 | 58.89 | 36.13 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 283.1 | 22.4 | 270.19 | 210.51 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 2500.0 | 300.0 | 2579.22 | 2427.16 | A&B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 18.6 | 1.0 | 69.41 | 31.43 | !B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 283.1 | 22.4 | 285.89 | 203.19 | !B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 2500.0 | 300.0 | 2139.45 | 2425.74 | B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 18.6 | 1.0 | 58.22 | 39.19 | !B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 283.1 | 22.4 | 270.62 | 219.80 | !B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 2500.0 | 300.0 | 2567.61 | 2490.40 | B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 18.6 | 1.0 | 87.36 | 21.98 | !B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 283.1 | 22.4 | 221.33 | 85.83 | B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 2500.0 | 300.0 | 1034.59 | 909.70 | B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 18.6 | 1.0 | 43.26 | 29.50 | !B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 283.1 | 22.4 | 231.40 | 158.60 | B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 2500.0 | 300.0 | 2179.24 | 1743.50 | B |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 18.6 | 1.0 | 73.16 | 39.20 | !A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 283.1 | 22.4 | 274.29 | 210.26 | !A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 2500.0 | 300.0 | 2085.45 | 2431.52 | A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 18.6 | 1.0 | 49.46 | 31.12 | !A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 283.1 | 22.4 | 260.68 | 211.97 | !A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 2500.0 | 300.0 | 2557.45 | 2481.34 | A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 18.6 | 1.0 | 78.61 | 22.03 | !A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 283.1 | 22.4 | 215.94 | 87.09 | A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 2500.0 | 300.0 | 1035.58 | 910.86 | A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 18.6 | 1.0 | 37.63 | 29.51 | !A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 283.1 | 22.4 | 234.09 | 164.83 | A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 2500.0 | 300.0 | 2261.36 | 1771.39 | A |
 
 ## Grid
 
@@ -135,12 +135,12 @@ The between-point ratio is the worst miss of bilinear interpolation at the middl
 
 | cell | arc states | grid | worst between-point ratio | grid cells above half the limit | rounds |
 |---|---|---|---|---|---|
-| sg13g2_inv_2 | 1 | 10 x 12 | 0.46 | 0 | 0 |
-| sg13g2_nand3_1 | 3 | 10 x 12 | 0.41 | 0 | 0 |
 | sg13g2_a21oi_1 | 5 | 10 x 12 | 0.40 | 0 | 0 |
-| sg13g2_xor2_1 | 4 | 10 x 12 | 0.35 | 0 | 0 |
-| sg13g2_mux2_1 | 6 | 10 x 12 | 0.28 | 0 | 0 |
 | sg13g2_buf_8 | 1 | 10 x 12 | 0.28 | 0 | 0 |
+| sg13g2_inv_2 | 1 | 10 x 12 | 0.46 | 0 | 0 |
+| sg13g2_mux2_1 | 6 | 10 x 12 | 0.28 | 0 | 0 |
+| sg13g2_nand3_1 | 3 | 10 x 12 | 0.41 | 0 | 0 |
+| sg13g2_xor2_1 | 4 | 10 x 12 | 0.35 | 0 | 0 |
 
 ## Performance
 
@@ -148,12 +148,12 @@ Each cell runs in one worker process with one libngspice on one core, which load
 
 | cell | NLDM points | runs per point | NLDM runs per second per core | tables s | pulse runs | pulse runs per second per core | pulse trains s | channel fit s |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_2 | 219 | 4.07 | 29.5 | 30 | 66 | 0.83 | 80 | 8 |
-| sg13g2_nand3_1 | 657 | 4.15 | 11.4 | 240 | 210 | 0.42 | 505 | 23 |
-| sg13g2_a21oi_1 | 1095 | 4.18 | 11.8 | 389 | 342 | 0.44 | 771 | 56 |
-| sg13g2_xor2_1 | 876 | 4.20 | 6.8 | 543 | 285 | 0.30 | 949 | 55 |
-| sg13g2_mux2_1 | 1314 | 4.22 | 5.8 | 956 | 396 | 0.23 | 1713 | 38 |
-| sg13g2_buf_8 | 219 | 4.28 | 17.4 | 54 | 66 | 0.77 | 86 | 7 |
+| sg13g2_a21oi_1 | 1095 | 4.18 | 24.8 | 185 | 342 | 0.92 | 371 | 19 |
+| sg13g2_buf_8 | 219 | 4.28 | 29.1 | 32 | 66 | 1.23 | 54 | 4 |
+| sg13g2_inv_2 | 219 | 4.07 | 41.2 | 22 | 66 | 1.37 | 48 | 4 |
+| sg13g2_mux2_1 | 1314 | 4.22 | 11.8 | 470 | 396 | 0.56 | 707 | 19 |
+| sg13g2_nand3_1 | 657 | 4.15 | 24.4 | 112 | 210 | 0.86 | 243 | 10 |
+| sg13g2_xor2_1 | 876 | 4.20 | 14.7 | 251 | 285 | 0.61 | 467 | 16 |
 
 ## Kit median
 
