@@ -650,11 +650,14 @@ def test_the_edge_swap_takes_a_released_channel_past_the_bound():
     name = f"free/{CORNER}/sg13g2_a21oi_1/B1-Y@A1&!A2"
     (channel,) = [found for found in record["channels"] if found["name"] == name]
     (arc,) = [found for found in record["arcs"] if found["related"] == "B1" and found["when"] == "A1&!A2"]
-    # the unseen pulses of the committed run: the held-back train widths and the halfway ones
+    # the unseen pulses of the committed run: the held-back train widths, the halfway ones and the near ones, which
+    # are judged as the fit judges them where they died
     played = [{"polarity": polarity, "input": entry["input"], "output": entry["output"]}
               for polarity, trains in arc["pulses"].items()
               for entry in [entry for k, entry in enumerate(trains["train"]) if fit.held_out(k)] + trains["halfway"]
               if entry["output"] is not None]
+    played += [{"polarity": polarity, "input": entry["input"], "output": entry["output"]}
+               for polarity, trains in arc["pulses"].items() for entry in trains["near"]]
     state = pb.ArcState(arcs.Arc("sg13g2_a21oi_1", "B1", "Y", (("A1", 1), ("A2", 0)), "negative_unate"),
                         0, 0, 0, 0, {}, 0, "negative_unate", {name: ("free", channel["parameters"], channel["shift"])})
     honest = pb.channel_ratios(state, played)[name]
