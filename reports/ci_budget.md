@@ -1,42 +1,36 @@
 # CI budget
 
-Measured by `.ci/run` on a clean clone of commit c8ddec6 with an empty HOME, pinned to two cores (`taskset -c 0,1`) on this project's 8-core machine, on 2026-12-21. The stage times are the ones that `.ci/run` prints, and the cell figures are the `performance` fields of the records that the run wrote. The run ended green after 55 min 0 s, with SIGNOFF PASS. That is inside the limit of 60 minutes and above the plan's 40, which `brief:ci-time-both-corners` in `signoff/pending` states.
+Measured by `.ci/run` on a clean clone of commit faefd95 with an empty HOME and `CI=true`, pinned to two cores (`taskset -c 0,1`) on this project's 8-core machine, on 2026-12-22. The stage times are the ones that `.ci/run` prints, and the cell figures are the `performance` fields of the records that the run wrote. The run ended green after 21 min 37 s, with SIGNOFF PASS. That is inside the limit of 60 minutes, below the plan's 35 for one run and above the sample's target of 10 minutes.
 
 | stage | ends at | takes |
 |---|---|---|
-| setup | 0 min 33 s | 33 s |
-| `efidel stamps`, the sample at both corners, and the tests (590 tests) beside it | 33 min 16 s | 32 min 43 s |
-| `efidel map` onto both libraries | 33 min 19 s | 3 s |
-| `signoff run`, the corner check and the pending list | 55 min 0 s | 21 min 41 s |
+| setup | 0 min 17 s | 17 s |
+| `efidel stamps`, the sample and the tests (700 tests) beside it | 9 min 47 s | 9 min 30 s |
+| `efidel map` onto both libraries | 9 min 49 s | 2 s |
+| `signoff run`, the corner check and the pending list | 21 min 36 s | 11 min 47 s |
 
-The sample runs in one pool of two workers, one per core, for both corners. Each corner's sg13g2_inv_2 goes first, and the other jobs follow by the length of their committed run, whichever corner they belong to. The tests ran beside them as a third process and took 227 s.
+The sample is the list in `.ci/sample`, one `efidel run` per corner, both side by side, each with two workers, and the tests ran beside them as a fifth process (223 s).
 
 | corner | cell | grid | NLDM points | NLDM runs | tables s | pulse trains and step proof s | channel fit s | total s |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_2 | 10 x 12 | 120 | 488 | 36 | 168 | 15 | 218 |
-| typ_1p20V_25C | sg13g2_xor2_1 | 10 x 12 | 480 | 2016 | 258 | 459 | 52 | 769 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | 10 x 12 | 600 | 2518 | 207 | 380 | 41 | 628 |
-| typ_0p90V_25C | sg13g2_inv_2 | 16 x 16 | 256 | 1053 | 48 | 74 | 8 | 130 |
-| typ_0p90V_25C | sg13g2_xor2_1 | 11 x 13 | 572 | 2556 | 388 | 537 | 35 | 960 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | 16 x 16 | 1280 | 5804 | 600 | 453 | 40 | 1093 |
+| typ_1p20V_25C | sg13g2_inv_2 | 10 x 12 | 120 | 488 | 25 | 104 | 10 | 139 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | 10 x 12 | 600 | 2518 | 139 | 164 | 17 | 321 |
+| typ_0p90V_25C | sg13g2_inv_2 | 16 x 16 | 256 | 1053 | 39 | 69 | 7 | 115 |
+| typ_0p90V_25C | sg13g2_xor2_1 | 11 x 13 | 572 | 2556 | 301 | 247 | 15 | 563 |
 
-The six jobs hold 3798 s of work, so two workers need at least 31.7 minutes. The pulse trains run at the 1 ps pulse step, and only sg13g2_inv_2 runs its step proof in CI (the other cells take the committed proof). One transient of sg13g2_xor2_1 at typ_1p20V_25C stopped on a time step too small and ran again at half the step (`repeats` in its record).
+The four jobs hold 1138 s of work, so two cores need at least 9.5 minutes, and the run took 9 min 30 s with the tests beside it. Only sg13g2_inv_2 runs its step proof in CI; the other cells take the committed proof.
 
 ## Sign-off
 
 | check | takes |
 |---|---|
-| logic, both corners | 620 s |
-| arcs, both corners (623 items) | 669 s |
-| spec: the channels and pulses benches at both corners | 689 s |
-| faults: the a21oi edge swap and the shift sign | 609 s |
+| logic, both corners | 318 s |
+| arcs, both corners (623 items) | 340 s |
+| spec: the channels and pulses benches at both corners | 359 s |
+| faults: the a21oi edge swap and the shift sign | 347 s |
 
-The checks other than the faults run side by side, so their times overlap, and the faults follow them. The benches' own wall times were 280 s (channels, 80 runs) and 319 s (pulses, 246 runs) at typ_1p20V_25C and 323 s and 353 s at typ_0p90V_25C, each on two workers. Each fault runs the channels bench again at both corners: 265 s and 336 s for the a21oi edge swap, 250 s and 317 s for the shift sign. The benches' figures are in `reports/playback_typ_1p20V_25C.md` and `reports/playback_typ_0p90V_25C.md`.
+The checks other than the faults run side by side, so their times overlap, and the faults follow them. The benches' own wall times were 173 s (channels, 80 runs) and 134 s (pulses, 246 runs) at typ_1p20V_25C and 181 s and 174 s at typ_0p90V_25C, each on two workers. Each fault runs the channels bench again at both corners: 150 s and 189 s for the a21oi edge swap, 131 s and 189 s for the shift sign. The benches' figures are in `reports/playback_typ_1p20V_25C.md` and `reports/playback_typ_0p90V_25C.md`.
 
-## Before this commit
+## Before this change
 
-The same run on a clean clone of commit b2557c2 ended green after 60 min 18 s, past the limit. There the tests ran before the sample (tests done at 2 min 42 s, sample at 36 min 12 s), and the pulses bench halved a bracket of 0.8 to 1.4 times the recorded width ten times per polarity (440 runs per corner), so the spec stage took 923 s and the faults 520 s. The pulses bench now starts each bisection from the driver width that the record gives for the smallest pulse (246 runs per corner), and the tests run beside the sample.
-
-## A second run
-
-The same run on a clean clone of commit d87d929, whose sources are those of c8ddec6 (it changed only this report, a pending row and the design review), ended green after 59 min 10 s: setup at 0 min 26 s, the sample and the tests at 35 min 44 s, mapping at 35 min 46 s and sign-off at 59 min 8 s (logic 329 s, arcs 620 s, spec 687 s, faults 714 s). Two runs of the same sources on this machine thus lay 4 min 10 s apart, and the slower one ended less than a minute inside the limit, so the next stage that joins CI must first take time out of it.
+The same run took 55 min 0 s (commit c8ddec6) and 59 min 10 s (commit d87d929) on clean clones pinned to two cores, with a sample of sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_a21oi_1 at both corners in one pool (32 min 43 s and 35 min 18 s with the tests beside it) and sign-off 21 min 41 s and 23 min 22 s. The narrower sample of `.ci/sample` leaves out sg13g2_xor2_1 at typ_1p20V_25C and sg13g2_a21oi_1 at typ_0p90V_25C, which held 1862 s of the 3798 s of work there. The rest of the gain is not the change's: on this day the same measurements ran about twice as fast as in those runs (the pulse trains of sg13g2_xor2_1 at typ_0p90V_25C 247 s against 537 s, and the committed run of both corners 26 min against 59 min on eight cores), and so did sign-off's logic, arcs and benches, whose work is the same apart from the near widths. The times of different days are therefore not comparable, and a later run on a slower day may take up to twice these.
