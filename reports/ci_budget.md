@@ -31,6 +31,10 @@ The four jobs hold 1138 s of work, so two cores need at least 9.5 minutes, and t
 
 The checks other than the faults run side by side, so their times overlap, and the faults follow them. The benches' own wall times were 173 s (channels, 80 runs) and 134 s (pulses, 246 runs) at typ_1p20V_25C and 181 s and 174 s at typ_0p90V_25C, each on two workers. Each fault runs the channels bench again at both corners: 150 s and 189 s for the a21oi edge swap, 131 s and 189 s for the shift sign. The benches' figures are in `reports/playback_typ_1p20V_25C.md` and `reports/playback_typ_0p90V_25C.md`.
 
+## A second run
+
+The same run on a clean clone of commit 480b89e, whose sources are those of faefd95 (it changed only this report and a pending row), ended green after 22 min 18 s: setup at 0 min 16 s, the sample and the tests at 9 min 40 s, mapping at 9 min 42 s and sign-off at 22 min 17 s (logic 332 s, arcs 346 s, spec 376 s, faults 378 s). The two runs lay 41 s apart.
+
 ## Before this change
 
 The same run took 55 min 0 s (commit c8ddec6) and 59 min 10 s (commit d87d929) on clean clones pinned to two cores, with a sample of sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_a21oi_1 at both corners in one pool (32 min 43 s and 35 min 18 s with the tests beside it) and sign-off 21 min 41 s and 23 min 22 s. The narrower sample of `.ci/sample` leaves out sg13g2_xor2_1 at typ_1p20V_25C and sg13g2_a21oi_1 at typ_0p90V_25C, which held 1862 s of the 3798 s of work there. The rest of the gain is not the change's: on this day the same measurements ran about twice as fast as in those runs (the pulse trains of sg13g2_xor2_1 at typ_0p90V_25C 247 s against 537 s, and the committed run of both corners 26 min against 59 min on eight cores), and so did sign-off's logic, arcs and benches, whose work is the same apart from the near widths. The times of different days are therefore not comparable, and a later run on a slower day may take up to twice these.
