@@ -332,12 +332,18 @@ def test_the_playback_repeats_the_fit_at_one_width(signoff_like):
     assert abs(delta_play - delta_fit) < 0.05 * fit.limit(delta_fit)
 
 
-def test_the_smallest_pulse_repeats_the_committed_fit(signoff_like):
-    folder, corner, kit = signoff_like
+def _committed_inv_state():
+    """The arc state of sg13g2_inv_2 A as the committed channel file states it, with no channel to play."""
     record = json.loads(open(f"models/channels/{CORNER}/sg13g2_inv_2.json").read())["channels"][0]
     recorded = {polarity: record["smallest_pulse"][polarity]["ngspice"] for polarity in ("high", "low")}
-    state = pb.ArcState(INV, record["slew"], record["load"], record["quiet"], record["step"], recorded, 0.5e-9,
-                        "negative_unate", {})
+    return pb.ArcState(INV, record["slew"], record["load"], record["quiet"], record["step"], recorded, 0.5e-9,
+                       "negative_unate", {})
+
+
+def test_the_smallest_pulse_repeats_the_committed_fit(signoff_like):
+    folder, corner, kit = signoff_like
+    state = _committed_inv_state()
+    recorded = state.recorded
     playing = pb.PlaybackBench("sg13g2_inv_2", corner, folder / "smallest", kit=kit)
     found = pb.play_pulses(playing, state)
     for polarity in ("high", "low"):
@@ -621,10 +627,7 @@ def test_a_channel_judged_only_by_dead_pulses_fails():
 
 def test_the_near_widths_land_on_their_targets_in_ngspice(signoff_like):
     folder, corner, kit = signoff_like
-    record = json.loads(open(f"models/channels/{CORNER}/sg13g2_inv_2.json").read())["channels"][0]
-    recorded = {polarity: record["smallest_pulse"][polarity]["ngspice"] for polarity in ("high", "low")}
-    state = pb.ArcState(INV, record["slew"], record["load"], record["quiet"], record["step"], recorded, 0.5e-9,
-                        "negative_unate", {})
+    state = _committed_inv_state()
     pb.record_drivers({INV: state}, CORNER, ["models/channels"])
     playing = pb.PlaybackBench("sg13g2_inv_2", corner, folder / "near", kit=kit)
     played = pb.play_channels(playing, state)

@@ -247,28 +247,18 @@ def test_a_fresh_record_without_its_time_fails_before_any_file(corner_files):
     assert not (build / "liberty").exists() and not (build / "channels" / f"{corner.name}.json").exists()
 
 
-@pytest.mark.parametrize("change", [
-    lambda data: data["channels"][0].pop("parameters"),
-    lambda data: data["channels"][0]["smallest_pulse"].update(high="garbled"),
-    lambda data: data.update(channels={"not": "a list"}),
-    lambda data: data.update(cell="sg13g2_inv_2"),
+@pytest.mark.parametrize("kind, change", [
+    ("channels", lambda data: data["channels"][0].pop("parameters")),
+    ("channels", lambda data: data["channels"][0]["smallest_pulse"].update(high="garbled")),
+    ("channels", lambda data: data.update(channels={"not": "a list"})),
+    ("channels", lambda data: data.update(cell="sg13g2_inv_2")),
+    ("char", lambda data: data.pop("slews")),
+    ("char", lambda data: data.update(capacitance=[])),
+    ("char", lambda data: data["arcs"][0].update(sense="sideways")),
 ])
-def test_a_garbled_channel_record_is_named_before_any_file(corner_files, change):
+def test_a_garbled_record_is_named_before_any_file(corner_files, kind, change):
     corner, build, models, pending = corner_files
-    path = models / "channels" / corner.name / "sg13g2_buf_8.json"
-    data = json.loads(path.read_text())
-    change(data)
-    path.write_text(json.dumps(data))
-    with pytest.raises(CharacterisationError, match=str(path)):
-        schedule.write_corner(corner, SAMPLE, build, pending, models)
-    assert not (build / "liberty").exists() and not (build / "channels" / f"{corner.name}.json").exists()
-
-
-@pytest.mark.parametrize("change", [lambda data: data.pop("slews"), lambda data: data.update(capacitance=[]),
-                                    lambda data: data["arcs"][0].update(sense="sideways")])
-def test_a_garbled_tables_record_is_named_before_any_file(corner_files, change):
-    corner, build, models, pending = corner_files
-    path = models / "char" / corner.name / "sg13g2_buf_8.json"
+    path = models / kind / corner.name / "sg13g2_buf_8.json"
     data = json.loads(path.read_text())
     change(data)
     path.write_text(json.dumps(data))
