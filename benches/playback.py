@@ -48,13 +48,12 @@ BISECTION_STEPS = 10
 RECORDS = ("build/channels", "models/channels")
 
 KINDS = ("channels", "pulses")
-FIELDS = ("name", "cell", "related", "pin", "when", "sense", "slew", "load", "quiet", "step", "instance",
+FIELDS = ("name", "cell", "related", "pin", "when", "sense", "slew", "load", "wide", "tail", "step", "trtol", "instance",
           "parameters", "shift", "smallest_pulse", "steady", "transition")
 
-# a run ends this long after the last pulse's second input edge: four times the arc's slowest steady delay
-# or transition, and at least 0.5 ns, which leaves the output's last crossing well inside the run
-TAIL_DELAYS = 4.0
-TAIL_LEAST = 0.5e-9
+# the arc state's conditions, as the fit ran them: each pulse runs from the operating point and ends the tail
+# after its last input edge, and the wide pulse places the calibration
+CONDITIONS = ("slew", "load", "wide", "tail", "step", "trtol")
 POLARITIES = ("high", "low")
 
 
@@ -166,7 +165,7 @@ def channel_file(path, corner):
             from_dict(entry["parameters"])
             shifts(entry)
             recorded = {polarity: float(entry["smallest_pulse"][polarity]["ngspice"]) for polarity in POLARITIES}
-            conditions = [float(entry[key]) for key in ("slew", "load", "quiet", "step")]
+            conditions = [float(entry[key]) for key in CONDITIONS]
             conditions += [float(entry[key][edge]) for key in ("steady", "transition") for edge in ("rise", "fall")]
         except (ValueError, TypeError, KeyError) as error:
             raise PlaybackError(f"{path} channel {entry['name']}: {error}") from error
@@ -273,18 +272,19 @@ class SignoffKit:
 
 
 class PlaybackBench(pulses.PulseBench):
-    """The cell's pulse testbench on signoff's header and netlist, whose runs end a tail after the last pulse.
+    """The cell's pulse testbench on signoff's header and netlist, each pulse from the operating point as the fit's.
 
-    The fit's runs go on for a quiet time after the last pulse; here the run ends once the output's
-    last edge has had time to come, which the tail (from the channel's steady delays) bounds. The time
-    steps up to that point are the fit's own, since the train, breakpoints and largest step are.
+    Every run takes the fit's slew, load, tail, largest step and truncation tolerance, so its time steps
+    are the fit's own.
     """
 
     def train(self, state, polarity, widths, where):
-        """Pulses at the driver's input after a conditioning pulse, as the fit's trains; returns those at the cell."""
+        """Pulses at the driver's input, each in a run of its own; returns those at the cell."""
+        if state.trtol != pulses.PULSE_TRTOL:
+            raise PlaybackError(f"{self.cell} {where}: the channel was fitted at a truncation tolerance of {state.trtol}, "
+                                f"and the pulse runs take {pulses.PULSE_TRTOL}")
         try:
-            return self.run(state.arc, polarity, widths, state.quiet, state.slew, state.load, state.step, where,
-                            tail=state.tail)
+            return self.run(state.arc, polarity, widths, state.slew, state.load, state.step, where, state.tail)
         except pulses.PulseError as error:
             raise PlaybackError(str(error)) from error
 
@@ -295,10 +295,11 @@ class ArcState:
     arc: arc_rules.Arc
     slew: float
     load: float
-    quiet: float
+    wide: float
     step: float
     recorded: dict
     tail: float
+    trtol: float
     sense: str = ""
     channels: dict = field(default_factory=dict)  # name -> (instance, parameters, shift), rebuilt in the worker
     drivers: dict = field(default_factory=dict)   # polarity -> the record's driver width of the smallest pulse
@@ -311,10 +312,8 @@ def arc_states(entries, wanted):
     states = {}
     for entry in entries:
         arc, instance = wanted[entry["name"]]
-        conditions = {key: float(entry[key]) for key in ("slew", "load", "quiet", "step")}
+        conditions = {key: float(entry[key]) for key in CONDITIONS}
         recorded = {polarity: float(entry["smallest_pulse"][polarity]["ngspice"]) for polarity in POLARITIES}
-        slowest = max(float(entry[key][edge]) for key in ("steady", "transition") for edge in ("rise", "fall"))
-        conditions["tail"] = min(conditions["quiet"], max(TAIL_LEAST, TAIL_DELAYS * slowest))
         if arc.sense != entry["sense"]:
             raise PlaybackError(f"{entry['name']} is written as {entry['sense']}, the cell's function makes it {arc.sense}")
         state = states.setdefault(arc, ArcState(arc, recorded=recorded, **conditions))
@@ -441,7 +440,7 @@ def play_channels(bench, state):
         label = f"{arc.related}->{arc.pin} when {arc.when}, {polarity} playback"
         smallest = state.recorded[polarity]
         targets, near = near_widths(state, polarity)
-        first = [state.quiet] + [factor * smallest for factor in CALIBRATION]
+        first = [state.wide] + [factor * smallest for factor in CALIBRATION]
         train = bench.train(state, polarity, first, f"{label}, calibration")
         if any(pulse is None or not pulse.propagated for pulse in train):
             raise PlaybackError(f"{bench.cell} {label}: a calibration pulse of {CALIBRATION} times the recorded smallest "
@@ -472,8 +471,7 @@ def play_channels(bench, state):
 def play_pulses(bench, state):
     """The smallest pulse at the cell's input for both polarities, by bisection of the driver's width.
 
-    One run checks both ends of the bracket, each pulse after its own quiet time, and each halving is a
-    run of its own; the result is the input width of the narrowest driver pulse found to propagate.
+    Both ends of the bracket are checked first, and each halving is a run of its own; the result is the input width of the narrowest driver pulse found to propagate.
     """
     arc, found = state.arc, {}
     for polarity in POLARITIES:
@@ -481,8 +479,8 @@ def play_pulses(bench, state):
         if polarity in state.drivers:
             centre = state.drivers[polarity]
             try:
-                driver, pulse, _ = convergence.smallest_near(bench, arc, polarity, centre, state.quiet, state.slew,
-                                                             state.load, state.step, label, tail=state.tail)
+                driver, pulse, _ = convergence.smallest_near(bench, arc, polarity, centre, state.slew, state.load,
+                                                             state.step, label, state.tail)
             except convergence.ConvergenceError as error:
                 raise PlaybackError(f"{error}; log {bench.log}") from error
             # the bisection stops once its bracket is narrower than the resolution

@@ -6,9 +6,9 @@ Efidel measures every number it writes in ngspice, on the kit's own transistor n
 Testbench
 ---------
 
-Each cell at each corner gets one testbench (``efidel/decks/cell.sp``), which serves the NLDM runs and the pulse trains alike, so the models are read once per cell and corner. It holds the cell, an ideal supply, a capacitor on the output, an ideal PWL source on every input and one sg13g2_inv_2 driver fed by the pulse train. Each input reaches its source through a 1 ohm resistor and the driver's output through a 1e15 ohm one, and ``alter`` on these two resistors closes one and opens the other. The driver has a supply of its own, so the leakage runs see only the cell's. The deck loads the kit's ngspice corner libraries with the sections that a tt corner uses (``mos_tt`` for low- and high-voltage MOS, ``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt``) and the bond-pad library, which is what the sign-off command loads for the same corner. The PSP, R3 and varactor OSDI models are loaded before the deck.
+Each cell at each corner gets one testbench (``efidel/decks/cell.sp``), which serves the NLDM runs and the pulse runs alike, so the models are read once per cell and corner. It holds the cell, an ideal supply, a capacitor on the output, an ideal PWL source on every input and one sg13g2_inv_2 driver fed by a PWL source of its own. Each input reaches its source through a 1 ohm resistor and the driver's output through a 1e15 ohm one, and ``alter`` on these two resistors closes one and opens the other. The driver has a supply of its own, so the leakage runs see only the cell's. The deck loads the kit's ngspice corner libraries with the sections that a tt corner uses (``mos_tt`` for low- and high-voltage MOS, ``res_typ``, ``cap_typ``, ``hbt_typ``, ``dio_tt``) and the bond-pad library, which is what the sign-off command loads for the same corner. The PSP, R3 and varactor OSDI models are loaded before the deck.
 
-A worker process owns one libngspice (``efidel/ngspice.py``, through ctypes, with ``num_threads=1``) and one run folder, ``build/runs/CORNER/CELL/``, which holds the deck as it was loaded and the whole ngspice log. The worker runs the cell's NLDM points first and then its pulse trains on the same loaded circuit. Every NLDM point is set by ``alter`` on the PWL sources, the switches and the load capacitor. A pulse run sets the deck's parameters by ``alterparam`` and reloads the circuit from its deck with ``reset``, which also brings every altered value back to the deck's. Before the first NLDM point after a pulse run, the parameters go back to the deck's own and the circuit is reset once more, so an NLDM point is the same whatever ran before it (a test runs a point, a train and the point again, and asks for identical delays). A run that fails, does not converge, or leaves a waveform that cannot be measured raises an error naming the cell, arc, side state, slew, load and the log. It never becomes a value.
+A worker process owns one libngspice (``efidel/ngspice.py``, through ctypes, with ``num_threads=1``) and one run folder, ``build/runs/CORNER/CELL/``, which holds the deck as it was loaded and the whole ngspice log. The worker runs the cell's NLDM points first and then its pulses on the same loaded circuit. Every NLDM point and every pulse run is set by ``alter`` on the PWL sources, the switches and the load capacitor, so no run reloads the circuit. The source that a run leaves idle (the driver's input for an NLDM point, the related input's ideal source for a pulse run) first goes back to the deck's flat PWL, because the breakpoints of the last edge on it move the next run's time steps. Without that, the fall delay of sg13g2_inv_2 at one point moved from 39.8920 to 39.9011 ps after a pulse run, and a test runs a point, a pulse and the point again and asks for identical delays. A pulse run used to set about 110 parameters with ``alterparam`` and reload the circuit with ``reset``, which took 14 to 20 ms a run. A run that fails, does not converge, or leaves a waveform that cannot be measured raises an error naming the cell, arc, side state, slew, load and the log. It never becomes a value.
 
 The idle driver costs time in every NLDM run, since ngspice evaluates its transistors at every step. With a driver on every input, the NLDM points of sg13g2_nand3_1 took twice as long as without, so the deck has one driver, which is switched onto the related input of a pulse run while the side inputs stay on their ideal sources.
 
@@ -20,11 +20,11 @@ The logic of each cell is written in ``efidel/arcs.py`` as a Liberty function. A
 Stimulus
 --------
 
-Each output edge of a table entry is measured from the DC operating point of its input state. One transient holds the switching input at its starting level, starts the edge 10 ps into the run, and ends after the point's need: four delays plus five output transitions, the longer edge of each. A second transient does the same for the other input edge, so a point takes two measuring runs. Each edge is a straight ramp whose 20 to 80% time is the table's slew, so it runs ``slew / 0.6`` from rail to rail. Sign-off measures each arc the same way, in a transient that starts from the operating point with the edge a fraction of a nanosecond in.
+Each output edge of a table entry is measured from the DC operating point of its input state. One transient holds the switching input at its starting level, starts the edge 10 ps into the run, and ends after the point's window: two delays plus two output transitions, the longer edge of each. Every crossing of an output edge lies within one delay and one transition after its input ramp, so the window holds twice what the delay and the transition need. A second transient does the same for the other input edge, so a point takes two measuring runs. Each edge is a straight ramp whose 20 to 80% time is the table's slew, so it runs ``slew / 0.6`` from rail to rail. Sign-off measures each arc the same way, in a transient that starts from the operating point with the edge a fraction of a nanosecond in.
 
-The tables used to hold the state 2 ns after the previous edge, but the inner nodes of a stack keep drifting for much longer than any quiet time we could afford. On sg13g2_nand3_1 C at 0.9 V, 18.6 ps and 1 fF, the fall delay is 112.59 ps after 2 ns of quiet, 114.51 after 8 ns, 115.87 after 32 ns and 117.54 after 128 ns, and 122.58 ps from the operating point, whose limit is 6.13 ps (probe on this machine, 2 ps step up to 8 ns and 5 ps beyond). At 1.2 V the same change moved the tables of sg13g2_nand3_1 C by up to 1.16 times the limit in delay and 1.65 times in transition (the fall delay at 283 ps and 1 fF went from 117.30 to 124.52 ps), and those of sg13g2_xor2_1 B with A high by 1.10 and 1.33 times, each at the lightest load (both cells rerun on their committed grids). A longer quiet time would only have moved the tables part of the way, so the tables now describe the state that sign-off measures. The pulse trains still use a stated quiet time between pulses, since a channel describes a history, and the history error of each channel gives the drift between 1 ns and 1 us of quiet.
+The tables used to hold the state 2 ns after the previous edge, but the inner nodes of a stack keep drifting for much longer than any quiet time we could afford. On sg13g2_nand3_1 C at 0.9 V, 18.6 ps and 1 fF, the fall delay is 112.59 ps after 2 ns of quiet, 114.51 after 8 ns, 115.87 after 32 ns and 117.54 after 128 ns, and 122.58 ps from the operating point, whose limit is 6.13 ps (probe on this machine, 2 ps step up to 8 ns and 5 ps beyond). At 1.2 V the same change moved the tables of sg13g2_nand3_1 C by up to 1.16 times the limit in delay and 1.65 times in transition (the fall delay at 283 ps and 1 fF went from 117.30 to 124.52 ps), and those of sg13g2_xor2_1 B with A high by 1.10 and 1.33 times, each at the lightest load (both cells rerun on their committed grids). A longer quiet time would only have moved the tables part of the way, so the tables now describe the state that sign-off measures. The pulse runs start from the operating point too (Pulse testbench, below), and the history error of each channel gives the drift between 1 ns of quiet and the operating point.
 
-A pilot pair of transients at a 20 ps step sizes the need and the step. The pilot ends 2 ns after its ramp, and that window doubles, at most five times, until both edges complete. The measuring runs are repeated with the longer need if their own edges ask for one, at most three times. Starting from the operating point also shortened the tables, because no run waits through a quiet time: on its committed grid at 1.2 V the tables of sg13g2_xor2_1 took 213 s, against 455 s in the last CI run with the quiet time (both on a loaded machine).
+A point takes one measuring run per edge, at a tail and largest step predicted before it runs. In the first round every row of the grid (one arc and slew) gets a pilot pair of transients at a 20 ps step at its lightest and its heaviest load, in a window that starts at 2 ns after the ramp and doubles, at most five times, until both edges complete. The tail of each point of the row is the window of figures taken straight in log(figure) against log(load) between the two pilots, times 1.05, and its step is the NLDM rule's step of figures taken straight in load, times 0.8. Points between grid points and points that refinement adds are predicted the same way from the measured points around them, on the two nearest slews, with the longer tail and the finer step of the two. Each measuring run then checks its own figures: where they need a longer tail or a finer step, or an edge lies past the window, the point runs once more at settings from its own figures and must hold there, and the repeat is counted in the record (``window_repeats``). A single pilot per point, as before, took 4.1 to 4.6 runs per point, and a single pilot shared along a row would hold at only 8 to 49% of its points, because the window grows from 0.34 ns at 1 fF to 19.2 ns at 300 fF on sg13g2_a21oi_1 A1 at 18.6 ps. On the committed grids of both corners (5990 points), figures straight in log(figure) never put the window more than 5% short, where straight in load they put it short at 4133 points, and figures straight in load with a margin of 0.8 put the step too coarse at 3 points, where straight in log(load) they did so at 3599. The tail's overestimate (1.5 times the need at the median point) costs time, so the tables are faster than with a pilot per point only by the runs they leave out.
 
 We keep the kit's thresholds: delays between 50% crossings, transitions between 20% and 80%, and ``slew_derate_from_library : 1``. The header reader refuses a library that states other thresholds.
 
@@ -45,7 +45,7 @@ Sign-off compares the table with ngspice between grid points as well, so we chec
 Capacitance and leakage
 -----------------------
 
-Input capacitance is the charge that the input source delivers over a rising and a falling edge at the fastest slew into 1 fF, divided by the supply, averaged over the pin's side states. Both edges integrate over the same time after their start, the ramp and the point's need, because the inner nodes of a stack keep drawing charge through the input long after its edge. Integrated over a whole quiet time instead, the fall charge of sg13g2_nand3_1 B and C was 0.5 and 0.6% larger. Starting from the operating point moved the pin capacitances by up to 2.3% at 1.2 V (sg13g2_nand3_1 C rise 2.1% up, sg13g2_xor2_1 B rise 2.3% down). A test compares it with the time that a 20 kohm source takes to charge the pin to half the supply. Leakage is the power that all sources deliver at the DC operating point, in each of the cell's input vectors, and the cell's figure is their mean.
+Input capacitance is the charge that the input source delivers over a rising and a falling edge at the fastest slew into 1 fF, divided by the supply, averaged over the pin's side states. Both edges integrate over the same time after their start, the ramp and the longer window of four delays plus five transitions, because the inner nodes of a stack keep drawing charge through the input long after its edge. That point alone runs in the longer window. Integrated over a whole quiet time instead, the fall charge of sg13g2_nand3_1 B and C was 0.5 and 0.6% larger. Starting from the operating point moved the pin capacitances by up to 2.3% at 1.2 V (sg13g2_nand3_1 C rise 2.1% up, sg13g2_xor2_1 B rise 2.3% down). A test compares it with the time that a 20 kohm source takes to charge the pin to half the supply. Leakage is the power that all sources deliver at the DC operating point, in each of the cell's input vectors, and the cell's figure is their mean.
 
 Involution channels
 -------------------
@@ -97,27 +97,27 @@ No involution channel can come closer to a cell than the cell itself allows. Fro
 Pulse testbench
 ~~~~~~~~~~~~~~~
 
-The pulse runs use the same deck, with the driver switched onto the related input and the side inputs held at their levels by their ideal sources, as in the NLDM runs. The train feeds the driver's input, so one deck serves every arc and side state. Times are taken at the 50% crossings of the cell's own input and output pins. ``efidel/decks/pulses_ideal.sp`` drives the pins directly with ideal ramps, for probes.
+The pulse runs use the same deck, with the driver switched onto the related input and the side inputs held at their levels by their ideal sources, as in the NLDM runs. The driver's input source carries one pulse, so one deck serves every arc and side state. Times are taken at the 50% crossings of the cell's own input and output pins. ``efidel/decks/pulses_ideal.sp`` drives the pins directly with ideal ramps, for probes.
 
-A pulse run keeps a stated quiet time between its pulses: 2 ns, or the need of the pilot's edges (four delays plus five transitions) rounded up to 0.5 ns when that is longer. Every run starts with a conditioning pulse as wide as the quiet time, which is not measured, so every measured pulse follows the quiet time after a transition. The conditioning pulse itself starts at the first edge time, since nothing precedes it but the operating point. Without it the first pulse of each run, and so the pilot pulse and every bisection run, started from the DC operating point, where the inner nodes of a stack hold another state. The conditioning pulse moved the pilot's fall delay of sg13g2_nand3_1 C from 135.92 to 132.02 ps (B from 130.18 to 128.18 ps, A by 0.13 ps and the inverter by 0.01 ps at most). Every sample of the other edge had been shifted by as much, since ``d1`` enters both ``T`` and ``delta_2``, and a channel that holds the measured steady states could not meet them.
+Every pulse runs in a transient of its own from the DC operating point of the input state before it, as every NLDM edge does and as sign-off measures an arc. The driver's input rests at its level, ramps 10 ps into the run and returns after the pulse's width, and the run ends a tail after the driver's last ramp. The tail is the need of the arc's own wide pulses (four delays plus five transitions, to the picosecond above). At the end of the run the output must lie within 2% of the supply of its idle rail, or the run is an error that names the cell, arc, polarity and width, so no sample is ever taken from a truncated run. The pulse runs used to sit in trains with 2 ns or more of quiet between pulses, after a conditioning pulse, and most of their time steps fell in those quiet times. The same pulse from the operating point took 28 ms against 110 ms in a train on sg13g2_inv_2 at 1.2 V, and 74 against 190 ms on sg13g2_nand3_1 A (review probe at a 1 ps step). The quiet time also described neither state: the inner nodes of a stack were still drifting after it, while the Liberty starts from the operating point.
 
-Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A pilot pulse at a 20 ps step gives the quiet time and the NLDM rule's step, and a pulse as wide as the quiet time is then run again at that quiet time and at the pulse step described below, for at most three rounds while its own edges ask for a longer quiet time. Its delays and transitions are the steady ones, so they share the state and the discretisation of the samples. On sg13g2_nand3_1 C the pilot's own fall and rise delays were 0.14 and 0.30 ps longer than those at the fine step.
+Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A wide pulse of each polarity, first at a 20 ps step in a window that doubles from 2 ns until the output settles, and then at the samples' own step with the need of the first as its width and tail, gives the steady state. The output of a wide pulse must lie within 2% of the supply of the other rail when the driver's second ramp starts. That check is taken before the cell's input moves, since the input edge couples into the output (sg13g2_inv_2 dips 64 mV below ground as its input starts to rise). The first edge of each wide pulse starts from the operating point, and its delay is the steady delay ``d1`` of that output edge, measured once per arc state, polarity and point. Every sample of that polarity takes ``T = D - d1`` from it. A short pulse's own first edge lies away from ``d1`` (5.63 ps late on the smallest pulse of sg13g2_inv_2 A at 13.39 fF), and that difference is the data of the pulse shift. Taking it as ``d1`` instead would move the inv_2 cancellation point from +2.18 to -3.45 ps and let the model pass pulses of 29.6 to 35.3 ps at the pin that the cell kills. Each wide pulse's transition is the 20 to 80% time of that first edge.
 
 Time step of the pulse runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Near the cancellation point the output is a runt whose 50% crossing moves with the time grid, so the step of the NLDM rule is too coarse for the pulses next to the smallest one. The steady pulse, the bisection and both trains therefore run at a largest step of 1 ps, or at the NLDM rule's step where that is finer (``pulses.pulse_step``), and no train is split. Every step is rounded to three significant digits where it is chosen, and the ``tran`` line writes exactly that number, so the deck and the record hold the same step. The deck used to write the step to four digits while the record held more (4.872 against 4.8724 ps), which alone moved samples of sg13g2_xor2_1 A with B high near cancellation by up to 0.30 of the bound.
+Near the cancellation point the output is a runt whose 50% crossing moves with the time grid. Every pulse run takes the NLDM rule's largest step from the pilot's delays and transitions (the tightest arc limit, at most 20 ps) with a truncation-error tolerance of 0.01 against the deck's 0.15, so the step grows between edges and stays fine on them. The tolerance is set with ``option trtol`` before each transient. A tolerance of 0.02 at the same largest step failed the proof on sg13g2_a21oi_1 B1 with A1 and A2 low at 0.9 V (a low-pulse sample 0.206 of the bound off), and 0.01 passed it at 0.096, in 26.7 s for the arc state with its proof against 37.6 s at a largest step of 2 ps and 45.8 s at 1 ps (probe on this machine). Every step is rounded to three significant digits where it is chosen, and the ``tran`` line writes exactly that number, so the deck and the record hold the same step. The deck used to write the step to four digits while the record held more (4.872 against 4.8724 ps), which alone moved samples of sg13g2_xor2_1 A with B high near cancellation by up to 0.30 of the bound.
 
-A step proof per arc state and polarity (``efidel/convergence.py``) shows that the step converges where it matters. The fit's own smallest pulse and the three train widths nearest it, run at the working step, are run again at 0.2 ps from the same driver widths, so that the proof judges the very samples that the fit uses. Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each working-step sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over the bound of its own 0.2 ps sample, as the floor judges its pairs. The curve starts at the threshold, at the widest 0.2 ps pulse that died, where the output width is zero, and a runt whose delay lies below every delay of the curve is judged by its distance from that edge. No curve bridges a width that dies between two that propagate. sg13g2_xor2_1 B with A low at 1.2 V, for example, kills a pulse about 2.5 ps wider than its smallest one and passes the next. The smallest pulse is bisected again at 0.2 ps as the fit bisects it at the working step, from a bracket 0.5 ps either side of the fit's width that is checked at both ends in one run and widened fourfold when it misses, down to 0.04 ps, and the two widths at the cell's input are compared. A width that propagates at one step only is a threshold difference, which that comparison judges. Every figure must lie within a fifth of the bound. Every committed run proves every arc state, and the verdict is kept in the record. An arc state that fails the proof, or has none, releases none of its channels, which stand in ``signoff/pending`` as ``channel:NAME/unproven`` with the proof's figure in the reason. CI proves sg13g2_inv_2 at both corners, one arc state per corner, and the other cells of its sample take the proof of the committed run, whose stamp must be that of the same sources.
+A step proof per arc state and polarity (``efidel/convergence.py``) shows that the step converges where it matters. The fit's own smallest pulse and the three fitted widths nearest it, run at the working step, are run again at a largest step of 0.2 ps from the same driver widths and at the same tolerance, so that the proof judges the very samples that the fit uses. Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each working-step sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over the bound of its own 0.2 ps sample, as the floor judges its pairs. The curve starts at the threshold, at the widest 0.2 ps pulse that died, where the output width is zero, and a runt whose delay lies below every delay of the curve is judged by its distance from that edge. No curve bridges a width that dies between two that propagate. sg13g2_xor2_1 B with A low at 1.2 V, for example, kills a pulse about 2.5 ps wider than its smallest one and passes the next. The smallest pulse is bisected again at 0.2 ps as the fit bisects it at the working step, from a bracket 0.5 ps either side of the fit's width that is checked at both ends first and widened fourfold when it misses, down to 0.04 ps, and the two widths at the cell's input are compared. A width that propagates at one step only is a threshold difference, which that comparison judges. Every figure must lie within a fifth of the bound. Every committed run proves every arc state, and the verdict is kept in the record. An arc state that fails the proof, or has none, releases none of its channels, which stand in ``signoff/pending`` as ``channel:NAME/unproven`` with the proof's figure in the reason. CI proves sg13g2_inv_2 at both corners, one arc state per corner, and the other cells of its sample take the proof of the committed run, whose stamp must be that of the same sources.
 
-At the characteristic point of the previous committed run (``reports/step_proof.md``, a study on this machine), the fit's own steps (2 to 9.9 ps) left samples up to 0.46 of the bound off at 1.2 V and 0.85 at 0.9 V. A 2 ps step still left 0.27 on sg13g2_a21oi_1 B1 at 1.2 V. At 1 ps every one of the 40 arc states passed, with samples within 0.10 and smallest pulses within 0.03. The bisection and trains of a corner's 20 arc states took 2103 s at 1 ps against 827 s at the fit's step at 1.2 V, and 2376 s against 581 s at 0.9 V, mostly in the trains. The proof itself took 2992 and 3924 s, most of it in the 0.2 ps runs. Since the proof takes the fit's own working-step runs, it runs 286 times per corner in the committed run (``models/CORNER.run.json``) against 572 when it ran the working step again, and took 2085 s against 2872 s at 1.2 V and 2770 s against 3559 s at 0.9 V, with the same verdicts to the digit.
+At the characteristic point of an earlier committed run (``reports/step_proof.md``, a study on this machine with the pulses in trains), the NLDM rule's steps (2 to 9.9 ps) at the deck's tolerance left samples up to 0.46 of the bound off at 1.2 V and 0.85 at 0.9 V, and a fixed 1 ps step passed every arc state. The pulse runs took that 1 ps step until the pulses ran from the operating point.
 
 Samples and fit
 ~~~~~~~~~~~~~~~
 
-For each polarity, a 14-step bisection of the driver's pulse width at the NLDM step brackets the smallest pulse that moves the output through 50%, from 1 ps to the pilot's width, both ends checked first, and a second bisection at the pulse step finds it to 0.04 ps. A train of 24 widths follows, from that width to 20 times it, each pulse after the quiet time. A second train holds the unseen widths halfway between fitted ones and three more between the smallest pulse and the first fitted width above it, at 0.05, 0.15 and 0.3 of the way in driver width. The error of a channel grows fastest next to its smallest pulse: a held-back probe (its own deck, seed 52081) put the released free channel of sg13g2_inv_2 A at 0.9 V 1.07 times the bound off on a low pulse only 0.14 ps above its smallest, where no unseen width of the fit or the benches lay. A near pulse that dies in the cell agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's width, over the bound, counts in the unseen ratio, as the channels bench counts it. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the steady pulse, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the first edge's steady delay. A channel whose first edge takes its steady delay then puts out exactly the measured width.
+For each polarity, a 14-step bisection of the driver's pulse width brackets the smallest pulse that moves the output through 50%, from 1 ps to the wide pulse's width, both ends checked first, and a second bisection from a bracket 0.5 ps either side finds it to 0.04 ps. The fitted widths follow, 24 of them from that width to 20 times it, and then the unseen widths halfway between fitted ones and three more between the smallest pulse and the first fitted width above it, at 0.05, 0.15 and 0.3 of the way in driver width. Each is a run of its own. The error of a channel grows fastest next to its smallest pulse: a held-back probe (its own deck, seed 52081) put the released free channel of sg13g2_inv_2 A at 0.9 V 1.07 times the bound off on a low pulse only 0.14 ps above its smallest, where no unseen width of the fit or the benches lay. A near pulse that dies in the cell agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's width, over the bound, counts in the unseen ratio, as the channels bench counts it. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the wide pulses, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the steady delay of the first edge, from the wide pulse of the same polarity. A channel whose first edge takes its steady delay then puts out exactly the measured width.
 
-The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit, and neither are the halfway and near widths of the second train. Every fit records whether it converged, its evaluation count and its cost, and a fit that stops at its evaluation limit is never released (``channel:NAME/unconverged`` in ``signoff/pending``). The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. ``efidel fit --refit`` fits every instance again to the pulses of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
+The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit, and neither are the halfway and near widths. Every fit records whether it converged, its evaluation count and its cost, and a fit that stops at its evaluation limit is never released (``channel:NAME/unconverged`` in ``signoff/pending``). The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. ``efidel fit --refit`` fits every instance again to the pulses of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
 
 Pulse shift
 ~~~~~~~~~~~
@@ -136,18 +136,18 @@ Figures per channel
 Each instance plays every measured pulse as the delay calculator will: the first output edge at the channel's own steady delay, the second at ``delta(T)`` with ``T`` taken from that steady delay, and both moved by ``e(p)``. Each edge's error is taken against ngspice's edge over the bound of ngspice's delay of that edge.
 
 - The unseen ratio: the worst second edge at the widths the fit never saw, after the shift, with the pulse where it lies (edge, ``T`` and the distance above the cell's own cancellation point), and the same figure before the shift. The fitted ratio is the same figure at the fitted widths.
-- The first-edge ratio: the worst first edge at every width and at the steady pulse, before and after the shift. The steady pulse charges both steady delays, which the free channel holds exactly and exp and Hill fit, so a channel whose steady delay is off fails here. The steady-delay error of each edge is reported apart, with the largest shift applied.
+- The first-edge ratio: the worst first edge at every width and at the two wide pulses, before and after the shift. The wide pulses charge both steady delays, which the free channel holds exactly and exp and Hill fit, so a channel whose steady delay is off fails here. The steady-delay error of each edge is reported apart, with the largest shift applied.
 - The smallest pulse, from ngspice and from the channel (the root of ``D' = 0``), per polarity, with their difference over the same bound.
 - The involution residual, ``-delta_down(-delta_up(T)) - T`` and its mirror, at 200 values of T from just above the domain edge to the widest pulse measured. It is evaluated in mpmath, with enough digits for the distance from the edge. In double precision a delay equals its steady state far from the edge, and the check would measure rounding. For the free channel the joining constant is solved again at that precision.
 - The floor of the arc state, and whether the fit converged, with its evaluations.
-- The cell's own first-edge shift per polarity: the worst distance of a pulse's first output edge from the cell's steady delay over both trains, which is what a channel without the shift would miss by.
+- The cell's own first-edge shift per polarity: the worst distance of a pulse's first output edge from the cell's steady delay over the fitted and unseen widths, which is what a channel without the shift would miss by.
 - The cancellation-point distance ``|T*_high - T*_low|``, where ``T* = D_min - d1`` for each polarity. An involution puts the two at the same place.
-- The history error of each edge: its steady delay after 1 us of quiet less that after 1 ns. Both runs use a largest step of 1 ns, so that the two share their discretisation and the PWL breakpoints set the step at the edges. On sg13g2_nand3_1 C a 20 ps step took 68 s for the 1 us run and a 1 ns step 1.2 s, and the delays of the two agreed within 0.08 ps.
+- The history error of each edge: its steady delay from the operating point less its delay as the second edge of a 1 ns pulse, so after 1 ns of quiet. It is the model's known limit for a gate that switched a short time before (4.12 ps on the sg13g2_nand3_1 C fall at 1.2 V).
 
 Misses and release
 ~~~~~~~~~~~~~~~~~~
 
-A channel misses when its unseen ratio, its first-edge ratio or a smallest-pulse ratio is above 1, when its fit stopped at the evaluation limit, or when its arc state's step is not proven. A fit that stopped at its limit is listed by its stop alone, with its evaluation count in the row's reason, because its figures lie where the processor's rounding left the fit and are not a measurement. ``efidel run`` (or ``efidel fit``) then looks for its row in ``signoff/pending``, whose key names the instance: ``channel:NAME`` for the unseen ratio, ``channel:NAME/first-edge``, ``pulse:NAME/POLARITY``, ``channel:NAME/unconverged`` for a stopped fit and ``channel:NAME/unproven`` for an unproven step (for example ``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers the two minima of the free channel of sg13g2_nand3_1 C described below. An ``unconverged`` or ``unproven`` row states no figure that is held to the measured one. The locked pending list admits no other kinds of channel rows.
+A channel misses when its unseen ratio, its first-edge ratio or a smallest-pulse ratio is above 1, when its fit stopped at the evaluation limit, or when its arc state's step is not proven. A fit that stopped at its limit is listed by its stop alone, with its evaluation count in the row's reason, because its figures lie where the processor's rounding left the fit and are not a measurement. ``efidel run`` (or ``efidel fit``) then looks for its row in ``signoff/pending``, whose key names the instance: ``channel:NAME`` for the unseen ratio, ``channel:NAME/first-edge``, ``pulse:NAME/POLARITY``, ``channel:NAME/unconverged`` for a stopped fit and ``channel:NAME/unproven`` for an unproven step (for example ``channel:free/typ_1p20V_25C/sg13g2_nand3_1/B-Y@A&C``). A listed miss is left out of the released file ``build/channels/CORNER.json`` and written to ``CORNER.missed.json``, which is marked as never released. A miss that is not listed stops the build with its figures. So does a listed channel that now passes, and a row whose figure (the number before "times the bound") lies more than 0.05 from the one measured now, so that the list keeps every miss at its measured error. The slack covers a row's rounding and the playback's own figure, which a row may state (Playback benches, below). An ``unconverged`` or ``unproven`` row states no figure that is held to the measured one. The locked pending list admits no other kinds of channel rows.
 
 The same step also writes ``CORNER.figures.json``: each channel of both files with its steady delays, cancellation point, smallest pulses and the cell's first-edge shifts in ps, its ratios (the first-edge ratio before and after the shift), its largest shift, whether it converged and its floor. A fit that stopped at its limit has only the measured figures there and its evaluation count. Measured figures are rounded to 0.01 and fitted ones to 0.1. Sign-off's ``[[rebuilt]]`` compares this file with the committed one, exactly. The fitted parameters themselves are not reproducible from one machine to another (the exp fits of identical samples differed by up to 5e-8 of a parameter between the committed file of an earlier session and a fit made here), because a least-squares optimum is flat to rounding along some directions. The free channel of sg13g2_nand3_1 C was the worst case with the earlier knot rule: when its samples were moved by 1e-15 of themselves it landed in one of two minima, whose delays differ by up to 0.12 ps and whose unseen ratios are 1.728 and 1.744, so the file holds no delay at a chosen T. With every sample of each arc state moved so in 12 refits, no figure of the file changed (a script, not kept in the repository, that calls ``fit.fit_record`` and ``fit.figures`` on the measured records, run on 2026-12-20). The fit as it is now was checked the same way on all 40 arc states (see Free channel). A figure that lies within about 1e-3 of a rounding boundary can still flip on another machine, and then needs new committed figures from that machine.
 
@@ -172,7 +172,7 @@ A corner's files always hold every cell. The cells run come from the build, and 
 
 CI re-measures a fixed sample, tables and channels at the characteristic point, from the list in ``.ci/sample`` (one line per corner, read by ``python3 -m benches.sample``): sg13g2_inv_2 at both corners with its step proof, sg13g2_a21oi_1 at typ_1p20V_25C (the planted fault's cell, a stack with three side states) and sg13g2_xor2_1 at typ_0p90V_25C (a positive- and a negative-unate side state and the non-unate default group). Each corner's sample runs in its own ``efidel run``, the two side by side. Their tables are run on the committed grids without the between-point check (``efidel run --committed-grid``), since the committed run of the same sources has made that check, and every point is measured on its own, so the tables come out as with the check (a test asks for identical tables). ``efidel run --models models`` then writes the corner's Liberty and channel files from the fresh records of the sample and the committed records of the other cells, so sign-off judges a whole library that holds what CI has just measured. A sample cell without a fresh record fails, and so does a committed record of other sources. ``[[rebuilt]]`` compares that library and its channel figures with the committed ones, so a sample that moves is caught.
 
-``efidel run`` takes one or more corners, and every cell of every corner runs in one pool of workers. The workers of sg13g2_inv_2 go first, one per corner, because the channel load of every cell is two of its inputs at that corner, so the other workers of that corner run their tables and then wait for its record before their trains. The other jobs follow by the falling length of their committed run (by arc-state count where a job has none), whichever corner they belong to, so that the workers end together. Each corner's Liberty and channel files are then written, and a corner whose channel files are refused does not keep the others from being written.
+``efidel run`` takes one or more corners, and every cell of every corner runs in one pool of workers. The workers of sg13g2_inv_2 go first, one per corner, because the channel load of every cell is two of its inputs at that corner, so the other workers of that corner run their tables and then wait for its record before their pulses. The other jobs follow by the falling length of their committed run (by arc-state count where a job has none), whichever corner they belong to, so that the workers end together. Each corner's Liberty and channel files are then written, and a corner whose channel files are refused does not keep the others from being written.
 
 Mapping
 -------
@@ -186,11 +186,11 @@ The channel files are models that neither OpenSTA nor Yosys reads, so sign-off p
 
 Before any run, a bench derives every expected channel from the locked cells and corners: each arc state that ``efidel/arcs.py`` finds for a cell of ``signoff/efidel.limits.toml``, in each instance. Each one must be in the released file, or in the missed file and named by a ``channel:`` or ``pulse:`` row. The bench stops with an error on a channel that is in neither, in both files, released with a row, or listed and missing from the missed file, on a written channel or row that no locked cell calls for, on a file that cannot be read or lacks a field, on a row that states no figure, and on any failed run.
 
-The channels bench runs two trains per arc state and polarity, each pulse after the quiet time. The first holds a wide pulse, whose first edge gives the steady delay, and two calibration pulses at 1.35 and 2.2 times the smallest pulse recorded at the cell's input. The driver narrows a pulse more near the smallest one (on sg13g2_buf_8 by 2.8 ps for a wide pulse and by 6.1 ps at 56 ps), so driver widths taken straight from the recorded width died. A straight line through the calibration points instead places the second train at 1.1, 1.2, 1.5, 3 and 7 times the recorded width at the input. The second train also holds three pulses at 0.1, 0.2 and 0.35 of the way from the recorded smallest pulse at the input to the record's first fitted width above it, which lies about 2% wider (63.97 and 65.33 ps for the low pulses of sg13g2_inv_2 at 0.9 V). The first train's line put such pulses of sg13g2_inv_2 0.02 to 0.37 ps below their targets, and five of the six died at 1.2 V. They are therefore placed by a straight line through the two nearest pulses of the record that the pulses bench reads (below), its smallest pulse and its train up to that fitted width, whose input widths are kept even where a pulse died. On all 40 arc states they landed within 0.007 of the interval of their targets (0.003 ps on sg13g2_inv_2), and an arc state without that record stops the bench. A pulse there that dies in ngspice agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's input width, over the bound, counts as a second-edge error, since the cell's own smallest pulse lies above that width (the free channel of sg13g2_xor2_1 B with A low at 1.2 V passes three such high pulses, at 0.05 to 0.14). Each instance plays every pulse of both trains as the fit does, the wide one included: the first edge at the channel's own steady delay, the second at ``delta(T)`` from it, both moved by the channel's pulse shift. The worst second edge is the channel's ratio and the worst first edge its first-edge ratio, so the wide pulse charges the steady delays. The fit's widths are the smallest driver width times ``1 + 19 o`` on a geometric grid of ``o``, and the points halfway between, so the bench's widths are none of them.
+The channels bench runs two sets of pulses per arc state and polarity, each pulse in a run of its own from the operating point. The first holds the record's wide pulse, whose first edge gives the steady delay, and two calibration pulses at 1.35 and 2.2 times the smallest pulse recorded at the cell's input. The driver narrows a pulse more near the smallest one (on sg13g2_buf_8 by 2.8 ps for a wide pulse and by 6.1 ps at 56 ps), so driver widths taken straight from the recorded width died. A straight line through the calibration points instead places the second set at 1.1, 1.2, 1.5, 3 and 7 times the recorded width at the input. The second set also holds three pulses at 0.1, 0.2 and 0.35 of the way from the recorded smallest pulse at the input to the record's first fitted width above it, which lies about 2% wider (63.97 and 65.33 ps for the low pulses of sg13g2_inv_2 at 0.9 V). The first set's line put such pulses of sg13g2_inv_2 0.02 to 0.37 ps below their targets, and five of the six died at 1.2 V. They are therefore placed by a straight line through the two nearest pulses of the record that the pulses bench reads (below), its smallest pulse and its train up to that fitted width, whose input widths are kept even where a pulse died. On all 40 arc states they landed within 0.007 of the interval of their targets (0.003 ps on sg13g2_inv_2), and an arc state without that record stops the bench. A pulse there that dies in ngspice agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's input width, over the bound, counts as a second-edge error, since the cell's own smallest pulse lies above that width (the free channel of sg13g2_xor2_1 B with A low at 1.2 V passes three such high pulses, at 0.05 to 0.14). Each instance plays every pulse of both sets as the fit does, the wide one included: the first edge at the channel's own steady delay, the second at ``delta(T)`` from it, both moved by the channel's pulse shift. The worst second edge is the channel's ratio and the worst first edge its first-edge ratio, so the wide pulse charges the steady delays. The fit's widths are the smallest driver width times ``1 + 19 o`` on a geometric grid of ``o``, and the points halfway between, so the bench's widths are none of them.
 
 The pulses bench finds the smallest pulse of each polarity by bisection of the driver's width. Where the record of the run that wrote the channel files (``build/channels/CORNER/CELL.json``, else ``models/channels/CORNER/CELL.json``) holds the arc state with the very input width that the channel file states for its smallest pulse, the bisection starts from that record's driver width, as the fit's own does: a bracket 0.5 ps either side, checked at both ends in one run and widened fourfold when it misses, halved until it is narrower than 0.04 ps (five halvings from 1 ps), so the result lies within 0.04 ps above the edge (0.02 of the smallest bound, 2 ps). A record of another run is passed over, and a record that cannot be read stops the bench. Without a record, a bracket of 0.8 and 1.4 times the recorded width is checked at both ends in one run, and ten halvings follow, so the result lies within 0.6/1024 of the recorded width above the edge (0.07 ps at 117 ps, 0.012 of its bound). The record's start takes six runs per polarity against eleven: on two cores the pulses bench was the larger part of sign-off's spec stage, whose 923 s in the CI run of commit b2557c2 left ``.ci/run`` at 60 min 18 s. Each instance's smallest pulse is then judged by the same ratio.
 
-Both benches end a run four times the arc's slowest steady delay or transition after the last pulse (at least 0.5 ns, at most the quiet time), not a quiet time after it. Everything before that point is the fit's own run, including the largest time step. A coarser step was tried and dropped, because a 10 ps step moved output widths of sg13g2_nand3_1 by up to 0.66 ps. A test repeats one sample of the fit in the bench to within 5% of the bound, and the bench's smallest pulses of sg13g2_inv_2 come within a tenth of the bound of the committed fit's.
+Both benches run every pulse as the fit does, from the operating point with the record's tail, largest step and tolerance, so every time step is the fit's own, and a channel file of another tolerance is refused before any run. A coarser step was tried and dropped, because a 10 ps step moved output widths of sg13g2_nand3_1 by up to 0.66 ps. A test repeats one sample of the fit in the bench to within 5% of the bound, and the bench's smallest pulses of sg13g2_inv_2 come within a tenth of the bound of the committed fit's.
 
 Each bench prints three figures per instance. ``released_INSTANCE`` is the worst ratio over the released channels, and ``released_count_INSTANCE`` their number (the figure is 0 when none is released, as at both corners today). ``listed_INSTANCE`` is the worst ratio of a listed channel over the figure that its row states plus 0.05, the slack within which ``efidel run`` holds a row to the fit's own figure, since a refit on another machine can move a figure by 0.016 to 0.036. A listed channel is held on each figure to its own row (``channel:NAME`` for the second edge and ``channel:NAME/first-edge`` for the first in the channels bench, ``pulse:NAME/POLARITY`` in the pulses bench), and where no row of that kind stands, or only an ``unconverged`` or ``unproven`` row, to the bound plus the same slack. ``[[spec]]`` rows in ``signoff/efidel.toml`` hold every figure to at most 1, and ``efidel pending`` refuses a pending row that would hold any of them open, a wildcard row included.
 
@@ -204,6 +204,6 @@ Parts not built yet
 The channel table and the delay calculator are not built yet, and each stands in ``signoff/pending`` as a ``brief:`` row. When they are built, they follow these rules from the design reviews (``doc/design_review.rst``).
 
 - After a cancellation, the channel's ``t_last`` is the cancelling transition's own computed time ``t + delta(T)``, or minus infinity when T is at or below the domain edge. The cancelled pair is removed from the output only. A transition whose T lies at or below the new arc's domain edge is a cancellation, never a logarithm of a negative number.
-- One channel is solved per instance, arc and side state, with each edge's steady delay and waveform taken at that edge's own input slew, and it serves both edges. The steady delays come from the channel records, which share the pulse trains' quiet-time state, and not from the Liberty, whose tables start from the operating point. The involution check runs on these solved channels as well as on the fitted ones.
+- One channel is solved per instance, arc and side state, with each edge's steady delay and waveform taken at that edge's own input slew, and it serves both edges. The steady delays come from the channel records. They start from the operating point as the Liberty's do, and the channels report gives the difference per arc state (the driver's own edge at the pin against the Liberty's ideal ramp). The involution check runs on these solved channels as well as on the fitted ones.
 - Each cell's channel load grid runs from 1 fF to its ``max_capacitance``. A lookup outside the grid in load or slew is an error that names the instance, never a clamp.
 - The circuit runs read the listed misses from ``CORNER.missed.json`` and mark each gate that uses one. Nothing else reads that file.

@@ -15,12 +15,13 @@ from .testbench import CharacterisationError, Testbench
 
 # stimulus and settings
 QUIET_MIN = 2e-9
-QUIET_STEP = 0.5e-9
 QUIET_TRIES = 3
 PILOT_TRIES = 5
 FIRST_EDGE = 10e-12
 PILOT_STEP = 20e-12
 STEP_DIGITS = 3
+WINDOW_MARGIN = 1.05
+STEP_MARGIN = 0.8
 SLEW_MIN = 18.6e-12  # the kit's fastest input transition
 LOAD_MIN = 1e-15
 SLEW_POINTS = 10
@@ -34,6 +35,7 @@ REFINE_ROUNDS = 3
 MAX_INDEX = 16
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+EDGES = ("rise", "fall")
 
 
 @dataclass
@@ -42,7 +44,9 @@ class Point:
     transition: dict  # output edge -> seconds
     charge: dict      # input edge -> coulombs from the input source
     tail: float       # run time after the input ramp
-    runs: int
+    step: float       # largest time step that ran
+    runs: int         # transients, both edges and any repeat
+    repeated: bool = False
 
 
 def geometric(low, high, count):
@@ -54,12 +58,13 @@ def quiet_needed(delays, transitions):
     return 4 * max(delays) + 5 * max(transitions)
 
 
-def quiet_time(needed):
-    """The stated quiet time: at least 2 ns, else the need rounded up to 0.5 ns."""
-    if not needed >= 0:
-        raise CharacterisationError(f"quiet time need {needed} is not a time")
-    steps = math.ceil(round(needed / QUIET_STEP, 9))
-    return max(QUIET_MIN, round(steps * QUIET_STEP * 1e12) * 1e-12)
+def edge_needed(delays, transitions):
+    """Two delays plus two output transitions, the longer edge of each.
+
+    Every crossing of an output edge lies within one delay and one transition after its input ramp, so
+    this is twice the window that the delay and the transition need.
+    """
+    return 2 * max(delays) + 2 * max(transitions)
 
 
 def stimulus(vdd, slew, input_edge, tail):
@@ -98,7 +103,7 @@ def limit(measured):
 
 
 def fine_step(times):
-    """Largest time step of a measuring run: the tightest arc limit among the pilot's figures.
+    """Largest time step of a measuring run: the tightest arc limit among the given figures.
 
     A step the size of the limit keeps delays and slews within a tenth of it of a run at 0.2 ps
     and reltol 1e-4, and slow edges need no finer step than 20 ps.
@@ -109,6 +114,103 @@ def fine_step(times):
 def round_step(step):
     """A step to STEP_DIGITS significant digits, so that the deck and the record hold the same number."""
     return float(f"{step:.{STEP_DIGITS - 1}e}")
+
+
+def figures(point):
+    """Delays and then transitions of both output edges, as one array of times."""
+    try:
+        values = np.array([point.delay[edge] for edge in EDGES] + [point.transition[edge] for edge in EDGES],
+                          dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise CharacterisationError(f"a point lacks a delay or transition of an edge ({error!r})") from None
+    if not (np.all(np.isfinite(values)) and np.all(values[2:] > 0)):
+        raise CharacterisationError(f"delays and transitions {values.tolist()} are not all times")
+    return values
+
+
+def _needed(values, charge=False):
+    """The window of a measuring run; the charge of the input capacitance is taken over the longer one."""
+    return (quiet_needed if charge else edge_needed)(values[:2], values[2:])
+
+
+def _weight(load, light, heavy, logarithmic):
+    if not light <= load <= heavy:
+        raise CharacterisationError(f"load {load:.4g} F lies outside {light:.4g} to {heavy:.4g} F")
+    if heavy == light:
+        return 0.0
+    if logarithmic:
+        load, light, heavy = math.log(load), math.log(light), math.log(heavy)
+    return (load - light) / (heavy - light)
+
+
+def _log_log(low, high, share):
+    """Figures straight in log(figure) against log(load); a figure that is not positive at both ends goes straight
+    in log(load)."""
+    if share in (0.0, 1.0):
+        return high if share else low
+    positive = (low > 0) & (high > 0)
+    straight = low + share * (high - low)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        curved = np.exp(np.log(low) + share * (np.log(high) - np.log(low)))
+    return np.where(positive, curved, straight)
+
+
+def predicted(rows, load, charge=False):
+    """Tail and largest step of a point from the points at the loads around it, on one or two slews.
+
+    rows holds (lighter load, its point, heavier load, its point) per slew. On the committed grids of
+    both corners (5990 points), figures taken straight in log(figure) against log(load) never put the
+    window more than 5% short, while straight in load they put it short at 4133 points, and figures
+    straight in load with a margin of 0.8 put the step too coarse at 3 points, while straight in log(load)
+    they did so at 3599. The tail therefore takes the first and the step the second.
+    """
+    if not rows:
+        raise CharacterisationError("no points to predict from")
+    tails, steps = [], []
+    for light, lighter, heavy, heavier in rows:
+        low, high = figures(lighter), figures(heavier)
+        tails.append(_needed(_log_log(low, high, _weight(load, light, heavy, True)), charge))
+        steps.append(fine_step(STEP_MARGIN * (low + _weight(load, light, heavy, False) * (high - low))))
+    return float(WINDOW_MARGIN * max(tails)), min(steps)
+
+
+def window_holds(point, tail, step, charge=False):
+    """Whether a run's own figures need no longer tail and no finer step than it ran at."""
+    values = figures(point)
+    return bool(_needed(values, charge) <= tail and step <= fine_step(values))
+
+
+def repeat_settings(point, charge=False):
+    """Tail and largest step of the second run of a point, from the first run's figures."""
+    values = figures(point)
+    return float(WINDOW_MARGIN * _needed(values, charge)), fine_step(STEP_MARGIN * values)
+
+
+def bracket(measured, slew, load):
+    """Rows of measured points around (slew, load), for predicted().
+
+    These are the nearest slews at or below and at or above whose measured loads enclose the load, each
+    with the nearest such loads. Where either side has none, the list is empty.
+    """
+    rows = {}
+    for s, c in measured:
+        rows.setdefault(s, []).append(c)
+    found = []
+    for side in (sorted((s for s in rows if s <= slew), reverse=True), sorted(s for s in rows if s >= slew)):
+        for s in side:
+            lighter = [c for c in rows[s] if c <= load]
+            heavier = [c for c in rows[s] if c >= load]
+            if lighter and heavier:
+                light, heavy = max(lighter), min(heavier)
+                found.append((light, measured[s, light], heavy, measured[s, heavy]))
+                break
+        else:
+            return []
+    return found
+
+
+def _where(arc, slew, load):
+    return f"{arc.related}->{arc.pin} when {arc.when}, slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
 
 
 class Bench(Testbench):
@@ -124,56 +226,87 @@ class Bench(Testbench):
     def _transient(self, stop, where, step):
         self.runs += 1
         try:
-            self.transient(stop, step)
+            return self.transient(stop, step)
         except ngspice.SpiceError as error:
             raise CharacterisationError(f"{self.cell} {where}: {error}; log {self.log}") from error
         finally:
             self._flush()
 
-    def run_point(self, arc, slew, load):
-        """Delay and transition of both output edges, each from the operating point of its input state.
-
-        A pilot run at a coarse step sizes the tail and the step. The measuring runs are repeated with
-        a longer tail if their own edges need one.
-        """
-        where = f"{arc.related}->{arc.pin} when {arc.when}, slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF"
+    def _setup(self, arc, load):
         self.select()
         self.connect(True)
         for pin, level in arc.side:
             self._hold(pin, level)
         self.spice.checked(f"alter cload {load:.6e}")
-        pilot = None
+
+    def pilot(self, arc, slew, load):
+        """Both edges at the coarse step, in a window that doubles from 2 ns until it holds their crossings."""
+        where = f"{_where(arc, slew, load)}, pilot"
+        self._setup(arc, load)
+        before = self.runs
         for doubling in range(PILOT_TRIES):
             try:
-                pilot = self._run(arc, slew, PILOT_STEP, where, QUIET_MIN * 2**doubling)
-                break
-            except CharacterisationError:
-                # a heavy load can take longer than the window to switch, so the window grows
-                if doubling == PILOT_TRIES - 1:
-                    raise
-        tail = quiet_needed(pilot.delay.values(), pilot.transition.values())
-        step = fine_step([*pilot.delay.values(), *pilot.transition.values()])
-        for tries in range(1, QUIET_TRIES + 1):
+                point = self._run(arc, slew, PILOT_STEP, where, QUIET_MIN * 2**doubling)
+            except measure.MeasureError as error:
+                # a heavy load can take longer than the window to switch
+                if doubling < PILOT_TRIES - 1:
+                    continue
+                raise CharacterisationError(f"{self.cell} {where}: {error}; log {self.log}") from error
+            point.runs, point.repeated = self.runs - before, doubling > 0
+            return point
+
+    def run_point(self, arc, slew, load, tail, step, charge=False):
+        """Delay, transition and input charge of both edges, each from the operating point of its input state.
+
+        The point runs once per edge at the given tail and largest step, and then checks both against its own
+        figures. Where the tail is shorter than they need, the step coarser than their limit, or a crossing
+        lies past the window, the point runs once more at settings from its own figures (after a missing
+        crossing, at twice the tail and the same step), and that run must hold. With charge, the point's input
+        charge gives the pin capacitance, and its window is the longer one of quiet_needed().
+        """
+        where = _where(arc, slew, load)
+        self._setup(arc, load)
+        before = self.runs
+        try:
             point = self._run(arc, slew, step, where, tail)
-            point.runs = 2 * (tries + 1)
-            needed = quiet_needed(point.delay.values(), point.transition.values())
-            if needed <= tail:
+            if self._holds(point, tail, step, where, charge):
+                point.runs = self.runs - before
                 return point
-            tail = needed
-        raise CharacterisationError(f"{self.cell} {where}: the tail {tail * 1e9:g} ns still grows after "
-                                    f"{QUIET_TRIES} runs; log {self.log}")
+            tail, step = repeat_settings(point, charge)
+        except measure.MeasureError:
+            tail *= 2
+
+        try:
+            point = self._run(arc, slew, step, where, tail)
+        except measure.MeasureError as error:
+            raise CharacterisationError(f"{self.cell} {where}: {error} in the repeated run; log {self.log}") from error
+        if not self._holds(point, tail, step, where, charge):
+            values = figures(point)
+            raise CharacterisationError(
+                f"{self.cell} {where}: the repeated run at a tail of {tail * 1e9:.4g} ns and a step of "
+                f"{step * 1e12:.3g} ps needs {_needed(values, charge) * 1e9:.4g} ns and {fine_step(values) * 1e12:.3g} ps; "
+                f"log {self.log}")
+        point.runs, point.repeated = self.runs - before, True
+        return point
+
+    def _holds(self, point, tail, step, where, charge):
+        try:
+            return window_holds(point, tail, step, charge)
+        except CharacterisationError as error:
+            raise CharacterisationError(f"{self.cell} {where}: {error}; log {self.log}") from error
 
     def _run(self, arc, slew, step, where, tail):
-        """Both input edges, each in its own transient from the operating point."""
-        point = Point({}, {}, {}, tail, 1)
-        for input_edge in ("rise", "fall"):
+        """Both input edges, each in its own transient from the operating point.
+
+        A crossing missing from its window raises measure.MeasureError, which the caller handles.
+        """
+        point = Point({}, {}, {}, tail, 0.0, 0)
+        for input_edge in EDGES:
             pairs, start, stop = stimulus(self.corner.vdd, slew, input_edge, tail)
             self._set(arc.related, pairs)
-            self._transient(stop + FIRST_EDGE, where, step)
-            try:
-                self._measure(arc, input_edge, start, stop, point)
-            except measure.MeasureError as error:
-                raise CharacterisationError(f"{self.cell} {where}: {error}; log {self.log}") from error
+            point.step = max(point.step, self._transient(stop + FIRST_EDGE, where, step))
+            point.runs += 1
+            self._measure(arc, input_edge, start, stop, point)
         return point
 
     def _measure(self, arc, input_edge, start, stop, point):
@@ -265,17 +398,35 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
     max_capacitance = kit.max_capacitance(cell, bench.output)
     slews = list(slews or geometric(SLEW_MIN, corner.slew_top, SLEW_POINTS))
     loads = list(loads or geometric(LOAD_MIN, max_capacitance, LOAD_POINTS))
-    points = {}
+    points, pilots = {}, {}
 
-    def sweep(pairs):
+    def row_ends(arc, slew):
+        if (arc.name, slew) not in pilots:
+            ends = ()
+            for load in (loads[0], loads[-1]):
+                ends += (load, bench.pilot(arc, slew, load))
+            pilots[arc.name, slew] = ends
+        return [pilots[arc.name, slew]]
+
+    def sweep(pairs, piloted=False):
         for arc in arcs:
-            for pair in pairs:
-                if (arc.name, pair) not in points:
-                    points[arc.name, pair] = bench.run_point(arc, *pair)
+            measured = {pair: point for (name, pair), point in points.items() if name == arc.name}
+            for slew, load in pairs:
+                if (slew, load) in measured:
+                    continue
+                rows = [] if piloted else bracket(measured, slew, load)
+                charge = (slew, load) == (slews[0], loads[0])
+                try:
+                    tail, step = predicted(rows or row_ends(arc, slew), load, charge)
+                except CharacterisationError as error:
+                    where = _where(arc, slew, load)
+                    raise CharacterisationError(f"{cell} {where}: {error}; log {bench.log}") from error
+                points[arc.name, (slew, load)] = measured[slew, load] = bench.run_point(arc, slew, load, tail, step,
+                                                                                      charge)
 
     worst, cells, round_number = None, {}, 0
     for round_number in range(REFINE_ROUNDS + 1):
-        sweep([(s, c) for s in slews for c in loads])
+        sweep([(s, c) for s in slews for c in loads], piloted=round_number == 0)
         if not between:
             break
         sweep([((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
@@ -285,6 +436,7 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
         if not (split[0] or split[1]) or round_number == REFINE_ROUNDS:
             break
         slews, loads = _refined(slews, split[0]), _refined(loads, split[1])
+    measuring = bench.runs - runs
     if between and worst > 1:
         raise CharacterisationError(f"{cell} at {corner.name}: bilinear interpolation misses ngspice between grid points "
                                     f"by {worst:.2f} times the arc limit after {round_number} refinements")
@@ -315,7 +467,9 @@ def characterise(cell, corner, build, slews=None, loads=None, bench=None, source
                                       for edge in ("rise", "fall")}
 
     result["performance"] = {"runs": bench.runs - runs, "repeats": bench.repeats - repeats, "points": len(points),
-                             "seconds": clock.time() - began}
+                             "pilot_runs": sum(pilot.runs for ends in pilots.values() for pilot in ends[1::2]),
+                             "window_repeats": sum(point.repeated for point in points.values()),
+                             "runs_per_point": measuring / len(points), "seconds": clock.time() - began}
     try:
         stamp.unchanged(source, f"{cell} at {corner.name}")
     except stamp.StampError as error:

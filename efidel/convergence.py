@@ -1,4 +1,4 @@
-"""The step proof: pulses near the smallest one rerun at 0.2 ps, and each working-step sample judged against them."""
+"""The step proof: pulses near the smallest one rerun at a largest step of 0.2 ps, and each working sample judged against them."""
 
 import math
 import time
@@ -6,7 +6,7 @@ import time
 import numpy as np
 
 from .characterise import limit
-from .pulses import PulseError
+from .pulses import PULSE_TRTOL, PulseError
 
 REFERENCE_STEP = 0.2e-12
 TOLERANCE = 0.2  # of the bound
@@ -193,12 +193,12 @@ def judge(drivers, working, reference, smallest, smallest_reference, below_refer
             "passed": bool(worst <= TOLERANCE)}
 
 
-def smallest_near(bench, arc, polarity, centre, quiet, slew, load, step, where, tail=None):
+def smallest_near(bench, arc, polarity, centre, slew, load, step, where, tail):
     """Bisection of the driver width from a bracket around centre, checked at both ends in one run.
 
     The bracket widens by WIDEN at most WIDEN_TRIES times until its low end dies and its high end
     propagates. Halvings follow until it is narrower than RESOLUTION. Returns the driver width, its
-    pulse and the pulse at the bracket's low end, the widest that died.
+    pulse and the pulse at the bracket's low end, the widest that died. Every pulse is a run of its own.
     """
     def alive(pulse, width):
         if pulse is None:
@@ -208,7 +208,7 @@ def smallest_near(bench, arc, polarity, centre, quiet, slew, load, step, where, 
     for widening in range(WIDEN_TRIES):
         half = BRACKET * WIDEN**widening
         low, high = max(centre - half, half / 2), centre + half
-        ends = bench.run(arc, polarity, [low, high], quiet, slew, load, step, f"{where}, bracket", tail=tail)
+        ends = bench.run(arc, polarity, [low, high], slew, load, step, f"{where}, bracket", tail)
         if not alive(ends[0], low) and alive(ends[1], high):
             break
     else:
@@ -217,8 +217,7 @@ def smallest_near(bench, arc, polarity, centre, quiet, slew, load, step, where, 
     low_pulse, high_pulse = ends
     for _ in range(math.ceil(math.log2((high - low) / RESOLUTION))):
         middle = (low + high) / 2
-        pulse = bench.run(arc, polarity, [middle], quiet, slew, load, step, f"{where}, {middle * 1e12:.5g} ps",
-                          tail=tail)[0]
+        pulse = bench.run(arc, polarity, [middle], slew, load, step, where, tail)[0]
         if alive(pulse, middle):
             high, high_pulse = middle, pulse
         else:
@@ -226,10 +225,10 @@ def smallest_near(bench, arc, polarity, centre, quiet, slew, load, step, where, 
     return high, high_pulse, low_pulse
 
 
-def measure(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load, step, where, tail=None):
+def measure(bench, arc, polarity, drivers, smallest_driver, slew, load, step, where, tail):
     """The smallest pulse and the pulses at the driver widths at one step."""
-    driver, smallest, below = smallest_near(bench, arc, polarity, smallest_driver, quiet, slew, load, step, where, tail)
-    found = bench.run(arc, polarity, drivers, quiet, slew, load, step, f"{where}, widths", tail=tail)
+    driver, smallest, below = smallest_near(bench, arc, polarity, smallest_driver, slew, load, step, where, tail)
+    found = bench.run(arc, polarity, drivers, slew, load, step, f"{where}, widths", tail)
     return {"step": step, "driver": driver, "smallest": smallest, "below": below, "pulses": found}
 
 
@@ -244,8 +243,8 @@ def _given(bench, where, side, found, step, drivers):
                                f"{len(found['pulses'])} widths, not at {step} s with {len(drivers)}")
 
 
-def step_proof(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load, step, steady_first, where,
-               tail=None, reference=None, working=None):
+def step_proof(bench, arc, polarity, drivers, smallest_driver, slew, load, step, steady_first, where, tail,
+               reference=None, working=None):
     """The proof of one arc state and polarity at the working step; a JSON-able verdict.
 
     drivers are the driver widths to rerun (the smallest and the three nearest it), smallest_driver
@@ -256,15 +255,15 @@ def step_proof(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load
     """
     began, runs = time.time(), bench.runs
     if working is None:
-        working = measure(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load, step,
+        working = measure(bench, arc, polarity, drivers, smallest_driver, slew, load, step,
                           f"{where}, working step", tail)
     _given(bench, where, "working", working, step, drivers)
     if reference is None:
-        reference = measure(bench, arc, polarity, drivers, smallest_driver, quiet, slew, load, REFERENCE_STEP,
+        reference = measure(bench, arc, polarity, drivers, smallest_driver, slew, load, REFERENCE_STEP,
                             f"{where}, reference step", tail)
     _given(bench, where, "reference", reference, REFERENCE_STEP, drivers)
     verdict = judge(drivers, working["pulses"], reference["pulses"], working["smallest"], reference["smallest"],
                     reference["below"], steady_first)
-    return verdict | {"step": step, "reference_step": REFERENCE_STEP, "polarity": polarity,
+    return verdict | {"step": step, "reference_step": REFERENCE_STEP, "trtol": PULSE_TRTOL, "polarity": polarity,
                       "smallest_driver": {"working": working["driver"], "reference": reference["driver"]},
                       "runs": bench.runs - runs, "seconds": time.time() - began}

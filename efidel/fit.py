@@ -13,27 +13,22 @@ from . import arcs as arc_rules
 from . import convergence, pulses, stamp
 from .channels import (INSTANCES, NO_SHIFT, fit_shift, from_dict, involution_floor, involution_residual, involution_samples,
                        smallest_pulse)
-from .characterise import (PILOT_STEP, QUIET_MIN, QUIET_TRIES, CharacterisationError, fine_step, limit, quiet_needed,
-                           quiet_time)
+from .characterise import PILOT_STEP, QUIET_MIN, QUIET_TRIES, CharacterisationError, fine_step, limit, quiet_needed
 
 HOLD_EVERY = 3
 # unseen widths between the smallest pulse and the first fitted width above it, as fractions of the driver's
 # step there; the error grows fastest next to the smallest pulse, and the halfway width lies at 0.5
 NEAR_FRACTIONS = (0.05, 0.15, 0.3)
 PROOF_WIDTHS = 4  # the smallest pulse's width and the three nearest it
-PROOF_TAIL_DELAYS = 4.0
-PROOF_TAIL_LEAST = 0.5e-9
+POLARITIES = ("high", "low")
 
 # characteristic point and counts
 CHANNEL_SLEW = 18.6e-12  # the ramp into the driver, 20 to 80%: the kit's fastest
 LOAD_INVERTERS = 2
 TRAIN_WIDTHS = 24
 NARROWEST = 1e-12
-HISTORY_QUIET = (1e-9, 1e-6)
-
-# A 20 ps step took 68 s over the 1 us history run of sg13g2_nand3_1 C and a 1 ns step 1.2 s, and the
-# delays of both runs agreed within 0.08 ps, since the PWL breakpoints set the step at the edges.
-HISTORY_STEP = 1e-9
+# the history error: a pulse's second edge after this much quiet against the same edge from the operating point
+HISTORY_QUIET = 1e-9
 LOAD_CELL = "sg13g2_inv_2"
 
 
@@ -87,58 +82,69 @@ def edges(sense, polarity):
     return first, pulses.opposite(first)
 
 
+def steady_state(bench, arc, slew, load, step, width, where):
+    """A wide pulse of each polarity, whose output settles before its second edge arrives.
+
+    Returns the pulses by polarity, and the steady delay and transition of each pulse's first output edge,
+    which starts from the operating point, by output edge.
+    """
+    found, steady, transition = {}, {}, {}
+    for polarity in POLARITIES:
+        pulse = bench.run(arc, polarity, [width], slew, load, step, where, width, wide=True)[0]
+        edge, measured = pulses.transition(bench, polarity, arc)
+        found[polarity], steady[edge], transition[edge] = pulse, pulse.first_delay, measured
+    return found, steady, transition
+
+
+def window(delays, transitions):
+    """The wide pulse's width and every run's tail after its last input edge, to the picosecond above the need."""
+    return math.ceil(round(quiet_needed(delays, transitions) * 1e12, 6)) * 1e-12
+
+
 def measure_arc(bench, arc, slew, load, proof=True, committed=None):
     """Samples of both delay functions of one arc state, with its steady state, smallest pulses and history.
 
-    With proof, the smallest pulse and the three train widths nearest it are run again at 0.2 ps, and the
-    verdict is recorded. Without it, the arc state takes committed, the proof of the committed run of the
-    same sources, or none.
+    Every pulse runs in a transient of its own from the operating point. With proof, the smallest pulse and
+    the three train widths nearest it are run again at 0.2 ps, and the verdict is recorded. Without it, the
+    arc state takes committed, the proof of the committed run of the same sources, or none.
     """
     where = f"{arc.related}->{arc.pin} when {arc.when}"
 
-    # pilot: steady delays, transitions, quiet time and step
+    # pilot at the coarse step, its width doubling until the output settles
     for doubling in range(pulses.PILOT_TRIES):
-        wide = QUIET_MIN * 2**doubling
-        pilot = bench.run(arc, "high", [wide], wide, slew, load, PILOT_STEP, f"{where}, pilot")[0]
-        if pilot is not None and pilot.propagated:
+        try:
+            _, steady, transition = steady_state(bench, arc, slew, load, PILOT_STEP, QUIET_MIN * 2**doubling,
+                                                 f"{where}, pilot")
             break
-    else:
-        raise CharacterisationError(f"{bench.cell} {where}: no pilot pulse propagates; log {bench.log}")
-    first, second = edges(arc.sense, "high")
-    steady = {first: pilot.first_delay, second: pilot.second_delay}
-    transition = pulses.transitions(bench, "high", arc)
+        except pulses.SettleError:
+            if doubling == pulses.PILOT_TRIES - 1:
+                raise
 
-    # steady state again at the quiet time and step of the samples, as the NLDM runs repeat their pilot
+    # the steady state at the samples' step, with a width and tail from its own delays
+    step = fine_step([*steady.values(), *transition.values()])
     for _ in range(QUIET_TRIES):
-        quiet = quiet_time(quiet_needed(steady.values(), transition.values()))
-        coarse = fine_step([*steady.values(), *transition.values()])
-        step = pulses.pulse_step(coarse)
-        again = bench.run(arc, "high", [quiet], quiet, slew, load, step, f"{where}, steady")[0]
-        if again is None or not again.propagated:
-            raise CharacterisationError(f"{bench.cell} {where}: a {quiet * 1e9:g} ns pulse did not propagate; log {bench.log}")
-        steady = {first: again.first_delay, second: again.second_delay}
-        transition = pulses.transitions(bench, "high", arc)
-        if quiet_time(quiet_needed(steady.values(), transition.values())) <= quiet:
+        tail = window(steady.values(), transition.values())
+        wide, steady, transition = steady_state(bench, arc, slew, load, step, tail, f"{where}, steady")
+        if window(steady.values(), transition.values()) <= tail:
             break
     else:
-        raise CharacterisationError(f"{bench.cell} {where}: the quiet time still grows after {QUIET_TRIES} runs; "
+        raise CharacterisationError(f"{bench.cell} {where}: the wide pulse's width still grows after {QUIET_TRIES} runs; "
                                     f"log {bench.log}")
 
     trains, proofs = {}, {}
-    # the proof's runs end once the last output edge has had time to come, as the benches' do
-    proof_tail = min(max(PROOF_TAIL_DELAYS * max(*steady.values(), *transition.values()), PROOF_TAIL_LEAST), quiet)
-    for polarity in ("high", "low"):
+    for polarity in POLARITIES:
         label = f"{where}, {polarity} pulses"
+        first_edge = edges(arc.sense, polarity)[0]
 
-        # the coarse bisection only brackets the smallest pulse, which a fine one then finds at the samples' step
-        driver, _ = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, wide, quiet, slew, load, coarse, label)
-        driver, found, below = convergence.smallest_near(bench, arc, polarity, driver, quiet, slew, load, step, label)
+        # the coarse bisection only brackets the smallest pulse, which a fine one then finds
+        driver, _ = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, tail, slew, load, step, label, tail)
+        driver, found, below = convergence.smallest_near(bench, arc, polarity, driver, slew, load, step, label, tail)
         widths = pulses.train_widths(driver, TRAIN_WIDTHS)
-        train = bench.run(arc, polarity, widths, quiet, slew, load, step, label)
+        train = bench.run(arc, polarity, widths, slew, load, step, label, tail)
         fitted = [w for k, w in enumerate(widths) if not held_out(k)]
         middle = pulses.halfway(fitted)
         close = near_widths(widths)
-        fresh = bench.run(arc, polarity, middle + close, quiet, slew, load, step, f"{label}, halfway and near")
+        fresh = bench.run(arc, polarity, middle + close, slew, load, step, f"{label}, halfway and near", tail)
         trains[polarity] = {"smallest": found.as_record(driver),
                             "train": [pulse_record(w, pulse) for w, pulse in zip(widths, train)],
                             "halfway": [pulse_record(w, pulse) for w, pulse in zip(middle, fresh)],
@@ -147,24 +153,23 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
             # the proof judges the fit's own bisection and train widths, and reruns only the reference step
             working = {"step": step, "driver": driver, "smallest": found, "below": below,
                        "pulses": train[:PROOF_WIDTHS]}
-            proofs[polarity] = convergence.step_proof(bench, arc, polarity, widths[:PROOF_WIDTHS], driver, quiet, slew,
-                                                      load, step, steady[edges(arc.sense, polarity)[0]],
-                                                      f"{label}, step proof", tail=proof_tail,
+            proofs[polarity] = convergence.step_proof(bench, arc, polarity, widths[:PROOF_WIDTHS], driver, slew, load,
+                                                      step, steady[first_edge], f"{label}, step proof", tail,
                                                       working=working) | {"source": "this run"}
 
-    # history: both steady delays after 1 ns and after 1 us of quiet
+    # history: each polarity's second edge after 1 ns of quiet
     history = {}
-    for wait in HISTORY_QUIET:
-        pair = bench.run(arc, "high", [wait, wait], wait, slew, load, HISTORY_STEP, f"{where}, history {wait:g} s",
-                         condition=False)
-        if not all(pulse is not None and pulse.propagated for pulse in pair):
-            raise CharacterisationError(f"{bench.cell} {where}: a history pulse did not propagate; log {bench.log}")
-        history[f"{wait:g}"] = [pulse.as_record(wait) for pulse in pair]
+    for polarity in POLARITIES:
+        pulse = bench.run(arc, polarity, [HISTORY_QUIET], slew, load, step, f"{where}, history", tail)[0]
+        if pulse is None or not pulse.propagated:
+            raise CharacterisationError(f"{bench.cell} {where}: a {polarity} history pulse did not propagate; log {bench.log}")
+        history[polarity] = pulse.as_record(HISTORY_QUIET)
 
     record = {
         "cell": bench.cell, "related": arc.related, "pin": arc.pin, "when": arc.when if arc.side else "",
-        "sense": arc.sense, "slew": slew, "load": load, "quiet": quiet, "step": step,
-        "steady": steady, "transition": transition, "steady_pulse": again.as_record(quiet), "pulses": trains,
+        "sense": arc.sense, "slew": slew, "load": load, "wide": tail, "tail": tail, "step": step,
+        "trtol": pulses.PULSE_TRTOL, "steady": steady, "transition": transition,
+        "steady_pulses": {polarity: pulse.as_record(tail) for polarity, pulse in wide.items()}, "pulses": trains,
         "history_pulses": history, "step_proof": proofs if proof else committed,
     }
     return record | measured_pulses(record).figures
@@ -188,30 +193,29 @@ def pulse_record(driver, pulse):
 @dataclass
 class Measured:
     """An arc state's pulses and samples, formed again from the edge times of its record."""
-    steady: dict    # output edge -> steady delay of the wide pulse
+    steady: dict    # output edge -> steady delay of the wide pulse whose first edge it is
     pulses: dict    # polarity -> {"fitted": [Pulse], "unseen": [Pulse]}, propagated pulses only
     samples: dict   # output edge -> [(T, delta)] of the fitted widths
     unseen: dict    # the same of the held-back, halfway and near widths
-    wide: object    # the steady state's own pulse
+    wide: dict      # polarity -> the wide pulse
     figures: dict   # the cell's own figures: smallest pulses, first-edge shift, widest pulse, history error
     dead: dict = None  # polarity -> near pulses that died at the cell's input width, [Pulse]
 
 
 def measured_pulses(record):
-    """The steady pulse, every propagated pulse of both polarities and their samples, from the edge times.
+    """The wide pulses, every propagated pulse of both polarities and their samples, from the edge times.
 
-    The record's steady delays must be the ones that its steady pulse gives. Missing or garbled edge times
+    The record's steady delays must be the first edges of its wide pulses. Missing or garbled edge times
     are an error.
     """
     try:
-        wide = pulses.Pulse.from_record(record["steady_pulse"])
+        wide = {polarity: pulses.Pulse.from_record(record["steady_pulses"][polarity]) for polarity in POLARITIES}
         trains = record["pulses"]
-        if not wide.propagated:
-            raise pulses.PulseError("the steady pulse did not propagate")
-        first, second = edges(record["sense"], "high")
-        steady = {first: wide.first_delay, second: wide.second_delay}
-        if steady != {edge: record["steady"][edge] for edge in steady}:
-            raise pulses.PulseError(f"the steady delays {record['steady']} are not the steady pulse's {steady}")
+        if not all(pulse.propagated for pulse in wide.values()):
+            raise pulses.PulseError("a wide pulse did not propagate")
+        steady = {edges(record["sense"], polarity)[0]: pulse.first_delay for polarity, pulse in wide.items()}
+        if steady != {edge: record["steady"][edge] for edge in ("rise", "fall")}:
+            raise pulses.PulseError(f"the steady delays {record['steady']} are not the wide pulses' {steady}")
         found, samples, unseen = {}, {"rise": [], "fall": []}, {"rise": [], "fall": []}
         dead = {}
         for polarity in ("high", "low"):
@@ -264,17 +268,17 @@ def cell_figures(record, steady, found, trains):
         worst = max(seen, key=lambda pulse: (ratio(pulse.first_delay, steady[first_edge]), -pulse.width_in))
         shifts[polarity] = {"edge": first_edge, "shift": worst.first_delay - steady[first_edge],
                             "width": worst.width_in, "ratio": ratio(worst.first_delay, steady[first_edge])}
-    first, second = edges(record["sense"], "high")
     history = {}
-    for wait in HISTORY_QUIET:
-        pair = [pulses.Pulse.from_record(entry) for entry in record["history_pulses"][f"{wait:g}"]]
-        if len(pair) != 2 or not all(pulse.propagated for pulse in pair):
-            raise pulses.PulseError(f"the history pulses after {wait:g} s are not two propagated pulses")
-        history[wait] = {second: pair[0].second_delay, first: pair[1].first_delay}
+    for polarity in POLARITIES:
+        pulse = pulses.Pulse.from_record(record["history_pulses"][polarity])
+        if not pulse.propagated:
+            raise pulses.PulseError(f"the {polarity} history pulse did not propagate")
+        # the second edge follows the quiet time, and the operating point gives the same edge's steady delay
+        edge = edges(record["sense"], polarity)[1]
+        history[edge] = steady[edge] - pulse.second_delay
     return {"widest": widest, "smallest_pulse": smallest, "first_edge_shift": shifts,
             "cancellation_distance": abs(smallest["high"]["cancellation"] - smallest["low"]["cancellation"]),
-            "history_error": {edge: history[HISTORY_QUIET[1]][edge] - history[HISTORY_QUIET[0]][edge]
-                              for edge in ("rise", "fall")}}
+            "history_error": history}
 
 
 def played(channel, shift, sense, polarity, pulse):
@@ -359,12 +363,13 @@ def judge(channel, shifts, sense, found, wide, dead=None):
                                           "nominal_width": width, "shift": 0.0, "edge": second_edge, "ngspice": None,
                                           "model": None, "died": True, "smallest_model": model})
 
-    # the steady pulse charges both steady delays
-    for edge, delay in zip(edges(sense, "high"), (wide.first_delay, wide.second_delay)):
-        at = {"polarity": "high", "kind": "steady", "width": wide.width_in, "nominal_width": None, "shift": 0.0,
-              "edge": edge, "ngspice": delay, "model": channel.steady(edge)}
-        keep("first", ratio(channel.steady(edge), delay), at)
-        keep("first_before", ratio(channel.steady(edge), delay), at)
+    # the wide pulses charge both steady delays
+    for polarity, pulse in wide.items():
+        edge = edges(sense, polarity)[0]
+        at = {"polarity": polarity, "kind": "steady", "width": pulse.width_in, "nominal_width": None, "shift": 0.0,
+              "edge": edge, "ngspice": pulse.first_delay, "model": channel.steady(edge)}
+        keep("first", ratio(channel.steady(edge), pulse.first_delay), at)
+        keep("first_before", ratio(channel.steady(edge), pulse.first_delay), at)
     missing = [key for key in ("unseen_second", "fitted_second") if key not in figures]
     if missing:
         raise CharacterisationError(f"no propagated pulses to judge the {', '.join(missing)} edge figure by")
@@ -378,8 +383,8 @@ def fit_record(record, corner):
     floor = involution_floor({edge: samples[edge] + unseen[edge] for edge in samples})
     cell = found.figures
     measured = {figures["cancelled"]: figures["cancellation"] for figures in cell["smallest_pulse"].values()}
-    shared = {key: record[key] for key in ("cell", "related", "pin", "when", "sense", "slew", "load", "quiet", "step",
-                                          "steady", "transition")}
+    shared = {key: record[key] for key in ("cell", "related", "pin", "when", "sense", "slew", "load", "wide", "tail",
+                                          "step", "trtol", "steady", "transition")}
     shared |= {key: cell[key] for key in ("first_edge_shift", "cancellation_distance", "history_error")}
     proven = proof_summary(record.get("step_proof"))
     entries = []
@@ -581,8 +586,8 @@ def misses(entry):
 
 FIGURE = re.compile(r"(\d+(?:\.\d+)?) times the bound")
 
-# the free fit of sg13g2_nand3_1 C lands in two minima whose unseen ratios lie 0.016 apart when its samples
-# move by 1e-15 of themselves, as they can from one machine to another
+# a row states the worse of the fit's and the playback's figure, rounded up to 0.01, and the playback has lain
+# up to 0.04 above the fit (doc/method.rst, Playback benches)
 FIGURE_SLACK = 0.05
 
 

@@ -1,4 +1,4 @@
-"""Pulse trains and the smallest propagating pulse, with the cell behind sg13g2_inv_2 drivers or ideal ramps."""
+"""Pulses from the operating point and the smallest propagating pulse, with the cell behind sg13g2_inv_2 drivers or ideal ramps."""
 
 import math
 from dataclasses import dataclass
@@ -7,15 +7,22 @@ import numpy as np
 
 from . import measure, ngspice
 from .characterise import FIRST_EDGE, Bench, round_step
-from .testbench import SLOTS, SPACING, UNUSED, CharacterisationError, Testbench
+from .testbench import CharacterisationError, Testbench
 
 BISECTION_STEPS = 14
 PILOT_TRIES = 5
-PULSE_STEP = 1e-12
+# truncation-error tolerance of every pulse run, so that the step grows between edges and stays fine on them
+PULSE_TRTOL = 0.01
+# the output lies this close to its rail, as a fraction of the supply, where it has settled
+SETTLED = 0.02
 
 
 class PulseError(CharacterisationError):
     """A pulse run or measurement that failed."""
+
+
+class SettleError(PulseError):
+    """A pulse run whose output had not settled where it had to."""
 
 
 @dataclass
@@ -107,69 +114,95 @@ def extract(time, pin, output, vdd, windows, input_first, output_first):
     return pulses
 
 
-def train_times(widths, quiet, ramp, lead=None):
-    """Start of each slot, each pulse following the quiet time after the previous pulse has ended.
+def waveform(vdd, polarity, width, ramp):
+    """PWL pairs of the driver's input for one pulse at the cell.
 
-    The first pulse starts lead after the first edge time (default: the quiet time).
+    The driver inverts, so a high pulse at the cell is a low one here. A pulse narrower than the ramp
+    turns back before it reaches the other rail, as a runt.
     """
-    starts, now = [], FIRST_EDGE + (quiet if lead is None else lead)
-    for width in widths:
-        starts.append(now)
-        now += width + min(width, ramp) + quiet
-    return starts, now
+    if not (width > 0 and ramp > 0):
+        raise PulseError(f"a pulse of {width} s on a ramp of {ramp} s is not a pulse")
+    base = vdd if polarity == "high" else 0.0
+    rise = min(width, ramp)
+    peak = base + (vdd - 2 * base) * rise / ramp
+    start = FIRST_EDGE
+    back = start + width + 1e-15
+    return [(0.0, base), (start, base), (start + rise, peak), (back, peak), (back + rise, base)]
 
 
 class PulseBench(Testbench):
-    """The pulse trains: an sg13g2_inv_2 driver on the related input, the others held, set by alterparam."""
+    """Pulses through an sg13g2_inv_2 driver on the related input, each in a transient of its own."""
 
     error = PulseError
-    newest = True
 
-    def run(self, arc, polarity, widths, quiet, slew, load, step, where, condition=True, tail=None):
-        """One transient of pulses at the driver's input; returns the pulses seen at the cell.
+    def run(self, arc, polarity, widths, slew, load, step, where, tail, wide=False):
+        """One transient per width from the operating point of the idle level; returns the pulses at the cell.
 
-        polarity is the cell input's pulse: "high" idles low and pulses high. A conditioning pulse of
-        the quiet time's width goes first and is not returned, so that every returned pulse follows
-        the quiet time after a transition, as every NLDM edge does, and none starts from the operating
-        point, where a stack's inner nodes hold another state. The run ends tail after the last pulse,
-        by default the quiet time.
+        polarity is the cell input's pulse: "high" idles low and pulses high. Each run ends tail after the
+        driver's last ramp, and its output must have settled there. With wide, the output must also have
+        settled before the second input edge arrives.
         """
-        widths = ([quiet] if condition else []) + list(widths)
-        if len(widths) > SLOTS:
-            raise PulseError(f"{len(widths)} pulses do not fit in {SLOTS} slots")
         ramp = measure.ramp_time(slew)
-        # the conditioning pulse starts from the operating point, so it needs no quiet time ahead of it
-        starts, stop = train_times(widths, quiet, ramp, 0.0 if condition else None)
-        if tail is not None:
-            stop += tail - quiet
-        settings = {"ramp": ramp, "base": 1.0 if polarity == "high" else 0.0, "cload": load}
-        for pin in self.inputs:
-            settings[f"select_{pin.lower()}"] = 1.0 if pin == arc.related else 0.0
-            settings[f"level_{pin.lower()}"] = float(dict(arc.side).get(pin, 0))
-        for k in range(SLOTS):
-            settings[f"s{k}"] = starts[k] if k < len(widths) else stop + UNUSED + k * SPACING
-            settings[f"w{k}"] = widths[k] if k < len(widths) else 1e-9
-        self.runs += 1
+        self.select()
         try:
-            self.select()
-            self.settle(settings)
             self.connect(False, arc.related)
-            self.transient(stop + FIRST_EDGE, step)
-            time = self.spice.vector("time")
-            pin = self.spice.vector(arc.related.lower())
-            output = self.spice.vector(self.output.lower())
+            for pin, level in arc.side:
+                volts = self.corner.vdd if level else 0.0
+                self.source(f"v_{pin}", [(0.0, volts), (1.0, volts)])
+            self.spice.checked(f"alter cload {load:.6e}")
         except ngspice.SpiceError as error:
             raise PulseError(f"{self.cell} {where}: {error}; log {self.log}") from error
         finally:
             self._flush()
-        windows = list(zip(starts, starts[1:] + [stop]))[1 if condition else 0:]
-        self.last = (time, pin, output, windows)
+        return [self.one(arc, polarity, width, ramp, step, where, tail, wide) for width in widths]
+
+    def drive(self, arc, pairs):
+        self.source("v_train", pairs)
+
+    def one(self, arc, polarity, width, ramp, step, where, tail, wide):
+        pairs = waveform(self.corner.vdd, polarity, width, ramp)
+        stop = pairs[-1][0] + tail
+        label = f"{where}, {polarity} pulse of {width * 1e12:.4g} ps"
+        self.runs += 1
+        try:
+            self.drive(arc, pairs + [(stop + 1e-9, pairs[-1][1])])
+            self.transient(stop, step, PULSE_TRTOL)
+            time = self.spice.vector("time")
+            pin = self.spice.vector(arc.related.lower())
+            output = self.spice.vector(self.output.lower())
+        except ngspice.SpiceError as error:
+            raise PulseError(f"{self.cell} {label}: {error}; log {self.log}") from error
+        finally:
+            self._flush()
+        self.last = (time, pin, output, [(0.0, np.inf)])
         input_first = "rise" if polarity == "high" else "fall"
         output_first = input_first if arc.sense == "positive_unate" else opposite(input_first)
+        self.settled(time, output, output_first, None, None, label)
         try:
-            return extract(time, pin, output, self.corner.vdd, windows, input_first, output_first)
+            pulse = extract(time, pin, output, self.corner.vdd, [(0.0, np.inf)], input_first, output_first)[0]
         except measure.MeasureError as error:
-            raise PulseError(f"{self.cell} {where}: {error}; log {self.log}") from error
+            raise PulseError(f"{self.cell} {label}: {error}; log {self.log}") from error
+        if wide:
+            self.settled(time, output, output_first, pulse, pairs[-2][0], label)
+        return pulse
+
+    def settled(self, time, output, output_first, pulse, second, label):
+        """The output at its idle rail at the stop and, for a wide pulse, at the other rail when the driver's second edge starts.
+
+        The check of a wide pulse is taken before the cell's input moves, since the input edge couples into the output.
+        """
+        vdd = self.corner.vdd
+        idle = 0.0 if output_first == "rise" else vdd
+        if abs(output[-1] - idle) > SETTLED * vdd:
+            raise SettleError(f"{self.cell} {label}: the output has not settled by the stop at {time[-1] * 1e9:.4g} ns "
+                              f"({output[-1]:.4g} V against {idle:g} V); log {self.log}")
+        if second is not None:
+            if pulse is None or not pulse.propagated:
+                raise SettleError(f"{self.cell} {label}: the wide pulse does not propagate; log {self.log}")
+            level = float(np.interp(second, time, output))
+            if abs(level - (vdd - idle)) > SETTLED * vdd:
+                raise SettleError(f"{self.cell} {label}: the output has not settled before the second input edge at "
+                                  f"{second * 1e9:.4g} ns ({level:.4g} V against {vdd - idle:g} V); log {self.log}")
 
 
 class IdealPulseBench(PulseBench):
@@ -177,29 +210,30 @@ class IdealPulseBench(PulseBench):
 
     template = "pulses_ideal.sp"
 
+    def deck(self):
+        sources = [f"v_{pin} {pin} 0 pwl(0 0 1 0)" for pin in self.inputs]
+        return self.substitute(self.template, sources="\n".join(sources))
+
     def connect(self, ideal, related=None):
         if ideal:
             raise PulseError("the ideal-ramp pulse testbench has no NLDM sources")
-        self.ideal = False
 
-    def drivers(self):
-        # the train idles at the driver's input level, so the pin follows its complement
-        return [f"b_{pin} {pin} 0 v={{select_{pin.lower()}}}*({{vdd}}-v(train))+(1-{{select_{pin.lower()}}})*{{vdd*level_{pin.lower()}}}"
-                for pin in self.inputs]
+    def drive(self, arc, pairs):
+        # the pin follows the complement of the driver's input
+        self.source(f"v_{arc.related}", [(t, self.corner.vdd - v) for t, v in pairs])
 
 
 class CellBench(PulseBench, Bench):
     """Both stages of a cell on one loaded deck, so its models are read once per corner."""
 
 
-def smallest_pulse(bench, arc, polarity, low, high, quiet, slew, load, step, where):
+def smallest_pulse(bench, arc, polarity, low, high, slew, load, step, where, tail):
     """Bisection of the driver's input width, a fixed count of steps from a bracket checked at both ends.
 
     Returns (driver width, pulse at the cell) at the smallest width found that propagates.
     """
     def one(width):
-        pulse = bench.run(arc, polarity, [width], quiet, slew, load, step, f"{where}, pulse {width * 1e12:.4g} ps")[0]
-        return pulse
+        return bench.run(arc, polarity, [width], slew, load, step, where, tail)[0]
 
     low_pulse, high_pulse = one(low), one(high)
     if low_pulse is not None and low_pulse.propagated:
@@ -224,31 +258,18 @@ def train_widths(smallest, count, span=20.0):
     return [smallest] + [float(smallest * (1 + (span - 1) * offset)) for offset in offsets]
 
 
-def pulse_step(step):
-    """Largest time step of the bisection and of both trains: the fit's step, but at most 1 ps.
-
-    Near the cancellation point the output is a runt whose 50% crossing moves with the time grid.
-    A 2 ps step still left samples next to the smallest pulse 0.27 of the bound off a 0.2 ps run
-    (sg13g2_a21oi_1 B1 at 1.2 V), past the fifth that the step proof allows. The trains are not split,
-    so every width runs at this step.
-    """
-    return round_step(min(step, PULSE_STEP))
-
-
 def halfway(widths):
     return [float((a + b) / 2) for a, b in zip(widths, widths[1:])]
 
 
-def transitions(bench, polarity, arc):
-    """Output 20 to 80% transitions of both edges of the last run's first pulse, by output edge."""
-    time, _, output, windows = bench.last
+def transition(bench, polarity, arc):
+    """The output's 20 to 80% transition of the last run's first output edge, and that edge."""
+    time, _, output, _ = bench.last
     input_first = "rise" if polarity == "high" else "fall"
     first = input_first if arc.sense == "positive_unate" else opposite(input_first)
-    start, stop = windows[0]
     try:
-        middle = (measure.crossing(time, output, bench.corner.vdd / 2, first, start, stop, "output")
-                  + measure.crossing(time, output, bench.corner.vdd / 2, opposite(first), start, stop, "output")) / 2
-        return {first: measure.slew(time, output, bench.corner.vdd, first, start, middle),
-                opposite(first): measure.slew(time, output, bench.corner.vdd, opposite(first), middle, stop)}
+        middle = (measure.crossing(time, output, bench.corner.vdd / 2, first, name="output")
+                  + measure.crossing(time, output, bench.corner.vdd / 2, opposite(first), name="output")) / 2
+        return first, measure.slew(time, output, bench.corner.vdd, first, 0.0, middle)
     except measure.MeasureError as error:
         raise PulseError(f"{bench.cell} {arc.name}: {error}; log {bench.log}") from error

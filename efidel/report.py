@@ -6,7 +6,9 @@ from statistics import median
 
 from .channels import from_dict
 from .fit import edges, first_edge_ratio, misses
+from .characterise import limit
 from .liberty import slowest_index
+from .tables import bilinear
 
 EDGES = (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition"))
 
@@ -198,6 +200,36 @@ def _proof_lines(records):
     return lines
 
 
+def _gap_lines(folder, corner, records):
+    """The Liberty's delay at each arc state's characteristic point against the channels' steady delay.
+
+    Both start from the operating point. The Liberty's edge comes from an ideal ramp at the driver's input slew,
+    the channels' from the sg13g2_inv_2 driver, so what remains is the driver's own edge at the pin.
+    """
+    lines = ["", "## Liberty against the channels", "",
+             "Both delays start from the operating point of the input state before the edge. The Liberty's is "
+             "interpolated from the tables of the same run at the channels' driver input slew and load, with an ideal "
+             "ramp at the pin, and the channels' comes from the wide pulse behind the sg13g2_inv_2 driver, so the "
+             "difference is that driver's own edge at the cell's pin. The ratio is over the arc limit.", "",
+             "| arc | edge | Liberty ps | channels ps | difference ps | ratio |", "|---|---|---|---|---|---|"]
+    tables = {}
+    for record in records:
+        path = Path(folder).parent / "char" / corner / f"{record['cell']}.json"
+        if path not in tables:
+            tables[path] = _record(path)
+        data = tables[path]
+        found = [arc for arc in data["arcs"] if (arc["related"], arc["pin"], arc["when"])
+                 == (record["related"], record["pin"], record["when"])]
+        if len(found) != 1:
+            raise ValueError(f"{path} holds {len(found)} arcs for {_arc_label(record)}, not one")
+        for edge in ("rise", "fall"):
+            liberty = bilinear(data["slews"], data["loads"], found[0][f"cell_{edge}"], record["slew"], record["load"])
+            channel = record["steady"][edge]
+            lines.append(f"| {_arc_label(record)} | {edge} | {liberty * 1e12:.2f} | {channel * 1e12:.2f} "
+                         f"| {round((channel - liberty) * 1e12, 2) + 0.0:+.2f} | {abs(channel - liberty) / limit(liberty):.2f} |")
+    return lines
+
+
 def _arc_label(entry):
     return f"{entry['cell']} {entry['related']}->{entry['pin']}" + (f" when {entry['when']}" if entry["when"] else "")
 
@@ -219,7 +251,7 @@ def write_channels(folder, corner, out, run_name, cells=None):
     if not entries:
         raise ValueError(f"no channels of {', '.join(cells)} at {corner}")
     try:
-        lines = _channel_lines(corner, run_name, entries, records)
+        lines = _channel_lines(corner, run_name, entries, records) + _gap_lines(folder, corner, records)
     except (KeyError, TypeError, AttributeError, IndexError, ValueError) as error:
         raise ValueError(f"a channel record of {', '.join(cells)} under {Path(folder) / corner} lacks what the "
                          f"report reads ({error!r})") from error
@@ -335,8 +367,8 @@ def _channel_lines(corner, run_name, entries, records):
     lines += ["", "## Per edge", "",
               "The smallest pulse is the width at the cell's input. Its ngspice figure comes from a 14-step bisection, "
               "each instance's from the root of the output width. The cancellation distance is how far apart the two "
-              "polarities' cancellation points lie in the cell itself. The history error is the steady delay after 1 us "
-              "of quiet less that after 1 ns. The cell's first-edge shift is the worst distance of a pulse's first "
+              "polarities' cancellation points lie in the cell itself. The history error is the steady delay from the "
+              "operating point less that of the same edge after 1 ns of quiet. The cell's first-edge shift is the worst distance of a pulse's first "
               "output edge from the cell's own steady delay over the pulse trains, and its ratio to the bound, which "
               "is what a channel without the pulse shift would miss by.", "",
               "| arc | pulse | cancelled edge | smallest ngspice ps | "

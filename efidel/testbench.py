@@ -1,4 +1,4 @@
-"""One deck per cell and corner, loaded once, for the NLDM runs and the pulse trains alike."""
+"""One deck per cell and corner, loaded once, for the NLDM runs and the pulse runs alike."""
 
 import itertools
 from pathlib import Path
@@ -10,15 +10,12 @@ from .kit import open_kit
 
 DECKS = Path(__file__).parent / "decks"
 
-# pulse slots of the train source
-SLOTS = 48
-UNUSED = 1e-6  # unused slots wait this long past the end of the run
-SPACING = 1e-8
-
 # the switches that put an input on its ideal source or on its driver
 CLOSED = 1.0
 OPEN = 1e15
 TIMESTEP_TOO_SMALL = "Timestep too small"
+# truncation-error tolerance of the deck; the pulse runs set their own
+TRTOL = 0.15
 
 _SERIAL = itertools.count(1)
 
@@ -32,8 +29,9 @@ class Testbench:
 
     Every input has an ideal PWL source behind a resistor that either closes (1 ohm) or opens
     (1e15 ohm), and one sg13g2_inv_2 driver can be switched onto any input the same way, so the NLDM
-    runs and the pulse trains share the loaded models. The driver has a supply of its own, so that
-    the leakage runs see only the cell's.
+    runs and the pulse runs share the loaded models. Every run edits its sources and the load in place
+    with alter, so no run reloads the deck. The driver has a supply of its own, so that the leakage
+    runs see only the cell's.
     """
 
     error = CharacterisationError
@@ -53,7 +51,6 @@ class Testbench:
         self.spice = ngspice.instance()
         self.runs = 0
         self.repeats = 0
-        self.ideal = None
         self._load()
 
     def substitute(self, template, **fields):
@@ -64,60 +61,34 @@ class Testbench:
             ports=" ".join(self.ports).replace("VDD", "vdd").replace("VSS", "vss"), output=self.output, **fields)
         return text.splitlines()
 
-    def defaults(self):
-        """The deck's own parameters of the train and the drivers."""
-        values = {"ramp": 100e-12, "base": 0.0, "cload": 1e-15}
-        for k in range(SLOTS):
-            values |= {f"s{k}": UNUSED + k * SPACING, f"w{k}": 1e-9}
-        for pin in self.inputs:
-            values |= {f"select_{pin.lower()}": 0.0, f"level_{pin.lower()}": 0.0}
-        return values
-
     def deck(self):
-        values = self.defaults()
-        head = ("ramp", "base", "cload")
-        slots = " ".join(f"{name}={value:.9e}" for name, value in values.items() if name not in head)
-        points = ["0 {base*vdd}"]
-        for k in range(SLOTS):
-            rise = f"min(w{k},ramp)"
-            peak = f"{{vdd*(base+(1-2*base)*{rise}/ramp)}}"
-            points += [f"{{s{k}}} {{base*vdd}}", f"{{s{k}+{rise}}} {peak}", f"{{s{k}+w{k}+1f}} {peak}",
-                       f"{{s{k}+w{k}+1f+{rise}}} {{base*vdd}}"]
         sources = []
         for pin in self.inputs:
-            level = f"{{vdd*level_{pin.lower()}}}"
-            sources += [f"v_{pin} ideal_{pin} 0 pwl(0 {level} 1 {level})", f"r_ideal_{pin} ideal_{pin} {pin} {CLOSED:g}"]
-        return self.substitute(self.template, parameters=f".param {slots}", train=" ".join(points),
-                               sources="\n".join(sources), drivers="\n".join(self.drivers()),
-                               head=" ".join(f"{name}={values[name]:.9e}" for name in head))
+            sources += [f"v_{pin} ideal_{pin} 0 pwl(0 0 1 0)", f"r_ideal_{pin} ideal_{pin} {pin} {CLOSED:g}"]
+        return self.substitute(self.template, sources="\n".join(sources), drivers="\n".join(self.drivers()))
 
     def drivers(self):
         return ["xdrive drive train vdd_drive vss sg13g2_inv_2"] + [f"r_drive_{pin} drive {pin} {OPEN:g}"
                                                                      for pin in self.inputs]
 
-    def settle(self, settings):
-        """Set the deck's parameters and reload the circuit from its deck, with every other one at its default."""
-        for name, value in (self.defaults() | settings).items():
-            self.spice.checked(f"alterparam {name}={value:.9e}")
-        self.spice.checked("reset")
-        self.ideal = None
-
     def connect(self, ideal, related=None):
-        """Every input on its ideal source (NLDM runs), or the related one on the driver (pulse trains).
+        """Every input on its ideal source (NLDM runs), or the related one on the driver (pulse runs).
 
-        A reset brings back the deck's own values, so the NLDM runs begin from the deck's parameters,
-        and the last train's breakpoints cannot move their time steps.
+        The source that the run leaves idle goes back to the deck's flat PWL, since the breakpoints of
+        the last edge or pulse on it would otherwise move the next run's time steps.
         """
-        if ideal and self.ideal is not True:
-            self.settle({})
-        self.ideal = ideal
+        self.source("v_train" if ideal else f"v_{related}", [(0.0, 0.0), (1.0, 0.0)])
         for pin in self.inputs:
             driven = not ideal and pin == related
             self.spice.checked(f"alter r_ideal_{pin.lower()} {OPEN if driven else CLOSED:g}")
             self.spice.checked(f"alter r_drive_{pin.lower()} {CLOSED if driven else OPEN:g}")
 
-    def transient(self, stop, step):
-        """A transient to stop at the given largest step; returns the step that ran.
+    def source(self, name, pairs):
+        """A PWL source edited in place; its breakpoints are the new ones from the next transient on."""
+        self.spice.checked(f"alter @{name.lower()}[pwl] = [ {' '.join(f'{t:.6e} {v:.6g}' for t, v in pairs)} ]")
+
+    def transient(self, stop, step, trtol=TRTOL):
+        """A transient to stop at the given largest step and truncation tolerance; returns the step that ran.
 
         ngspice can stop with "Timestep too small" where its time grid lands within rounding of a source's
         breakpoint, which happened once in each of about 5000 NLDM runs of sg13g2_mux2_1 at 0.9 V and the
@@ -125,6 +96,7 @@ class Testbench:
         refines it, and counted. Any other failure, or a second one, is an error.
         """
         try:
+            self.spice.checked(f"option trtol={trtol!r}")
             self.spice.checked("destroy all")
             self.spice.checked(f"tran 1p {stop:.6e} 0 {float(step)!r}")
             return step

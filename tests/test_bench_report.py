@@ -41,7 +41,7 @@ def test_the_report_states_the_bench_s_own_bracket_and_calibration(tmp_path, mon
     monkeypatch.setattr(playback, "CALIBRATION", (1.3, 2.5, 4.0))
     text = report.write(CORNER, _played(tmp_path / "spec"), "run", tmp_path / "report.md").read_text()
     assert "halved a bracket of 0.7 to 1.6 times the recorded width 10 times" in text
-    assert "a wide pulse and 3 calibration pulses at 1.3, 2.5 and 4 times" in text
+    assert "wide pulse and 3 calibration pulses at 1.3, 2.5 and 4 times" in text
     assert "0.8 to 1.4" not in text
 
 

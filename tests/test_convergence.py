@@ -4,12 +4,13 @@ import math
 import numpy as np
 import pytest
 
-from efidel import arcs, characterise, convergence, corners, pulses
+from efidel import arcs, characterise, convergence, corners, pulses, testbench
 from efidel.convergence import TOLERANCE, ConvergenceError
 from efidel.pulses import Pulse
 
 PS = 1e-12
 STEADY = 90 * PS
+TAIL = 0.5e-9
 
 
 def pulse(t, delta):
@@ -186,10 +187,10 @@ def test_the_verdict_is_plain_json():
 # the step in the deck
 
 class Spy:
-    """Stands in for libngspice: keeps the commands, and gives flat waveforms."""
+    """Stands in for libngspice: keeps the commands, and gives flat waveforms with the output at the given level."""
 
-    def __init__(self):
-        self.commands, self.lines = [], []
+    def __init__(self, output):
+        self.commands, self.lines, self.output = [], [], output
 
     def checked(self, text):
         self.commands.append(text)
@@ -198,18 +199,20 @@ class Spy:
         pass
 
     def vector(self, name):
-        return np.linspace(0.0, 20e-9, 2001) if name == "time" else np.zeros(2001)
+        if name == "time":
+            return np.linspace(0.0, 20e-9, 2001)
+        return np.full(2001, self.output if name == "y" else 0.0)
 
     def step(self):
-        (line,) = [command for command in self.commands if command.startswith("tran ")]
-        return line.split()[-1]
+        (step,) = {command.split()[-1] for command in self.commands if command.startswith("tran ")}
+        return step
 
 
-def spied(kind, tmp_path):
+def spied(kind, tmp_path, output=0.0):
     bench = kind.__new__(kind)
-    bench.spice, bench.runs, bench.log, bench.cell = Spy(), 0, tmp_path / "log", "sg13g2_inv_2"
+    bench.spice, bench.runs, bench.log, bench.cell = Spy(output), 0, tmp_path / "log", "sg13g2_inv_2"
     bench.inputs, bench.output, bench.corner = ["A"], "Y", corners.Corner("c", "tt", 1.2, 25.0)
-    bench.title, bench.ideal = "deck", None
+    bench.title = "deck"
     return bench
 
 
@@ -223,25 +226,29 @@ def test_the_deck_holds_the_recorded_step_to_the_digit(tmp_path, times, written)
     bench._transient(1e-9, "here", step)
     assert bench.spice.step() == written and float(bench.spice.step()) == step
 
-    bench = spied(pulses.PulseBench, tmp_path)
+    # a high pulse into the inverter leaves its output idling at the supply
+    bench = spied(pulses.PulseBench, tmp_path, output=1.2)
     arc = arcs.Arc("sg13g2_inv_2", "A", "Y", (), "negative_unate")
-    bench.run(arc, "high", [100e-12], 2e-9, 18.6e-12, 13.39e-15, np.float64(step), "here")
+    bench.run(arc, "high", [100e-12], 18.6e-12, 13.39e-15, np.float64(step), "here", TAIL)
     assert bench.spice.step() == written and float(bench.spice.step()) == step
 
 
-def test_the_pulse_step_is_the_fit_step_at_most_one_picosecond():
-    assert pulses.pulse_step(4.87e-12) == 1e-12
-    assert pulses.pulse_step(1e-12) == 1e-12
-    assert pulses.pulse_step(0.5e-12) == 0.5e-12
-    assert pulses.pulse_step(0.123456e-12) == 0.123e-12
+def test_every_pulse_run_takes_the_pulse_tolerance_and_the_nldm_runs_the_deck_s(tmp_path):
+    assert pulses.PULSE_TRTOL == 0.01 and testbench.TRTOL == 0.15
+    step = characterise.round_step(0.123456e-12)
 
-
-def test_the_pulse_step_goes_into_the_deck_to_the_digit(tmp_path):
-    step = pulses.pulse_step(0.123456e-12)
+    # a low pulse into the inverter leaves its output idling at 0 V
     bench = spied(pulses.PulseBench, tmp_path)
     arc = arcs.Arc("sg13g2_inv_2", "A", "Y", (), "negative_unate")
-    bench.run(arc, "low", [100e-12, 120e-12], 2e-9, 18.6e-12, 13.39e-15, step, "here")
+    bench.run(arc, "low", [100e-12, 120e-12], 18.6e-12, 13.39e-15, step, "here", TAIL)
+    runs = [k for k, command in enumerate(bench.spice.commands) if command.startswith("tran ")]
+    assert len(runs) == 2 and bench.runs == 2
+    assert all(bench.spice.commands[k - 2] == "option trtol=0.01" for k in runs)
     assert bench.spice.step() == "1.23e-13" and float(bench.spice.step()) == step
+
+    nldm = spied(characterise.Bench, tmp_path)
+    nldm._transient(1e-9, "here", step)
+    assert nldm.spice.commands[0] == "option trtol=0.15"
 
 
 # the runner, on a bench that answers from a threshold
@@ -252,10 +259,11 @@ class Threshold:
     cell = "sg13g2_inv_2"
 
     def __init__(self, thresholds, garbled=None):
-        self.thresholds, self.garbled, self.runs = thresholds, garbled, 0
+        self.thresholds, self.garbled, self.runs, self.tails = thresholds, garbled, 0, set()
 
-    def run(self, arc, polarity, widths, quiet, slew, load, step, where, tail=None):
+    def run(self, arc, polarity, widths, slew, load, step, where, tail, wide=False):
         self.runs += 1
+        self.tails.add(tail)
         found = []
         for width in widths:
             if width == self.garbled:
@@ -269,14 +277,14 @@ class Threshold:
 
 def proof(bench, centre=100 * PS):
     drivers = pulses.train_widths(centre, 24)[:4]
-    return convergence.step_proof(bench, None, "high", drivers, centre, 2e-9, 18.6e-12, 13.39e-15, 1e-12, STEADY, "here")
+    return convergence.step_proof(bench, None, "high", drivers, centre, 18.6e-12, 13.39e-15, 1e-12, STEADY, "here", TAIL)
 
 
 def test_the_bisection_ends_within_the_resolution_above_the_threshold():
     for threshold in (100.3 * PS, 99.2 * PS, 112 * PS):
         bench = Threshold({1e-12: threshold})
-        driver, found, below = convergence.smallest_near(bench, None, "high", 100 * PS, 2e-9, 18.6e-12, 13.39e-15, 1e-12,
-                                                         "here")
+        driver, found, below = convergence.smallest_near(bench, None, "high", 100 * PS, 18.6e-12, 13.39e-15, 1e-12,
+                                                         "here", TAIL)
         assert threshold <= driver < threshold + convergence.RESOLUTION and found.propagated
         assert driver - convergence.RESOLUTION < below.width_in < threshold and not below.propagated
 
@@ -284,12 +292,14 @@ def test_the_bisection_ends_within_the_resolution_above_the_threshold():
 def test_a_threshold_outside_every_bracket_fails():
     bench = Threshold({1e-12: 200 * PS})
     with pytest.raises(ConvergenceError):
-        convergence.smallest_near(bench, None, "high", 100 * PS, 2e-9, 18.6e-12, 13.39e-15, 1e-12, "here")
+        convergence.smallest_near(bench, None, "high", 100 * PS, 18.6e-12, 13.39e-15, 1e-12, "here", TAIL)
 
 
 def test_the_runner_passes_a_step_that_moves_the_threshold_little_and_fails_one_that_moves_it_more():
-    close = proof(Threshold({1e-12: 100.1 * PS, convergence.REFERENCE_STEP: 100.0 * PS}))
+    bench = Threshold({1e-12: 100.1 * PS, convergence.REFERENCE_STEP: 100.0 * PS})
+    close = proof(bench)
     assert close["passed"] and close["runs"] > 4 and json.loads(json.dumps(close))
+    assert close["trtol"] == pulses.PULSE_TRTOL and bench.tails == {TAIL}
     far = proof(Threshold({1e-12: 101.2 * PS, convergence.REFERENCE_STEP: 100.0 * PS}))
     assert not far["passed"] and far["smallest"]["ratio"] > TOLERANCE
 
@@ -297,11 +307,11 @@ def test_the_runner_passes_a_step_that_moves_the_threshold_little_and_fails_one_
 def test_the_fit_s_own_working_runs_are_judged_and_only_the_reference_step_runs():
     thresholds = {1e-12: 100.1 * PS, convergence.REFERENCE_STEP: 100.0 * PS}
     drivers = pulses.train_widths(100 * PS, 24)[:4]
-    args = (None, "high", drivers, 100 * PS, 2e-9, 18.6e-12, 13.39e-15)
+    args = (None, "high", drivers, 100 * PS, 18.6e-12, 13.39e-15)
     alone = Threshold(thresholds)
-    working = convergence.measure(alone, *args, 1e-12, "fit")
+    working = convergence.measure(alone, *args, 1e-12, "fit", TAIL)
     whole, given = proof(Threshold(thresholds)), Threshold(thresholds)
-    found = convergence.step_proof(given, *args, 1e-12, STEADY, "here", working=working)
+    found = convergence.step_proof(given, *args, 1e-12, STEADY, "here", TAIL, working=working)
     assert found["runs"] == alone.runs == whole["runs"] - alone.runs
     assert {k: v for k, v in found.items() if k not in ("runs", "seconds")} == \
         {k: v for k, v in whole.items() if k not in ("runs", "seconds")}
@@ -309,14 +319,14 @@ def test_the_fit_s_own_working_runs_are_judged_and_only_the_reference_step_runs(
 
 def test_working_runs_of_another_step_or_width_count_or_garbled_fail():
     drivers = pulses.train_widths(100 * PS, 24)[:4]
-    args = (None, "high", drivers, 100 * PS, 2e-9, 18.6e-12, 13.39e-15)
+    args = (None, "high", drivers, 100 * PS, 18.6e-12, 13.39e-15)
     bench = Threshold({1e-12: 100.1 * PS, 2e-12: 100.1 * PS, convergence.REFERENCE_STEP: 100.0 * PS})
-    other_step = convergence.measure(bench, *args, 2e-12, "fit")
-    fewer = convergence.measure(bench, None, "high", drivers[:3], *args[3:], 1e-12, "fit")
+    other_step = convergence.measure(bench, *args, 2e-12, "fit", TAIL)
+    fewer = convergence.measure(bench, None, "high", drivers[:3], *args[3:], 1e-12, "fit", TAIL)
     garbled = {"step": 1e-12, "pulses": []}
     for working in (other_step, fewer, garbled, "nothing"):
         with pytest.raises(ConvergenceError):
-            convergence.step_proof(bench, *args, 1e-12, STEADY, "here", working=working)
+            convergence.step_proof(bench, *args, 1e-12, STEADY, "here", TAIL, working=working)
 
 
 def test_the_runner_fails_on_a_pulse_that_never_reached_the_cell():

@@ -260,15 +260,20 @@ def _exact_record(channel, sense, moved=None):
                                         for offset in np.sqrt(offsets[:-1] * offsets[1:])],
                             "near": [_pulse(channel, sense, polarity, star + offsets[0] + fraction * (offsets[1] - offsets[0]),
                                             moved=moved) for fraction in fit.NEAR_FRACTIONS]}
-    wide = _pulse(channel, sense, "high", 2e-9)
-    first, second = fit.edges(sense, "high")
+    # a 2 ns pulse and a 1 ns one of each polarity, both as wide at the cell's input
+    wide, history = {}, {}
+    for polarity in ("high", "low"):
+        steady = channel.steady(fit.edges(sense, polarity)[0])
+        wide[polarity] = _pulse(channel, sense, polarity, 2e-9 - steady)
+        history[polarity] = _pulse(channel, sense, polarity, fit.HISTORY_QUIET - steady)
     return {"cell": "cell", "related": "A", "pin": "Y", "when": "", "sense": sense, "slew": 18.6e-12, "load": 13e-15,
-            "quiet": 2e-9, "step": 2e-12,
-            "steady": {first: wide["output"][0] - wide["input"][0], second: wide["output"][1] - wide["input"][1]},
+            "wide": 2e-9, "tail": 2e-9, "step": 2e-12, "trtol": pulses.PULSE_TRTOL,
+            "steady": {fit.edges(sense, polarity)[0]: pulse["output"][0] - pulse["input"][0]
+                       for polarity, pulse in wide.items()},
             "transition": {"rise": channel.tau_up * math.log(4), "fall": channel.tau_down * math.log(4)},
-            "steady_pulse": wide, "pulses": trains,
+            "steady_pulses": wide, "pulses": trains,
             "step_proof": {polarity: {"worst": 0.05, "passed": True, "source": "this run"} for polarity in ("high", "low")},
-            "history_pulses": {"1e-09": [wide, wide], "1e-06": [wide, _pulse(channel, sense, "high", 2e-9, start=5e-9)]}}
+            "history_pulses": history}
 
 
 def test_every_instance_is_fitted_to_one_record():
@@ -306,14 +311,17 @@ def test_the_pulse_shift_of_an_exact_cell_is_recovered():
     assert exp["unseen_ratio"] < 0.05 and exp["unseen_before"] > 1
 
 
-def test_an_exp_channel_whose_steady_delay_is_off_misses_on_its_first_edge():
-    # ngspice's wide pulse puts its first edge (a fall) 1.5 bounds (2 ps each here) after the channel's delta(inf)
+@pytest.mark.parametrize("polarity, edge", [("high", "fall"), ("low", "rise")])
+def test_an_exp_channel_whose_steady_delay_is_off_misses_on_its_first_edge(polarity, edge):
+    # ngspice's wide pulse puts its first edge 1.5 bounds (2 ps each here) after the channel's delta(inf)
     found = fit.measured_pulses(_exact_record(TRUE, "negative_unate"))
     for factor, missed in ((1.5, True), (0.95, False)):
-        wide = pulses.Pulse(found.wide.input, (found.wide.output[0] + factor * 2e-12, found.wide.output[1]))
+        moved = found.wide[polarity]
+        wide = found.wide | {polarity: pulses.Pulse(moved.input, (moved.output[0] + factor * 2e-12, moved.output[1]))}
         figures = fit.judge(TRUE, {"high": NO_SHIFT, "low": NO_SHIFT}, "negative_unate", found.pulses, wide)
         assert figures["first"][0] == pytest.approx(factor, rel=1e-6)
-        assert figures["first"][1]["kind"] == "steady" and figures["first"][1]["edge"] == "fall"
+        assert figures["first"][1]["kind"] == "steady" and figures["first"][1]["edge"] == edge
+        assert figures["first"][1]["polarity"] == polarity
         entry = {"name": "exp/c/cell/A-Y", "unseen_ratio": figures["unseen_second"][0],
                  "smallest_pulse": {"high": {"ratio": 0.0}, "low": {"ratio": 0.0}},
                  "first_edge": {"before": figures["first_before"][0], "after": figures["first"][0]},
@@ -321,13 +329,13 @@ def test_an_exp_channel_whose_steady_delay_is_off_misses_on_its_first_edge():
         assert ("channel:exp/c/cell/A-Y/first-edge" in fit.misses(entry)) is missed
 
 
-@pytest.mark.parametrize("garble", ["no steady pulse", "no output key", "reversed output", "text input",
+@pytest.mark.parametrize("garble", ["no steady pulses", "no output key", "reversed output", "text input",
                                     "one edge", "steady disagrees", "dead smallest", "one history pulse"])
 def test_missing_or_garbled_edge_times_fail(garble):
     record = _exact_record(TRUE, "negative_unate")
     pulse = record["pulses"]["low"]["train"][4]
-    if garble == "no steady pulse":
-        del record["steady_pulse"]
+    if garble == "no steady pulses":
+        del record["steady_pulses"]
     elif garble == "no output key":
         del pulse["output"]
     elif garble == "reversed output":
@@ -339,11 +347,69 @@ def test_missing_or_garbled_edge_times_fail(garble):
     elif garble == "dead smallest":
         record["pulses"]["high"]["smallest"]["output"] = None
     elif garble == "one history pulse":
-        record["history_pulses"]["1e-06"] = record["history_pulses"]["1e-06"][:1]
+        del record["history_pulses"]["low"]
     else:
         record["steady"]["rise"] *= 1.001
     with pytest.raises(CharacterisationError):
         fit.fit_record(record, "c")
+
+
+def _garbled(garble):
+    record = _exact_record(TRUE, "negative_unate")
+    kind, polarity, change = garble.split()
+    found = record[kind]
+    if change == "missing":
+        del found[polarity]
+    elif change == "listed":
+        record[kind] = [found["high"], found["low"]]
+    elif change == "pair":
+        found[polarity] = [found[polarity], found[polarity]]
+    elif change == "dead":
+        found[polarity]["output"] = None
+    elif change == "reversed":
+        found[polarity]["output"] = found[polarity]["output"][::-1]
+    elif change == "text":
+        found[polarity]["input"] = ["3e-9", found[polarity]["input"][1]]
+    else:
+        del record[kind]
+    return record
+
+
+@pytest.mark.parametrize("garble", [f"{kind} {polarity} {change}" for kind in ("steady_pulses", "history_pulses")
+                                    for polarity, change in (("high", "missing"), ("low", "missing"), ("both", "listed"),
+                                                             ("low", "pair"), ("high", "dead"), ("low", "dead"),
+                                                             ("high", "reversed"), ("low", "text"), ("both", "gone"))])
+def test_a_missing_or_garbled_wide_or_history_pulse_fails(garble):
+    with pytest.raises(CharacterisationError, match="the record of cell A when"):
+        fit.measured_pulses(_garbled(garble))
+
+
+def test_a_short_pulse_takes_the_first_delay_of_the_wide_pulse_of_its_polarity():
+    record = _exact_record(TRUE, "negative_unate")
+    # the 13th low train pulse, the ninth fitted one, comes out 6 ps later on its first edge (a rise)
+    k = 12
+    index = sum(not fit.held_out(j) for j in range(k))
+    entry = record["pulses"]["low"]["train"][k]
+    entry["output"][0] += 6e-12
+    high, low = (pulses.Pulse.from_record(record["steady_pulses"][polarity]) for polarity in ("high", "low"))
+    short = pulses.Pulse.from_record(entry)
+    assert short.first_delay - low.first_delay == pytest.approx(6e-12, abs=1e-18)
+
+    T, delta = fit.measured_pulses(record).samples["fall"][index]
+    assert T == short.width_in - low.first_delay
+    assert delta == short.width_out - short.width_in + low.first_delay
+    # its own first edge, or the high wide pulse's, gives another T by 6 ps and 1.7 ps
+    assert abs(T - (short.width_in - short.first_delay)) > 5e-12
+    assert abs(T - (short.width_in - high.first_delay)) > 1e-12
+
+
+def test_the_history_error_is_the_steady_delay_less_the_second_delay_after_1_ns():
+    record = _exact_record(TRUE, "negative_unate")
+    record["history_pulses"]["high"]["output"][1] += 3e-12
+    found = fit.measured_pulses(record).figures["history_error"]
+    # the high pulse's second edge is a rise and the low one's a fall, and the exact channel has settled after 1 ns
+    assert found["rise"] == pytest.approx(-3e-12, abs=1e-16)
+    assert found["fall"] == pytest.approx(0.0, abs=1e-16)
 
 
 def test_the_fits_never_read_the_unseen_pulses():

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from benches import playback as pb
-from efidel import arcs, convergence, corners, fit, pulses
+from efidel import arcs, convergence, corners, fit, pulses, testbench
 from efidel.channels import NO_SHIFT, from_dict, smallest_pulse
 from efidel.kit import open_kit
 
@@ -12,11 +12,14 @@ CORNER = "typ_1p20V_25C"
 LIMITS = "signoff/efidel.limits.toml"
 EXP = {"name": "exp", "tp": 5e-12, "tau_up": 60e-12, "tau_down": 60e-12, "vth": 0.45}
 INV = arcs.Arc("sg13g2_inv_2", "A", "Y", (), "negative_unate")
+# the fit's wide pulse and tail at the entry's delays: 4 * 34 ps + 5 * 33 ps, to the picosecond above
+WINDOW = 301e-12
 
 
 def entry(instance="exp", cell="sg13g2_inv_2", related="A", pin="Y", when="", sense="negative_unate", **changes):
     found = {"instance": instance, "cell": cell, "related": related, "pin": pin, "when": when, "sense": sense,
-             "slew": 18.6e-12, "load": 13e-15, "quiet": 2e-9, "step": 2e-12,
+             "slew": 18.6e-12, "load": 13e-15, "wide": WINDOW, "tail": WINDOW, "step": 2e-12,
+             "trtol": pulses.PULSE_TRTOL,
              "steady": {"rise": 34e-12, "fall": 33e-12}, "transition": {"rise": 33e-12, "fall": 27e-12},
              "parameters": dict(EXP) if instance == "exp" else {"name": instance}, "shift": dict(NO_SHIFTS),
              "smallest_pulse": {"high": {"ngspice": 30e-12}, "low": {"ngspice": 32e-12}}}
@@ -30,8 +33,8 @@ def write(path, entries, corner=CORNER, source="a" * 64):
 
 
 def inv_state(channels):
-    return pb.ArcState(INV, 18.6e-12, 13e-15, 2e-9, 2e-12, {"high": 30e-12, "low": 32e-12}, 0.5e-9, "negative_unate",
-                       channels)
+    return pb.ArcState(INV, 18.6e-12, 13e-15, WINDOW, 2e-12, {"high": 30e-12, "low": 32e-12}, WINDOW,
+                       pulses.PULSE_TRTOL, "negative_unate", channels)
 
 
 NO_SHIFTS = {polarity: NO_SHIFT.as_dict() | {"edges": list(fit.edges("negative_unate", polarity))}
@@ -213,8 +216,11 @@ def test_a_channel_file_that_is_missing_garbled_or_of_another_corner_fails(tmp_p
         pb.channel_file(write(tmp_path / "mixed.json", [mixed]), CORNER)
     with pytest.raises(pb.PlaybackError, match="exactly the keys"):
         pb.channel_file(write(tmp_path / "params.json", [good | {"parameters": {"name": "exp", "tp": 1e-12}}]), CORNER)
-    with pytest.raises(pb.PlaybackError, match="must be positive"):
-        pb.channel_file(write(tmp_path / "quiet.json", [good | {"quiet": -2e-9}]), CORNER)
+    for key in pb.CONDITIONS:
+        with pytest.raises(pb.PlaybackError, match="must be positive"):
+            pb.channel_file(write(tmp_path / "negative.json", [good | {key: -good[key]}]), CORNER)
+        with pytest.raises(pb.PlaybackError, match=f"lacks {key}"):
+            pb.channel_file(write(tmp_path / "short.json", [{k: v for k, v in good.items() if k != key}]), CORNER)
     with pytest.raises(pb.PlaybackError, match="no source stamp"):
         write(tmp_path / "nostamp.json", [good])
         data = json.loads((tmp_path / "nostamp.json").read_text())
@@ -228,19 +234,31 @@ def test_instances_of_one_arc_state_must_share_their_conditions():
     exp, hill = entry("exp"), entry("hill")
     states = pb.arc_states([exp, hill], wanted)
     (state,) = states.values()
-    assert state.tail == pytest.approx(4 * 34e-12 if 4 * 34e-12 > 0.5e-9 else 0.5e-9)
-    with pytest.raises(pb.PlaybackError, match="other conditions"):
-        pb.arc_states([exp, hill | {"load": 14e-15}], wanted)
+    assert (state.wide, state.tail, state.trtol) == (WINDOW, WINDOW, pulses.PULSE_TRTOL)
+    for key, value in (("load", 14e-15), ("wide", 302e-12), ("tail", 302e-12), ("trtol", 0.15)):
+        with pytest.raises(pb.PlaybackError, match="other conditions"):
+            pb.arc_states([exp, hill | {key: value}], wanted)
     with pytest.raises(pb.PlaybackError, match="written as positive_unate"):
         pb.arc_states([entry("exp", sense="positive_unate")], wanted)
 
 
-def test_the_tail_follows_the_slowest_delay_and_stops_at_the_quiet_time():
+def test_the_wide_pulse_and_tail_are_the_entry_s_own():
     wanted = _wanted()
-    slow = entry(steady={"rise": 200e-12, "fall": 150e-12}, transition={"rise": 100e-12, "fall": 90e-12})
-    assert next(iter(pb.arc_states([slow], wanted).values())).tail == pytest.approx(800e-12)
-    slower = entry(steady={"rise": 600e-12, "fall": 150e-12})
-    assert next(iter(pb.arc_states([slower], wanted).values())).tail == pytest.approx(2e-9)
+    # these delays would need 4 * 200 ps + 5 * 100 ps = 1.3 ns by the fit's rule, and the state keeps what is written
+    slow = entry(steady={"rise": 200e-12, "fall": 150e-12}, transition={"rise": 100e-12, "fall": 90e-12},
+                 wide=1.4e-9, tail=0.9e-9)
+    state = next(iter(pb.arc_states([slow], wanted).values()))
+    assert (state.wide, state.tail) == (1.4e-9, 0.9e-9)
+
+
+def test_a_channel_fitted_at_another_truncation_tolerance_runs_no_train():
+    bench = object.__new__(pb.PlaybackBench)
+    bench.cell = "sg13g2_inv_2"
+    state = inv_state({})
+    state.trtol = testbench.TRTOL
+    # the bench was never loaded, so only the refusal can answer
+    with pytest.raises(pb.PlaybackError, match=f"truncation tolerance of 0.15, and the pulse runs take {pulses.PULSE_TRTOL}"):
+        bench.train(state, "high", [WINDOW], "here")
 
 
 # ---- signoff's corner and netlist
@@ -317,15 +335,15 @@ def signoff_like(tmp_path_factory):
 
 def test_the_playback_repeats_the_fit_at_one_width(signoff_like):
     folder, corner, kit = signoff_like
-    width, quiet, slew, load, step = 45e-12, 2e-9, 18.6e-12, 13e-15, 2e-12
+    width, slew, load, step = 45e-12, 18.6e-12, 13e-15, 2e-12
 
     fitting = pulses.PulseBench("sg13g2_inv_2", corner, folder / "fit")
-    steady = fitting.run(INV, "high", [quiet], quiet, slew, load, step, "steady")[0].first_delay
-    T_fit, delta_fit = fitting.run(INV, "high", [width], quiet, slew, load, step, "one width")[0].sample(steady)
+    steady = fitting.run(INV, "high", [WINDOW], slew, load, step, "steady", WINDOW, wide=True)[0].first_delay
+    T_fit, delta_fit = fitting.run(INV, "high", [width], slew, load, step, "one width", WINDOW)[0].sample(steady)
 
     playing = pb.PlaybackBench("sg13g2_inv_2", corner, folder / "play", kit=kit)
     state = inv_state({})
-    wide, pulse = playing.train(state, "high", [quiet, width], "one width")
+    wide, pulse = playing.train(state, "high", [state.wide, width], "one width")
     T_play, delta_play = pulse.sample(wide.first_delay)
 
     assert T_play == pytest.approx(T_fit, abs=0.05 * fit.limit(delta_fit))
@@ -336,8 +354,8 @@ def _committed_inv_state():
     """The arc state of sg13g2_inv_2 A as the committed channel file states it, with no channel to play."""
     record = json.loads(open(f"models/channels/{CORNER}/sg13g2_inv_2.json").read())["channels"][0]
     recorded = {polarity: record["smallest_pulse"][polarity]["ngspice"] for polarity in ("high", "low")}
-    return pb.ArcState(INV, record["slew"], record["load"], record["quiet"], record["step"], recorded, 0.5e-9,
-                       "negative_unate", {})
+    return pb.ArcState(INV, recorded=recorded, sense="negative_unate",
+                       **{key: float(record[key]) for key in pb.CONDITIONS})
 
 
 def test_the_smallest_pulse_repeats_the_committed_fit(signoff_like):
@@ -376,14 +394,13 @@ class Edge:
     def __init__(self, threshold):
         self.threshold, self.runs = threshold, 0
 
-    def run(self, arc, polarity, widths, quiet, slew, load, step, where, tail=None):
+    def run(self, arc, polarity, widths, slew, load, step, where, tail, wide=False):
         self.runs += 1
         return [pulses.Pulse((0.0, width - 0.3 * PS), (30 * PS, width) if width >= self.threshold else None)
                 for width in widths]
 
     def train(self, state, polarity, widths, where):
-        return self.run(state.arc, polarity, widths, state.quiet, state.slew, state.load, state.step, where,
-                        tail=state.tail)
+        return self.run(state.arc, polarity, widths, state.slew, state.load, state.step, where, state.tail)
 
 
 def test_the_bisection_starts_at_the_record_s_driver_and_ends_within_the_resolution():
@@ -535,8 +552,8 @@ def test_every_record_is_read_once_per_cell_and_folder(tmp_path, monkeypatch):
     for when in whens:
         side = tuple((name.lstrip("!"), 0 if name.startswith("!") else 1) for name in when.split("&"))
         arc = arcs.Arc("sg13g2_a21oi_1", "B1", "Y", side, "negative_unate")
-        states[arc] = pb.ArcState(arc, 18.6e-12, 13e-15, 2e-9, 1e-12, {"high": _width(30e-12), "low": _width(30e-12)},
-                                  0.5e-9)
+        states[arc] = pb.ArcState(arc, 18.6e-12, 13e-15, WINDOW, 1e-12, {"high": _width(30e-12), "low": _width(30e-12)},
+                                  WINDOW, pulses.PULSE_TRTOL)
     reads = []
     read = pb.read_record
     monkeypatch.setattr(pb, "read_record", lambda path: reads.append(path) or read(path))
@@ -662,7 +679,7 @@ def test_the_edge_swap_takes_a_released_channel_past_the_bound():
     played += [{"polarity": polarity, "input": entry["input"], "output": entry["output"]}
                for polarity, trains in arc["pulses"].items() for entry in trains["near"]]
     state = pb.ArcState(arcs.Arc("sg13g2_a21oi_1", "B1", "Y", (("A1", 1), ("A2", 0)), "negative_unate"),
-                        0, 0, 0, 0, {}, 0, "negative_unate", {name: ("free", channel["parameters"], channel["shift"])})
+                        0, 0, 0, 0, {}, 0, 0, "negative_unate", {name: ("free", channel["parameters"], channel["shift"])})
     honest = pb.channel_ratios(state, played)[name]
     state.channels[name] = ("free", _swapped_free(channel["parameters"]), channel["shift"])
     swapped = pb.channel_ratios(state, played)[name]

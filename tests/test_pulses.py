@@ -1,10 +1,12 @@
 import numpy as np
 import pytest
 
-from efidel import arcs, corners, measure, pulses
-from efidel.pulses import PulseError
+from efidel import arcs, characterise, corners, fit, measure, pulses
+from efidel.pulses import PulseError, SettleError
 
 VDD = 1.2
+# four delays and five transitions of sg13g2_inv_2 at 13 fF come to 0.30 ns at 18.6 ps and at 60 ps of slew, in our runs
+TAIL = 0.5e-9
 
 
 def trace(edges, stop=10e-9, ramp=20e-12):
@@ -84,13 +86,72 @@ def test_input_edges_out_of_order_fail():
         pulses.extract(GRID, VDD - pin, output, VDD, [(0.5e-9, 5e-9)], "rise", "fall")
 
 
-def test_train_times_keep_the_quiet_time():
-    starts, stop = pulses.train_times([50e-12, 300e-12], 2e-9, 100e-12)
-    assert starts[0] == pytest.approx(pulses.FIRST_EDGE + 2e-9)
-    assert starts[1] - (starts[0] + 50e-12 + 50e-12) == pytest.approx(2e-9)
-    assert stop - (starts[1] + 300e-12 + 100e-12) == pytest.approx(2e-9)
-    led, _ = pulses.train_times([50e-12, 300e-12], 2e-9, 100e-12, lead=0.0)
-    assert led[0] == pulses.FIRST_EDGE and led[1] - led[0] == pytest.approx(starts[1] - starts[0])
+def flat(pairs):
+    return [value for pair in pairs for value in pair]
+
+
+def test_the_driver_waveform_of_a_pulse_and_of_a_runt():
+    # a high pulse at the cell is a low one at the driver's input, which idles at the supply
+    start, ramp = pulses.FIRST_EDGE, 30e-12
+    back = start + 100e-12 + 1e-15
+    assert flat(pulses.waveform(VDD, "high", 100e-12, ramp)) == pytest.approx(
+        flat([(0.0, VDD), (start, VDD), (start + ramp, 0.0), (back, 0.0), (back + ramp, VDD)]), abs=1e-18)
+    assert flat(pulses.waveform(VDD, "low", 100e-12, ramp)) == pytest.approx(
+        flat([(0.0, 0.0), (start, 0.0), (start + ramp, VDD), (back, VDD), (back + ramp, 0.0)]), abs=1e-18)
+
+    # 10 ps on a 30 ps ramp turns back a third of the way, at 0.8 V
+    back = start + 10e-12 + 1e-15
+    assert flat(pulses.waveform(VDD, "high", 10e-12, ramp)) == pytest.approx(
+        flat([(0.0, VDD), (start, VDD), (start + 10e-12, 0.8), (back, 0.8), (back + 10e-12, VDD)]), abs=1e-15)
+    for width in (0.0, -10e-12):
+        with pytest.raises(PulseError, match="not a pulse"):
+            pulses.waveform(VDD, "high", width, ramp)
+
+
+# settling, on waveforms made by hand
+
+def settling(tmp_path):
+    bench = object.__new__(pulses.PulseBench)
+    bench.cell, bench.log, bench.corner = "sg13g2_inv_2", tmp_path / "log", corners.Corner("c", "tt", VDD, 25.0)
+    return bench
+
+
+WIDE = pulses.Pulse((0.1e-9, 1.1e-9), (0.2e-9, 1.2e-9))
+
+
+@pytest.mark.parametrize("output_first", ["rise", "fall"])
+@pytest.mark.parametrize("off, settled", [(0.0201, False), (0.0199, True)])
+def test_an_output_off_its_rail_by_more_than_two_percent_has_not_settled(tmp_path, output_first, off, settled):
+    bench = settling(tmp_path)
+    idle = 0.0 if output_first == "rise" else VDD
+    other = VDD - idle
+    toward = 1.0 if idle == 0.0 else -1.0
+    time = np.array([0.0, 1.0e-9, 1.5e-9, 2.0e-9])
+
+    # at the stop
+    output = np.array([idle, other, idle, idle + toward * off * VDD])
+    if settled:
+        bench.settled(time, output, output_first, WIDE, None, "here")
+    else:
+        with pytest.raises(SettleError, match="sg13g2_inv_2 here: the output has not settled by the stop"):
+            bench.settled(time, output, output_first, WIDE, None, "here")
+
+    # where a wide pulse's second driver edge starts, at 1 ns
+    output = np.array([idle, other - toward * off * VDD, idle, idle])
+    if settled:
+        bench.settled(time, output, output_first, WIDE, 1.0e-9, "here")
+    else:
+        with pytest.raises(SettleError, match="before the second input edge"):
+            bench.settled(time, output, output_first, WIDE, 1.0e-9, "here")
+    # a pulse that is not wide is not checked there
+    bench.settled(time, output, output_first, WIDE, None, "here")
+
+
+def test_a_wide_pulse_that_does_not_propagate_fails(tmp_path):
+    time, output = np.array([0.0, 2.0e-9]), np.array([VDD, VDD])
+    for pulse in (None, pulses.Pulse((0.1e-9, 1.1e-9), None)):
+        with pytest.raises(SettleError, match="does not propagate"):
+            settling(tmp_path).settled(time, output, "fall", pulse, 1.0e-9, "here")
 
 
 def test_train_widths():
@@ -118,19 +179,19 @@ def _arc():
 
 def test_a_bracket_that_brackets_nothing_fails(inverter):
     with pytest.raises(PulseError, match="brackets nothing"):
-        pulses.smallest_pulse(inverter, _arc(), "high", 1e-12, 20e-12, 2e-9, 60e-12, 13e-15, 2e-12, "test")
+        pulses.smallest_pulse(inverter, _arc(), "high", 1e-12, 20e-12, 60e-12, 13e-15, 2e-12, "test", TAIL)
     with pytest.raises(PulseError, match="brackets nothing"):
-        pulses.smallest_pulse(inverter, _arc(), "high", 300e-12, 600e-12, 2e-9, 60e-12, 13e-15, 2e-12, "test")
+        pulses.smallest_pulse(inverter, _arc(), "high", 300e-12, 600e-12, 60e-12, 13e-15, 2e-12, "test", TAIL)
 
 
 def test_the_bisection_against_a_second_run(inverter):
-    driver, found = pulses.smallest_pulse(inverter, _arc(), "high", 1e-12, 600e-12, 2e-9, 60e-12, 13e-15, 2e-12, "test")
+    driver, found = pulses.smallest_pulse(inverter, _arc(), "high", 1e-12, 600e-12, 60e-12, 13e-15, 2e-12, "test", TAIL)
     assert found.propagated
-    again = inverter.run(_arc(), "high", [driver], 2e-9, 60e-12, 13e-15, 2e-12, "again")[0]
+    again = inverter.run(_arc(), "high", [driver], 60e-12, 13e-15, 2e-12, "again", TAIL)[0]
     assert again.width_in == pytest.approx(found.width_in, abs=1e-15)
     assert again.width_out == pytest.approx(found.width_out, abs=1e-15)
     step = (600e-12 - 1e-12) / 2**pulses.BISECTION_STEPS
-    below = inverter.run(_arc(), "high", [driver - 2 * step], 2e-9, 60e-12, 13e-15, 2e-12, "below")[0]
+    below = inverter.run(_arc(), "high", [driver - 2 * step], 60e-12, 13e-15, 2e-12, "below", TAIL)[0]
     assert below is None or not below.propagated
 
 
@@ -145,9 +206,12 @@ def ideal_nand(tmp_path_factory):
 
 
 def test_an_ideal_pulse_keeps_its_width_at_the_pin(ideal_inverter):
-    found = ideal_inverter.run(_arc(), "high", [300e-12], 2e-9, 18.6e-12, 13e-15, 1e-12, "test")[0]
-    _, pin, _, _ = ideal_inverter.last
+    found = ideal_inverter.run(_arc(), "high", [300e-12], 18.6e-12, 13e-15, 1e-12, "test", TAIL)[0]
+    time, pin, _, _ = ideal_inverter.last
     assert pin[0] == pytest.approx(0.0, abs=1e-9)
+    # the run ends the tail after the last ramp
+    ramp = measure.ramp_time(18.6e-12)
+    assert time[-1] == pytest.approx(pulses.FIRST_EDGE + 300e-12 + 1e-15 + ramp + TAIL, abs=1e-15)
     assert found.propagated
     assert found.width_in == pytest.approx(300e-12, abs=1e-14)
 
@@ -155,16 +219,56 @@ def test_an_ideal_pulse_keeps_its_width_at_the_pin(ideal_inverter):
 def test_side_inputs_sit_at_their_levels(ideal_nand):
     sensitised = arcs.Arc("sg13g2_nand3_1", "A", "Y", (("B", 1), ("C", 1)), "negative_unate")
     blocked = arcs.Arc("sg13g2_nand3_1", "A", "Y", (("B", 1), ("C", 0)), "negative_unate")
-    assert ideal_nand.run(sensitised, "high", [300e-12], 2e-9, 18.6e-12, 5e-15, 1e-12, "test")[0].propagated
-    found = ideal_nand.run(blocked, "high", [300e-12], 2e-9, 18.6e-12, 5e-15, 1e-12, "test")[0]
+    assert ideal_nand.run(sensitised, "high", [300e-12], 18.6e-12, 5e-15, 1e-12, "test", TAIL)[0].propagated
+    found = ideal_nand.run(blocked, "high", [300e-12], 18.6e-12, 5e-15, 1e-12, "test", TAIL)[0]
     assert not found.propagated
     assert ideal_nand.spice.vector("b") == pytest.approx(VDD, abs=1e-9)
     assert ideal_nand.spice.vector("c") == pytest.approx(0.0, abs=1e-9)
 
 
-def test_a_bench_loaded_before_another_refuses_to_run(inverter, tmp_path):
-    # every bench of this module shares the process's libngspice, so this test comes last
-    other = pulses.IdealPulseBench("sg13g2_inv_2", corners.nominal(), tmp_path)
+def test_a_run_whose_tail_is_too_short_to_settle_fails(inverter):
+    # 50 ps after the driver's last ramp the output was still at 0.86 V on its way to 1.2 V, in our runs
+    with pytest.raises(SettleError, match="sg13g2_inv_2 short tail, high pulse of 300 ps: the output has not settled"):
+        inverter.run(_arc(), "high", [300e-12], 18.6e-12, 13e-15, 2e-12, "short tail", 50e-12)
+    assert inverter.run(_arc(), "high", [300e-12], 18.6e-12, 13e-15, 2e-12, "long tail", TAIL)[0].propagated
+
+
+def test_the_wide_pulse_s_first_edge_is_a_single_edge_from_the_operating_point(inverter):
+    slew, load, step = fit.CHANNEL_SLEW, 13e-15, 2e-12
+    ramp = measure.ramp_time(slew)
+    wide, single, transitions = {}, {}, []
+    for polarity in ("high", "low"):
+        pulse = inverter.run(_arc(), polarity, [TAIL], slew, load, step, "wide", TAIL, wide=True)[0]
+        edge, transition = pulses.transition(inverter, polarity, _arc())
+        wide[edge] = pulse.first_delay
+        transitions.append(transition)
+
+        # the driver's first ramp alone, held at its far rail, on the same bench and settings
+        pairs = pulses.waveform(VDD, polarity, TAIL, ramp)[:3]
+        inverter.source("v_train", pairs + [(1.0, pairs[-1][1])])
+        inverter.transient(pairs[-1][0] + TAIL, step, pulses.PULSE_TRTOL)
+        time, pin, output = (inverter.spice.vector(name) for name in ("time", "a", "y"))
+        input_edge = "rise" if polarity == "high" else "fall"
+        single[edge] = measure.delay(time, pin, output, VDD, input_edge, edge, 0.0, time[-1])
+
+    # every figure is below 40 ps, so the fit's step is the 2 ps bound
+    assert characterise.fine_step([*wide.values(), *transitions]) == step
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        tolerance = 0.1 * characterise.limit(single[edge])
+        assert abs(wide[edge] - single[edge]) < tolerance
+        # a swapped edge misses
+        assert abs(wide[edge] - single[other]) > tolerance
+
+
+def test_a_bench_loaded_before_another_runs_its_own_circuit(inverter, tmp_path):
+    before = inverter.run(_arc(), "high", [300e-12], 60e-12, 13e-15, 2e-12, "before", TAIL)[0]
+    other = pulses.PulseBench("sg13g2_nand3_1", corners.nominal(), tmp_path)
     assert other.title != inverter.title
-    with pytest.raises(PulseError, match="no longer the newest circuit"):
-        inverter.run(_arc(), "high", [300e-12], 2e-9, 60e-12, 13e-15, 2e-12, "after")
+
+    # on the nand3 circuit, with B and C at 0 V, the same pulse on A would not come out
+    after = inverter.run(_arc(), "high", [300e-12], 60e-12, 13e-15, 2e-12, "after", TAIL)[0]
+    assert after.propagated and after.input == before.input and after.output == before.output
+    blocked = arcs.Arc("sg13g2_nand3_1", "A", "Y", (("B", 0), ("C", 1)), "negative_unate")
+    assert not other.run(blocked, "high", [300e-12], 60e-12, 5e-15, 2e-12, "other", TAIL)[0].propagated
+    again = inverter.run(_arc(), "high", [300e-12], 60e-12, 13e-15, 2e-12, "again", TAIL)[0]
+    assert again.input == before.input and again.output == before.output

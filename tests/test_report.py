@@ -168,13 +168,56 @@ def test_the_step_proof_of_each_arc_state_or_its_absence(tmp_path):
              "samples": [{"ratio": 0.137}, {"ratio": "threshold"}, {"ratio": 0.02}, {"ratio": 0.0}]}
     folder = _channel_files(tmp_path, [_channel("inv", "", 0.5)], [_channel("nand", "B&C", 0.5)])
     for cell, when, found in (("inv", "", {"high": proof, "low": proof}), ("nand", "B&C", None)):
-        path = folder / "c" / f"{cell}.json"
-        data = json.loads(path.read_text())
-        data["arcs"] = [{"cell": cell, "related": "A", "pin": "Y", "when": when, "step_proof": found}]
-        path.write_text(json.dumps(data))
+        _arc_record(folder, cell, when, 30e-12, 15e-15, {"rise": 20e-12, "fall": 30e-12}, found)
+        _tables(folder, cell, when)
     text = report.write_channels(folder, "c", tmp_path / "r.md", "a test", ["inv", "nand"]).read_text()
     assert "| inv A->Y | high | 1 | 0.137 | 35.41 (35.39) | 0.010 | 1 | 31 | 12 |" in text
     assert "These arc states did not run the proof in this build: nand A->Y when B&C." in text
+
+
+def _arc_record(folder, cell, when, slew, load, steady, proof=None):
+    path = folder / "c" / f"{cell}.json"
+    data = json.loads(path.read_text())
+    data["arcs"] = [{"cell": cell, "related": "A", "pin": "Y", "when": when, "slew": slew, "load": load,
+                     "steady": steady, "step_proof": proof}]
+    path.write_text(json.dumps(data))
+
+
+def _tables(folder, cell, when):
+    # rise delays with every corner different, in ps; the fall table is twice the rise
+    rise = [[10e-12, 12e-12, 15e-12], [11e-12, 14e-12, 18e-12], [13e-12, 17e-12, 22e-12]]
+    path = folder.parent / "char" / "c" / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"slews": [10e-12, 20e-12, 40e-12], "loads": [1e-15, 10e-15, 20e-15],
+                                "arcs": [{"related": "A", "pin": "Y", "when": when, "cell_rise": rise,
+                                          "cell_fall": [[2 * value for value in row] for row in rise]}]}))
+    return path
+
+
+def test_the_liberty_against_the_channels_by_hand(tmp_path):
+    # off the grid in both axes, in the last interval: 16 ps at 20 ps, 19.5 ps at 40 ps, so 17.75 ps at 30 ps and 15 fF
+    folder = _channel_files(tmp_path, [_channel("inv", "", 0.5)], [_channel("nand", "B&C", 0.5)])
+    _arc_record(folder, "inv", "", 30e-12, 15e-15, {"rise": 19.75e-12, "fall": 34.0e-12})
+    _tables(folder, "inv", "")
+    text = report.write_channels(folder, "c", tmp_path / "r.md", "a test", ["inv"]).read_text()
+    assert "| inv A->Y | rise | 17.75 | 19.75 | +2.00 | 1.00 |" in text
+    assert "| inv A->Y | fall | 35.50 | 34.00 | -1.50 | 0.75 |" in text
+
+    # in the first interval of both axes: 11 ps at 10 ps, 12.5 ps at 20 ps, so 11.75 ps at 15 ps and 5.5 fF
+    _arc_record(folder, "inv", "", 15e-12, 5.5e-15, {"rise": 11.75e-12, "fall": 23.5e-12})
+    text = report.write_channels(folder, "c", tmp_path / "r.md", "a test", ["inv"]).read_text()
+    assert "| inv A->Y | rise | 11.75 | 11.75 | +0.00 | 0.00 |" in text
+
+
+def test_the_liberty_gap_needs_the_tables_of_the_arc(tmp_path):
+    folder = _channel_files(tmp_path, [_channel("inv", "", 0.5)], [_channel("nand", "B&C", 0.5)])
+    _arc_record(folder, "inv", "", 30e-12, 15e-15, {"rise": 19.75e-12, "fall": 34.0e-12})
+    with pytest.raises(ValueError):
+        report.write_channels(folder, "c", tmp_path / "r.md", "a test", ["inv"])
+    _tables(folder, "inv", "B")
+    with pytest.raises(ValueError, match="holds 0 arcs for inv A->Y"):
+        report.write_channels(folder, "c", tmp_path / "r.md", "a test", ["inv"])
+    assert not (tmp_path / "r.md").exists()
 
 
 # what a build holds

@@ -2,13 +2,11 @@
 $models
 .include $netlist
 .temp $temp
-.param vdd=$vdd $head
-$parameters
+.param vdd=$vdd
 vdd vdd 0 {vdd}
 vss vss 0 0
-v_train train 0 pwl($train)
-$drivers
+$sources
 xdut $ports $cell
-cload $output 0 {cload}
+cload $output 0 1e-15
 .options method=gear reltol=1e-3 trtol=0.15
 .end
