@@ -654,3 +654,50 @@ A clean clone of main failed CI on another x86_64 machine, where a free fit stop
      - ``tests/test_sample.py`` and the CI run in ``reports/ci_budget.md``
 
 Outside CI, every arc state of the committed records of both corners was fitted again under ``OPENBLAS_CORETYPE=Haswell`` and under ``OPENBLAS_CORETYPE=Sandybridge``, with the kernel that each of numpy's and scipy's OpenBLAS reported, and all 120 channels gave the committed figures of ``models/channels/CORNER.figures.json`` to the digit (a script calling ``fit.fit_record`` and ``fit.figures``, run on 2026-12-22 and not kept in the repository; the free fits took at most 294 and 275 evaluations).
+
+Changes for the measurement cost
+--------------------------------
+
+CI stood within a minute of its 60 on two cores, and the committed run of both corners took 59 min on eight, before the channel table multiplies the pulse work. Findings 22 to 25 are the plan's review of that cost. The rest turned up while the pulse runs were moved to the operating point. Each row names the test or run that covers its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 22: the plan took a short pulse's own first edge as the steady delay. On sg13g2_inv_2 A at 1.2 V and 13.39 fF that edge lies 5.63 ps late, which moves the cancellation point from +2.18 to -3.45 ps and lets the model pass pulses of 29.6 to 35.3 ps at the pin that the cell kills.
+     - high
+     - A wide pulse of each polarity from the operating point, whose output must have settled before its second input edge, gives ``d1`` of its first output edge, and every sample of that polarity takes ``T = D - d1`` from it. Each sample's own first edge stays the data of the pulse shift.
+     - ``tests/test_fit.py`` (a short pulse 6 ps late on its first edge takes the wide pulse's ``d1``), ``tests/test_pulses.py`` (the wide pulse's first edge against a single-edge run on the same bench, both polarities, within a tenth of the bound while rise and fall lie 0.68 ps apart) and the committed run (``reports/channels_CORNER.md``)
+   * - Finding 23: a pilot shared along an NLDM row holds at few of its points, and a pilot per point took 4.1 to 4.6 runs per point.
+     - high
+     - Pilots at both ends of each row predict every point's tail (figures straight in log(figure) against log(load), times 1.05) and step (figures straight in load, times 0.8). Points between grid points and refined points are predicted from the measured points around them. Each run checks its own window and step and is repeated once where they fail, and the repeats are counted. Priced first on the committed grids (5990 points): no window short and 3 steps too coarse.
+     - ``tests/test_characterise.py`` (the prediction off the grid in both axes and in the last interval, a row's far end just past and just inside, a repeat counted, a second failure named, garbled pilots) and the committed run: 2.10 to 2.25 runs per point, 6 repeats in 12 jobs (``models/CORNER.run.json``)
+   * - The rule of finding 23 alone left the tables as slow as before: sg13g2_mux2_1 at 0.9 V took 695 s at 2.17 runs per point against 732 s at 4.24, because the predicted windows ran 1.5 times longer than the point needed, at a finer step.
+     - high
+     - A measuring run ends two delays plus two transitions after its ramp, twice what its last crossing needs, instead of four delays plus five. The point whose charge gives the pin capacitance keeps the longer window. The same job then took 445 s, with every table entry and capacitance equal to the digit.
+     - ``tests/test_characterise.py`` (both windows, the charge point's longer one) and the committed run
+   * - Finding 24: one job set the committed run's length (sg13g2_mux2_1 at 0.9 V, 3534 s of 59 min), and each pulse run set about 110 parameters with ``alterparam`` and reloaded the circuit.
+     - high
+     - Every pulse runs in a transient of its own from the operating point, with the sources and the load edited in place by ``alter``, and the step grows between edges (the NLDM rule's largest step at a tolerance of 0.01). One model load per cell and corner stays.
+     - the committed run: the longest job 783 s (sg13g2_mux2_1 at typ_0p90V_25C), the run 13 min 7 s on eight cores (``reports/ci_budget.md``)
+   * - The first tolerance tried for the growing step, 0.02 at the NLDM rule's largest step, failed the step proof on sg13g2_a21oi_1 B1 with A1 and A2 low at 0.9 V (a low-pulse sample 0.206 of the bound off).
+     - high
+     - A tolerance of 0.01 at the same step (0.096 there, in 26.7 s for the arc state against 45.8 s at a fixed 1 ps). The proof judges that setting on every arc state of the committed run.
+     - the committed run's step proofs (``reports/channels_CORNER.md``) and ``tests/test_convergence.py`` (every pulse run sets the tolerance, the NLDM runs the deck's)
+   * - Without the reset of each pulse run, the last pulse's breakpoints on the driver's source moved the next NLDM point (an inv_2 fall delay from 39.8920 to 39.9011 ps), and the last NLDM edge on the related source moved the next pulse by 0.002 ps.
+     - medium
+     - The source that a run leaves idle goes back to the deck's flat PWL when the inputs are switched.
+     - ``tests/test_cellbench.py`` (a point, a pulse and the point again give identical delays)
+   * - The settle check of a wide pulse at the cell input's second crossing failed on sg13g2_inv_2, because the input edge couples into the output (64 mV below ground), and a tail that ended before the output's last crossing raised a plain measurement error that the pilot's doubling did not catch.
+     - medium
+     - The wide pulse is checked when the driver's second ramp starts, before the input moves, and the check at the stop runs before the edges are read, so a short window is always a settle error.
+     - ``tests/test_pulses.py`` (2.01 and 1.99% of the supply at the stop and at the second edge, both senses, a real run with a short tail)
+   * - Finding 25: nothing brought sign-off down to its target, and the logic and arcs checks had only been timed beside the benches (329 to 669 s).
+     - medium
+     - Timed alone on two cores with an empty HOME, logic took 3.4 s and arcs 15.8 s (commit 5314f0c, 2026-12-22), so the earlier figures, taken while the benches ran beside them, were not their own cost. Sign-off's time is the benches' and the faults' replays of them, which the pulse runs from the operating point cut.
+     - ``reports/ci_budget.md`` (every check and fault of two clean-clone runs)
+

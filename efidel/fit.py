@@ -105,7 +105,7 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
     """Samples of both delay functions of one arc state, with its steady state, smallest pulses and history.
 
     Every pulse runs in a transient of its own from the operating point. With proof, the smallest pulse and
-    the three train widths nearest it are run again at 0.2 ps, and the verdict is recorded. Without it, the
+    the three fitted widths nearest it are run again at 0.2 ps, and the verdict is recorded. Without it, the
     arc state takes committed, the proof of the committed run of the same sources, or none.
     """
     where = f"{arc.related}->{arc.pin} when {arc.when}"
@@ -317,7 +317,7 @@ def judge(channel, shifts, sense, found, wide, dead=None):
     """The release figures of one channel: both edges of every measured pulse, before and after the shift.
 
     The second edge is judged at the unseen widths (unseen_second) and at the fitted ones (fitted_second),
-    the first edge at every width and at the steady pulse. Each figure is (worst ratio, where it lies).
+    the first edge at every width and at the wide pulses. Each figure is (worst ratio, where it lies).
     A near pulse that died in the cell (dead) agrees with a channel that kills it too; where the channel
     passes it, the distance of the channel's smallest pulse from its input width counts as an unseen
     second-edge error, as the channels bench counts it.

@@ -99,12 +99,13 @@ def _tables_rows(root, corner, cell, data):
     channels_path = Path(root) / "channels" / corner / f"{cell}.json"
     if channels_path.exists():
         channels = _record(channels_path)["performance"]
+        total = tables["seconds"] + channels["measure_seconds"] + channels["fit_seconds"]
         pulse = (f"{channels['runs']} | {channels['runs'] / channels['measure_seconds']:.2f} "
-                 f"| {channels['measure_seconds']:.0f} | {channels['fit_seconds']:.0f}")
+                 f"| {channels['measure_seconds']:.0f} | {channels['fit_seconds']:.0f} | {total:.0f}")
     else:
-        pulse = "- | - | - | -"
-    timing = (f"| {cell} | {tables['points']} | {tables['runs'] / tables['points']:.2f} "
-              f"| {tables['runs'] / tables['seconds']:.1f} | {tables['seconds']:.0f} | {pulse} |")
+        pulse = "- | - | - | - | -"
+    timing = (f"| {cell} | {tables['points']} | {tables['runs_per_point']:.2f} | {tables['pilot_runs']} "
+              f"| {tables['window_repeats']} | {tables['runs'] / tables['seconds']:.1f} | {tables['seconds']:.0f} | {pulse} |")
     return rows, grid, timing
 
 
@@ -141,11 +142,13 @@ def write(root, corner, out, report_json=None, run_name="", cells=None):
               "|---|---|---|---|---|---|", *grids]
     lines += ["", "## Performance", "",
               "Each cell runs in one worker process with one libngspice on one core, which loads the cell's testbench "
-              "once and runs the NLDM points and then the pulse trains on it. Wall times are the worker's own; the "
-              "channel fit runs on the same core after the trains.", "",
-              "| cell | NLDM points | runs per point | NLDM runs per second per core | tables s | pulse runs "
-              "| pulse runs per second per core | pulse trains s | channel fit s |",
-              "|---|---|---|---|---|---|---|---|---|", *performance]
+              "once and runs the NLDM points and then the pulse runs on it. Runs per point count every NLDM transient, "
+              "pilots and repeats included, and the repeats are the points run a second time because their own window "
+              "or step did not hold. Wall times are the worker's own; the channel fit runs on the same core after the "
+              "pulses, and the job is all three.", "",
+              "| cell | NLDM points | runs per point | pilot runs | repeats | NLDM runs per second per core | tables s "
+              "| pulse runs | pulse runs per second per core | pulse runs s | channel fit s | job s |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|", *performance]
 
     if report_json:
         medians, note = kit_median(report_json, corner)
@@ -178,7 +181,9 @@ def _parameters(entry):
 def _proof_lines(records):
     """The step proof of each arc state and polarity, or a plain statement of the states that did not run it."""
     lines = ["", "## Step proof", "",
-             "The smallest pulse and the three train widths nearest it are run again at 0.2 ps. Each sample is judged "
+             "The smallest pulse and the three fitted widths nearest it are run again at a largest step of 0.2 ps, at the "
+             "pulse runs' own truncation tolerance. "
+             "Each sample is judged "
              "by the smaller of its vertical and horizontal distance from the 0.2 ps curve over its bound, and the "
              "smallest pulse as a width. A width that propagates at one step only counts as a threshold difference. "
              "The method allows 0.2 of the bound.", "",
@@ -277,7 +282,7 @@ def _channel_lines(corner, run_name, entries, records):
              "delay calculator will: the first output edge at the channel's own steady delay, the second at delta(T) "
              "with T taken from it, and both moved by the pulse shift e(p) of the pulse's nominal output width. The "
              "unseen ratio judges the second edge at widths the fit never used, and the first-edge ratio the first "
-             "edge at every width and at the wide pulse that gives the steady delays. The floor is the least worst "
+             "edge at every width and at the two wide pulses that give the steady delays. The floor is the least worst "
              "ratio that any involution channel can reach on all of the arc's samples, fitted and unseen, so an arc "
              "whose floor is above 1 misses with every instance.", "", "## Misses", ""]
 
@@ -369,7 +374,7 @@ def _channel_lines(corner, run_name, entries, records):
               "each instance's from the root of the output width. The cancellation distance is how far apart the two "
               "polarities' cancellation points lie in the cell itself. The history error is the steady delay from the "
               "operating point less that of the same edge after 1 ns of quiet. The cell's first-edge shift is the worst distance of a pulse's first "
-              "output edge from the cell's own steady delay over the pulse trains, and its ratio to the bound, which "
+              "output edge from the cell's own steady delay over the fitted and unseen widths, and its ratio to the bound, which "
               "is what a channel without the pulse shift would miss by.", "",
               "| arc | pulse | cancelled edge | smallest ngspice ps | "
               + " | ".join(f"{instance} ps" for instance in instances)

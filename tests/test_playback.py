@@ -649,7 +649,8 @@ def test_the_near_widths_land_on_their_targets_in_ngspice(signoff_like):
     playing = pb.PlaybackBench("sg13g2_inv_2", corner, folder / "near", kit=kit)
     played = pb.play_channels(playing, state)
     near = [found for found in played if found["near"] is not None]
-    assert playing.runs == 4 and len(near) == 6
+    # every pulse is a run of its own: the wide, calibration, placed and near pulses of both polarities
+    assert playing.runs == 2 * (1 + len(pb.CALIBRATION) + len(pb.WIDTHS) + len(pb.NEAR)) and len(near) == 6
     # a straight line through the record's two pulses put them within 0.003 ps on this machine
     assert max(abs(found["offset"]) for found in near) < 0.02
 

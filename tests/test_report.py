@@ -116,7 +116,8 @@ def test_a_first_edge_miss_and_a_stopped_fit_are_listed(tmp_path):
 
 def _tables_root(tmp_path, with_channels):
     data = json.loads((Path(__file__).parent / "cases" / "characterisation_nand3.json").read_text())
-    data |= {"performance": {"runs": 40, "points": 19, "seconds": 8.0},
+    data |= {"performance": {"runs": 40, "points": 19, "seconds": 8.0, "runs_per_point": 2.0, "pilot_runs": 6,
+                             "window_repeats": 1},
              "grid": {"worst_between_ratio": 0.41, "cells_above_margin": 0, "rounds": 0}}
     (tmp_path / "char" / "c").mkdir(parents=True)
     (tmp_path / "char" / "c" / "sg13g2_nand3_1.json").write_text(json.dumps(data))
@@ -131,14 +132,14 @@ def test_performance_per_cell_against_its_records(tmp_path):
     root = _tables_root(tmp_path, True)
     text = report.write(root, "c", tmp_path / "r.md", run_name="a test run", cells=["sg13g2_nand3_1"]).read_text()
     assert "Made by a test run." in text
-    # 40 runs over 19 points in 8 s; 120 pulse runs in 100 s
-    assert "| sg13g2_nand3_1 | 19 | 2.11 | 5.0 | 8 | 120 | 1.20 | 100 | 35 |" in text
+    # 40 runs in 8 s, 38 of them over 19 points; 120 pulse runs in 100 s, and a job of 8 + 100 + 35 s
+    assert "| sg13g2_nand3_1 | 19 | 2.00 | 6 | 1 | 5.0 | 8 | 120 | 1.20 | 100 | 35 | 143 |" in text
 
 
 def test_a_cell_without_channels_shows_none_and_one_without_tables_fails(tmp_path):
     root = _tables_root(tmp_path, False)
     text = report.write(root, "c", tmp_path / "r.md", cells=["sg13g2_nand3_1"]).read_text()
-    assert "| sg13g2_nand3_1 | 19 | 2.11 | 5.0 | 8 | - | - | - | - |" in text
+    assert "| sg13g2_nand3_1 | 19 | 2.00 | 6 | 1 | 5.0 | 8 | - | - | - | - | - |" in text
     with pytest.raises(ValueError, match="no tables records of sg13g2_xor2_1 at c .*efidel run --corner c --cells "
                                          "sg13g2_xor2_1 writes them"):
         report.write(root, "c", tmp_path / "r.md", cells=["sg13g2_nand3_1", "sg13g2_xor2_1"])
@@ -224,7 +225,7 @@ def test_the_liberty_gap_needs_the_tables_of_the_arc(tmp_path):
 def test_without_cells_every_cell_with_a_record_is_reported(tmp_path):
     root = _tables_root(tmp_path, True)
     text = report.write(root, "c", tmp_path / "r.md", run_name="a test").read_text()
-    assert "| sg13g2_nand3_1 | 19 | 2.11 | 5.0 | 8 | 120 | 1.20 | 100 | 35 |" in text
+    assert "| sg13g2_nand3_1 | 19 | 2.00 | 6 | 1 | 5.0 | 8 | 120 | 1.20 | 100 | 35 | 143 |" in text
     folder = _channel_files(tmp_path / "both", [_channel("inv", "", 0.5)], [_channel("nand", "B&C", 0.5)])
     text = report.write_channels(folder, "c", tmp_path / "c.md", "a test").read_text()
     assert "- inv:" in text and "- nand:" in text
