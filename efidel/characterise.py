@@ -84,10 +84,6 @@ def stimulus(vdd, slew, input_edge, tail):
     return [(0.0, before), (start, before), (start + ramp, after), (stop, after)], start, stop
 
 
-def _pwl(pairs):
-    return " ".join(f"{t:.6e} {v:.6g}" for t, v in pairs)
-
-
 def output_edge(sense, input_edge):
     if sense == "positive_unate":
         return input_edge
@@ -216,13 +212,6 @@ def _where(arc, slew, load):
 class Bench(Testbench):
     """The NLDM runs: ideal ramps on the inputs, swept by alter."""
 
-    def _set(self, pin, pairs):
-        self.spice.checked(f"alter @v_{pin.lower()}[pwl] = [ {_pwl(pairs)} ]")
-
-    def _hold(self, pin, level):
-        volts = self.corner.vdd if level else 0.0
-        self._set(pin, [(0.0, volts), (1.0, volts)])
-
     def _transient(self, stop, where, step):
         self.runs += 1
         try:
@@ -236,7 +225,7 @@ class Bench(Testbench):
         self.select()
         self.connect(True)
         for pin, level in arc.side:
-            self._hold(pin, level)
+            self.hold(pin, level)
         self.spice.checked(f"alter cload {load:.6e}")
 
     def pilot(self, arc, slew, load):
@@ -303,7 +292,7 @@ class Bench(Testbench):
         point = Point({}, {}, {}, tail, 0.0, 0)
         for input_edge in EDGES:
             pairs, start, stop = stimulus(self.corner.vdd, slew, input_edge, tail)
-            self._set(arc.related, pairs)
+            self.source(f"v_{arc.related}", pairs)
             point.step = max(point.step, self._transient(stop + FIRST_EDGE, where, step))
             point.runs += 1
             self._measure(arc, input_edge, start, stop, point)
@@ -327,7 +316,7 @@ class Bench(Testbench):
         self.connect(True)
         for when, levels in arc_rules.input_states(self.ports, self.output):
             for pin, level in levels.items():
-                self._hold(pin, level)
+                self.hold(pin, level)
             self.runs += 1
             try:
                 self.spice.checked("destroy all")

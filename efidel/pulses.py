@@ -147,8 +147,7 @@ class PulseBench(Testbench):
         try:
             self.connect(False, arc.related)
             for pin, level in arc.side:
-                volts = self.corner.vdd if level else 0.0
-                self.source(f"v_{pin}", [(0.0, volts), (1.0, volts)])
+                self.hold(pin, level)
             self.spice.checked(f"alter cload {load:.6e}")
         except ngspice.SpiceError as error:
             raise PulseError(f"{self.cell} {where}: {error}; log {self.log}") from error

@@ -83,6 +83,11 @@ class Testbench:
             self.spice.checked(f"alter r_ideal_{pin.lower()} {OPEN if driven else CLOSED:g}")
             self.spice.checked(f"alter r_drive_{pin.lower()} {CLOSED if driven else OPEN:g}")
 
+    def hold(self, pin, level):
+        """An input's ideal source held at a logic level."""
+        volts = self.corner.vdd if level else 0.0
+        self.source(f"v_{pin}", [(0.0, volts), (1.0, volts)])
+
     def source(self, name, pairs):
         """A PWL source edited in place; its breakpoints are the new ones from the next transient on."""
         self.spice.checked(f"alter @{name.lower()}[pwl] = [ {' '.join(f'{t:.6e} {v:.6g}' for t, v in pairs)} ]")

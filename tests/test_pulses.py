@@ -108,7 +108,7 @@ def test_the_driver_waveform_of_a_pulse_and_of_a_runt():
             pulses.waveform(VDD, "high", width, ramp)
 
 
-# settling, on waveforms made by hand
+# settling, on synthetic waveforms
 
 def settling(tmp_path):
     bench = object.__new__(pulses.PulseBench)
