@@ -1,6 +1,6 @@
 # NLDM tables at typ_1p20V_25C
 
-Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 25 min 59 s, kept on 2026-12-22 on x86_64, 8 cores.
+Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 12 min 23 s, kept on 2026-12-22 on x86_64, 8 cores.
 
 ## Arcs
 
@@ -9,124 +9,124 @@ Delays and transitions in ps at three entries of each table: the fastest input i
 | cell | arc | when | sense | edge | slew ps | load fF | delay ps | transition ps | slowest state |
 |---|---|---|---|---|---|---|---|---|---|
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 18.6 | 1.0 | 47.66 | 29.46 | A2&!B1 |
-| sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 283.1 | 22.4 | 259.58 | 210.36 | A2&!B1 |
+| sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 283.1 | 22.4 | 259.58 | 210.27 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | rise | 2500.0 | 300.0 | 2556.24 | 2479.62 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | fall | 18.6 | 1.0 | 38.06 | 29.01 | A2&!B1 |
-| sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | fall | 283.1 | 22.4 | 234.16 | 164.67 | A2&!B1 |
+| sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | fall | 283.1 | 22.4 | 234.18 | 164.65 | A2&!B1 |
 | sg13g2_a21oi_1 | A1->Y | A2&!B1 | negative_unate | fall | 2500.0 | 300.0 | 2261.37 | 1771.38 | A2&!B1 |
 | sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | rise | 18.6 | 1.0 | 56.55 | 37.95 | A1&!B1 |
-| sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | rise | 283.1 | 22.4 | 269.70 | 218.48 | A1&!B1 |
+| sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | rise | 283.1 | 22.4 | 269.70 | 218.38 | A1&!B1 |
 | sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | rise | 2500.0 | 300.0 | 2566.71 | 2489.00 | A1&!B1 |
 | sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | fall | 18.6 | 1.0 | 43.51 | 29.00 | A1&!B1 |
-| sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | fall | 283.1 | 22.4 | 231.45 | 158.47 | A1&!B1 |
+| sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | fall | 283.1 | 22.4 | 231.47 | 158.34 | A1&!B1 |
 | sg13g2_a21oi_1 | A2->Y | A1&!B1 | negative_unate | fall | 2500.0 | 300.0 | 2179.25 | 1743.49 | A1&!B1 |
 | sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | rise | 18.6 | 1.0 | 28.07 | 20.96 | A1&!A2 |
-| sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | rise | 283.1 | 22.4 | 224.50 | 173.58 | A1&!A2 |
+| sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | rise | 283.1 | 22.4 | 224.50 | 173.53 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | rise | 2500.0 | 300.0 | 2287.61 | 1938.84 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | rise | 18.6 | 1.0 | 34.41 | 29.31 | A1&!A2 |
-| sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | rise | 283.1 | 22.4 | 256.45 | 216.85 | A1&!A2 |
+| sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | rise | 283.1 | 22.4 | 256.45 | 216.83 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | rise | 2500.0 | 300.0 | 2677.84 | 2490.61 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | rise | 18.6 | 1.0 | 44.62 | 37.92 | A1&!A2 |
-| sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | rise | 283.1 | 22.4 | 267.21 | 223.65 | A1&!A2 |
+| sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | rise | 283.1 | 22.4 | 267.21 | 223.62 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | rise | 2500.0 | 300.0 | 2689.22 | 2499.30 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 18.6 | 1.0 | 19.85 | 10.02 | A1&!A2 |
-| sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 283.1 | 22.4 | 179.14 | 113.51 | A1&!A2 |
+| sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 283.1 | 22.4 | 179.16 | 113.44 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&!A2 | negative_unate | fall | 2500.0 | 300.0 | 1790.02 | 1170.54 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 18.6 | 1.0 | 20.02 | 10.01 | A1&!A2 |
-| sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 283.1 | 22.4 | 179.46 | 113.14 | A1&!A2 |
+| sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 283.1 | 22.4 | 179.49 | 113.09 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | !A1&A2 | negative_unate | fall | 2500.0 | 300.0 | 1790.03 | 1170.53 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 18.6 | 1.0 | 20.24 | 12.72 | A1&!A2 |
-| sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 283.1 | 22.4 | 179.94 | 119.20 | A1&!A2 |
+| sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 283.1 | 22.4 | 179.95 | 119.13 | A1&!A2 |
 | sg13g2_a21oi_1 | B1->Y | A1&!A2 | negative_unate | fall | 2500.0 | 300.0 | 1791.75 | 1176.10 | A1&!A2 |
 | sg13g2_buf_8 | A->X | - | positive_unate | rise | 18.6 | 1.0 | 44.33 | 11.52 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | rise | 283.1 | 69.8 | 162.80 | 48.93 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | rise | 283.1 | 69.8 | 162.79 | 48.92 | - |
 | sg13g2_buf_8 | A->X | - | positive_unate | rise | 2500.0 | 2400.0 | 1219.73 | 1210.50 | - |
 | sg13g2_buf_8 | A->X | - | positive_unate | fall | 18.6 | 1.0 | 51.67 | 12.85 | - |
-| sg13g2_buf_8 | A->X | - | positive_unate | fall | 283.1 | 69.8 | 167.41 | 44.32 | - |
+| sg13g2_buf_8 | A->X | - | positive_unate | fall | 283.1 | 69.8 | 167.41 | 44.29 | - |
 | sg13g2_buf_8 | A->X | - | positive_unate | fall | 2500.0 | 2400.0 | 1038.09 | 906.01 | - |
 | sg13g2_inv_2 | A->Y | - | negative_unate | rise | 18.6 | 1.0 | 16.24 | 8.35 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 283.1 | 32.8 | 160.88 | 117.94 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | rise | 283.1 | 32.8 | 160.90 | 117.80 | - |
 | sg13g2_inv_2 | A->Y | - | negative_unate | rise | 2500.0 | 600.0 | 1919.86 | 1441.47 | - |
 | sg13g2_inv_2 | A->Y | - | negative_unate | fall | 18.6 | 1.0 | 15.32 | 6.47 | - |
-| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 283.1 | 32.8 | 152.96 | 99.94 | - |
+| sg13g2_inv_2 | A->Y | - | negative_unate | fall | 283.1 | 32.8 | 152.99 | 99.86 | - |
 | sg13g2_inv_2 | A->Y | - | negative_unate | fall | 2500.0 | 600.0 | 1786.73 | 1168.59 | - |
 | sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | rise | 18.6 | 1.0 | 74.86 | 19.46 | !A1&!S |
-| sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | rise | 283.1 | 22.4 | 230.30 | 102.65 | !A1&!S |
+| sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | rise | 283.1 | 22.4 | 230.28 | 102.60 | !A1&!S |
 | sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | rise | 2500.0 | 300.0 | 1252.07 | 1213.00 | A1&!S |
 | sg13g2_mux2_1 | A0->X | A1&!S | positive_unate | rise | 18.6 | 1.0 | 69.89 | 22.93 | !A1&!S |
-| sg13g2_mux2_1 | A0->X | A1&!S | positive_unate | rise | 283.1 | 22.4 | 227.63 | 104.62 | !A1&!S |
+| sg13g2_mux2_1 | A0->X | A1&!S | positive_unate | rise | 283.1 | 22.4 | 227.60 | 104.58 | !A1&!S |
 | sg13g2_mux2_1 | A0->X | A1&!S | positive_unate | rise | 2500.0 | 300.0 | 1254.83 | 1212.66 | A1&!S |
 | sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | fall | 18.6 | 1.0 | 94.59 | 28.19 | A1&!S |
-| sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | fall | 283.1 | 22.4 | 256.74 | 92.61 | !A1&!S |
+| sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | fall | 283.1 | 22.4 | 256.73 | 92.52 | !A1&!S |
 | sg13g2_mux2_1 | A0->X | !A1&!S | positive_unate | fall | 2500.0 | 300.0 | 1177.42 | 908.56 | !A1&!S |
 | sg13g2_mux2_1 | A0->X | A1&!S | positive_unate | fall | 18.6 | 1.0 | 101.53 | 22.70 | A1&!S |
-| sg13g2_mux2_1 | A0->X | A1&!S | positive_unate | fall | 283.1 | 22.4 | 254.51 | 86.31 | !A1&!S |
+| sg13g2_mux2_1 | A0->X | A1&!S | positive_unate | fall | 283.1 | 22.4 | 254.49 | 86.28 | !A1&!S |
 | sg13g2_mux2_1 | A0->X | A1&!S | positive_unate | fall | 2500.0 | 300.0 | 1156.93 | 909.05 | !A1&!S |
 | sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | rise | 18.6 | 1.0 | 74.67 | 19.36 | !A0&S |
-| sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | rise | 283.1 | 22.4 | 230.17 | 102.63 | !A0&S |
+| sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | rise | 283.1 | 22.4 | 230.15 | 102.58 | !A0&S |
 | sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | rise | 2500.0 | 300.0 | 1251.99 | 1213.00 | A0&S |
 | sg13g2_mux2_1 | A1->X | A0&S | positive_unate | rise | 18.6 | 1.0 | 70.05 | 22.88 | !A0&S |
-| sg13g2_mux2_1 | A1->X | A0&S | positive_unate | rise | 283.1 | 22.4 | 227.62 | 104.62 | !A0&S |
+| sg13g2_mux2_1 | A1->X | A0&S | positive_unate | rise | 283.1 | 22.4 | 227.60 | 104.57 | !A0&S |
 | sg13g2_mux2_1 | A1->X | A0&S | positive_unate | rise | 2500.0 | 300.0 | 1254.81 | 1212.66 | A0&S |
 | sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | fall | 18.6 | 1.0 | 94.49 | 28.23 | A0&S |
-| sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | fall | 283.1 | 22.4 | 256.75 | 92.60 | !A0&S |
+| sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | fall | 283.1 | 22.4 | 256.74 | 92.50 | !A0&S |
 | sg13g2_mux2_1 | A1->X | !A0&S | positive_unate | fall | 2500.0 | 300.0 | 1177.45 | 908.56 | !A0&S |
 | sg13g2_mux2_1 | A1->X | A0&S | positive_unate | fall | 18.6 | 1.0 | 101.63 | 22.76 | A0&S |
-| sg13g2_mux2_1 | A1->X | A0&S | positive_unate | fall | 283.1 | 22.4 | 254.58 | 86.33 | !A0&S |
+| sg13g2_mux2_1 | A1->X | A0&S | positive_unate | fall | 283.1 | 22.4 | 254.57 | 86.29 | !A0&S |
 | sg13g2_mux2_1 | A1->X | A0&S | positive_unate | fall | 2500.0 | 300.0 | 1156.99 | 909.05 | !A0&S |
 | sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 18.6 | 1.0 | 78.78 | 19.34 | A0&!A1 |
-| sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 283.1 | 22.4 | 231.06 | 102.12 | A0&!A1 |
+| sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 283.1 | 22.4 | 231.05 | 102.07 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | rise | 2500.0 | 300.0 | 1263.13 | 1212.04 | !A0&A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | rise | 18.6 | 1.0 | 111.12 | 19.50 | A0&!A1 |
-| sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | rise | 283.1 | 22.4 | 254.48 | 100.86 | A0&!A1 |
+| sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | rise | 283.1 | 22.4 | 254.43 | 100.82 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | rise | 2500.0 | 300.0 | 1185.63 | 1208.90 | !A0&A1 |
 | sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | fall | 18.6 | 1.0 | 107.81 | 22.69 | A0&!A1 |
-| sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | fall | 283.1 | 22.4 | 252.83 | 85.69 | A0&!A1 |
+| sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | fall | 283.1 | 22.4 | 252.81 | 85.64 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | !A0&A1 | positive_unate | fall | 2500.0 | 300.0 | 1137.45 | 907.62 | !A0&A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 18.6 | 1.0 | 133.70 | 22.75 | A0&!A1 |
-| sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 283.1 | 22.4 | 276.54 | 83.79 | A0&!A1 |
+| sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 283.1 | 22.4 | 276.50 | 83.76 | A0&!A1 |
 | sg13g2_mux2_1 | S->X | A0&!A1 | negative_unate | fall | 2500.0 | 300.0 | 1098.66 | 902.08 | !A0&A1 |
 | sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 18.6 | 1.0 | 24.71 | 17.51 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 283.1 | 22.4 | 194.23 | 138.40 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 283.1 | 22.4 | 194.26 | 138.33 | B&C |
 | sg13g2_nand3_1 | A->Y | B&C | negative_unate | rise | 2500.0 | 300.0 | 1926.04 | 1448.00 | B&C |
 | sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 18.6 | 1.0 | 43.11 | 36.11 | B&C |
-| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 283.1 | 22.4 | 267.52 | 216.20 | B&C |
+| sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 283.1 | 22.4 | 267.53 | 216.20 | B&C |
 | sg13g2_nand3_1 | A->Y | B&C | negative_unate | fall | 2500.0 | 300.0 | 2737.21 | 2437.37 | B&C |
 | sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 18.6 | 1.0 | 28.91 | 21.71 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 283.1 | 22.4 | 200.16 | 140.55 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 283.1 | 22.4 | 200.18 | 140.44 | A&C |
 | sg13g2_nand3_1 | B->Y | A&C | negative_unate | rise | 2500.0 | 300.0 | 1931.61 | 1451.08 | A&C |
 | sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 18.6 | 1.0 | 54.08 | 36.14 | A&C |
-| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 283.1 | 22.4 | 273.50 | 212.59 | A&C |
+| sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 283.1 | 22.4 | 273.50 | 212.52 | A&C |
 | sg13g2_nand3_1 | B->Y | A&C | negative_unate | fall | 2500.0 | 300.0 | 2695.14 | 2426.35 | A&C |
 | sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 18.6 | 1.0 | 30.92 | 25.38 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 283.1 | 22.4 | 204.81 | 142.39 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 283.1 | 22.4 | 204.81 | 142.27 | A&B |
 | sg13g2_nand3_1 | C->Y | A&B | negative_unate | rise | 2500.0 | 300.0 | 1936.85 | 1453.80 | A&B |
 | sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 18.6 | 1.0 | 58.89 | 36.13 | A&B |
-| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 283.1 | 22.4 | 270.19 | 210.51 | A&B |
+| sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 283.1 | 22.4 | 270.18 | 210.46 | A&B |
 | sg13g2_nand3_1 | C->Y | A&B | negative_unate | fall | 2500.0 | 300.0 | 2579.22 | 2427.16 | A&B |
 | sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 18.6 | 1.0 | 69.41 | 31.43 | !B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 283.1 | 22.4 | 285.89 | 203.19 | !B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 283.1 | 22.4 | 285.88 | 203.18 | !B |
 | sg13g2_xor2_1 | A->X | !B | positive_unate | rise | 2500.0 | 300.0 | 2139.45 | 2425.74 | B |
 | sg13g2_xor2_1 | A->X | B | negative_unate | rise | 18.6 | 1.0 | 58.22 | 39.19 | !B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 283.1 | 22.4 | 270.62 | 219.80 | !B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | rise | 283.1 | 22.4 | 270.63 | 219.74 | !B |
 | sg13g2_xor2_1 | A->X | B | negative_unate | rise | 2500.0 | 300.0 | 2567.61 | 2490.40 | B |
 | sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 18.6 | 1.0 | 87.36 | 21.98 | !B |
-| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 283.1 | 22.4 | 221.33 | 85.83 | B |
+| sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 283.1 | 22.4 | 221.31 | 85.79 | B |
 | sg13g2_xor2_1 | A->X | !B | positive_unate | fall | 2500.0 | 300.0 | 1034.59 | 909.70 | B |
 | sg13g2_xor2_1 | A->X | B | negative_unate | fall | 18.6 | 1.0 | 43.26 | 29.50 | !B |
-| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 283.1 | 22.4 | 231.40 | 158.60 | B |
+| sg13g2_xor2_1 | A->X | B | negative_unate | fall | 283.1 | 22.4 | 231.41 | 158.46 | B |
 | sg13g2_xor2_1 | A->X | B | negative_unate | fall | 2500.0 | 300.0 | 2179.24 | 1743.50 | B |
 | sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 18.6 | 1.0 | 73.16 | 39.20 | !A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 283.1 | 22.4 | 274.29 | 210.26 | !A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 283.1 | 22.4 | 274.28 | 210.26 | !A |
 | sg13g2_xor2_1 | B->X | !A | positive_unate | rise | 2500.0 | 300.0 | 2085.45 | 2431.52 | A |
 | sg13g2_xor2_1 | B->X | A | negative_unate | rise | 18.6 | 1.0 | 49.46 | 31.12 | !A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 283.1 | 22.4 | 260.68 | 211.97 | !A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | rise | 283.1 | 22.4 | 260.67 | 211.92 | !A |
 | sg13g2_xor2_1 | B->X | A | negative_unate | rise | 2500.0 | 300.0 | 2557.45 | 2481.34 | A |
 | sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 18.6 | 1.0 | 78.61 | 22.03 | !A |
-| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 283.1 | 22.4 | 215.94 | 87.09 | A |
+| sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 283.1 | 22.4 | 215.92 | 87.04 | A |
 | sg13g2_xor2_1 | B->X | !A | positive_unate | fall | 2500.0 | 300.0 | 1035.58 | 910.86 | A |
 | sg13g2_xor2_1 | B->X | A | negative_unate | fall | 18.6 | 1.0 | 37.63 | 29.51 | !A |
-| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 283.1 | 22.4 | 234.09 | 164.83 | A |
+| sg13g2_xor2_1 | B->X | A | negative_unate | fall | 283.1 | 22.4 | 234.12 | 164.77 | A |
 | sg13g2_xor2_1 | B->X | A | negative_unate | fall | 2500.0 | 300.0 | 2261.36 | 1771.39 | A |
 
 ## Grid
@@ -144,19 +144,19 @@ The between-point ratio is the worst miss of bilinear interpolation at the middl
 
 ## Performance
 
-Each cell runs in one worker process with one libngspice on one core, which loads the cell's testbench once and runs the NLDM points and then the pulse trains on it. Wall times are the worker's own; the channel fit runs on the same core after the trains.
+Each cell runs in one worker process with one libngspice on one core, which loads the cell's testbench once and runs the NLDM points and then the pulse runs on it. Runs per point count every NLDM transient, pilots and repeats included, and the repeats are the points run a second time because their own window or step did not hold. Wall times are the worker's own; the channel fit runs on the same core after the pulses, and the job is all three.
 
-| cell | NLDM points | runs per point | NLDM runs per second per core | tables s | pulse runs | pulse runs per second per core | pulse trains s | channel fit s |
-|---|---|---|---|---|---|---|---|---|
-| sg13g2_a21oi_1 | 1095 | 4.18 | 24.8 | 185 | 342 | 0.92 | 371 | 19 |
-| sg13g2_buf_8 | 219 | 4.28 | 29.1 | 32 | 66 | 1.23 | 54 | 4 |
-| sg13g2_inv_2 | 219 | 4.07 | 41.2 | 22 | 66 | 1.37 | 48 | 4 |
-| sg13g2_mux2_1 | 1314 | 4.22 | 11.8 | 470 | 396 | 0.56 | 707 | 19 |
-| sg13g2_nand3_1 | 657 | 4.15 | 24.4 | 112 | 210 | 0.86 | 243 | 10 |
-| sg13g2_xor2_1 | 876 | 4.20 | 14.7 | 251 | 285 | 0.61 | 467 | 16 |
+| cell | NLDM points | runs per point | pilot runs | repeats | NLDM runs per second per core | tables s | pulse runs | pulse runs per second per core | pulse runs s | channel fit s | job s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_a21oi_1 | 1095 | 2.25 | 274 | 0 | 26.3 | 94 | 790 | 7.95 | 99 | 23 | 216 |
+| sg13g2_buf_8 | 219 | 2.18 | 40 | 0 | 26.4 | 18 | 158 | 19.46 | 8 | 3 | 30 |
+| sg13g2_inv_2 | 219 | 2.18 | 40 | 0 | 51.6 | 9 | 158 | 35.87 | 4 | 3 | 17 |
+| sg13g2_mux2_1 | 1314 | 2.18 | 240 | 0 | 11.1 | 259 | 948 | 5.01 | 189 | 25 | 473 |
+| sg13g2_nand3_1 | 657 | 2.22 | 147 | 0 | 25.5 | 58 | 474 | 7.61 | 62 | 10 | 130 |
+| sg13g2_xor2_1 | 876 | 2.23 | 202 | 0 | 15.4 | 127 | 632 | 5.12 | 124 | 15 | 266 |
 
 ## Kit median
 
 The median error of our delays and slews against the kit's own tables at this corner, as sign-off computes it (the specification allows 25% on plain netlists).
 
-- `kit_median_error_typ_1p20V_25C_plain_pct` = 2.80%
+- `kit_median_error_typ_1p20V_25C_plain_pct` = 2.81%
