@@ -4,17 +4,17 @@ Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it mea
 
 ## Commands
 
-Set up (Debian, as root), then measure one cell at the nominal corner. That takes about a minute and a half on one core (101 s here, beside a sign-off run), and writes the corner's files from the fresh record and the committed records of the other five cells:
+Set up (Debian, as root), then measure one cell at the nominal corner. That takes under half a minute on one core (27 s here, beside a CI run on two other cores), and writes the corner's files from the fresh record and the committed records of the other five cells:
 
     bash .ci/setup
     .venv/bin/efidel run --corner typ_1p20V_25C --cells sg13g2_inv_2
 
 It prints a line for the cell it ran, its misses, one line for the cells that came from `models/`, and the files it wrote:
 
-    sg13g2_inv_2 typ_1p20V_25C: tables 38 s, channels 60 s, 1 released, 2 missed
-    miss exp/typ_1p20V_25C/sg13g2_inv_2/A-Y: channel 4.40 times the bound; pulse high 2.67 times the bound; ...
-    miss hill/typ_1p20V_25C/sg13g2_inv_2/A-Y: channel 8.23 times the bound; channel first-edge 2.67 times ...
-    typ_1p20V_25C: 5 cells not run, from models: 1 released, 56 missed
+    sg13g2_inv_2 typ_1p20V_25C: tables 16 s, channels 10 s, 1 released, 2 missed
+    miss exp/typ_1p20V_25C/sg13g2_inv_2/A-Y: channel 4.41 times the bound; pulse high 2.63 times the bound; ...
+    miss hill/typ_1p20V_25C/sg13g2_inv_2/A-Y: channel 8.29 times the bound; channel first-edge 2.68 times ...
+    typ_1p20V_25C: 5 cells not run, from models: 2 released, 55 missed
     wrote build/liberty/efidel_typ_1p20V_25C.lib
     wrote build/channels/typ_1p20V_25C.json
 
@@ -22,11 +22,11 @@ Run the tests:
 
     .venv/bin/python -m pytest -q
 
-The main job characterises all six cells at both corners, which took 26 minutes on 8 cores in the committed run (`models/CORNER.run.json`):
+The main job characterises all six cells at both corners, which took 12 min 23 s on 8 cores in the committed run, its longest job (sg13g2_mux2_1 at typ_0p90V_25C) 12 min 20 s of it on one core (`models/CORNER.run.json`):
 
     .venv/bin/efidel run --corner typ_1p20V_25C typ_0p90V_25C
 
-`efidel run` gives each cell at each corner one worker process, all in one pool, which loads the cell's testbench once, measures its NLDM tables and then the pulse samples of every arc state, proves their time step against a 0.2 ps run, and fits every channel instance and its pulse shift to them. It writes `build/char/CORNER/CELL.json` (the measured tables), `build/channels/CORNER/CELL.json` (the edge times of every pulse, the step proof and the fits), one run folder per cell under `build/runs/`, holding the deck as loaded and the ngspice log, and then each corner's files: `build/liberty/efidel_CORNER.lib`, the released channel file `build/channels/CORNER.json`, the listed misses in `build/channels/CORNER.missed.json` and the figures of both in `build/channels/CORNER.figures.json`. It stops with an error when a channel misses without a row in `signoff/pending`, when a listed channel now passes, and when a row's figure is more than 0.05 from the measured one. A corner's files always hold all six cells: with `--cells`, the cells not run come from the committed records in `--models` (by default `models`), or else from the build, which is how CI builds the library, and a cell found in neither stops the command before any ngspice run. `--proof-cells` names the cells whose arc states run the step proof (every cell run, by default).
+`efidel run` gives each cell at each corner one worker process, all in one pool, which loads the cell's testbench once, measures its NLDM tables and then the pulse samples of every arc state, each pulse in a transient of its own from the operating point, proves their time step against a 0.2 ps run, and fits every channel instance and its pulse shift to them. It writes `build/char/CORNER/CELL.json` (the measured tables), `build/channels/CORNER/CELL.json` (the edge times of every pulse, the step proof and the fits), one run folder per cell under `build/runs/`, holding the deck as loaded and the ngspice log, and then each corner's files: `build/liberty/efidel_CORNER.lib`, the released channel file `build/channels/CORNER.json`, the listed misses in `build/channels/CORNER.missed.json` and the figures of both in `build/channels/CORNER.figures.json`. It stops with an error when a channel misses without a row in `signoff/pending`, when a listed channel now passes, and when a row's figure is more than 0.05 from the measured one. A corner's files always hold all six cells: with `--cells`, the cells not run come from the committed records in `--models` (by default `models`), or else from the build, which is how CI builds the library, and a cell found in neither stops the command before any ngspice run. `--proof-cells` names the cells whose arc states run the step proof (every cell run, by default).
 
 | command | what it does |
 |---|---|

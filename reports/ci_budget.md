@@ -1,40 +1,57 @@
 # CI budget
 
-Measured by `.ci/run` on a clean clone of commit faefd95 with an empty HOME and `CI=true`, pinned to two cores (`taskset -c 0,1`) on this project's 8-core machine, on 2026-12-22. The stage times are the ones that `.ci/run` prints, and the cell figures are the `performance` fields of the records that the run wrote. The run ended green after 21 min 37 s, with SIGNOFF PASS. That is inside the limit of 60 minutes, below the plan's 35 for one run and above the sample's target of 10 minutes.
+Measured by `.ci/run` on clean clones of main with an empty HOME and `CI=true`, pinned to two cores (`taskset -c 0,1`) on this project's 8-core machine, on 2026-12-22. The stage times are the ones that `.ci/run` prints, the cell figures are the `performance` fields of the records that the run wrote, and the sign-off figures come from its `report.json` and the benches' own logs. The first run, on commit fee79b4, ended green after 8 min 22 s with SIGNOFF PASS, against the plan's 35 minutes for one run and the limit of 60.
 
 | stage | ends at | takes |
 |---|---|---|
-| setup | 0 min 17 s | 17 s |
-| `efidel stamps`, the sample and the tests (700 tests) beside it | 9 min 47 s | 9 min 30 s |
-| `efidel map` onto both libraries | 9 min 49 s | 2 s |
-| `signoff run`, the corner check and the pending list | 21 min 36 s | 11 min 47 s |
+| setup | 0 min 22 s | 22 s |
+| `efidel stamps`, the sample and the tests (744 tests) beside it | 5 min 16 s | 4 min 54 s |
+| `efidel map` onto both libraries | 5 min 17 s | 1 s |
+| `signoff run`, the corner check and the pending list | 8 min 22 s | 3 min 5 s |
 
-The sample is the list in `.ci/sample`, one `efidel run` per corner, both side by side, each with two workers, and the tests ran beside them as a fifth process (223 s).
+The sample is the list in `.ci/sample`, one `efidel run` per corner, both side by side, each with two workers, and the tests ran beside them as a fifth process (185 s). The tables run on the committed grid, without the between-point check.
 
-| corner | cell | grid | NLDM points | NLDM runs | tables s | pulse trains and step proof s | channel fit s | total s |
+| corner | cell | grid | NLDM points | NLDM runs per point | tables s | pulse runs and step proof s | channel fit s | total s |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_2 | 10 x 12 | 120 | 488 | 25 | 104 | 10 | 139 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | 10 x 12 | 600 | 2518 | 139 | 164 | 17 | 321 |
-| typ_0p90V_25C | sg13g2_inv_2 | 16 x 16 | 256 | 1053 | 39 | 69 | 7 | 115 |
-| typ_0p90V_25C | sg13g2_xor2_1 | 11 x 13 | 572 | 2556 | 301 | 247 | 15 | 563 |
+| typ_1p20V_25C | sg13g2_inv_2 | 10 x 12 | 120 | 2.33 | 24 | 20 | 12 | 57 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | 10 x 12 | 600 | 2.46 | 107 | 45 | 20 | 171 |
+| typ_0p90V_25C | sg13g2_inv_2 | 16 x 16 | 256 | 2.36 | 36 | 16 | 9 | 62 |
+| typ_0p90V_25C | sg13g2_xor2_1 | 11 x 13 | 572 | 2.46 | 226 | 45 | 14 | 286 |
 
-The four jobs hold 1138 s of work, so two cores need at least 9.5 minutes, and the run took 9 min 30 s with the tests beside it. Only sg13g2_inv_2 runs its step proof in CI; the other cells take the committed proof.
+The four jobs hold 576 s of work, against 1138 s in the first run of the narrower sample (commit faefd95), when the tables took 4.2 to 4.5 runs per point and the pulses ran in trains. The runs per point of the sample lie above those of the committed run (2.10 to 2.25), because a committed grid has no between-point rows, whose points are predicted from the grid without pilots.
 
 ## Sign-off
 
 | check | takes |
 |---|---|
-| logic, both corners | 318 s |
-| arcs, both corners (623 items) | 340 s |
-| spec: the channels and pulses benches at both corners | 359 s |
-| faults: the a21oi edge swap and the shift sign | 347 s |
+| logic, both corners | 76 s |
+| arcs, both corners (623 items) | 81 s |
+| spec: the channels and pulses benches at both corners | 72 s |
+| faults: the a21oi edge swap and the shift sign | 103 s |
 
-The checks other than the faults run side by side, so their times overlap, and the faults follow them. The benches' own wall times were 173 s (channels, 80 runs) and 134 s (pulses, 246 runs) at typ_1p20V_25C and 181 s and 174 s at typ_0p90V_25C, each on two workers. Each fault runs the channels bench again at both corners: 150 s and 189 s for the a21oi edge swap, 131 s and 189 s for the shift sign. The benches' figures are in `reports/playback_typ_1p20V_25C.md` and `reports/playback_typ_0p90V_25C.md`.
+The checks other than the faults run side by side, so their times overlap, and the faults follow them. Timed alone on two cores with an empty HOME (commit 5314f0c, the library of the previous committed run), logic took 3.4 s and arcs 15.8 s, so most of their time here is spent waiting beside the benches. The benches' own wall times were 41.5 s (channels) and 23.3 s (pulses) at typ_1p20V_25C and 41.3 s and 27.1 s at typ_0p90V_25C, each on two workers. Each fault runs the channels bench again at both corners: 53.5 s and 41.6 s for the a21oi edge swap (its spec check 99 s), and 43.4 s and 46.0 s for the shift sign (94 s). Sign-off as a whole took 3 min 5 s, against its target of 15 minutes. The benches' figures are in `reports/playback_typ_1p20V_25C.md` and `reports/playback_typ_0p90V_25C.md`.
 
-## A second run
+## The committed run
 
-The same run on a clean clone of commit 480b89e, whose sources are those of faefd95 (it changed only this report and a pending row), ended green after 22 min 18 s: setup at 0 min 16 s, the sample and the tests at 9 min 40 s, mapping at 9 min 42 s and sign-off at 22 min 17 s (logic 332 s, arcs 346 s, spec 376 s, faults 378 s). The two runs lay 41 s apart.
+`efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8` took 12 min 23 s on eight cores, against 25 min 59 s before this change and 59 min at issue 15. Each job is one cell at one corner on one loaded testbench, and the run ends with its longest job. The figures are the `performance` fields of `models/CORNER.run.json`.
+
+| corner | cell | NLDM points | runs per point | tables s | pulse runs and step proof s | channel fit s | job s |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_2 | 219 | 2.18 | 9 | 4 | 3 | 17 |
+| typ_1p20V_25C | sg13g2_nand3_1 | 657 | 2.22 | 58 | 62 | 10 | 130 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | 1095 | 2.25 | 94 | 99 | 23 | 216 |
+| typ_1p20V_25C | sg13g2_xor2_1 | 876 | 2.23 | 127 | 124 | 15 | 266 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 1314 | 2.18 | 259 | 189 | 25 | 473 |
+| typ_1p20V_25C | sg13g2_buf_8 | 219 | 2.18 | 18 | 8 | 3 | 30 |
+| typ_0p90V_25C | sg13g2_inv_2 | 535 | 2.10 | 22 | 6 | 3 | 32 |
+| typ_0p90V_25C | sg13g2_nand3_1 | 1215 | 2.15 | 124 | 110 | 10 | 245 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | 2675 | 2.13 | 260 | 137 | 18 | 414 |
+| typ_0p90V_25C | sg13g2_xor2_1 | 1124 | 2.21 | 199 | 176 | 13 | 388 |
+| typ_0p90V_25C | sg13g2_mux2_1 | 1686 | 2.17 | 432 | 287 | 21 | 740 |
+| typ_0p90V_25C | sg13g2_buf_8 | 219 | 2.22 | 26 | 12 | 4 | 42 |
+
+The longest job, sg13g2_mux2_1 at typ_0p90V_25C, took 740 s against 3534 s at issue 15 and 1555 s before this change. Nearly half of its table points (138 of 281 per arc state) are still between-point checks. A screen that measured only the cells where a cubic estimate from the grid called for it was tried on sg13g2_inv_2 at 0.9 V and dropped, because the estimate lay up to 0.64 of the limit from ngspice and the screen would have skipped cells up to 0.46.
 
 ## Before this change
 
-The same run took 55 min 0 s (commit c8ddec6) and 59 min 10 s (commit d87d929) on clean clones pinned to two cores, with a sample of sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_a21oi_1 at both corners in one pool (32 min 43 s and 35 min 18 s with the tests beside it) and sign-off 21 min 41 s and 23 min 22 s. The narrower sample of `.ci/sample` leaves out sg13g2_xor2_1 at typ_1p20V_25C and sg13g2_a21oi_1 at typ_0p90V_25C, which held 1862 s of the 3798 s of work there. The rest of the gain is not the change's: on this day the same measurements ran about twice as fast as in those runs (the pulse trains of sg13g2_xor2_1 at typ_0p90V_25C 247 s against 537 s, and the committed run of both corners 26 min against 59 min on eight cores), and so did sign-off's logic, arcs and benches, whose work is the same apart from the near widths. The times of different days are therefore not comparable, and a later run on a slower day may take up to twice these.
+CI took 21 min 37 s and 22 min 18 s on the same machine at commits faefd95 and 480b89e, and 55 min 0 s and 59 min 10 s before the narrower sample (commits c8ddec6 and d87d929). On one day the same measurements ran about twice as fast as on another, so the times of different days are not comparable, and a later run on a slower day may take up to twice these.
