@@ -31,6 +31,10 @@ The four jobs hold 576 s of work, against 1138 s in the first run of the narrowe
 
 The checks other than the faults run side by side, so their times overlap, and the faults follow them. Timed alone on two cores with an empty HOME (commit 5314f0c, the library of the previous committed run), logic took 3.4 s and arcs 15.8 s, so most of their time here is spent waiting beside the benches. The benches' own wall times were 41.5 s (channels) and 23.3 s (pulses) at typ_1p20V_25C and 41.3 s and 27.1 s at typ_0p90V_25C, each on two workers. Each fault runs the channels bench again at both corners: 53.5 s and 41.6 s for the a21oi edge swap (its spec check 99 s), and 43.4 s and 46.0 s for the shift sign (94 s). Sign-off as a whole took 3 min 5 s, against its target of 15 minutes. The benches' figures are in `reports/playback_typ_1p20V_25C.md` and `reports/playback_typ_0p90V_25C.md`.
 
+## A second run
+
+The same run on a clean clone of commit 1e23d90, whose sources are those of fee79b4 (it changed reports, the README, the method note and the pending list), ended green after 7 min 22 s: setup at 0 min 14 s, the sample and the tests (744 passed in 173 s) at 4 min 0 s, mapping at 4 min 2 s and sign-off at 7 min 21 s (logic 78 s, arcs 85 s, spec 76 s, faults 114 s). The benches took 44.5 s and 22.8 s at typ_1p20V_25C and 45.6 s and 26.0 s at typ_0p90V_25C, and the faults' replays of the channels bench 65.6 s and 40.6 s (the a21oi edge swap) and 46.9 s and 46.7 s (the shift sign). The two runs lay 60 s apart, both under the plan's 35 minutes.
+
 ## The committed run
 
 `efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8` took 12 min 23 s on eight cores, against 25 min 59 s before this change and 59 min at issue 15. Each job is one cell at one corner on one loaded testbench, and the run ends with its longest job. The figures are the `performance` fields of `models/CORNER.run.json`.
