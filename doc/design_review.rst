@@ -696,6 +696,10 @@ CI stood within a minute of its 60 on two cores, and the committed run of both c
      - medium
      - The wide pulse is checked when the driver's second ramp starts, before the input moves, and the check at the stop runs before the edges are read, so a short window is always a settle error.
      - ``tests/test_pulses.py`` (2.01 and 1.99% of the supply at the stop and at the second edge, both senses, a real run with a short tail)
+   * - Once the pulse runs took one step, the fit's two bisections of the smallest pulse (14 steps, then again from a bracket 0.5 ps either side) both ran at it, and the second repeated part of the first: 23 runs per polarity where one bisection to the same 0.04 ps takes 18 at 2.3 ns.
+     - low
+     - One bisection from 1 ps to the wide pulse's width, halved until the bracket is narrower than 0.04 ps, gives the driver width, its pulse and the widest pulse that died.
+     - ``tests/test_pulses.py`` (the count of runs, a pulse just past the resolution below the result dies, a garbled resolution) and the committed run
    * - Finding 25: nothing brought sign-off down to its target, and the logic and arcs checks had only been timed beside the benches (329 to 669 s).
      - medium
      - Timed alone on two cores with an empty HOME, logic took 3.4 s and arcs 15.8 s (commit 5314f0c, 2026-12-22), so the earlier figures, taken while the benches ran beside them, were not their own cost. Sign-off's time is the benches' and the faults' replays of them, which the pulse runs from the operating point cut.

@@ -108,14 +108,14 @@ Time step of the pulse runs
 
 Near the cancellation point the output is a runt whose 50% crossing moves with the time grid. Every pulse run takes the NLDM rule's largest step from the pilot's delays and transitions (the tightest arc limit, at most 20 ps) with a truncation-error tolerance of 0.01 against the deck's 0.15, so the step grows between edges and stays fine on them. The tolerance is set with ``option trtol`` before each transient. A tolerance of 0.02 at the same largest step failed the proof on sg13g2_a21oi_1 B1 with A1 and A2 low at 0.9 V (a low-pulse sample 0.206 of the bound off), and 0.01 passed it at 0.096, in 26.7 s for the arc state with its proof against 37.6 s at a largest step of 2 ps and 45.8 s at 1 ps (probe on this machine). Every step is rounded to three significant digits where it is chosen, and the ``tran`` line writes exactly that number, so the deck and the record hold the same step. The deck used to write the step to four digits while the record held more (4.872 against 4.8724 ps), which alone moved samples of sg13g2_xor2_1 A with B high near cancellation by up to 0.30 of the bound.
 
-A step proof per arc state and polarity (``efidel/convergence.py``) shows that the step converges where it matters. The fit's own smallest pulse and the three fitted widths nearest it, run at the working step, are run again at a largest step of 0.2 ps from the same driver widths and at the same tolerance, so that the proof judges the very samples that the fit uses. Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each working-step sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over the bound of its own 0.2 ps sample, as the floor judges its pairs. The curve starts at the threshold, at the widest 0.2 ps pulse that died, where the output width is zero, and a runt whose delay lies below every delay of the curve is judged by its distance from that edge. No curve bridges a width that dies between two that propagate. sg13g2_xor2_1 B with A low at 1.2 V, for example, kills a pulse about 2.5 ps wider than its smallest one and passes the next. The smallest pulse is bisected again at 0.2 ps as the fit bisects it at the working step, from a bracket 0.5 ps either side of the fit's width that is checked at both ends first and widened fourfold when it misses, down to 0.04 ps, and the two widths at the cell's input are compared. A width that propagates at one step only is a threshold difference, which that comparison judges. Every figure must lie within a fifth of the bound. Every committed run proves every arc state, and the verdict is kept in the record. An arc state that fails the proof, or has none, releases none of its channels, which stand in ``signoff/pending`` as ``channel:NAME/unproven`` with the proof's figure in the reason. CI proves sg13g2_inv_2 at both corners, one arc state per corner, and the other cells of its sample take the proof of the committed run, whose stamp must be that of the same sources.
+A step proof per arc state and polarity (``efidel/convergence.py``) shows that the step converges where it matters. The fit's own smallest pulse and the three fitted widths nearest it, run at the working step, are run again at a largest step of 0.2 ps from the same driver widths and at the same tolerance, so that the proof judges the very samples that the fit uses. Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each working-step sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over the bound of its own 0.2 ps sample, as the floor judges its pairs. The curve starts at the threshold, at the widest 0.2 ps pulse that died, where the output width is zero, and a runt whose delay lies below every delay of the curve is judged by its distance from that edge. No curve bridges a width that dies between two that propagate. sg13g2_xor2_1 B with A low at 1.2 V, for example, kills a pulse about 2.5 ps wider than its smallest one and passes the next. The smallest pulse is bisected again at 0.2 ps, from a bracket 0.5 ps either side of the fit's width that is checked at both ends first and widened fourfold when it misses, down to 0.04 ps, and the two widths at the cell's input are compared. A width that propagates at one step only is a threshold difference, which that comparison judges. Every figure must lie within a fifth of the bound. Every committed run proves every arc state, and the verdict is kept in the record. An arc state that fails the proof, or has none, releases none of its channels, which stand in ``signoff/pending`` as ``channel:NAME/unproven`` with the proof's figure in the reason. CI proves sg13g2_inv_2 at both corners, one arc state per corner, and the other cells of its sample take the proof of the committed run, whose stamp must be that of the same sources.
 
 At the characteristic point of an earlier committed run (``reports/step_proof.md``, a study on this machine with the pulses in trains), the NLDM rule's steps (2 to 9.9 ps) at the deck's tolerance left samples up to 0.46 of the bound off at 1.2 V and 0.85 at 0.9 V, and a fixed 1 ps step passed every arc state. The pulse runs took that 1 ps step until the pulses ran from the operating point.
 
 Samples and fit
 ~~~~~~~~~~~~~~~
 
-For each polarity, a 14-step bisection of the driver's pulse width brackets the smallest pulse that moves the output through 50%, from 1 ps to the wide pulse's width, both ends checked first, and a second bisection from a bracket 0.5 ps either side finds it to 0.04 ps. The fitted widths follow, 24 of them from that width to 20 times it, and then the unseen widths halfway between fitted ones and three more between the smallest pulse and the first fitted width above it, at 0.05, 0.15 and 0.3 of the way in driver width. Each is a run of its own. The error of a channel grows fastest next to its smallest pulse: a held-back probe (its own deck, seed 52081) put the released free channel of sg13g2_inv_2 A at 0.9 V 1.07 times the bound off on a low pulse only 0.14 ps above its smallest, where no unseen width of the fit or the benches lay. A near pulse that dies in the cell agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's width, over the bound, counts in the unseen ratio, as the channels bench counts it. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the wide pulses, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the steady delay of the first edge, from the wide pulse of the same polarity. A channel whose first edge takes its steady delay then puts out exactly the measured width.
+For each polarity, a bisection of the driver's pulse width finds the smallest pulse that moves the output through 50%, from 1 ps to the wide pulse's width, both ends checked first, until the bracket is narrower than 0.04 ps (16 halvings at 2 ns). It used to run 14 steps at a coarser step and then bisect again around that width at the pulse step, and once both ran at one step the second repeated part of the first. The fitted widths follow, 24 of them from that width to 20 times it, and then the unseen widths halfway between fitted ones and three more between the smallest pulse and the first fitted width above it, at 0.05, 0.15 and 0.3 of the way in driver width. Each is a run of its own. The error of a channel grows fastest next to its smallest pulse: a held-back probe (its own deck, seed 52081) put the released free channel of sg13g2_inv_2 A at 0.9 V 1.07 times the bound off on a low pulse only 0.14 ps above its smallest, where no unseen width of the fit or the benches lay. A near pulse that dies in the cell agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's width, over the bound, counts in the unseen ratio, as the channels bench counts it. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the wide pulses, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the steady delay of the first edge, from the wide pulse of the same polarity. A channel whose first edge takes its steady delay then puts out exactly the measured width.
 
 The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit, and neither are the halfway and near widths. Every fit records whether it converged, its evaluation count and its cost, and a fit that stops at its evaluation limit is never released (``channel:NAME/unconverged`` in ``signoff/pending``). The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. ``efidel fit --refit`` fits every instance again to the pulses of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
 

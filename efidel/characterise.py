@@ -15,7 +15,6 @@ from .testbench import CharacterisationError, Testbench
 
 # stimulus and settings
 QUIET_MIN = 2e-9
-QUIET_TRIES = 3
 PILOT_TRIES = 5
 FIRST_EDGE = 10e-12
 PILOT_STEP = 20e-12

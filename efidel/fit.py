@@ -13,13 +13,14 @@ from . import arcs as arc_rules
 from . import convergence, pulses, stamp
 from .channels import (INSTANCES, NO_SHIFT, fit_shift, from_dict, involution_floor, involution_residual, involution_samples,
                        smallest_pulse)
-from .characterise import PILOT_STEP, QUIET_MIN, QUIET_TRIES, CharacterisationError, fine_step, limit, quiet_needed
+from .characterise import PILOT_STEP, QUIET_MIN, CharacterisationError, fine_step, limit, quiet_needed
 
 HOLD_EVERY = 3
 # unseen widths between the smallest pulse and the first fitted width above it, as fractions of the driver's
 # step there; the error grows fastest next to the smallest pulse, and the halfway width lies at 0.5
 NEAR_FRACTIONS = (0.05, 0.15, 0.3)
 PROOF_WIDTHS = 4  # the smallest pulse's width and the three nearest it
+WIDE_TRIES = 3
 POLARITIES = ("high", "low")
 
 # characteristic point and counts
@@ -122,13 +123,13 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
 
     # the steady state at the samples' step, with a width and tail from its own delays
     step = fine_step([*steady.values(), *transition.values()])
-    for _ in range(QUIET_TRIES):
+    for _ in range(WIDE_TRIES):
         tail = window(steady.values(), transition.values())
         wide, steady, transition = steady_state(bench, arc, slew, load, step, tail, f"{where}, steady")
         if window(steady.values(), transition.values()) <= tail:
             break
     else:
-        raise CharacterisationError(f"{bench.cell} {where}: the wide pulse's width still grows after {QUIET_TRIES} runs; "
+        raise CharacterisationError(f"{bench.cell} {where}: the wide pulse's width still grows after {WIDE_TRIES} runs; "
                                     f"log {bench.log}")
 
     trains, proofs = {}, {}
@@ -136,9 +137,8 @@ def measure_arc(bench, arc, slew, load, proof=True, committed=None):
         label = f"{where}, {polarity} pulses"
         first_edge = edges(arc.sense, polarity)[0]
 
-        # the coarse bisection only brackets the smallest pulse, which a fine one then finds
-        driver, _ = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, tail, slew, load, step, label, tail)
-        driver, found, below = convergence.smallest_near(bench, arc, polarity, driver, slew, load, step, label, tail)
+        driver, found, below = pulses.smallest_pulse(bench, arc, polarity, NARROWEST, tail, slew, load, step, label, tail,
+                                                     convergence.RESOLUTION)
         widths = pulses.train_widths(driver, TRAIN_WIDTHS)
         train = bench.run(arc, polarity, widths, slew, load, step, label, tail)
         fitted = [w for k, w in enumerate(widths) if not held_out(k)]

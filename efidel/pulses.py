@@ -9,7 +9,6 @@ from . import measure, ngspice
 from .characterise import FIRST_EDGE, Bench, round_step
 from .testbench import CharacterisationError, Testbench
 
-BISECTION_STEPS = 14
 PILOT_TRIES = 5
 # truncation-error tolerance of every pulse run, so that the step grows between edges and stays fine on them
 PULSE_TRTOL = 0.01
@@ -226,10 +225,11 @@ class CellBench(PulseBench, Bench):
     """Both stages of a cell on one loaded deck, so its models are read once per corner."""
 
 
-def smallest_pulse(bench, arc, polarity, low, high, slew, load, step, where, tail):
-    """Bisection of the driver's input width, a fixed count of steps from a bracket checked at both ends.
+def smallest_pulse(bench, arc, polarity, low, high, slew, load, step, where, tail, resolution):
+    """Bisection of the driver's input width from a bracket checked at both ends, until it is narrower than resolution.
 
-    Returns (driver width, pulse at the cell) at the smallest width found that propagates.
+    Returns the driver width of the narrowest pulse found that propagates, its pulse at the cell and the pulse
+    of the bracket's low end, the widest that died.
     """
     def one(width):
         return bench.run(arc, polarity, [width], slew, load, step, where, tail)[0]
@@ -239,14 +239,16 @@ def smallest_pulse(bench, arc, polarity, low, high, slew, load, step, where, tai
         raise PulseError(f"{bench.cell} {where}: a {low * 1e12:.4g} ps pulse already propagates, so it brackets nothing")
     if high_pulse is None or not high_pulse.propagated:
         raise PulseError(f"{bench.cell} {where}: a {high * 1e12:.4g} ps pulse does not propagate, so it brackets nothing")
-    for _ in range(BISECTION_STEPS):
+    if not resolution > 0:
+        raise PulseError(f"a bisection resolution of {resolution} s is not a width")
+    for _ in range(math.ceil(math.log2((high - low) / resolution))):
         middle = (low + high) / 2
         pulse = one(middle)
         if pulse is not None and pulse.propagated:
             high, high_pulse = middle, pulse
         else:
-            low = middle
-    return high, high_pulse
+            low, low_pulse = middle, pulse
+    return high, high_pulse, low_pulse
 
 
 def train_widths(smallest, count, span=20.0):

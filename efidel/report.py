@@ -370,7 +370,7 @@ def _channel_lines(corner, run_name, entries, records):
         lines.append(f"| {entry['name']} | {_parameters(entry)} | {max(entry['involution_residual']):.1e} |")
 
     lines += ["", "## Per edge", "",
-              "The smallest pulse is the width at the cell's input. Its ngspice figure comes from a 14-step bisection, "
+              "The smallest pulse is the width at the cell's input. Its ngspice figure comes from a bisection down to 0.04 ps, "
               "each instance's from the root of the output width. The cancellation distance is how far apart the two "
               "polarities' cancellation points lie in the cell itself. The history error is the steady delay from the "
               "operating point less that of the same edge after 1 ns of quiet. The cell's first-edge shift is the worst distance of a pulse's first "

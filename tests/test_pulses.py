@@ -179,20 +179,27 @@ def _arc():
 
 def test_a_bracket_that_brackets_nothing_fails(inverter):
     with pytest.raises(PulseError, match="brackets nothing"):
-        pulses.smallest_pulse(inverter, _arc(), "high", 1e-12, 20e-12, 60e-12, 13e-15, 2e-12, "test", TAIL)
+        pulses.smallest_pulse(inverter, _arc(), "high", 1e-12, 20e-12, 60e-12, 13e-15, 2e-12, "test", TAIL, 0.04e-12)
     with pytest.raises(PulseError, match="brackets nothing"):
-        pulses.smallest_pulse(inverter, _arc(), "high", 300e-12, 600e-12, 60e-12, 13e-15, 2e-12, "test", TAIL)
+        pulses.smallest_pulse(inverter, _arc(), "high", 300e-12, 600e-12, 60e-12, 13e-15, 2e-12, "test", TAIL, 0.04e-12)
+    with pytest.raises(PulseError, match="resolution"):
+        pulses.smallest_pulse(inverter, _arc(), "high", 1e-12, 600e-12, 60e-12, 13e-15, 2e-12, "test", TAIL, 0.0)
 
 
 def test_the_bisection_against_a_second_run(inverter):
-    driver, found = pulses.smallest_pulse(inverter, _arc(), "high", 1e-12, 600e-12, 60e-12, 13e-15, 2e-12, "test", TAIL)
-    assert found.propagated
+    resolution = 0.04e-12
+    runs = inverter.runs
+    driver, found, below = pulses.smallest_pulse(inverter, _arc(), "high", 1e-12, 600e-12, 60e-12, 13e-15, 2e-12,
+                                                 "test", TAIL, resolution)
+    # both ends, then halvings of 599 ps down to 0.04 ps
+    assert inverter.runs - runs == 2 + 14
+    assert found.propagated and (below is None or not below.propagated)
     again = inverter.run(_arc(), "high", [driver], 60e-12, 13e-15, 2e-12, "again", TAIL)[0]
     assert again.width_in == pytest.approx(found.width_in, abs=1e-15)
     assert again.width_out == pytest.approx(found.width_out, abs=1e-15)
-    step = (600e-12 - 1e-12) / 2**pulses.BISECTION_STEPS
-    below = inverter.run(_arc(), "high", [driver - 2 * step], 60e-12, 13e-15, 2e-12, "below", TAIL)[0]
-    assert below is None or not below.propagated
+    # the bracket ends narrower than the resolution, so a pulse just past it below the driver width dies
+    just_past = inverter.run(_arc(), "high", [driver - 1.01 * resolution], 60e-12, 13e-15, 2e-12, "below", TAIL)[0]
+    assert just_past is None or not just_past.propagated
 
 
 @pytest.fixture(scope="module")
