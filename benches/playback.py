@@ -471,7 +471,8 @@ def play_channels(bench, state):
 def play_pulses(bench, state):
     """The smallest pulse at the cell's input for both polarities, by bisection of the driver's width.
 
-    Both ends of the bracket are checked first, and each halving is a run of its own; the result is the input width of the narrowest driver pulse found to propagate.
+    Both ends of the bracket are checked first, and each halving is a run of its own; the result is the
+    input width of the narrowest driver pulse found to propagate.
     """
     arc, found = state.arc, {}
     for polarity in POLARITIES:

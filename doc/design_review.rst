@@ -683,7 +683,7 @@ CI stood within a minute of its 60 on two cores, and the committed run of both c
    * - Finding 24: one job set the committed run's length (sg13g2_mux2_1 at 0.9 V, 3534 s of 59 min), and each pulse run set about 110 parameters with ``alterparam`` and reloaded the circuit.
      - high
      - Every pulse runs in a transient of its own from the operating point, with the sources and the load edited in place by ``alter``, and the step grows between edges (the NLDM rule's largest step at a tolerance of 0.01). One model load per cell and corner stays.
-     - the committed run: the longest job 783 s (sg13g2_mux2_1 at typ_0p90V_25C), the run 13 min 7 s on eight cores (``reports/ci_budget.md``)
+     - the committed run: the longest job 785 s (sg13g2_mux2_1 at typ_0p90V_25C), the run 13 min 10 s on eight cores (``reports/ci_budget.md``)
    * - The first tolerance tried for the growing step, 0.02 at the NLDM rule's largest step, failed the step proof on sg13g2_a21oi_1 B1 with A1 and A2 low at 0.9 V (a low-pulse sample 0.206 of the bound off).
      - high
      - A tolerance of 0.01 at the same step (0.096 there, in 26.7 s for the arc state against 45.8 s at a fixed 1 ps). The proof judges that setting on every arc state of the committed run.

@@ -22,7 +22,7 @@ Run the tests:
 
     .venv/bin/python -m pytest -q
 
-The main job characterises all six cells at both corners, which took 12 min 23 s on 8 cores in the committed run, its longest job (sg13g2_mux2_1 at typ_0p90V_25C) 12 min 20 s of it on one core (`models/CORNER.run.json`):
+The main job characterises all six cells at both corners, which took 13 min 10 s on 8 cores in the committed run, its longest job (sg13g2_mux2_1 at typ_0p90V_25C) 13 min 5 s of it on one core (`models/CORNER.run.json`):
 
     .venv/bin/efidel run --corner typ_1p20V_25C typ_0p90V_25C
 

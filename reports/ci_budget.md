@@ -37,24 +37,24 @@ The same run on a clean clone of commit 1e23d90, whose sources are those of fee7
 
 ## The committed run
 
-`efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8` took 12 min 23 s on eight cores, against 25 min 59 s before this change and 59 min at issue 15. Each job is one cell at one corner on one loaded testbench, and the run ends with its longest job. The figures are the `performance` fields of `models/CORNER.run.json`.
+`efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8` took 13 min 10 s on eight cores, against 25 min 59 s before this change and 59 min at issue 15. An earlier run of the same table code took 12 min 23 s, and the same tables of the longest job 432 s there against 495 s here, so runs on this machine differ by about 15%. Each job is one cell at one corner on one loaded testbench, and the run ends with its longest job. The figures are the `performance` fields of `models/CORNER.run.json`.
 
 | corner | cell | NLDM points | runs per point | tables s | pulse runs and step proof s | channel fit s | job s |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_2 | 219 | 2.18 | 9 | 4 | 3 | 17 |
-| typ_1p20V_25C | sg13g2_nand3_1 | 657 | 2.22 | 58 | 62 | 10 | 130 |
-| typ_1p20V_25C | sg13g2_a21oi_1 | 1095 | 2.25 | 94 | 99 | 23 | 216 |
-| typ_1p20V_25C | sg13g2_xor2_1 | 876 | 2.23 | 127 | 124 | 15 | 266 |
-| typ_1p20V_25C | sg13g2_mux2_1 | 1314 | 2.18 | 259 | 189 | 25 | 473 |
-| typ_1p20V_25C | sg13g2_buf_8 | 219 | 2.18 | 18 | 8 | 3 | 30 |
-| typ_0p90V_25C | sg13g2_inv_2 | 535 | 2.10 | 22 | 6 | 3 | 32 |
-| typ_0p90V_25C | sg13g2_nand3_1 | 1215 | 2.15 | 124 | 110 | 10 | 245 |
-| typ_0p90V_25C | sg13g2_a21oi_1 | 2675 | 2.13 | 260 | 137 | 18 | 414 |
-| typ_0p90V_25C | sg13g2_xor2_1 | 1124 | 2.21 | 199 | 176 | 13 | 388 |
-| typ_0p90V_25C | sg13g2_mux2_1 | 1686 | 2.17 | 432 | 287 | 21 | 740 |
-| typ_0p90V_25C | sg13g2_buf_8 | 219 | 2.22 | 26 | 12 | 4 | 42 |
+| typ_1p20V_25C | sg13g2_inv_2 | 219 | 2.18 | 14 | 6 | 4 | 23 |
+| typ_1p20V_25C | sg13g2_nand3_1 | 657 | 2.22 | 66 | 70 | 12 | 148 |
+| typ_1p20V_25C | sg13g2_a21oi_1 | 1095 | 2.25 | 152 | 111 | 17 | 280 |
+| typ_1p20V_25C | sg13g2_xor2_1 | 876 | 2.23 | 172 | 131 | 15 | 318 |
+| typ_1p20V_25C | sg13g2_mux2_1 | 1314 | 2.18 | 319 | 187 | 23 | 528 |
+| typ_1p20V_25C | sg13g2_buf_8 | 219 | 2.18 | 20 | 8 | 5 | 32 |
+| typ_0p90V_25C | sg13g2_inv_2 | 535 | 2.10 | 25 | 7 | 4 | 36 |
+| typ_0p90V_25C | sg13g2_nand3_1 | 1215 | 2.15 | 158 | 126 | 10 | 294 |
+| typ_0p90V_25C | sg13g2_a21oi_1 | 2675 | 2.13 | 312 | 141 | 20 | 472 |
+| typ_0p90V_25C | sg13g2_xor2_1 | 1124 | 2.21 | 239 | 183 | 15 | 437 |
+| typ_0p90V_25C | sg13g2_mux2_1 | 1686 | 2.17 | 495 | 268 | 22 | 785 |
+| typ_0p90V_25C | sg13g2_buf_8 | 219 | 2.22 | 23 | 12 | 4 | 39 |
 
-The longest job, sg13g2_mux2_1 at typ_0p90V_25C, took 740 s against 3534 s at issue 15 and 1555 s before this change. Nearly half of its table points (138 of 281 per arc state) are still between-point checks. A screen that measured only the cells where a cubic estimate from the grid called for it was tried on sg13g2_inv_2 at 0.9 V and dropped, because the estimate lay up to 0.64 of the limit from ngspice and the screen would have skipped cells up to 0.46.
+The longest job, sg13g2_mux2_1 at typ_0p90V_25C, took 785 s against 3534 s at issue 15 and 1555 s before this change. Nearly half of its table points (138 of 281 per arc state) are still between-point checks. A screen that measured only the cells where a cubic estimate from the grid called for it was tried on sg13g2_inv_2 at 0.9 V and dropped, because the estimate lay up to 0.64 of the limit from ngspice and the screen would have skipped cells up to 0.46.
 
 ## Before this change
 

@@ -1,6 +1,6 @@
 # NLDM tables at typ_0p90V_25C
 
-Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 12 min 23 s, kept on 2026-12-22 on x86_64, 8 cores.
+Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 13 min 10 s; its rows were then written by benches.rows and the files by efidel liberty, kept on 2026-12-22 on x86_64, 8 cores.
 
 ## Arcs
 
@@ -148,12 +148,12 @@ Each cell runs in one worker process with one libngspice on one core, which load
 
 | cell | NLDM points | runs per point | pilot runs | repeats | NLDM runs per second per core | tables s | pulse runs | pulse runs per second per core | pulse runs s | channel fit s | job s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_a21oi_1 | 2675 | 2.13 | 327 | 4 | 21.9 | 260 | 790 | 5.78 | 137 | 18 | 414 |
-| sg13g2_buf_8 | 219 | 2.22 | 48 | 0 | 18.6 | 26 | 158 | 13.24 | 12 | 4 | 42 |
-| sg13g2_inv_2 | 535 | 2.10 | 49 | 2 | 51.1 | 22 | 158 | 25.15 | 6 | 3 | 32 |
-| sg13g2_mux2_1 | 1686 | 2.17 | 289 | 0 | 8.5 | 432 | 948 | 3.30 | 287 | 21 | 740 |
-| sg13g2_nand3_1 | 1215 | 2.15 | 180 | 0 | 21.1 | 124 | 474 | 4.29 | 110 | 10 | 245 |
-| sg13g2_xor2_1 | 1124 | 2.21 | 238 | 0 | 12.5 | 199 | 632 | 3.59 | 176 | 13 | 388 |
+| sg13g2_a21oi_1 | 2675 | 2.13 | 327 | 4 | 18.3 | 312 | 740 | 5.26 | 141 | 20 | 472 |
+| sg13g2_buf_8 | 219 | 2.22 | 48 | 0 | 21.0 | 23 | 146 | 12.21 | 12 | 4 | 39 |
+| sg13g2_inv_2 | 535 | 2.10 | 49 | 2 | 44.4 | 25 | 144 | 21.67 | 7 | 4 | 36 |
+| sg13g2_mux2_1 | 1686 | 2.17 | 289 | 0 | 7.4 | 495 | 888 | 3.31 | 268 | 22 | 785 |
+| sg13g2_nand3_1 | 1215 | 2.15 | 180 | 0 | 16.6 | 158 | 444 | 3.53 | 126 | 10 | 294 |
+| sg13g2_xor2_1 | 1124 | 2.21 | 238 | 0 | 10.4 | 239 | 592 | 3.23 | 183 | 15 | 437 |
 
 ## Kit median
 

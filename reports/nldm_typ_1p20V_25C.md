@@ -1,6 +1,6 @@
 # NLDM tables at typ_1p20V_25C
 
-Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 12 min 23 s, kept on 2026-12-22 on x86_64, 8 cores.
+Made by efidel run --corner typ_1p20V_25C typ_0p90V_25C --jobs 8, both corners in one pool of eight workers on this project's 8-core machine, 13 min 10 s; its rows were then written by benches.rows and the files by efidel liberty, kept on 2026-12-22 on x86_64, 8 cores.
 
 ## Arcs
 
@@ -148,12 +148,12 @@ Each cell runs in one worker process with one libngspice on one core, which load
 
 | cell | NLDM points | runs per point | pilot runs | repeats | NLDM runs per second per core | tables s | pulse runs | pulse runs per second per core | pulse runs s | channel fit s | job s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_a21oi_1 | 1095 | 2.25 | 274 | 0 | 26.3 | 94 | 790 | 7.95 | 99 | 23 | 216 |
-| sg13g2_buf_8 | 219 | 2.18 | 40 | 0 | 26.4 | 18 | 158 | 19.46 | 8 | 3 | 30 |
-| sg13g2_inv_2 | 219 | 2.18 | 40 | 0 | 51.6 | 9 | 158 | 35.87 | 4 | 3 | 17 |
-| sg13g2_mux2_1 | 1314 | 2.18 | 240 | 0 | 11.1 | 259 | 948 | 5.01 | 189 | 25 | 473 |
-| sg13g2_nand3_1 | 657 | 2.22 | 147 | 0 | 25.5 | 58 | 474 | 7.61 | 62 | 10 | 130 |
-| sg13g2_xor2_1 | 876 | 2.23 | 202 | 0 | 15.4 | 127 | 632 | 5.12 | 124 | 15 | 266 |
+| sg13g2_a21oi_1 | 1095 | 2.25 | 274 | 0 | 16.3 | 152 | 730 | 6.58 | 111 | 17 | 280 |
+| sg13g2_buf_8 | 219 | 2.18 | 40 | 0 | 24.3 | 20 | 144 | 18.85 | 8 | 5 | 32 |
+| sg13g2_inv_2 | 219 | 2.18 | 40 | 0 | 34.5 | 14 | 142 | 24.95 | 6 | 4 | 23 |
+| sg13g2_mux2_1 | 1314 | 2.18 | 240 | 0 | 9.0 | 319 | 876 | 4.69 | 187 | 23 | 528 |
+| sg13g2_nand3_1 | 657 | 2.22 | 147 | 0 | 22.4 | 66 | 438 | 6.24 | 70 | 12 | 148 |
+| sg13g2_xor2_1 | 876 | 2.23 | 202 | 0 | 11.4 | 172 | 584 | 4.45 | 131 | 15 | 318 |
 
 ## Kit median
 
