@@ -85,7 +85,7 @@ The slope of the curve is ``dq/dp = tanh(s(p))``, where ``s`` is piecewise linea
 
 The steady states are the measured ones. The knots are one at ``p = 0`` and, on each side, the output width of every second fitted sample of that edge counted from the smallest, with the widest always a knot, so 16 fitted widths give nine knots a side. A knot therefore never lies in a gap between samples, where the curve could swing freely (geometric knots did so between the two smallest rise widths of sg13g2_xor2_1 A with B high). The fit is least squares of the shape and both tail slopes, with tolerances of 1e-12, parameters scaled by the norms of the Jacobian's columns, and at most 1000 evaluations. A penalty of 0.3 times each change of ``ds/dp`` from one run to the next, times the span of the two runs in ps, keeps the curve smooth where samples are sparse. A straight ``s``, which an exp channel has far from its cancellation point, costs nothing. The fit runs twice. The first run starts from the exp channel fitted to the same samples (``s = -ln(delta')/2`` on the rise side) with a bending weight of 1, and the second starts from its solution with the working weight of 0.3. Both must converge, and the evaluations of both are counted.
 
-The two runs are there so that the fit ends at its minimum whatever the processor. On sg13g2_xor2_1 A with B low, the arc state with the highest floor (9.6 and 11.2), a single run from the exp curve shrank its steps to about 1e-4 in a curved valley and stopped at 1000 evaluations. Where it stopped followed the processor's rounding: on identical samples one machine converged after 153 evaluations (unseen 4.14) and another stopped at the limit (unseen 4.41, and 4.32 with another OpenBLAS kernel), and moving every sample by 1e-15 of itself gave 4.41, 4.35 and 3.78 on one machine. With the scaling alone 39 of the 40 free fits of the committed records converged, and with the stiffer first run all 40 did, in at most 390 evaluations. The exp and Hill fits take the same tolerances and scaling, and converged in at most 24 of their 200 evaluations. With every sample of every arc state moved by 1e-15 of itself either way, no figure of the channel files changed and the unseen ratios of converged fits moved by at most 7e-4 (a script calling ``fit.fit_record`` and ``fit.figures``, run on 2026-12-22 on the committed records before and after the near widths and not kept in the repository; a test repeats it on two arc states). Rounded to the nearest 0.01, two figures still fell on both sides of a rounding edge: the Hill unseen ratio of sg13g2_xor2_1 A with B low at 0.9 V (27.5748 to 27.5750) and the free channel's high smallest-pulse ratio of sg13g2_a21oi_1 B1 with A1 and A2 low at 0.9 V (about 0.455). A row's leading figure, which ``efidel run`` reads, rounds up and is 27.58 in every case for the first, though the fit's own figure printed beside it can read 27.57 or 27.58. The second is no miss and stands in no row, and neither changes a figure of the channel files, which holds ratios to 0.1. The records of the measurement-cost change, whose pulses run from the operating point, were checked the same way on 2026-12-22: all 120 fits converged (the free ones in at most 226 evaluations, exp and Hill in at most 24), and with every sample moved by 1e-15 either way neither a figure of the channel files nor any ratio rounded to 0.01 changed. Three other fits were tried on the same records and dropped: L-BFGS-B on the cost converged in 1 of 69 fits within 1000 evaluations (23 arc states with three perturbations each, before that study was stopped), damped Newton steps with the full finite-difference Hessian still crawled on sg13g2_xor2_1 A with B low at 1.2 V (cost 83 to 75.6 in 60 steps), and a first run at a weight of 3 stopped on sg13g2_xor2_1 B with A low at 0.9 V in two of three perturbations.
+The two runs are there so that the fit ends at its minimum whatever the processor. On sg13g2_xor2_1 A with B low, the arc state with the highest floor (9.6 and 11.2), a single run from the exp curve shrank its steps to about 1e-4 in a curved valley and stopped at 1000 evaluations. Where it stopped followed the processor's rounding: on identical samples one machine converged after 153 evaluations (unseen 4.14) and another stopped at the limit (unseen 4.41, and 4.32 with another OpenBLAS kernel), and moving every sample by 1e-15 of itself gave 4.41, 4.35 and 3.78 on one machine. With the scaling alone 39 of the 40 free fits of the committed records converged, and with the stiffer first run all 40 did, in at most 390 evaluations. The exp and Hill fits take the same tolerances and scaling, and converged in at most 24 of their 200 evaluations. With every sample of every arc state moved by 1e-15 of itself either way, no figure of the channel files changed and the unseen ratios of converged fits moved by at most 7e-4 (a script calling ``fit.fit_record`` and ``fit.figures``, run on 2026-12-22 on the committed records before and after the near widths and not kept in the repository; a test repeats it on two arc states). Rounded to the nearest 0.01, two figures still fell on both sides of a rounding edge: the Hill unseen ratio of sg13g2_xor2_1 A with B low at 0.9 V (27.5748 to 27.5750) and the free channel's high smallest-pulse ratio of sg13g2_a21oi_1 B1 with A1 and A2 low at 0.9 V (about 0.455). A row's leading figure, which ``efidel run`` reads, rounds up and is 27.58 in every case for the first, though the fit's own figure printed beside it can read 27.57 or 27.58. The second is no miss and stands in no row, and neither changes a figure of the channel files, which holds ratios to 0.1. The records of the measurement-cost change, whose pulses run from the operating point, were checked the same way on 2026-12-22: all 120 fits converged (the free ones in at most 226 evaluations, exp and Hill in at most 24), and with every sample moved by 1e-15 either way no figure of the channel files changed. One ratio rounded to 0.01 lay on a rounding edge: the Hill unseen ratio of sg13g2_mux2_1 A1 with A0 and S high at 0.9 V read 15.37, 15.37 and 15.36, so the fit's own figure that its row prints beside the leading one can differ by 0.01 from one machine to another, while the leading figure, rounded up, reads 15.37. The leading figure itself lies on an edge for the free channel of sg13g2_xor2_1 A with B low at 0.9 V, whose unseen ratio of 7.440005 rounds up to 7.45 and, with the samples moved by -1e-15, to 7.44. The test that holds the row figures under that move fails on it and stays in, listed as a miss in ``signoff/pending``. Three other fits were tried on the same records and dropped: L-BFGS-B on the cost converged in 1 of 69 fits within 1000 evaluations (23 arc states with three perturbations each, before that study was stopped), damped Newton steps with the full finite-difference Hessian still crawled on sg13g2_xor2_1 A with B low at 1.2 V (cost 83 to 75.6 in 60 steps), and a first run at a weight of 3 stopped on sg13g2_xor2_1 B with A low at 0.9 V in two of three perturbations.
 
 The rule sees only the fitted samples, but its knot spacing and weight were chosen among fixed candidates (geometric knots, 5 to 12 a side, and knots at every, every second or every third width, each with weights from 0.001 to 1) by their unseen figures on the samples of the previous committed run of both corners, so those figures were not unseen for it. Two-fold cross-validation over the fitted widths was tried and dropped, because it picked the heaviest weight almost everywhere and cost four times as much. On those samples the rule brought 10 of the 19 arc states whose floor is below 1 within the bound, against 5, the worst from 5.11 to 2.92, and every free fit converged, against 7 of 40 that stopped at the evaluation limit. It moved some passing states up (sg13g2_inv_2 A at 1.2 V from 0.34 to 0.59) and some above the floor down. The free fits of both corners took 33 s instead of 178 s on one process. The earlier rule (five geometric knots a side and a weight of 0.1) had its knot count fixed before any unseen sample was seen, and its penalty form changed once after the first figures had been seen. On exact samples of a Hill channel with ``n_down / n_up = 0.3``, still 11 ps short of its steady state at 600 ps, the rule comes within 0.05 of the bound at widths it never saw, and the earlier one within 0.14.
 

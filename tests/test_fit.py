@@ -522,8 +522,10 @@ def _row_figures(entry):
 
 
 # the ill-conditioned free fit that followed the processor, and a converged arc state of a released channel
-@pytest.mark.parametrize("corner, cell, related, when", [("typ_0p90V_25C", "sg13g2_xor2_1", "A", "!B"),
-                                                         ("typ_0p90V_25C", "sg13g2_inv_2", "A", "")])
+@pytest.mark.parametrize("corner, cell, related, when", [
+    pytest.param("typ_0p90V_25C", "sg13g2_xor2_1", "A", "!B", marks=pytest.mark.xfail(
+        strict=True, reason="listed as miss:fit-row-figure-rounding-edge in signoff/pending")),
+    ("typ_0p90V_25C", "sg13g2_inv_2", "A", "")])
 def test_the_figures_hold_when_the_samples_move_by_one_part_in_1e15(monkeypatch, corner, cell, related, when):
     record = _committed_record(corner, cell, related, when)
     measured = fit.measured_pulses

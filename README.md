@@ -4,16 +4,16 @@ Efidel characterises IHP sg13g2 standard cells in ngspice and writes what it mea
 
 ## Commands
 
-Set up (Debian, as root), then measure one cell at the nominal corner. That takes under half a minute on one core (27 s here, beside a CI run on two other cores), and writes the corner's files from the fresh record and the committed records of the other five cells:
+Set up (Debian, as root), then measure one cell at the nominal corner. That takes under half a minute on one core (24 s here, beside a CI run on two other cores), and writes the corner's files from the fresh record and the committed records of the other five cells:
 
     bash .ci/setup
     .venv/bin/efidel run --corner typ_1p20V_25C --cells sg13g2_inv_2
 
 It prints a line for the cell it ran, its misses, one line for the cells that came from `models/`, and the files it wrote:
 
-    sg13g2_inv_2 typ_1p20V_25C: tables 16 s, channels 10 s, 1 released, 2 missed
-    miss exp/typ_1p20V_25C/sg13g2_inv_2/A-Y: channel 4.41 times the bound; pulse high 2.63 times the bound; ...
-    miss hill/typ_1p20V_25C/sg13g2_inv_2/A-Y: channel 8.29 times the bound; channel first-edge 2.68 times ...
+    sg13g2_inv_2 typ_1p20V_25C: tables 13 s, channels 10 s, 1 released, 2 missed
+    miss exp/typ_1p20V_25C/sg13g2_inv_2/A-Y: channel 4.37 times the bound; pulse high 2.70 times the bound; ...
+    miss hill/typ_1p20V_25C/sg13g2_inv_2/A-Y: channel 8.21 times the bound; channel first-edge 2.65 times ...
     typ_1p20V_25C: 5 cells not run, from models: 2 released, 55 missed
     wrote build/liberty/efidel_typ_1p20V_25C.lib
     wrote build/channels/typ_1p20V_25C.json
