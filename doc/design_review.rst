@@ -705,3 +705,19 @@ CI stood within a minute of its 60 on two cores, and the committed run of both c
      - Timed alone on two cores with an empty HOME, logic took 3.4 s and arcs 15.8 s (commit 5314f0c, 2026-12-22), so the earlier figures, taken while the benches ran beside them, were not their own cost. Sign-off's time is the benches' and the faults' replays of them, which the pulse runs from the operating point cut.
      - ``reports/ci_budget.md`` (every check and fault of two clean-clone runs)
 
+
+Documents against the committed run
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - README and method stated earlier runs' released channels and figures, and called the capacitor load two sg13g2_inv_2 inputs.
+     - medium
+     - Restated from the committed files, naming the capacitor.
+     - none: no test compares documents with committed files

@@ -40,7 +40,7 @@ The index is geometric, from the kit's fastest slew (18.6 ps) to the corner's sl
 
 Every output of the library drives some input of it, so no output transition may run past the slew index, which is also every input's ``max_transition``. The slew top is the kit's 2.5 ns at the nominal corner, where the slowest transition is 2499.3 ps (sg13g2_a21oi_1 B1 with A1 high, rising into 300 fF). At 0.9 V the slowest is the sg13g2_nand3_1 fall into its 300 fF, 5.23 ns behind a 2.5 ns input and 5.31 ns behind a 6 ns one, so the index there ends at 6 ns. ``efidel liberty`` refuses a library whose slowest transition passes the lowest slew top of its cells, naming the arc.
 
-Sign-off compares the table with ngspice between grid points as well, so we check that first. Every grid cell's middle point is simulated, and bilinear interpolation of the four corners is compared with it, for the delay and the transition of both edges in every side state. Where it misses by more than half the arc limit, the two intervals of that cell are split at their middles and the check runs again, for at most three rounds and at most 16 points per axis. A miss of the whole limit after that stops the build. The worst ratio and the count of grid cells left above half the limit are recorded with the tables. At 0.9 V the cap binds after the first round on sg13g2_inv_2 and sg13g2_a21oi_1, which keep three and two grid cells above half the limit (worst 0.57 and 0.53).
+Sign-off compares the table with ngspice between grid points as well, so we check that first. Every grid cell's middle point is simulated, and bilinear interpolation of the four corners is compared with it, for the delay and the transition of both edges in every side state. Where it misses by more than half the arc limit, the two intervals of that cell are split at their middles and the check runs again, for at most three rounds and at most 16 points per axis. A miss of the whole limit after that stops the build. The worst ratio and the count of grid cells left above half the limit are recorded with the tables. At 0.9 V the cap binds after the first round on sg13g2_inv_2 and sg13g2_a21oi_1, which keep three grid cells and one above half the limit (worst 0.57 and 0.53).
 
 Capacitance and leakage
 -----------------------
@@ -85,14 +85,14 @@ The slope of the curve is ``dq/dp = tanh(s(p))``, where ``s`` is piecewise linea
 
 The steady states are the measured ones. The knots are one at ``p = 0`` and, on each side, the output width of every second fitted sample of that edge counted from the smallest, with the widest always a knot, so 16 fitted widths give nine knots a side. A knot therefore never lies in a gap between samples, where the curve could swing freely (geometric knots did so between the two smallest rise widths of sg13g2_xor2_1 A with B high). The fit is least squares of the shape and both tail slopes, with tolerances of 1e-12, parameters scaled by the norms of the Jacobian's columns, and at most 1000 evaluations. A penalty of 0.3 times each change of ``ds/dp`` from one run to the next, times the span of the two runs in ps, keeps the curve smooth where samples are sparse. A straight ``s``, which an exp channel has far from its cancellation point, costs nothing. The fit runs twice. The first run starts from the exp channel fitted to the same samples (``s = -ln(delta')/2`` on the rise side) with a bending weight of 1, and the second starts from its solution with the working weight of 0.3. Both must converge, and the evaluations of both are counted.
 
-The two runs are there so that the fit ends at its minimum whatever the processor. On sg13g2_xor2_1 A with B low, the arc state with the highest floor (9.6 and 11.2), a single run from the exp curve shrank its steps to about 1e-4 in a curved valley and stopped at 1000 evaluations. Where it stopped followed the processor's rounding: on identical samples one machine converged after 153 evaluations (unseen 4.14) and another stopped at the limit (unseen 4.41, and 4.32 with another OpenBLAS kernel), and moving every sample by 1e-15 of itself gave 4.41, 4.35 and 3.78 on one machine. With the scaling alone 39 of the 40 free fits of the committed records converged, and with the stiffer first run all 40 did, in at most 390 evaluations. The exp and Hill fits take the same tolerances and scaling, and converged in at most 24 of their 200 evaluations. With every sample of every arc state moved by 1e-15 of itself either way, no figure of the channel files changed and the unseen ratios of converged fits moved by at most 7e-4 (a script calling ``fit.fit_record`` and ``fit.figures``, run on 2026-12-22 on the committed records before and after the near widths and not kept in the repository; a test repeats it on two arc states). Rounded to the nearest 0.01, two figures still fell on both sides of a rounding edge: the Hill unseen ratio of sg13g2_xor2_1 A with B low at 0.9 V (27.5748 to 27.5750) and the free channel's high smallest-pulse ratio of sg13g2_a21oi_1 B1 with A1 and A2 low at 0.9 V (about 0.455). A row's leading figure, which ``efidel run`` reads, rounds up and is 27.58 in every case for the first, though the fit's own figure printed beside it can read 27.57 or 27.58. The second is no miss and stands in no row, and neither changes a figure of the channel files, which holds ratios to 0.1. The records of the measurement-cost change, whose pulses run from the operating point, were checked the same way on 2026-12-22: all 120 fits converged (the free ones in at most 226 evaluations, exp and Hill in at most 24), and with every sample moved by 1e-15 either way no figure of the channel files changed. One ratio rounded to 0.01 lay on a rounding edge: the Hill unseen ratio of sg13g2_mux2_1 A1 with A0 and S high at 0.9 V read 15.37, 15.37 and 15.36, so the fit's own figure that its row prints beside the leading one can differ by 0.01 from one machine to another, while the leading figure, rounded up, reads 15.37. The leading figure itself lies on an edge for the free channel of sg13g2_xor2_1 A with B low at 0.9 V, whose unseen ratio of 7.440005 rounds up to 7.45 and, with the samples moved by -1e-15, to 7.44. The test that holds the row figures under that move fails on it and stays in, listed as a miss in ``signoff/pending``. Three other fits were tried on the same records and dropped: L-BFGS-B on the cost converged in 1 of 69 fits within 1000 evaluations (23 arc states with three perturbations each, before that study was stopped), damped Newton steps with the full finite-difference Hessian still crawled on sg13g2_xor2_1 A with B low at 1.2 V (cost 83 to 75.6 in 60 steps), and a first run at a weight of 3 stopped on sg13g2_xor2_1 B with A low at 0.9 V in two of three perturbations.
+The two runs are there so that the fit ends at its minimum whatever the processor. On sg13g2_xor2_1 A with B low, the arc state with the highest floor at both corners (8.47 and 12.31 in the committed run), a single run from the exp curve shrank its steps to about 1e-4 in a curved valley and stopped at 1000 evaluations. Where it stopped followed the processor's rounding: on identical samples one machine converged after 153 evaluations (unseen 4.14) and another stopped at the limit (unseen 4.41, and 4.32 with another OpenBLAS kernel), and moving every sample by 1e-15 of itself gave 4.41, 4.35 and 3.78 on one machine. With the scaling alone 39 of the 40 free fits of the committed records converged, and with the stiffer first run all 40 did, in at most 390 evaluations. The exp and Hill fits take the same tolerances and scaling, and converged in at most 24 of their 200 evaluations. With every sample of every arc state moved by 1e-15 of itself either way, no figure of the channel files changed and the unseen ratios of converged fits moved by at most 7e-4 (a script calling ``fit.fit_record`` and ``fit.figures``, run on 2026-12-22 on the committed records before and after the near widths and not kept in the repository; a test repeats it on two arc states). Rounded to the nearest 0.01, two figures still fell on both sides of a rounding edge: the Hill unseen ratio of sg13g2_xor2_1 A with B low at 0.9 V (27.5748 to 27.5750) and the free channel's high smallest-pulse ratio of sg13g2_a21oi_1 B1 with A1 and A2 low at 0.9 V (about 0.455). A row's leading figure, which ``efidel run`` reads, rounds up and is 27.58 in every case for the first, though the fit's own figure printed beside it can read 27.57 or 27.58. The second is no miss and stands in no row, and neither changes a figure of the channel files, which holds ratios to 0.1. The records of the measurement-cost change, whose pulses run from the operating point, were checked the same way on 2026-12-22: all 120 fits converged (the free ones in at most 226 evaluations, exp and Hill in at most 24), and with every sample moved by 1e-15 either way no figure of the channel files changed. One ratio rounded to 0.01 lay on a rounding edge: the Hill unseen ratio of sg13g2_mux2_1 A1 with A0 and S high at 0.9 V read 15.37, 15.37 and 15.36, so the fit's own figure that its row prints beside the leading one can differ by 0.01 from one machine to another, while the leading figure, rounded up, reads 15.37. The leading figure itself lies on an edge for the free channel of sg13g2_xor2_1 A with B low at 0.9 V, whose unseen ratio of 7.440005 rounds up to 7.45 and, with the samples moved by -1e-15, to 7.44. The test that holds the row figures under that move fails on it and stays in, listed as a miss in ``signoff/pending``. Three other fits were tried on the same records and dropped: L-BFGS-B on the cost converged in 1 of 69 fits within 1000 evaluations (23 arc states with three perturbations each, before that study was stopped), damped Newton steps with the full finite-difference Hessian still crawled on sg13g2_xor2_1 A with B low at 1.2 V (cost 83 to 75.6 in 60 steps), and a first run at a weight of 3 stopped on sg13g2_xor2_1 B with A low at 0.9 V in two of three perturbations.
 
 The rule sees only the fitted samples, but its knot spacing and weight were chosen among fixed candidates (geometric knots, 5 to 12 a side, and knots at every, every second or every third width, each with weights from 0.001 to 1) by their unseen figures on the samples of the previous committed run of both corners, so those figures were not unseen for it. Two-fold cross-validation over the fitted widths was tried and dropped, because it picked the heaviest weight almost everywhere and cost four times as much. On those samples the rule brought 10 of the 19 arc states whose floor is below 1 within the bound, against 5, the worst from 5.11 to 2.92, and every free fit converged, against 7 of 40 that stopped at the evaluation limit. It moved some passing states up (sg13g2_inv_2 A at 1.2 V from 0.34 to 0.59) and some above the floor down. The free fits of both corners took 33 s instead of 178 s on one process. The earlier rule (five geometric knots a side and a weight of 0.1) had its knot count fixed before any unseen sample was seen, and its penalty form changed once after the first figures had been seen. On exact samples of a Hill channel with ``n_down / n_up = 0.3``, still 11 ps short of its steady state at 600 ps, the rule comes within 0.05 of the bound at widths it never saw, and the earlier one within 0.14.
 
 Involution floor
 ~~~~~~~~~~~~~~~~
 
-No involution channel can come closer to a cell than the cell itself allows. From all samples of an arc state, fitted and unseen, ``efidel/channels/floor.py`` finds the least ratio at which one strictly increasing ``delta_up`` with its conjugate ``delta_down`` passes every sample. A rise sample may move vertically by its bound times the ratio, and a fall sample, mapped to the point ``(-d, -T)`` of ``delta_up``, horizontally by its own. Each sample gives a lower and an upper bound on ``delta_up`` at some ``T``. A strictly increasing curve meets them when every lower bound lies below every upper bound right of it, and does not exceed one at its own position, and a sweep from left to right decides that. Bisection on the ratio with 60 steps gives the floor. Because the bounds are bounds on one increasing function at single points, the sweep's answer equals the largest floor of any pair of samples, and a test holds the two equal on random sample sets. For example, the sg13g2_nand3_1 A rise sample ``(-7.58, 8.25)`` ps and fall sample ``(-2.44, 4.09)`` ps conflict, and the pair is resolved by moving the fall 3.49 ps across (1.745 of its 2 ps bound) or the rise 5.81 ps down, so its floor is 1.745.
+No involution channel can come closer to a cell than the cell itself allows. From all samples of an arc state, fitted and unseen, ``efidel/channels/floor.py`` finds the least ratio at which one strictly increasing ``delta_up`` with its conjugate ``delta_down`` passes every sample. A rise sample may move vertically by its bound times the ratio, and a fall sample, mapped to the point ``(-d, -T)`` of ``delta_up``, horizontally by its own. Each sample gives a lower and an upper bound on ``delta_up`` at some ``T``. A strictly increasing curve meets them when every lower bound lies below every upper bound right of it, and does not exceed one at its own position, and a sweep from left to right decides that. Bisection on the ratio with 60 steps gives the floor. Because the bounds are bounds on one increasing function at single points, the sweep's answer equals the largest floor of any pair of samples, and a test holds the two equal on random sample sets. For example, in the samples of an earlier run, the sg13g2_nand3_1 A rise sample ``(-7.58, 8.25)`` ps and fall sample ``(-2.44, 4.09)`` ps conflict, and the pair is resolved by moving the fall 3.49 ps across (1.745 of its 2 ps bound) or the rise 5.81 ps down, so its floor is 1.745.
 
 Pulse testbench
 ~~~~~~~~~~~~~~~
@@ -101,21 +101,21 @@ The pulse runs use the same deck, with the driver switched onto the related inpu
 
 Every pulse runs in a transient of its own from the DC operating point of the input state before it, as every NLDM edge does and as sign-off measures an arc. The driver's input rests at its level, ramps 10 ps into the run and returns after the pulse's width, and the run ends a tail after the driver's last ramp. The tail is the need of the arc's own wide pulses (four delays plus five transitions, to the picosecond above). At the end of the run the output must lie within 2% of the supply of its idle rail, or the run is an error that names the cell, arc, polarity and width, so no sample is ever taken from a truncated run. The pulse runs used to sit in trains with 2 ns or more of quiet between pulses, after a conditioning pulse, and most of their time steps fell in those quiet times. The same pulse from the operating point took 28 ms against 110 ms in a train on sg13g2_inv_2 at 1.2 V, and 74 against 190 ms on sg13g2_nand3_1 A (review probe at a 1 ps step). The quiet time also described neither state: the inner nodes of a stack were still drifting after it, while the Liberty starts from the operating point.
 
-Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with two sg13g2_inv_2 inputs, as measured at that corner. A wide pulse of each polarity, first at a 20 ps step in a window that doubles from 2 ns until the output settles, and then at the samples' own step with the need of the first as its width and tail, gives the steady state. The output of a wide pulse must lie within 2% of the supply of the other rail when the driver's second ramp starts. That check is taken before the cell's input moves, since the input edge couples into the output (sg13g2_inv_2 dips 64 mV below ground as its input starts to rise). The first edge of each wide pulse starts from the operating point, and its delay is the steady delay ``d1`` of that output edge, measured once per arc state, polarity and point. Every sample of that polarity takes ``T = D - d1`` from it. A short pulse's own first edge lies away from ``d1`` (5.63 ps late on the smallest pulse of sg13g2_inv_2 A at 13.39 fF), and that difference is the data of the pulse shift. Taking it as ``d1`` instead would move the inv_2 cancellation point from +2.18 to -3.45 ps and let the model pass pulses of 29.6 to 35.3 ps at the pin that the cell kills. Each wide pulse's transition is the 20 to 80% time of that first edge.
+Each arc state is fitted at one characteristic point: the driver is fed from a ramp at the kit's fastest slew (18.6 ps), and the output is loaded with a 13.39 fF capacitor (12.90 fF at typ_0p90V_25C), twice the Liberty capacitance of an sg13g2_inv_2 input. That capacitance is the charge over the swing in a long window (Capacitance and leakage), and part of that charge flows after the driver's edge has crossed 50%, so two real sg13g2_inv_2 inputs load a driver less than the capacitor does. The channels are fitted and played back at the capacitor only. A wide pulse of each polarity, first at a 20 ps step in a window that doubles from 2 ns until the output settles, and then at the samples' own step with the need of the first as its width and tail, gives the steady state. The output of a wide pulse must lie within 2% of the supply of the other rail when the driver's second ramp starts. That check is taken before the cell's input moves, since the input edge couples into the output (sg13g2_inv_2 dips 64 mV below ground as its input starts to rise). The first edge of each wide pulse starts from the operating point, and its delay is the steady delay ``d1`` of that output edge, measured once per arc state, polarity and point. Every sample of that polarity takes ``T = D - d1`` from it. A short pulse's own first edge lies away from ``d1`` (4.98 ps late on the smallest high pulse of sg13g2_inv_2 A at typ_1p20V_25C), and that difference is the data of the pulse shift. Taking it as ``d1`` instead would move that pulse's cancellation point ``T* = D_min - d1`` from +2.23 to -2.75 ps, so the model would pass pulses that the cell kills. Each wide pulse's transition is the 20 to 80% time of that first edge.
 
 Time step of the pulse runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Near the cancellation point the output is a runt whose 50% crossing moves with the time grid. Every pulse run takes the NLDM rule's largest step from the pilot's delays and transitions (the tightest arc limit, at most 20 ps) with a truncation-error tolerance of 0.01 against the deck's 0.15, so the step grows between edges and stays fine on them. The tolerance is set with ``option trtol`` before each transient. A tolerance of 0.02 at the same largest step failed the proof on sg13g2_a21oi_1 B1 with A1 and A2 low at 0.9 V (a low-pulse sample 0.206 of the bound off), and 0.01 passed it at 0.096, in 26.7 s for the arc state with its proof against 37.6 s at a largest step of 2 ps and 45.8 s at 1 ps (probe on this machine). Every step is rounded to three significant digits where it is chosen, and the ``tran`` line writes exactly that number, so the deck and the record hold the same step. The deck used to write the step to four digits while the record held more (4.872 against 4.8724 ps), which alone moved samples of sg13g2_xor2_1 A with B high near cancellation by up to 0.30 of the bound.
 
-A step proof per arc state and polarity (``efidel/convergence.py``) shows that the step converges where it matters. The fit's own smallest pulse and the three fitted widths nearest it, run at the working step, are run again at a largest step of 0.2 ps from the same driver widths and at the same tolerance, so that the proof judges the very samples that the fit uses. Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each working-step sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over the bound of its own 0.2 ps sample, as the floor judges its pairs. The curve starts at the threshold, at the widest 0.2 ps pulse that died, where the output width is zero, and a runt whose delay lies below every delay of the curve is judged by its distance from that edge. No curve bridges a width that dies between two that propagate. sg13g2_xor2_1 B with A low at 1.2 V, for example, kills a pulse about 2.5 ps wider than its smallest one and passes the next. The smallest pulse is bisected again at 0.2 ps, from a bracket 0.5 ps either side of the fit's width that is checked at both ends first and widened fourfold when it misses, down to 0.04 ps, and the two widths at the cell's input are compared. A width that propagates at one step only is a threshold difference, which that comparison judges. Every figure must lie within a fifth of the bound. Every committed run proves every arc state, and the verdict is kept in the record. An arc state that fails the proof, or has none, releases none of its channels, which stand in ``signoff/pending`` as ``channel:NAME/unproven`` with the proof's figure in the reason. CI proves sg13g2_inv_2 at both corners, one arc state per corner, and the other cells of its sample take the proof of the committed run, whose stamp must be that of the same sources.
+A step proof per arc state and polarity (``efidel/convergence.py``) shows that the step converges where it matters. The fit's own smallest pulse and the three fitted widths nearest it, run at the working step, are run again at a largest step of 0.2 ps from the same driver widths and at the same tolerance, so that the proof judges the very samples that the fit uses. Near the threshold ``delta`` rises by about 11 ps per ps of ``T``, so each working-step sample is judged by the smaller of its vertical and horizontal distance from the piecewise-linear curve through the 0.2 ps samples, over the bound of its own 0.2 ps sample, as the floor judges its pairs. The curve starts at the threshold, at the widest 0.2 ps pulse that died, where the output width is zero, and a runt whose delay lies below every delay of the curve is judged by its distance from that edge. No curve bridges a width that dies between two that propagate. In the records of an earlier run, sg13g2_xor2_1 B with A low at 1.2 V killed a pulse about 2.5 ps wider than its smallest one and passed the next. The smallest pulse is bisected again at 0.2 ps, from a bracket 0.5 ps either side of the fit's width that is checked at both ends first and widened fourfold when it misses, down to 0.04 ps, and the two widths at the cell's input are compared. A width that propagates at one step only is a threshold difference, which that comparison judges. Every figure must lie within a fifth of the bound. Every committed run proves every arc state, and the verdict is kept in the record. An arc state that fails the proof, or has none, releases none of its channels, which stand in ``signoff/pending`` as ``channel:NAME/unproven`` with the proof's figure in the reason. CI proves sg13g2_inv_2 at both corners, one arc state per corner, and the other cells of its sample take the proof of the committed run, whose stamp must be that of the same sources.
 
 At the characteristic point of an earlier committed run (``reports/step_proof.md``, a study on this machine with the pulses in trains), the NLDM rule's steps (2 to 9.9 ps) at the deck's tolerance left samples up to 0.46 of the bound off at 1.2 V and 0.85 at 0.9 V, and a fixed 1 ps step passed every arc state. The pulse runs took that 1 ps step until the pulses ran from the operating point.
 
 Samples and fit
 ~~~~~~~~~~~~~~~
 
-For each polarity, a bisection of the driver's pulse width finds the smallest pulse that moves the output through 50%, from 1 ps to the wide pulse's width, both ends checked first, until the bracket is narrower than 0.04 ps (16 halvings at 2 ns). It used to run 14 steps at a coarser step and then bisect again around that width at the pulse step, and once both ran at one step the second repeated part of the first. The fitted widths follow, 24 of them from that width to 20 times it, and then the unseen widths halfway between fitted ones and three more between the smallest pulse and the first fitted width above it, at 0.05, 0.15 and 0.3 of the way in driver width. Each is a run of its own. The error of a channel grows fastest next to its smallest pulse: a held-back probe (its own deck, seed 52081) put the released free channel of sg13g2_inv_2 A at 0.9 V 1.07 times the bound off on a low pulse only 0.14 ps above its smallest, where no unseen width of the fit or the benches lay. A near pulse that dies in the cell agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's width, over the bound, counts in the unseen ratio, as the channels bench counts it. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the wide pulses, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the steady delay of the first edge, from the wide pulse of the same polarity. A channel whose first edge takes its steady delay then puts out exactly the measured width.
+For each polarity, a bisection of the driver's pulse width finds the smallest pulse that moves the output through 50%, from 1 ps to the wide pulse's width, both ends checked first, until the bracket is narrower than 0.04 ps (16 halvings at 2 ns). It used to run 14 steps at a coarser step and then bisect again around that width at the pulse step, and once both ran at one step the second repeated part of the first. The fitted widths follow, 24 of them from that width to 20 times it, and then the unseen widths halfway between fitted ones and three more between the smallest pulse and the first fitted width above it, at 0.05, 0.15 and 0.3 of the way in driver width. Each is a run of its own. The error of a channel grows fastest next to its smallest pulse: a held-back probe (its own deck, seed 52081) put the free channel of sg13g2_inv_2 A at 0.9 V, released at the time, 1.07 times the bound off on a low pulse only 0.14 ps above its smallest, where no unseen width of the fit or the benches lay. A near pulse that dies in the cell agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's width, over the bound, counts in the unseen ratio, as the channels bench counts it. The record keeps every pulse as its edge times: the two 50% crossings at the cell's input and, where it propagated, the two at its output, together with the wide pulses, the smallest pulses and the history pulses. Every sample and every figure of the cell is formed again from these times when the channels are fitted, and a missing or garbled time is an error. An input pulse of width ``D`` that comes out with width ``D'`` gives a sample of the second edge's function, ``T = D - d1`` and ``delta_2 = D' - D + d1``, where ``d1`` is the steady delay of the first edge, from the wide pulse of the same polarity. A channel whose first edge takes its steady delay then puts out exactly the measured width.
 
 The exp and Hill fits are bounded least squares of both functions at once (``scipy.optimize.least_squares``), from a fixed start with at most 200 evaluations, and take both steady delays as two more residuals. Each residual is divided by the bound at its measured value. Every third width by index is never given to any fit, and neither are the halfway and near widths. Every fit records whether it converged, its evaluation count and its cost, and a fit that stops at its evaluation limit is never released (``channel:NAME/unconverged`` in ``signoff/pending``). The free fit's finite-difference Jacobian solves the curves of all its trial parameters in one numpy pass. ``efidel fit --refit`` fits every instance again to the pulses of the last measurement, which are kept in ``build/channels/CORNER/CELL.json``, without running ngspice.
 
@@ -137,7 +137,7 @@ Each instance plays every measured pulse as the delay calculator will: the first
 
 - The unseen ratio: the worst second edge at the widths the fit never saw, after the shift, with the pulse where it lies (edge, ``T`` and the distance above the cell's own cancellation point), and the same figure before the shift. The fitted ratio is the same figure at the fitted widths.
 - The first-edge ratio: the worst first edge at every width and at the two wide pulses, before and after the shift. The wide pulses charge both steady delays, which the free channel holds exactly and exp and Hill fit, so a channel whose steady delay is off fails here. The steady-delay error of each edge is reported apart, with the largest shift applied.
-- The smallest pulse, from ngspice and from the channel (the root of ``D' = 0``), per polarity, with their difference over the same bound.
+- The smallest pulse, from ngspice and from the channel (the root of ``D' = 0``), per polarity, with their difference over the larger of 5% of ngspice's smallest pulse and 2 ps.
 - The involution residual, ``-delta_down(-delta_up(T)) - T`` and its mirror, at 200 values of T from just above the domain edge to the widest pulse measured. It is evaluated in mpmath, with enough digits for the distance from the edge. In double precision a delay equals its steady state far from the edge, and the check would measure rounding. For the free channel the joining constant is solved again at that precision.
 - The floor of the arc state, and whether the fit converged, with its evaluations.
 - The cell's own first-edge shift per polarity: the worst distance of a pulse's first output edge from the cell's steady delay over the fitted and unseen widths, which is what a channel without the shift would miss by.
@@ -154,14 +154,14 @@ The same step also writes ``CORNER.figures.json``: each channel of both files wi
 The low-supply corner
 ---------------------
 
-The sensor front end runs its logic at 0.90 V, 75% of the kit's nominal supply, at the nominal temperature. That corner is characterised by the same method as the nominal one, with the slew index reaching 6 ns (see Grid) and the channel load measured at that corner (two sg13g2_inv_2 inputs, 12.90 fF against 13.39 fF at 1.2 V). The kit ships no Liberty at 0.90 V, so sign-off's reference check has nothing to compare there and says so in a note, and only its arcs check judges our tables at that corner.
+The sensor front end runs its logic at 0.90 V, 75% of the kit's nominal supply, at the nominal temperature. That corner is characterised by the same method as the nominal one, with the slew index reaching 6 ns (see Grid) and the channel load taken at that corner (a capacitor of twice the Liberty capacitance of an sg13g2_inv_2 input, 12.90 fF against 13.39 fF at 1.2 V). The kit ships no Liberty at 0.90 V, so sign-off's reference check has nothing to compare there and says so in a note, and only its arcs check judges our tables at that corner.
 
-The figures below come from the committed run of both corners (``models/typ_0p90V_25C.run.json``, samples at the proven 1 ps step) and are set side by side in ``reports/corners.md``. Every steady delay is about twice the nominal one. Only the free channel of sg13g2_inv_2 A is released at 0.90 V, against five at 1.2 V, and the reduced supply makes each instance fit worse:
+The figures below come from the committed run of both corners (``models/CORNER.run.json``, samples whose step is proven against a 0.2 ps run) and are set side by side in ``reports/corners.md``, which gives the rest. Every steady delay is 1.84 to 2.19 times the nominal one. No channel is released at 0.90 V, against three free channels at 1.2 V, and the reduced supply makes each instance fit worse:
 
-- The unseen ratio is higher at 0.90 V on 20 of 20 arc states for exp, 19 for Hill and 19 for free. The medians go from 6.88 to 10.49 (exp), from 15.59 to 21.24 (Hill) and from 1.21 to 2.81 (free).
-- The floor stands above 1 on 16 arc states against 15 at 1.2 V, and it moves both ways. It rises on sg13g2_nand3_1 (A 2.03 to 4.16, B 3.05 to 6.27, C 3.27 to 4.79), sg13g2_a21oi_1 A1 and A2 (2.13 to 3.49, 1.14 to 2.19), the two states of sg13g2_a21oi_1 B1 with A1 or A2 high (0.91 and 0.96 to 1.27 and 1.42) and every state of sg13g2_xor2_1 (A with B low 9.61 to 11.20). It falls on four states of sg13g2_mux2_1 (S with A0 high from 1.35 to 0.82).
-- The pulse shift grows with the delays: the free channels' largest shifts are 5.1 ps on sg13g2_inv_2 and 8.6 ps on sg13g2_buf_8 at 1.2 V, and 8.2 and 21.9 ps at 0.90 V.
-- The two polarities' cancellation points lie further apart (sg13g2_nand3_1 B and C 12.6 ps against 7.3 and 7.6, sg13g2_xor2_1 A with B low 36.0 against 20.7), and the history error grows with the slower leakage of the stacks (sg13g2_nand3_1 C 9.83 ps against 3.19, sg13g2_mux2_1 A0 and A1 with the other low 8.85 and 8.86 against 2.82 and 2.86).
+- The unseen ratio is higher at 0.90 V on 18 of 20 arc states for exp, 19 for Hill and 17 for free. The medians go from 6.65 to 9.70 (exp), from 15.48 to 21.72 (Hill) and from 2.62 to 4.30 (free).
+- The floor stands above 1 on 15 arc states against 17 at 1.2 V, and it moves both ways. It rises on every state of sg13g2_nand3_1 (A 2.05 to 4.11, B 3.25 to 6.07, C 2.55 to 4.22) and of sg13g2_xor2_1 (A with B low 8.47 to 12.31), and on sg13g2_a21oi_1 A1 and A2 (2.23 to 4.52, 1.24 to 2.53). It falls on sg13g2_a21oi_1 B1 with A1 low and A2 high (1.25 to 0.38) and on four states of sg13g2_mux2_1 (A1 with A0 and S high from 3.28 to 0.96).
+- The pulse shift grows with the delays: the free channels' largest shifts are +4.96 ps on sg13g2_inv_2 and +8.64 ps on sg13g2_buf_8 at 1.2 V, and -8.19 and +23.15 ps at 0.90 V (``reports/channels_CORNER.md``).
+- The two polarities' cancellation points lie further apart (sg13g2_nand3_1 B and C 12.6 and 12.5 ps against 7.3 and 7.6, sg13g2_xor2_1 A with B low 36.0 against 20.7), and the history error grows with the slower leakage of the stacks (sg13g2_nand3_1 C 12.39 ps against 4.12, sg13g2_mux2_1 A0 and A1 with the other data input low, 9.76 and 9.76 against 3.15 and 3.16).
 
 Committed models and the CI sample
 ----------------------------------
@@ -172,7 +172,7 @@ A corner's files always hold every cell. The cells run come from the build, and 
 
 CI re-measures a fixed sample, tables and channels at the characteristic point, from the list in ``.ci/sample`` (one line per corner, read by ``python3 -m benches.sample``): sg13g2_inv_2 at both corners with its step proof, sg13g2_a21oi_1 at typ_1p20V_25C (the planted fault's cell, a stack with three side states) and sg13g2_xor2_1 at typ_0p90V_25C (a positive- and a negative-unate side state and the non-unate default group). Each corner's sample runs in its own ``efidel run``, the two side by side. Their tables are run on the committed grids without the between-point check (``efidel run --committed-grid``), since the committed run of the same sources has made that check, and every point is measured on its own, so the tables come out as with the check (a test asks for identical tables). ``efidel run --models models`` then writes the corner's Liberty and channel files from the fresh records of the sample and the committed records of the other cells, so sign-off judges a whole library that holds what CI has just measured. A sample cell without a fresh record fails, and so does a committed record of other sources. ``[[rebuilt]]`` compares that library and its channel figures with the committed ones, so a sample that moves is caught.
 
-``efidel run`` takes one or more corners, and every cell of every corner runs in one pool of workers. The workers of sg13g2_inv_2 go first, one per corner, because the channel load of every cell is two of its inputs at that corner, so the other workers of that corner run their tables and then wait for its record before their pulses. The other jobs follow by the falling length of their committed run (by arc-state count where a job has none), whichever corner they belong to, so that the workers end together. Each corner's Liberty and channel files are then written, and a corner whose channel files are refused does not keep the others from being written.
+``efidel run`` takes one or more corners, and every cell of every corner runs in one pool of workers. The workers of sg13g2_inv_2 go first, one per corner, because the channel load of every cell is a capacitor of twice the Liberty capacitance of an sg13g2_inv_2 input at that corner, taken from its tables, so the other workers of that corner run their tables and then wait for its record before their pulses. The other jobs follow by the falling length of their committed run (by arc-state count where a job has none), whichever corner they belong to, so that the workers end together. Each corner's Liberty and channel files are then written, and a corner whose channel files are refused does not keep the others from being written.
 
 Mapping
 -------
@@ -186,17 +186,17 @@ The channel files are models that neither OpenSTA nor Yosys reads, so sign-off p
 
 Before any run, a bench derives every expected channel from the locked cells and corners: each arc state that ``efidel/arcs.py`` finds for a cell of ``signoff/efidel.limits.toml``, in each instance. Each one must be in the released file, or in the missed file and named by a ``channel:`` or ``pulse:`` row. The bench stops with an error on a channel that is in neither, in both files, released with a row, or listed and missing from the missed file, on a written channel or row that no locked cell calls for, on a file that cannot be read or lacks a field, on a row that states no figure, and on any failed run.
 
-The channels bench runs two sets of pulses per arc state and polarity, each pulse in a run of its own from the operating point. The first holds the record's wide pulse, whose first edge gives the steady delay, and two calibration pulses at 1.35 and 2.2 times the smallest pulse recorded at the cell's input. The driver narrows a pulse more near the smallest one (on sg13g2_buf_8 by 2.8 ps for a wide pulse and by 6.1 ps at 56 ps), so driver widths taken straight from the recorded width died. A straight line through the calibration points instead places the second set at 1.1, 1.2, 1.5, 3 and 7 times the recorded width at the input. The second set also holds three pulses at 0.1, 0.2 and 0.35 of the way from the recorded smallest pulse at the input to the record's first fitted width above it, which lies about 2% wider (63.97 and 65.33 ps for the low pulses of sg13g2_inv_2 at 0.9 V). The first set's line put such pulses of sg13g2_inv_2 0.02 to 0.37 ps below their targets, and five of the six died at 1.2 V. They are therefore placed by a straight line through the two nearest pulses of the record that the pulses bench reads (below), its smallest pulse and its train up to that fitted width, whose input widths are kept even where a pulse died. On all 40 arc states they landed within 0.007 of the interval of their targets (0.003 ps on sg13g2_inv_2), and an arc state without that record stops the bench. A pulse there that dies in ngspice agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's input width, over the bound, counts as a second-edge error, since the cell's own smallest pulse lies above that width (the free channel of sg13g2_xor2_1 B with A low at 1.2 V passes three such high pulses, at 0.05 to 0.14). Each instance plays every pulse of both sets as the fit does, the wide one included: the first edge at the channel's own steady delay, the second at ``delta(T)`` from it, both moved by the channel's pulse shift. The worst second edge is the channel's ratio and the worst first edge its first-edge ratio, so the wide pulse charges the steady delays. The fit's widths are the smallest driver width times ``1 + 19 o`` on a geometric grid of ``o``, and the points halfway between, so the bench's widths are none of them.
+The channels bench runs two sets of pulses per arc state and polarity, each pulse in a run of its own from the operating point. The first holds the record's wide pulse, whose first edge gives the steady delay, and two calibration pulses at 1.35 and 2.2 times the smallest pulse recorded at the cell's input. The driver narrows a pulse more near the smallest one (on sg13g2_buf_8 by 2.8 ps for a wide pulse and by 6.1 ps at 56 ps), so driver widths taken straight from the recorded width died. A straight line through the calibration points instead places the second set at 1.1, 1.2, 1.5, 3 and 7 times the recorded width at the input. The second set also holds three pulses at 0.1, 0.2 and 0.35 of the way from the recorded smallest pulse at the input to the record's first fitted width above it, which lies about 2% wider (64.03 and 65.40 ps for the low pulses of sg13g2_inv_2 at 0.9 V). The first set's line put such pulses of sg13g2_inv_2 0.02 to 0.37 ps below their targets, and five of the six died at 1.2 V. They are therefore placed by a straight line through the two nearest pulses of the record that the pulses bench reads (below), its smallest pulse and its train up to that fitted width, whose input widths are kept even where a pulse died. In the sign-off of the committed run they landed within 0.006 of the interval of their targets at typ_1p20V_25C and 0.009 at typ_0p90V_25C (``reports/playback_CORNER.md``), and an arc state without that record stops the bench. A pulse there that dies in ngspice agrees with a channel that kills it too. Where the channel passes it, the distance of the channel's smallest pulse from the pulse's input width, over the bound, counts as a second-edge error, since the cell's own smallest pulse lies above that width. Each instance plays every pulse of both sets as the fit does, the wide one included: the first edge at the channel's own steady delay, the second at ``delta(T)`` from it, both moved by the channel's pulse shift. The worst second edge is the channel's ratio and the worst first edge its first-edge ratio, so the wide pulse charges the steady delays. The fit's widths are the smallest driver width times ``1 + 19 o`` on a geometric grid of ``o``, and the points halfway between, so the bench's widths are none of them.
 
 The pulses bench finds the smallest pulse of each polarity by bisection of the driver's width. Where the record of the run that wrote the channel files (``build/channels/CORNER/CELL.json``, else ``models/channels/CORNER/CELL.json``) holds the arc state with the very input width that the channel file states for its smallest pulse, the bisection starts from that record's driver width, as the fit's own does: a bracket 0.5 ps either side, checked at both ends in one run and widened fourfold when it misses, halved until it is narrower than 0.04 ps (five halvings from 1 ps), so the result lies within 0.04 ps above the edge (0.02 of the smallest bound, 2 ps). A record of another run is passed over, and a record that cannot be read stops the bench. Without a record, a bracket of 0.8 and 1.4 times the recorded width is checked at both ends in one run, and ten halvings follow, so the result lies within 0.6/1024 of the recorded width above the edge (0.07 ps at 117 ps, 0.012 of its bound). The record's start takes six runs per polarity against eleven: on two cores the pulses bench was the larger part of sign-off's spec stage, whose 923 s in the CI run of commit b2557c2 left ``.ci/run`` at 60 min 18 s. Each instance's smallest pulse is then judged by the same ratio.
 
 Both benches run every pulse as the fit does, from the operating point with the record's tail, largest step and tolerance, so every time step is the fit's own, and a channel file of another tolerance is refused before any run. A coarser step was tried and dropped, because a 10 ps step moved output widths of sg13g2_nand3_1 by up to 0.66 ps. A test repeats one sample of the fit in the bench to within 5% of the bound, and the bench's smallest pulses of sg13g2_inv_2 come within a tenth of the bound of the committed fit's.
 
-Each bench prints three figures per instance. ``released_INSTANCE`` is the worst ratio over the released channels, and ``released_count_INSTANCE`` their number (the figure is 0 when none is released, as at both corners today). ``listed_INSTANCE`` is the worst ratio of a listed channel over the figure that its row states plus 0.05, the slack within which ``efidel run`` holds a row to the fit's own figure, since a refit on another machine can move a figure by 0.016 to 0.036. A listed channel is held on each figure to its own row (``channel:NAME`` for the second edge and ``channel:NAME/first-edge`` for the first in the channels bench, ``pulse:NAME/POLARITY`` in the pulses bench), and where no row of that kind stands, or only an ``unconverged`` or ``unproven`` row, to the bound plus the same slack. ``[[spec]]`` rows in ``signoff/efidel.toml`` hold every figure to at most 1, and ``efidel pending`` refuses a pending row that would hold any of them open, a wildcard row included.
+Each bench prints four figures per instance. ``released_INSTANCE`` is the worst ratio over the released channels, and ``released_count_INSTANCE`` their number (0 where none is released: for every instance at typ_0p90V_25C, and for exp and Hill at typ_1p20V_25C, where the free channels' count is 3). ``listed_INSTANCE`` is the worst ratio of a listed channel over the figure that its row states plus 0.05, the slack within which ``efidel run`` holds a row to the fit's own figure, since a refit on another machine can move a figure by 0.016 to 0.036. A listed channel is held on each figure to its own row (``channel:NAME`` for the second edge and ``channel:NAME/first-edge`` for the first in the channels bench, ``pulse:NAME/POLARITY`` in the pulses bench), and where no row of that kind stands, or only an ``unproven`` row, to the bound plus the same slack. A channel listed by an ``unconverged`` row states no figure and is held to none, and ``stopped_count_INSTANCE`` counts such channels (0 at both corners). ``[[spec]]`` rows in ``signoff/efidel.toml`` hold every figure to at most 1, and ``efidel pending`` refuses a pending row that would hold any of them open, a wildcard row included.
 
-The bench measures the fit's figures again at other widths, so a listed channel can play back slightly worse than the fit saw it. At typ_1p20V_25C the playback exceeded the fit by up to 0.04 for unseen points (sg13g2_a21oi_1 B1 with A1 low and A2 high, exp, 3.92 and 3.96) and by up to 0.02 for the smallest pulse (sg13g2_mux2_1 A0 with A1 high and S low, Hill, high pulses, 2.32 and 2.34). Each ``channel:`` and ``pulse:`` row therefore states the worse of the two, rounded up to 0.01, and ``python3 -m benches.rows`` writes them from the missed file and the two benches' results. A corner's first rows come from the missed file alone, since the benches refuse a miss that no row names, and are written again once the benches have run. ``efidel run`` still holds each row within 0.05 of the fit's figure. Where the playback lies more than that above the fit, as on six listed channels at 0.9 V (the free channel of sg13g2_a21oi_1 B1 with A1 low and A2 high: 1.74 in the fit, 2.00 in the playback), the row states both ("1.75 times the bound in the fit and 2.01 in the playback"), and the bench holds the channel to the larger. It also refuses a miss that only the playback finds, where the fit passes, because ``efidel run`` would call its row stale. Such a channel would be released and would fail ``released_INSTANCE``, and no row could keep it out today.
+The bench measures the fit's figures again at other widths, so a listed channel can play back slightly worse than the fit saw it. In the rows of the committed run at typ_1p20V_25C, the playback exceeded the fit by up to 0.17 for unseen points (sg13g2_nand3_1 C with A and B high, Hill, 18.76 and 18.93), 0.04 for the first edge and 0.02 for the smallest pulse (sg13g2_nand3_1 B with A and C high, exp, high pulses, 1.09 and 1.11). Each ``channel:`` and ``pulse:`` row therefore states the worse of the two, rounded up to 0.01, and ``python3 -m benches.rows`` writes them from the missed file and the two benches' results. A corner's first rows come from the missed file alone, since the benches refuse a miss that no row names, and are written again once the benches have run. ``efidel run`` still holds each row within 0.05 of the fit's figure. Where the playback lies more than that above the fit, as on four listed channels at 1.2 V and five at 0.9 V (the Hill channel of sg13g2_mux2_1 A1 with A0 and S high at 0.9 V: 15.37 in the fit, 15.60 in the playback), the row states both ("15.37 times the bound (5% or 2 ps) in the fit and 15.60 in the playback"), and the bench holds the channel to the larger. It also refuses a miss that only the playback finds, where the fit passes, because ``efidel run`` would call its row stale. Such a channel would be released and would fail ``released_INSTANCE``, and no row could keep it out today.
 
-The planted fault of the request is ``tests/faults/a21oi_edge_swap.patch``. It swaps ``delta_up`` and ``delta_down`` of all three instances of sg13g2_a21oi_1 B1 with A1 and A2 low where ``efidel/schedule.py`` writes the channel files, after the fit's checks (for the exp and Hill channels the two taus, the exponents and ``Vth`` against ``1 - Vth``, for the free channel its curve mirrored in ``p``). The stamp covers the whole package, so the patched writer would refuse the committed records. The fault's build therefore gives the copy's records the stamp of the patched sources (``tests/faults/restamp.py``), as a whole run made with the patch would, and writes the channel files again. The channels bench catches it on ``channels_listed_exp``. A test shows that the same swap of a released channel (the free channel of sg13g2_a21oi_1 B1 with A1 high and A2 low, 0.39 of the bound) takes it past the bound.
+The planted fault of the request is ``tests/faults/a21oi_edge_swap.patch``. It swaps ``delta_up`` and ``delta_down`` of all three instances of sg13g2_a21oi_1 B1 with A1 and A2 low where ``efidel/schedule.py`` writes the channel files, after the fit's checks (for the exp and Hill channels the two taus, the exponents and ``Vth`` against ``1 - Vth``, for the free channel its curve mirrored in ``p``). The stamp covers the whole package, so the patched writer would refuse the committed records. The fault's build therefore gives the copy's records the stamp of the patched sources (``tests/faults/restamp.py``), as a whole run made with the patch would, and writes the channel files again. The channels bench catches it on ``channels_listed_exp``. A test makes the same swap on the free channel of sg13g2_a21oi_1 B1 with A1 high and A2 low, which is listed (unseen points 1.17 times the bound in its row), and asks that its second-edge and first-edge ratios lie below 5 before the swap and above 5 after it.
 
 Parts not built yet
 -------------------

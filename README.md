@@ -48,9 +48,9 @@ The main job takes far longer than CI may, so the committed files under `models/
 
 The tables of all six cells at both corners pass sign-off's arcs check, and its reference check at the nominal corner (`reports/nldm_typ_1p20V_25C.md`, `reports/nldm_typ_0p90V_25C.md`). The kit ships no tables at 0.90 V, so the reference check has nothing to compare there, as sign-off's note says.
 
-Two of the 120 channel instances are released, both free channels at typ_1p20V_25C: sg13g2_inv_2 A (unseen points 0.88 of the bound) and sg13g2_a21oi_1 B1 with A1 and A2 low (0.70) (`models/channels/CORNER.json`). Each plays both output edges of pulses the fit never saw within the bound, after moving each output pulse by its pulse shift `e(p)`, and its smallest pulse too. The unseen widths now reach into the interval between the smallest pulse and the first fitted width above it, where the error is largest, and there three channels that were released before miss: sg13g2_inv_2 A at typ_0p90V_25C (1.40), sg13g2_buf_8 A (1.05) and sg13g2_a21oi_1 A2 with A1 high (1.84) at typ_1p20V_25C. No channel is released at typ_0p90V_25C. The other 118 channels miss and stand in `signoff/pending` with their figures (`reports/channels_typ_1p20V_25C.md`, `reports/channels_typ_0p90V_25C.md`, and both corners side by side in `reports/corners.md`). On the samples of 15 arc states at 1.2 V and 16 at 0.9 V the involution floor lies above 1 (up to 11.2 on sg13g2_xor2_1 A with B low), so no single involution channel can meet the bound there. Every fit converges well inside its evaluation limit, and its figures come out the same when the samples move by one part in 1e15 and under two OpenBLAS kernels (`doc/method.rst`, Free channel).
+Three of the 120 channel instances are released, all free channels at typ_1p20V_25C: sg13g2_inv_2 A (unseen points 0.41 of the bound), sg13g2_a21oi_1 B1 with A1 and A2 low (0.59) and sg13g2_buf_8 A (0.82) (`models/channels/typ_1p20V_25C.json`). Each plays both output edges of pulses the fit never saw within the bound, after moving each output pulse by its pulse shift `e(p)`, and its smallest pulse too. The unseen widths reach into the interval between the smallest pulse and the first fitted width above it, where the error is largest. The fit and the benches load every channel with a capacitor of 13.39 fF at typ_1p20V_25C (12.90 fF at typ_0p90V_25C), twice the Liberty capacitance of an sg13g2_inv_2 input. The channels hold at that capacitor. Behind two real sg13g2_inv_2 inputs, which load a driver less, the released channels fail the bound. No channel is released at typ_0p90V_25C. The other 117 channels miss and stand in `signoff/pending` with their figures (`reports/channels_typ_1p20V_25C.md`, `reports/channels_typ_0p90V_25C.md`, and both corners side by side in `reports/corners.md`). On the samples of 17 arc states at typ_1p20V_25C and 15 at typ_0p90V_25C the involution floor lies above 1 (up to 12.31 on sg13g2_xor2_1 A with B low at typ_0p90V_25C), so no single involution channel can meet the bound there. Every fit of the committed run converged well inside its evaluation limit, and no figure of the channel files moved when every sample moved by one part in 1e15 either way. One row's leading figure lies on a rounding edge under that move, and its test stays in as a listed miss (`doc/method.rst`, Free channel).
 
-A release judges each output edge, not the output width, and no figure judges a released channel at its own fitted widths, where the free sg13g2_inv_2 A misses by 1.36 times the bound. Both stand open in `signoff/pending`, as do the channel table over pin slew and load, the delay calculator, the circuits, the timed paths and SDF.
+A release judges each output edge, not the output width, and no figure judges a released channel at its own fitted widths, where the free channel of sg13g2_buf_8 A misses by 1.38 times the bound. Both stand open in `signoff/pending` (`brief:pulse-width-figure`, `brief:fitted-samples-figure`), as do the channel table over pin slew and load, the delay calculator, the circuits, the timed paths and SDF.
 
 ## Sign-off
 
