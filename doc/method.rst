@@ -154,7 +154,7 @@ The same step also writes ``CORNER.figures.json``: each channel of both files wi
 The low-supply corner
 ---------------------
 
-The sensor front end runs its logic at 0.90 V, 75% of the kit's nominal supply, at the nominal temperature. That corner is characterised by the same method as the nominal one, with the slew index reaching 6 ns (see Grid) and the channel load taken at that corner (a capacitor of twice the Liberty capacitance of an sg13g2_inv_2 input, 12.90 fF against 13.39 fF at 1.2 V). The kit ships no Liberty at 0.90 V, so sign-off's reference check has nothing to compare there and says so in a note, and only its arcs check judges our tables at that corner.
+The sensor front end runs its logic at 0.90 V, 75% of the kit's nominal supply, at the nominal temperature. That corner is characterised by the same method as the nominal one, with the slew index reaching 6 ns (see Grid) and the channel load taken at that corner (12.90 fF against 13.39 fF at 1.2 V, see Pulse testbench). The kit ships no Liberty at 0.90 V, so sign-off's reference check has nothing to compare there and says so in a note, and only its arcs check judges our tables at that corner.
 
 The figures below come from the committed run of both corners (``models/CORNER.run.json``, samples whose step is proven against a 0.2 ps run) and are set side by side in ``reports/corners.md``, which gives the rest. Every steady delay is 1.84 to 2.19 times the nominal one. No channel is released at 0.90 V, against three free channels at 1.2 V, and the reduced supply makes each instance fit worse:
 
@@ -172,7 +172,7 @@ A corner's files always hold every cell. The cells run come from the build, and 
 
 CI re-measures a fixed sample, tables and channels at the characteristic point, from the list in ``.ci/sample`` (one line per corner, read by ``python3 -m benches.sample``): sg13g2_inv_2 at both corners with its step proof, sg13g2_a21oi_1 at typ_1p20V_25C (the planted fault's cell, a stack with three side states) and sg13g2_xor2_1 at typ_0p90V_25C (a positive- and a negative-unate side state and the non-unate default group). Each corner's sample runs in its own ``efidel run``, the two side by side. Their tables are run on the committed grids without the between-point check (``efidel run --committed-grid``), since the committed run of the same sources has made that check, and every point is measured on its own, so the tables come out as with the check (a test asks for identical tables). ``efidel run --models models`` then writes the corner's Liberty and channel files from the fresh records of the sample and the committed records of the other cells, so sign-off judges a whole library that holds what CI has just measured. A sample cell without a fresh record fails, and so does a committed record of other sources. ``[[rebuilt]]`` compares that library and its channel figures with the committed ones, so a sample that moves is caught.
 
-``efidel run`` takes one or more corners, and every cell of every corner runs in one pool of workers. The workers of sg13g2_inv_2 go first, one per corner, because the channel load of every cell is a capacitor of twice the Liberty capacitance of an sg13g2_inv_2 input at that corner, taken from its tables, so the other workers of that corner run their tables and then wait for its record before their pulses. The other jobs follow by the falling length of their committed run (by arc-state count where a job has none), whichever corner they belong to, so that the workers end together. Each corner's Liberty and channel files are then written, and a corner whose channel files are refused does not keep the others from being written.
+``efidel run`` takes one or more corners, and every cell of every corner runs in one pool of workers. The workers of sg13g2_inv_2 go first, one per corner, because the channel load of every cell comes from the tables of sg13g2_inv_2 at that corner (Pulse testbench), so the other workers of that corner run their tables and then wait for its record before their pulses. The other jobs follow by the falling length of their committed run (by arc-state count where a job has none), whichever corner they belong to, so that the workers end together. Each corner's Liberty and channel files are then written, and a corner whose channel files are refused does not keep the others from being written.
 
 Mapping
 -------
